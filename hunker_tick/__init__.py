@@ -1,0 +1,1 @@
+"""hunker_tick scripts: bench drivers, measurements and the loop model."""

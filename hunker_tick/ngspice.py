@@ -1,0 +1,71 @@
+"""Run ngspice decks under signoff's corner header and read their figures."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERRORS = re.compile(r"(^Error|error:|Simulation interrupted|Timestep too small|doAnalyses:)", re.IGNORECASE | re.MULTILINE)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: missing " + ", ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+    }
+
+
+def prologue(settings, temp=None):
+    """Deck lines that load the corner's models and the project's cells."""
+    lines = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, workdir, name):
+    """Run one deck in batch mode; return the figures it printed as name = value."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log_file, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0 or ERRORS.search(text):
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}), see {log_path}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, text
