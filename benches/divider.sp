@@ -1,0 +1,325 @@
+divider: highest input frequency divided correctly, duty cycle and power
+
+* Supplies
+* the divider has its own source so that its power excludes the driver and the loads
+vsup vdd 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vgnd vss 0 0
+
+* Input clock
+* a kit inverter chain behind a pulse source stands in for the restore stage of the oscillator
+vclk src 0 pulse(0 {vdd} 250p 40p 40p 460p 1n)
+xdrv1 src vss vss vdd vdd src_b sky130_fd_sc_hd__inv_1
+xdrv2 src_b vss vss vdd vdd in sky130_fd_sc_hd__inv_2
+cw_in in vss 5f $ 50 um of met1 from the restore stage
+
+* Ratio code
+* buffers stand in for the logic, each run sets the sources behind them
+vr4 rs4 0 0
+vr3 rs3 0 0
+vr2 rs2 0 0
+vr1 rs1 0 0
+vr0 rs0 0 0
+xbuf4 rs4 vss vss vdd vdd ratio4 sky130_fd_sc_hd__buf_1
+xbuf3 rs3 vss vss vdd vdd ratio3 sky130_fd_sc_hd__buf_1
+xbuf2 rs2 vss vss vdd vdd ratio2 sky130_fd_sc_hd__buf_1
+xbuf1 rs1 vss vss vdd vdd ratio1 sky130_fd_sc_hd__buf_1
+xbuf0 rs0 vss vss vdd vdd ratio0 sky130_fd_sc_hd__buf_1
+
+xdut vdd_div vss in ratio4 ratio3 ratio2 ratio1 ratio0 div_clk divider
+
+* Loads
+* the TDC's div input is one inverter of 0.42/1.0 um, which a kit inv_1 stands in for
+xtdc_in div_clk vss vss vdd vdd tdc_div_b sky130_fd_sc_hd__inv_1
+cw_tdc tdc_div_b vss 2f $ the TDC's first line stage
+xcount div_clk count_d vss vss vdd vdd count_q sky130_fd_sc_hd__dfxtp_1
+xtie vss vss vdd vdd tie_hi count_d sky130_fd_sc_hd__conb_1
+cw_div div_clk vss 20f $ 200 um of met2 to the TDC and the logic
+
+.include ../spice/divider.spice
+
+.control
+set num_threads=1
+save vdd div_clk vdiv#branch
+option noinit
+
+* Read the corner's supply
+op
+set run = $curplot
+setplot const
+let vsup = {$run}.vdd
+destroy $run
+let vmid = vsup/2
+
+* Set the search
+* a run skips one output period from its power-up state, then counts three
+let settle = 1
+let window = 3
+let f_duty = 1e9
+let f_low = 1e9
+let f_high = 4e9
+let resolution = 50e6
+compose duty_ratios values 8 14 15 16 17 18
+compose search_ratios values 14 15 16 17 18
+
+* Clear the results
+let duty_min = 100
+let duty_max = 0
+let power = -1
+let fmax = -1
+let fmax8 = -1
+let duty_failed = 0
+let duty8_failed = 0
+
+* Step through the jobs
+* phase 1 runs every duty ratio at 1.0 GHz, phase 2 bisects ratios 14 to 18, phase 3 ratio 8
+let phase = 1
+let job = 0
+let low = f_low
+let high = f_high
+let tried_high = 0
+let first = 0
+let in_ratio = 0
+let done = 0
+while done eq 0
+
+  * Pick the job
+  if phase eq 1
+    let ratio = duty_ratios[job]
+    let fin = f_duty
+  else
+    if tried_high eq 0
+      let fin = high
+    else
+      let fin = (low + high)/2
+    end
+    if phase eq 2
+      let pick = first + in_ratio
+      if pick ge 5
+        let pick = pick - 5
+      end
+      let ratio = search_ratios[pick]
+    else
+      let pick = 0
+      let ratio = 8
+    end
+  end
+
+  * Set the ratio sources
+  let bit0 = ratio - 2*floor(ratio/2)
+  let bit1 = floor(ratio/2) - 2*floor(ratio/4)
+  let bit2 = floor(ratio/4) - 2*floor(ratio/8)
+  let bit3 = floor(ratio/8) - 2*floor(ratio/16)
+  let bit4 = floor(ratio/16) - 2*floor(ratio/32)
+  let level = bit0*vsup
+  alter @vr0[dc] = $&level
+  let level = bit1*vsup
+  alter @vr1[dc] = $&level
+  let level = bit2*vsup
+  alter @vr2[dc] = $&level
+  let level = bit3*vsup
+  alter @vr3[dc] = $&level
+  let level = bit4*vsup
+  alter @vr4[dc] = $&level
+
+  * Set the input clock
+  let period = 1/fin
+  let delay = period/4
+  let width = period/2 - 40p
+  alter @vclk[pulse] = [ 0 $&vsup $&delay 40p 40p $&width $&period ]
+
+  * Run from the power-up state
+  let tstop = (settle + window + 1.2)*ratio*period + 2n
+  let tmax = period/15
+  tran $&tmax $&tstop 0 $&tmax
+  set run = $curplot
+  let supply_charge = integ(-i(vdiv))
+  setplot const
+  let tt = {$run}.time
+  let vv = {$run}.div_clk
+  let charge = {$run}.supply_charge
+  destroy $run
+
+  * Find the output edges
+  let points = length(tt)
+  let high_now = vv gt vmid
+  let change = high_now[1,points-1] - high_now[0,points-2]
+  let rises = vector(64)*0
+  let falls = vector(64)*0
+  let rise_index = vector(64)*0
+  let n_rise = 0
+  let n_fall = 0
+  let k = 0
+  while k lt points-1
+    if change[k] ne 0
+      let k1 = k + 1
+      let crossing = tt[k] + (vmid - vv[k])*(tt[k1] - tt[k])/(vv[k1] - vv[k])
+      if change[k] gt 0
+        if n_rise lt 64
+          let rises[n_rise] = crossing
+          let rise_index[n_rise] = k1
+        end
+        let n_rise = n_rise + 1
+      else
+        if n_fall lt 64
+          let falls[n_fall] = crossing
+        end
+        let n_fall = n_fall + 1
+      end
+    end
+    let k = k + 1
+  end
+
+  * Check every counted period
+  let pass = 1
+  let run_duty_min = 100
+  let run_duty_max = 0
+  if n_rise lt settle + window + 1
+    let pass = 0
+  else
+    let j = settle
+    while j lt settle + window
+      let cycles = (rises[j+1] - rises[j])/period
+      if abs(cycles - ratio) gt 0.25
+        let pass = 0
+      end
+      let high_time = -1
+      let m = 0
+      while m lt n_fall
+        if m lt 64
+          if falls[m] gt rises[j]
+            if falls[m] lt rises[j+1]
+              let high_time = falls[m] - rises[j]
+            end
+          end
+        end
+        let m = m + 1
+      end
+      if high_time lt 0
+        let pass = 0
+      else
+        let duty = 100*high_time/(rises[j+1] - rises[j])
+        if duty lt run_duty_min
+          let run_duty_min = duty
+        end
+        if duty gt run_duty_max
+          let run_duty_max = duty
+        end
+      end
+      let j = j + 1
+    end
+  end
+  let fin_ghz = fin/1e9
+  if pass eq 1
+    echo "divider: ratio $&ratio at $&fin_ghz GHz: correct"
+  else
+    echo "divider: ratio $&ratio at $&fin_ghz GHz: wrong ($&n_rise rising edges)"
+  end
+
+  * Record the duty cycles and the power
+  if phase eq 1
+    if pass eq 1
+      if run_duty_min lt duty_min
+        let duty_min = run_duty_min
+      end
+      if run_duty_max gt duty_max
+        let duty_max = run_duty_max
+      end
+      if ratio eq 16
+        let first_index = rise_index[settle]
+        let last_index = rise_index[settle + window]
+        let power = vsup*(charge[last_index] - charge[first_index])/(tt[last_index] - tt[first_index])
+      end
+    else
+      if ratio eq 8
+        let duty8_failed = 1
+      else
+        let duty_failed = 1
+      end
+    end
+    let job = job + 1
+    if job ge 6
+      let phase = 2
+      let in_ratio = 0
+      if duty_failed eq 1
+        let fmax = 0
+        let phase = 3
+      end
+    end
+    if phase eq 3
+      if duty8_failed eq 1
+        let fmax8 = 0
+        let done = 1
+      end
+    end
+  else
+
+    * Step the bisection
+    if phase eq 2
+      let ratios_in_phase = 5
+    else
+      let ratios_in_phase = 1
+    end
+    let verdict = -1
+    if pass eq 0
+      let verdict = 0
+      let first = pick
+    else
+      let in_ratio = in_ratio + 1
+      if in_ratio ge ratios_in_phase
+        let verdict = 1
+      end
+    end
+    if verdict ge 0
+      let in_ratio = 0
+      if tried_high eq 0
+        let tried_high = 1
+        if verdict eq 1
+          let low = high
+        end
+      else
+        if verdict eq 1
+          let low = fin
+        else
+          let high = fin
+        end
+      end
+      if high - low le resolution
+        if low ge f_high
+          echo "divider: still correct at the top of the search"
+        end
+        if phase eq 2
+          let fmax = low
+          let phase = 3
+          let low = f_low
+          let high = f_high
+          let tried_high = 0
+          if duty8_failed eq 1
+            let fmax8 = 0
+            let done = 1
+          end
+        else
+          let fmax8 = low
+          let done = 1
+        end
+      end
+    end
+  end
+end
+
+* Print the figures
+let fmax_ghz = fmax/1e9
+let fmax8_ghz = fmax8/1e9
+let power_mw = power*1e3
+echo "fmax_ghz = $&fmax_ghz"
+echo "fmax8_ghz = $&fmax8_ghz"
+if duty_max gt 0
+  echo "duty_min_pct = $&duty_min"
+  echo "duty_max_pct = $&duty_max"
+end
+if power gt 0
+  echo "power_mw = $&power_mw"
+end
+.endc
+
+.end

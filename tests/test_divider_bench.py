@@ -1,0 +1,70 @@
+# Divider bench measurement
+from pathlib import Path
+
+import pytest
+
+from hunker_tick import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches/divider.sp"
+STAND_IN = ROOT / "tests/cases/divider_stand_in.spice"
+
+
+def bench_control():
+    text = BENCH.read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def run_stand_in(tmp_path, name, fail_ratio=15, fail_ghz=2.3, fail8_ghz=3.1, high14=5, high18=11, mode=0):
+    """The bench's own control section around a divider with known faults."""
+    params = (
+        f".param vdd=1.8 fail_ratio={fail_ratio} fail_period={1 / (fail_ghz * 1e9):.6e} "
+        f"fail8_period={1 / (fail8_ghz * 1e9):.6e} high14={high14} high18={high18} mode={mode}\n"
+    )
+    deck = "divider bench on a stand-in\n" + params + STAND_IN.read_text() + bench_control() + "\n.end\n"
+    figures, _ = ngspice.run(deck, tmp_path, name)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    print("running the bench on a stand-in that miscounts ratio 15 above 2.3 GHz and ratio 8 above 3.1 GHz")
+    return run_stand_in(tmp_path_factory.mktemp("divider"), "nominal")
+
+
+def test_search_finds_the_failing_frequencies(nominal):
+    assert 2.25 <= nominal["fmax_ghz"] < 2.3
+    assert 3.05 <= nominal["fmax8_ghz"] < 3.1
+
+
+def test_duty_extremes_come_from_their_ratios(nominal):
+    assert nominal["duty_min_pct"] == pytest.approx(100 * 5 / 14, abs=0.1)
+    assert nominal["duty_max_pct"] == pytest.approx(100 * 11 / 18, abs=0.1)
+
+
+def test_duty_extremes_in_the_other_order(tmp_path):
+    print("running the bench with the extremes swapped and ratio 18 failing above 1.8 GHz")
+    figures = run_stand_in(tmp_path, "swapped", fail_ratio=18, fail_ghz=1.8, high14=9, high18=7)
+    assert figures["duty_min_pct"] == pytest.approx(100 * 7 / 18, abs=0.1)
+    assert figures["duty_max_pct"] == pytest.approx(100 * 9 / 14, abs=0.1)
+    assert 1.75 <= figures["fmax_ghz"] < 1.8
+
+
+def test_power_is_the_divider_supply(nominal):
+    assert nominal["power_mw"] == pytest.approx(1.8 ** 2 / 10e3 * 1e3, rel=0.01)
+
+
+def test_stuck_output_fails(tmp_path):
+    print("running the bench on an output that never rises")
+    figures = run_stand_in(tmp_path, "stuck", mode=1)
+    assert figures["fmax_ghz"] == 0
+    assert figures["fmax8_ghz"] == 0
+    assert "duty_min_pct" not in figures
+    assert "power_mw" not in figures
+
+
+def test_wrong_count_fails(tmp_path):
+    print("running the bench on a divider that counts one input period too many")
+    figures = run_stand_in(tmp_path, "miscount", mode=2)
+    assert figures["fmax_ghz"] == 0
+    assert figures["fmax8_ghz"] == 0

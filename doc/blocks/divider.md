@@ -1,0 +1,93 @@
+# Divider
+
+The divider takes the restored DCO clock and gives the divided clock, div_clk, for the TDC and the logic's Gray counter. It divides by any N from 8 to 31, set by the 5-bit ratio code. In lock N is 14 to 18, and the band search runs it at 8.
+
+## Design
+
+Four TSPC 2/3 cells (`tspc23`) form a modular chain. Cell 0 is clocked by the input through two inverters, and each further cell is clocked by the fo output of the one before it. Every cell holds three TSPC flops, all on the rising clock:
+
+| State | Next state | Use |
+|---|---|---|
+| a (fo) | !(a or b) | prescaler, clock of the next cell |
+| b | a and p and mod_in | the swallowed period |
+| r (mod_out) | a and mod_in | modulus request to the cell before |
+
+A cell divides by 2, or by 3 in the one output period in which it sees mod_in high while p is high. Cell 3 has mod_in tied high, so its output period is the period of the whole chain, and each cell below it swallows at most one of its own input periods per output period. The ratio is therefore N = 16 + 8 p3 + 4 p2 + 2 p1 + p0.
+
+For N below 16, ratio4 is low and a kit or2b gate holds cell 2's mod_in high, so cell 2 ends the chain and N = 8 + 4 p2 + 2 p1 + p0. Cell 3 keeps running but takes no part.
+
+Each flop's first stage holds its next-state gate, so its third stage drives the true state. No state is ever high in two clock periods running, so no third stage meets the held-high case in which a TSPC output dips. The outputs (fo and mod_out) are free of glitches.
+
+div_clk is the mod_out of the last cell in use (cell 3 for N of 16 and above, cell 2 below), through a kit mux2 and a kit clkbuf_2. That signal is high for one input period of the last cell, which is the period that holds every swallowed period of the cells below. The high time is therefore 8 + 4 p2 + 2 p1 + p0 input periods for N from 16 to 23, and 4 + 2 p1 + p0 for N from 8 to 15. The duty cycle is 50% at N = 8 and 16, 43% at 14, 47% at 15, 53% at 17 and 56% at 18. Over all ratios it lies between 33% (N = 12 and 24) and 65% (N = 23).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5% |
+| in | input | restored DCO clock, full swing, rising edges counted |
+| ratio4..ratio0 | input | N in binary, 8 to 31, static while dividing |
+| div_clk | output | divided clock, period N input periods |
+
+Codes 0 to 7 have ratio4 and ratio3 both low and divide by 8 plus the code, like codes 8 to 15. Every ratio input must be driven by a kit standard cell.
+
+## Timing
+
+The rising edge of div_clk follows the rising input edge that ends the output period by a fixed delay, through the input inverters, the ripple of the cells and the output select.
+
+| Corner | in to div_clk, N = 16 to 31 | in to div_clk, N = 8 to 15 |
+|---|---|---|
+| tt | 0.83 ns | 0.70 ns |
+| ss_hot | 1.09 ns | 0.93 ns |
+| ff_cold | 0.67 ns | 0.56 ns |
+
+The phase of div_clk thus moves by one cell delay (about 0.13 ns at tt) when ratio4 changes. This is a constant offset for the TDC in lock.
+
+The input capacitance at `in`, taken as the charge drawn on a rising edge over vdd at 1.0 GHz, is 5.9 fF at tt, 6.5 fF at ss_hot and 8.6 fF at ff_cold.
+
+## Start-up and ratio changes
+
+The divider has no reset. From any state of its flops it divides correctly from its second output period on. This was checked on the cell equations for all 4096 states at every ratio, and on the schematic at tt and 1.0 GHz from the DC operating point and from eight random states of every flop node.
+
+When the ratio changes, the output period in progress can take any length, down to a few input periods, and a change of ratio4 moves the edge by one cell delay. Every later period is correct. The logic must therefore ignore the divided clock for one output period after it writes the ratio. In schematic runs at tt (8 to 16, 16 to 14, 14 to 18, 15 to 17, 18 to 15 and 16 to 8, at several phases), the first full period after the change was always correct.
+
+## Results
+
+The figures come from `signoff sim signoff/hunker_tick.toml divider --corner CORNER`, on the schematic.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmax_ghz, every ratio 14 to 18 (limit ≥ 1.3) | 2.73 | 2.08 | 3.48 |
+| fmax8_ghz, ratio 8 | ≥ 4.0 | 3.58 | ≥ 4.0 |
+| duty_min_pct at 1.0 GHz, ratios 8 and 14 to 18 | 43.1 | 43.3 | 42.8 |
+| duty_max_pct at 1.0 GHz | 55.7 | 56.0 | 55.6 |
+| power_mw at 1.0 GHz, N = 16 (budget 1.5 at tt) | 0.21 | 0.20 | 0.23 |
+| run time, one thread | 3.2 min | 4.3 min | 4.2 min |
+
+Ratio 15 sets fmax at every corner, because its first cell swallows one period and the modulus request from cell 1 has the least time to arrive.
+
+## Testbench
+
+The testbench `benches/divider.sp` drives `in` from a pulse source with 40 ps edges through a kit inv_1 and inv_2, which stand in for the restore stage of the oscillator. The ratio inputs come through kit buf_1 cells. div_clk drives a kit dfxtp_1 clock pin (the logic's Gray counter), a kit inv_1 that stands in for the TDC's div input (an inverter of 0.42/1.0 µm) and a 20 fF wire estimate. The whole TDC is not loaded onto the divider, because it would multiply the run time by six and its line sits behind that one inverter. The divider has its own supply, so the power excludes the driver and the loads.
+
+Every run starts from the DC operating point, skips the first output period, and then checks three output periods. A period is correct when it is within a quarter of an input period of N input periods. The duty runs at 1.0 GHz for N = 8 and 14 to 18 come first, and the power is taken at N = 16 over the counted periods. fmax_ghz is then found by bisection between 1.0 and 4.0 GHz over all of N = 14 to 18, to a resolution of 50 MHz, and fmax8_ghz by the same search at N = 8. A figure of 4.0 GHz means that the divider was still correct at the top of the search. The search assumes that a divider that is correct at some frequency is also correct at every lower one in the range. If a run at 1.0 GHz fails, the bench prints 0 for the frequency it bears on and leaves out the duty cycle.
+
+The measurement in the bench's control section has known-answer tests in `tests/test_divider_bench.py`. They run the same section around a behavioural stand-in with known failing frequencies, duty cycles and supply load.
+
+## Crossings
+
+The bench deck was also run once outside CI with ngspice on the kit's corner models at two crossings of the specification's ranges, on the schematic:
+
+| Figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|
+| fmax_ghz | 1.98 | 2.97 |
+| fmax8_ghz | 3.34 | ≥ 4.0 |
+| duty_min_pct | 43.0 | 42.9 |
+| duty_max_pct | 55.8 | 55.5 |
+| power_mw | 0.18 | 0.20 |
+
+Slow devices when cold set the lowest fmax, below ss_hot. The dynamic nodes of the TSPC flops also hold at low input frequency. At 0.25 GHz the divider was correct for N = 8, 18 and 31 at ss_hot and at ff, 1.71 V, 125 °C.
+
+## Not yet done
+
+The bench has not yet been run with the oscillator's own restore stage or with the whole TDC as its load.
