@@ -50,8 +50,30 @@ def prologue(settings, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, workdir, name):
-    """Run one deck in batch mode; return the figures it printed as name = value."""
+def kit_cells(names):
+    """Subcircuit text of the named kit standard cells, read from the PDK's SPICE library.
+
+    A command bench's netlist holds the project's cells only, so its decks add the kit cells they use.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    library = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    cells = []
+    for name in dict.fromkeys(names):
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SimulationError(f"kit cell {name} is not in {library.name}")
+        cells.append(match.group(0))
+    return "\n".join(cells) + "\n"
+
+
+def run(deck, workdir, name, tolerate=None):
+    """Run one deck in batch mode; return the figures it printed as name = value.
+
+    tolerate is a compiled pattern for log lines that look like errors but are known to be harmless.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -61,7 +83,8 @@ def run(deck, workdir, name):
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log_file, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or ERRORS.search(text):
+    checked = text if tolerate is None else "\n".join(line for line in text.splitlines() if not tolerate.search(line))
+    if result.returncode != 0 or ERRORS.search(checked):
         raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}), see {log_path}")
     figures = {}
     for line in text.splitlines():
