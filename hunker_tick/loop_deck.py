@@ -1,0 +1,282 @@
+"""Closed-loop deck: the analog blocks, the logic in d_cosim and the stimulus around them."""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hunker_tick import cosim
+
+REFERENCE = 62.5e6
+PERIOD = 1 / REFERENCE
+RATIO = 16
+PRESET_CYCLES = 5
+REFERENCE_EDGE = 100e-12
+FINE_BITS = 10
+BAND_BITS = 5
+WORD_BITS = 32
+TRANSISTOR_BLOCKS = ("dco", "divider", "tdc", "characterizer")
+
+
+@dataclass
+class LoopSetup:
+    """Everything a loop deck depends on."""
+    vdd: float
+    band: int
+    preset_code: int
+    step_ratio: int
+    gain_inverse: int
+    reference_delay: float
+    stop: float
+    max_step: float = 20e-12
+    transistors: tuple = TRANSISTOR_BLOCKS
+    prologue: str = ""
+    spice_dir: Path = cosim.ROOT / "spice"
+    image: str = "loop_cosim.vvp"
+    table: str = "loop.txt"
+    ic: dict = field(default_factory=dict)
+    options: str = "method=trap klu"
+    title: str = "hunker_tick closed loop on transistors"
+    # behavioural stand-ins, used only by the development loop
+    f_mid: float = 1.0e9
+    gain: float = 0.3e9 / 1024
+    phase0: float = 0.0
+    tdc_step: float = 40e-12
+
+
+def bus(name, width):
+    return " ".join(f"{name}{k}" for k in range(width - 1, -1, -1))
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def logic_parameters(setup, sigma_delta=1, dither=1):
+    return {"PRESET_CODE": setup.preset_code, "STEP_RATIO": setup.step_ratio, "RATIO": RATIO,
+            "GAIN_INVERSE": setup.gain_inverse, "SIGMA_DELTA": sigma_delta, "DITHER": dither,
+            "PRESET_CYCLES": PRESET_CYCLES}
+
+
+def tie(name, values, supply="vdd"):
+    """A kit tie cell and the nodes that carry the given constant levels."""
+    line = f"x{name}_tie vss vss {supply} {supply} {name}_high {name}_low sky130_fd_sc_hd__conb_1"
+    return line, " ".join(f"{name}_high" if value else f"{name}_low" for value in values)
+
+
+def reference_section(setup):
+    width = PERIOD / 2 - REFERENCE_EDGE
+    return [
+        "* reference: pulse source behind 50 ohm and two kit inverters",
+        f"vref_source ref_source 0 pulse(0 {setup.vdd} {setup.reference_delay} {REFERENCE_EDGE} {REFERENCE_EDGE} {width} {PERIOD})",
+        "rref_source ref_source ref_drive 50",
+        "xref_inv ref_drive vss vss vdd_stimulus vdd_stimulus ref_b sky130_fd_sc_hd__inv_2",
+        "xref_buf ref_b vss vss vdd_stimulus vdd_stimulus ref sky130_fd_sc_hd__clkinv_4",
+        "cw_ref ref vss 20f $ 150 um of met2 to the TDC, the characterizer and the logic",
+    ]
+
+
+def logic_section(setup):
+    fine_d = bus("fine_d", FINE_BITS)
+    word_d = bus("word_d", WORD_BITS)
+    lines = [
+        "* logic in d_cosim, analog edges in at vdd/2",
+        f".model into_logic adc_bridge(in_low={setup.vdd / 2} in_high={setup.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model out_of_logic dac_bridge(out_low=0 out_high={setup.vdd} t_rise=100p t_fall=100p)",
+        f'.model loop_logic d_cosim simulation="{cosim.IVLNG}" sim_args=["{setup.image}"] delay=1e-12',
+    ]
+    if "tdc" in setup.transistors:
+        lines += [
+            f"ainto [ref div_clk {bus('tdc_word', WORD_BITS)}] [ref_d div_d {word_d}] into_logic",
+            f"alogic [ref_d div_d {word_d}] [{fine_d} dither_d1 dither_d0 {bus('quarter_d', 8)}] loop_logic",
+        ]
+    else:
+        lines += [
+            "ainto [ref div_clk] [ref_d div_d] into_logic",
+            f"alogic [ref_d div_d] [{fine_d} {bus('quarter_d', 8)}] loop_logic",
+        ]
+    lines += [
+        f"aout [{fine_d} {bus('quarter_d', 8)}] [{bus('fine_l', FINE_BITS)} {bus('quarter', 8)}] out_of_logic",
+        "* fine code through kit buffers, on the logic's own supply",
+    ]
+    for k in range(FINE_BITS):
+        lines.append(f"xfine_buf{k} fine_l{k} vss vss vdd_logic vdd_logic fine{k} sky130_fd_sc_hd__buf_2")
+    if "tdc" in setup.transistors:
+        lines.append("aout_dither [dither_d1 dither_d0] [dither_l1 dither_l0] out_of_logic")
+        for k in range(2):
+            lines.append(f"xdither_buf{k} dither_l{k} vss vss vdd_logic vdd_logic dither{k} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def dco_section(setup):
+    fine = bus("fine", FINE_BITS)
+    if "dco" in setup.transistors:
+        band_tie, band = tie("band", bits(setup.band, BAND_BITS))
+        return [
+            "* oscillator: fine DAC, ring, two restore stages, buffer into the serializer root",
+            band_tie,
+            f"xdac vdd vss ibias_p {fine} fine_i fine_dac",
+            f"xcore vdd vss ibias_p {band} fine_i ring dco_core",
+            "xrestore_clock vdd vss ring ring_clock dco_restore",
+            "xrestore_divider vdd vss ring dco_div dco_restore",
+            "xbuffer vdd vss ring_clock clk_out clk_buffer",
+            "cw_ring_clock ring_clock vss 5f $ 30 um of met1 from the restore stage to the buffer",
+            "cw_dco_div dco_div vss 10f $ 80 um of met2 from the restore stage to the divider",
+            "xserializer0 clk_out vss vss vdd_load vdd_load serializer0 sky130_fd_sc_hd__clkbuf_16",
+            "xserializer1 clk_out vss vss vdd_load vdd_load serializer1 sky130_fd_sc_hd__clkbuf_16",
+            "cw_serializer clk_out vss 100f $ serializer clock root wire",
+        ]
+    code = " + ".join(f"v(fine{k}) * {1 << k}" for k in range(FINE_BITS))
+    lines = [
+        "* behavioural DCO: phase integrator in cycles, square output through a kit inverter",
+        f"bcode code 0 v = ({code}) / {setup.vdd}",
+        f"bphase 0 phase i = ({setup.f_mid} + {setup.gain} * (v(code) - 512)) * 1e-9",
+        "cphase phase 0 1n",
+    ]
+    # Draw the ring's edges only for a divider on transistors, because they set the time step
+    if "divider" in setup.transistors:
+        lines += [
+            f"bring ring_b 0 v = {setup.vdd / 2} - {setup.vdd / 2} * tanh(sin(2 * pi * v(phase)) / 0.05)",
+            "xring_inv ring_b vss vss vdd vdd dco_div sky130_fd_sc_hd__clkinv_2",
+            "cw_dco_div dco_div vss 5f $ divider input wire",
+        ]
+    return lines
+
+
+def bias_section(setup):
+    if not {"dco", "characterizer"} & set(setup.transistors):
+        return []
+    return ["* bias reference", "xbias vdd vss ibias_n ibias_p bias_ref"]
+
+
+def divider_section(setup):
+    if "divider" in setup.transistors:
+        ratio_tie, ratio = tie("ratio", bits(RATIO, 5))
+        return [
+            "* divider at N = 16",
+            ratio_tie,
+            f"xdivider vdd vss dco_div {ratio} div_clk divider",
+        ]
+    return [
+        "* behavioural divider on the DCO phase",
+        f"bdivider div_raw 0 v = {setup.vdd / 2} + {setup.vdd / 2} * tanh(sin(2 * pi * v(phase) / {RATIO}) / 0.02)",
+        "xdiv_inv div_raw vss vss vdd vdd div_b sky130_fd_sc_hd__clkinv_2",
+        "xdiv_buf div_b vss vss vdd vdd div_clk sky130_fd_sc_hd__clkinv_2",
+    ]
+
+
+def tdc_section(setup):
+    if "tdc" not in setup.transistors:
+        return ["* behavioural TDC inside the logic model", "cw_div div_clk vss 5f $ TDC input estimate"]
+    return [
+        "* TDC, its word into the logic",
+        f"xtdc vdd vss ref div_clk dither1 dither0 {bus('tdc_word', WORD_BITS)} tdc",
+        "cw_div div_clk vss 10f $ 80 um of met2 from the divider to the TDC",
+    ]
+
+
+def characterizer_section(setup):
+    if "characterizer" not in setup.transistors:
+        return []
+    control_tie, controls = tie("control", [1, 0])
+    return [
+        "* characterizer running a reading: tap 32, no omission, integrator reset for the first 100 ns",
+        control_tie,
+        f"vreset_source reset_source 0 pwl(0 {setup.vdd} 100n {setup.vdd} 100.1n 0)",
+        "rreset_source reset_source reset_drive 1k",
+        "xreset_buf reset_drive vss vss vdd_stimulus vdd_stimulus int_reset sky130_fd_sc_hd__buf_1",
+        f"xcharacterizer vdd vss ibias_n ibias_p ref {controls} int_reset vref chr_bit characterizer",
+        "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1",
+    ]
+
+
+def includes(setup):
+    names = []
+    if "divider" in setup.transistors:
+        names += ["divider"]
+    if "tdc" in setup.transistors:
+        names += ["tdc"]
+    if "characterizer" in setup.transistors:
+        names += ["replica_line", "characterizer"]
+    return [f".include {setup.spice_dir / name}.spice" for name in names]
+
+
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
+
+
+def kit_cell_names(setup, texts=()):
+    """Kit standard cells that the deck, its included blocks and the given texts instantiate."""
+    sources = [build(setup)] + [path.read_text() for path in
+                                (Path(line.split(None, 1)[1]) for line in includes(setup))] + list(texts)
+    names = set()
+    for text in sources:
+        for line in text.splitlines():
+            if line.lstrip().lower().startswith("x"):
+                names.update(name.lower() for name in KIT_CELL.findall(line))
+    return sorted(names)
+
+
+def saved_vectors(setup):
+    vectors = ["v(ref)", "v(div_clk)"] + [f"v(fine{k})" for k in range(FINE_BITS)]
+    vectors += [f"v(quarter{k})" for k in range(8)] + ["i(vsupply)"]
+    if "dco" in setup.transistors:
+        vectors += ["v(clk_out)"]
+    return vectors
+
+
+def build(setup):
+    """The deck text."""
+    lines = [f"* {setup.title}", setup.prologue.rstrip()]
+    lines += includes(setup)
+    lines += [
+        "* supplies: the IP, the stimulus, the logic's output drivers and the serializer load",
+        f"vsupply vdd 0 {setup.vdd}",
+        "vground vss 0 0",
+        f"vstimulus vdd_stimulus 0 {setup.vdd}",
+        f"vlogic vdd_logic 0 {setup.vdd}",
+        f"vload vdd_load 0 {setup.vdd}",
+    ]
+    for section in (reference_section, logic_section, bias_section, dco_section, divider_section, tdc_section,
+                    characterizer_section):
+        lines += [""] + section(setup)
+    # Hold one ring node low through the operating point so that the ring starts, and hold the fine code at
+    # its preset there, because the logic's bridges drive their outputs only from the first time point
+    ic = dict(setup.ic)
+    if "dco" in setup.transistors:
+        ic["xcore.n1"] = 0
+    for k, level in enumerate(reversed(bits(setup.preset_code, FINE_BITS))):
+        ic[f"fine{k}"] = setup.vdd * level
+    if ic:
+        lines += ["", ".ic " + " ".join(f"v({node})={value}" for node, value in ic.items())]
+    vectors = saved_vectors(setup)
+    lines += [
+        "",
+        f".option {setup.options}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "* keep the default truncation tolerance, which XSPICE devices would lower to 1 for the whole circuit",
+        "set xtrtol=7",
+        "save " + " ".join(vectors),
+        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}",
+        "rusage all",
+        f"wrdata {setup.table} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# A rejected time point after the logic has taken an input edge: the shim cannot step back, and the edge
+# comes again at the repeated point, so the logic sees it once.
+TIME_REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$")
+
+
+def time_reversals(text):
+    return sum(1 for line in text.splitlines() if TIME_REVERSAL.match(line))
+
+
+def table_names(setup):
+    """Column names of the saved table after time."""
+    names = []
+    for vector in saved_vectors(setup):
+        names.append(vector[2:-1].replace("vsupply", "supply_current"))
+    return names
