@@ -6,8 +6,24 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CONFIG := signoff/hunker_tick.toml
+CORNER ?= tt
+JOBS ?= $(shell nproc)
 
-.PHONY: setup loop loop-behavioural test pytest signoff plots clean
+.PHONY: help setup loop bench loop-behavioural lock-plot dco-plot dac-step dac-dnl \
+	characterizer-128 characterizer-mismatch test pytest signoff clean
+
+# List the targets
+help:
+	@echo 'make loop                   closed loop on transistors at tt (the main job)'
+	@echo 'make test                   pytest suite and the whole signoff run (CI)'
+	@echo 'make bench BENCH=dco CORNER=ss_hot   one bench at one corner'
+	@echo 'make lock-plot              lock transient plot from the last tt loop run'
+	@echo 'make dco-plot               DCO tuning curves from the last tt dco run'
+	@echo 'make dac-step CORNER=tt     fine DAC step bench (phase hit at code steps)'
+	@echo 'make dac-dnl CORNER=tt      fine DAC linearity deck'
+	@echo 'make characterizer-128      characterizer with 128 frames a reading at ff_cold (hours)'
+	@echo 'make characterizer-mismatch characterizer at tt with +2% and -2% pump mismatch'
+	@echo 'make loop-behavioural       development loop on behavioural blocks'
 
 # Python environment
 setup: $(VENV)/.installed
@@ -21,6 +37,30 @@ $(VENV)/.installed: requirements.txt
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 
+# One bench at one corner
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Plots from the last runs
+lock-plot: setup
+	$(PYTHON) scripts/plot_lock.py build/loop/lock_tt.csv doc/img/lock_tt.png
+
+dco-plot: setup
+	$(PYTHON) scripts/plot_dco.py
+
+# Longer runs whose results are recorded in the block guides
+dac-step: setup
+	signoff sim benches/dev/dac_runs.toml dac_step --corner $(CORNER)
+
+dac-dnl: setup
+	signoff sim benches/dev/dac_runs.toml dac_dnl --corner $(CORNER)
+
+characterizer-128: setup
+	signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128
+
+characterizer-mismatch: setup
+	signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
+
 # Development loop with behavioural blocks
 loop-behavioural: setup
 	$(PYTHON) benches/dev/loop_behavioural.py
@@ -33,7 +73,7 @@ pytest: setup
 
 signoff: setup
 	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	set -o pipefail; signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass"; exit 1; }
 
 clean:

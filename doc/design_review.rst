@@ -49,3 +49,23 @@ Each row gives the failing case, its severity, the fix, and the test or run that
      - Costs margin
      - Budget restated. A first-order modulator on the fraction bits is allowed.
      - Jitter estimate by source at tt (model not built yet)
+   * - S1
+     - In lock the TDC step (about 40 ps) is far larger than the jitter (about 6 ps rms), so the quantiser is not linear. A decode with zero at mid-code leaves a 40 ps dead band in which the phase wanders (about 11.5 ps rms). A decode of ±half a step acts as a bang-bang detector with 2.7 times the normalised gain, beyond the 1.34 that the bandwidth window allows. A linear z-domain model passes the bandwidth and jitter rows all the same.
+     - Breaks jitter and tracking_bw_high in silicon while the model passes
+     - Two dither bits from an LFSR in the logic switch loads on the TDC's centring line, which delay the sampling edge by 0, 1/4, 2/4 and 3/4 of a step. The logic subtracts the dither in quarter steps. The bandwidth and jitter rows must come from a time-domain model with the real quantiser and the dither.
+     - TDC dither measured on the schematic at three corners (0.24 to 0.78 steps, TDC guide, Results); logic testbench checks the decode with every dither code; the time-domain model comes with the model (not built yet)
+   * - S2
+     - At zero phase error the divided and reference edges coincide. A synchroniser that samples the divided clock's Gray count on the rising reference edge sees the count move by 0 or 2 from a few picoseconds of jitter, and the filter takes a false full-scale error of 16 steps, which can set off the opposite false slip.
+     - Breaks lock in a routed chip
+     - The Gray count is sampled on the falling edge of ref_clk, half a period from the locked edge, and a slip overrides the TDC only when the TDC word is saturated.
+     - Logic testbench cases: a slip overrides a saturated word in either direction, an unsaturated word stands during a slip, a saturated word stands with one edge a cycle
+   * - S3
+     - A ratio written after reset does not restart the band search. After lock at N = 16 with the fine code within 10% of mid-range, as little as 12% of f remains above it, and N = 18 needs 12.5% more, so the fine code saturates and the loop never locks. N = 14 fails in the same way.
+     - Breaks lock after a ratio change
+     - Every ratio write clears lock and restarts the sequencer from the band search with the new ratio.
+     - Logic bench cases for 16 to 18, 16 to 14 and 14 to 18 (sequencer and registers not built yet)
+   * - S4
+     - The zero-stage tap presents only gate delays (about 150 ps). A 2% mismatch between charge and discharge current shifts each reading by about 320 ps, so with the unfavourable sign the tap-0 reading clips at 0 while V_cap runs away, and the tap difference comes out 13% low.
+     - Breaks dsm_reading with pump mismatch
+     - The replica line carries a fixed delay of about 1 ns ahead of both taps, which cancels in the difference and exceeds the worst pump offset.
+     - Replica tap delays on the schematic (tap 0 reads 947 ps to 1710 ps over the corners, TDC guide, Results). Characterizer runs at tt with the charge source 2% wider and 2% narrower (characterizer guide, Pump mismatch): no reading clips, and the errors are 0.01% and 0.28%

@@ -15,6 +15,17 @@ BAND_BITS = 5
 WORD_BITS = 32
 TRANSISTOR_BLOCKS = ("dco", "divider", "tdc", "characterizer")
 
+# Largest time step and options of every transistor run of the loop bench. The oscillator fixture,
+# the placement run and the loop deck share them, so the DCO runs at the same frequency in all three.
+# Device bypass is left off, because it makes the DCO's frequency depend on the rest of the deck.
+MAX_STEP = 30e-12
+OPTIONS = "method=trap klu reltol=2e-3"
+
+# Gate loads that the placement run puts in place of the TDC and the characterizer: the TDC's
+# input inverters and the clock pins of the characterizer's five kit flops, about 1.8 fF each
+REFERENCE_PINS = "11f"
+TDC_DIV_PIN = "1.8f"
+
 
 @dataclass
 class LoopSetup:
@@ -26,14 +37,14 @@ class LoopSetup:
     gain_inverse: int
     reference_delay: float
     stop: float
-    max_step: float = 20e-12
+    max_step: float = MAX_STEP
     transistors: tuple = TRANSISTOR_BLOCKS
     prologue: str = ""
     spice_dir: Path = cosim.ROOT / "spice"
     image: str = "loop_cosim.vvp"
     table: str = "loop.txt"
     ic: dict = field(default_factory=dict)
-    options: str = "method=trap klu"
+    options: str = OPTIONS
     title: str = "hunker_tick closed loop on transistors"
     # behavioural stand-ins, used only by the development loop
     f_mid: float = 1.0e9
@@ -77,10 +88,12 @@ def reference_section(setup):
 def logic_section(setup):
     fine_d = bus("fine_d", FINE_BITS)
     word_d = bus("word_d", WORD_BITS)
+    # Give the logic's outputs 0 V at the operating point, where their state is still unknown, because
+    # the default of 0.5 V starts every kit buffer behind a bridge halfway through its transition
     lines = [
         "* logic in d_cosim, analog edges in at vdd/2",
         f".model into_logic adc_bridge(in_low={setup.vdd / 2} in_high={setup.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model out_of_logic dac_bridge(out_low=0 out_high={setup.vdd} t_rise=100p t_fall=100p)",
+        f".model out_of_logic dac_bridge(out_low=0 out_high={setup.vdd} out_undef=0 t_rise=100p t_fall=100p)",
         f'.model loop_logic d_cosim simulation="{cosim.IVLNG}" sim_args=["{setup.image}"] delay=1e-12',
     ]
     if "tdc" in setup.transistors:
@@ -202,10 +215,24 @@ def includes(setup):
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
 
 
+class MissingBlock(cosim.CosimError):
+    pass
+
+
+def included_texts(setup):
+    """Text of every block file that the deck includes."""
+    texts = []
+    for line in includes(setup):
+        path = Path(line.split(None, 1)[1])
+        if not path.is_file():
+            raise MissingBlock(f"the loop deck includes {path.name}, which is not in {path.parent}")
+        texts.append(path.read_text())
+    return texts
+
+
 def kit_cell_names(setup, texts=()):
     """Kit standard cells that the deck, its included blocks and the given texts instantiate."""
-    sources = [build(setup)] + [path.read_text() for path in
-                                (Path(line.split(None, 1)[1]) for line in includes(setup))] + list(texts)
+    sources = [build(setup)] + included_texts(setup) + list(texts)
     names = set()
     for text in sources:
         for line in text.splitlines():
@@ -259,6 +286,51 @@ def build(setup):
         f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}",
         "rusage all",
         f"wrdata {setup.table} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def placement_deck(setup):
+    """Oscillator and divider at the preset code without the logic, the TDC or the characterizer.
+
+    Until the first filtered sample the loop is open and these blocks alone set the divided edges,
+    so this short run places the phase error of the whole deck.
+    """
+    fine_tie, fine = tie("fine", bits(setup.preset_code, FINE_BITS), supply="vdd_logic")
+    fine_nodes = fine.split()
+    lines = [f"* {setup.title}: divided edges at the preset", setup.prologue.rstrip()]
+    lines += [f".include {setup.spice_dir / 'divider'}.spice"]
+    lines += [
+        "* supplies as in the loop deck",
+        f"vsupply vdd 0 {setup.vdd}",
+        "vground vss 0 0",
+        f"vstimulus vdd_stimulus 0 {setup.vdd}",
+        f"vlogic vdd_logic 0 {setup.vdd}",
+        f"vload vdd_load 0 {setup.vdd}",
+        "",
+    ] + reference_section(setup) + [
+        f"cload_ref ref vss {REFERENCE_PINS} $ TDC input and the characterizer's flop clocks",
+        "",
+        "* preset code through the loop's kit buffers",
+        fine_tie,
+    ]
+    for k in range(FINE_BITS):
+        lines.append(f"xfine_buf{k} {fine_nodes[FINE_BITS - 1 - k]} vss vss vdd_logic vdd_logic fine{k} "
+                     "sky130_fd_sc_hd__buf_2")
+    lines += [""] + bias_section(setup) + [""] + dco_section(setup) + [""] + divider_section(setup) + [
+        "cw_div div_clk vss 10f $ 80 um of met2 from the divider to the TDC",
+        f"cload_div div_clk vss {TDC_DIV_PIN} $ TDC input",
+        "",
+        ".ic v(xcore.n1)=0",
+        f".option {setup.options}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref) v(div_clk)",
+        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}",
+        f"wrdata {setup.table} v(ref) v(div_clk)",
         ".endc",
         ".end",
     ]

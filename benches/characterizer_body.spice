@@ -1,0 +1,238 @@
+* characterizer bench body
+
+.include ../spice/replica_line.spice
+.include ../spice/characterizer.spice
+
+* reference period and first rising edge
+.param tref=16n
+.param tfirst=8n
+
+* reset frames after power-up and between readings
+.param lead=10
+.param rest=3
+
+* timestep comb
+.param comb_spacing=80p
+.param comb_window=7n
+
+* Release edges of the readings, in reference periods: tap 0, tap 32, and tap 0 with
+* omissions at two settings. A reading is a lead-in frame and `frames` counted frames.
+.param span={4*frames + 4 + 4*rest}
+.param r0={4*lead}
+.param r1={r0 + span}
+.param r2={r1 + span}
+.param r3={r2 + span}
+.param tstop={tfirst + (r3 + span)*tref}
+
+* supplies, the characterizer on its own source
+vsupply vdd 0 {vdd}
+vcharacterizer vdd_chr 0 {vdd}
+vground vss 0 0
+
+* Timing for the control section, which cannot read parameters, carried as the corners of a
+* PWL that drives nothing
+vsettings settings 0 pwl(0 {tref} 1 {tfirst} 2 {frames} 3 {comb_spacing} 4 {comb_window} 5 {r0} 6 {span})
+rsettings settings 0 1meg
+
+* Timestep comb, filled in by the control section. The replica line reads up to 14% slow
+* when ngspice steps across its edges in 50 ps or more, so breakpoints every comb_spacing
+* are placed over the rising edges of S1 and S0, through the line to the pump switches,
+* over their falling edge, where both pump pulses end, and over the comparator's decision,
+* which coarse steps can turn. At 80 ps the 32 stages read 0.8% slower than with 5 ps
+* steps throughout.
+vcomb comb 0 pwl(0 0 {tfirst + r0*tref} 0 {tfirst + (r0 + span)*tref} 0) r={tfirst + r0*tref}
+rcomb comb 0 1meg
+
+* reference clock, 100 ps edges through 50 Ohm into a kit clock buffer
+vclock clock_source 0 pulse(0 {vdd} {tfirst} 100p 100p {tref/2 - 100p} {tref})
+rclock clock_source clock_pad 50
+xref_buffer clock_pad vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
+
+* bias
+xbias vdd vss ibias_n ibias_p bias_ref
+
+* Control inputs, moved 0.5 ns after a rising edge as the logic's flops would.
+* int_reset rises with the CK edge that ends a reading and falls `rest` frames later.
+vreset_source reset_source 0 pwl(
++ 0 {vdd}
++ {tfirst + r0*tref + 0.5n} {vdd} {tfirst + r0*tref + 0.6n} 0
++ {tfirst + (r1 - 4*rest)*tref + 0.5n} 0 {tfirst + (r1 - 4*rest)*tref + 0.6n} {vdd}
++ {tfirst + r1*tref + 0.5n} {vdd} {tfirst + r1*tref + 0.6n} 0
++ {tfirst + (r2 - 4*rest)*tref + 0.5n} 0 {tfirst + (r2 - 4*rest)*tref + 0.6n} {vdd}
++ {tfirst + r2*tref + 0.5n} {vdd} {tfirst + r2*tref + 0.6n} 0
++ {tfirst + (r3 - 4*rest)*tref + 0.5n} 0 {tfirst + (r3 - 4*rest)*tref + 0.6n} {vdd}
++ {tfirst + r3*tref + 0.5n} {vdd} {tfirst + r3*tref + 0.6n} 0
++ {tfirst + (r3 + span - 4*rest)*tref + 0.5n} 0 {tfirst + (r3 + span - 4*rest)*tref + 0.6n} {vdd})
+xreset_buffer reset_source vss vss vdd vdd int_reset sky130_fd_sc_hd__buf_1
+
+* tap 32 for the second reading, changed while int_reset holds
+vtap_source tap_source 0 pwl(
++ 0 0
++ {tfirst + (r1 - 2*rest)*tref + 0.5n} 0 {tfirst + (r1 - 2*rest)*tref + 0.6n} {vdd}
++ {tfirst + (r2 - 2*rest)*tref + 0.5n} {vdd} {tfirst + (r2 - 2*rest)*tref + 0.6n} 0)
+xtap_buffer tap_source vss vss vdd vdd tap sky130_fd_sc_hd__buf_1
+
+* Omission requests for frames 1, 9, 17 and so on (third reading) and 1, 3, 5 and so on
+* (fourth reading). A request for frame j is held from edge 4j-2 to 4j+2 after release,
+* around the falling edge at 4j+0.5 where the characterizer registers it.
+* A request only takes effect in a frame that selects S0, so a setting can lose requests.
+* On the ideal loop, in 16 frames, one in two still gives 3 omissions or more and one in
+* eight 2 at most, for tap-0 readings up to 0.25, so the two settings never coincide.
+vone_in_eight one_in_eight 0 pulse(0 {vdd} {tfirst + (r2 + 2)*tref + 0.5n} 100p 100p {4*tref - 100p} {32*tref})
+vone_in_two one_in_two 0 pulse(0 {vdd} {tfirst + (r3 + 2)*tref + 0.5n} 100p 100p {4*tref - 100p} {8*tref})
+vwindow_eight window_eight 0 pulse(0 {vdd} {tfirst + (r2 + 1)*tref + 0.5n} 100p 100p {(4*frames + 2)*tref} {4*tstop})
+vwindow_two window_two 0 pulse(0 {vdd} {tfirst + (r3 + 1)*tref + 0.5n} 100p 100p {(4*frames + 2)*tref} {4*tstop})
+xomit_gate one_in_eight window_eight one_in_two window_two vss vss vdd vdd omit_request sky130_fd_sc_hd__a22o_1
+xomit_buffer omit_request vss vss vdd vdd cal_omit sky130_fd_sc_hd__buf_1
+
+* device under test
+xchr vdd_chr vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer pump_skew={pump_mismatch}
+
+* C_int starts empty, as after power-up, so the first int_reset must charge it to vref
+.ic v(xchr.cap)=0
+
+* the logic's capture flop on chr_bit
+xcapture ref chr_bit vss vss vdd vdd chr_captured sky130_fd_sc_hd__dfxtp_1
+
+* Keep only the nets that the control section reads. A 128-frame run with every node saved
+* does not fit in memory.
+.save v(vdd) v(vref) v(int_reset) v(cal_omit) v(chr_bit) i(vcharacterizer)
+.save v(xchr.cap) v(xchr.q1_b) v(xchr.line_in) v(xchr.line_out)
+
+.tran 4n {tstop}
+
+.control
+set num_threads=1
+option klu
+
+* Build the comb over the frames of one reading, comb_window after the rising edges of S1
+* and S0, 1.6 ns after their falling edge and 1.6 ns after CK, where the comparator decides.
+* The PWL repeats it for every reading and leaves the reset frames coarse.
+let settings = @vsettings[pwl]
+let tref = settings[1]
+let tfirst = settings[3]
+let frames = settings[5]
+let spacing = settings[7]
+let long = floor(settings[9]/spacing)
+let short = floor(1.6n/spacing)
+let start = tfirst + settings[11]*tref
+let teeth = (frames + 1)*(2*long + 2*short)
+let points = vector(2*teeth + 6)
+let points[2] = start
+let points[2*teeth + 4] = start + settings[13]*tref
+let k = 4
+let j = 0
+while j le frames
+  let e = 1
+  while e le 4
+    let count = long*(e lt 3) + short*(e gt 2)
+    let tooth = 0
+    while tooth lt count
+      let points[k] = start + (4*j + e)*tref + tooth*spacing
+      let points[k + 1] = 1m*(tooth - 2*floor(tooth/2))
+      let k = k + 2
+      let tooth = tooth + 1
+    end
+    let e = e + 1
+  end
+  let j = j + 1
+end
+alter @vcomb[pwl] = points
+run
+rusage everything
+
+* Sample each frame at its CK edge. C_int and vref are taken 2 ns before the edge, while the
+* pump is idle, the omission request at the falling edge that registers it, and the bit
+* after it is registered.
+let vmid = v(vdd)[0]/2
+let settings = @vsettings[pwl]
+let frames = settings[5]
+let count = 4*(frames + 1)
+let reading = vector(count)
+let frame = vector(count)
+let clock = vector(count)
+let capacitor = vector(count)
+let reference = vector(count)
+let bit = vector(count)
+let request = vector(count)
+let delay = vector(2*frames)
+let excursion = vector(4)
+let current = vector(4)
+let deviation = abs(v(xchr.cap) - v(vref))
+let row = 0
+let i = 0
+while i lt 4
+  let edge = i + 1
+  let release = -1
+  let finish = -1
+  meas tran release when v(int_reset)=$&vmid fall=$&edge
+  meas tran finish when v(int_reset)=$&vmid rise=$&edge
+  let peak = -1
+  let supply = 1
+  meas tran peak max deviation from=$&release to=$&finish
+  meas tran supply avg i(vcharacterizer) from=$&release to=$&finish
+  let excursion[i] = peak
+  let current[i] = -supply
+  let n = 0
+  while n le frames
+    let rise = n + 1
+    let ck = -1
+    meas tran ck when v(xchr.q1_b)=$&vmid rise=$&rise td=$&release
+    let before = ck - 2n
+    let registered = ck + 8n
+    let settled = ck + 24n
+    let vc = -1
+    let vr = -1
+    let vb = -1
+    let vo = -1
+    meas tran vc find v(xchr.cap) at=$&before
+    meas tran vr find v(vref) at=$&before
+    meas tran vb find v(chr_bit) at=$&settled
+    meas tran vo find v(cal_omit) at=$&registered
+    let reading[row] = i
+    let frame[row] = n
+    let clock[row] = ck
+    let capacitor[row] = vc
+    let reference[row] = vr
+    let bit[row] = vb/(2*vmid)
+    let request[row] = vo/(2*vmid)
+    * time the line directly in the two tap readings
+    if i lt 2
+      if n gt 0
+        let line_in = -1
+        let line_out = -1
+        meas tran line_in when v(xchr.line_in)=$&vmid rise=1 td=$&last
+        meas tran line_out when v(xchr.line_out)=$&vmid rise=1 td=$&line_in
+        let delay[i*frames + n - 1] = line_out - line_in
+      end
+    end
+    let last = ck
+    let row = row + 1
+    let n = n + 1
+  end
+  let i = i + 1
+end
+
+* write the records for the post script
+setplot new
+let row = vector(tran1.count)
+let reading = tran1.reading
+let frame = tran1.frame
+let clock = tran1.clock
+let capacitor = tran1.capacitor
+let reference = tran1.reference
+let bit = tran1.bit
+let request = tran1.request
+set wr_singlescale
+set wr_vecnames
+wrdata characterizer_frames.txt reading frame clock capacitor reference bit request
+setplot new
+let index = vector(2*tran1.frames)
+let delay = tran1.delay
+wrdata characterizer_direct.txt delay
+setplot new
+let index = vector(4)
+let excursion = tran1.excursion
+let current = tran1.current
+wrdata characterizer_readings.txt excursion current
+.endc

@@ -1,0 +1,132 @@
+# Characterizer
+
+The characterizer measures the delay of 32 stages of the TDC line as a fraction of the reference period, so that the logic can normalise the loop gain. It wraps a replica of the line in a first-order delta-sigma loop ("An On-Chip Self-Characterization of a Digital-to-Time Converter by Embedding it in a First-Order ΔΣ Loop", sections II to IV). The fraction of ones in the comparator's bit stream is the delay of the replica over T_ref, and the difference of the readings at tap 32 and tap 0 is the 32 stages.
+
+## Design
+
+A Johnson counter of two kit flip-flops, clocked by ref, divides each frame of four reference periods into S1 (high for two periods), S0 (high for the second of them) and CK (the inverse of S1, one period later). S0 always drives the charge side of the pump. The discharge side is driven by S1 or by S0, chosen by the registered comparator bit, delayed by the replica line and cut by an AND gate with S1, so that the discharge pulse ends with S1. A frame that follows a 0 therefore adds I Δ to C_int, and one that follows a 1 removes I (T_ref − Δ), where Δ is the delay from the mux to the pump. The loop holds C_int near vref, so the mean of the bits is Δ / T_ref.
+
+The blocks are these:
+
+| Block | File | Design point |
+|---|---|---|
+| characterizer | spice/characterizer.spice | Counter, registers, mux, AND gate and pump drive, all kit cells, and the blocks below |
+| replica_line | spice/replica_line.spice | Same stages and loads as the TDC line, taps at 0 and 32 stages behind a fixed delay of about 1.3 ns |
+| charge_pump | spice/charge_pump.spice | 25 µA charge and discharge, both copied from one 10 µA unit of ibias_n, each steered to the output or to the opposite rail |
+| integrator | spice/integrator.spice | C_int of 8 pF (four 31.5 µm squares of cap_mim_m3_1), a transmission gate that resets it to vref, and vref = vdd/2 from two 20 kΩ res_high_po with 2 pF of decoupling |
+| comparator | spice/comparator.spice | Double-tail dynamic comparator: clocked preamplifier, latch held low until the preamplifier releases it, output buffer |
+
+The step of C_int for one count is I T_ref / C_int, 50 mV at tt. C_int stays within about 50 mV of vref at tt.
+
+S1 passes through the same two gates as S0 (an and2 and an and2b) before the mux, so that their rising edges reach the line one reference period apart. That period is the unit of every count.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5% |
+| ibias_n | input | NMOS mirror line of bias_ref. The pump takes one unit (10 µA) |
+| ibias_p | input | Not used. It is kept for the common bias interface |
+| ref | input | 62.5 MHz reference, from a kit cell |
+| tap | input | 0 selects tap 0, 1 selects tap 32. Change it only while int_reset is high |
+| cal_omit | input | Omission request for the next frame (see Calibration) |
+| int_reset | input | High stops the counter, clears chr_bit and resets C_int to vref |
+| vref | output | Comparator reference and reset level, for observation only |
+| chr_bit | output | Registered comparator bit |
+
+Every input must be driven by a kit standard cell. The subcircuit parameter pump_skew (default 0) widens the pump's charge source by that fraction, for deliberate mismatch runs only.
+
+## Timing
+
+int_reset is taken on the falling edge of ref that follows its change, so the logic can drive it from its own flops on a rising edge. Count reference edges from the rising edge r at which the logic lowers int_reset. Frame j (j = 0, 1, 2 and so on) then runs as follows:
+
+| Event | Reference edge |
+|---|---|
+| S1 rises | r + 4j + 1 |
+| S0 rises | r + 4j + 2 |
+| S1 and S0 fall | r + 4j + 3 |
+| CK rises, the comparator decides bit s_j | r + 4j + 4 |
+| chr_bit takes s_j, cal_omit is registered for frame j + 1 | falling edge r + 4j + 4.5 |
+| CK falls | r + 4j + 6 |
+
+chr_bit holds s_j from the falling edge r + 4j + 4.5 to r + 4j + 8.5, so the logic may take it on any rising edge from r + 4j + 5 to r + 4j + 8. A reading of K frames counts s_0 to s_(K−1). Frame 0 starts at vref with chr_bit cleared.
+
+Hold int_reset high for at least 12 reference periods (3 frames) between readings and 40 (10 frames) after power-up, when C_int starts empty, as the bench does. The reset settles C_int to vref with a time constant of about 100 ns. A reading that starts a few millivolts from vref loses a fraction of a count, which is 0.003% of an 8192-frame reading.
+
+## Calibration
+
+A high value of cal_omit, as the logic drives it after rising edge r + 4f, removes the S0 pulse of frame f from the discharge path. It takes effect only if frame f selects S0, that is if s_(f−1) = 0. The logic learns s_(f−1) on rising edge r + 4f + 1, one period after it had to choose. To omit N of every M + N S0 pulses, keep a count of omissions owed, add N to it every M + N frames, drive cal_omit high while it is above zero, and take one off each time an omission took effect. The known fraction ω of a reading is the number of omissions that took effect over K.
+
+An omitted pulse adds T_ref − Δ0 to the frame, where Δ0 is the delay at tap 0, because the replica stays in the path. A reading y (ones over K) therefore follows
+
+y = c + Δ0/T_ref + ω (1 − Δ0/T_ref) at tap 0, and y = c + Δ/T_ref at either tap with ω = 0,
+
+where c is the pump's excess charge in a frame as a share of one count. Two settings give the line y = a + b ω, and from it the offset c = a + b − 1 and the fixed delay Δ0/T_ref = 1 − b. The 32 stages are (y32 − c) − (y0 − c). The offset leaves the difference, and the reference period is the unit exactly, because a count and a delay are both discharge times of the same current. The slope must not be used as a gain, because it would read the line about 11% high at tt (see the failure note on the calibration slope). The calibration serves to find c, which sets how close a zero-stage reading comes to 0, and to check the loop: cal_gain = b / (1 − (y0 − c)) is 1 when the tap-0 reading lies on the calibration line.
+
+hunker_tick/dsm.py holds this arithmetic (calibrate, line_fraction, calibration_gain) with the count extraction.
+
+## Bench
+
+benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's even in 16 frames (see the failure note on coinciding calibration settings). The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
+
+The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edges of S1 and S0, over their falling edge and over the comparator's decision, and lets the step grow to 4 ns elsewhere.
+
+CI runs 16 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 14 s to 17 s of CPU time here, so four readings of 128 frames would take 2 to 2.5 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. With the residue, a reading is exact to the charge on C_int, so its length does not set its accuracy. One 128-frame run at ff_cold checks this (see Results).
+
+The reference figure is the delay from the replica's input to its output, measured on every frame of the two tap readings in the same run and averaged. The bench writes characterizer_frames.txt, characterizer_direct.txt and characterizer_readings.txt into its run folder, and benches/characterizer_post.py turns them into these figures:
+
+| Figure | Meaning |
+|---|---|
+| reading_error_pct | magnitude of (reading_ps − direct_ps) over direct_ps, in % (the specification's dsm_reading) |
+| reading_ps | delta-sigma reading of the 32 stages after calibration |
+| direct_ps | 32 stages measured directly on the line |
+| cal_gain | calibration check, 1 when the tap-0 reading lies on the calibration line |
+| cal_offset | c, in % of a count |
+| vcap_excursion_mv | largest distance of C_int from vref during a reading |
+| step_mv | I T_ref / C_int |
+| tap0_fraction | tap-0 reading, before the offset is removed |
+| clipped_readings | readings whose value left 0 to 1, that is whose bits stuck while C_int ran away |
+| supply_ua | mean current of the characterizer from vdd during the readings |
+| cpu_s | analysis time of the ngspice run, from its log |
+
+### Long and mismatch runs
+
+benches/characterizer_runs.toml adds three benches that CI does not run. They share the body and differ only in their two parameters. Run them from the project's root:
+
+    signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128
+    signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
+
+characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% wider or 2% narrower than the sink (pump_mismatch = ±0.02). Note that `--at` cannot set these parameters, because the deck's own definition comes later and wins (see the failure note on parameter order).
+
+## Results
+
+Every figure below comes from a transient of the schematic (kit devices, kit cells and wire estimates, no layout) through `signoff sim signoff/hunker_tick.toml characterizer --corner CORNER`, with 16 frames a reading. The 32 stages are compared with the specification's dsm_reading row (at most 5%).
+
+| Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | supply_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1332.2 | 1333.8 | 0.12 | −1.24 | 1.0000 | 48.7 | 49.8 | 159.4 | 973 |
+| ss_hot | 1713.8 | 1736.2 | 1.29 | −1.01 | 0.9997 | 40.1 | 40.3 | 145.6 | 948 |
+| ff_cold | 1053.9 | 1057.2 | 0.31 | −1.60 | 1.0000 | 63.1 | 64.1 | 179.9 | 1174 |
+
+The 32 stages are 41.7 ps a stage at tt, 54.3 ps at ss_hot and 33.0 ps at ff_cold. No reading clipped. C_int stays within one count step of vref, which is at most 64 mV. One corner takes 16 to 20 minutes of one core, and CI allows the bench 60 minutes because every bench runs at once there.
+
+The characterizer draws 146 µA to 180 µA from vdd while it reads, 0.29 mW at tt. That is the vref divider (45 µA), the pump's two 25 µA sources, which run all the time and are only steered, its mirror branches and the switching of the kit cells and the replica line. bias_ref is not included.
+
+### Error at ss_hot
+
+At ss_hot the reading is 1.3% short. A waveform run of the first two readings at ss_hot traced it to the discharge source's turn-on. Each discharge pulse starts with a charge deficit while nsnk moves from its idle level to its conducting level, and that deficit is 1.0 fC when the pulse starts 2.2 ns after the S0 edge (tap 0) but 0.6 fC when it starts 3.9 ns after it (tap 32). The difference, 0.4 fC against 39 fC for the 32 stages, is the error. An earlier run with 20 ps steps throughout (three frames a reading) read about 1% short as well, so the time steps are not the cause. A pump whose idle nodes are held at the output voltage is expected to remove it. It is left as it is because the row has a margin of 3.7 points.
+
+### Pump mismatch
+
+A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames), with the charge source 2% wider or 2% narrower.
+
+| Run | tap0_fraction | cal_offset (%) | reading_error_pct | clipped_readings | cpu_s |
+|---|---|---|---|---|---|
+| pump_mismatch = +0.02 | 0.1069 | +0.57 | 0.01 | 0 | 994 |
+| pump_mismatch = −0.02 | 0.0700 | −2.89 | 0.28 | 0 | 1098 |
+
+Neither run clips, and C_int stays within one count step of vref in both. The calibration offset follows the mismatch (+1.8 and −1.7 points from the nominal −1.24%), and the tap-0 reading moves with it, from 0.089 to 0.107 and 0.070. The tap-0 reading falls by about 0.0095 for each percent of mismatch of the unfavourable sign, so it would reach 0 only at a mismatch of about 9% at tt and 6% at ff_cold, where it starts lowest (0.060).
+
+### 128 frames
+
+characterizer_128 repeats the ff_cold run with 128 frames a reading to show that the residue makes the 16-frame figures independent of the reading's length. ff_cold is the corner with the fewest counts in the 32 stages. It takes about 2.5 hours of one core (`make characterizer-128`). No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and two later runs were stopped after 56 and 46 minutes of CPU, so the 16-frame figures stand without this check.

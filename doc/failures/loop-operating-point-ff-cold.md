@@ -1,0 +1,32 @@
+# Loop deck without an operating point at ff_cold
+
+## Symptom
+
+The loop run at ff_cold stops before its first time point. ngspice tries dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point in turn, fails in each, and spends about 280 s of CPU doing so. The bench then exits non-zero, and the rows of this corner print no figure. The same deck converges at tt and ss_hot by dynamic gmin stepping. The oscillator fixture, the placement run (oscillator and divider) and the TDC transfer deck all converge at ff_cold.
+
+## Cause
+
+The operating point of the whole deck has no margin at ff_cold, and no single block accounts for it. These operating points of the transient were run on the ff_cold deck, with reltol 2e-3 unless stated:
+
+| Deck | Operating point | CPU |
+|---|---|---|
+| the loop deck as the bench writes it | failed | 282 s |
+| with the logic's bridges at 0.5 V for an unknown state (the first run) | failed | 270 s |
+| with the default reltol | failed | |
+| with itl1=500, or with gmin=1e-10 | gmin and source stepping failed | |
+| with the characterizer's reset flop replaced by a buffer (scratch copy) | gmin and source stepping failed | |
+| with each fine-code bridge giving its preset level for an unknown state, with and without the fine-code initial condition | failed | 263 s |
+| transient operating point alone, 50 ps steps | the first solve converges, the second one, after the logic's first outputs, fails | 205 s |
+| without the initial condition on the ring node | converged by true gmin stepping | 157 s |
+| without the characterizer | converged by true gmin stepping | 70 s |
+| without the TDC | converged by true gmin stepping | 56 s |
+
+The one block that is hard on its own is the divider. Its TSPC cells hold nodes that no device drives while the clock stands still, so their DC level is set only by leakage and gmin. The divider alone, with its input held at either level, does not converge by the direct method at any corner, and at ff_cold dynamic gmin stepping fails on it too (true gmin stepping gets there in 953 and 2179 iterations). The sense flops of the TDC and the replica line carry nodesets, but the characterizer's input flop (int_reset retimed on ref) has no reset, so it stands in a metastable state at the operating point. The initial condition that starts the ring holds one ring node at 0 V against the stage that drives it.
+
+A start without an operating point (`uic`, every node from 0 V) was tried as well. It runs, but the bias reference and the ring take over 100 ns to settle (the first clock edge comes at 60 ns), which is longer than the five preset cycles.
+
+## Fix
+
+The bench does not reach the operating point at ff_cold yet, so the rows lock_corners and clock_duty stay open at that corner. The deck now gives the logic's outputs 0 V for an unknown state, so no kit buffer behind a bridge starts halfway through its transition, but that alone does not converge.
+
+The most promising fix lies in the divider. A `.nodeset` in the TSPC cell for one consistent state of its flops, as the sense flop has for its latch, would let the direct method or dynamic gmin stepping converge on it and give the whole deck margin again. An asynchronous set of the characterizer's reset flop from int_reset (the usual reset synchroniser, with the release still on the falling edge of ref) would remove its metastable state as well, although that alone did not make the deck converge.
