@@ -44,7 +44,7 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 | `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner (about 35 minutes of one core) |
 | `make test` | Creates the Python environment, runs the pytest suite and then `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
-`.ci/run` installs what it uses (apt and pip packages) and calls `make test`, logging its wall time.
+`.ci/run` installs what it uses (apt and pip packages) and calls `make test`, logging its wall time. On a clean clone with 8 cores the whole run took 47 minutes and ended SIGNOFF OPEN, with the loop bench at tt and ss_hot as the longest jobs (about 31 minutes of one core each).
 
 Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`).
 
