@@ -83,7 +83,8 @@ cw_ncas ncas vss 30f
 * Switch driver rail
 * The switch gates swing from vss to vh, a threshold under vdd, to keep the conducting switch
 * saturated and to halve the charge its gate edge couples into sum.
-* xmn_nvh and xmn_vh: eight bias units, 80 uA, so the rail holds while 21 drivers switch at once
+* xmp_nvh, xmn_nvh: one bias unit into a unit diode
+* xmn_vh: eight units, 80 uA, so the rail holds while 21 drivers switch at once
 xmp_nvh nvh ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_nvh nvh nvh vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_vh vh nvh vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
