@@ -1,8 +1,7 @@
 characterizer bench
 
-* frames a reading, pump skew
+* frames a reading
 .param frames=16
-.param pump_mismatch=0
 
 .include characterizer_body.spice
 

@@ -1,8 +1,7 @@
 characterizer bench, 128 frames a reading
 
-* frames a reading, pump skew
+* frames a reading
 .param frames=128
-.param pump_mismatch=0
 
 .include characterizer_body.spice
 

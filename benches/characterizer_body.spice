@@ -86,7 +86,7 @@ xomit_gate one_in_eight window_eight one_in_two window_two vss vss vdd vdd omit_
 xomit_buffer omit_request vss vss vdd vdd cal_omit sky130_fd_sc_hd__buf_1
 
 * device under test
-xchr vdd_chr vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer pump_skew={pump_mismatch}
+xchr vdd_chr vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer
 
 * C_int starts empty, as after power-up, so the first int_reset must charge it to vref
 .ic v(xchr.cap)=0

@@ -1,13 +1,15 @@
 * characterizer: delta-sigma loop around the replica line
-.subckt characterizer vdd vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit pump_skew=0
+.subckt characterizer vdd vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit
 
 * tie cell
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
-* retime int_reset to the falling edge of ref
-* The logic moves int_reset on a rising edge. Taking it on the falling edge keeps the
-* release of the counter reset half a period away from the counter's clock.
-xsync ref int_reset high vss vss vdd vdd reset sky130_fd_sc_hd__dfrtn_1
+* synchronise int_reset, set at once, released on the falling edge of ref
+* The logic moves int_reset on a rising edge. Releasing on the falling edge keeps the
+* release of the counter reset half a period away from the counter's clock. The set also
+* gives the flop a defined state at the operating point.
+xset_b int_reset vss vss vdd vdd set_b sky130_fd_sc_hd__inv_1
+xsync ref low high set_b vss vss vdd vdd reset reset_unused sky130_fd_sc_hd__dfbbn_1
 xreset_b reset vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_2
 
 * Johnson counter, S0 S1 and CK
@@ -44,7 +46,7 @@ xdn_n sd vss vss vdd vdd dn_n sky130_fd_sc_hd__buf_1
 xdn_p sd vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_1
 
 * pump, integrator and comparator
-xpump vdd vss ibias_n up_p up_n dn_p dn_n cap charge_pump skew={pump_skew}
+xpump vdd vss ibias_n up_p up_n dn_p dn_n cap charge_pump
 xintegrator vdd vss reset reset_b cap vref integrator
 xcompare vdd vss q1_b cap vref compare comparator
 .ends characterizer

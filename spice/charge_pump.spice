@@ -1,5 +1,5 @@
 * charge_pump: current-steering pump
-.subckt charge_pump vdd vss ibias up_p up_n dn_p dn_n out skew=0
+.subckt charge_pump vdd vss ibias up_p up_n dn_p dn_n out
 
 * reference branch
 * mn_ref: unit mirror device, copies 10 uA from the bias line
@@ -12,8 +12,8 @@ xmp_copy ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32
 xmn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * charge and discharge sources
-* mp_source: five units, 25 uA. skew widens it for deliberate mismatch runs and is 0 otherwise.
-xmp_source psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w={8*(1 + skew)} l=2 m=5 ad={2.32*(1 + skew)} as={2.32*(1 + skew)} pd={16.58 + 16*skew} ps={16.58 + 16*skew}
+* mp_source: five units, 25 uA
+xmp_source psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mn_sink: five units, 25 uA
 xmn_sink nsnk ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
