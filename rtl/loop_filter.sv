@@ -1,7 +1,14 @@
 // PI loop filter
 `timescale 1ns / 1ps
 
-module loop_filter (
+module loop_filter #(
+    parameter int RESET_STEP  = 0,
+    parameter int RESET_RATIO = 0,
+    parameter int RESET_GAIN  = 0,
+    parameter int RESET_PROP  = 0,
+    parameter int RESET_INT   = 0,
+    parameter int RESET_CODE  = 512
+) (
     input  logic               ref_clk,
     input  logic               rst_n,
     input  logic               enable,
@@ -16,54 +23,67 @@ module loop_filter (
     input  logic signed [7:0]  error_quarter,
     output logic [9:0]         fine_code,
     output logic [23:0]        prop_scale,
-    output logic [23:0]        int_scale
+    output logic [23:0]        int_scale,
+    output logic               normalised
 );
 
     localparam int FRACTION = 20;
     localparam logic signed [35:0] CODE_MAX = (36'sd1024 <<< FRACTION) - 36'sd1;
     localparam logic signed [35:0] HALF = 36'sd1 <<< (FRACTION - 1);
 
+    // Reset state of the normalisation pipeline, consistent with the reset inputs
+    localparam logic [68:0]  HELD_RESET = {16'(RESET_STEP), 5'(RESET_RATIO), 16'(RESET_GAIN), 16'(RESET_PROP), 16'(RESET_INT)};
+    localparam logic [20:0]  STEP_UI_RESET = 21'(RESET_STEP) * 21'(RESET_RATIO);
+    localparam logic [36:0]  CODES_RESET = 37'(STEP_UI_RESET) * 37'(RESET_GAIN);
+    localparam logic [42:0]  PROP_PRODUCT_RESET = 43'(CODES_RESET[36:10]) * 43'(RESET_PROP);
+    localparam logic [42:0]  INT_PRODUCT_RESET = 43'(CODES_RESET[36:10]) * 43'(RESET_INT);
+    localparam logic [23:0]  PROP_SCALE_RESET = (PROP_PRODUCT_RESET[42:38] != '0) ? 24'hFF_FFFF : PROP_PRODUCT_RESET[37:14];
+    localparam logic [23:0]  INT_SCALE_RESET = (INT_PRODUCT_RESET[42:38] != '0) ? 24'hFF_FFFF : INT_PRODUCT_RESET[37:14];
+    localparam logic signed [35:0] CODE_RESET = 36'(RESET_CODE) <<< FRACTION;
+
+    logic [68:0] inputs, held;
     logic [20:0] step_ui;
     logic [36:0] codes_per_step;
     logic [42:0] prop_product, int_product;
-    logic [68:0] inputs, inputs_last;
     logic [1:0]  settled;
     logic signed [35:0] integrator, integrator_next, output_sum, shaped;
     logic [FRACTION-1:0] residue;
 
-    // Form the normalisation in three registered steps
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            step_ui        <= '0;
-            codes_per_step <= '0;
-            prop_product   <= '0;
-            int_product    <= '0;
-        end else begin
-            step_ui        <= step_ratio * ratio;
-            codes_per_step <= step_ui * gain_inverse;
-            prop_product   <= codes_per_step[36:10] * prop_gain;
-            int_product    <= codes_per_step[36:10] * int_gain;
-        end
-
-    // Swap both scales at once when the products are consistent, two cycles after the inputs last moved, so that a new normalisation scales only later error terms
+    // Every register of the filter runs on the falling edge, so that the word captured on one falling edge has a whole period to reach the code on the next
     assign inputs = {step_ratio, ratio, gain_inverse, prop_gain, int_gain};
 
-    always_ff @(posedge ref_clk or negedge rst_n)
+    // Hold the inputs and form the normalisation in three registered steps
+    always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            inputs_last <= '0;
-            settled     <= '0;
-            prop_scale  <= '0;
-            int_scale   <= '0;
+            held           <= HELD_RESET;
+            step_ui        <= STEP_UI_RESET;
+            codes_per_step <= CODES_RESET;
+            prop_product   <= PROP_PRODUCT_RESET;
+            int_product    <= INT_PRODUCT_RESET;
         end else begin
-            inputs_last <= inputs;
-            if (inputs != inputs_last)
-                settled <= '0;
-            else if (settled != 2'd2)
-                settled <= settled + 2'd1;
-            if (settled == 2'd2) begin
-                prop_scale <= quarter_scale(prop_product);
-                int_scale  <= quarter_scale(int_product);
-            end
+            held           <= inputs;
+            step_ui        <= held[68:53] * held[52:48];
+            codes_per_step <= step_ui * held[47:32];
+            prop_product   <= codes_per_step[36:10] * held[31:16];
+            int_product    <= codes_per_step[36:10] * held[15:0];
+        end
+
+    // Swap both scales at once when the products are consistent, three cycles after the held inputs last moved, so that a new normalisation scales only later error terms
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            settled    <= 2'd3;
+            normalised <= 1'b1;
+            prop_scale <= PROP_SCALE_RESET;
+            int_scale  <= INT_SCALE_RESET;
+        end else if (inputs != held) begin
+            settled    <= 2'd0;
+            normalised <= 1'b0;
+        end else if (settled != 2'd3) begin
+            settled    <= settled + 2'd1;
+        end else begin
+            normalised <= 1'b1;
+            prop_scale <= quarter_scale(prop_product);
+            int_scale  <= quarter_scale(int_product);
         end
 
     // Convert 2^-32 codes per step to 2^-20 codes per quarter step, saturating
@@ -83,10 +103,10 @@ module loop_filter (
     end
 
     // Update the code, carrying the fraction to the next cycle when shaping
-    always_ff @(posedge ref_clk or negedge rst_n)
+    always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            integrator <= 36'sd512 <<< FRACTION;
-            fine_code  <= 10'd512;
+            integrator <= CODE_RESET;
+            fine_code  <= 10'(RESET_CODE);
             residue    <= '0;
         end else if (preset) begin
             integrator <= signed'({26'b0, preset_code}) <<< FRACTION;

@@ -92,7 +92,8 @@ module loop_logic (
         .error_quarter (error_quarter),
         .fine_code     (fine_code),
         .prop_scale    (),
-        .int_scale     ()
+        .int_scale     (),
+        .normalised    ()
     );
 
 endmodule

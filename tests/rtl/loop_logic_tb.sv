@@ -73,7 +73,7 @@ module loop_logic_tb;
         end
     endtask
 
-    // Present a word after a rising edge so that the next falling edge captures it
+    // Present a word after a rising edge so that the next falling edge captures it and the one after registers its code
     task automatic cycle(input int ones);
         @(posedge ref_clk);
         #1 tdc_word = thermometer(ones);
@@ -114,22 +114,35 @@ module loop_logic_tb;
         check("integrator at zero error", integrator_codes(), 500.0, 0.0);
         check("code at zero error", $itor(fine_code), 500.0, 0.0);
 
-        // Apply one cycle of a 10-step early error
+        // Apply one cycle of a 10-step early error, then look after the falling edge that registers its code
         tdc_word = thermometer(26);
-        @(posedge ref_clk) #1;
+        @(posedge ref_clk) #1 tdc_word = thermometer(16);
+        @(negedge ref_clk) #1;
         check("integrator after an early step", integrator_codes(), 500.0 - 40.0 * INT_QUARTER, 1e-4);
         check("code after an early step", $itor(fine_code), $floor(500.0 - 40.0 * (INT_QUARTER + PROP_QUARTER) + 0.5), 0.0);
-        tdc_word = thermometer(16);
-        @(posedge ref_clk) #1;
+        @(negedge ref_clk) #1;
         check("code one cycle later", $itor(fine_code), $floor(500.0 - 40.0 * INT_QUARTER + 0.5), 0.0);
 
         // Apply one cycle of a 6-step late error
         start = integrator_codes();
-        tdc_word = thermometer(10);
-        @(posedge ref_clk) #1;
-        tdc_word = thermometer(16);
-        @(posedge ref_clk) #1;
+        @(posedge ref_clk) #1 tdc_word = thermometer(10);
+        @(posedge ref_clk) #1 tdc_word = thermometer(16);
+        @(negedge ref_clk) #1;
         check("integrator after a late step", integrator_codes(), start + 24.0 * INT_QUARTER, 1e-4);
+
+        // Register the code on the falling edge after the capture, 1.5 cycles after the sample
+        start = integrator_codes();
+        @(posedge ref_clk) #1 tdc_word = thermometer(20);
+        @(negedge ref_clk) #1;
+        check("integrator holds at the capturing edge", integrator_codes(), start, 0.0);
+        @(posedge ref_clk) #1 tdc_word = thermometer(16);
+        #6 check("integrator holds until the next falling edge", integrator_codes(), start, 0.0);
+        @(negedge ref_clk) #1;
+        check("integrator steps on the next falling edge", integrator_codes(), start - 16.0 * INT_QUARTER, 1e-4);
+        @(posedge ref_clk) #1 tdc_word = thermometer(12);
+        @(posedge ref_clk) #1 tdc_word = thermometer(16);
+        @(negedge ref_clk) #1;
+        check("integrator back after an opposite step", integrator_codes(), start, 1e-4);
 
         // Double the step ratio at zero error, then check that nothing stepped and the gain doubled
         start = integrator_codes();

@@ -1,0 +1,159 @@
+// DCO gain reader
+`timescale 1ns / 1ps
+
+module gain_reader #(
+    parameter int WIDTH = 10
+) (
+    input  logic             ref_clk,
+    input  logic             rst_n,
+    input  logic             start,
+    input  logic [4:0]       ratio,
+    input  logic [5:0]       compare_units,
+    input  logic [5:0]       gain_units,
+    input  logic [WIDTH-1:0] band_count,
+    input  logic [15:0]      nominal_gain,
+    input  logic [WIDTH-1:0] count,
+    output logic [9:0]       code,
+    output logic [15:0]      gain_inverse,
+    output logic [9:0]       preset_code,
+    output logic             done,
+    output logic             failed
+);
+
+    // Read at codes 20% of the range either side of the prediction, 410 codes apart
+    localparam logic [9:0] SPAN = 10'd205;
+    localparam logic [9:0] LOW_LIMIT = SPAN;
+    localparam logic [9:0] HIGH_LIMIT = 10'd1023 - SPAN;
+
+    typedef enum logic [2:0] {IDLE, PREDICT, COUNT_LOW, COUNT_HIGH, GAIN, PRESET} phase_t;
+
+    phase_t           phase;
+    logic [WIDTH-1:0] low_count, edges;
+    logic [9:0]       predicted;
+    logic             window_start, window_done;
+    logic             divide_start, divide_done;
+    logic [31:0]      dividend, quotient;
+    logic [15:0]      divisor;
+    logic             above;
+    logic [10:0]      compare_target, gain_target;
+    logic signed [11:0] band_offset, preset_offset, delta;
+
+    assign compare_target = 11'(ratio) * 11'(compare_units);
+    assign gain_target    = 11'(ratio) * 11'(gain_units);
+    assign band_offset    = signed'({1'b0, compare_target}) - signed'(12'(band_count));
+    assign preset_offset  = signed'({1'b0, gain_target}) - signed'(12'(low_count));
+    assign delta          = signed'(12'(edges)) - signed'(12'(low_count));
+
+    edge_window #(.WIDTH(WIDTH)) window (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .start   (window_start),
+        .cycles  ({gain_units, 3'b000}),
+        .count   (count),
+        .edges   (edges),
+        .done    (window_done)
+    );
+
+    serial_divider #(.DIVIDEND(32), .DIVISOR(16)) divider (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .dividend (dividend),
+        .divisor  (divisor),
+        .quotient (quotient),
+        .done     (divide_done)
+    );
+
+    // Clamp a signed code to the fine range
+    function automatic logic [9:0] clamp(input logic signed [33:0] value, input logic [9:0] low, input logic [9:0] high);
+        if (value < signed'({24'b0, low}))
+            return low;
+        else if (value > signed'({24'b0, high}))
+            return high;
+        else
+            return value[9:0];
+    endfunction
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            phase        <= IDLE;
+            low_count    <= '0;
+            predicted    <= 10'd512;
+            code         <= 10'd512;
+            gain_inverse <= '0;
+            preset_code  <= 10'd512;
+            above        <= 1'b0;
+            window_start <= 1'b0;
+            divide_start <= 1'b0;
+            dividend     <= '0;
+            divisor      <= '0;
+            done         <= 1'b0;
+            failed       <= 1'b0;
+        end else begin
+            window_start <= 1'b0;
+            divide_start <= 1'b0;
+            done         <= 1'b0;
+            if (start) begin
+                // Predict the lock code from the band count with the nominal gain (1/64 code a unit of f_ref)
+                phase        <= PREDICT;
+                failed       <= 1'b0;
+                above        <= band_offset >= 0;
+                dividend     <= 32'(band_offset >= 0 ? band_offset : -band_offset) * 32'(nominal_gain);
+                divisor      <= {4'b0, compare_units, 6'b0};
+                divide_start <= 1'b1;
+            end else begin
+                case (phase)
+                    PREDICT: if (divide_done) begin
+                        predicted    <= clamp(above ? 34'sd512 + signed'({2'b0, quotient}) : 34'sd512 - signed'({2'b0, quotient}), LOW_LIMIT, HIGH_LIMIT);
+                        code         <= clamp(above ? 34'sd512 + signed'({2'b0, quotient}) : 34'sd512 - signed'({2'b0, quotient}), LOW_LIMIT, HIGH_LIMIT) - SPAN;
+                        phase        <= COUNT_LOW;
+                        window_start <= 1'b1;
+                    end
+
+                    COUNT_LOW: if (window_done) begin
+                        low_count    <= edges;
+                        code         <= predicted + SPAN;
+                        phase        <= COUNT_HIGH;
+                        window_start <= 1'b1;
+                    end
+
+                    // Take 410 codes over the count difference as the inverse gain, 26240 = 410 x 64 a unit of 8 cycles
+                    COUNT_HIGH: if (window_done) begin
+                        code <= predicted;
+                        if (delta <= 0) begin
+                            failed       <= 1'b1;
+                            gain_inverse <= nominal_gain;
+                            preset_code  <= predicted;
+                            phase        <= IDLE;
+                            done         <= 1'b1;
+                        end else begin
+                            dividend     <= 32'd26240 * 32'(gain_units);
+                            divisor      <= 16'(delta);
+                            divide_start <= 1'b1;
+                            phase        <= GAIN;
+                        end
+                    end
+
+                    // Interpolate the code at N f_ref between the two counts, rounded
+                    GAIN: if (divide_done) begin
+                        gain_inverse <= (quotient > 32'hFFFF) ? 16'hFFFF : (quotient == 0 ? 16'd1 : quotient[15:0]);
+                        above        <= preset_offset >= 0;
+                        dividend     <= 32'(preset_offset >= 0 ? preset_offset : -preset_offset) * 32'd410 + 32'(delta >>> 1);
+                        divisor      <= 16'(delta);
+                        divide_start <= 1'b1;
+                        phase        <= PRESET;
+                    end
+
+                    PRESET: if (divide_done) begin
+                        preset_code <= clamp(above ? signed'({24'b0, predicted - SPAN}) + signed'({2'b0, quotient})
+                                                   : signed'({24'b0, predicted - SPAN}) - signed'({2'b0, quotient}), 10'd0, 10'd1023);
+                        phase       <= IDLE;
+                        done        <= 1'b1;
+                    end
+
+                    default: phase <= IDLE;
+                endcase
+            end
+        end
+
+endmodule

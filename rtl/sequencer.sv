@@ -1,0 +1,148 @@
+// Start-up sequencer
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter logic [2:0] RESET_STATE = 3'd0,
+    parameter int         RESET_BAND  = 16,
+    parameter int         RESET_CODE  = 512,
+    parameter int         RESET_RATIO = 16,
+    parameter int         RESET_GAIN  = 13653,
+    parameter bit         RESET_CHARACTERIZE = 1'b0
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        manual,
+    input  logic        restart,
+    input  logic [4:0]  ratio,
+    input  logic [5:0]  bias_units,
+    input  logic [4:0]  manual_band,
+    input  logic [9:0]  manual_preset,
+    input  logic [4:0]  search_band,
+    input  logic        search_done,
+    input  logic [9:0]  gain_code,
+    input  logic        gain_done,
+    input  logic [9:0]  gain_preset,
+    input  logic [15:0] gain_found,
+    input  logic        normalised,
+    input  logic        lock_acquired,
+    input  logic        lock_lost,
+    input  logic        code_saturated,
+    output logic [2:0]  state,
+    output logic [4:0]  band,
+    output logic [4:0]  divide_ratio,
+    output logic        preset,
+    output logic [9:0]  preset_code,
+    output logic        filter_enable,
+    output logic [15:0] gain_inverse,
+    output logic        search_start,
+    output logic        gain_start,
+    output logic        characterize,
+    output logic        locked
+);
+
+    localparam logic [2:0] RESET       = 3'd0;
+    localparam logic [2:0] BIAS_WAIT   = 3'd1;
+    localparam logic [2:0] BAND_SEARCH = 3'd2;
+    localparam logic [2:0] GAIN_READ   = 3'd3;
+    localparam logic [2:0] PRESET      = 3'd4;
+    localparam logic [2:0] TRACK       = 3'd5;
+    localparam logic [2:0] LOCKED      = 3'd6;
+
+    localparam logic [4:0] SEARCH_RATIO = 5'd8;
+
+    logic [8:0] wait_count;
+    logic       back, wait_over, restart_now, to_search, to_manual;
+
+    // Leave the filter free only while tracking
+    assign preset        = (state != TRACK) && (state != LOCKED);
+    assign filter_enable = (state == TRACK) || (state == LOCKED);
+    assign locked        = (state == LOCKED);
+    assign back          = restart || lock_lost || code_saturated;
+
+    // Decide restarts ahead of the state update
+    assign wait_over = (wait_count == 9'd1) || (wait_count == 9'd0);
+    assign restart_now = ((state == BAND_SEARCH || state == GAIN_READ || state == PRESET) && restart)
+                         || (state == TRACK && (restart || code_saturated))
+                         || (state == LOCKED && back);
+    assign to_search = enable && ((state == BIAS_WAIT && wait_over) || (restart_now && !manual));
+    assign to_manual = enable && ((state == RESET && manual) || (restart_now && manual));
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            state        <= RESET_STATE;
+            band         <= 5'(RESET_BAND);
+            divide_ratio <= 5'(RESET_RATIO);
+            preset_code  <= 10'(RESET_CODE);
+            gain_inverse <= 16'(RESET_GAIN);
+            wait_count   <= '0;
+            search_start <= 1'b0;
+            gain_start   <= 1'b0;
+            characterize <= RESET_CHARACTERIZE;
+        end else begin
+            search_start <= 1'b0;
+            gain_start   <= 1'b0;
+            if (wait_count != '0)
+                wait_count <= wait_count - 9'd1;
+
+            if (!enable) begin
+                state        <= RESET;
+                divide_ratio <= ratio;
+                preset_code  <= 10'd512;
+            end else if (to_search) begin
+                // Start the characterizer when the bias has settled, beside the band search
+                characterize <= 1'b1;
+                state        <= BAND_SEARCH;
+                divide_ratio <= SEARCH_RATIO;
+                preset_code  <= 10'd512;
+                search_start <= 1'b1;
+            end else if (to_manual) begin
+                characterize <= 1'b1;
+                state        <= PRESET;
+                band         <= manual_band;
+                preset_code  <= manual_preset;
+                divide_ratio <= ratio;
+                wait_count   <= 9'd2;
+            end else begin
+                case (state)
+                    RESET: begin
+                        state      <= BIAS_WAIT;
+                        wait_count <= {bias_units, 3'b000};
+                    end
+
+                    BAND_SEARCH: begin
+                        band <= search_band;
+                        if (search_done) begin
+                            state      <= GAIN_READ;
+                            gain_start <= 1'b1;
+                        end
+                    end
+
+                    GAIN_READ: begin
+                        preset_code <= gain_code;
+                        if (gain_done) begin
+                            state        <= PRESET;
+                            preset_code  <= gain_preset;
+                            gain_inverse <= gain_found;
+                            divide_ratio <= ratio;
+                            wait_count   <= 9'd2;
+                        end
+                    end
+
+                    // Close the loop once the ratio has settled and the filter holds the new normalisation
+                    PRESET: if (wait_over && normalised)
+                        state <= TRACK;
+
+                    TRACK: if (lock_acquired)
+                        state <= LOCKED;
+
+                    LOCKED: ;
+
+                    BIAS_WAIT: ;
+
+                    default: state <= RESET;
+                endcase
+            end
+        end
+
+endmodule
