@@ -69,3 +69,78 @@ Each row gives the failing case, its severity, the fix, and the test or run that
      - Breaks dsm_reading with pump mismatch
      - The replica line carries a fixed delay of about 1 ns ahead of both taps, which cancels in the difference and exceeds the worst pump offset.
      - Replica tap delays on the schematic (tap 0 reads 947 ps to 1710 ps over the corners, TDC guide, Results). Characterizer runs at tt with the charge source 2% wider and 2% narrower (characterizer guide, Pump mismatch): no reading clips, and the errors are 0.01% and 0.28%
+
+Review of the first transistor loop
+-----------------------------------
+
+The landed transistor loop was read as a design review reads a block: the netlists, the loop deck and its script, the logic, the block guides, the plots and the pending list. Lock at N = 14 and N = 18 at tt and the block benches at crossings of the ranges were run beside it. Cases R8 to R14 came from that reading. Cases R15 to R19 came from a reading of the revised plan for the logic, the model and the CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At ff_cold the loop deck has no DC operating point. The TSPC cells hold floating nodes, the characterizer's reset flop sits metastable, and the ring is held by an initial condition against its own stage, so that corner gives no lock figure.
+     - Breaks lock_corners and clock_duty
+     - Each dynamic or bistable node gets a defined start: a nodeset for one consistent state of each TSPC cell, an asynchronous set on the characterizer's reset flop, and a ring start that agrees with the stage driving it.
+     - loop bench at ff_cold in CI
+   * - R9
+     - The ring's gain per code falls across the fine range (+17% to -12% of its mean at tt, +26% to -16% at ss_hot). A gain read at 20% and 80% of the range is the chord, so a lock code near either end sees a loop gain up to a quarter off, against the 8% given to the DCO gain.
+     - Breaks tracking_bw_low or tracking_bw_high
+     - The gain reader counts at two codes ±20% of the range around the code that the band count predicts, and the model uses the measured curve.
+     - model bandwidth rows at both temperature ends; logic bench gain-reading case against a bowed curve
+   * - R10
+     - The product netlists carried test knobs (pump_skew on the characterizer, skew on the charge pump). A knob left set changes the product, and a planted fault must be a patch on a copy.
+     - Product hygiene
+     - The knobs leave spice/. The mismatch runs alter the device in their own decks.
+     - characterizer mismatch runs (make characterizer-mismatch) reproduce their figures
+   * - R11
+     - The loop deck ran a wrapper that held the filter in preset from initial statements, so the sequencer, registers and characterizer controller that ship were not what acted in the transistor loop.
+     - The transistor loop does not test the product's logic
+     - The deck runs the top-level logic in manual mode, configured through the reset values of its registers, and the logic's controller drives the characterizer.
+     - loop bench at every corner
+   * - R12
+     - CI took 47 to 53 minutes with the loop alone at 31 to 34 minutes of one core a corner. The model, logic and flow benches would take it past an hour if each added transistor runs.
+     - CI time
+     - A CPU budget for every bench. The model comparison reuses the loop's own 300 ps start as its phase step, so it adds no transistor cycles.
+     - .ci/run logs its wall time and each bench its CPU time; the CI time table in the README
+   * - R13
+     - The 128-frame characterizer run, which shows that the end residue makes a 16-frame reading independent of its length, never completed.
+     - Evidence missing for dsm_reading
+     - Run it to completion as a recorded make target.
+     - make characterizer-128, figures in the characterizer guide
+   * - R14
+     - Each fine-code change leaves a phase excursion of up to 22 ps within the reference period. With shaping the code moves almost every cycle, and no jitter budget held this excursion.
+     - Costs jitter margin
+     - The jitter estimate includes the DAC's code-step excursion as a source.
+     - jitter estimate by source at tt (model bench)
+   * - R15
+     - Every lock, relock and ratio write closed the loop on NORM_TYP, and the first reading landed 2.1 ms later, so for 2.1 ms the bandwidth could be 1.67 MHz at ss_hot or 4.5 MHz at ff_cold with no flag.
+     - Breaks tracking_bw_low and tracking_bw_high after every lock
+     - The first reading starts when the bias settles, beside the band search. The last good step ratio survives every restart, and STATUS.provisional marks the window until the first reading after power-up.
+     - logic bench cases for relock and ratio writes, and the provisional flag at cold start; the model reports the provisional window
+   * - R16
+     - The top-level logic in the transistor deck needs reset release, register writes and the scale pipeline before its first filtered sample, while the DCO runs at reset codes, so the run would end with 25 to 27 locked cycles.
+     - Breaks lock_typical and lock_corners
+     - The manual settings reach the logic before its first edge as parameters of the register block's reset values, whose defaults are the product's.
+     - loop bench at every corner keeps at least 32 locked cycles
+   * - R17
+     - The filter took the word on the falling edge and registered the code on the rising edge, 8 ns later. The arithmetic needs about 10 ns at the kit's slow corner against 7.6 ns, and the zero-delay simulations cannot show it.
+     - Breaks flow_setup_slack, then tracking_bw_high
+     - The code is registered on the next falling edge (a 1.5-cycle loop delay), with gains 0.135 and 0.008.
+     - model bandwidth and margin rows with the 1.5-cycle delay; flow slack rows once the flow is built
+   * - R18
+     - The model held curves of only three bands, while the band search probes bands 16, 8, 12 and so on and N = 14 and 18 lock three to four bands away.
+     - Blocks fine_headroom, lock_time_stretch and the logic bench
+     - The model bench measures every band at codes 0, 512 and 1023 at both temperature ends, and full curves of the bands that serve 875, 1000 and 1125 MHz.
+     - model rows at every corner; logic bench cold starts at N = 14, 16 and 18
+   * - R19
+     - The CPU budget summed to at least 428 CPU minutes with four fault reruns, 70 to 80 minutes of wall time on 8 cores, and the loop reached its own time-out under contention.
+     - CI time-out
+     - One table of every CI job, faults aimed at short benches or one-corner rows, and the specification's two-run form for the lock rows at ss_hot and ff_cold.
+     - .ci/run logs its wall time; the CI time table in the README
