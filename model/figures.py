@@ -1,0 +1,200 @@
+"""Figures of the loop model at one corner."""
+import numpy as np
+
+from model import bandwidth
+from model import filter as loop_filter
+from model.loop import Loop, Normalisation, characterizer_reading, loop_gain
+from model.parameters import TEMPERATURES
+from model.plant import FINE_MAX, PERIOD, REFERENCE, Dco, Tdc
+from model.startup import Windows, cold_start, find_band
+
+RATIOS = (14, 16, 18)
+SETTLE_CYCLES = 256
+RECORD_CYCLES = 1024
+
+# Tones of the response, in cycles a record (61 kHz apart), densest around the -3 dB point
+TONES = (4, 16, 25, 29, 33, 37, 41, 45, 49, 53, 57, 61, 66, 74, 82, 98)
+MODULATION_STEPS = 4
+RAMP_CYCLES = 16384
+RAMP_UPDATE = 16
+LOCK_SEEDS = (1, 2, 3, 4)
+LOCK_LIMIT = 4096
+
+
+def log_nothing(message):
+    pass
+
+
+class Corner:
+    """The model at one corner: its DCO at both ends, the readings and the starts."""
+
+    def __init__(self, params, log=log_nothing):
+        self.params = params
+        self.log = log
+        self.dco = {end: Dco(params, end) for end in TEMPERATURES}
+        self.readings = {}
+        self.starts = {}
+
+    def reading(self, temperature):
+        if temperature not in self.readings:
+            step_ratio, offset = characterizer_reading(self.params, temperature)
+            stage = step_ratio * 2.0**-20 * PERIOD
+            if not 15e-12 <= stage <= 90e-12:
+                raise RuntimeError(f"the reading at {temperature} C gives {stage * 1e12:.1f} ps a stage, out of range")
+            self.log(f"  reading at {temperature} C: step ratio {step_ratio} ({stage * 1e12:.2f} ps), "
+                     f"offset {offset * 100:.2f}% of a count")
+            self.readings[temperature] = step_ratio
+        return self.readings[temperature]
+
+    def start(self, ratio, temperature):
+        key = (ratio, temperature)
+        if key not in self.starts:
+            start, _ = find_band(self.dco[temperature], ratio, Windows())
+            self.log(f"  N = {ratio} at {temperature} C: band {start.band}, preset {start.preset_code}, "
+                     f"inverse gain {start.gain_inverse / 64:.1f} codes")
+            self.starts[key] = start
+        return self.starts[key]
+
+    def locked_code(self, band, ratio, temperature):
+        code = self.dco[temperature].code_for(band, ratio * REFERENCE)
+        if code is None:
+            raise RuntimeError(f"band {band} does not reach {ratio * REFERENCE / 1e6:.1f} MHz at {temperature} C")
+        return code
+
+
+def modulation_response(params, temperature, band, code, normalisation, dco):
+    """Closed-loop response of the divided edge to a sinusoidal reference phase, quantiser and all.
+
+    Each tone is a whole number of cycles in the measured record, and its amplitude is
+    MODULATION_STEPS TDC steps, so the quantiser's error averages out of the Fourier sums.
+    Returns the tone frequencies and the complex response at each.
+    """
+    tdc = Tdc(params, temperature)
+    amplitude = MODULATION_STEPS * tdc.step
+    frequencies, response = [], []
+    for harmonic in TONES:
+        loop = Loop(params, temperature, band, int(round(code)), normalisation, lead=tdc.zero_skew,
+                    lfsr=harmonic * 997 % 32767 + 1, dco=dco)
+        angles = 2 * np.pi * harmonic / RECORD_CYCLES * np.arange(SETTLE_CYCLES + RECORD_CYCLES)
+        errors = []
+        for angle in angles:
+            loop.reference_offset = amplitude * np.sin(angle)
+            errors.append(loop.cycle()[0])
+        errors = np.array(errors[SETTLE_CYCLES:])
+        phasor = np.exp(-1j * angles[SETTLE_CYCLES:])
+        reference = np.sum(amplitude * np.sin(angles[SETTLE_CYCLES:]) * phasor)
+        frequencies.append(harmonic * REFERENCE / RECORD_CYCLES)
+        response.append(1 - np.sum(errors * phasor) / reference)
+    return np.array(frequencies), np.array(response)
+
+
+def tracking_bandwidth(corner, provisional=False):
+    """Closed-loop -3 dB bandwidth for every ratio and every pair of reading and operating ends."""
+    results = []
+    for ratio in RATIOS:
+        for read_end in TEMPERATURES:
+            start = corner.start(ratio, read_end)
+            for end in TEMPERATURES:
+                step_ratio = loop_filter.NORM_TYP if provisional else corner.reading(end)
+                normalisation = Normalisation(step_ratio, start.gain_inverse, ratio)
+                code = corner.locked_code(start.band, ratio, end)
+                alpha = loop_gain(corner.params, end, start.band, code, normalisation, dco=corner.dco[end])
+                fitted = bandwidth.fit_bandwidth(*modulation_response(
+                    corner.params, end, start.band, code, normalisation, corner.dco[end]))
+                linear = bandwidth.fit_bandwidth(*linear_response(alpha, normalisation))
+                corner.log(f"  N = {ratio}, gain read at {read_end} C, running at {end} C: code {code:.0f}, "
+                           f"loop gain {alpha:.3f}, bandwidth {fitted / 1e6:.2f} MHz (linear {linear / 1e6:.2f})")
+                results.append({"ratio": ratio, "read_end": read_end, "end": end, "alpha": alpha,
+                                "bandwidth_hz": fitted, "linear_hz": linear})
+    return results
+
+
+def linear_response(alpha, normalisation, points=4096):
+    frequencies = np.linspace(0, REFERENCE / 2, points)
+    transfer = bandwidth.open_loop(alpha, normalisation.prop_gain / 2**16, normalisation.int_gain / 2**16)
+    frequencies[0] = 1.0
+    return frequencies, bandwidth.closed_loop(transfer, frequencies)
+
+
+def fallback_margin(corner):
+    """Least open-loop phase margin with NORM_TYP, over ratios and pairs of ends."""
+    margins = []
+    for ratio in RATIOS:
+        for read_end in TEMPERATURES:
+            start = corner.start(ratio, read_end)
+            for end in TEMPERATURES:
+                normalisation = Normalisation(loop_filter.NORM_TYP, start.gain_inverse, ratio)
+                code = corner.locked_code(start.band, ratio, end)
+                alpha = loop_gain(corner.params, end, start.band, code, normalisation, dco=corner.dco[end])
+                margin, crossing = bandwidth.phase_margin(bandwidth.open_loop(
+                    alpha, normalisation.prop_gain / 2**16, normalisation.int_gain / 2**16))
+                corner.log(f"  fallback, N = {ratio}, gain read at {read_end} C, running at {end} C: "
+                           f"loop gain {alpha:.3f}, margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+                margins.append(margin)
+    return min(margins)
+
+
+def fine_headroom(corner):
+    """Least distance of the fine code from either end through -40 -> 125 -> -40 C, bands frozen, in %."""
+    low, high = TEMPERATURES
+    least = None
+    for ratio in RATIOS:
+        start = corner.start(ratio, low)
+        dco = Dco(corner.params, low)
+        normalisation = Normalisation(corner.reading(low), start.gain_inverse, ratio)
+        loop = Loop(corner.params, low, start.band, start.preset_code, normalisation,
+                    lead=Tdc(corner.params, low).zero_skew, dco=dco)
+        for _ in range(SETTLE_CYCLES):
+            loop.cycle()
+        codes = []
+        path = np.concatenate([np.linspace(low, high, RAMP_CYCLES), np.linspace(high, low, RAMP_CYCLES)])
+        for k, temperature in enumerate(path):
+            if k % RAMP_UPDATE == 0:
+                loop.set_temperature(float(temperature))
+            loop.cycle()
+            codes.append(loop.applied)
+        distance = min(min(codes), FINE_MAX - max(codes)) / FINE_MAX * 100
+        corner.log(f"  ramp at N = {ratio}, band {start.band}: fine code {min(codes)} to {max(codes)}, "
+                   f"headroom {distance:.1f}%")
+        least = distance if least is None else min(least, distance)
+    return least
+
+
+def lock_time(corner, temperature):
+    """Longest cold start from reset to LOCKED over the ratios and seeds, in seconds."""
+    worst = 0
+    for ratio in RATIOS:
+        for seed in LOCK_SEEDS:
+            cycles, start = cold_start(corner.params, temperature, ratio, Windows(), seed=seed, limit=LOCK_LIMIT)
+            if cycles is None:
+                raise RuntimeError(f"no lock within {LOCK_LIMIT} cycles of tracking at N = {ratio}, seed {seed}")
+            corner.log(f"  cold start at {temperature} C, N = {ratio}, seed {seed}: band {start.band}, "
+                       f"LOCKED after {cycles} cycles ({cycles * PERIOD * 1e6:.2f} us)")
+            worst = max(worst, cycles)
+    return worst * PERIOD
+
+
+def evaluate(params, temperature, log=log_nothing):
+    """Every model figure at the corner; the corner's own temperature sets the cold start."""
+    corner = Corner(params, log)
+    log("tracking bandwidth with the characterizer's reading")
+    tracking = tracking_bandwidth(corner)
+    log("provisional window with NORM_TYP")
+    provisional = tracking_bandwidth(corner, provisional=True)
+    log("phase margin in fallback")
+    margin = fallback_margin(corner)
+    log("fine headroom through the temperature ramp")
+    headroom = fine_headroom(corner)
+    log("cold start")
+    lock = lock_time(corner, temperature)
+    return {
+        "tracking_bw_low_mhz": min(r["bandwidth_hz"] for r in tracking) / 1e6,
+        "tracking_bw_high_mhz": max(r["bandwidth_hz"] for r in tracking) / 1e6,
+        "provisional_bw_low_mhz": min(r["bandwidth_hz"] for r in provisional) / 1e6,
+        "provisional_bw_high_mhz": max(r["bandwidth_hz"] for r in provisional) / 1e6,
+        "loop_gain_low": min(r["alpha"] for r in tracking),
+        "loop_gain_high": max(r["alpha"] for r in tracking),
+        "fallback_pm_deg": margin,
+        "fine_headroom_pct": headroom,
+        "lock_time_us": lock * 1e6,
+    }

@@ -1,0 +1,277 @@
+"""Block measurements of the model's parameters at one corner."""
+import importlib.util
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from hunker_tick import loop_deck, ngspice, tdc
+from hunker_tick.lock import crossings
+from hunker_tick.ngspice import log
+from model.parameters import BAND_CODES, BANDS, TEMPERATURES
+
+ROOT = Path(__file__).resolve().parents[1]
+
+TARGETS = (875e6, 1000e6, 1125e6)
+CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
+TRANSFER_POINTS = 12
+
+# The starving gates take about 14 ns to settle after a jump across the fine range and about
+# 10 ns after a step of a sixth of it, while a band change at a fixed code settles within about
+# two periods. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
+# over an even number of periods.
+CODE_EDGE = 100e-12
+BAND_CODE_SETTLE = 14e-9
+CURVE_CODE_SETTLE = 10e-9
+BAND_SETTLE_PERIODS = 2.0
+BAND_PERIODS = 2
+CURVE_PERIODS = 4
+PERIOD_MARGIN = 1.15
+
+# Prescan at the first end: the slowest and fastest band at the two ends of the fine range
+PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))
+
+PUMP_OFFSET = {"tt": -0.0124, "ss_hot": -0.0101, "ff_cold": -0.0160}
+
+TEMPERATURE_PROBE = """* temperature actually used
+btemperature_probe temperature_probe 0 v=temper
+rtemperature_probe temperature_probe 0 1meg
+.meas tran temperature_used find v(temperature_probe) at=1e-10
+"""
+
+SCAN_DECK = """* DCO stepped through bands and codes
+{prologue}
+{fixture}
+vsupply vdd 0 {vdd}
+vaux vdd_aux 0 {vdd}
+{sources}
+xdco vdd 0 vdd_aux {band} {fine} ibias_n ibias_p clk_out div_in dco_fixture
+cw_div_in div_in 0 10f $ divider input, its first inverter and 20 um of wire
+.ic v(xdco.xcore.n1)=0
+.option {options}
+.control
+tran {step} {stop} 0 {step}
+wrdata {data} v(clk_out)
+.endc
+.end
+"""
+
+LINES_BENCH = ROOT / "benches/lines.sp"
+LINES_FIGURES = ("tdc_step_ps", "replica_step_ps", "replica_tap0_ps", "replica_tap32_ps")
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_bench():
+    """The loop bench module, whose oscillator fixture handling the scans share."""
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def at_temperature(settings, temperature, workdir):
+    """Corner settings whose header sets a temperature end after the corner's own header."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / f"header_{temperature}.spice"
+    header.write_text(f".include {settings['header']}\n.temp {temperature}\n{TEMPERATURE_PROBE}")
+    return dict(settings, header=header, temp=float(temperature))
+
+
+def check_temperature(text, temperature, what):
+    """Refuse a run whose log does not show the temperature end."""
+    found = re.findall(r"^temperature_used\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"{what}: the log shows no temperature")
+    if any(abs(float(value) - temperature) > 1e-6 for value in found):
+        raise MeasurementError(f"{what}: ngspice ran at {found[0]} C, not {temperature} C")
+
+
+def check_logs(workdir, temperature):
+    """Check the temperature in every ngspice log of a folder."""
+    logs = sorted(Path(workdir).glob("*.log"))
+    if not logs:
+        raise MeasurementError(f"no ngspice log in {workdir}")
+    for path in logs:
+        check_temperature(path.read_text(errors="replace"), temperature, path.name)
+
+
+def pwl_bits(name, width, values, starts, vdd):
+    """PWL sources behind 1 kOhm that step a code through a list of windows."""
+    lines = []
+    for bit in range(width):
+        corners = [f"0 {vdd * ((values[0] >> bit) & 1)}"]
+        for k in range(1, len(values)):
+            old, new = vdd * ((values[k - 1] >> bit) & 1), vdd * ((values[k] >> bit) & 1)
+            if old != new:
+                at = starts[k]
+                corners.append(f"{at:.6e} {old} {at + CODE_EDGE:.6e} {new}")
+        lines.append(f"v{name}{bit} {name}{bit}_source 0 pwl(" + " ".join(corners) + ")")
+        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def windows(points, period, periods, code_settle):
+    """Start of every window and the settling time in it, from the expected period of each point."""
+    starts, settles = [0.0], []
+    for k, (band, code) in enumerate(points):
+        expected = PERIOD_MARGIN * period(band, code)
+        code_moved = k == 0 or points[k - 1][1] != code
+        settle = code_settle if code_moved else BAND_SETTLE_PERIODS * expected
+        settles.append(settle)
+        starts.append(starts[-1] + settle + (periods + 1) * expected)
+    return starts, settles
+
+
+def window_frequencies(times, wave, half, starts, settles, periods):
+    """Frequency over the first whole periods after each window's settling time."""
+    edges = crossings(times, wave, half, rising=True)
+    result = []
+    for k in range(len(starts) - 1):
+        inside = edges[(edges >= starts[k] + settles[k]) & (edges <= starts[k + 1])]
+        if inside.size < periods + 1:
+            raise MeasurementError(f"window {k} holds {inside.size} rising edges, fewer than {periods + 1}")
+        result.append(periods / (inside[periods] - inside[0]))
+    return result
+
+
+def scan(settings, bench, points, workdir, name, period, periods, code_settle):
+    """Frequencies of (band, code) points in one transient, one window each."""
+    vdd = settings["vdd"]
+    bands = [band for band, _ in points]
+    codes = [code for _, code in points]
+    starts, settles = windows(points, period, periods, code_settle)
+    sources = pwl_bits("band", loop_deck.BAND_BITS, bands, starts, vdd) + "\n" + \
+        pwl_bits("fine", loop_deck.FINE_BITS, codes, starts, vdd)
+    data = f"{name}.txt"
+    deck = SCAN_DECK.format(
+        prologue=bench.dco_prologue, fixture=bench.fixture, vdd=vdd, sources=sources,
+        band=loop_deck.bus("band", loop_deck.BAND_BITS), fine=loop_deck.bus("fine", loop_deck.FINE_BITS),
+        step=loop_deck.MAX_STEP, stop=starts[-1], options=loop_deck.OPTIONS, data=data)
+    before = cpu_seconds()
+    _, text = ngspice.run(deck, workdir, name)
+    check_temperature(text, settings["temp"], name)
+    table = np.loadtxt(Path(workdir) / data, ndmin=2)
+    frequencies = window_frequencies(table[:, 0], table[:, 1], vdd / 2, starts, settles, periods)
+    log(f"  {name}: {len(points)} points, {starts[-1] * 1e9:.0f} ns, {cpu_seconds() - before:.0f} s of CPU")
+    return dict(zip(points, frequencies))
+
+
+def period_model(known):
+    """Expected period at any band and code, linear in band and code through measured points."""
+    bands = np.array([band for band, _ in known], dtype=float)
+    codes = np.array([code for _, code in known], dtype=float)
+    periods = np.array([1 / known[point] for point in known])
+    design = np.column_stack([np.ones_like(bands), bands, codes, bands * codes])
+    coefficients, *_ = np.linalg.lstsq(design, periods, rcond=None)
+    return lambda band, code: float(coefficients @ [1, band, code, band * code])
+
+
+def by_code(bands, codes):
+    """Visit order that holds each code over all bands, reversing the bands at every other code."""
+    order = []
+    for k, code in enumerate(codes):
+        order += [(band, code) for band in (bands if k % 2 == 0 else bands[::-1])]
+    return order
+
+
+def nearest_band(table, target):
+    """The band whose mid-code frequency lies nearest a target, as the band search picks it."""
+    return int(np.argmin([abs(row[1] - target) for row in table]))
+
+
+def replica(settings, workdir, name):
+    """Stage delays of the TDC line and the replica, from the lines bench at this temperature."""
+    text = LINES_BENCH.read_text()
+    body = text.split("\n", 1)[1].replace("{vdd}", str(settings["vdd"])).replace("../spice/", f"{ROOT}/spice/")
+    kit = sorted({cell.lower() for cell in loop_deck.KIT_CELL.findall(body)})
+    deck = "* lines bench at a temperature end\n" + ngspice.prologue(settings) + ngspice.kit_cells(kit) + body
+    figures, text = ngspice.run(deck, workdir, name)
+    check_temperature(text, settings["temp"], name)
+    missing = [figure for figure in LINES_FIGURES if figure not in figures]
+    if missing:
+        raise MeasurementError(f"{name} printed no {', '.join(missing)}")
+    return figures
+
+
+def measure(settings, workdir, generated_by):
+    """Every block measurement of the model at the corner; returns the parameter set."""
+    workdir = Path(workdir)
+    params = {
+        "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
+        "process": settings.get("process", ""), "temperatures": list(TEMPERATURES),
+        "band_codes": list(BAND_CODES), "bands": {}, "curves": {}, "tdc": {}, "replica": {},
+        "characterizer": {"offset_counts": PUMP_OFFSET.get(settings["name"], 0.0)},
+        "cpu_s": {},
+    }
+    ends = {end: at_temperature(settings, end, workdir / f"t{end}") for end in TEMPERATURES}
+    fixture = loop_bench()
+    benches = {end: fixture.Bench(ends[end], workdir / f"t{end}") for end in TEMPERATURES}
+    if ".subckt" not in benches[TEMPERATURES[0]].netlist.lower():
+        raise MeasurementError(f"{settings['netlist']} holds no cells")
+
+    # Scan every band at three codes, windows sized from a prescan at the first end
+    period = None
+    for end in TEMPERATURES:
+        folder = workdir / f"t{end}"
+        before = cpu_seconds()
+        if period is None:
+            prescan = scan(ends[end], benches[end], list(PRESCAN), folder, "prescan",
+                           lambda band, code: 2.5e-9, BAND_PERIODS, BAND_CODE_SETTLE)
+            period = period_model(prescan)
+        log(f"model measurement at {settings['name']}, {end} C: every band at codes {BAND_CODES}")
+        values = scan(ends[end], benches[end], by_code(list(range(BANDS)), [512, 1023, 0]), folder, "bands",
+                      period, BAND_PERIODS, BAND_CODE_SETTLE)
+        params["bands"][str(end)] = [[values[(band, code)] for code in BAND_CODES] for band in range(BANDS)]
+        params["cpu_s"][f"bands_{end}"] = cpu_seconds() - before
+        period = lambda band, code, values=values: 1 / values[(band, code)]
+
+    # Full curves of the bands that serve the three targets at either end
+    serving = sorted({nearest_band(params["bands"][str(end)], target) for end in TEMPERATURES for target in TARGETS})
+    log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
+    for end in TEMPERATURES:
+        before = cpu_seconds()
+        table = params["bands"][str(end)]
+        period = lambda band, code, table=table: 1 / np.interp(code, BAND_CODES, table[band])
+        values = scan(ends[end], benches[end], by_code(serving, list(CURVE_CODES)), workdir / f"t{end}", "curves",
+                      period, CURVE_PERIODS, CURVE_CODE_SETTLE)
+        params["curves"][str(end)] = {
+            str(band): {"codes": list(CURVE_CODES), "freq": [values[(band, code)] for code in CURVE_CODES]}
+            for band in serving}
+        params["cpu_s"][f"curves_{end}"] = cpu_seconds() - before
+
+    # TDC transfer, dither shifts and the replica line
+    mismatch = []
+    for end in TEMPERATURES:
+        before = cpu_seconds()
+        folder = workdir / f"t{end}" / "tdc"
+        transfer = tdc.measure_transfer(ends[end], folder, points=TRANSFER_POINTS)
+        shifts = tdc.measure_dither(ends[end], folder)
+        check_logs(folder, end)
+        step = transfer["step_ps"] * 1e-12
+        params["tdc"][str(end)] = {
+            "step_s": step, "zero_skew_s": transfer["zero_skew_ps"] * 1e-12,
+            "dither_shift_steps": [float(shift) * 1e-12 / step for shift in shifts]}
+        lines = replica(ends[end], workdir / f"t{end}" / "lines", "lines")
+        params["replica"][str(end)] = {
+            "stage_s": lines["replica_step_ps"] * 1e-12, "fixed_delay_s": lines["replica_tap0_ps"] * 1e-12,
+            "line_stage_s": lines["tdc_step_ps"] * 1e-12}
+        mismatch.append(lines["replica_step_ps"] / lines["tdc_step_ps"] - 1)
+        params["cpu_s"][f"tdc_{end}"] = cpu_seconds() - before
+        log(f"  {end} C: TDC step {step * 1e12:.2f} ps, zero skew {transfer['zero_skew_ps']:.1f} ps, "
+            f"dither {[round(s, 3) for s in params['tdc'][str(end)]['dither_shift_steps']]} steps, "
+            f"replica stage {lines['replica_step_ps']:.2f} ps")
+
+    # Keep the larger mismatch of the two ends
+    params["line_mismatch"] = max(mismatch, key=abs)
+    params["cpu_s"]["total"] = sum(params["cpu_s"].values())
+    return params

@@ -1,0 +1,133 @@
+"""Start-up sequence: bias wait, band search, gain reading, preset and lock detection."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import filter as loop_filter
+from model.loop import GAIN_INVERSE_BITS, Loop, Normalisation
+from model.plant import BANDS, FINE_MAX, PERIOD, Divider
+
+SEARCH_RATIO = 8
+MID_CODE = 512
+GAIN_SPAN = 205
+LOCK_QUARTERS = 8
+
+# Fine range over f assumed by the gain reader's first guess of the lock code
+NOMINAL_FINE_RANGE = 0.35
+
+
+@dataclass
+class Windows:
+    """Sequencer windows in reference cycles."""
+    bias_wait: int = 32
+    band: int = 32
+    comparison: int = 128
+    gain: int = 192
+    lock_count: int = 32
+    # one cycle is left uncounted after every band, code or ratio change
+    dead: int = 1
+
+
+@dataclass
+class Start:
+    """Outcome of the band search and gain reading."""
+    band: int
+    preset_code: int
+    gain_inverse: int
+    cycles: int
+    counts: dict
+
+
+class Counter:
+    """Divided-edge counts of the DCO at fixed codes, with the divider's phase carried between windows."""
+
+    def __init__(self, dco, phase=0.0):
+        self.dco = dco
+        self.divider = Divider(SEARCH_RATIO, phase)
+        self.cycles = 0
+
+    def count(self, band, code, window, dead):
+        cycles_per_period = float(self.dco.frequency(band, code)) * PERIOD
+        self.divider.advance(cycles_per_period * dead)
+        before = self.divider.edges
+        self.divider.advance(cycles_per_period * window)
+        self.cycles += dead + window
+        return self.divider.edges - before
+
+
+def band_search(counter, ratio, windows):
+    """Binary search over the band at mid-code, then a comparison with the nearer neighbour.
+
+    A higher band is slower, so a bit stays set while the band still counts above the target.
+    Returns the band and its count in the comparison window.
+    """
+    target = ratio * windows.band / SEARCH_RATIO
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if counter.count(trial, MID_CODE, windows.band, windows.dead) > target:
+            band = trial
+
+    # Compare with the neighbour on the target's far side
+    target = ratio * windows.comparison / SEARCH_RATIO
+    chosen = counter.count(band, MID_CODE, windows.comparison, windows.dead)
+    neighbour = band + 1 if chosen > target else band - 1
+    if 0 <= neighbour < BANDS:
+        other = counter.count(neighbour, MID_CODE, windows.comparison, windows.dead)
+        if abs(other - target) < abs(chosen - target):
+            return neighbour, other
+    return band, chosen
+
+
+def gain_reading(counter, band, band_count, ratio, windows):
+    """Counts at two codes +-20% of the range around the predicted lock code.
+
+    Returns the inverse gain in 2^-6 fine code per unit of frequency over f_ref and the preset code.
+    """
+    target = ratio * windows.comparison / SEARCH_RATIO
+    predicted = MID_CODE + (target - band_count) / band_count * (FINE_MAX + 1) / NOMINAL_FINE_RANGE
+    centre = int(np.clip(round(predicted), GAIN_SPAN, FINE_MAX - GAIN_SPAN))
+    low, high = centre - GAIN_SPAN, centre + GAIN_SPAN
+    count_low = counter.count(band, low, windows.gain, windows.dead)
+    count_high = counter.count(band, high, windows.gain, windows.dead)
+    if count_high <= count_low:
+        raise RuntimeError(f"band {band}: the count does not rise with the fine code")
+    per_code = (count_high - count_low) / (high - low)
+    gain_inverse = round(windows.gain / (SEARCH_RATIO * per_code) * 2**GAIN_INVERSE_BITS)
+    wanted = ratio * windows.gain / SEARCH_RATIO
+    preset = int(np.clip(round(low + (wanted - count_low) / per_code), 0, FINE_MAX))
+    return gain_inverse, preset, {"low": (low, count_low), "high": (high, count_high)}
+
+
+def find_band(dco, ratio, windows, phase=0.0):
+    """Band search and gain reading at the DCO's temperature."""
+    counter = Counter(dco, phase)
+    band, band_count = band_search(counter, ratio, windows)
+    gain_inverse, preset, counts = gain_reading(counter, band, band_count, ratio, windows)
+    return Start(band, preset, gain_inverse, counter.cycles, counts), counter
+
+
+def cold_start(params, temperature, ratio, windows, step_ratio=loop_filter.NORM_TYP, seed=1, limit=4096, dco=None):
+    """Reference cycles from reset to LOCKED, with the divider's phase at the ratio change drawn from a seed.
+
+    The loop closes on NORM_TYP, because the first characterizer reading lands 2.1 ms after the bias.
+    Returns the cycles to LOCKED (None if not within limit) and the start.
+    """
+    random = np.random.default_rng(seed)
+    from model.plant import Dco
+    dco = dco if dco is not None else Dco(params, temperature)
+    start, counter = find_band(dco, ratio, windows, phase=random.uniform(0, SEARCH_RATIO))
+    cycles = windows.bias_wait + start.cycles + windows.dead
+
+    # Close the loop on the preset with the divided phase the ratio change leaves
+    lead = random.uniform(-0.5, 0.5) * ratio / float(dco.frequency(start.band, start.preset_code))
+    loop = Loop(params, temperature, start.band, start.preset_code,
+                Normalisation(step_ratio, start.gain_inverse, ratio), lead=lead, lfsr=int(random.integers(1, 2**15)), dco=dco)
+    inside = 0
+    for k in range(limit):
+        moved = loop.counts[-1] - loop.counts[-2]
+        _, error = loop.cycle()
+        inside = inside + 1 if abs(error) <= LOCK_QUARTERS and moved == 1 else 0
+        if inside >= windows.lock_count:
+            return cycles + k + 1, start
+    return None, start
