@@ -174,9 +174,9 @@ def lock_time(corner, temperature):
     return worst * PERIOD
 
 
-def evaluate(params, temperature, log=log_nothing):
+def evaluate(params, temperature, log=log_nothing, corner=None):
     """Every model figure at the corner; the corner's own temperature sets the cold start."""
-    corner = Corner(params, log)
+    corner = corner if corner is not None else Corner(params, log)
     log("tracking bandwidth with the characterizer's reading")
     tracking = tracking_bandwidth(corner)
     log("provisional window with NORM_TYP")

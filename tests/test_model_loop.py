@@ -1,0 +1,75 @@
+"""Cycle loop, start-up and characterizer reading of the model."""
+import numpy as np
+import pytest
+
+from model import figures, synthetic
+from model.loop import characterizer_reading, phase_response
+from model.plant import PERIOD, REFERENCE, Dco, Tdc
+from model.startup import Windows, cold_start, find_band
+
+
+@pytest.fixture(scope="module")
+def params():
+    return synthetic.parameters()
+
+
+def exact_preset(params, temperature, band):
+    dco = Dco(params, temperature)
+    code = dco.code_for(band, 16 * REFERENCE)
+    gain_inverse = round(REFERENCE / dco.gain(band, code) * 64)
+    step_ratio = round(Tdc(params, temperature).step / PERIOD * 2**20)
+    return int(round(code)), gain_inverse, step_ratio
+
+
+@pytest.mark.parametrize("start", [300e-12, -300e-12])
+def test_phase_step_settles_with_the_right_sign(params, start):
+    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
+    errors = phase_response(params, -40, 13, code, step_ratio, gain_inverse, start, 60)
+    print("errors (ps):", np.round(errors[:16] * 1e12, 1))
+    assert errors[0] == pytest.approx(start, abs=0.5e-12)
+
+    # The code of the first sample acts from falling edge 1.5, so sample 1 has seen only half a cycle of it
+    assert abs(errors[2]) < abs(errors[1]) <= abs(errors[0]) + 5e-12
+    assert np.sign(errors[3]) == np.sign(start)
+    assert np.all(np.abs(errors[30:]) < 2 * Tdc(params, -40).step)
+
+
+def test_overshoot_matches_the_phase_margin(params):
+    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
+    errors = phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 60, dither=False)
+    overshoot = -errors.min() / 300e-12
+    print(f"overshoot {overshoot * 100:.1f}%")
+    assert 0.1 < overshoot < 0.4
+
+
+def test_band_search_and_gain_reading(params):
+    dco = Dco(params, -40)
+    start, _ = find_band(dco, 16, Windows())
+    middle = [abs(dco.frequency(band, 512) - 1e9) for band in range(32)]
+    print(start)
+    assert start.band in np.argsort(middle)[:2]
+    code = dco.code_for(start.band, 1e9)
+    assert abs(start.preset_code - code) < 0.02 * 1024
+    local = REFERENCE / dco.gain(start.band, code) * 64
+    assert start.gain_inverse == pytest.approx(local, rel=0.05)
+    assert start.cycles == 5 * 33 + 2 * 129 + 2 * 193
+
+
+def test_cold_start_locks(params):
+    cycles, start = cold_start(params, 25.0, 16, Windows(), seed=3)
+    print(f"LOCKED after {cycles} cycles at band {start.band}")
+    assert cycles is not None and 32 + 809 + 32 < cycles < 1400
+
+
+def test_characterizer_reading_gives_the_stage(params):
+    step_ratio, offset = characterizer_reading(params, 125)
+    stage = params["replica"]["125"]["stage_s"]
+    assert step_ratio * 2.0**-20 * PERIOD == pytest.approx(stage, rel=0.005)
+    assert offset == pytest.approx(params["characterizer"]["offset_counts"], abs=0.002)
+
+
+def test_fine_headroom_on_round_numbers(params):
+    corner = figures.Corner(params)
+    headroom = figures.fine_headroom(corner)
+    print(f"headroom {headroom:.1f}%")
+    assert 30 < headroom < 45
