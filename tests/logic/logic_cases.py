@@ -1,0 +1,472 @@
+"""Cases of the logic bench."""
+import copy
+
+import cocotb
+import numpy as np
+
+from harness import NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, Bench, load_corner, run_case
+from model.parameters import BANDS, TEMPERATURES
+from model.plant import PERIOD, REFERENCE
+
+# STATUS bits
+LOCK, PROVISIONAL, FALLBACK, OUT_OF_RANGE, CALIBRATION_FAILED, WRITE_REFUSED, BAND_SEARCH_FAILED = (1 << k for k in range(7))
+STEP_SCALE = 2**20
+GAIN_SCALE = 64
+PROP_GAIN = 8847 / 2**16
+INT_GAIN = 524 / 2**16
+
+# Cycle budgets
+SETTLE_CYCLES = 4
+LOCK_CYCLES = 2500
+HOLD_CYCLES = 64
+DROP_CYCLES = 64
+READING_CYCLES = 4 * (8192 * 4 + 64) + 1024
+POLL_CYCLES = 256
+
+# Band search and gain reading
+SEARCH_RATIO = 8
+SEARCH_COUNT_CYCLES = 128
+GAIN_SPAN = 410
+
+# Limits of the checks
+PRESET_RESIDUAL = 0.007
+GAIN_COUNT_ERROR = 0.02
+LOCAL_GAIN_ERROR = 0.08
+READING_ERROR = 0.01
+CENTRE_RANGE = 0.10
+CODE_STEP_MARGIN = 2
+
+# C_int step of one count in volts (characterizer bench, schematic, characterizer guide's results)
+COUNT_VOLTS = {"tt": 0.0498, "ss_hot": 0.0403, "ff_cold": 0.0641}
+
+
+def target(ratio):
+    return ratio * REFERENCE
+
+
+def gain_register(gain_hz):
+    """Inverse gain register for a DCO gain in Hz a code."""
+    return REFERENCE / gain_hz * GAIN_SCALE
+
+
+def true_step(bench):
+    """Replica stage over the reference period in the step register's LSB, at the plant's temperature."""
+    return bench.plant.characterizer.stage * STEP_SCALE
+
+
+def predicted_band(plant, frequency):
+    """Band whose mid code comes nearest the target, with the runner-up and every distance."""
+    distance = {band: abs(plant.frequency(band, 512) - frequency) for band in range(BANDS)}
+    ranked = sorted(distance, key=distance.get)
+    return ranked[0], ranked[1], distance
+
+
+def acceptable_band(plant, frequency, band):
+    """The predicted band, or the runner-up when one count of the comparison window cannot tell them apart."""
+    best, second, distance = predicted_band(plant, frequency)
+    count_hz = REFERENCE * SEARCH_RATIO / SEARCH_COUNT_CYCLES
+    return band == best or (band == second and distance[second] - distance[best] <= count_hz), best
+
+
+def closed_loop_codes(history, ratio):
+    """Preset code and the two gain-reading codes of the last start in the history."""
+    switch = None
+    for k in range(len(history) - 1, 0, -1):
+        if history[k].outputs.divide_ratio == ratio and history[k - 1].outputs.divide_ratio == SEARCH_RATIO:
+            switch = k
+            break
+    if switch is None:
+        return None, []
+    preset = history[min(switch + 2, len(history) - 1)].outputs.fine_code
+    runs = []
+    for record in history[:switch]:
+        code = record.outputs.fine_code
+        if record.outputs.divide_ratio == SEARCH_RATIO and (not runs or runs[-1] != code):
+            runs.append(code)
+    pairs = [(low, high) for low, high in zip(runs, runs[1:]) if high - low == GAIN_SPAN]
+    return preset, list(pairs[-1]) if pairs else runs[-2:]
+
+
+async def start(bench, ratio):
+    """Reset, set the ratio and run until LOCKED; return the lock record or None."""
+    await bench.reset()
+    await bench.run(SETTLE_CYCLES)
+    if ratio != 16:
+        if await bench.write(RATIO, ratio):
+            raise RuntimeError(f"the logic refused ratio {ratio}")
+    return await bench.run(LOCK_CYCLES, until=lambda record: record.outputs.locked)
+
+
+async def hold_lock(bench, case, ratio, cycles=HOLD_CYCLES, label="lock"):
+    """Run on in lock and judge every cycle from the plant's own edges."""
+    records = [await bench.step() for _ in range(cycles)]
+    outside = [r for r in records if not bench.plant.in_lock(r)]
+    dropped = [r for r in records if not r.outputs.locked]
+    divided = np.mean([r.frequency for r in records]) / ratio
+    case.check(not outside, f"{label}: {len(outside)} of {cycles} cycles outside 2 steps or without one divided edge")
+    case.check(not dropped, f"{label}: LOCKED low in {len(dropped)} of {cycles} cycles")
+    case.check(abs(divided / REFERENCE - 1) < 1e-3, f"{label}: divided clock {divided / 1e6:.3f} MHz")
+    case.check(all(r.outputs.divide_ratio == ratio for r in records), f"{label}: divider at ratio {ratio}")
+    return records
+
+
+async def judge_start(bench, case, ratio, locked_record, since):
+    """Lock time, band, preset and gain of a start against the model, then lock held."""
+    if not case.check(locked_record is not None, f"LOCKED within {LOCK_CYCLES} cycles"):
+        return None
+    cycles = locked_record.index - since
+    plant = bench.plant
+    band = locked_record.outputs.band
+    good, best = acceptable_band(plant, target(ratio), band)
+    case.check(good, f"band {band}, model predicts {best}")
+    summary = [f"locked in {cycles * PERIOD * 1e6:.2f} us", f"band {band} (model {best})"]
+    preset, gain_codes = closed_loop_codes(bench.history, ratio)
+    if case.check(preset is not None, "preset seen where the loop closes"):
+        residual = plant.frequency(band, preset) / target(ratio) - 1
+        case.check(abs(residual) <= PRESET_RESIDUAL, f"preset {preset}, {residual * 100:+.2f}% of f from the target")
+        summary.append(f"preset {preset} ({residual * 100:+.2f}% of f)")
+    gain_read = (await bench.read(READOUT_NORM)) >> 16
+    if case.check(len(gain_codes) == 2 and gain_codes[1] - gain_codes[0] == GAIN_SPAN, f"gain read at codes {gain_codes}"):
+        low, high = gain_codes
+        chord = (plant.frequency(band, high) - plant.frequency(band, low)) / (high - low)
+        error = gain_read / gain_register(chord) - 1
+        case.check(abs(error) <= GAIN_COUNT_ERROR, f"inverse gain {gain_read}, {error * 100:+.2f}% from the model's chord")
+        summary.append(f"inverse gain {error * 100:+.2f}% from the model")
+    case.note(", ".join(summary))
+    return await hold_lock(bench, case, ratio)
+
+
+async def wait_for_reading(bench, until, cycles=READING_CYCLES):
+    """Poll STATUS and READOUT_NORM until until(status, readout) holds; return both and the cycle, or None."""
+    done = bench.cycles + cycles
+    while bench.cycles < done:
+        await bench.run(POLL_CYCLES)
+        status = await bench.read(STATUS)
+        readout = await bench.read(READOUT_NORM)
+        if until(status, readout):
+            return status, readout, bench.cycles
+    return None
+
+
+def lock_watch(bench):
+    """Count cycles with LOCKED low from now on."""
+    low = []
+    bench.watchers.append(lambda record: low.append(record.index) if not record.outputs.locked else None)
+    return low
+
+
+# Cold starts at every corner and ratio
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"], ratio=[14, 16, 18])
+async def cold_start(dut, corner, ratio):
+    async def body(case):
+        bench = Bench(dut, corner)
+        record = await start(bench, ratio)
+        await judge_start(bench, case, ratio, record, bench.released)
+        status = await bench.read(STATUS)
+        case.check(status & PROVISIONAL, "STATUS.provisional set before the first reading")
+        case.check(not status & FALLBACK, "no fallback")
+    await run_case(f"cold_start_{corner}_n{ratio}", dut._log, body)
+
+
+# Band search with the divider's phase swept against the count windows (R1)
+@cocotb.test()
+async def band_search_window_phase(dut):
+    async def body(case):
+        bands = []
+        for phase in np.arange(8) / 8:
+            bench = Bench(dut, "tt", divider_phase=phase)
+            await bench.reset()
+            closed = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == 16 and r.index > bench.released + 40)
+            if not case.check(closed is not None, f"phase {phase:.3f}: search and gain reading done"):
+                continue
+            band = closed.outputs.band
+            bands.append(band)
+            good, best = acceptable_band(bench.plant, target(16), band)
+            case.check(good, f"phase {phase:.3f}: band {band}, model predicts {best}")
+            code = bench.plant.dco.code_for(band, target(16))
+            centred = code is not None and abs(code / 1023 - 0.5) <= CENTRE_RANGE
+            case.check(centred, f"phase {phase:.3f}: lock code {code if code is None else round(code)} within 10% of mid-range")
+        case.check(len(set(bands)) == 1, f"one band over every phase: {sorted(set(bands))}")
+        case.note(f"bands {bands} over 8 divider phases")
+    await run_case("band_search_window_phase", dut._log, body)
+
+
+def bowed_parameters(params, frequency, bow=0.45, range_share=0.39, step_share=0.2, offset=-0.05):
+    """A known DCO: every band follows f = F (1 + r (x - 1/2) (1 + k (1 - x) - k x)) with x the code over 1023.
+
+    The local gain falls by a factor (1 - k) / (1 + k) across the range, neighbouring bands lie step_share of
+    the fine range apart, and the target sits at offset of the range from mid-code in its band.
+    """
+    params = copy.deepcopy(params)
+
+    def shape(x):
+        return range_share * ((1 + bow) * x - bow * x * x - (1 + bow) / 2 + bow / 4)
+
+    base = frequency / (1 + shape(0.5 + offset))
+    ratio = 1 + step_share * range_share
+    middle = BANDS // 2
+    codes = list(range(0, 1024, 16)) + [1023]
+    for end in TEMPERATURES:
+        bands = [base * ratio ** (middle - band) for band in range(BANDS)]
+        params["bands"][str(end)] = [[f * (1 + shape(c / 1023)) for c in (0, 512, 1023)] for f in bands]
+        params["curves"][str(end)] = {str(band): {"codes": codes, "freq": [bands[band] * (1 + shape(c / 1023)) for c in codes]}
+                                      for band in (middle - 1, middle, middle + 1)}
+
+    def gain(band, code):
+        x = code / 1023
+        return base * ratio ** (middle - band) * range_share * ((1 + bow) - 2 * bow * x) / 1023
+
+    return params, gain
+
+
+# Gain reading against a bowed curve with a known answer (R2, R9)
+@cocotb.test()
+async def gain_bowed_curve(dut):
+    async def body(case):
+        params, gain = bowed_parameters(load_corner("tt"), target(16))
+        for phase in (0.0, 1 / 3, 2 / 3):
+            bench = Bench(dut, "tt", divider_phase=phase, params=params)
+            record = await start(bench, 16)
+            if not case.check(record is not None, f"phase {phase:.2f}: LOCKED"):
+                continue
+            band = record.outputs.band
+            preset, codes = closed_loop_codes(bench.history, 16)
+            gain_read = (await bench.read(READOUT_NORM)) >> 16
+            records = await hold_lock(bench, case, 16, label=f"phase {phase:.2f}")
+            lock_code = np.mean([r.outputs.fine_code for r in records])
+            if not case.check(len(codes) == 2 and codes[1] - codes[0] == GAIN_SPAN, f"phase {phase:.2f}: gain read at {codes}"):
+                continue
+            known = gain_register(gain(band, (codes[0] + codes[1]) / 2))
+            local = gain_register(gain(band, lock_code))
+            chord = gain_register(gain(band, 511.5))
+            case.note(f"phase {phase:.2f}: band {band}, codes {codes[0]} and {codes[1]}, inverse gain {gain_read}, "
+                      f"{(gain_read / known - 1) * 100:+.2f}% from the known chord, {(gain_read / local - 1) * 100:+.2f}% from the local "
+                      f"gain at code {lock_code:.0f}, where a 20%/80% chord reads {(chord / local - 1) * 100:+.2f}%")
+            case.check(abs(gain_read / known - 1) <= GAIN_COUNT_ERROR,
+                       f"phase {phase:.2f}: inverse gain {gain_read} against the known {known:.0f} ({(gain_read / known - 1) * 100:+.2f}%)")
+            case.check(abs(gain_read / local - 1) <= LOCAL_GAIN_ERROR,
+                       f"phase {phase:.2f}: against the local gain at lock code {lock_code:.0f}, {(gain_read / local - 1) * 100:+.2f}% "
+                       f"(a 20%/80% chord would be {(chord / local - 1) * 100:+.2f}%)")
+    await run_case("gain_bowed_curve", dut._log, body)
+
+
+class CodeSteps:
+    """Code steps in lock against the error terms that caused them, for any normalisation between two bounds."""
+
+    def __init__(self, bench, ratio):
+        self.bench = bench
+        self.ratio = ratio
+        self.steps, self.errors, self.indices = [], [], []
+        self.last = None
+        bench.watchers.append(self.record)
+
+    def record(self, cycle):
+        outputs = cycle.outputs
+        error = 4 * (cycle.word_code - 16) - outputs.dither
+        step = None if self.last is None else outputs.fine_code - self.last
+        self.last = outputs.fine_code
+        in_lock = outputs.locked and self.bench.plant.in_lock(cycle)
+        self.steps.append(step if in_lock else None)
+        self.errors.append(error)
+        self.indices.append(cycle.index)
+
+    def worst(self, step_ratio, gain_inverse, first=0, last=None):
+        """Largest code step over its bound, where the bound is the filter's response to the nearby errors alone."""
+        scale = step_ratio / STEP_SCALE * self.ratio * gain_inverse / GAIN_SCALE / 4
+        worst, at = 0.0, None
+        for k in range(max(first, 4), len(self.steps) if last is None else last):
+            if self.steps[k] is None:
+                continue
+            error = max(abs(e) for e in self.errors[k - 4:k])
+            bound = (2 * PROP_GAIN + INT_GAIN) * scale * error + CODE_STEP_MARGIN
+            if abs(self.steps[k]) / bound > worst:
+                worst, at = abs(self.steps[k]) / bound, self.indices[k]
+        return worst, at
+
+
+# First reading in lock, then ratio writes that keep the tracked step ratio (S3, R15), with C_int starting at vdd (R6)
+@cocotb.test()
+async def reading_and_ratio_writes(dut):
+    bench = Bench(dut, "ss_hot")
+    context = {}
+
+    async def swap(case):
+        bench.plant.characterizer.charge = 0.5 * bench.params["vdd"] / COUNT_VOLTS["ss_hot"]
+        record = await start(bench, 16)
+        if not case.check(record is not None, "LOCKED at N = 16"):
+            raise RuntimeError("no lock to take the first reading in")
+        before = await bench.read(READOUT_NORM)
+        steps = CodeSteps(bench, 16)
+        low = lock_watch(bench)
+        polled = await wait_for_reading(bench, lambda status, readout: not status & PROVISIONAL)
+        if not case.check(polled is not None, "first reading landed within the cycles of four readings"):
+            raise RuntimeError("no reading landed")
+        status, readout, landed = polled
+        context["status"], context["step"] = status, readout & 0xFFFF
+        old, new, gain_inverse = before & 0xFFFF, readout & 0xFFFF, readout >> 16
+        case.note(f"step ratio {old} before the reading, {new} after it")
+        worst, at = steps.worst(max(old, new), gain_inverse)
+        window = len(steps.steps) - (bench.cycles - landed) - 2 * POLL_CYCLES
+        swap_worst, _ = steps.worst(new, gain_inverse, first=max(window, 0))
+        case.note(f"largest code step in lock {worst:.2f} of its bound, {swap_worst:.2f} around the swap")
+        case.check(worst <= 1.0, f"largest code step in lock {worst:.2f} of its error term's bound (cycle {at})")
+        case.check(swap_worst <= 1.0, f"around the swap {swap_worst:.2f} of the new error term's bound")
+        case.check(not low, f"LOCKED low in {len(low)} cycles during the reading")
+        bench.watchers.clear()
+
+    async def start_at_vdd(case):
+        if "step" not in context:
+            raise RuntimeError("the first reading did not land")
+        step, status, known = context["step"], context["status"], true_step(bench)
+        case.note(f"step ratio {step} against the replica's {known:.1f} ({(step / known - 1) * 100:+.2f}%)")
+        case.check(abs(step / known - 1) <= READING_ERROR, f"step ratio {step} against the replica's {known:.0f}")
+        case.check(not status & (FALLBACK | OUT_OF_RANGE | CALIBRATION_FAILED), f"no fallback or flag (STATUS {status:#x})")
+
+    async def write(case, ratio):
+        if "step" not in context:
+            raise RuntimeError("the first reading did not land")
+        written = bench.cycles
+        error = await bench.write(RATIO, ratio)
+        case.check(not error, f"RATIO {ratio} accepted")
+        dropped = await bench.run(DROP_CYCLES, until=lambda r: not r.outputs.locked)
+        case.check(dropped is not None, "the write cleared LOCKED")
+        record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+        await judge_start(bench, case, ratio, record, written)
+        readout = await bench.read(READOUT_NORM)
+        status = await bench.read(STATUS)
+        case.check(readout & 0xFFFF == context["step"], f"step ratio {readout & 0xFFFF} kept (tracked {context['step']})")
+        case.check(not status & (PROVISIONAL | FALLBACK), f"not provisional and no fallback (STATUS {status:#x})")
+
+    async def relock(ratio):
+        await bench.write(RATIO, ratio)
+        if await bench.run(LOCK_CYCLES + DROP_CYCLES, until=lambda r: r.outputs.locked and r.outputs.divide_ratio == ratio) is None:
+            raise RuntimeError(f"no lock at N = {ratio} between the cases")
+
+    await run_case("normalisation_swap", dut._log, swap)
+    await run_case("integrator_start_vdd", dut._log, start_at_vdd)
+    await run_case("ratio_16_to_18", dut._log, lambda case: write(case, 18))
+    await relock(16)
+    await run_case("ratio_16_to_14", dut._log, lambda case: write(case, 14))
+    await run_case("ratio_14_to_18", dut._log, lambda case: write(case, 18))
+
+
+async def reading_fails(dut, case, bench, flag, name):
+    """Lock, then run through a reading that must drop the loop to NORM_TYP with a flag, in lock throughout."""
+    record = await start(bench, 16)
+    if not case.check(record is not None, "LOCKED at N = 16"):
+        return
+    low = lock_watch(bench)
+    polled = await wait_for_reading(bench, lambda status, readout: status & FALLBACK)
+    if case.check(polled is not None, "fallback within the cycles of four readings"):
+        status, readout, _ = polled
+        norm_typ = await bench.read(NORM_TYP)
+        case.note(f"STATUS {status:#x}, step ratio {readout & 0xFFFF}, NORM_TYP {norm_typ}")
+        case.check(status & flag, f"STATUS.{name} set (STATUS {status:#x})")
+        case.check(readout & 0xFFFF == norm_typ, f"step ratio {readout & 0xFFFF} is NORM_TYP ({norm_typ})")
+    records = await hold_lock(bench, case, 16, label="after the fallback")
+    case.check(records[-1].outputs.fallback, "fallback output high")
+    case.check(not low, f"LOCKED low in {len(low)} cycles from lock to the end")
+
+
+def replica_parameters(params, stage_s):
+    params = copy.deepcopy(params)
+    for end in TEMPERATURES:
+        params["replica"][str(end)]["stage_s"] = stage_s
+    return params
+
+
+# Replica readings out of range (15 ps to 90 ps a stage)
+@cocotb.test()
+@cocotb.parametrize(speed=["fast", "slow"])
+async def replica_out_of_range(dut, speed):
+    async def body(case):
+        stage = 10e-12 if speed == "fast" else 100e-12
+        bench = Bench(dut, "tt", params=replica_parameters(load_corner("tt"), stage))
+        case.note(f"replica stage {stage * 1e12:.0f} ps")
+        await reading_fails(dut, case, bench, OUT_OF_RANGE, "reading_out_of_range")
+    await run_case(f"replica_too_{speed}", dut._log, body)
+
+
+# Calibration that cannot succeed: comparator stuck
+@cocotb.test()
+@cocotb.parametrize(level=[0, 1])
+async def calibration_stuck(dut, level):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        bench.plant.chr_stuck = level
+        await reading_fails(dut, case, bench, CALIBRATION_FAILED, "calibration_failed")
+    await run_case(f"calibration_stuck_{level}", dut._log, body)
+
+
+# Integrator starting at 0 V at ff_cold, where a stale start would read the line short (R6)
+@cocotb.test()
+async def integrator_start_0v(dut):
+    async def body(case):
+        bench = Bench(dut, "ff_cold")
+        bench.plant.characterizer.charge = -0.5 * bench.params["vdd"] / COUNT_VOLTS["ff_cold"]
+        record = await start(bench, 16)
+        case.check(record is not None, "LOCKED at N = 16")
+        polled = await wait_for_reading(bench, lambda status, readout: not status & PROVISIONAL or status & FALLBACK)
+        if case.check(polled is not None, "first reading landed"):
+            status, readout, _ = polled
+            step, known = readout & 0xFFFF, true_step(bench)
+            case.note(f"step ratio {step} against the replica's {known:.1f} ({(step / known - 1) * 100:+.2f}%)")
+            case.check(abs(step / known - 1) <= READING_ERROR, f"step ratio {step} against the replica's {known:.0f}")
+            case.check(not status & (FALLBACK | OUT_OF_RANGE | CALIBRATION_FAILED), f"no fallback or flag (STATUS {status:#x})")
+    await run_case("integrator_start_0v", dut._log, body)
+
+
+# Loss of lock and relock
+@cocotb.test()
+@cocotb.parametrize(cause=["phase_jump", "frequency_step"])
+async def lock_loss(dut, cause):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        record = await start(bench, 16)
+        if not case.check(record is not None, "LOCKED at N = 16"):
+            return
+        await hold_lock(bench, case, 16, label="before")
+        band = bench.history[-1].outputs.band
+        if cause == "phase_jump":
+            bench.plant.jump(PERIOD / 2)
+        else:
+            bench.plant.scale = 0.75
+            bench.plant.frequencies.clear()
+        moved = bench.cycles
+        dropped = await bench.run(DROP_CYCLES, until=lambda r: not r.outputs.locked)
+        if case.check(dropped is not None, f"LOCKED cleared within {DROP_CYCLES} cycles"):
+            case.note(f"lost after {dropped.index - moved} cycles")
+        record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+        await judge_start(bench, case, 16, record, moved)
+        if cause == "frequency_step" and record is not None:
+            case.check(record.outputs.band != band, f"band moved from {band} to {record.outputs.band}")
+    await run_case(f"lock_loss_{cause}", dut._log, body)
+
+
+# Refused register writes
+@cocotb.test()
+async def refused_writes(dut):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        await bench.reset()
+        await bench.run(SETTLE_CYCLES)
+        ratio, norm_typ = await bench.read(RATIO), await bench.read(NORM_TYP)
+        refused = [(RATIO, 13), (RATIO, 19), (RATIO, 0), (NORM_TYP, 982), (NORM_TYP, 5899), (READOUT, 0), (READOUT_NORM, 0), (0x40, 1)]
+        for address, value in refused:
+            error = await bench.write(address, value)
+            status = await bench.read(STATUS)
+            case.check(error, f"write of {value} to {address:#04x} gave pslverr")
+            case.check(status & WRITE_REFUSED, f"sticky bit after the write to {address:#04x}")
+            case.check(await bench.read(RATIO) == ratio and await bench.read(NORM_TYP) == norm_typ, "RATIO and NORM_TYP unchanged")
+            case.check(not await bench.write(RATIO, 16), "RATIO 16 accepted")
+            case.check(await bench.read(STATUS) & WRITE_REFUSED, "sticky bit kept through an accepted write")
+            await bench.write(STATUS, WRITE_REFUSED)
+            case.check(not await bench.read(STATUS) & WRITE_REFUSED, "sticky bit cleared by writing 1")
+        _, error = await bench.transfer(0x40)
+        case.check(error, "read of an unknown address gave pslverr")
+        for address, value in ((NORM_TYP, 983), (NORM_TYP, 5898), (NORM_TYP, norm_typ)):
+            case.check(not await bench.write(address, value), f"write of {value} to {address:#04x} accepted")
+            case.check(await bench.read(address) == value, f"{address:#04x} reads {value}")
+        case.check(not await bench.read(STATUS) & WRITE_REFUSED, "no refusal flagged by legal writes")
+    await run_case("refused_writes", dut._log, body)
