@@ -10,7 +10,7 @@ module logic_reset_tb;
     localparam int OUTPUTS = 61;
 
     logic        ref_clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        div_clk = 1'b0;
     logic [31:0] tdc_word = '0;
     logic        chr_bit = 1'b0;
