@@ -1,12 +1,155 @@
-# Loop logic
+# Logic
 
-The loop logic runs on one clock, ref_clk, at 62.5 MHz. It turns the TDC's thermometer word into a signed phase error, filters it with a normalised proportional-integral filter and drives the 10-bit fine code of the DCO. A cycle-slip detector keeps the sign of the error right when the TDC saturates, and a small LFSR dithers the TDC's sampling edge. The sources are in `rtl/`, with `loop_logic` as the top of this part. The start-up sequencer, band search, lock detection, characterizer controller and register block will sit around it and drive its inputs.
+The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one counter of divided edges. It turns the TDC's thermometer word into a phase error, filters it with a normalised proportional-integral filter and drives the DCO's band and 10-bit fine code. Around the filter it holds the start-up sequencer with the band search and the DCO gain reading, the lock detector, the characterizer controller that measures the TDC step in the background, the fallback to a typical normalisation and an APB3 register block. The sources are in `rtl/`, one module a file, and `hunker_tick_logic` is the top. It is the module that goes through synthesis, that the logic bench drives against the model and that the transistor loop deck runs through d_cosim.
+
+| Module | Function |
+|---|---|
+| `hunker_tick_logic` | Top, reset synchroniser, word capture and slip rule |
+| `apb_registers` | APB3 slave with range checks, pslverr and sticky status bits |
+| `sequencer` | States RESET to LOCKED, divider ratio, band and preset of the filter |
+| `divided_counter` | 10-bit Gray counter of div_clk, read through two flops on the falling edge |
+| `edge_window` | Divided edges over a window, after four dead cycles |
+| `band_search` | Binary search of the band at ratio 8, then a comparison with the nearer neighbour |
+| `gain_reader` | Counts at two codes around the predicted lock code, inverse gain and preset code |
+| `serial_divider`, `serial_multiplier` | One bit a cycle, for the gain reader and the characterizer controller |
+| `lock_detect` | Lock and loss of lock, saturated fine code |
+| `characterizer_control` | Readings of the characterizer, calibration checks and the step ratio |
+| `fallback` | Step ratio of the filter, last good reading, STATUS.fallback and STATUS.provisional |
+| `tdc_decode`, `dither_source`, `loop_filter` | Error decode, TDC dither and the PI filter |
+| `slip_detect`, `loop_logic` | The filter core with its own 3-bit slip counter, kept for its own testbench |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 62.5 MHz reference, also the APB clock |
+| rst_n | in | 1 | Asynchronous reset, released on the rising edge of ref_clk through two flops |
+| div_clk | in | 1 | Divided DCO clock, clocks the divided counter only |
+| tdc_word | in | 32 | Thermometer word of the TDC, valid at the falling edge of ref_clk |
+| chr_bit | in | 1 | Characterizer bit (see the characterizer guide, Timing) |
+| psel, penable, pwrite | in | 1 each | APB3 control |
+| paddr | in | 8 | Byte address, word aligned |
+| pwdata | in | 32 | Write data |
+| prdata | out | 32 | Read data |
+| pready | out | 1 | Always 1, every transfer takes its access phase only |
+| pslverr | out | 1 | Refused write or unknown address, during the access phase |
+| band | out | 5 | DCO band, changes on the rising edge |
+| fine_code | out | 10 | DCO fine code, changes on the falling edge |
+| divide_ratio | out | 5 | Divider ratio, 8 during the band search and the gain reading and N otherwise |
+| dither | out | 2 | TDC dither, changes on the falling edge |
+| tap | out | 1 | Characterizer tap, 0 for tap 0 and 1 for tap 32 |
+| cal_omit | out | 1 | Characterizer omission request |
+| int_reset | out | 1 | Characterizer integrator reset |
+| locked | out | 1 | STATUS.lock |
+| fallback | out | 1 | STATUS.fallback |
+
+## Parameters
+
+The reset value of every register is a parameter of the top, and the defaults are the product's. A wrapper can therefore start the logic in manual mode with its band, preset code and normalisation, as the transistor loop deck does, with no register write.
+
+| Parameter | Default | Function |
+|---|---|---|
+| CTRL_RESET | 32'h0000_000F | CTRL after reset (enable, tracking, dither, shaping) |
+| RATIO_RESET | 16 | N |
+| NORM_TYP_RESET | 2621 | Typical step ratio (40 ps a stage) |
+| GAINS_RESET | {16'd524, 16'd8847} | K_i = 0.008 and K_p = 0.135 |
+| WINDOWS_RESET | 32'h0461_0104 | Windows of 32, 32, 128, 192 and 32 cycles |
+| MANUAL_BAND_RESET | 16 | Manual band |
+| MANUAL_PRESET_RESET | 512 | Manual preset code |
+| MANUAL_STEP_RESET | 2621 | Manual step ratio |
+| MANUAL_GAIN_RESET | 13653 | Manual inverse gain, also the nominal gain of the prediction |
+| FRAMES_LOG2 | 13 | Frames of a characterizer reading, 2^13 = 8192. A bench may lower it to get readings sooner |
+
+## Registers
+
+Every register is 32 bits wide at a word-aligned byte address. Bits outside the fields read as 0 and are ignored on a write. A write with a field outside its legal range is refused: pslverr is asserted in its access phase, STATUS.write_refused is set and every register keeps its value. Writes to READOUT, READOUT_NORM and to an unknown address are refused the same way, and a read of an unknown address returns 0 with pslverr.
+
+| Address | Register | Bits | Field | Reset | Legal range |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable, clear holds the sequencer in RESET | 1 | any |
+| | | 1 | tracking, good readings replace the step ratio | 1 | any |
+| | | 2 | dither of the TDC sampling edge | 1 | any |
+| | | 3 | shaping, first-order shaping of the code fraction | 1 | any |
+| | | 4 | manual, band, preset and normalisation from MANUAL and MANUAL_NORM | 0 | any |
+| | | 5 | force_fallback | 0 | any |
+| 0x04 | RATIO | 4:0 | N | 16 | 14 to 18 |
+| 0x08 | NORM_TYP | 15:0 | typical step ratio, 2^-20 of T_ref | 2621 | 983 to 5898 (15 ps to 90 ps a stage) |
+| 0x0C | GAINS | 15:0 | K_p, 2^-16 | 8847 | 1 to 32767 |
+| | | 31:16 | K_i, 2^-16 | 524 | 0 to 8191 |
+| 0x10 | WINDOWS | 5:0 | bias wait, units of 8 cycles | 4 | 1 to 63 |
+| | | 11:6 | band search window | 4 | 2 to 24 |
+| | | 17:12 | comparison window | 16 | 2 to 24 |
+| | | 23:18 | gain window | 24 | 2 to 24 |
+| | | 29:24 | lock count | 4 | 1 to 63 |
+| 0x14 | MANUAL | 4:0 | band | 16 | any |
+| | | 25:16 | preset code | 512 | any |
+| 0x18 | MANUAL_NORM | 15:0 | step ratio | 2621 | 983 to 5898 |
+| | | 31:16 | inverse gain, 1/64 code | 13653 | 1 to 65535 |
+| 0x1C | STATUS | 0 | lock | 0 | read only |
+| | | 1 | provisional, no good reading since reset | 1 | read only |
+| | | 2 | fallback | 0 | read only |
+| | | 3 | reading_out_of_range, sticky | 0 | write 1 to clear |
+| | | 4 | calibration_failed, sticky | 0 | write 1 to clear |
+| | | 5 | write_refused, sticky | 0 | write 1 to clear |
+| | | 6 | band_search_failed, of the last search | 0 | read only |
+| | | 10:8 | state (0 RESET, 1 BIAS_WAIT, 2 BAND_SEARCH, 3 GAIN_READ, 4 PRESET, 5 TRACK, 6 LOCKED) | 0 | read only |
+| 0x20 | READOUT | 4:0 | band | | read only |
+| | | 25:16 | fine code | | read only |
+| 0x24 | READOUT_NORM | 15:0 | step ratio in use | | read only |
+| | | 31:16 | inverse gain in use | | read only |
+
+The windows are limited to 192 cycles because the divided counter holds 10 bits. At ratio 8 and the fastest band (2.6 GHz) the count moves by 5.2 edges a cycle, which makes 998 edges in 192 cycles.
+
+## Sequence
+
+After reset the sequencer is in RESET and moves to BIAS_WAIT on the next edge while CTRL.enable is set. BIAS_WAIT lasts the bias window (32 cycles, 0.5 µs) with the divider at N and the code at mid-scale. When it ends, the characterizer controller starts, and it runs from then on, whatever the sequencer does.
+
+BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer N × 16 is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
+
+GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two counts, and the preset code is interpolated between the two counts to the count of N f_ref. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
+
+PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
+
+The sequencer goes back to BAND_SEARCH on any of the following:
+
+| Event | States |
+|---|---|
+| An accepted write to RATIO, even of the same value | BAND_SEARCH, GAIN_READ, PRESET, TRACK, LOCKED |
+| A fine code at 0 or 1023 for 4 cycles | TRACK |
+| Loss of lock: 4 samples out of the window in 16 cycles, a cycle with 0 or 2 or more divided edges, or a fine code at 0 or 1023 | LOCKED |
+
+A RATIO write in RESET or BIAS_WAIT is stored and used by the search that follows. The step ratio of the last good reading and the characterizer's progress survive every restart. Clearing CTRL.enable holds the sequencer in RESET with the divider at N and the code at mid-scale, and setting it again starts from BIAS_WAIT.
+
+### Manual mode
+
+With CTRL.manual set, the sequencer goes from RESET straight to PRESET, and every restart goes to PRESET too. PRESET then loads MANUAL.band, MANUAL.preset and N, and the filter takes the step ratio and the inverse gain of MANUAL_NORM (NORM_TYP replaces the step ratio in fallback). The characterizer controller starts at the same time. MANUAL is read when PRESET is entered, so you apply a new manual band or preset with a write to RATIO.
+
+When CTRL_RESET sets enable and manual, the sequencer, the band, the fine code, the integrator and the whole normalisation pipeline of the filter leave reset with the manual values, so the loop is closed from the first filtered sample. Count rising edges of ref_clk from the first one after rst_n is released (edge 1). The internal reset is released at edge 2. The fine code is MANUAL_PRESET_RESET from the assertion of rst_n. The TDC sample of edge 2 is captured on the falling edge 2.5 and is the first filtered sample, and its code is registered on the falling edge 3.5, so the loop is closed 3.5 reference cycles after the release. The top-level testbench checks these edges.
+
+### Characterizer readings
+
+The controller makes readings of 8192 frames in a fixed order: tap 0 with one S0 pulse omitted in 8, tap 0 with one omitted in 4, tap 0 and tap 32. It holds int_reset high for 40 cycles before the first reading and for 16 cycles between readings, and it changes tap only while int_reset is high. A set of four readings takes about 131 200 cycles (2.1 ms).
+
+The frame timing is that of the characterizer guide. The controller counts edges from the rising edge r that lowers int_reset. On edge r + 4f it adds one omission owed for frame f when f − 1 is a multiple of 8 (or 4), and it drives cal_omit high for frame f while an omission is owed. On edge r + 4f + 1 it takes s(f−1) from chr_bit, counts it, and counts the omission of frame f as taken, one less owed, if cal_omit was high and s(f−1) was 0. Frame 0 is never omitted and no request is made after the last frame. The reading at one in 8 therefore asks for 1024 omissions, and it takes all of them as long as enough frames select S0, which the controller's testbench shows for tap-0 fractions of 0.07 to 0.32.
+
+From the counts the controller forms the same quantities as the delta-sigma calibration arithmetic (`hunker_tick/dsm.py`), multiplied out so that no division is needed, with y the ones and w the omissions of a reading and K the frames:
+
+| Check | Integer form | Window |
+|---|---|---|
+| Omission spread | w_high − w_low | at least K/16 |
+| Offset c | c K (w_high − w_low) = (y_high − y_low)(K − w_low) − (K − y_low)(w_high − w_low) | \|c\| ≤ 1/16 of a count |
+| Calibration gain | (y_high − y_low) K against (K − y0 + c K)(w_high − w_low) | within 1/16 of 1 |
+| 32 stages | step ratio = (y32 − y0) × 2^20 / (32 K), that is 4 (y32 − y0) | 983 to 5898 |
+
+A reading that passes every check is a good reading. It replaces the step ratio of the filter when CTRL.tracking is set and the loop is in automatic mode, and clears STATUS.provisional. A reading whose calibration fails sets STATUS.calibration_failed, and a step ratio out of range sets STATUS.reading_out_of_range. Either flag, like CTRL.force_fallback, sets STATUS.fallback, and the filter then uses NORM_TYP until you clear the flag and CTRL.force_fallback. The three products are formed by a serial multiplier in about 50 cycles after the last reading.
 
 ## Timing
 
-The TDC samples on the rising edge of ref_clk. The logic captures the word on the falling edge, 8 ns later, together with the dither code that shifted that sample. The filter updates on the next rising edge and the new fine code is applied there, so the loop delay is exactly one reference cycle. Note that the path from the falling-edge capture through the decode, the two multipliers and the adder to the fine code register has half a period (8 ns) to settle.
+The TDC samples on the rising edge of ref_clk. The logic captures the word on the falling edge, 8 ns later, together with the dither code that shifted that sample. The filter registers the new fine code on the next falling edge, so the path from the capture through the decode, the slip rule, the two multipliers and the adders has a whole period, and the loop delay is 1.5 reference cycles. Every register of the filter, its normalisation pipeline included, runs on the falling edge. The lock detector also runs on the falling edge, one period behind the capture.
 
-The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 3-bit Gray counter in its own domain. You sample that count on the falling edge of ref_clk through a two-flop synchroniser, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is therefore one reference cycle behind the TDC word.
+The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 10-bit Gray counter in its own domain and sampled on the falling edge of ref_clk through two flops, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is one reference cycle behind the TDC word. The sequencer, the register block, the band search, the gain reader and the characterizer controller run on the rising edge. The band, the divider ratio and the characterizer's inputs therefore change on the rising edge, and the fine code on the falling edge.
+
+Reset is asserted asynchronously and released synchronously on the rising edge. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
 
 ## Error decode
 
@@ -16,7 +159,7 @@ e = 4 (n − 16) − d
 
 where n is the number of ones in the word (bubbles are counted, not rejected) and d is the dither code 0 to 3 that delayed the sampling edge by d/4 of a step. A positive error means that the divided edge is early, so the DCO is fast.
 
-When the word is saturated (n = 0 or 32) and the synchronised count moved by 0 in the last reference cycle, the filter takes e = −64. When it moved by 2 to 4, the filter takes e = +64. In every other case the decoded word stands.
+When the word is saturated (n = 0 or 32) and the synchronised count moved by 0 in the last reference cycle, the filter takes e = −64. When it moved by 2 or more, the filter takes e = +64. In every other case the decoded word stands.
 
 ## Filter
 
@@ -29,13 +172,13 @@ The normalisation g converts a quarter step into fine codes:
 
 g = r N G / 4
 
-where r is the TDC step as a fraction of the reference period (the characterizer's reading), N is the divide ratio and G is the inverse DCO gain, in fine codes per unit of frequency offset over f_ref. With K_p = 0.16 and K_i = 0.006 the closed-loop bandwidth is 2.7 MHz at nominal loop gain, and it stays between 2.0 and 4.0 MHz for loop-gain factors of 0.775 to 1.34.
+where r is the TDC step as a fraction of the reference period (the characterizer's reading), N is the divide ratio and G is the inverse DCO gain, in fine codes per unit of frequency offset over f_ref. The product gains are K_p = 0.135 and K_i = 0.008 for the loop delay of 1.5 cycles. The loop budget puts the closed-loop bandwidth at 2.7 MHz at nominal loop gain and between 2.02 and 3.93 MHz for loop-gain factors of 0.775 to 1.34, with 47° to 52° of phase margin over 0.55 to 1.8. These are design figures, and the model's bandwidth and margin rows check them.
 
-The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. With sigma_delta set, the fraction below the code LSB is carried to the next cycle (a first-order modulator). With sigma_delta clear, u is rounded.
+The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. With CTRL.shaping set, the fraction below the code LSB is carried to the next cycle (a first-order modulator). With it clear, u is rounded.
 
-The products r N G K_p / 4 and r N G K_i / 4 are formed in three registered steps. Both scales are loaded at once, on the third rising edge after the inputs last moved, when the three products are consistent, and they multiply only the errors that follow. After reset the scales are zero until that load, so you must hold the preset for at least five reference cycles after reset is released. The integrator and the fine code therefore do not step when a new normalisation arrives.
+The inputs of the normalisation are held on a falling edge, and the products r N, r N G and r N G K / 4 are formed in three registered steps. Both scales are loaded at once, on the fourth falling edge after the held inputs last moved, when the three products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 4.5 cycles later. The pipeline leaves reset with the values of the reset inputs, so it needs no settling after reset.
 
-While preset is asserted, the integrator and the fine code are loaded with preset_code, and the filter holds. Reset sets both to mid-scale (512).
+While the sequencer presets the filter, the integrator and the fine code are loaded with the preset code and the filter holds.
 
 ## Fixed-point formats
 
@@ -44,38 +187,25 @@ While preset is asserted, the integrator and the fine code are loaded with prese
 | TDC step over the reference period | step_ratio | unsigned 16 bits, 20 fraction bits | 2^−20 (15.3 fs at 62.5 MHz) | 2621 (40 ps) |
 | Divide ratio | ratio | unsigned 5 bits, integer | 1 | 16 |
 | Inverse DCO gain | gain_inverse | unsigned 16 bits, 6 fraction bits | 1/64 fine code | 13653 (213.3 codes, 0.293 MHz a code) |
-| Proportional gain | prop_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 10486 (0.16000) |
-| Integral gain | int_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 393 (0.005997) |
-| Proportional and integral scale | prop_scale, int_scale | unsigned 24 bits, 20 fraction bits, saturating | 2^−20 fine code a quarter step | 357853, 13411 |
+| Proportional gain | prop_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 8847 (0.13499) |
+| Integral gain | int_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 524 (0.007996) |
+| Proportional and integral scale | prop_scale, int_scale | unsigned 24 bits, 20 fraction bits, saturating | 2^−20 fine code a quarter step | 301919, 17882 |
 | Error | error_quarter | signed 8 bits | 1/4 TDC step | −67 to +64 |
 | Integrator and filter output | integrator | signed 36 bits, 20 fraction bits | 2^−20 fine code | 0 to 1023.99 |
 | Fine code | fine_code | unsigned 10 bits | 1 code | 0 to 1023 |
+| Divided count | count | unsigned 10 bits, Gray in the div_clk domain | 1 edge | |
 
-The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37 bits with 26 fraction bits, and its upper 27 bits (16 fraction bits) for the gain multiplications.
+The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37 bits with 26 fraction bits, and its upper 27 bits (16 fraction bits) for the gain multiplications. The typical scales are those of the default registers.
 
-## Ports of loop_logic
+## Testbenches
 
-| Port | Direction | Width | Function |
-|---|---|---|---|
-| ref_clk | in | 1 | reference clock |
-| rst_n | in | 1 | asynchronous reset, released on ref_clk through two flops |
-| div_clk | in | 1 | divided DCO clock, clocks the slip counter only |
-| tdc_word | in | 32 | thermometer word from the TDC, valid at the falling edge of ref_clk |
-| loop_enable | in | 1 | lets the filter update; when low the fine code holds |
-| preset | in | 1 | loads preset_code into the integrator and the fine code |
-| preset_code | in | 10 | integrator preset |
-| sigma_delta | in | 1 | carries the fraction to the next cycle instead of rounding |
-| dither_enable | in | 1 | turns the TDC dither on |
-| step_ratio | in | 16 | TDC step over the reference period |
-| ratio | in | 5 | divide ratio |
-| gain_inverse | in | 16 | inverse DCO gain |
-| prop_gain | in | 16 | K_p |
-| int_gain | in | 16 | K_i |
-| fine_code | out | 10 | DCO fine code, registered on the rising edge |
-| dither | out | 2 | TDC dither, registered on the falling edge |
-| error_quarter | out | 8 | error taken by the filter this cycle |
-| slip_fast, slip_slow | out | 1 each | the synchronised count moved by 2 to 4, or by 0 |
+| Test | What it checks |
+|---|---|
+| `tests/test_loop_logic.py` | `loop_logic` in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, the 1.5-cycle delay, a doubled normalisation that leaves the integrator still, the mean of the shaped code, the slip rule in both directions, saturation at both ends and the timing of the dither |
+| `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
+| `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
+| `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |
 
-## Testbench
+The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-`tests/rtl/loop_logic_tb.sv` is a self-checking Icarus testbench, run by `pytest tests/test_loop_logic.py`. It checks the decode of every code and dither value, both scales against their real-valued targets, the integrator and fine code after an early and a late error, a doubled normalisation that must leave the integrator still and double the next step, the mean of the shaped code, the slip substitution in both directions, saturation of the code at both ends and the timing of the dither.
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 18 784 cells, of which the filter takes 10 667 (its five multipliers) and the gain reader 3 382.
