@@ -18,16 +18,17 @@ CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
 TRANSFER_POINTS = 12
 
 # The starving gates take about 14 ns to settle after a jump across the fine range and about
-# 10 ns after a step of a sixth of it, while a band change at a fixed code settles within about
-# two periods. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
-# over an even number of periods.
+# 10 ns after a step of a sixth of it, while a band change at a fixed code settles within one
+# or two periods. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
+# over an even number of periods. Each window is sized from the expected period of its point,
+# with a margin for the drift between the two temperature ends.
 CODE_EDGE = 100e-12
 BAND_CODE_SETTLE = 14e-9
 CURVE_CODE_SETTLE = 10e-9
-BAND_SETTLE_PERIODS = 2.0
+BAND_SETTLE_PERIODS = 1.5
 BAND_PERIODS = 2
 CURVE_PERIODS = 4
-PERIOD_MARGIN = 1.15
+PERIOD_MARGIN = 1.1
 
 # Prescan at the first end: the slowest and fastest band at the two ends of the fine range
 PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))

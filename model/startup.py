@@ -12,8 +12,8 @@ MID_CODE = 512
 GAIN_SPAN = 205
 LOCK_QUARTERS = 8
 
-# Fine range over f assumed by the gain reader's first guess of the lock code
-NOMINAL_FINE_RANGE = 0.35
+# Inverse gain that the gain reader predicts the lock code with (MANUAL_NORM's reset value)
+NOMINAL_GAIN = 13653
 
 
 @dataclass
@@ -24,8 +24,10 @@ class Windows:
     comparison: int = 128
     gain: int = 192
     lock_count: int = 32
-    # one cycle is left uncounted after every band, code or ratio change
-    dead: int = 1
+    # Each window waits four cycles after its band, code or ratio change and takes one to start
+    dead: int = 5
+    # The sequencer waits two cycles in PRESET and the filter three more for its new scales
+    preset: int = 6
 
 
 @dataclass
@@ -56,46 +58,50 @@ class Counter:
 
 
 def band_search(counter, ratio, windows):
-    """Binary search over the band at mid-code, then a comparison with the nearer neighbour.
+    """Binary search over the band at mid-code, then a comparison with the neighbour across the target.
 
-    A higher band is slower, so a bit stays set while the band still counts above the target.
+    A higher band is slower, so a bit stays set while the band still counts at least the target.
     Returns the band and its count in the comparison window.
     """
-    target = ratio * windows.band / SEARCH_RATIO
-    band = 0
+    target = ratio * windows.band // SEARCH_RATIO
+    result = 0
     for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if counter.count(trial, MID_CODE, windows.band, windows.dead) > target:
-            band = trial
+        trial = result | (1 << bit)
+        if counter.count(trial, MID_CODE, windows.band, windows.dead) >= target:
+            result = trial
 
     # Compare with the neighbour on the target's far side
-    target = ratio * windows.comparison / SEARCH_RATIO
-    chosen = counter.count(band, MID_CODE, windows.comparison, windows.dead)
-    neighbour = band + 1 if chosen > target else band - 1
+    target = ratio * windows.comparison // SEARCH_RATIO
+    chosen = counter.count(result, MID_CODE, windows.comparison, windows.dead)
+    neighbour = result + 1 if chosen >= target else result - 1
     if 0 <= neighbour < BANDS:
         other = counter.count(neighbour, MID_CODE, windows.comparison, windows.dead)
         if abs(other - target) < abs(chosen - target):
             return neighbour, other
-    return band, chosen
+    return result, chosen
 
 
-def gain_reading(counter, band, band_count, ratio, windows):
-    """Counts at two codes +-20% of the range around the predicted lock code.
+def gain_reading(counter, band, band_count, ratio, windows, nominal_gain=NOMINAL_GAIN):
+    """Counts at two codes 205 codes either side of the predicted lock code, in integers as the logic forms them.
 
-    Returns the inverse gain in 2^-6 fine code per unit of frequency over f_ref and the preset code.
+    Returns the inverse gain in 2^-6 fine code per unit of frequency over f_ref, the preset code and the counts.
     """
-    target = ratio * windows.comparison / SEARCH_RATIO
-    predicted = MID_CODE + (target - band_count) / band_count * (FINE_MAX + 1) / NOMINAL_FINE_RANGE
-    centre = int(np.clip(round(predicted), GAIN_SPAN, FINE_MAX - GAIN_SPAN))
-    low, high = centre - GAIN_SPAN, centre + GAIN_SPAN
+    units = windows.comparison // SEARCH_RATIO
+    offset = ratio * units - band_count
+    shift = abs(offset) * nominal_gain // (units * 64)
+    predicted = int(np.clip(MID_CODE + (shift if offset >= 0 else -shift), GAIN_SPAN, FINE_MAX - GAIN_SPAN))
+    low, high = predicted - GAIN_SPAN, predicted + GAIN_SPAN
     count_low = counter.count(band, low, windows.gain, windows.dead)
     count_high = counter.count(band, high, windows.gain, windows.dead)
-    if count_high <= count_low:
+    delta = count_high - count_low
+    if delta <= 0:
         raise RuntimeError(f"band {band}: the count does not rise with the fine code")
-    per_code = (count_high - count_low) / (high - low)
-    gain_inverse = round(windows.gain / (SEARCH_RATIO * per_code) * 2**GAIN_INVERSE_BITS)
-    wanted = ratio * windows.gain / SEARCH_RATIO
-    preset = int(np.clip(round(low + (wanted - count_low) / per_code), 0, FINE_MAX))
+    gain_inverse = min(2 * GAIN_SPAN * 64 * (windows.gain // SEARCH_RATIO) // delta, 0xFFFF)
+
+    # Interpolate the code at N f_ref between the two counts, rounded
+    wanted = ratio * windows.gain // SEARCH_RATIO - count_low
+    step = (abs(wanted) * 2 * GAIN_SPAN + (delta >> 1)) // delta
+    preset = int(np.clip(low + (step if wanted >= 0 else -step), 0, FINE_MAX))
     return gain_inverse, preset, {"low": (low, count_low), "high": (high, count_high)}
 
 
@@ -117,7 +123,7 @@ def cold_start(params, temperature, ratio, windows, step_ratio=loop_filter.NORM_
     from model.plant import Dco
     dco = dco if dco is not None else Dco(params, temperature)
     start, counter = find_band(dco, ratio, windows, phase=random.uniform(0, SEARCH_RATIO))
-    cycles = windows.bias_wait + start.cycles + windows.dead
+    cycles = windows.bias_wait + start.cycles + windows.preset
 
     # Close the loop on the preset with the divided phase the ratio change leaves
     lead = random.uniform(-0.5, 0.5) * ratio / float(dco.frequency(start.band, start.preset_code))

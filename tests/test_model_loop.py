@@ -52,7 +52,7 @@ def test_band_search_and_gain_reading(params):
     assert abs(start.preset_code - code) < 0.02 * 1024
     local = REFERENCE / dco.gain(start.band, code) * 64
     assert start.gain_inverse == pytest.approx(local, rel=0.05)
-    assert start.cycles == 5 * 33 + 2 * 129 + 2 * 193
+    assert start.cycles == 5 * 37 + 2 * 133 + 2 * 197
 
 
 def test_cold_start_locks(params):
