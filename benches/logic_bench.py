@@ -17,6 +17,10 @@ TOP = "logic_bench_top"
 MODULE = "logic_cases"
 STATUSES = ("pass", "fail", "error")
 
+# The fallback cases read 1024 frames, a test setting of FRAMES_LOG2; every other case runs the product's 8192
+SHORT_CASES = "replica_out_of_range|calibration_stuck"
+IMAGES = (("product", 13, rf"^(?!.*(?:{SHORT_CASES}))"), ("short_readings", 10, rf"(?:{SHORT_CASES})"))
+
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14, 16, 18)] + [
     "band_search_window_phase",
@@ -111,42 +115,45 @@ def run_cases(folder, cases, only):
     results = folder / "cases.jsonl"
     results.write_text("")
     sys.path.insert(0, str(CASE_DIR))
-    runner = get_runner("icarus")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [CASE_DIR / f"{TOP}.sv"]
-    log(f"compiling {len(sources)} sources")
-    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
-                 always=True, log_file=folder / "build.log")
-
-    environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_ROOT": str(cases)}
-    outcome = {}
-
-    def simulate():
-        try:
-            runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=CASE_DIR,
-                        extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
-                        test_filter=only, seed=1)
-        except SystemExit as error:
-            outcome["exit"] = error.code
-        except Exception as error:
-            outcome["exit"] = f"{type(error).__name__}: {error}"
-
-    log("running the cases in Icarus")
-    thread = threading.Thread(target=simulate)
-    thread.start()
     shown = 0
-    while True:
-        alive = thread.is_alive()
-        lines = results.read_text().splitlines()
-        for line in lines[shown:]:
-            record = parse_line(line)
-            print(f"case {record['case']}: {record['status']} ({record['cpu_s']} s): {record['detail']}", flush=True)
-        shown = len(lines)
-        if not alive:
-            break
-        time.sleep(1)
-    thread.join()
-    if outcome.get("exit"):
-        log(f"the simulation ended with {outcome['exit']}")
+    for name, frames_log2, selection in IMAGES:
+        runner = get_runner("icarus")
+        build = folder / f"sim_{name}"
+        log(f"compiling {len(sources)} sources with FRAMES_LOG2 = {frames_log2}")
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
+                     parameters={"FRAMES_LOG2": frames_log2}, always=True, log_file=folder / f"build_{name}.log")
+        environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_ROOT": str(cases),
+                       "LOGIC_BENCH_FRAMES_LOG2": str(frames_log2)}
+        selected = selection + (f"(?=.*(?:{only}))" if only else "")
+        outcome = {}
+
+        def simulate():
+            try:
+                runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=CASE_DIR,
+                            extra_env=environment, results_xml=str(folder / f"results_{name}.xml"),
+                            log_file=folder / f"sim_{name}.log", test_filter=selected, seed=1)
+            except SystemExit as error:
+                outcome["exit"] = error.code
+            except Exception as error:
+                outcome["exit"] = f"{type(error).__name__}: {error}"
+
+        log(f"running the cases of the {name} image in Icarus")
+        thread = threading.Thread(target=simulate)
+        thread.start()
+        while True:
+            alive = thread.is_alive()
+            lines = results.read_text().splitlines()
+            for line in lines[shown:]:
+                record = parse_line(line)
+                print(f"case {record['case']}: {record['status']} ({record['cpu_s']} s): {record['detail']}", flush=True)
+            shown = len(lines)
+            if not alive:
+                break
+            time.sleep(1)
+        thread.join()
+        if outcome.get("exit"):
+            log(f"the simulation of the {name} image ended with {outcome['exit']}")
     return results.read_text()
 
 

@@ -213,3 +213,10 @@ def test_code_steps_bound():
     assert first == pytest.approx(30 / logic_cases.CODE_STEP_MARGIN)
     assert second == pytest.approx(30 / logic_cases.CODE_STEP_MARGIN)
     assert code_steps([512] * 6 + [513] * 4, [4] * 10).worst(2621, 13653)[0] < 1
+
+
+def test_plain_tdc_count_is_the_model_s():
+    plant = plant_hookup.Plant(base_parameters(), 25.0)
+    for lead in np.linspace(-1e-9, 1e-9, 401):
+        for dither in range(4):
+            assert plant.word_code(lead, dither) == plant.tdc.code(lead, dither)

@@ -71,6 +71,8 @@ class Bench:
         self.watchers = []
         self.word = None
         self.chr_bit = None
+        self.wake, self.observed, self.edge_plan = dut.wake, dut.observed, dut.edge_plan
+        self.word_next, self.chr_line = dut.word_next, dut.chr_bit
         self.log = dut._log
 
     # Reset and run
@@ -83,18 +85,19 @@ class Bench:
         self.released = self.cycles
 
     async def step(self):
-        await ValueChange(self.dut.wake)
-        outputs = unpack(self.dut.observed.value.to_unsigned())
+        dut = self.dut
+        await ValueChange(self.wake)
+        outputs = unpack(self.observed.value.to_unsigned())
         if self.plant.index == 0:
-            self.plant.level = int(self.dut.div_clk.value)
+            self.plant.level = int(dut.div_clk.value)
         (word, chr_bit, edge_plan, jump), record = self.plant.cycle(get_sim_time("sec"), outputs)
-        self.dut.edge_plan.value = edge_plan
+        self.edge_plan.value = edge_plan
         if word != self.word:
-            self.dut.word_next.value = self.word = word
+            self.word_next.value = self.word = word
         if chr_bit != self.chr_bit:
-            self.dut.chr_bit.value = self.chr_bit = chr_bit
+            self.chr_line.value = self.chr_bit = chr_bit
         if jump is not None:
-            self.dut.jump.value = jump
+            dut.jump.value = jump
         self.history.append(record)
         if len(self.history) > 2 * self.keep:
             del self.history[:-self.keep]

@@ -1,7 +1,9 @@
 // Logic bench top
 `timescale 1ns / 1ps
 
-module logic_bench_top;
+module logic_bench_top #(
+    parameter int FRAMES_LOG2 = 13
+);
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -26,7 +28,7 @@ module logic_bench_top;
     logic        jump_seen = 1'b0;
     wire  [26:0] observed = {locked, fallback, int_reset, cal_omit, tap, dither, divide_ratio, fine_code, band};
 
-    hunker_tick_logic dut (
+    hunker_tick_logic #(.FRAMES_LOG2(FRAMES_LOG2)) dut (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .div_clk      (div_clk),

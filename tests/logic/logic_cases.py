@@ -1,5 +1,6 @@
 """Cases of the logic bench."""
 import copy
+import os
 
 import cocotb
 import numpy as np
@@ -20,7 +21,9 @@ SETTLE_CYCLES = 4
 LOCK_CYCLES = 2500
 HOLD_CYCLES = 64
 DROP_CYCLES = 64
-READING_CYCLES = 4 * (8192 * 4 + 64) + 1024
+PRODUCT_FRAMES_LOG2 = 13
+FRAMES_LOG2 = int(os.environ.get("LOGIC_BENCH_FRAMES_LOG2", PRODUCT_FRAMES_LOG2))
+READING_CYCLES = 4 * (4 * 2**FRAMES_LOG2 + 64) + 1024
 POLL_CYCLES = 256
 
 # Band search and gain reading
@@ -148,6 +151,20 @@ async def wait_for_reading(bench, until, cycles=READING_CYCLES):
     return None
 
 
+def product_readings():
+    """Refuse to run a case whose figures need the product's reading length on a shorter build."""
+    if FRAMES_LOG2 != PRODUCT_FRAMES_LOG2:
+        raise RuntimeError(f"this case needs readings of 2^{PRODUCT_FRAMES_LOG2} frames, the build reads 2^{FRAMES_LOG2}")
+
+
+def reading_length(case):
+    """Say which reading length the case ran with."""
+    if FRAMES_LOG2 == PRODUCT_FRAMES_LOG2:
+        case.note(f"readings of {2**FRAMES_LOG2} frames, as the product")
+    else:
+        case.note(f"test setting: readings of {2**FRAMES_LOG2} frames (FRAMES_LOG2 = {FRAMES_LOG2}), the product reads 8192")
+
+
 def lock_watch(bench):
     """Count cycles with LOCKED low from now on."""
     low = []
@@ -193,10 +210,11 @@ async def band_search_window_phase(dut):
 
 
 def bowed_parameters(params, frequency, bow=0.45, range_share=0.39, step_share=0.2, offset=-0.05):
-    """A known DCO: every band follows f = F (1 + r (x - 1/2) (1 + k (1 - x) - k x)) with x the code over 1023.
+    """A known DCO: every band follows f = F (1 + r ((1 + k) x - k x^2 - (2 + k) / 4)) with x the code over 1023.
 
-    The local gain falls by a factor (1 - k) / (1 + k) across the range, neighbouring bands lie step_share of
-    the fine range apart, and the target sits at offset of the range from mid-code in its band.
+    Here r is range_share and k the bow, so the local gain falls from (1 + k) to (1 - k) times its mean across
+    the range. Neighbouring bands lie step_share of the fine range apart, band 0 fastest, and the target sits
+    offset of the range from mid-code in the middle band.
     """
     params = copy.deepcopy(params)
 
@@ -292,6 +310,8 @@ async def reading_and_ratio_writes(dut):
     context = {}
 
     async def swap(case):
+        product_readings()
+        reading_length(case)
         bench.plant.characterizer.charge = 0.5 * bench.params["vdd"] / COUNT_VOLTS["ss_hot"]
         record = await start(bench, 16)
         if not case.check(record is not None, "LOCKED at N = 16"):
@@ -353,6 +373,7 @@ async def reading_and_ratio_writes(dut):
 
 async def reading_fails(dut, case, bench, flag, name):
     """Lock, then run through a reading that must drop the loop to NORM_TYP with a flag, in lock throughout."""
+    reading_length(case)
     record = await start(bench, 16)
     if not case.check(record is not None, "LOCKED at N = 16"):
         return
@@ -403,6 +424,8 @@ async def calibration_stuck(dut, level):
 @cocotb.test()
 async def integrator_start_0v(dut):
     async def body(case):
+        product_readings()
+        reading_length(case)
         bench = Bench(dut, "ff_cold")
         bench.plant.characterizer.charge = -0.5 * bench.params["vdd"] / COUNT_VOLTS["ff_cold"]
         record = await start(bench, 16)
@@ -469,4 +492,5 @@ async def refused_writes(dut):
             case.check(not await bench.write(address, value), f"write of {value} to {address:#04x} accepted")
             case.check(await bench.read(address) == value, f"{address:#04x} reads {value}")
         case.check(not await bench.read(STATUS) & WRITE_REFUSED, "no refusal flagged by legal writes")
+        case.note(f"{len(refused)} refused writes, a refused read and 3 legal writes at and inside the limits")
     await run_case("refused_writes", dut._log, body)

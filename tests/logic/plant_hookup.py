@@ -68,6 +68,8 @@ class Plant:
         self.params = params
         self.dco = Dco(params, temperature)
         self.tdc = Tdc(params, temperature, seed=seed)
+        if self.tdc.noise:
+            raise ValueError("the plain TDC count takes no noise")
         self.characterizer = Characterizer(params, temperature, seed=seed)
         self.frequencies = {}
         self.scale = 1.0
@@ -128,7 +130,7 @@ class Plant:
 
         # Quantise the lead of the divided edge that the TDC line holds at the sampling moment
         lead = self.lead(rise, edges)
-        code = self.tdc.code(lead, outputs.dither)
+        code = self.word_code(lead, outputs.dither)
         judged = math.floor((lead - self.tdc.zero_skew) / self.tdc.step + 0.5)
 
         # Step the characterizer with the outputs driven since the last rising edge
@@ -142,6 +144,11 @@ class Plant:
         record = Cycle(self.index, outputs, frequency, lead, judged, code, rises, chr_bit)
         self.index += 1
         return ((1 << code) - 1, chr_bit, edge_plan, jump_request), record
+
+    def word_code(self, lead, dither):
+        """The model TDC's count of ones, in plain arithmetic because numpy costs a quarter of the plant's time here."""
+        position = (lead - self.tdc.zero_skew) / self.tdc.step + self.tdc.shifts[dither]
+        return min(max(math.floor(position + 0.5) + 16, 0), 32)
 
     def lead(self, rise, edges):
         """Lead of the divided edge at the TDC: the last rising edge while div is high, else the next one."""

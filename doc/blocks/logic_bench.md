@@ -1,0 +1,72 @@
+# Logic bench
+
+The logic bench closes every loop of the top-level logic, `hunker_tick_logic`, around the sampled model of the analog blocks. cocotb 2.1 drives the RTL in Icarus cycle by cycle, and each reference cycle the model's DCO, TDC and characterizer (`model/plant.py`) answer the logic's band, fine code, divider ratio, dither and characterizer controls. The model takes its parameters from the committed case files `tests/cases/model_<corner>.json`, which the model bench writes from block simulations at that corner. Every case checks its own result against what the model predicts, so the bench needs no stored answers.
+
+## How the loops are closed
+
+The bench top `tests/logic/logic_bench_top.sv` holds the logic and generates the 62.5 MHz reference. Just after each falling edge of ref_clk it wakes the Python side, which reads all of the logic's outputs at once and runs the plant for one reference period.
+
+| Block | Model | What the bench does with it |
+|---|---|---|
+| DCO | `Dco(params, temperature).frequency(band, code)` | Frequency of the band and fine code that the logic drives after the falling edge, held until the next one |
+| Divider | in `tests/logic/plant_hookup.py` | Counts DCO cycles at the logic's divide ratio with a duty of one half, and plans the divided edges of the period, which the bench top places to the picosecond |
+| TDC | `Tdc(params, temperature)` | Count of ones for the lead of the divided edge over the reference edge, with the dither code that the logic set, presented 1 ns after the rising edge |
+| Characterizer | `Characterizer(params, temperature).step(tap, cal_omit, int_reset)` | One step a reference cycle with the controls driven since the last rising edge. chr_bit changes just after the falling edge |
+
+The divided edge that the TDC sees is the last rising edge before the sampling moment while div_clk is still high, and otherwise the next one, as in the flash TDC whose line is reset by the falling edge. A reference jump stretches one low phase of ref_clk. The temperature is the corner's own: 25 °C at tt, 125 °C at ss_hot and −40 °C at ff_cold.
+
+The bench judges lock from the plant, not only from the logic's `locked` output. A cycle is in lock when exactly one divided edge falls within half a period of the reference edge and the lead, read without dither, lies within 2 TDC steps of the zero-code skew.
+
+Registers are written and read over APB3 by the bench, with the signals driven just after a falling edge and pslverr and prdata sampled 6 ns into the access phase.
+
+## Running the bench
+
+You run it through signoff, which gives it its run folder:
+
+    signoff sim signoff/hunker_tick.toml logic
+
+or directly, which writes into `build/logic`:
+
+    .venv/bin/python benches/logic_bench.py
+
+The script first runs the Icarus reset test of the logic (`hunker_tick/reset_test.py`). It then compiles `rtl/` with the bench top twice, with the product's 8192 frames a characterizer reading and with 1024 frames, and runs the cases of each build in one simulation. Each case prints its result as it finishes. At the end the script prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| failures | cases that failed a check (the specification's logic_bench row, at most 0) |
+| reset_unknowns | unknown output bits after reset in the Icarus reset test (the logic_reset row, 0) |
+| cases | cases run |
+| cpu_s | CPU time of the whole bench |
+
+A case that fails stays counted. A case that cannot run, because a parameter file is missing or the simulation stops, makes the script exit non-zero with no failures figure, and so does a missing reset test. The option `--only REGEX` runs the cocotb tests whose names match, and `--cases DIR` takes the parameter files from `DIR/tests/cases`, both for development only.
+
+## Cases
+
+| Case | What it does | What it checks | Review |
+|---|---|---|---|
+| cold_start_CORNER_nN | Reset at tt, ss_hot and ff_cold, then RATIO = 14, 16 or 18 | LOCKED within 2500 cycles, the band whose mid code the model puts nearest N f_ref (or its neighbour when one count of the 128-cycle comparison cannot tell them apart), the preset within 0.7% of f of the target on the model's curve, the inverse gain within 2% of the model's chord between the two codes that the logic counted, 64 cycles in lock by the plant, STATUS.provisional set and no fallback. Prints the lock time | R4, R18 |
+| band_search_window_phase | Eight starts at tt and N = 16 with the divider's phase at reset stepped by 1/8 of a period | The same band at every phase, the predicted band, and a lock code within 10% of mid-range | R1 |
+| gain_bowed_curve | A known DCO whose gain a code falls from 1.45 to 0.55 of its mean across the range, with neighbouring bands 20% of the fine range apart and the target at 45% of the range, three divider phases | The inverse gain within 2% of the known chord (the derivative at the middle of the two counted codes), and within 8% of the local gain at the lock code. The case prints what a chord of 20% and 80% would read | R2, R9 |
+| normalisation_swap | ss_hot, N = 16, C_int starting at vdd. Runs in lock until the first reading lands and replaces NORM_TYP | Every code step in lock stays within the filter's response to the errors of the four cycles before it, with the larger of the two normalisations, and LOCKED stays high | R15 |
+| integrator_start_vdd | The same reading | The step ratio within 1% of the replica's stage over T_ref, no fallback or flag | R6 |
+| ratio_16_to_18, ratio_16_to_14, ratio_14_to_18 | RATIO writes in lock after that reading | LOCKED cleared, relock with the checks of a cold start at the new N, the tracked step ratio kept and STATUS.provisional clear | S3, R15 |
+| replica_too_fast, replica_too_slow | tt, a replica stage of 10 ps or 100 ps, outside 15 ps to 90 ps | STATUS.fallback and reading_out_of_range, the filter on NORM_TYP, the fallback output high and LOCKED high throughout | Specification |
+| calibration_stuck_0, calibration_stuck_1 | tt, chr_bit held at 0 or at 1 | STATUS.fallback and calibration_failed, NORM_TYP in use, lock held | Specification |
+| integrator_start_0v | ff_cold, C_int starting at 0 V | The first reading within 1% of the replica's stage, no false fallback | R6 |
+| lock_loss_phase_jump | tt, the reference jumps by half a period in lock | LOCKED cleared within 64 cycles, then a relock with the checks of a cold start | |
+| lock_loss_frequency_step | tt, every DCO frequency steps down by 25%, beyond the fine range | LOCKED cleared, relock in another band with the checks of a cold start | |
+| refused_writes | RATIO 13, 19 and 0, NORM_TYP 982 and 5899, writes to READOUT, READOUT_NORM and 0x40, a read of 0x40 | pslverr, STATUS.write_refused set and kept through an accepted write, cleared by writing 1, RATIO and NORM_TYP unchanged, and the legal limits 983 and 5898 accepted | |
+
+The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 10, 1024 frames a reading, and say so in their result. Their flags and the fallback do not depend on the reading's length, and a reading of the product's length costs about 50 s of CPU here. The cases whose figures come from a good reading, normalisation_swap, integrator_start_vdd and integrator_start_0v, refuse to run on any build but the product's 8192 frames. C_int is started at 0 V or vdd as a charge of vdd/2 over the step of one count in the characterizer bench's results (49.8 mV at tt, 40.3 mV at ss_hot, 64.1 mV at ff_cold).
+
+## Planted fault
+
+`tests/faults/logic_band_compare.patch` swaps the last comparison of the band search, so that it keeps the neighbouring band when that lies farther from the target. The loop still locks, on a fine code that sits up to a band step off centre, and the cold starts and the window-phase case report the wrong band.
+
+## Results
+
+No run on the committed model parameters has been made yet, because the model bench had not written `tests/cases/model_<corner>.json` when the bench was built. The bench and its fault were exercised on invented parameters only, and those figures are not given here.
+
+## Tests
+
+`tests/test_logic_bench.py` holds known-answer tests of the bench's own measurement code: the result summary (a missing, repeated, unknown or garbled case fails), the buses of the bench top, the divided edges and the sign and size of the lead, the TDC count against the model's own, the band prediction, the codes of a start, the known gain of the bowed curve against the model's DCO, and the bound on code steps with glitches in both orders.
