@@ -2,7 +2,7 @@
 import math
 from dataclasses import dataclass
 
-from model.plant import PERIOD, Characterizer, Dco, Tdc
+from model.plant import PERIOD, Characterizer, Dco, Divider, Tdc
 
 MAX_EDGES = 15
 WAKE_DELAY = 1e-12
@@ -60,8 +60,10 @@ class Plant:
     """DCO, divider, TDC and characterizer of the model.
 
     The DCO runs at the frequency of the band and code that the logic drives after each
-    falling edge of ref_clk, the divider counts its cycles with a duty of one half, and the
-    TDC word of each rising edge is the model's quantiser of the divided edge's lead.
+    falling edge of ref_clk. The model's divider counts its cycles, and the bench places each
+    divided rising edge where the divider's phase crosses a multiple of the ratio, with a duty
+    of one half. The TDC word of each rising edge is the model's quantiser of the divided
+    edge's lead.
     """
 
     def __init__(self, params, temperature, divider_phase=0.0, seed=1):
@@ -74,9 +76,8 @@ class Plant:
         self.frequencies = {}
         self.scale = 1.0
         self.chr_stuck = None
-        self.ratio = None
+        self.divider = None
         self.level = 0
-        self.phase = divider_phase
         self.start_phase = divider_phase
         self.rise_times = []
         self.jump_pending = 0.0
@@ -104,28 +105,24 @@ class Plant:
             self.jump_toggle ^= 1
         rise = fall + HALF + jump
         end = rise + HALF
-        # Hold the divider while the logic drives a ratio that it cannot take
+        # Run the model's divider through the period; it holds while the logic drives a ratio it cannot take
         ratio = outputs.divide_ratio
-        if self.ratio is None:
-            self.phase = self.start_phase * max(ratio, 8)
-        self.ratio = ratio if 8 <= ratio <= 31 else self.ratio or 8
         frequency = self.frequency(outputs.band, outputs.fine_code)
-        edges, time, rises = [], fall, 0
-        while 8 <= ratio <= 31:
-            target = self.ratio / 2 if self.level else self.ratio
-            wait = max(target - self.phase, 0.0) / frequency
-            if time + wait >= end:
-                self.phase += (end - time) * frequency
-                break
-            time += wait
-            if self.level:
-                self.level, self.phase = 0, target
-                edges.append((time, 0))
-            else:
-                self.level, self.phase = 1, 0.0
-                edges.append((time, 1))
-                self.rise_times.append(time)
-                rises += 1 if rise - HALF <= time < rise + HALF else 0
+        edges, rises = [], 0
+        if 8 <= ratio <= 31:
+            if self.divider is None:
+                self.divider = Divider(ratio, phase=self.start_phase * ratio)
+            elif ratio != self.divider.ratio:
+                self.divider.set_ratio(ratio)
+            start = self.divider.phase
+            cycles = (end - fall) * frequency
+            passed = self.divider.advance(cycles)
+            edges = self.edges(start, cycles, ratio, fall, frequency)
+            rising = [time for time, up in edges if up]
+            if len(rising) != passed:
+                raise RuntimeError(f"{len(rising)} divided edges planned where the model's divider passed {passed}")
+            rises = sum(rise - HALF <= time < rise + HALF for time in rising)
+            self.rise_times += rising
         self.rise_times = self.rise_times[-8:]
 
         # Quantise the lead of the divided edge that the TDC line holds at the sampling moment
@@ -139,11 +136,25 @@ class Plant:
             chr_bit = self.chr_stuck
 
         self.toggle ^= 1
-        edge_plan = plan(edges, self.ratio / 2 / frequency, now, self.toggle)
+        edge_plan = plan(edges, ratio / 2 / frequency, now, self.toggle)
         jump_request = (self.jump_toggle << 16 | round(jump * 1e12)) if jump else None
         record = Cycle(self.index, outputs, frequency, lead, judged, code, rises, chr_bit)
         self.index += 1
         return ((1 << code) - 1, chr_bit, edge_plan, jump_request), record
+
+    def edges(self, start, cycles, ratio, fall, frequency):
+        """Rising edges where the divider's phase crosses a multiple of the ratio, falling edges half a ratio later."""
+        edges = []
+        first = math.floor(start / ratio)
+        for multiple in range(first, first + math.ceil(cycles / ratio) + 2):
+            for phase, level in ((multiple * ratio, 1), ((multiple + 0.5) * ratio, 0)):
+                if start < phase <= start + cycles:
+                    edges.append((fall + (phase - start) / frequency, level))
+        self.level = edges[-1][1] if edges else self.level_after(start + cycles, ratio)
+        return edges
+
+    def level_after(self, phase, ratio):
+        return int(phase - math.floor(phase / ratio) * ratio < ratio / 2)
 
     def word_code(self, lead, dither):
         """The model TDC's count of ones, in plain arithmetic because numpy costs a quarter of the plant's time here."""
@@ -160,6 +171,7 @@ class Plant:
         return rise - later[0] if later else -PERIOD
 
     def level_at(self, moment, edges):
+        """Level of div at a moment and its last rising edge; a div high since the start counts as a period early."""
         level, last = None, None
         for time, up in edges:
             if time > moment:
@@ -171,7 +183,7 @@ class Plant:
             level = self.level_before(edges)
         if last is None:
             earlier = [time for time in self.rise_times if time <= moment]
-            last = earlier[-1] if earlier else -math.inf
+            last = earlier[-1] if earlier else moment - PERIOD
         return level, last
 
     def level_before(self, edges):
