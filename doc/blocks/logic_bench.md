@@ -9,7 +9,7 @@ The bench top `tests/logic/logic_bench_top.sv` holds the logic and generates the
 | Block | Model | What the bench does with it |
 |---|---|---|
 | DCO | `Dco(params, temperature).frequency(band, code)` | Frequency of the band and fine code that the logic drives after the falling edge, held until the next one |
-| Divider | in `tests/logic/plant_hookup.py` | Counts DCO cycles at the logic's divide ratio with a duty of one half, and plans the divided edges of the period, which the bench top places to the picosecond |
+| Divider | `Divider(ratio)` | Counts DCO cycles at the logic's divide ratio. The bench puts a rising edge where its phase crosses a multiple of the ratio and a falling edge half a ratio later, and the bench top places them to the picosecond |
 | TDC | `Tdc(params, temperature)` | Count of ones for the lead of the divided edge over the reference edge, with the dither code that the logic set, presented 1 ns after the rising edge |
 | Characterizer | `Characterizer(params, temperature).step(tap, cal_omit, int_reset)` | One step a reference cycle with the controls driven since the last rising edge. chr_bit changes just after the falling edge |
 
