@@ -143,7 +143,8 @@ def run_cases(folder, cases, only):
         thread.start()
         while True:
             alive = thread.is_alive()
-            lines = results.read_text().splitlines()
+            text = results.read_text()
+            lines = text[:text.rfind("\n") + 1].splitlines()
             for line in lines[shown:]:
                 record = parse_line(line)
                 print(f"case {record['case']}: {record['status']} ({record['cpu_s']} s): {record['detail']}", flush=True)
