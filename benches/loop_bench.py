@@ -5,6 +5,7 @@ import re
 import resource
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hunker_tick import cosim, lock, loop_deck, ngspice, tdc  # noqa: E402
+from hunker_tick import agreement, cosim, lock, loop_deck, ngspice, tdc  # noqa: E402
 from hunker_tick.ngspice import log  # noqa: E402
 
 TARGET = 1.0e9
@@ -22,9 +23,30 @@ LOCK_STEPS = 2
 FIRST_DELAY = 10e-9
 EARLIEST_REFERENCE = 2e-9
 
-# Preset cycles, up to 9 cycles to settle from the start error, and 32 in lock
-CYCLES = 46
+LIMITS = ROOT / "signoff/hunker_tick.limits.toml"
+
+# Corners whose whole run on transistors fits the bench's time; every other corner takes the two-run form
+WHOLE_RUN_CORNERS = ("tt",)
+
+# Preset cycles, up to 20 cycles to settle from the start error, and 32 in lock. The filter's 1.5-cycle
+# delay lets the response to 300 ps undershoot to about two TDC steps, which the integral path takes
+# some 15 cycles to bring back
+LOCK_ROW = 32
+CYCLES = loop_deck.PRESET_CYCLES + 20 + LOCK_ROW
+# The settling run is cheaper, so it keeps 3 more cycles in hand
+SETTLING_CYCLES = CYCLES + 3
+SETTLING_STEP = 100e-12
+# The short run: preset cycles, then 10 cycles in lock after a phase step of one TDC step
+SHORT_CYCLES = loop_deck.PRESET_CYCLES + 10
+SHORT_STEP_STEPS = 1
 TRANSFER_POINTS = 12
+
+# Cycles from the first filtered sample over which the model's response is compared
+COMPARED_CYCLES = 16
+
+# Filter gains of the product, for the sign of the short run's correction
+PROPORTIONAL = 0.135
+INTEGRAL = 0.008
 
 # Oscillator runs long enough for 17 rising edges at the band ends and near the target
 BAND_END_STOP = 36e-9
@@ -80,6 +102,7 @@ class Bench:
         self.prologue = ngspice.prologue(settings)
         self.dco_prologue = self.prologue + ngspice.kit_cells([name for name in kit if name not in self.defined])
         self.netlist = netlist
+        self.readings = {}
 
     def frequency(self, band, code, stop=NEAR_TARGET_STOP):
         """DCO frequency at one band and fine code, through the oscillator fixture."""
@@ -93,7 +116,17 @@ class Bench:
         if "frequency" not in figures:
             raise ngspice.SimulationError(f"no oscillation at band {band}, code {code}")
         log(f"band {band} code {code}: {figures['frequency'] / 1e6:.2f} MHz")
+        self.readings[(band, code)] = figures["frequency"]
         return figures["frequency"]
+
+    def curve(self, band):
+        """The readings of one band near the target as (code, frequency) pairs in rising code."""
+        points = sorted((code, value) for (read, code), value in self.readings.items() if read == band)
+        if len(points) < 2:
+            raise ngspice.SimulationError(f"band {band} has {len(points)} readings, too few for a curve")
+        if any(second[1] <= first[1] for first, second in zip(points, points[1:])):
+            raise ngspice.SimulationError(f"the readings of band {band} do not rise with the code: {points}")
+        return tuple(points)
 
     def band_in_use(self):
         """The band whose mid code is nearest the target, searched from the linear period against band."""
@@ -149,12 +182,25 @@ class Bench:
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU time of the bench and the ngspice runs it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def run_form(corner, limits=LIMITS):
+    """The run form of a corner of the configuration, chosen by its name: "whole" or "two-run"."""
+    with open(limits, "rb") as limits_file:
+        names = [entry.get("name") for entry in tomllib.load(limits_file).get("corner", [])]
+    if corner not in names:
+        raise lock.MeasurementError(f"corner {corner} is not one of the configuration's corners {names}")
+    return "whole" if corner in WHOLE_RUN_CORNERS else "two-run"
 
 
 def run_loop(setup, workdir, name):
-    """One transistor loop run; returns its table and the CPU time of ngspice."""
+    """One loop run; returns its table and the CPU time of ngspice."""
     before = cpu_seconds()
     _, text = ngspice.run(loop_deck.build(setup), workdir, name, tolerate=loop_deck.TIME_REVERSAL)
     cpu = cpu_seconds() - before
@@ -166,12 +212,14 @@ def run_loop(setup, workdir, name):
     return table, cpu
 
 
-def run_placement(setup, workdir):
-    """The placement run; returns its table of ref and div_clk."""
-    ngspice.run(loop_deck.placement_deck(setup), workdir, "placement")
+def run_placement(setup, workdir, name):
+    """A placement run; returns its table of ref and div_clk and its CPU time."""
+    before = cpu_seconds()
+    ngspice.run(loop_deck.placement_deck(setup), workdir, name)
+    cpu = cpu_seconds() - before
     table = cosim.read_table(Path(workdir) / setup.table, ["ref", "div_clk"])
     complete(table, setup)
-    return table
+    return table, cpu
 
 
 def complete(table, setup):
@@ -181,22 +229,47 @@ def complete(table, setup):
                                     f"before the run's end at {setup.stop * 1e9:.3f} ns")
 
 
-def reference_delay(table, vdd, delay, skew):
-    """Reference delay that puts the divided edge PHASE_ERROR early at the first filtered sample.
+def reference_delay(table, vdd, delay, skew, lead=PHASE_ERROR):
+    """Reference delay that puts a divided edge `lead` early at the first filtered sample.
 
-    The loop is open until then, so the divided edges of the placement run hold for the loop run.
-    Returns the delay and the divided period at the preset.
+    The loop is open until then, so the divided edges of the placement run hold for the loop run. The
+    edge taken is the first that allows a first reference edge no earlier than EARLIEST_REFERENCE, so
+    the start of the oscillator and divider is part of the placement. Returns the delay and the divided
+    period there.
     """
     reference_edges = lock.crossings(table["time"], table["ref"], vdd / 2)
     divided_edges = lock.crossings(table["time"], table["div_clk"], vdd / 2)
-    if reference_edges.size < 1 or divided_edges.size < 3:
+    if reference_edges.size < 1 or divided_edges.size < 2:
         raise lock.MeasurementError("the placement run shows too few edges to place the phase")
     offset = reference_edges[0] - delay
-    period = divided_edges[-1] - divided_edges[-2]
-    first_sample = loop_deck.PRESET_CYCLES * loop_deck.PERIOD + offset
-    wanted = divided_edges[-1] + skew + PHASE_ERROR - first_sample
-    cycles = np.ceil((EARLIEST_REFERENCE - wanted) / period)
-    return wanted + cycles * period, period
+    delays = divided_edges + skew + lead - loop_deck.PRESET_CYCLES * loop_deck.PERIOD - offset
+    usable = np.nonzero(delays >= EARLIEST_REFERENCE)[0]
+    if usable.size == 0:
+        raise lock.MeasurementError("the placement run ends before a divided edge that can be placed")
+    edge = max(usable[0], 1)
+    return delays[usable[0]], divided_edges[edge] - divided_edges[edge - 1]
+
+
+def place(setup, workdir, name, skew, lead):
+    """Run the placement of one loop run and set its reference delay and stop; returns the divided period and CPU."""
+    setup.reference_delay = FIRST_DELAY
+    setup.stop = EARLIEST_REFERENCE + (loop_deck.PRESET_CYCLES + 2.5) * loop_deck.PERIOD
+    setup.table = f"{name}.txt"
+    table, cpu = run_placement(setup, workdir, name)
+    setup.reference_delay, period = reference_delay(table, setup.vdd, FIRST_DELAY, skew, lead)
+    log(f"{name}: divided period {period * 1e9:.4f} ns at code {setup.preset_code}, reference delay "
+        f"{setup.reference_delay * 1e9:.3f} ns")
+    return period, cpu
+
+
+def logic_outputs(table, setup, reference_edges):
+    """Refuse a run in which the logic's band or ratio leaves the manual setting."""
+    instants = reference_edges + loop_deck.PERIOD / 4
+    for name, width, wanted in (("band", loop_deck.BAND_BITS, setup.band),
+                                ("ratio", loop_deck.RATIO_BITS, loop_deck.RATIO)):
+        values = lock.codes_at(table["time"], cosim.bits_to_code(table, name, width, setup.vdd), instants)
+        if np.any(values != wanted):
+            raise lock.MeasurementError(f"the logic drives {name} {sorted(set(values.astype(int)))}, not {wanted}")
 
 
 def judge(table, setup, step, skew, cycles):
@@ -206,38 +279,178 @@ def judge(table, setup, step, skew, cycles):
     divided_edges = lock.crossings(table["time"], table["div_clk"], vdd / 2)
     if reference_edges.size != cycles:
         raise lock.MeasurementError(f"the run holds {reference_edges.size} reference edges, not {cycles}")
+    logic_outputs(table, setup, reference_edges)
     errors, counts = lock.phase_errors(reference_edges, divided_edges, loop_deck.PERIOD, skew=skew)
     start = loop_deck.PRESET_CYCLES
     if not np.isfinite(errors[start]):
         raise lock.MeasurementError(f"{counts[start]} divided edges at the first filtered sample")
     limit = LOCK_STEPS * step
     code = cosim.bits_to_code(table, "fine", loop_deck.FINE_BITS, vdd)
-    codes = lock.codes_at(table["time"], code, reference_edges + loop_deck.PERIOD / 2)
+    # Take each cycle's code a quarter period after its edge, away from the falling edge that registers it
+    codes = lock.codes_at(table["time"], code, reference_edges + loop_deck.PERIOD / 4)
     locked = lock.locked_cycles(errors, counts, limit)
     figures = {"locked_cycles": locked, "start_error_ps": errors[start] * 1e12}
     settle = lock.settle_cycle(errors, counts, limit, start)
     if settle is not None:
         figures["settle_cycles"] = settle
 
-    # Take power and duty over the locked cycles only
-    if locked >= 2:
-        window = (reference_edges[-locked], table["time"][-1])
-        figures["power_mw"] = lock.average_power(table["time"], table["supply_current"], vdd, *window) * 1e3
-        figures["duty_pct"] = lock.duty_cycle(table["time"], table["clk_out"], vdd / 2, *window) * 100
-        figures["fine_code_locked"] = float(np.mean(codes[-locked:]))
-        figures["error_rms_ps"] = float(np.sqrt(np.mean(errors[-locked:] ** 2))) * 1e12
+    # Take power and duty over the locked cycles after the first filtered sample
+    held = min(locked, cycles - start)
+    if held >= 2:
+        figures["fine_code_locked"] = float(np.mean(codes[-held:]))
+        figures["error_locked_ps"] = float(np.mean(errors[-held:])) * 1e12
+        figures["error_rms_ps"] = float(np.sqrt(np.mean(errors[-held:] ** 2))) * 1e12
+        if "dco" in setup.transistors:
+            window = (reference_edges[-held], table["time"][-1])
+            figures["power_mw"] = lock.average_power(table["time"], table["supply_current"], vdd, *window) * 1e3
+            figures["duty_pct"] = lock.duty_cycle(table["time"], table["clk_out"], vdd / 2, *window) * 100
     return figures, (reference_edges, errors, counts, codes)
+
+
+def correction(errors, codes, preset_code, start, lag, proportional=PROPORTIONAL, integral=INTEGRAL):
+    """Correlation of the code's move from its preset with the filter's response to the measured errors.
+
+    The code sampled at cycle k answers the errors up to cycle k - lag. A negative figure means that the
+    code moves against the error, the right sign for a positive error meaning a fast DCO.
+    """
+    errors = np.asarray(errors, dtype=float)[start:]
+    if errors.size <= lag + 1 or not np.all(np.isfinite(errors)):
+        raise lock.MeasurementError("the short run needs one divided edge in every cycle after the first filtered sample")
+    response = proportional * errors + integral * np.cumsum(errors)
+    moves = np.asarray(codes, dtype=float)[start + lag:] - preset_code
+    response = response[:moves.size]
+    scale = np.sqrt(np.sum(response**2) * np.sum(moves**2))
+    if scale == 0:
+        raise lock.MeasurementError("the code never left its preset in the short run")
+    return float(np.sum(response * moves) / scale)
+
+
+def model_response(readings, tdc_values, setup, start_error, cycles):
+    """Per-cycle phase error of the loop model from the run's presets and start error.
+
+    The model's plant takes this corner's readings at the corner's temperature: the band in use
+    through the oscillator readings (a monotone cubic, as the model draws its measured curves), the
+    TDC step, zero-code skew and dither shifts. Codes off the read span give no frequency, so a
+    response that leaves it cannot pass.
+    """
+    try:
+        from scipy.interpolate import PchipInterpolator
+        from model import filter as model_filter, loop as model_loop, plant
+    except ImportError as error:
+        raise agreement.AgreementError(f"the loop model cannot be imported: {error}") from error
+
+    class ReadDco(plant.Dco):
+        def __init__(self, band, curve):
+            codes, frequencies = zip(*curve)
+            self.table = {band: PchipInterpolator(codes, frequencies, extrapolate=False)(np.arange(plant.FINE_MAX + 1))}
+
+        def set_temperature(self, temperature):
+            pass
+
+    class ReadTdc(plant.Tdc):
+        def __init__(self, step, zero_skew, shifts):
+            self.noise, self.random = 0.0, None
+            self.step, self.zero_skew, self.shifts = step, zero_skew, list(shifts)
+
+        def set_temperature(self, temperature):
+            pass
+
+    class ReadLoop(model_loop.Loop):
+        """The model's loop with plant blocks from the readings; the cycle is the model's own."""
+
+        def __init__(self, dco, tdc, band, code, normalisation, lead):
+            self.dco, self.tdc, self.band, self.normalisation = dco, tdc, band, normalisation
+            prop_scale, int_scale = normalisation.scales()
+            self.filter = model_filter.Filter(prop_scale, int_scale, shaping=True)
+            self.filter.preset(code)
+            self.dither = model_filter.DitherSource(True, 1)
+            self.applied = self.pending = code
+            self.reference_offset = 0.0
+            self.loop_enable = True
+            self.divider = plant.Divider(normalisation.ratio, (lead * self.frequency()) % normalisation.ratio)
+            self.counts = [-2, -1]
+
+    tdc_model = ReadTdc(*tdc_values)
+    loop = ReadLoop(ReadDco(setup.band, readings), tdc_model, setup.band, setup.preset_code,
+                    model_loop.Normalisation(setup.step_ratio, setup.gain_inverse, loop_deck.RATIO),
+                    start_error + tdc_model.zero_skew)
+    return np.array([loop.cycle()[0] for _ in range(cycles)])
+
+
+def whole_run(bench, setup, workdir, step, skew, cycles):
+    """The whole run on transistors; returns its figures, record and the CPU of its parts."""
+    period, placement_cpu = place(setup, workdir, "placement", skew, PHASE_ERROR)
+    setup.stop = setup.reference_delay + cycles * loop_deck.PERIOD
+    setup.table = "loop.txt"
+    log(f"running {cycles} reference cycles on transistors")
+    table, cpu = run_loop(setup, workdir, "loop")
+    log(f"transistor loop took {cpu:.0f} s of CPU, {cpu / cycles:.1f} s a reference cycle")
+    figures, record = judge(table, setup, step, skew, cycles)
+    figures["preset_offset_pct"] = (loop_deck.RATIO / period / TARGET - 1) * 100
+    return figures, record, {"placement": placement_cpu, "whole run": cpu}
+
+
+def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles):
+    """The settling run with the behavioural DCO and divider, then the short run on transistors in lock."""
+    cpu = {}
+
+    # Settle from the preset with the DCO through this corner's readings of the band in use
+    settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": ("tdc", "characterizer"),
+                                      "dco_curve": bench.curve(setup.band), "max_step": SETTLING_STEP,
+                                      "ic": {"phase": loop_deck.RATIO / 4},
+                                      "title": "hunker_tick settling run, behavioural DCO and divider"})
+    log("settling run: DCO through " + ", ".join(f"{c} {f / 1e6:.2f} MHz" for c, f in settling.dco_curve))
+    _, cpu["settling placement"] = place(settling, workdir, "settling_placement", skew, PHASE_ERROR)
+    settling.stop = settling.reference_delay + settling_cycles * loop_deck.PERIOD
+    settling.table = "settling.txt"
+    log(f"running {settling_cycles} reference cycles with the behavioural DCO and divider")
+    table, cpu["settling run"] = run_loop(settling, workdir, "settling")
+    log(f"settling run took {cpu['settling run']:.0f} s of CPU")
+    figures, record = judge(table, settling, step, skew, settling_cycles)
+    if "fine_code_locked" not in figures:
+        raise lock.MeasurementError(f"the settling run ends with {figures['locked_cycles']} cycles in lock, "
+                                    "so it gives no lock state to start the short run from")
+
+    # Start the short run from the settled code and phase, one TDC step off
+    short = loop_deck.LoopSetup(**{**setup.__dict__, "preset_code": int(round(figures["fine_code_locked"]))})
+    lead = figures["error_locked_ps"] * 1e-12 + SHORT_STEP_STEPS * step
+    period, cpu["short placement"] = place(short, workdir, "short_placement", skew, lead)
+    short.stop = short.reference_delay + short_cycles * loop_deck.PERIOD
+    short.table = "short.txt"
+    log(f"short run: {short_cycles} reference cycles on transistors from code {short.preset_code}, "
+        f"{lead * 1e12:.1f} ps")
+    table, cpu["short run"] = run_loop(short, workdir, "short")
+    log(f"short run took {cpu['short run']:.0f} s of CPU")
+    short_figures, short_record = judge(table, short, step, skew, short_cycles)
+    _, errors, counts, codes = short_record
+    start = loop_deck.PRESET_CYCLES
+    if np.any(counts[start:] != 1):
+        raise lock.MeasurementError(f"the short run shows {counts[start:].tolist()} divided edges a cycle")
+    sign = correction(errors, codes, short.preset_code, start, loop_deck.CODE_LAG)
+    if sign >= 0:
+        raise lock.MeasurementError(f"the short run's code follows the phase error (correlation {sign:.2f})")
+    log(f"short run: one divided edge in each of {short_cycles - start} cycles, correction correlation {sign:.2f}")
+    figures.update({
+        "power_mw": short_figures["power_mw"], "duty_pct": short_figures["duty_pct"],
+        "short_start_error_ps": short_figures["start_error_ps"], "short_correction": sign,
+        "short_preset_code": short.preset_code, "preset_offset_pct": (loop_deck.RATIO / period / TARGET - 1) * 100})
+    return figures, record, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the transistor run")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="reference cycles of the whole run or of the settling run")
+    parser.add_argument("--short-cycles", type=int, default=SHORT_CYCLES, help="reference cycles of the short run")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic's sources")
     args = parser.parse_args()
-    if args.cycles <= loop_deck.PRESET_CYCLES:
-        raise lock.MeasurementError(f"{args.cycles} cycles end before the first filtered sample")
 
     settings = ngspice.corner()
+    form = run_form(settings["name"])
+    cycles = args.cycles or (CYCLES if form == "whole" else SETTLING_CYCLES)
+    if min(cycles, args.short_cycles) <= loop_deck.PRESET_CYCLES + loop_deck.CODE_LAG:
+        raise lock.MeasurementError(f"runs of {cycles} and {args.short_cycles} cycles end before the first correction")
     workdir = settings["dir"] / "loop_work"
     if workdir.exists():
         shutil.rmtree(workdir)
@@ -245,46 +458,44 @@ def main():
     if ".subckt" not in bench.netlist.lower():
         raise ngspice.SimulationError(f"{settings['netlist']} holds no cells")
     vdd = settings["vdd"]
+    cpu = {}
 
     # Read the oscillator at this corner as the band search and gain reading would
-    log(f"loop at {settings['name']}: DCO band and gain")
+    log(f"loop at {settings['name']}, {form} form: DCO band and gain")
+    before = cpu_seconds()
     band, _ = bench.band_in_use()
     gain, low, high = bench.gain_reading(band)
     gain_inverse = round(loop_deck.REFERENCE / gain * 64)
     interpolated = LOW_CODE + (TARGET - low) / gain
     preset_code, preset_frequency = bench.code_for_target(band, low, high, gain)
+    cpu["DCO readings"] = cpu_seconds() - before
     log(f"band {band}, {gain / 1e3:.1f} kHz a code, line gives code {interpolated:.1f}, "
         f"preset {preset_code} at {preset_frequency / 1e6:.2f} MHz")
 
     # Take the TDC step as the characterizer's previous reading would give it
+    before = cpu_seconds()
     transfer = tdc.measure_transfer(settings, workdir / "tdc", points=TRANSFER_POINTS)
+    cpu["TDC transfer"] = cpu_seconds() - before
     step = transfer["step_ps"] * 1e-12
     skew = transfer["zero_skew_ps"] * 1e-12
     step_ratio = round(step / loop_deck.PERIOD * 2**20)
 
     setup = loop_deck.LoopSetup(
         vdd=vdd, band=band, preset_code=preset_code, step_ratio=step_ratio, gain_inverse=gain_inverse,
-        reference_delay=FIRST_DELAY, stop=FIRST_DELAY + (loop_deck.PRESET_CYCLES + 1.5) * loop_deck.PERIOD,
-        prologue=bench.prologue, table="placement.txt")
-    kit = [name for name in loop_deck.kit_cell_names(setup, [bench.netlist]) if name not in bench.defined]
-    setup.prologue += ngspice.kit_cells(kit)
-    cosim.compile_logic(workdir / setup.image, loop_deck.logic_parameters(setup))
+        reference_delay=FIRST_DELAY, stop=FIRST_DELAY, prologue=bench.prologue)
+    texts = [bench.netlist]
+    kit = loop_deck.kit_cell_names(setup, texts)
+    kit += loop_deck.kit_cell_names(loop_deck.LoopSetup(**{**setup.__dict__, "transistors": ("tdc", "characterizer")}), texts)
+    setup.prologue += ngspice.kit_cells([name for name in dict.fromkeys(kit) if name not in bench.defined])
+    cosim.compile_logic(workdir / setup.image, loop_deck.logic_parameters(setup), rtl=args.rtl)
 
-    # Place the phase from the open-loop cycles, then run the loop
-    log("placing the phase error from the open-loop cycles")
-    before = cpu_seconds()
-    placement = run_placement(setup, workdir)
-    placement_cpu = cpu_seconds() - before
-    setup.reference_delay, divided_period = reference_delay(placement, vdd, FIRST_DELAY, skew)
-    setup.stop = setup.reference_delay + args.cycles * loop_deck.PERIOD
-    setup.table = "loop.txt"
-    log(f"divided period {divided_period * 1e9:.4f} ns at the preset, reference delay "
-        f"{setup.reference_delay * 1e9:.3f} ns")
-    log(f"running {args.cycles} reference cycles on transistors")
-    table, cpu = run_loop(setup, workdir, "loop")
-    log(f"transistor loop took {cpu:.0f} s of CPU, {cpu / args.cycles:.1f} s a reference cycle")
-
-    figures, record = judge(table, setup, step, skew, args.cycles)
+    if form == "whole":
+        figures, record, run_cpu = whole_run(bench, setup, workdir, step, skew, cycles)
+        run_names = {"locked_cycles": "whole run", "power_mw": "whole run", "duty_pct": "whole run"}
+    else:
+        figures, record, run_cpu = two_runs(bench, setup, workdir, step, skew, cycles, args.short_cycles)
+        run_names = {"locked_cycles": "settling run", "power_mw": "short run", "duty_pct": "short run"}
+    cpu.update(run_cpu)
     log(f"first filtered sample: {figures['start_error_ps']:.1f} ps, {figures['locked_cycles']} cycles in lock at the end")
     if settings["name"] == "tt":
         path = ROOT / "build/loop/lock_tt.csv"
@@ -292,15 +503,36 @@ def main():
         lock.write_cycles(path, *record, step)
         log(f"wrote {path}")
 
-    # Print every figure only once the run is judged
+    # Compare the model's response with the run that settled from the 300 ps start
+    before = cpu_seconds()
+    try:
+        shifts = tdc.measure_dither(settings, workdir / "tdc")
+        tdc_values = (step, skew, [shift * 1e-12 / step for shift in shifts])
+        response = model_response(bench.curve(band), tdc_values, setup, figures["start_error_ps"] * 1e-12,
+                                  COMPARED_CYCLES)
+        figures["model_error_pct"] = agreement.model_error_pct(record[1][loop_deck.PRESET_CYCLES:], response,
+                                                               COMPARED_CYCLES)
+        run_names["model_error_pct"] = run_names["locked_cycles"]
+        log("cycle  transistor_ps  model_ps")
+        for cycle, (measured, modelled) in enumerate(zip(record[1][loop_deck.PRESET_CYCLES:], response)):
+            log(f"{cycle:5d}  {measured * 1e12:12.1f}  {modelled * 1e12:8.1f}")
+    except Exception as error:  # noqa: BLE001
+        # Keep the lock figures of a run that has been judged; the model's row fails for want of its figure
+        log(f"model comparison failed, so the bench prints no model_error_pct: {type(error).__name__}: {error}")
+    cpu["model and dither reading"] = cpu_seconds() - before
+
+    # Print every figure only once the runs are judged
     figures.update({
-        "cpu_s": cpu + placement_cpu, "band": band, "preset_code": preset_code,
+        "cpu_s": cpu_seconds(), "band": band, "preset_code": preset_code,
         "preset_mhz": preset_frequency / 1e6, "gain_khz_per_code": gain / 1e3,
-        "tdc_step_ps": step * 1e12, "tdc_zero_skew_ps": skew * 1e12,
-        "preset_offset_pct": (loop_deck.RATIO / divided_period / TARGET - 1) * 100})
+        "tdc_step_ps": step * 1e12, "tdc_zero_skew_ps": skew * 1e12})
+    for name, run in run_names.items():
+        if name in figures:
+            log(f"{name} comes from the {run}")
+    for part, seconds in cpu.items():
+        log(f"CPU of the {part}: {seconds:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    log(f"bench took {cpu_seconds():.0f} s of CPU in all")
     return 0
 
 

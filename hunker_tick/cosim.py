@@ -24,10 +24,12 @@ def compile_verilog(sources, top, image, parameters=None):
     return Path(image)
 
 
-def compile_logic(image, parameters):
-    """The loop logic with its register values fixed for one run."""
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/loop_cosim.sv"]
-    return compile_verilog(sources, "loop_cosim", image, parameters)
+def compile_logic(image, parameters, rtl=ROOT / "rtl"):
+    """The product's logic in its deck wrapper, with the register reset values of one run."""
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not any(source.name == "hunker_tick_logic.sv" for source in sources):
+        raise CosimError(f"{rtl} holds no hunker_tick_logic.sv, the top of the logic")
+    return compile_verilog(sources + [ROOT / "benches/loop_cosim.sv"], "loop_cosim", image, parameters)
 
 
 def read_table(path, names):

@@ -8,8 +8,17 @@ from hunker_tick import cosim
 REFERENCE = 62.5e6
 PERIOD = 1 / REFERENCE
 RATIO = 16
-PRESET_CYCLES = 5
+RATIO_BITS = 5
+# Reference edge of the first filtered sample: the logic leaves reset on edge 1 and starts from the
+# manual settings, so the word of that edge is the first that the filter takes
+PRESET_CYCLES = 1
+# The code taken a quarter period after reference edge k answers the error at edge k - CODE_LAG: the word
+# is captured on the falling edge after its sample and the code registered on the next falling edge
+CODE_LAG = 2
 REFERENCE_EDGE = 100e-12
+BRIDGE_EDGE = 100e-12
+# The logic sets its outputs when the wrapper's reset pulse starts, 1 ps into the run
+LOGIC_START = 2e-12
 FINE_BITS = 10
 BAND_BITS = 5
 WORD_BITS = 32
@@ -51,6 +60,8 @@ class LoopSetup:
     gain: float = 0.3e9 / 1024
     phase0: float = 0.0
     tdc_step: float = 40e-12
+    # behavioural DCO through the oscillator's readings: (fine code, frequency) pairs in rising code
+    dco_curve: tuple = ()
 
 
 def bus(name, width):
@@ -61,10 +72,38 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-def logic_parameters(setup, sigma_delta=1, dither=1):
-    return {"PRESET_CODE": setup.preset_code, "STEP_RATIO": setup.step_ratio, "RATIO": RATIO,
-            "GAIN_INVERSE": setup.gain_inverse, "SIGMA_DELTA": sigma_delta, "DITHER": dither,
-            "PRESET_CYCLES": PRESET_CYCLES}
+def logic_parameters(setup):
+    """Register reset values that the wrapper gives the logic for this run."""
+    return {"BAND": setup.band, "PRESET_CODE": setup.preset_code, "STEP_RATIO": setup.step_ratio,
+            "GAIN_INVERSE": setup.gain_inverse, "RATIO": RATIO}
+
+
+# Logic outputs that enter the analog blocks, each bit through its own kit buffer
+DRIVEN = (("band", BAND_BITS, "sky130_fd_sc_hd__buf_2"), ("fine", FINE_BITS, "sky130_fd_sc_hd__buf_2"),
+          ("ratio", RATIO_BITS, "sky130_fd_sc_hd__buf_1"), ("dither", 2, "sky130_fd_sc_hd__buf_1"),
+          ("tap", 1, "sky130_fd_sc_hd__buf_1"), ("cal_omit", 1, "sky130_fd_sc_hd__buf_1"),
+          ("int_reset", 1, "sky130_fd_sc_hd__buf_1"))
+
+
+def driven_nodes(name, width):
+    return [name] if width == 1 else [f"{name}{k}" for k in range(width - 1, -1, -1)]
+
+
+# Levels that the logic drives from its reset: dither from the LFSR's first state, and the characterizer's
+# integrator held in reset at tap 0
+RESET_LEVELS = {"dither": 1, "tap": 0, "cal_omit": 0, "int_reset": 1}
+
+
+def held_levels(setup):
+    """Operating-point levels of the buffered logic outputs, as the logic drives them from reset."""
+    levels = {}
+    values = {"band": setup.band, "ratio": RATIO, **RESET_LEVELS}
+    for name, width, _ in DRIVEN:
+        if name not in values:
+            continue
+        for node, level in zip(driven_nodes(name, width), bits(values[name], width)):
+            levels[node] = setup.vdd if level else 0
+    return levels
 
 
 def tie(name, values, supply="vdd"):
@@ -86,46 +125,39 @@ def reference_section(setup):
 
 
 def logic_section(setup):
-    fine_d = bus("fine_d", FINE_BITS)
+    """The product's logic in d_cosim: analog edges in at vdd/2, its outputs through kit buffers."""
+    if not {"tdc", "characterizer"} <= set(setup.transistors):
+        raise MissingBlock("the product's logic takes the TDC word and chr_bit, so both blocks run on transistors")
+    outputs_d = " ".join(f"{node}_d" for name, width, _ in DRIVEN for node in driven_nodes(name, width))
+    outputs_l = " ".join(f"{node}_l" for name, width, _ in DRIVEN for node in driven_nodes(name, width))
+    word = bus("tdc_word", WORD_BITS)
     word_d = bus("word_d", WORD_BITS)
     # Give the logic's outputs 0 V at the operating point, where their state is still unknown, because
     # the default of 0.5 V starts every kit buffer behind a bridge halfway through its transition
     lines = [
         "* logic in d_cosim, analog edges in at vdd/2",
         f".model into_logic adc_bridge(in_low={setup.vdd / 2} in_high={setup.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model out_of_logic dac_bridge(out_low=0 out_high={setup.vdd} out_undef=0 t_rise=100p t_fall=100p)",
+        f".model out_of_logic dac_bridge(out_low=0 out_high={setup.vdd} out_undef=0 t_rise={BRIDGE_EDGE} "
+        f"t_fall={BRIDGE_EDGE})",
         f'.model loop_logic d_cosim simulation="{cosim.IVLNG}" sim_args=["{setup.image}"] delay=1e-12',
+        f"ainto [ref div_clk {word} chr_bit_logic] [ref_d div_d {word_d} chr_bit_d] into_logic",
+        f"alogic [ref_d div_d {word_d} chr_bit_d] [{outputs_d} locked_d] loop_logic",
+        f"aout [{outputs_d} locked_d] [{outputs_l} locked] out_of_logic",
+        "clocked locked vss 1f $ status output, observed only",
+        "* logic outputs through kit buffers, on the logic's own supply",
     ]
-    if "tdc" in setup.transistors:
-        lines += [
-            f"ainto [ref div_clk {bus('tdc_word', WORD_BITS)}] [ref_d div_d {word_d}] into_logic",
-            f"alogic [ref_d div_d {word_d}] [{fine_d} dither_d1 dither_d0 {bus('quarter_d', 8)}] loop_logic",
-        ]
-    else:
-        lines += [
-            "ainto [ref div_clk] [ref_d div_d] into_logic",
-            f"alogic [ref_d div_d] [{fine_d} {bus('quarter_d', 8)}] loop_logic",
-        ]
-    lines += [
-        f"aout [{fine_d} {bus('quarter_d', 8)}] [{bus('fine_l', FINE_BITS)} {bus('quarter', 8)}] out_of_logic",
-        "* fine code through kit buffers, on the logic's own supply",
-    ]
-    for k in range(FINE_BITS):
-        lines.append(f"xfine_buf{k} fine_l{k} vss vss vdd_logic vdd_logic fine{k} sky130_fd_sc_hd__buf_2")
-    if "tdc" in setup.transistors:
-        lines.append("aout_dither [dither_d1 dither_d0] [dither_l1 dither_l0] out_of_logic")
-        for k in range(2):
-            lines.append(f"xdither_buf{k} dither_l{k} vss vss vdd_logic vdd_logic dither{k} sky130_fd_sc_hd__buf_1")
+    for name, width, cell in DRIVEN:
+        for node in driven_nodes(name, width):
+            lines.append(f"x{node}_buf {node}_l vss vss vdd_logic vdd_logic {node} {cell}")
     return lines
 
 
 def dco_section(setup):
     fine = bus("fine", FINE_BITS)
+    band = bus("band", BAND_BITS)
     if "dco" in setup.transistors:
-        band_tie, band = tie("band", bits(setup.band, BAND_BITS))
         return [
             "* oscillator: fine DAC, ring, two restore stages, buffer into the serializer root",
-            band_tie,
             f"xdac vdd vss ibias_p {fine} fine_i fine_dac",
             f"xcore vdd vss ibias_p {band} fine_i ring dco_core",
             "xrestore_clock vdd vss ring ring_clock dco_restore",
@@ -138,12 +170,19 @@ def dco_section(setup):
             "cw_serializer clk_out vss 100f $ serializer clock root wire",
         ]
     code = " + ".join(f"v(fine{k}) * {1 << k}" for k in range(FINE_BITS))
+    if setup.dco_curve:
+        points = ", ".join(f"{code}, {value:.9g}" for code, value in setup.dco_curve)
+        frequency = f"pwl(v(code), {points})"
+    else:
+        frequency = f"{setup.f_mid} + {setup.gain} * (v(code) - 512)"
+    # Interpolate linearly between the readings, so the DCO meets every reading exactly
     lines = [
-        "* behavioural DCO: phase integrator in cycles, square output through a kit inverter",
+        "* behavioural DCO: phase integrator in cycles of the DCO, the band's loads only",
         f"bcode code 0 v = ({code}) / {setup.vdd}",
-        f"bphase 0 phase i = ({setup.f_mid} + {setup.gain} * (v(code) - 512)) * 1e-9",
+        f"bphase 0 phase i = ({frequency}) * 1e-9",
         "cphase phase 0 1n",
     ]
+    lines += [f"cgate_band{k} band{k} vss 2f $ bank switch gates" for k in range(BAND_BITS)]
     # Draw the ring's edges only for a divider on transistors, because they set the time step
     if "divider" in setup.transistors:
         lines += [
@@ -161,16 +200,20 @@ def bias_section(setup):
 
 
 def divider_section(setup):
+    ratio = bus("ratio", RATIO_BITS)
     if "divider" in setup.transistors:
-        ratio_tie, ratio = tie("ratio", bits(RATIO, 5))
         return [
-            "* divider at N = 16",
-            ratio_tie,
+            "* divider at the logic's ratio",
             f"xdivider vdd vss dco_div {ratio} div_clk divider",
         ]
-    return [
-        "* behavioural divider on the DCO phase",
-        f"bdivider div_raw 0 v = {setup.vdd / 2} + {setup.vdd / 2} * tanh(sin(2 * pi * v(phase) / {RATIO}) / 0.02)",
+    # Divide by the fixed ratio, because the buffered ratio bits settle only after the first time point;
+    # the bench checks the logic's ratio from the saved bits instead
+    lines = ["* behavioural divider on the DCO phase"]
+    lines += [f"cgate_ratio{k} ratio{k} vss 2f $ divider cell gates" for k in range(RATIO_BITS)]
+    # Give the divided edge about 1 ns of ramp, which the kit inverters sharpen, so that time steps of 100 ps
+    # still place its crossing
+    return lines + [
+        f"bdivider div_raw 0 v = {setup.vdd / 2} + {setup.vdd / 2} * tanh(sin(2 * pi * v(phase) / {RATIO}) / 0.2)",
         "xdiv_inv div_raw vss vss vdd vdd div_b sky130_fd_sc_hd__clkinv_2",
         "xdiv_buf div_b vss vss vdd vdd div_clk sky130_fd_sc_hd__clkinv_2",
     ]
@@ -189,14 +232,9 @@ def tdc_section(setup):
 def characterizer_section(setup):
     if "characterizer" not in setup.transistors:
         return []
-    control_tie, controls = tie("control", [1, 0])
     return [
-        "* characterizer running a reading: tap 32, no omission, integrator reset for the first 100 ns",
-        control_tie,
-        f"vreset_source reset_source 0 pwl(0 {setup.vdd} 100n {setup.vdd} 100.1n 0)",
-        "rreset_source reset_source reset_drive 1k",
-        "xreset_buf reset_drive vss vss vdd_stimulus vdd_stimulus int_reset sky130_fd_sc_hd__buf_1",
-        f"xcharacterizer vdd vss ibias_n ibias_p ref {controls} int_reset vref chr_bit characterizer",
+        "* characterizer under the logic's controller",
+        "xcharacterizer vdd vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer",
         "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1",
     ]
 
@@ -243,7 +281,8 @@ def kit_cell_names(setup, texts=()):
 
 def saved_vectors(setup):
     vectors = ["v(ref)", "v(div_clk)"] + [f"v(fine{k})" for k in range(FINE_BITS)]
-    vectors += [f"v(quarter{k})" for k in range(8)] + ["i(vsupply)"]
+    vectors += [f"v(band{k})" for k in range(BAND_BITS)] + [f"v(ratio{k})" for k in range(RATIO_BITS)]
+    vectors += ["v(locked)", "i(vsupply)"]
     if "dco" in setup.transistors:
         vectors += ["v(clk_out)"]
     return vectors
@@ -266,7 +305,7 @@ def build(setup):
         lines += [""] + section(setup)
     # Hold one ring node low through the operating point so that the ring starts, and hold the fine code at
     # its preset there, because the logic's bridges drive their outputs only from the first time point
-    ic = dict(setup.ic)
+    ic = {**held_levels(setup), **setup.ic}
     if "dco" in setup.transistors:
         ic["xcore.n1"] = 0
     for k, level in enumerate(reversed(bits(setup.preset_code, FINE_BITS))):
@@ -298,10 +337,9 @@ def placement_deck(setup):
     Until the first filtered sample the loop is open and these blocks alone set the divided edges,
     so this short run places the phase error of the whole deck.
     """
-    fine_tie, fine = tie("fine", bits(setup.preset_code, FINE_BITS), supply="vdd_logic")
-    fine_nodes = fine.split()
     lines = [f"* {setup.title}: divided edges at the preset", setup.prologue.rstrip()]
-    lines += [f".include {setup.spice_dir / 'divider'}.spice"]
+    if "divider" in setup.transistors:
+        lines += [f".include {setup.spice_dir / 'divider'}.spice"]
     lines += [
         "* supplies as in the loop deck",
         f"vsupply vdd 0 {setup.vdd}",
@@ -313,17 +351,29 @@ def placement_deck(setup):
     ] + reference_section(setup) + [
         f"cload_ref ref vss {REFERENCE_PINS} $ TDC input and the characterizer's flop clocks",
         "",
-        "* preset code through the loop's kit buffers",
-        fine_tie,
+        "* band, preset code and ratio through the loop's kit buffers, from sources that rise as the",
+        "* logic's bridges do at the start, so that the oscillator and divider start as in the loop deck",
     ]
-    for k in range(FINE_BITS):
-        lines.append(f"xfine_buf{k} {fine_nodes[FINE_BITS - 1 - k]} vss vss vdd_logic vdd_logic fine{k} "
-                     "sky130_fd_sc_hd__buf_2")
+    for name, value, width in (("band", setup.band, BAND_BITS), ("fine", setup.preset_code, FINE_BITS),
+                               ("ratio", RATIO, RATIO_BITS)):
+        cell = next(cell for driven, _, cell in DRIVEN if driven == name)
+        for node, level in zip(driven_nodes(name, width), bits(value, width)):
+            high = setup.vdd if level else 0
+            lines.append(f"v{node}_drive {node}_l 0 pwl(0 0 {LOGIC_START:g} 0 {LOGIC_START + BRIDGE_EDGE:g} {high})")
+            lines.append(f"x{node}_buf {node}_l vss vss vdd_logic vdd_logic {node} {cell}")
     lines += [""] + bias_section(setup) + [""] + dco_section(setup) + [""] + divider_section(setup) + [
         "cw_div div_clk vss 10f $ 80 um of met2 from the divider to the TDC",
         f"cload_div div_clk vss {TDC_DIV_PIN} $ TDC input",
         "",
-        ".ic v(xcore.n1)=0",
+    ]
+    ic = {**held_levels(setup), **setup.ic}
+    for k, level in enumerate(reversed(bits(setup.preset_code, FINE_BITS))):
+        ic[f"fine{k}"] = setup.vdd * level
+    if "dco" in setup.transistors:
+        ic["xcore.n1"] = 0
+    if ic:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
+    lines += [
         f".option {setup.options}",
         ".control",
         "set wr_singlescale",

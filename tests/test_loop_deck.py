@@ -39,13 +39,53 @@ def test_deck_holds_every_block_and_the_preset():
     assert "out_undef=0" in deck
     # 524 is 1000001100: bits 9, 3 and 2 high
     assert "v(fine9)=1.8" in deck and "v(fine3)=1.8" in deck and "v(fine8)=0" in deck
-    assert "quarter" in deck and "error" not in deck.lower()
+    # band 17 is 10001 and ratio 16 is 10000, held at the operating point as the logic drives them
+    assert "v(band4)=1.8" in deck and "v(band3)=0" in deck and "v(band0)=1.8" in deck
+    assert "v(ratio4)=1.8" in deck and "v(ratio0)=0" in deck
+    assert "error" not in deck.lower()
+
+
+def test_logic_drives_every_control_through_kit_cells():
+    print("band, ratio, fine code, dither and the characterizer's controls come from the logic")
+    deck = loop_deck.build(setup())
+    assert "conb_1" not in deck and "vreset_source" not in deck
+    logic = next(line for line in deck.splitlines() if line.startswith("alogic"))
+    inputs, outputs = logic.split("] [")
+    assert "chr_bit_d" in inputs and "word_d31" in inputs and "ref_d div_d" in inputs
+    for node in ("band4_d", "fine9_d", "fine0_d", "ratio0_d", "dither1_d", "tap_d", "cal_omit_d", "int_reset_d",
+                 "locked_d"):
+        assert node in outputs
+    for node, cell in (("band3", "buf_2"), ("fine5", "buf_2"), ("ratio2", "buf_1"), ("dither0", "buf_1"),
+                       ("tap", "buf_1"), ("cal_omit", "buf_1"), ("int_reset", "buf_1")):
+        assert f"x{node}_buf {node}_l vss vss vdd_logic vdd_logic {node} sky130_fd_sc_hd__{cell}" in deck
+    assert "xcore vdd vss ibias_p band4 band3 band2 band1 band0 fine_i ring dco_core" in deck
+    assert "xdivider vdd vss dco_div ratio4 ratio3 ratio2 ratio1 ratio0 div_clk divider" in deck
+    assert "ref tap cal_omit int_reset vref chr_bit characterizer" in deck
+
+
+def test_logic_parameters_carry_the_manual_settings():
+    print("register reset values of the wrapper")
+    assert loop_deck.logic_parameters(setup()) == {"BAND": 17, "PRESET_CODE": 524, "STEP_RATIO": 2572,
+                                                   "GAIN_INVERSE": 11378, "RATIO": 16}
+
+
+def test_settling_deck_runs_the_dco_through_its_readings():
+    print("building the settling deck with a behavioural DCO and divider")
+    curve = ((205, 880.1e6), (487, 999.9e6), (512, 1009.8e6), (819, 1125.3e6))
+    deck = loop_deck.build(setup(transistors=("tdc", "characterizer"), dco_curve=curve, ic={"phase": 4}))
+    assert "pwl(v(code), 205, 880100000, 487, 999900000, 512, 1.0098e+09, 819, 1.1253e+09)" in deck
+    for absent in ("xcore", "xdac", "xdivider", "xbuffer", "xcore.n1", "divider.spice"):
+        assert absent not in deck
+    for present in ("xtdc", "xcharacterizer", "xbias", "bdivider", "v(phase)=4", "bphase"):
+        assert present in deck
+    with pytest.raises(loop_deck.MissingBlock):
+        loop_deck.build(setup(transistors=("dco", "divider")))
 
 
 def test_kit_cells_are_found_in_the_deck_and_blocks():
     print("listing the kit cells of the deck")
     names = loop_deck.kit_cell_names(setup(), ["xa a b sky130_fd_sc_hd__nand2_1"])
-    assert "sky130_fd_sc_hd__conb_1" in names
+    assert "sky130_fd_sc_hd__buf_2" in names and "sky130_fd_sc_hd__buf_1" in names
     assert "sky130_fd_sc_hd__clkbuf_16" in names
     assert "sky130_fd_sc_hd__nand2_1" in names
 
@@ -78,6 +118,31 @@ def test_reference_delay_places_the_phase_error():
     assert loop_bench.EARLIEST_REFERENCE <= delay < loop_bench.EARLIEST_REFERENCE + period
 
 
+def clock_table(divided_edges, stop, vdd=1.8, offset=0.4e-9):
+    times = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    reference = vdd * ((times - (loop_bench.FIRST_DELAY + offset)) % loop_deck.PERIOD < 8e-9) * (times > loop_bench.FIRST_DELAY + offset)
+    divided = np.zeros_like(times)
+    for edge in divided_edges:
+        divided += vdd * ((times >= edge) & (times < edge + 6e-9))
+    return {"time": times, "ref": reference, "div_clk": divided}
+
+
+def test_reference_delay_takes_the_actual_edge_after_a_short_first_period():
+    print("placing on a divided edge that follows an irregular start")
+    table = clock_table([5e-9, 19e-9, 34.9e-9, 50.8e-9], 60e-9)
+    skew, lead = -150e-12, 300e-12
+    delay, measured = loop_bench.reference_delay(table, 1.8, loop_bench.FIRST_DELAY, skew, lead)
+    first_sample = delay + 0.4e-9 + loop_deck.PRESET_CYCLES * loop_deck.PERIOD
+    expected = min(edge for edge in (5e-9, 19e-9, 34.9e-9, 50.8e-9)
+                   if edge + skew + lead - loop_deck.PRESET_CYCLES * loop_deck.PERIOD - 0.4e-9 >= loop_bench.EARLIEST_REFERENCE)
+    assert first_sample == pytest.approx(expected + skew + lead, abs=3e-12)
+    assert delay >= loop_bench.EARLIEST_REFERENCE
+    assert measured == pytest.approx(expected - max(e for e in (5e-9, 19e-9, 34.9e-9) if e < expected), abs=3e-12)
+    table = clock_table([5e-9, 12e-9], 14e-9)
+    with pytest.raises(loop_bench.lock.MeasurementError):
+        loop_bench.reference_delay(table, 1.8, loop_bench.FIRST_DELAY, skew, lead)
+
+
 def test_tables_read_by_name_and_garbled_tables_fail(tmp_path):
     print("reading a wrdata table, then broken ones")
     path = tmp_path / "table.txt"
@@ -101,22 +166,37 @@ def test_placement_deck_holds_the_oscillator_and_divider_alone():
         assert block in deck
     for absent in ("d_cosim", "xcharacterizer", "xtdc", "adc_bridge"):
         assert absent not in deck
-    # 524 is 1000001100: the buffers of bits 9, 3 and 2 take the high tie
-    assert "xfine_buf9 fine_high " in deck and "xfine_buf3 fine_high " in deck
-    assert "xfine_buf8 fine_low " in deck and "xfine_buf0 fine_low " in deck
-    assert "v(xcore.n1)=0" in deck
+    # 524 is 1000001100: the drives of bits 9, 3 and 2 rise to vdd as the bridges do
+    assert "vfine9_drive fine9_l 0 pwl(0 0 2e-12 0 1.02e-10 1.8)" in deck
+    assert "vfine3_drive fine3_l 0 pwl(0 0 2e-12 0 1.02e-10 1.8)" in deck
+    assert "vfine8_drive fine8_l 0 pwl(0 0 2e-12 0 1.02e-10 0)" in deck
+    assert "xfine0_buf fine0_l vss vss vdd_logic vdd_logic fine0 sky130_fd_sc_hd__buf_2" in deck
+    # band 17 and ratio 16 through the same kit buffers as the logic's
+    assert "xband4_buf band4_l vss vss vdd_logic vdd_logic band4 sky130_fd_sc_hd__buf_2" in deck
+    assert "vband1_drive band1_l 0 pwl(0 0 2e-12 0 1.02e-10 0)" in deck
+    assert "vratio4_drive ratio4_l 0 pwl(0 0 2e-12 0 1.02e-10 1.8)" in deck
+    assert "v(xcore.n1)=0" in deck and "v(band4)=1.8" in deck and "v(fine9)=1.8" in deck
+
+
+def test_behavioural_placement_deck_starts_its_phase():
+    print("building the placement deck of the settling run")
+    deck = loop_deck.placement_deck(setup(transistors=("tdc", "characterizer"), dco_curve=((0, 8e8), (1023, 1.2e9)),
+                                          ic={"phase": 4}))
+    assert "v(phase)=4" in deck and "xcore" not in deck and "divider.spice" not in deck
+    assert "pwl(v(code), 0, 800000000, 1023, 1.2e+09)" in deck
 
 
 class CurveBench(loop_bench.Bench):
     """A bench whose oscillator is a known curve, counting the runs it is asked for."""
 
-    def __init__(self, curve):
-        self.curve = curve
+    def __init__(self, oscillator):
+        self.oscillator = oscillator
         self.runs = []
+        self.readings = {}
 
     def frequency(self, band, code, stop=None):
         self.runs.append((band, code))
-        return self.curve(band, code)
+        return self.oscillator(band, code)
 
 
 def bowed(band, code):
@@ -164,7 +244,7 @@ def test_preset_refuses_a_falling_curve():
         bench.gain_reading(10)
 
 
-def synthetic_run(errors_ps, stop_short=False, extra_edge=False):
+def synthetic_run(errors_ps, stop_short=False, extra_edge=False, band=15):
     """Waveforms of a loop run whose divided edges lead the reference by the given errors."""
     vdd = 1.8
     period = loop_deck.PERIOD
@@ -186,6 +266,9 @@ def synthetic_run(errors_ps, stop_short=False, extra_edge=False):
     table = {"time": times, "ref": clock(reference_edges, period / 2), "div_clk": clock(divided_edges, 6e-9)}
     for k in range(loop_deck.FINE_BITS):
         table[f"fine{k}"] = np.full(times.size, vdd * ((600 >> k) & 1))
+    for k in range(5):
+        table[f"band{k}"] = np.full(times.size, vdd * ((band >> k) & 1))
+        table[f"ratio{k}"] = np.full(times.size, vdd * ((16 >> k) & 1))
     table["supply_current"] = np.where(times < delay + 4 * period, -2e-3, -3e-3)
     table["clk_out"] = vdd * (((times * 1e9) % 1.0) < 0.4)
     if stop_short:
@@ -198,10 +281,10 @@ def synthetic_run(errors_ps, stop_short=False, extra_edge=False):
 
 def test_judge_counts_the_locked_tail_with_its_power_and_duty():
     print("judging a run that settles after eight cycles")
-    errors = [300, 320, 290, 310, 305, 250, 180, 120, 90, 60, 40] + [10, -20] * 20
+    errors = [300] * loop_deck.PRESET_CYCLES + [250, 180, 120, 90, 60, 40] + [10, -20] * 20
     table, run = synthetic_run(errors)
     figures, (_, measured, counts, codes) = loop_bench.judge(table, run, 40e-12, 0.0, len(errors))
-    assert figures["locked_cycles"] == len(errors) - 9
+    assert figures["locked_cycles"] == len(errors) - loop_deck.PRESET_CYCLES - 4
     assert figures["settle_cycles"] == 4
     assert figures["start_error_ps"] == pytest.approx(250, abs=1)
     # The tail holds 60 and 40 ps and then 20 pairs of 10 and -20 ps
@@ -236,3 +319,68 @@ def test_judge_refuses_runs_it_cannot_read():
     table, run = synthetic_run([0] * 40, extra_edge=True)
     figures, (_, _, counts, _) = loop_bench.judge(table, run, 40e-12, 0.0, 40)
     assert counts[3] == 2 and figures["locked_cycles"] == 36
+
+
+def test_judge_refuses_a_band_the_logic_was_not_given():
+    print("the logic driving band 14 instead of 15 must fail")
+    table, run = synthetic_run([0] * 40, band=14)
+    with pytest.raises(loop_bench.lock.MeasurementError, match="band"):
+        loop_bench.judge(table, run, 40e-12, 0.0, 40)
+
+
+def test_run_form_follows_the_corner_name(tmp_path):
+    print("tt takes the whole run, the other corners the two-run form, whatever their order")
+    assert loop_bench.run_form("tt") == "whole"
+    assert loop_bench.run_form("ss_hot") == "two-run"
+    assert loop_bench.run_form("ff_cold") == "two-run"
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ff_cold"\n[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_hot"\n')
+    assert [loop_bench.run_form(name, limits) for name in ("tt", "ss_hot", "ff_cold")] == ["whole", "two-run", "two-run"]
+    with pytest.raises(loop_bench.lock.MeasurementError, match="not one of"):
+        loop_bench.run_form("ss_cold")
+    limits.write_text('[[corner]]\nname = "ss_hot"\n')
+    with pytest.raises(loop_bench.lock.MeasurementError):
+        loop_bench.run_form("tt", limits)
+
+
+def filter_codes(errors, lag, gain, preset=500, sign=-1):
+    """Codes of an unquantised PI filter answering the errors lag cycles later."""
+    errors = np.asarray(errors, dtype=float)
+    response = loop_bench.PROPORTIONAL * errors + loop_bench.INTEGRAL * np.cumsum(errors)
+    return np.concatenate((np.full(lag, preset), preset + sign * gain * response))
+
+
+def test_correction_sign_in_both_directions():
+    print("a code that moves against the error, and one that follows it")
+    start = 3
+    errors = np.concatenate(([0.0] * start, 40e-12 * 0.6 ** np.arange(10)))
+    closed = errors[start:]
+    codes = np.concatenate(([500] * start, np.round(filter_codes(closed, 2, 5e11))))[:errors.size]
+    assert loop_bench.correction(errors, codes, 500, start, 2) < -0.9
+    codes = np.concatenate(([500] * start, np.round(filter_codes(closed, 2, 5e11, sign=1))))[:errors.size]
+    assert loop_bench.correction(errors, codes, 500, start, 2) > 0.9
+    # a negative error must raise the code
+    codes = np.concatenate(([500] * start, np.round(filter_codes(-closed, 2, 5e11))))[:errors.size]
+    assert loop_bench.correction(-errors, codes, 500, start, 2) < -0.9
+
+
+def test_correction_refuses_missing_cycles_and_a_still_code():
+    print("a cycle without a divided edge, and a code that never moves")
+    errors = np.full(12, 20e-12)
+    errors[6] = np.nan
+    with pytest.raises(loop_bench.lock.MeasurementError, match="divided edge"):
+        loop_bench.correction(errors, np.full(12, 500), 500, 2, 2)
+    with pytest.raises(loop_bench.lock.MeasurementError, match="never left"):
+        loop_bench.correction(np.full(12, 20e-12), np.full(12, 500), 500, 2, 2)
+
+
+def test_curve_takes_the_readings_of_the_band_in_rising_code():
+    print("the behavioural DCO's points from the bench's readings")
+    bench = CurveBench(bowed)
+    bench.readings = {(15, 819): 1.12e9, (15, 205): 0.88e9, (14, 512): 1.05e9, (15, 487): 1.0e9}
+    assert bench.curve(15) == ((205, 0.88e9), (487, 1.0e9), (819, 1.12e9))
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="too few"):
+        bench.curve(14)
+    bench.readings[(15, 600)] = 0.95e9
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="do not rise"):
+        bench.curve(15)
