@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: help setup loop bench loop-behavioural lock-plot dco-plot dac-step dac-dnl \
-	characterizer-128 characterizer-mismatch test pytest signoff clean
+	characterizer-128 characterizer-mismatch model-parameters test pytest signoff clean
 
 # List the targets
 help:
@@ -23,6 +23,7 @@ help:
 	@echo 'make dac-dnl CORNER=tt      fine DAC linearity deck'
 	@echo 'make characterizer-128      characterizer with 128 frames a reading at ff_cold (hours)'
 	@echo 'make characterizer-mismatch characterizer at tt with +2% and -2% pump mismatch'
+	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
 	@echo 'make loop-behavioural       development loop on behavioural blocks'
 
 # Python environment
@@ -60,6 +61,10 @@ characterizer-128: setup
 
 characterizer-mismatch: setup
 	signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
+
+# Model parameters from the model bench at every corner, three runs side by side
+model-parameters: setup
+	$(PYTHON) -m model.generate
 
 # Development loop with behavioural blocks
 loop-behavioural: setup

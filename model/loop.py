@@ -35,9 +35,9 @@ class Loop:
     """
 
     def __init__(self, params, temperature, band, code, normalisation, lead=0.0, dither=True, shaping=True,
-                 lfsr=1, tdc_noise_s=0.0, seed=1, dco=None):
+                 lfsr=1, tdc_noise_s=0.0, seed=1, dco=None, tdc=None):
         self.dco = dco if dco is not None else Dco(params, temperature)
-        self.tdc = Tdc(params, temperature, noise_s=tdc_noise_s, seed=seed)
+        self.tdc = tdc if tdc is not None else Tdc(params, temperature, noise_s=tdc_noise_s, seed=seed)
         self.band = band
         self.normalisation = normalisation
         prop_scale, int_scale = normalisation.scales()
@@ -86,17 +86,18 @@ class Loop:
 
 
 def phase_response(params, temperature, band, preset_code, step_ratio, gain_inverse, start_error_s, cycles,
-                   ratio=16, dither=True, shaping=True, lfsr=1):
+                   ratio=16, dither=True, shaping=True, lfsr=1, dco=None, tdc=None):
     """Phase error at each reference edge from the first filtered sample, started from presets.
 
     The DCO has run at the preset code before the first sample, whose divided edge leads the
     TDC's zero by start_error_s. Returns an array of cycles errors in seconds, positive when
-    the divided edge is early.
+    the divided edge is early. dco and tdc (Dco.from_points, Tdc.from_values) stand in for
+    the parameter set where a bench has read the band and the TDC itself; params may then be None.
     """
     normalisation = Normalisation(step_ratio, gain_inverse, ratio)
-    tdc = Tdc(params, temperature)
+    tdc = tdc if tdc is not None else Tdc(params, temperature)
     loop = Loop(params, temperature, band, preset_code, normalisation, lead=start_error_s + tdc.zero_skew,
-                dither=dither, shaping=shaping, lfsr=lfsr)
+                dither=dither, shaping=shaping, lfsr=lfsr, dco=dco, tdc=tdc)
     return np.array([loop.cycle()[0] for _ in range(cycles)])
 
 

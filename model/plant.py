@@ -51,6 +51,21 @@ class Dco:
             self.tables[end] = np.array(rows)
         self.set_temperature(temperature)
 
+    @classmethod
+    def from_points(cls, band, codes, frequencies, temperature):
+        """A DCO of one band from a few measured codes at one temperature, as the loop bench reads it."""
+        codes, frequencies = np.asarray(codes, dtype=float), np.asarray(frequencies, dtype=float)
+        if codes.size < 2 or codes.shape != frequencies.shape or np.any(np.diff(codes) <= 0) or np.any(np.diff(frequencies) <= 0):
+            raise ParameterError("a band needs at least two codes in order with rising frequencies")
+        dco = cls.__new__(cls)
+        shape = PchipInterpolator(codes, frequencies, extrapolate=True)(np.arange(FINE_MAX + 1))
+        table = np.full((BANDS, FINE_MAX + 1), np.nan)
+        table[band] = shape
+        dco.full_curves = [band]
+        dco.tables = {end: table for end in TEMPERATURES}
+        dco.set_temperature(temperature)
+        return dco
+
     def set_temperature(self, temperature):
         weight = end_weight(temperature)
         self.temperature = temperature
@@ -90,6 +105,19 @@ class Tdc:
         self.noise = noise_s
         self.random = np.random.default_rng(seed)
         self.set_temperature(temperature)
+
+    @classmethod
+    def from_values(cls, step_s, zero_skew_s, dither_shift_steps=(0.0, 0.25, 0.5, 0.75)):
+        """A TDC from its step, zero-code skew and dither shifts at one temperature."""
+        if not step_s > 0 or len(dither_shift_steps) != 4:
+            raise ParameterError("a TDC needs a positive step and four dither shifts")
+        values = {"step_s": step_s, "zero_skew_s": zero_skew_s, "dither_shift_steps": list(dither_shift_steps)}
+        tdc = cls.__new__(cls)
+        tdc.ends = {end: values for end in TEMPERATURES}
+        tdc.noise = 0.0
+        tdc.random = np.random.default_rng(1)
+        tdc.set_temperature(TEMPERATURES[0])
+        return tdc
 
     def set_temperature(self, temperature):
         ends = self.ends

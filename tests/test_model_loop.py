@@ -73,3 +73,15 @@ def test_fine_headroom_on_round_numbers(params):
     headroom = figures.fine_headroom(corner)
     print(f"headroom {headroom:.1f}%")
     assert 30 < headroom < 45
+
+
+def test_phase_response_from_the_loop_bench_readings(params):
+    dco = Dco(params, -40)
+    codes = [205, 400, 560, 819]
+    local = Dco.from_points(13, codes, [dco.frequency(13, code) for code in codes], -40)
+    reference = Tdc(params, -40)
+    tdc = Tdc.from_values(reference.step, reference.zero_skew, reference.shifts)
+    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
+    full = phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 40)
+    read = phase_response(None, -40, 13, code, step_ratio, gain_inverse, 300e-12, 40, dco=local, tdc=tdc)
+    assert np.max(np.abs(full - read)) < 0.5 * reference.step
