@@ -37,6 +37,8 @@ CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14,
     "integrator_start_vdd",
     "lock_loss_phase_jump",
     "lock_loss_frequency_step",
+    "pull_in_band_step_up",
+    "pull_in_band_step_down",
     "refused_writes",
 ]
 

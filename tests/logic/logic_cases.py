@@ -467,6 +467,33 @@ async def lock_loss(dut, cause):
     await run_case(f"lock_loss_{cause}", dut._log, body)
 
 
+# Pull-in from a whole band step off the preset, both signs (R4)
+@cocotb.test()
+@cocotb.parametrize(sign=[1, -1])
+async def pull_in_band_step(dut, sign):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        await bench.reset()
+        closed = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == 16 and r.index > bench.released + 40)
+        if not case.check(closed is not None, "search and gain reading done"):
+            return
+        band = closed.outputs.band
+        step = bench.plant.frequency(band - 1 if band else band + 1, 512) / bench.plant.frequency(band, 512)
+        step = abs(step - 1)
+        bench.plant.scale = 1 + sign * step
+        bench.plant.frequencies.clear()
+        moved = bench.cycles
+        case.note(f"DCO moved by {sign * step * 100:+.2f}% of f, one band step, as the loop closes")
+        restarts = []
+        bench.watchers.append(lambda r: restarts.append(r.index) if r.outputs.divide_ratio == SEARCH_RATIO else None)
+        record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+        if case.check(record is not None, f"LOCKED within {LOCK_CYCLES} cycles"):
+            case.note(f"locked {(record.index - moved) * PERIOD * 1e6:.2f} us after the step")
+        case.check(not restarts, "pulled in without a new band search")
+        await hold_lock(bench, case, 16)
+    await run_case(f"pull_in_band_step_{'up' if sign > 0 else 'down'}", dut._log, body)
+
+
 # Refused register writes
 @cocotb.test()
 async def refused_writes(dut):

@@ -55,6 +55,7 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 | integrator_start_0v | ff_cold, C_int starting at 0 V | The first reading within 1% of the replica's stage, no false fallback | R6 |
 | lock_loss_phase_jump | tt, the reference jumps by half a period in lock | LOCKED cleared within 64 cycles, then a relock with the checks of a cold start | |
 | lock_loss_frequency_step | tt, every DCO frequency steps down by 25%, beyond the fine range | LOCKED cleared, relock in another band with the checks of a cold start | |
+| pull_in_band_step_up, pull_in_band_step_down | tt, N = 16, every DCO frequency moves by one band step up or down as the sequencer restores N after the gain reading | LOCKED within 2500 cycles with no new band search, then 64 cycles in lock by the plant | R4 |
 | refused_writes | RATIO 13, 19 and 0, NORM_TYP 982 and 5899, writes to READOUT, READOUT_NORM and 0x40, a read of 0x40 | pslverr, STATUS.write_refused set and kept through an accepted write, cleared by writing 1, RATIO and NORM_TYP unchanged, and the legal limits 983 and 5898 accepted | |
 
 The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 10, 1024 frames a reading, and say so in their result. Their flags and the fallback do not depend on the reading's length, and a reading of the product's length costs about 50 s of CPU here. The cases whose figures come from a good reading, normalisation_swap, integrator_start_vdd and integrator_start_0v, refuse to run on any build but the product's 8192 frames. C_int is started at 0 V or vdd as a charge of vdd/2 over the step of one count in the characterizer bench's results (49.8 mV at tt, 40.3 mV at ss_hot, 64.1 mV at ff_cold).
