@@ -9,7 +9,6 @@ from cocotb.triggers import Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 from model.parameters import corner_file, load
-from model.plant import PERIOD, REFERENCE
 from plant_hookup import Plant, unpack
 
 TEMPERATURE = {"tt": 25.0, "ss_hot": 125.0, "ff_cold": -40.0}
