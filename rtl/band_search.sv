@@ -44,13 +44,14 @@ module band_search #(
     endfunction
 
     edge_window #(.WIDTH(WIDTH)) window (
-        .ref_clk (ref_clk),
-        .rst_n   (rst_n),
-        .start   (window_start),
-        .cycles  (window_cycles),
-        .count   (count),
-        .edges   (edges),
-        .done    (window_done)
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .start    (window_start),
+        .cycles   (window_cycles),
+        .count    (count),
+        .edges    (edges),
+        .weighted (),
+        .done     (window_done)
     );
 
     // Search from the top bit down, keeping a trial band that is still fast enough, because a higher band is slower

@@ -5,29 +5,36 @@ module edge_window #(
     parameter int WIDTH  = 10,
     parameter int SETTLE = 4
 ) (
-    input  logic             ref_clk,
-    input  logic             rst_n,
-    input  logic             start,
-    input  logic [8:0]       cycles,
-    input  logic [WIDTH-1:0] count,
-    output logic [WIDTH-1:0] edges,
-    output logic             done
+    input  logic                    ref_clk,
+    input  logic                    rst_n,
+    input  logic                    start,
+    input  logic [8:0]              cycles,
+    input  logic [WIDTH-1:0]        count,
+    output logic [WIDTH-1:0]        edges,
+    output logic signed [WIDTH+9:0] weighted,
+    output logic                    done
 );
 
     logic [2:0]       settling;
-    logic [8:0]       remaining;
-    logic [WIDTH-1:0] first;
+    logic [8:0]       index;
+    logic [WIDTH-1:0] first, relative;
     logic             running;
+    logic signed [WIDTH+9:0] sum;
+
+    assign relative = count - first;
 
     // Wait out the dead cycles after a band, code or ratio change, then difference the count over the window
+    // Also sum the samples of the second half less those of the first, which gives the rate times (W/2)^2 with far less quantisation than the difference of two counts
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            settling  <= '0;
-            remaining <= '0;
-            first     <= '0;
-            running   <= 1'b0;
-            edges     <= '0;
-            done      <= 1'b0;
+            settling <= '0;
+            index    <= '0;
+            first    <= '0;
+            running  <= 1'b0;
+            sum      <= '0;
+            edges    <= '0;
+            weighted <= '0;
+            done     <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
@@ -36,16 +43,22 @@ module edge_window #(
             end else if (settling != '0) begin
                 settling <= settling - 3'd1;
                 if (settling == 3'd1) begin
-                    first     <= count;
-                    remaining <= cycles;
-                    running   <= 1'b1;
+                    first   <= count;
+                    index   <= 9'd1;
+                    sum     <= '0;
+                    running <= 1'b1;
                 end
             end else if (running) begin
-                remaining <= remaining - 9'd1;
-                if (remaining == 9'd1) begin
-                    edges   <= count - first;
-                    done    <= 1'b1;
-                    running <= 1'b0;
+                index <= index + 9'd1;
+                if (index < {1'b0, cycles[8:1]})
+                    sum <= sum - signed'((WIDTH+10)'(relative));
+                else if (index < cycles)
+                    sum <= sum + signed'((WIDTH+10)'(relative));
+                if (index == cycles) begin
+                    edges    <= relative;
+                    weighted <= sum;
+                    done     <= 1'b1;
+                    running  <= 1'b0;
                 end
             end
         end

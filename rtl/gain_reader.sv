@@ -28,33 +28,41 @@ module gain_reader #(
     typedef enum logic [2:0] {IDLE, PREDICT, COUNT_LOW, COUNT_HIGH, GAIN, PRESET} phase_t;
 
     phase_t           phase;
-    logic [WIDTH-1:0] low_count, edges;
+    logic [WIDTH-1:0] edges;
+    logic signed [WIDTH+9:0] weighted, low_weighted;
     logic [9:0]       predicted;
     logic             window_start, window_done;
     logic             divide_start, divide_done;
-    logic [31:0]      dividend, quotient;
+    logic [31:0]      dividend;
+    logic [15:0]      quotient;
     logic [15:0]      divisor;
     logic             above;
-    logic [10:0]      compare_target, gain_target;
-    logic signed [11:0] band_offset, preset_offset, delta;
+    logic [10:0]      compare_target;
+    logic [19:0]      gain_target, square;
+    logic signed [11:0] band_offset;
+    logic signed [WIDTH+10:0] preset_offset, delta;
 
     assign compare_target = 11'(ratio) * 11'(compare_units);
-    assign gain_target    = 11'(ratio) * 11'(gain_units);
     assign band_offset    = signed'({1'b0, compare_target}) - signed'(12'(band_count));
-    assign preset_offset  = signed'({1'b0, gain_target}) - signed'(12'(low_count));
-    assign delta          = signed'(12'(edges)) - signed'(12'(low_count));
+
+    // Weighted counts of a window of W = 8 U cycles hold the rate times (W/2)^2 = 16 U^2, so N f_ref weighs 2 N U^2 at ratio 8
+    assign square         = 20'(gain_units) * 20'(gain_units);
+    assign gain_target    = 20'(ratio) * square * 20'd2;
+    assign preset_offset  = signed'((WIDTH+11)'(gain_target)) - (WIDTH+11)'(low_weighted);
+    assign delta          = (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
 
     edge_window #(.WIDTH(WIDTH)) window (
-        .ref_clk (ref_clk),
-        .rst_n   (rst_n),
-        .start   (window_start),
-        .cycles  ({gain_units, 3'b000}),
-        .count   (count),
-        .edges   (edges),
-        .done    (window_done)
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .start    (window_start),
+        .cycles   ({gain_units, 3'b000}),
+        .count    (count),
+        .edges    (edges),
+        .weighted (weighted),
+        .done     (window_done)
     );
 
-    serial_divider #(.DIVIDEND(32), .DIVISOR(16)) divider (
+    serial_divider #(.DIVIDEND(32), .DIVISOR(16), .QUOTIENT(16)) divider (
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .start    (divide_start),
@@ -77,7 +85,7 @@ module gain_reader #(
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             phase        <= IDLE;
-            low_count    <= '0;
+            low_weighted <= '0;
             predicted    <= 10'd512;
             code         <= 10'd512;
             gain_inverse <= '0;
@@ -104,20 +112,20 @@ module gain_reader #(
             end else begin
                 case (phase)
                     PREDICT: if (divide_done) begin
-                        predicted    <= clamp(above ? 34'sd512 + signed'({2'b0, quotient}) : 34'sd512 - signed'({2'b0, quotient}), LOW_LIMIT, HIGH_LIMIT);
-                        code         <= clamp(above ? 34'sd512 + signed'({2'b0, quotient}) : 34'sd512 - signed'({2'b0, quotient}), LOW_LIMIT, HIGH_LIMIT) - SPAN;
+                        predicted    <= clamp(above ? 34'sd512 + signed'({18'b0, quotient}) : 34'sd512 - signed'({18'b0, quotient}), LOW_LIMIT, HIGH_LIMIT);
+                        code         <= clamp(above ? 34'sd512 + signed'({18'b0, quotient}) : 34'sd512 - signed'({18'b0, quotient}), LOW_LIMIT, HIGH_LIMIT) - SPAN;
                         phase        <= COUNT_LOW;
                         window_start <= 1'b1;
                     end
 
                     COUNT_LOW: if (window_done) begin
-                        low_count    <= edges;
+                        low_weighted <= weighted;
                         code         <= predicted + SPAN;
                         phase        <= COUNT_HIGH;
                         window_start <= 1'b1;
                     end
 
-                    // Take 410 codes over the count difference as the inverse gain, 26240 = 410 x 64 a unit of 8 cycles
+                    // Take 410 codes over the rate difference as the inverse gain: 64 x 410 x 2 U^2 over the weighted difference
                     COUNT_HIGH: if (window_done) begin
                         code <= predicted;
                         if (delta <= 0) begin
@@ -127,8 +135,8 @@ module gain_reader #(
                             phase        <= IDLE;
                             done         <= 1'b1;
                         end else begin
-                            dividend     <= 32'd26240 * 32'(gain_units);
-                            divisor      <= 16'(delta);
+                            dividend     <= 32'd52480 * 32'(square);
+                            divisor      <= (delta > 65535) ? 16'hFFFF : 16'(delta);
                             divide_start <= 1'b1;
                             phase        <= GAIN;
                         end
@@ -136,17 +144,17 @@ module gain_reader #(
 
                     // Interpolate the code at N f_ref between the two counts, rounded
                     GAIN: if (divide_done) begin
-                        gain_inverse <= (quotient > 32'hFFFF) ? 16'hFFFF : (quotient == 0 ? 16'd1 : quotient[15:0]);
+                        gain_inverse <= (quotient == '0) ? 16'd1 : quotient;
                         above        <= preset_offset >= 0;
                         dividend     <= 32'(preset_offset >= 0 ? preset_offset : -preset_offset) * 32'd410 + 32'(delta >>> 1);
-                        divisor      <= 16'(delta);
+                        divisor      <= (delta > 65535) ? 16'hFFFF : 16'(delta);
                         divide_start <= 1'b1;
                         phase        <= PRESET;
                     end
 
                     PRESET: if (divide_done) begin
-                        preset_code <= clamp(above ? signed'({24'b0, predicted - SPAN}) + signed'({2'b0, quotient})
-                                                   : signed'({24'b0, predicted - SPAN}) - signed'({2'b0, quotient}), 10'd0, 10'd1023);
+                        preset_code <= clamp(above ? signed'({24'b0, predicted - SPAN}) + signed'({18'b0, quotient})
+                                                   : signed'({24'b0, predicted - SPAN}) - signed'({18'b0, quotient}), 10'd0, 10'd1023);
                         phase       <= IDLE;
                         done        <= 1'b1;
                     end

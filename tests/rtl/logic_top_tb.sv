@@ -205,12 +205,12 @@ module logic_top_tb;
         @(negedge ref_clk) #1;
         check("ratio 8 and mid code during the search", saw_search_ratio, "");
         check("band nearest 1.0 GHz", band === 5'd23, $sformatf("%0d (%0.4f GHz at mid code)", band, dco(band, 512)));
-        check("gain inverse within 2% of the model",
-              dut.gain_inverse > 0.98 * 64.0 * 0.0625 / (dco(23, 512) * FINE_SPAN / 1024.0)
-              && dut.gain_inverse < 1.02 * 64.0 * 0.0625 / (dco(23, 512) * FINE_SPAN / 1024.0),
+        check("gain inverse within 1% of the model",
+              dut.gain_inverse > 0.99 * 64.0 * 0.0625 / (dco(23, 512) * FINE_SPAN / 1024.0)
+              && dut.gain_inverse < 1.01 * 64.0 * 0.0625 / (dco(23, 512) * FINE_SPAN / 1024.0),
               $sformatf("%0d, model %0.1f", dut.gain_inverse, 64.0 * 0.0625 / (dco(23, 512) * FINE_SPAN / 1024.0)));
-        check("preset code within one count of the gain window (0.26%) of 1.0 GHz",
-              dco(23, fine_code) > 0.9974 && dco(23, fine_code) < 1.0026,
+        check("preset code within 0.1% of 1.0 GHz",
+              dco(23, fine_code) > 0.999 && dco(23, fine_code) < 1.001,
               $sformatf("%0d gives %0.5f GHz", fine_code, dco(23, fine_code)));
         check("ratio N after the gain reading", divide_ratio === 5'd16, $sformatf("%0d", divide_ratio));
         wait (dut.state == 3'd5);

@@ -8,7 +8,7 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 | `apb_registers` | APB3 slave with range checks, pslverr and sticky status bits |
 | `sequencer` | States RESET to LOCKED, divider ratio, band and preset of the filter |
 | `divided_counter` | 10-bit Gray counter of div_clk, read through two flops on the falling edge |
-| `edge_window` | Divided edges over a window, after four dead cycles |
+| `edge_window` | Divided edges over a window, after four dead cycles, as a plain and a weighted count |
 | `band_search` | Binary search of the band at ratio 8, then a comparison with the nearer neighbour |
 | `gain_reader` | Counts at two codes around the predicted lock code, inverse gain and preset code |
 | `serial_divider`, `serial_multiplier` | One bit a cycle, for the gain reader and the characterizer controller |
@@ -106,7 +106,9 @@ After reset the sequencer is in RESET and moves to BIAS_WAIT on the next edge wh
 
 BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer N × 16 is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
 
-GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two counts, and the preset code is interpolated between the two counts to the count of N f_ref. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
+GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
+
+A plain count over 192 cycles moves by about 33 between the two codes, so its quantisation of one count would be 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window, and the logic bench reads the inverse gain within 0.3% of the model's chord. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
 
 PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
 
@@ -208,4 +210,4 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 
 The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 18 784 cells, of which the filter takes 10 667 (its five multipliers) and the gain reader 3 382.
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 19 719 cells, of which the filter takes 10 667 (its five multipliers).
