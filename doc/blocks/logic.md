@@ -108,7 +108,7 @@ BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band
 
 GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
 
-A plain count over 192 cycles moves by about 33 between the two codes, so its quantisation of one count would be 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window, and the logic bench reads the inverse gain within 0.3% of the model's chord. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
+A plain count over 192 cycles moves by about 33 between the two codes, so its quantisation of one count would be 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
 
 PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
 
