@@ -12,10 +12,18 @@ module divided_counter #(
 );
 
     logic [WIDTH-1:0] binary, gray, gray_meta, gray_sync, count_last;
+    logic             div_reset_meta, div_reset_n;
+
+    // Release the reset of the divided domain on its own clock, so that the counter's flops meet recovery time
+    always_ff @(posedge div_clk or negedge rst_n)
+        if (!rst_n)
+            {div_reset_n, div_reset_meta} <= 2'b00;
+        else
+            {div_reset_n, div_reset_meta} <= {div_reset_meta, 1'b1};
 
     // Count divided edges in their own domain
-    always_ff @(posedge div_clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_reset_n)
+        if (!div_reset_n) begin
             binary <= '0;
             gray   <= '0;
         end else begin
