@@ -44,42 +44,58 @@ module loop_filter #(
     logic [68:0] inputs, held;
     logic [20:0] step_ui;
     logic [36:0] codes_per_step;
-    logic [42:0] prop_product, int_product;
-    logic [1:0]  settled;
+    logic [42:0] prop_product, int_product, product;
+    logic [26:0] multiplicand;
+    logic [15:0] multiplier;
+    logic [2:0]  stage;
     logic signed [35:0] integrator, integrator_next, output_sum, shaped;
     logic [FRACTION-1:0] residue;
 
     // Every register of the filter runs on the falling edge, so that the word captured on one falling edge has a whole period to reach the code on the next
     assign inputs = {step_ratio, ratio, gain_inverse, prop_gain, int_gain};
 
-    // Hold the inputs and form the normalisation in three registered steps
+    // Share one multiplier between the three products of the normalisation, one a cycle
+    always_comb
+        case (stage)
+            3'd1:    begin multiplicand = 27'(step_ui);         multiplier = held[47:32]; end
+            3'd2:    begin multiplicand = codes_per_step[36:10]; multiplier = held[31:16]; end
+            default: begin multiplicand = codes_per_step[36:10]; multiplier = held[15:0];  end
+        endcase
+
+    assign product = 43'(multiplicand) * 43'(multiplier);
+
+    // Hold the inputs and form the normalisation in four registered steps, restarting whenever the inputs move
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             held           <= HELD_RESET;
+            stage          <= 3'd4;
             step_ui        <= STEP_UI_RESET;
             codes_per_step <= CODES_RESET;
             prop_product   <= PROP_PRODUCT_RESET;
             int_product    <= INT_PRODUCT_RESET;
+        end else if (inputs != held) begin
+            held  <= inputs;
+            stage <= 3'd0;
         end else begin
-            held           <= inputs;
-            step_ui        <= held[68:53] * held[52:48];
-            codes_per_step <= step_ui * held[47:32];
-            prop_product   <= codes_per_step[36:10] * held[31:16];
-            int_product    <= codes_per_step[36:10] * held[15:0];
+            case (stage)
+                3'd0: step_ui        <= held[68:53] * held[52:48];
+                3'd1: codes_per_step <= product[36:0];
+                3'd2: prop_product   <= product;
+                3'd3: int_product    <= product;
+                default: ;
+            endcase
+            if (stage != 3'd4)
+                stage <= stage + 3'd1;
         end
 
-    // Swap both scales at once when the products are consistent, three cycles after the held inputs last moved, so that a new normalisation scales only later error terms
+    // Swap both scales at once when the products are consistent, five cycles after the held inputs last moved, so that a new normalisation scales only later error terms
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            settled    <= 2'd3;
             normalised <= 1'b1;
             prop_scale <= PROP_SCALE_RESET;
             int_scale  <= INT_SCALE_RESET;
-        end else if (inputs != held) begin
-            settled    <= 2'd0;
+        end else if (inputs != held || stage != 3'd4) begin
             normalised <= 1'b0;
-        end else if (settled != 2'd3) begin
-            settled    <= settled + 2'd1;
         end else begin
             normalised <= 1'b1;
             prop_scale <= quarter_scale(prop_product);

@@ -178,7 +178,7 @@ where r is the TDC step as a fraction of the reference period (the characterizer
 
 The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. With CTRL.shaping set, the fraction below the code LSB is carried to the next cycle (a first-order modulator). With it clear, u is rounded.
 
-The inputs of the normalisation are held on a falling edge, and the products r N, r N G and r N G K / 4 are formed in three registered steps. Both scales are loaded at once, on the fourth falling edge after the held inputs last moved, when the three products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 4.5 cycles later. The pipeline leaves reset with the values of the reset inputs, so it needs no settling after reset.
+The inputs of the normalisation are held on a falling edge. The products r N, r N G, r N G K_p and r N G K_i are then formed one a cycle, the last three on one shared multiplier, and the sequence starts again whenever the inputs move. Both scales are loaded at once, on the fifth falling edge after the held inputs last moved, when the products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 5.5 cycles later. The products leave reset with the values of the reset inputs, so they need no settling after reset.
 
 While the sequencer presets the filter, the integrator and the fine code are loaded with the preset code and the filter holds.
 
@@ -210,4 +210,4 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 
 The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 19 719 cells, of which the filter takes 10 667 (its five multipliers).
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 362 cells, of which the filter takes 6 347 (its two error multipliers and the shared multiplier of the normalisation).
