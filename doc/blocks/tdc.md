@@ -71,3 +71,31 @@ A lines run takes about 40 s on one core, a third of it in setting up some 2000 
 The lines bench (`benches/lines.sp`) drives the TDC with ref and div rising together through kit clock buffers, and the replica through a kit mux as the characterizer does. It times the TDC line from its input node to tap 32, and reads the replica at tap 0 and at tap 32 from one rising edge: a kit flop clocked by the AND gate behind the replica moves the tap once the tap 0 edge has passed. The bench checks that the tap moved between the two readings. It prints tdc_step_ps, replica_step_ps and stage_delay_mismatch_pct (the row line_match), and replica_tap0_ps and replica_tap32_ps.
 
 `hunker_tick.tdc.measure_transfer` sweeps the skew of div against ref at the corner, one skew a cycle, through the drivers that the loop uses (two kit inverters for each clock), and fits the step and the zero-code skew. The cycle is 6 ns rather than 16 ns to keep the transient short. The word is read at the falling edge of ref at the TDC pin. `measure_dither` gives the delay of the sampling clock at dither codes 0 to 3.
+
+## Crossings
+
+The lines bench was run once at each crossing of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them:
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| sf | sf | 1.8 V | 25 °C | typical |
+| fs | fs | 1.8 V | 25 °C | typical |
+| ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+
+Each run is one nominal sample without mismatch, on the schematic: `signoff sim benches/crossings/crossings.toml lines --corner CORNER --samples 0 -j 1 --out build/crossings/lines_CORNER`. The commit is the one checked out when the run started. The line netlists were the same in all of them.
+
+| Crossing | TDC step (ps) | Replica step (ps) | Replica less TDC step (%, row line_match: at most 4) | Replica tap 0 (ps) | Replica tap 32 (ps) | Commit |
+|---|---|---|---|---|---|---|
+| ss_cold | 51.23 | 51.19 | 0.09 | 1604 | 3242 | 9a31e77 |
+| ff_hot | 41.22 | 41.18 | 0.08 | 1257 | 2574 | dbec758 |
+| sf | 41.79 | 41.76 | 0.08 | 1286 | 2622 | 1bfb28b |
+| fs | 41.36 | 41.33 | 0.08 | 1261 | 2583 | 330ab07 |
+| ss_hot_rc_low | 53.92 | 53.88 | 0.07 | 1710 | 3434 | 029f632 |
+| ff_cold_rc_high | 32.78 | 32.75 | 0.09 | 947 | 1995 | c1e3006 |
+
+The lines hold no kit resistors or capacitors, so the two passives crossings repeat the ss_hot and ff_cold figures exactly. The skewed corners move the step by less than 1.2% from tt, because every stage is an inverter that both device types load alike.
+
+A mismatch run at ss_cold (`signoff sim benches/crossings/crossings.toml lines --corner ss_cold`, which asks for the row's 24 samples) was stopped after its first eight samples. Those eight gave differences of 0.36%, 0.49%, 0.65%, 1.23%, 0.25%, 0.79%, 1.39% and 0.44% (samples 1 to 8), so the worst of them is 1.39% against the specification's 4%. Their run folder was emptied by the nominal run that followed.
