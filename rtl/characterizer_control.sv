@@ -25,8 +25,8 @@ module characterizer_control #(
     localparam logic [5:0] HOLD = 6'd16;
 
     // Accept 15 ps to 90 ps a stage (2^-20 of the 16 ns reference period)
-    localparam logic [15:0] STEP_MIN = 16'd983;
-    localparam logic [15:0] STEP_MAX = 16'd5898;
+    localparam int STEP_MIN = 983;
+    localparam int STEP_MAX = 5898;
 
     typedef enum logic [2:0] {IDLE, HOLDING, READING, MULTIPLY, JUDGE} phase_t;
 

@@ -57,7 +57,6 @@ module sequencer #(
     // Leave the filter free only while tracking
     assign preset        = (state != TRACK) && (state != LOCKED);
     assign filter_enable = (state == TRACK) || (state == LOCKED);
-    assign locked        = (state == LOCKED);
     assign back          = restart || lock_lost || code_saturated;
 
     // Decide restarts ahead of the state update
@@ -79,6 +78,7 @@ module sequencer #(
             search_start <= 1'b0;
             gain_start   <= 1'b0;
             characterize <= RESET_CHARACTERIZE;
+            locked       <= 1'b0;
         end else begin
             search_start <= 1'b0;
             gain_start   <= 1'b0;
@@ -87,17 +87,20 @@ module sequencer #(
 
             if (!enable) begin
                 state        <= RESET;
+                locked       <= 1'b0;
                 divide_ratio <= ratio;
                 preset_code  <= 10'd512;
             end else if (to_search) begin
                 // Start the characterizer when the bias has settled, beside the band search
                 characterize <= 1'b1;
+                locked       <= 1'b0;
                 state        <= BAND_SEARCH;
                 divide_ratio <= SEARCH_RATIO;
                 preset_code  <= 10'd512;
                 search_start <= 1'b1;
             end else if (to_manual) begin
                 characterize <= 1'b1;
+                locked       <= 1'b0;
                 state        <= PRESET;
                 band         <= manual_band;
                 preset_code  <= manual_preset;
@@ -133,8 +136,10 @@ module sequencer #(
                     PRESET: if (wait_over && normalised)
                         state <= TRACK;
 
-                    TRACK: if (lock_acquired)
-                        state <= LOCKED;
+                    TRACK: if (lock_acquired) begin
+                        state  <= LOCKED;
+                        locked <= 1'b1;
+                    end
 
                     LOCKED: ;
 
