@@ -48,18 +48,24 @@ module loop_filter #(
     logic [26:0] multiplicand;
     logic [15:0] multiplier;
     logic [2:0]  stage;
+    logic [15:0] held_step, held_gain, held_prop, held_int;
+    logic [4:0]  held_ratio;
+    logic [26:0] codes_high;
     logic signed [35:0] integrator, integrator_next, output_sum, shaped;
     logic [FRACTION-1:0] residue;
 
     // Every register of the filter runs on the falling edge, so that the word captured on one falling edge has a whole period to reach the code on the next
     assign inputs = {step_ratio, ratio, gain_inverse, prop_gain, int_gain};
 
+    assign {held_step, held_ratio, held_gain, held_prop, held_int} = held;
+    assign codes_high = codes_per_step[36:10];
+
     // Share one multiplier between the three products of the normalisation, one a cycle
     always_comb
         case (stage)
-            3'd1:    begin multiplicand = 27'(step_ui);         multiplier = held[47:32]; end
-            3'd2:    begin multiplicand = codes_per_step[36:10]; multiplier = held[31:16]; end
-            default: begin multiplicand = codes_per_step[36:10]; multiplier = held[15:0];  end
+            3'd1:    begin multiplicand = 27'(step_ui); multiplier = held_gain; end
+            3'd2:    begin multiplicand = codes_high;   multiplier = held_prop; end
+            default: begin multiplicand = codes_high;   multiplier = held_int;  end
         endcase
 
     assign product = 43'(multiplicand) * 43'(multiplier);
@@ -78,7 +84,7 @@ module loop_filter #(
             stage <= 3'd0;
         end else begin
             case (stage)
-                3'd0: step_ui        <= held[68:53] * held[52:48];
+                3'd0: step_ui        <= held_step * held_ratio;
                 3'd1: codes_per_step <= product[36:0];
                 3'd2: prop_product   <= product;
                 3'd3: int_product    <= product;
