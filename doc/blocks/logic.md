@@ -104,11 +104,11 @@ The windows are limited to 192 cycles because the divided counter holds 10 bits.
 
 After reset the sequencer is in RESET and moves to BIAS_WAIT on the next edge while CTRL.enable is set. BIAS_WAIT lasts the bias window (32 cycles, 0.5 µs) with the divider at N and the code at mid-scale. When it ends, the characterizer controller starts, and it runs from then on, whatever the sequencer does.
 
-BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer N × 16 is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
+BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer the target of N edges every 8 cycles is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
 
 GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
 
-A plain count over 192 cycles moves by about 33 between the two codes, so its quantisation of one count would be 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
+A plain count over 192 cycles differs by only 30 to 50 edges between the two codes, so a quantisation of one count would be 2% to 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
 
 PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
 
@@ -132,7 +132,7 @@ When CTRL_RESET sets enable and manual, the sequencer, the band, the fine code, 
 
 The controller makes readings of 8192 frames in a fixed order: tap 0 with one S0 pulse omitted in 8, tap 0 with one omitted in 4, tap 0 and tap 32. It holds int_reset high for 40 cycles before the first reading and for 16 cycles between readings, and it changes tap only while int_reset is high. A set of four readings takes about 131 200 cycles (2.1 ms).
 
-The frame timing is that of the characterizer guide. The controller counts edges from the rising edge r that lowers int_reset. On edge r + 4f it adds one omission owed for frame f when f − 1 is a multiple of 8 (or 4), and it drives cal_omit high for frame f while an omission is owed. On edge r + 4f + 1 it takes s(f−1) from chr_bit, counts it, and counts the omission of frame f as taken, one less owed, if cal_omit was high and s(f−1) was 0. Frame 0 is never omitted and no request is made after the last frame. The reading at one in 8 therefore asks for 1024 omissions, and it takes all of them as long as enough frames select S0, which the controller's testbench shows for tap-0 fractions of 0.07 to 0.32.
+The frame timing is that of the characterizer guide. The controller counts edges from the rising edge r that lowers int_reset. On edge r + 4f it adds one omission owed for frame f when f − 1 is a multiple of 8 (or 4), and it drives cal_omit high for frame f while an omission is owed. On edge r + 4f + 1 it takes s(f−1) from chr_bit, counts it, and counts the omission of frame f as taken, one less owed, if cal_omit was high and s(f−1) was 0. Frame 0 is never omitted and no request is made after the last frame. The reading at one in 8 therefore asks for 1024 omissions, and it takes all of them as long as enough frames select S0, as in the controller's testbench cases, whose tap-0 readings lie between 0.06 and 0.32.
 
 From the counts the controller forms the same quantities as the delta-sigma calibration arithmetic (`hunker_tick/dsm.py`), multiplied out so that no division is needed, with y the ones and w the omissions of a reading and K the frames:
 
