@@ -17,11 +17,18 @@ module edge_window #(
 
     logic [2:0]       settling;
     logic [8:0]       index;
-    logic [WIDTH-1:0] first, relative;
+    logic [WIDTH-1:0] sampled, first, relative;
     logic             running;
     logic signed [WIDTH+9:0] sum;
 
-    assign relative = count - first;
+    // Take the count on the rising edge first, so that the Gray decode alone crosses the half period from the falling edge
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            sampled <= '0;
+        else
+            sampled <= count;
+
+    assign relative = sampled - first;
 
     // Wait out the dead cycles after a band, code or ratio change, then difference the count over the window
     // Also sum the samples of the second half less those of the first, which gives the rate times (W/2)^2 with far less quantisation than the difference of two counts
@@ -43,7 +50,7 @@ module edge_window #(
             end else if (settling != '0) begin
                 settling <= settling - 3'd1;
                 if (settling == 3'd1) begin
-                    first   <= count;
+                    first   <= sampled;
                     index   <= 9'd1;
                     sum     <= '0;
                     running <= 1'b1;
