@@ -88,6 +88,13 @@ def test_top_level(tmp_path):
     assert checks >= 60
 
 
+def test_lock_detect(tmp_path):
+    text = simulate("lock_detect_tb.sv", ["lock_detect.sv"], tmp_path)
+    checks, failures = summary(text)
+    assert failures == 0
+    assert checks >= 12
+
+
 CASES = {
     "nominal": ((), (1, 0, 0)),
     "pump offset 10%": (("+offset=0.1",), (0, 0, 1)),
