@@ -77,7 +77,7 @@ Every figure below is an estimate from one run of the schematic (no layout), `si
 | DAC code-step excursion (upper bound) | 4.09 |
 | Total | 83.6 |
 
-The estimate is six times the specification's 14 ps, so the jitter row fails. The ring's own devices, the TDC and the DAC come out near the plan's budget (DCO 3 ps, TDC 4.6 ps, DAC 2.2 to 2.8 ps), but the plan counted no frequency noise from the starving current. The ring's frequency follows that current, and a charge of 1 fC on the footers' gate line moves the later edges by 10.1 ps (a current sensitivity of about 10 MHz/µA), so the noise of every device that sets the current is frequency noise. The free-running phase noise at 1 MHz is −69.8 dBc/Hz, of which the ring's own devices give −94.4 dBc/Hz.
+The estimate is six times the specification's 14 ps, so the jitter row fails. The ring's own devices, the TDC and the DAC come out near their budgets in the architecture's Budgets table and design review (DCO 3 ps, TDC 4.6 ps, DAC 2.2 to 2.8 ps), but that budget counted no frequency noise from the starving current. The ring's frequency follows that current, and a charge of 1 fC on the footers' gate line moves the later edges by 10.1 ps (a current sensitivity of about 10 MHz/µA), so the noise of every device that sets the current is frequency noise. The free-running phase noise at 1 MHz is −69.8 dBc/Hz, of which the ring's own devices give −94.4 dBc/Hz.
 
 | Starving-current source | Jitter (ps rms, estimate) |
 |---|---|

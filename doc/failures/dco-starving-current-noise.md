@@ -2,11 +2,11 @@
 
 ## Symptom
 
-The random-jitter estimate at tt (schematic) came out at 83.6 ps rms from 10 kHz to 31.25 MHz, against the specification's 14 ps. The ring's own devices gave 2.96 ps (white) and 3.97 ps (flicker), close to the plan's 3 ps, but the bias reference gave 68.2 ps and the starving mirror with the fine DAC 47.6 ps. The free-running phase noise was −69.8 dBc/Hz at 1 MHz.
+The random-jitter estimate at tt (schematic) came out at 83.6 ps rms from 10 kHz to 31.25 MHz, against the specification's 14 ps. The ring's own devices gave 2.96 ps (white) and 3.97 ps (flicker), close to the 3 ps of the architecture's Budgets table, but the bias reference gave 68.2 ps and the starving mirror with the fine DAC 47.6 ps. The free-running phase noise was −69.8 dBc/Hz at 1 MHz.
 
 ## Cause
 
-The ring's frequency follows its starving current, about 10 MHz/µA at 1.0 GHz, so any noise in that current is frequency noise, which the 2.7 MHz loop cannot remove above about 1 MHz. The footers copy one small diode finger (`xmn_ref`, 2.5 µm by 0.3 µm at about 86 µA) 26 times, and the headers copy another (`xmn_pref`, `xmp_pref`), so the flicker of those fingers is the starving current's flicker. The bias reference's 10 µA units reach the starving current with a gain of about seven through `xmp_fixed` and the DAC's bias, unfiltered. The plan's budget gave the bias 1 ps and counted no noise from the mirror at all.
+The ring's frequency follows its starving current, about 10 MHz/µA at 1.0 GHz, so any noise in that current is frequency noise, which the 2.7 MHz loop cannot remove above about 1 MHz. The footers copy one small diode finger (`xmn_ref`, 2.5 µm by 0.3 µm at about 86 µA) 26 times, and the headers copy another (`xmn_pref`, `xmp_pref`), so the flicker of those fingers is the starving current's flicker. The bias reference's 10 µA units reach the starving current with a gain of about seven through `xmp_fixed` and the DAC's bias, unfiltered. That table gave the bias 1 ps and counted no noise from the mirror at all.
 
 ## Fix
 
