@@ -4,13 +4,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import filter as loop_filter
-from model.parameters import TEMPERATURES
 from model.plant import PERIOD, REFERENCE, Characterizer, Dco, Divider, Tdc
 
 READING_FRAMES = 8192
 CALIBRATION_OMISSIONS = (8, 4)
 STEP_RATIO_BITS = 20
-GAIN_INVERSE_BITS = 6
 
 
 @dataclass

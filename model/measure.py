@@ -15,11 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 TARGETS = (875e6, 1000e6, 1125e6)
 CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
-TRANSFER_POINTS = 12
+TRANSFER_POINTS = 8
 
 # The starving gates take about 14 ns to settle after a jump across the fine range and about
 # 10 ns after a step of a sixth of it, while a band change at a fixed code settles within one
-# or two periods. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
+# or two periods. The bands are visited in Gray order, so each change switches one group of
+# capacitors. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
 # over an even number of periods. Each window is sized from the expected period of its point,
 # with a margin for the drift between the two temperature ends.
 CODE_EDGE = 100e-12
@@ -29,6 +30,8 @@ BAND_SETTLE_PERIODS = 1.5
 BAND_PERIODS = 2
 CURVE_PERIODS = 4
 PERIOD_MARGIN = 1.1
+
+GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 
 # Prescan at the first end: the slowest and fastest band at the two ends of the fine range
 PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))
@@ -230,21 +233,23 @@ def measure(settings, workdir, generated_by):
                            lambda band, code: 2.5e-9, BAND_PERIODS, BAND_CODE_SETTLE)
             period = period_model(prescan)
         log(f"model measurement at {settings['name']}, {end} C: every band at codes {BAND_CODES}")
-        values = scan(ends[end], benches[end], by_code(list(range(BANDS)), [512, 1023, 0]), folder, "bands",
+        values = scan(ends[end], benches[end], by_code(GRAY_ORDER, [512, 1023, 0]), folder, "bands",
                       period, BAND_PERIODS, BAND_CODE_SETTLE)
         params["bands"][str(end)] = [[values[(band, code)] for code in BAND_CODES] for band in range(BANDS)]
         params["cpu_s"][f"bands_{end}"] = cpu_seconds() - before
         period = lambda band, code, values=values: 1 / values[(band, code)]
 
-    # Full curves of the bands that serve the three targets at either end
+    # Full curves of the bands that serve the three targets at either end, at the codes the band scan lacks
     serving = sorted({nearest_band(params["bands"][str(end)], target) for end in TEMPERATURES for target in TARGETS})
+    between = [code for code in CURVE_CODES if code not in BAND_CODES]
     log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
     for end in TEMPERATURES:
         before = cpu_seconds()
         table = params["bands"][str(end)]
         period = lambda band, code, table=table: 1 / np.interp(code, BAND_CODES, table[band])
-        values = scan(ends[end], benches[end], by_code(serving, list(CURVE_CODES)), workdir / f"t{end}", "curves",
+        values = scan(ends[end], benches[end], by_code(serving, between), workdir / f"t{end}", "curves",
                       period, CURVE_PERIODS, CURVE_CODE_SETTLE)
+        values.update({(band, code): table[band][k] for band in serving for k, code in enumerate(BAND_CODES)})
         params["curves"][str(end)] = {
             str(band): {"codes": list(CURVE_CODES), "freq": [values[(band, code)] for code in CURVE_CODES]}
             for band in serving}

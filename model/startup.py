@@ -4,8 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import filter as loop_filter
-from model.loop import GAIN_INVERSE_BITS, Loop, Normalisation
-from model.plant import BANDS, FINE_MAX, PERIOD, Divider
+from model.loop import Loop, Normalisation
+from model.plant import BANDS, FINE_MAX, PERIOD, Dco, Divider
 
 SEARCH_RATIO = 8
 MID_CODE = 512
@@ -120,7 +120,6 @@ def cold_start(params, temperature, ratio, windows, step_ratio=loop_filter.NORM_
     Returns the cycles to LOCKED (None if not within limit) and the start.
     """
     random = np.random.default_rng(seed)
-    from model.plant import Dco
     dco = dco if dco is not None else Dco(params, temperature)
     start, counter = find_band(dco, ratio, windows, phase=random.uniform(0, SEARCH_RATIO))
     cycles = windows.bias_wait + start.cycles + windows.preset
