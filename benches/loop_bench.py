@@ -325,56 +325,22 @@ def correction(errors, codes, preset_code, start, lag, proportional=PROPORTIONAL
     return float(np.sum(response * moves) / scale)
 
 
-def model_response(readings, tdc_values, setup, start_error, cycles):
+def model_response(readings, tdc_values, setup, temperature, start_error, cycles):
     """Per-cycle phase error of the loop model from the run's presets and start error.
 
     The model's plant takes this corner's readings at the corner's temperature: the band in use
-    through the oscillator readings (a monotone cubic, as the model draws its measured curves), the
-    TDC step, zero-code skew and dither shifts. Codes off the read span give no frequency, so a
-    response that leaves it cannot pass.
+    through the oscillator readings, and the TDC step, zero-code skew and dither shifts.
     """
     try:
-        from scipy.interpolate import PchipInterpolator
-        from model import filter as model_filter, loop as model_loop, plant
+        from model import loop as model_loop, plant
     except ImportError as error:
         raise agreement.AgreementError(f"the loop model cannot be imported: {error}") from error
-
-    class ReadDco(plant.Dco):
-        def __init__(self, band, curve):
-            codes, frequencies = zip(*curve)
-            self.table = {band: PchipInterpolator(codes, frequencies, extrapolate=False)(np.arange(plant.FINE_MAX + 1))}
-
-        def set_temperature(self, temperature):
-            pass
-
-    class ReadTdc(plant.Tdc):
-        def __init__(self, step, zero_skew, shifts):
-            self.noise, self.random = 0.0, None
-            self.step, self.zero_skew, self.shifts = step, zero_skew, list(shifts)
-
-        def set_temperature(self, temperature):
-            pass
-
-    class ReadLoop(model_loop.Loop):
-        """The model's loop with plant blocks from the readings; the cycle is the model's own."""
-
-        def __init__(self, dco, tdc, band, code, normalisation, lead):
-            self.dco, self.tdc, self.band, self.normalisation = dco, tdc, band, normalisation
-            prop_scale, int_scale = normalisation.scales()
-            self.filter = model_filter.Filter(prop_scale, int_scale, shaping=True)
-            self.filter.preset(code)
-            self.dither = model_filter.DitherSource(True, 1)
-            self.applied = self.pending = code
-            self.reference_offset = 0.0
-            self.loop_enable = True
-            self.divider = plant.Divider(normalisation.ratio, (lead * self.frequency()) % normalisation.ratio)
-            self.counts = [-2, -1]
-
-    tdc_model = ReadTdc(*tdc_values)
-    loop = ReadLoop(ReadDco(setup.band, readings), tdc_model, setup.band, setup.preset_code,
-                    model_loop.Normalisation(setup.step_ratio, setup.gain_inverse, loop_deck.RATIO),
-                    start_error + tdc_model.zero_skew)
-    return np.array([loop.cycle()[0] for _ in range(cycles)])
+    codes, frequencies = zip(*readings)
+    dco = plant.Dco.from_points(setup.band, codes, frequencies, temperature)
+    tdc_model = plant.Tdc.from_values(*tdc_values)
+    return model_loop.phase_response(None, temperature, setup.band, setup.preset_code, setup.step_ratio,
+                                     setup.gain_inverse, start_error, cycles, ratio=loop_deck.RATIO,
+                                     dco=dco, tdc=tdc_model)
 
 
 def whole_run(bench, setup, workdir, step, skew, cycles):
@@ -394,10 +360,12 @@ def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles):
     """The settling run with the behavioural DCO and divider, then the short run on transistors in lock."""
     cpu = {}
 
-    # Settle from the preset with the DCO through this corner's readings of the band in use
+    # Settle from the preset with the DCO through this corner's readings of the band in use. The deck
+    # starts without an operating point, which it does not reach without the ring and divider (see the
+    # failure note on the settling deck's operating point); its placement run starts the same way
     settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": ("tdc", "characterizer"),
                                       "dco_curve": bench.curve(setup.band), "max_step": SETTLING_STEP,
-                                      "ic": {"phase": loop_deck.RATIO / 4},
+                                      "ic": {"phase": loop_deck.RATIO / 4}, "uic": True,
                                       "title": "hunker_tick settling run, behavioural DCO and divider"})
     log("settling run: DCO through " + ", ".join(f"{c} {f / 1e6:.2f} MHz" for c, f in settling.dco_curve))
     _, cpu["settling placement"] = place(settling, workdir, "settling_placement", skew, PHASE_ERROR)
@@ -508,8 +476,8 @@ def main():
     try:
         shifts = tdc.measure_dither(settings, workdir / "tdc")
         tdc_values = (step, skew, [shift * 1e-12 / step for shift in shifts])
-        response = model_response(bench.curve(band), tdc_values, setup, figures["start_error_ps"] * 1e-12,
-                                  COMPARED_CYCLES)
+        response = model_response(bench.curve(band), tdc_values, setup, settings["temp"],
+                                  figures["start_error_ps"] * 1e-12, COMPARED_CYCLES)
         figures["model_error_pct"] = agreement.model_error_pct(record[1][loop_deck.PRESET_CYCLES:], response,
                                                                COMPARED_CYCLES)
         run_names["model_error_pct"] = run_names["locked_cycles"]

@@ -62,6 +62,8 @@ class LoopSetup:
     tdc_step: float = 40e-12
     # behavioural DCO through the oscillator's readings: (fine code, frequency) pairs in rising code
     dco_curve: tuple = ()
+    # start from the initial conditions without an operating point
+    uic: bool = False
 
 
 def bus(name, width):
@@ -322,7 +324,7 @@ def build(setup):
         "* keep the default truncation tolerance, which XSPICE devices would lower to 1 for the whole circuit",
         "set xtrtol=7",
         "save " + " ".join(vectors),
-        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}",
+        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}" + (" uic" if setup.uic else ""),
         "rusage all",
         f"wrdata {setup.table} " + " ".join(vectors),
         ".endc",
@@ -379,7 +381,7 @@ def placement_deck(setup):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(div_clk)",
-        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}",
+        f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}" + (" uic" if setup.uic else ""),
         f"wrdata {setup.table} v(ref) v(div_clk)",
         ".endc",
         ".end",

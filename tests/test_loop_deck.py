@@ -78,6 +78,11 @@ def test_settling_deck_runs_the_dco_through_its_readings():
         assert absent not in deck
     for present in ("xtdc", "xcharacterizer", "xbias", "bdivider", "v(phase)=4", "bphase"):
         assert present in deck
+    assert " uic" not in deck
+    deck = loop_deck.build(setup(transistors=("tdc", "characterizer"), dco_curve=curve, ic={"phase": 4}, uic=True))
+    assert next(line for line in deck.splitlines() if line.startswith("tran ")).endswith(" uic")
+    # the logic's outputs start from their reset levels: int_reset high, dither 1, tap 0
+    assert "v(int_reset)=1.8" in deck and "v(dither0)=1.8" in deck and "v(dither1)=0" in deck and "v(tap)=0" in deck
     with pytest.raises(loop_deck.MissingBlock):
         loop_deck.build(setup(transistors=("dco", "divider")))
 
@@ -384,3 +389,15 @@ def test_curve_takes_the_readings_of_the_band_in_rising_code():
     bench.readings[(15, 600)] = 0.95e9
     with pytest.raises(loop_bench.ngspice.SimulationError, match="do not rise"):
         bench.curve(15)
+
+
+def test_model_response_starts_at_the_start_error_and_corrects_it():
+    print("the loop model from presets read on a straight band")
+    readings = ((205, 880e6), (487, 1000e6), (819, 1125e6))
+    run = setup(band=15, preset_code=487, step_ratio=2700, gain_inverse=9980)
+    response = loop_bench.model_response(readings, (41e-12, 22e-12, [0, 0.25, 0.5, 0.75]), run, 25.0, 300e-12, 12)
+    assert response.shape == (12,)
+    assert response[0] == pytest.approx(300e-12, abs=1e-15)
+    assert response[8] < 100e-12
+    late = loop_bench.model_response(readings, (41e-12, 22e-12, [0, 0.25, 0.5, 0.75]), run, 25.0, -300e-12, 12)
+    assert late[0] == pytest.approx(-300e-12, abs=1e-15) and late[8] > -100e-12
