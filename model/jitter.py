@@ -634,7 +634,7 @@ def estimate(settings, workdir, loop=None):
     kicks = kick_plan(1 / TARGET)
     gate_end = kicks[-1]["time"] + GATE_SETTLE / TARGET
     step_times = (gate_end + PERIOD_FIT, gate_end + PERIOD_FIT + STEP_HOLD)
-    stop = step_times[1] + STEP_HOLD
+    stop = step_times[1] + STEP_WINDOW + 1e-9
     deck = isf_deck(settings, oscillator, band, base, kicks, step_times, (carry, base), stop, "kicks.txt")
     ngspice.run(deck, workdir / "isf", "isf")
     table = read_columns(workdir / "isf/kicks.txt", ["time", "v(xdco.ring)", "v(xdco.xcore.n1)", "v(xdco.xcore.n2)"])

@@ -94,7 +94,7 @@ A noise deck alone, run on the same kick record with a low-pass filter on the bi
 
 The kick fit left 152 fs rms on the edges. The three ring nodes gave one impulse sensitivity curve with an rms of 0.51 ps/fC. The steps from 479 to 480 and back left a mean excess of −8.7 ps and −0.6 ps over the following 16 ns, with peaks of −17.4 ps and −10.5 ps, as the step bench found for the same step (−17.4 ps and −10.3 ps).
 
-The run took 1215 s of CPU, with the band search and the TDC transfer, on a machine with about 13 jobs for 8 cores. When the model bench passes its band, code and TDC step, the band search and the TDC transfer are skipped.
+The run took 1215 s of CPU, with the band search and the TDC transfer, on a machine with about 13 jobs for 8 cores. Called as the model bench calls it, with band 15, code 487 and the 41.2 ps step passed in, the estimate gave the same figures in 411 s of CPU under the same load, with the code step's last hold shortened to the 16 ns that it reads.
 
 ![Output phase noise at tt, estimate](../img/phase_noise_tt.png)
 
