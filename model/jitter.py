@@ -64,14 +64,19 @@ class JitterError(RuntimeError):
 
 # Loop transfer
 
+def open_loop(frequency, gain=1.0):
+    """Open loop of the PI filter, the 1.5-cycle delay and the DCO at the normalised gain."""
+    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / REFERENCE)
+    return filter_open_loop(gain, PROPORTIONAL, INTEGRAL)(z)
+
+
 def transfers(frequency, loop=None):
     """Closed-loop transfers to the output: from the reference side and from the DCO side.
 
-    loop is an open loop as a function of z, as model.bandwidth builds it; None takes the nominal one.
+    loop is an open loop as a function of frequency in Hz; None takes the nominal one.
     """
-    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / REFERENCE)
-    transfer = loop if callable(loop) else filter_open_loop(1.0, PROPORTIONAL, INTEGRAL)
-    gain = transfer(z)
+    transfer = loop if callable(loop) else open_loop
+    gain = transfer(np.asarray(frequency, dtype=float))
     if not np.all(np.isfinite(gain)):
         raise JitterError("the open loop is not finite in the band")
     return gain / (1 + gain), 1 / (1 + gain)
@@ -612,8 +617,8 @@ def gate_terms(isf, noise_dir, frequency):
 def estimate(settings, workdir, loop=None):
     """Integrated random jitter at the corner, 10 kHz to 31.25 MHz, with one term a source.
 
-    loop may be an open loop L(z), or a dict with band, code, tdc_step_s and open_loop that the
-    caller has measured already. Every figure is an estimate.
+    loop may be an open loop L(f) of frequency in Hz, or a dict with band, code, tdc_step_s and
+    open_loop that the caller has measured already. Every figure is an estimate.
     """
     started = time.process_time()
     workdir = Path(workdir)

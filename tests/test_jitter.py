@@ -62,7 +62,7 @@ def test_tdc_term_with_a_wide_loop_is_the_step_over_root_12():
     step = 40e-12
 
     # A very wide loop passes the whole band, so the sampled white error comes through whole
-    reference_side, _ = jitter.transfers(BAND, lambda z: np.full(np.shape(z), 1e6 + 0j))
+    reference_side, _ = jitter.transfers(BAND, lambda f: np.full(np.shape(f), 1e6 + 0j))
     psd = jitter.sampled_white(step ** 2 / 12, BAND) * np.abs(reference_side) ** 2
     fraction = (jitter.BAND_HIGH - jitter.BAND_LOW) / (jitter.REFERENCE / 2)
     expected = step / np.sqrt(12) * np.sqrt(fraction) * 1e12
@@ -270,3 +270,12 @@ def test_truncated_raw_file_fails(tmp_path):
     path.write_text(raw_text(noise_vectors())[:-40])
     with pytest.raises(jitter.JitterError):
         jitter.read_raw(path)
+
+
+def test_open_loop_of_frequency_from_the_caller():
+    frequency = np.array([1e5, 1e6, 1e7])
+    nominal = jitter.transfers(frequency)
+    passed = jitter.transfers(frequency, lambda f: jitter.open_loop(f, gain=1.0))
+    np.testing.assert_allclose(passed, nominal)
+    halved = jitter.transfers(frequency, lambda f: jitter.open_loop(f, gain=0.5))
+    assert abs(halved[0][2]) < abs(nominal[0][2])
