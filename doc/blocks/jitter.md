@@ -6,7 +6,7 @@ The specification's jitter row holds the integrated jitter of the output clock f
 
 ### Loop transfer
 
-Every source is shaped by the sampled loop at 62.5 MHz: the PI filter with proportional gain 0.135 and integral gain 0.008 per UI, the 1.5-cycle delay of the code (half of each code's effect lands in each of the two reference periods that it spans) and the DCO as an integrator, at a normalised loop gain of 1. The open loop is the one in `model/bandwidth.py`, which gives a -3 dB bandwidth of 2.65 MHz and a phase margin of 52°. Sources on the reference side (the TDC) reach the output through H = L/(1 + L), and sources on the DCO side through 1 − H = 1/(1 + L). The output phase is taken at the sampling instants, so the intersample shape of the correction is left out. The reference clock is taken as noiseless.
+Every source is shaped by the sampled loop at 62.5 MHz: the PI filter with proportional gain 0.135 and integral gain 0.008 per UI, the 1.5-cycle delay of the code (half of each code's effect lands in each of the two reference periods that it spans) and the DCO as an integrator, at a normalised loop gain of 1 when the estimate runs alone (the model bench passes its open loop with the loop gain that it finds at the corner). The open loop is the one in `model/bandwidth.py`, which gives a -3 dB bandwidth of 2.65 MHz and a phase margin of 52°. Sources on the reference side (the TDC) reach the output through H = L/(1 + L), and sources on the DCO side through 1 − H = 1/(1 + L). The output phase is taken at the sampling instants, so the intersample shape of the correction is left out. The reference clock is taken as noiseless.
 
 ### DCO
 
@@ -90,7 +90,7 @@ The estimate is six times the specification's 14 ps, so the jitter row fails. Th
 
 The footer and header lines each copy one small finger (2.5 µm by 0.3 µm) 26 times into every stage, so that finger's flicker is the starving current's flicker. The bias reference's 10 µA units reach the starving current through a gain of about seven (five units in `xmp_fixed` and about two in the DAC's bias), with nothing to filter them below the bias line's own pole.
 
-A noise deck alone, run on the same kick record with a low-pass filter on the bias line into the DAC and the core (`res_high_po_0p35` of 500 µm and 7.2 pF of `cap_mim_m3_1`, a pole near 50 kHz), brings the bias term from 68.2 ps to 3.5 ps and leaves the rest as it was. This was a deck change for the estimate only, not a change of the design.
+A noise deck alone, run on the same kick record with a low-pass filter on the bias line into the DAC and the core (`res_high_po_0p35` of 500 µm and 7.2 pF of `cap_mim_m3_1`, a pole near 50 kHz), brings the bias term from 68.2 ps to 3.5 ps and leaves the rest as it was. A second such deck, with the same filter and with the footer diode `xmn_ref`, `xmn_pref` and `xmp_pref` four times as wide and four times as long (the same W/L), gives 17.5 ps for `xmn_ref`, 6.6 ps for `xmn_pref` and 22.9 ps for the starving current in all, or about 24 ps in total, with the DAC's bias diode `xdac.xmn_bias` next in line. Both were deck changes for the estimate only, on the unchanged kick record, not changes of the design.
 
 The kick fit left 152 fs rms on the edges. The three ring nodes gave one impulse sensitivity curve with an rms of 0.51 ps/fC. The steps from 479 to 480 and back left a mean excess of −8.7 ps and −0.6 ps over the following 16 ns, with peaks of −17.4 ps and −10.5 ps, as the step bench found for the same step (−17.4 ps and −10.3 ps).
 

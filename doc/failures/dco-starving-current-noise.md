@@ -10,4 +10,4 @@ The ring's frequency follows its starving current, about 10 MHz/µA at 1.0 GHz, 
 
 ## Fix
 
-Not made yet; the circuits are to be changed and the estimate rerun. A low-pass filter on the bias line where it enters the oscillator (about 0.5 MΩ of `res_high_po_0p35` and 7 pF of `cap_mim_m3_1`) took the bias term to 3.5 ps in a noise deck run on the same kick record. The mirror fingers need far less flicker relative to their current, for example larger and longer reference devices with a lower mirror ratio, or a fixed starving current whose gate line can be filtered apart from the DAC's.
+Not made yet; the circuits are to be changed and the estimate rerun. A low-pass filter on the bias line where it enters the oscillator (about 0.5 MΩ of `res_high_po_0p35` and 7 pF of `cap_mim_m3_1`) took the bias term to 3.5 ps in a noise deck run on the same kick record. With the same filter and the footer and header reference fingers four times as wide and as long, the starving current still gave 22.9 ps and the total about 24 ps. The mirror fingers need far less flicker relative to their current, for example larger and longer reference devices with a lower mirror ratio, or a fixed starving current whose gate line can be filtered apart from the DAC's.
