@@ -276,7 +276,8 @@ module hunker_tick_logic #(
         .RESET_GAIN  (MANUAL_GAIN_RESET),
         .RESET_PROP  (GAINS_RESET[15:0]),
         .RESET_INT   (GAINS_RESET[31:16]),
-        .RESET_CODE  (RESET_CODE)
+        .RESET_CODE  (RESET_CODE),
+        .RESET_SHAPING (CTRL_RESET[3])
     ) loop_filter (
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync),

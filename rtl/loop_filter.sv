@@ -7,7 +7,8 @@ module loop_filter #(
     parameter int RESET_GAIN  = 0,
     parameter int RESET_PROP  = 0,
     parameter int RESET_INT   = 0,
-    parameter int RESET_CODE  = 512
+    parameter int RESET_CODE  = 512,
+    parameter bit RESET_SHAPING = 1'b0
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
@@ -51,7 +52,10 @@ module loop_filter #(
     logic [15:0] held_step, held_gain, held_prop, held_int;
     logic [4:0]  held_ratio;
     logic [26:0] codes_high;
-    logic signed [35:0] integrator, integrator_next, output_sum, shaped;
+    logic signed [35:0] integrator, integrator_next, shaped;
+    logic signed [35:0] error_wide, integral_step, proportional_step, carry_in;
+    logic signed [35:0] integrator_raw, direct, from_low, from_high;
+    logic               clamp_low, clamp_high, shaping;
     logic [FRACTION-1:0] residue;
 
     // Every register of the filter runs on the falling edge, so that the word captured on one falling edge has a whole period to reach the code on the next
@@ -114,15 +118,37 @@ module loop_filter #(
     endfunction
 
     // Subtract the error because a positive error means the DCO is fast
-    always_comb begin
-        integrator_next = integrator - 36'(error_quarter) * signed'({12'b0, int_scale});
-        if (integrator_next < 0)
+    assign error_wide       = 36'(error_quarter);
+    assign integral_step    = error_wide * signed'({12'b0, int_scale});
+    assign proportional_step = error_wide * signed'({12'b0, prop_scale});
+    assign carry_in         = shaping ? signed'({16'b0, residue}) : HALF;
+
+    // Form the output for each state of the integrator's clamp in parallel, so that one carry chain follows the products instead of three in a row
+    assign integrator_raw = integrator - integral_step;
+    assign direct         = integrator - integral_step - proportional_step + carry_in;
+    assign from_low       = carry_in - proportional_step;
+    assign from_high      = CODE_MAX + carry_in - proportional_step;
+    assign clamp_low      = integrator_raw[35];
+    assign clamp_high     = !integrator_raw[35] && integrator_raw[34:30] != '0;
+
+    always_comb
+        if (clamp_low) begin
             integrator_next = '0;
-        else if (integrator_next > CODE_MAX)
+            shaped          = from_low;
+        end else if (clamp_high) begin
             integrator_next = CODE_MAX;
-        output_sum = integrator_next - 36'(error_quarter) * signed'({12'b0, prop_scale});
-        shaped = output_sum + (sigma_delta ? signed'({16'b0, residue}) : HALF);
-    end
+            shaped          = from_high;
+        end else begin
+            integrator_next = integrator_raw;
+            shaped          = direct;
+        end
+
+    // Take the shaping control on the falling edge, so that it does not start a half-period path into the adders
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            shaping <= RESET_SHAPING;
+        else
+            shaping <= sigma_delta;
 
     // Update the code, carrying the fraction to the next cycle when shaping
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -136,15 +162,15 @@ module loop_filter #(
             residue    <= '0;
         end else if (enable) begin
             integrator <= integrator_next;
-            if (shaped < 0) begin
+            if (shaped[35]) begin
                 fine_code <= 10'd0;
                 residue   <= '0;
-            end else if (shaped > CODE_MAX) begin
+            end else if (shaped[34:30] != '0) begin
                 fine_code <= 10'd1023;
                 residue   <= '0;
             end else begin
                 fine_code <= shaped[FRACTION+9:FRACTION];
-                residue   <= sigma_delta ? shaped[FRACTION-1:0] : '0;
+                residue   <= shaping ? shaped[FRACTION-1:0] : '0;
             end
         end
 
