@@ -279,3 +279,43 @@ def test_open_loop_of_frequency_from_the_caller():
     np.testing.assert_allclose(passed, nominal)
     halved = jitter.transfers(frequency, lambda f: jitter.open_loop(f, gain=0.5))
     assert abs(halved[0][2]) < abs(nominal[0][2])
+
+
+def write_ring_tables(folder, white, flicker_device=None, flicker_level=0.0):
+    grid = np.logspace(3, 9, 31)
+    for k in range(4):
+        for node in jitter.RING_NODES:
+            stage = jitter.STAGE_OF_NODE[node]
+            names = [jitter.device_vector(stage, pattern, model, "1overf").strip("'")
+                     for pattern, model, _ in jitter.STAGE_DEVICES]
+            columns = [grid, np.full(grid.size, white)]
+            for name in names:
+                level = flicker_level if name.split(".")[3] == flicker_device.format(stage) else 0.0
+                columns.append(level / grid)
+            rows = ["frequency onoise_spectrum " + " ".join(names)]
+            rows += [" ".join(f"{value:.6e}" for value in row) for row in np.column_stack(columns)]
+            (folder / f"noise_{k}_{node}.txt").write_text("\n".join(rows) + "\n")
+
+
+def flat_isf(h):
+    return {"ring_phase": np.linspace(0, 1, 8, endpoint=False), "ring_h": np.full(8, h),
+            "own_offset": {node: 0.0 for node in jitter.RING_NODES}, "period": 1e-9,
+            "bias_points": [{"phase": (k + 0.5) / 4} for k in range(4)]}
+
+
+def test_ring_terms_of_known_tables(tmp_path):
+    h, white, flicker = 300.0, 1e-22, 1e-16
+    write_ring_tables(tmp_path, white, "xmn_foot{}", flicker)
+    frequency = np.array([1e5, 1e6])
+    found_white, found_flicker = jitter.ring_terms(flat_isf(h), tmp_path, frequency)
+
+    # Three nodes of white noise, and one footer's flicker on each node with the same sensitivity
+    np.testing.assert_allclose(found_white, 3 * h ** 2 * white / (2 * np.pi * frequency) ** 2, rtol=1e-3)
+    np.testing.assert_allclose(found_flicker, 3 * h ** 2 * flicker / frequency / (2 * np.pi * frequency) ** 2, rtol=1e-3)
+
+
+def test_ring_terms_refuse_a_missing_bias_point(tmp_path):
+    write_ring_tables(tmp_path, 1e-22, "xmn_foot{}", 0.0)
+    (tmp_path / "noise_2_n2.txt").unlink()
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_terms(flat_isf(300.0), tmp_path, np.array([1e6]))
