@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: help setup loop bench loop-behavioural lock-plot dco-plot dac-step dac-dnl \
-	characterizer-128 characterizer-mismatch model-parameters test pytest signoff clean
+	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot test pytest signoff clean
 
 # List the targets
 help:
@@ -23,6 +23,8 @@ help:
 	@echo 'make dac-dnl CORNER=tt      fine DAC linearity deck'
 	@echo 'make characterizer-128      characterizer with 128 frames a reading at ff_cold (hours)'
 	@echo 'make characterizer-mismatch characterizer at tt with +2% and -2% pump mismatch'
+	@echo 'make jitter                 random-jitter estimate alone at tt (estimate, about 20 minutes of one core)'
+	@echo 'make phase-noise-plot       phase-noise estimate by source from the last tt jitter run'
 	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
 	@echo 'make loop-behavioural       development loop on behavioural blocks'
 
@@ -63,6 +65,12 @@ characterizer-mismatch: setup
 	signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
 
 # Model parameters from the model bench at every corner, three runs side by side
+jitter: setup
+	signoff sim benches/jitter/jitter_runs.toml jitter --corner tt
+
+phase-noise-plot: setup
+	$(PYTHON) scripts/plot_phase_noise.py
+
 model-parameters: setup
 	$(PYTHON) -m model.generate
 
