@@ -1,0 +1,15 @@
+# Loop filter: error-to-code path too slow at the slow corners
+
+## Symptom
+
+A timing estimate of the whole logic at 62.5 MHz, with a 5% late derate, fails in the loop filter. The path runs from the captured TDC word through the ones count, the slip rule, the two products of the error with the scales and the adders and clamps to the fine code register, one whole period later. After the fix below it meets timing at tt_025C_1v80 with 0.02 ns to spare, and it misses by 15.7 ns at ss_100C_1v60 and by 13.1 ns at ss_n40C_1v76, so it needs about twice the period at the slow corners. The design review had put this path at about 10 ns at ss_100C_1v60.
+
+The estimate is not the OpenROAD flow. The logic was synthesised with Yosys (read_slang, generic synth, then dfflibmap and abc with the corner's sky130_fd_sc_hd library and a 16 ns delay target), and OpenROAD ran repair_design and repair_timing on that netlist without placement and with negligible wire RC, ideal clocks of 16 ns (ref_clk) and 3 ns (div_clk) and a 5% late derate. Real wires will only lengthen the path.
+
+## Cause
+
+The first version of the falling-edge filter computed the clamped integrator, subtracted the proportional product and then added the shaping fraction, three carry chains in a row behind the products (18.2 ns at tt_025C_1v80, 2.4 ns short). A second half-period path ran from CTRL.shaping on the rising edge into the same adders. After the fix the products themselves remain: a 32-bit ones count, an 8 by 24-bit product and one 36-bit sum. At the slow corners the library's full adders take about 0.9 ns each, and that arithmetic does not fit in 16 ns.
+
+## Fix
+
+The output is now formed for each state of the integrator's clamp in parallel, as one sum of the integrator, the products and the shaping fraction, and the clamp only selects among them. The clamps compare sign and upper bits instead of subtracting. The shaping control is taken on the falling edge. This is bit for bit the same arithmetic, and the loop logic testbench and the logic bench pass unchanged. It closes tt_025C_1v80 in the estimate but not the slow corners, so the slow corners stay open. Closing them needs a decision on the loop, for example a second period for the arithmetic (a loop delay of 2.5 cycles with gains designed for it) or a shorter error path of lower precision, and the model's bandwidth and margin rows would then have to be judged again.
