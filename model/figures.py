@@ -198,3 +198,21 @@ def evaluate(params, temperature, log=log_nothing, corner=None):
         "fine_headroom_pct": headroom,
         "lock_time_us": lock * 1e6,
     }
+
+
+def main():
+    import argparse
+    import sys
+
+    from model.parameters import load
+    parser = argparse.ArgumentParser(description="Model figures from a parameter file")
+    parser.add_argument("parameters", help="tests/cases/model_<corner>.json")
+    parser.add_argument("--temperature", type=float, required=True, help="temperature of the cold start in C")
+    args = parser.parse_args()
+    results = evaluate(load(args.parameters), args.temperature, log=lambda message: print(message, file=sys.stderr, flush=True))
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

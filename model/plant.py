@@ -29,9 +29,10 @@ def between_ends(values, temperature):
 class Dco:
     """Frequency of the ring at a band and fine code, at a temperature between the measured ends.
 
-    Bands with full curves follow a monotone cubic through the measured codes. The other
-    bands follow the parabola through codes 0, 512 and 1023, which carries the ring's bow.
-    Between the ends the frequency moves linearly with temperature.
+    Bands with full curves follow a least-squares cubic through the measured codes, which
+    averages the scatter of the short frequency readings (a few tenths of a percent) out of
+    the local gain. The other bands follow the parabola through codes 0, 512 and 1023, which
+    carries the ring's bow. Between the ends the frequency moves linearly with temperature.
     """
 
     def __init__(self, params, temperature):
@@ -45,9 +46,11 @@ class Dco:
             for band in range(BANDS):
                 curve = params["curves"][str(end)].get(str(band))
                 if curve:
-                    rows.append(PchipInterpolator(curve["codes"], curve["freq"])(codes))
+                    rows.append(np.polyval(np.polyfit(curve["codes"], curve["freq"], 3), codes))
                 else:
                     rows.append(np.polyval(np.polyfit(BAND_CODES, table[band], 2), codes))
+                if np.any(np.diff(rows[-1]) <= 0):
+                    raise ParameterError(f"the tuning curve of band {band} at {end} C does not rise at every code")
             self.tables[end] = np.array(rows)
         self.set_temperature(temperature)
 
