@@ -186,3 +186,41 @@ Every step is positive, so the DAC is monotonic. The largest step is the first o
 - No layout exists. An extracted ring was seen elsewhere on this kit at 0.45 to 0.8 of its schematic frequency. Here most of the node capacitance is drawn MIM, and at ss_hot the highest frequency is 1.39 times the 1181 MHz (1125 MHz with 5% to spare) that the band plan needs.
 - The crossings (ss at -40 °C, ff at 125 °C and 1.71 V, passives against transistors) were run on the bias reference only, not yet on the `dco` bench.
 - Phase noise and jitter are not estimated yet. ngspice devices are silent in a transient, so no figure from this bench is a random jitter.
+
+## Crossings
+
+The dco bench was run outside CI at crossings of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration, adds the corners below and triples every time-out:
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| sf | sf | 1.8 V | 25 °C | typical |
+| fs | fs | 1.8 V | 25 °C | typical |
+| ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+
+Each run is `signoff sim benches/crossings/crossings.toml dco --corner CORNER -j 1 --out build/crossings/dco_CORNER`, on the schematic. The commit is the one checked out when the run started.
+
+| Figure | ss_cold (16 of 32 bands) | ff_hot |
+|---|---|---|
+| f_low_mhz (row: at most 875) | ≤ 612.6, band 15 | 736.0 |
+| f_high_mhz (row: at least 1125) | 1699.7 | 2236.1 |
+| overlap_min_pct (row: at least 10) | 82.7 | 94.6 |
+| span | 2.77 over bands 0 to 15 | 3.04 |
+| fine_range_min_pct | 29.3 | 39.4 |
+| band_step_max_pct | 23.8 over bands 0 to 15 | 9.3 |
+| nominal_band, nominal_code | not reached | 27, 431 |
+| nominal_mhz | not reached | 999.2 |
+| gain_khz_per_code | not reached | 436 |
+| duty_pct | not reached | 48.3 |
+| power_mw | not reached | 6.32 |
+| drift_pct | not reached | 4.96 |
+| commit | d4a8a51 | 792dc20 |
+| wall time, machine shared | 30 min, timed out | 35 min |
+
+The ss_cold run had no tripled time-out yet and was stopped by signoff after 30 minutes, with bands 0 to 15 in its band table. Those bands already settle the three rows at ss_cold. Band 0 reaches 1699.7 MHz, and band 15 reaches down to 612.6 MHz, so the lowest band can only go lower. Band 15 ends at 871.7 MHz, below the served range, and the bands above it are slower still, so every band that serves 875 MHz to 1125 MHz (bands 3 to 14) is in the table, and their least overlap is 82.7%. The figures in that column come from the same band-table code that the bench's post script uses, run on the partial table. The preset, gain, duty, power and drift runs come after the band table and were not reached.
+
+At ff_hot the preset for 1.0 GHz sits in band 27 of 32, against band 25 at ff_cold. The gain per code at that band, from a cubic fit through codes 0, 256, 512, 768 and 1023 against its mean slope between 20% and 80% of the range, is 0.509 MHz at 15% of the range, 0.406 MHz on average and 0.322 MHz at 85%, that is +26% and -21%. The bow is therefore larger than at any of the three sign-off corners, which is recorded under the open points above.
+
+The dco bench was not run at sf, fs, ss_hot_rc_low and ff_cold_rc_high, nor run to completion at ss_cold, because one run took 35 minutes of a shared core and the time allowed did not cover them.
