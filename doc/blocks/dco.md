@@ -221,6 +221,6 @@ Each run is `signoff sim benches/crossings/crossings.toml dco --corner CORNER -j
 
 The ss_cold run had no tripled time-out yet and was stopped by signoff after 30 minutes, with bands 0 to 15 in its band table. Those bands already settle the three rows at ss_cold. Band 0 reaches 1699.7 MHz, and band 15 reaches down to 612.6 MHz, so the lowest band can only go lower. Band 15 ends at 871.7 MHz, below the served range, and the bands above it are slower still, so every band that serves 875 MHz to 1125 MHz (bands 3 to 14) is in the table, and their least overlap is 82.7%. The figures in that column come from the same band-table code that the bench's post script uses, run on the partial table. The preset, gain, duty, power and drift runs come after the band table and were not reached.
 
-At ff_hot the preset for 1.0 GHz sits in band 27 of 32, against band 25 at ff_cold. The gain per code at that band, from a cubic fit through codes 0, 256, 512, 768 and 1023 against its mean slope between 20% and 80% of the range, is 0.509 MHz at 15% of the range, 0.406 MHz on average and 0.322 MHz at 85%, that is +26% and -21%. The bow is therefore larger than at any of the three sign-off corners, which is recorded under the open points above.
+At ff_hot the preset for 1.0 GHz sits in band 27 of 32, against band 25 at ff_cold. The gain per code at that band, from a cubic fit through codes 0, 256, 512, 768 and 1023 against its mean slope between 20% and 80% of the range, is 0.509 MHz at 15% of the range, 0.406 MHz on average and 0.322 MHz at 85%, that is +26% and -21%. The bow is thus at least as large as at any of the three sign-off corners, where it is +17% and -12% (tt), +26% and -16% (ss_hot) and +11% and -10% (ff_cold).
 
 The dco bench was not run at sf, fs, ss_hot_rc_low and ff_cold_rc_high, nor run to completion at ss_cold, because one run took 35 minutes of a shared core and the time allowed did not cover them.
