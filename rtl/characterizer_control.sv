@@ -30,6 +30,8 @@ module characterizer_control #(
 
     typedef enum logic [2:0] {IDLE, HOLDING, READING, MULTIPLY, JUDGE} phase_t;
 
+    localparam logic [2:0] JUDGE_STAGES = 3'd5;
+
     phase_t     phase;
     logic [1:0] setting;
     logic [5:0] hold;
@@ -42,6 +44,7 @@ module characterizer_control #(
 
     logic              multiply_start, multiply_done;
     logic [1:0]        product_index;
+    logic [2:0]        judge_wait;
     logic [COUNT-1:0]  factor_a, factor_b;
     logic [2*COUNT-1:0] product;
     logic [2*COUNT-1:0] offset_low, slope_term, tap0_term;
@@ -69,16 +72,30 @@ module characterizer_control #(
     assign omission_spread = signed'({1'b0, omitted_high}) - signed'({1'b0, omitted_low});
     assign ones_spread     = signed'({1'b0, ones_high}) - signed'({1'b0, ones_low});
     assign line            = signed'({1'b0, ones_tap32}) - signed'({1'b0, ones_tap0});
-    assign offset_scaled   = signed'({2'b0, slope_term}) - signed'({2'b0, offset_low});
-    assign denominator     = signed'({2'b0, tap0_term}) + offset_scaled;
-    assign gain_error      = (signed'((2*COUNT+2)'(ones_spread)) <<< FRAMES_LOG2) - denominator;
-    assign offset_limit    = (signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4;
-    assign gain_limit      = denominator >>> 4;
-    assign step_wide       = signed'((COUNT+17)'(line)) <<< (15 - FRAMES_LOG2);
-    assign calibration_bad = omission_spread < (FRAMES >> 4) || ones_spread <= 0 || denominator <= 0
-                             || offset_scaled > offset_limit || offset_scaled < -offset_limit
-                             || gain_error > gain_limit || gain_error < -gain_limit;
-    assign range_bad       = step_wide < STEP_MIN || step_wide > STEP_MAX;
+
+    // Register one adder a stage, so that every stage fits a period at the slow corner; the verdict waits for the last stage
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            offset_scaled   <= '0;
+            denominator     <= '0;
+            gain_error      <= '0;
+            offset_limit    <= '0;
+            gain_limit      <= '0;
+            step_wide       <= '0;
+            calibration_bad <= 1'b1;
+            range_bad       <= 1'b1;
+        end else begin
+            offset_scaled   <= signed'({2'b0, slope_term}) - signed'({2'b0, offset_low});
+            offset_limit    <= (signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4;
+            step_wide       <= signed'((COUNT+17)'(line)) <<< (15 - FRAMES_LOG2);
+            denominator     <= signed'({2'b0, tap0_term}) + offset_scaled;
+            gain_error      <= (signed'((2*COUNT+2)'(ones_spread)) <<< FRAMES_LOG2) - denominator;
+            gain_limit      <= denominator >>> 4;
+            calibration_bad <= omission_spread < (FRAMES >> 4) || ones_spread <= 0 || denominator <= 0
+                               || offset_scaled > offset_limit || offset_scaled < -offset_limit
+                               || gain_error > gain_limit || gain_error < -gain_limit;
+            range_bad       <= step_wide < STEP_MIN || step_wide > STEP_MAX;
+        end
 
     always_comb
         case (product_index)
@@ -104,6 +121,7 @@ module characterizer_control #(
             ones_tap0          <= '0;
             ones_tap32         <= '0;
             product_index      <= '0;
+            judge_wait         <= '0;
             multiply_start     <= 1'b0;
             offset_low         <= '0;
             slope_term         <= '0;
@@ -187,7 +205,8 @@ module characterizer_control #(
                         default: tap0_term  <= product;
                     endcase
                     if (product_index == 2'd2) begin
-                        phase <= JUDGE;
+                        phase      <= JUDGE;
+                        judge_wait <= '0;
                     end else begin
                         product_index  <= product_index + 2'd1;
                         multiply_start <= 1'b1;
@@ -196,12 +215,15 @@ module characterizer_control #(
 
                 // Check offset and calibration gain within 1/16, then range-check the 32 stages
                 JUDGE: begin
-                    reading_step <= (step_wide < 0 || step_wide > 65535) ? 16'hFFFF : 16'(step_wide);
-                    calibration_failed <= calibration_bad;
-                    out_of_range       <= range_bad;
-                    good_reading       <= !calibration_bad && !range_bad;
-                    phase   <= HOLDING;
-                    setting <= '0;
+                    judge_wait <= judge_wait + 3'd1;
+                    if (judge_wait == JUDGE_STAGES) begin
+                        reading_step       <= (step_wide < 0 || step_wide > 65535) ? 16'hFFFF : 16'(step_wide);
+                        calibration_failed <= calibration_bad;
+                        out_of_range       <= range_bad;
+                        good_reading       <= !calibration_bad && !range_bad;
+                        phase              <= HOLDING;
+                        setting            <= '0;
+                    end
                 end
 
                 default: phase <= IDLE;

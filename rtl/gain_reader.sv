@@ -25,7 +25,7 @@ module gain_reader #(
     localparam logic [9:0] LOW_LIMIT = SPAN;
     localparam logic [9:0] HIGH_LIMIT = 10'd1023 - SPAN;
 
-    typedef enum logic [2:0] {IDLE, PREDICT, COUNT_LOW, COUNT_HIGH, GAIN, PRESET} phase_t;
+    typedef enum logic [2:0] {IDLE, PRODUCT, PREDICT, COUNT_LOW, COUNT_HIGH, GAIN, PRESET} phase_t;
 
     phase_t           phase;
     logic [WIDTH-1:0] edges;
@@ -39,17 +39,51 @@ module gain_reader #(
     logic             above;
     logic [10:0]      compare_target;
     logic [19:0]      gain_target, square;
-    logic signed [11:0] band_offset;
-    logic signed [WIDTH+10:0] preset_offset, delta;
+    logic [31:0]      gain_numerator;
+    logic [11:0]      band_magnitude;
+    logic [20:0]      preset_magnitude;
+    logic             band_above, preset_above;
+    logic signed [WIDTH+10:0] delta;
+    logic             multiply_start, multiply_done;
+    logic [31:0]      product;
 
-    assign compare_target = 11'(ratio) * 11'(compare_units);
-    assign band_offset    = signed'({1'b0, compare_target}) - signed'(12'(band_count));
+    assign delta = (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
 
+    // Form the targets and offsets ahead of their use, one operation a stage, because their inputs settle long before
     // Weighted counts of a window of W = 8 U cycles hold the rate times (W/2)^2 = 16 U^2, so N f_ref weighs 2 N U^2 at ratio 8
-    assign square         = 20'(gain_units) * 20'(gain_units);
-    assign gain_target    = 20'(ratio) * square * 20'd2;
-    assign preset_offset  = signed'((WIDTH+11)'(gain_target)) - (WIDTH+11)'(low_weighted);
-    assign delta          = (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            compare_target   <= '0;
+            band_magnitude   <= '0;
+            band_above       <= 1'b0;
+            square           <= '0;
+            gain_target      <= '0;
+            gain_numerator   <= '0;
+            preset_magnitude <= '0;
+            preset_above     <= 1'b0;
+        end else begin
+            compare_target   <= 11'(ratio) * 11'(compare_units);
+            band_above       <= 12'(compare_target) >= 12'(band_count);
+            band_magnitude   <= (12'(compare_target) >= 12'(band_count)) ? 12'(compare_target) - 12'(band_count)
+                                                                         : 12'(band_count) - 12'(compare_target);
+            square           <= 20'(gain_units) * 20'(gain_units);
+            gain_target      <= 20'(ratio) * square * 20'd2;
+            gain_numerator   <= 32'd52480 * 32'(square);
+            preset_above     <= signed'((WIDTH+11)'(gain_target)) >= (WIDTH+11)'(low_weighted);
+            preset_magnitude <= (signed'((WIDTH+11)'(gain_target)) >= (WIDTH+11)'(low_weighted))
+                                ? 21'(signed'((WIDTH+11)'(gain_target)) - (WIDTH+11)'(low_weighted))
+                                : 21'((WIDTH+11)'(low_weighted) - signed'((WIDTH+11)'(gain_target)));
+        end
+
+    serial_multiplier #(.WIDTH(16)) multiplier (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .start   (multiply_start),
+        .a       (16'(band_magnitude)),
+        .b       (nominal_gain),
+        .product (product),
+        .done    (multiply_done)
+    );
 
     edge_window #(.WIDTH(WIDTH)) window (
         .ref_clk  (ref_clk),
@@ -93,24 +127,31 @@ module gain_reader #(
             above        <= 1'b0;
             window_start <= 1'b0;
             divide_start <= 1'b0;
+            multiply_start <= 1'b0;
             dividend     <= '0;
             divisor      <= '0;
             done         <= 1'b0;
             failed       <= 1'b0;
         end else begin
-            window_start <= 1'b0;
-            divide_start <= 1'b0;
-            done         <= 1'b0;
+            window_start   <= 1'b0;
+            divide_start   <= 1'b0;
+            multiply_start <= 1'b0;
+            done           <= 1'b0;
             if (start) begin
                 // Predict the lock code from the band count with the nominal gain (1/64 code a unit of f_ref)
-                phase        <= PREDICT;
-                failed       <= 1'b0;
-                above        <= band_offset >= 0;
-                dividend     <= 32'(band_offset >= 0 ? band_offset : -band_offset) * 32'(nominal_gain);
-                divisor      <= {4'b0, compare_units, 6'b0};
-                divide_start <= 1'b1;
+                phase          <= PRODUCT;
+                failed         <= 1'b0;
+                above          <= band_above;
+                multiply_start <= 1'b1;
             end else begin
                 case (phase)
+                    PRODUCT: if (multiply_done) begin
+                        dividend     <= product;
+                        divisor      <= {4'b0, compare_units, 6'b0};
+                        divide_start <= 1'b1;
+                        phase        <= PREDICT;
+                    end
+
                     PREDICT: if (divide_done) begin
                         predicted    <= clamp(above ? 34'sd512 + signed'({18'b0, quotient}) : 34'sd512 - signed'({18'b0, quotient}), LOW_LIMIT, HIGH_LIMIT);
                         code         <= clamp(above ? 34'sd512 + signed'({18'b0, quotient}) : 34'sd512 - signed'({18'b0, quotient}), LOW_LIMIT, HIGH_LIMIT) - SPAN;
@@ -135,7 +176,7 @@ module gain_reader #(
                             phase        <= IDLE;
                             done         <= 1'b1;
                         end else begin
-                            dividend     <= 32'd52480 * 32'(square);
+                            dividend     <= gain_numerator;
                             divisor      <= (delta > 65535) ? 16'hFFFF : 16'(delta);
                             divide_start <= 1'b1;
                             phase        <= GAIN;
@@ -145,8 +186,8 @@ module gain_reader #(
                     // Interpolate the code at N f_ref between the two counts, rounded
                     GAIN: if (divide_done) begin
                         gain_inverse <= (quotient == '0) ? 16'd1 : quotient;
-                        above        <= preset_offset >= 0;
-                        dividend     <= 32'(preset_offset >= 0 ? preset_offset : -preset_offset) * 32'd410 + 32'(delta >>> 1);
+                        above        <= preset_above;
+                        dividend     <= 32'(preset_magnitude) * 32'd410 + 32'(delta >>> 1);
                         divisor      <= (delta > 65535) ? 16'hFFFF : 16'(delta);
                         divide_start <= 1'b1;
                         phase        <= PRESET;

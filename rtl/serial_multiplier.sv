@@ -13,35 +13,33 @@ module serial_multiplier #(
     output logic               done
 );
 
-    logic [2*WIDTH-1:0] sum, addend;
-    logic [WIDTH-1:0]   multiplier;
+    logic [WIDTH-1:0] multiplicand;
+    logic [2*WIDTH:0] partial;
+    logic [WIDTH:0]   upper;
     logic [$clog2(WIDTH+1)-1:0] steps;
 
-    // Add the shifted multiplicand for each set bit, one bit a cycle
+    // Add the multiplicand into the upper half for a set low bit, then shift right, so that each step needs one adder of WIDTH bits
+    assign upper = partial[0] ? partial[2*WIDTH:WIDTH] + {1'b0, multiplicand} : partial[2*WIDTH:WIDTH];
+
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            sum        <= '0;
-            addend     <= '0;
-            multiplier <= '0;
-            steps      <= '0;
-            product    <= '0;
-            done       <= 1'b0;
+            multiplicand <= '0;
+            partial      <= '0;
+            steps        <= '0;
+            product      <= '0;
+            done         <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                sum        <= '0;
-                addend     <= {{WIDTH{1'b0}}, a};
-                multiplier <= b;
-                steps      <= WIDTH[$clog2(WIDTH+1)-1:0];
+                multiplicand <= a;
+                partial      <= {{(WIDTH+1){1'b0}}, b};
+                steps        <= WIDTH[$clog2(WIDTH+1)-1:0];
             end else if (steps != '0) begin
-                sum        <= multiplier[0] ? sum + addend : sum;
-                addend     <= addend << 1;
-                multiplier <= multiplier >> 1;
-                steps      <= steps - 1'b1;
-                if (steps == 1) begin
-                    product <= multiplier[0] ? sum + addend : sum;
-                    done    <= 1'b1;
-                end
+                partial <= {1'b0, upper, partial[WIDTH-1:1]};
+                steps   <= steps - 1'b1;
+                if (steps == 1)
+                    product <= (2*WIDTH)'({upper, partial[WIDTH-1:1]});
+                done <= (steps == 1);
             end
         end
 
