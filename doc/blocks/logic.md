@@ -106,7 +106,7 @@ After reset the sequencer is in RESET and moves to BIAS_WAIT on the next edge wh
 
 BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer the target of N edges every 8 cycles is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
 
-GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM, clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
+GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM (a serial product and a serial division), clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
 
 A plain count over 192 cycles differs by only 30 to 50 edges between the two codes, so a quantisation of one count would be 2% to 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
 
@@ -151,7 +151,7 @@ The TDC samples on the rising edge of ref_clk. The logic captures the word on th
 
 The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 10-bit Gray counter in its own domain and sampled on the falling edge of ref_clk through two flops, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is one reference cycle behind the TDC word. The sequencer, the register block, the band search, the gain reader and the characterizer controller run on the rising edge. The band, the divider ratio and the characterizer's inputs therefore change on the rising edge, and the fine code on the falling edge.
 
-The path from the captured word to the fine code is the longest in the logic. A timing estimate with Yosys and the kit's libraries and OpenROAD's repair without placement, at 62.5 MHz with a 5% derate, meets it at tt_025C_1v80 with 0.02 ns to spare but misses it by 15.7 ns at ss_100C_1v60 and by 13.1 ns at ss_n40C_1v76 (see the failure note on the filter path at the slow corners). The logic has not been through the OpenROAD flow yet.
+The path from the captured word to the fine code is the longest in the logic. A timing estimate with Yosys and the kit's libraries and OpenROAD's repair without placement, at 62.5 MHz with a 5% derate, meets it at tt_025C_1v80 but misses it by 6.5 ns at ss_100C_1v60 even with the stock flow's fast adders (see the failure note on the filter path at the slow corners). The logic has not been through the OpenROAD flow yet.
 
 Reset is asserted asynchronously and released synchronously on the rising edge. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
 
@@ -212,4 +212,4 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 
 The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 390 cells, of which the filter takes about 6 350 (its two error multipliers and the shared multiplier of the normalisation).
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 243 cells, of which the filter takes about 6 350 (its two error multipliers and the shared multiplier of the normalisation).

@@ -2,13 +2,21 @@
 
 ## Symptom
 
-A timing estimate of the whole logic at 62.5 MHz, with a 5% late derate, fails in the loop filter. The path runs from the captured TDC word through the ones count, the slip rule, the two products of the error with the scales and the adders and clamps to the fine code register, one whole period later. After the fix below it meets timing at tt_025C_1v80 with 0.02 ns to spare, and it misses by 15.7 ns at ss_100C_1v60 and by 13.1 ns at ss_n40C_1v76, so it needs about twice the period at the slow corners. The design review had put this path at about 10 ns at ss_100C_1v60.
+A timing estimate of the whole logic at 62.5 MHz, with a 5% late derate, fails in the loop filter. The path runs from the captured TDC word through the ones count, the slip rule, the products of the error with the scales and the adders and clamps to the fine code register, one whole period later. The design review had put this path at about 10 ns at ss_100C_1v60.
 
-The estimate is not the OpenROAD flow. The logic was synthesised with Yosys (read_slang, generic synth, then dfflibmap and abc with the corner's sky130_fd_sc_hd library and a 16 ns delay target), and OpenROAD ran repair_design and repair_timing on that netlist without placement and with negligible wire RC, ideal clocks of 16 ns (ref_clk) and 3 ns (div_clk) and a 5% late derate. Real wires will only lengthen the path.
+| Synthesis | Library | Worst slack | Worst path |
+|---|---|---|---|
+| generic synth, abc with the library and a 16 ns target, before the fix | tt_025C_1v80 | −2.37 ns | word to code, 18.2 ns |
+| the same, after the fix | tt_025C_1v80 | +0.02 ns | |
+| the same, after the fix | ss_n40C_1v76 | −13.1 ns | word to code |
+| the same, after the fix | ss_100C_1v60 | −15.7 ns | word to code |
+| Kogge-Stone adders and the stock flow's abc_speed script, after the fix | ss_100C_1v60 | −6.5 ns | word to code, about 22 ns |
+
+The estimate is not the OpenROAD flow. The logic was synthesised with Yosys (read_slang and synth, then dfflibmap and abc with the corner's sky130_fd_sc_hd library), and OpenROAD ran repair_design and repair_timing on that netlist without placement and with negligible wire RC, ideal clocks of 16 ns (ref_clk) and 3 ns (div_clk), inputs at zero delay and a 5% late derate. Real wires will only lengthen the paths. With the faster recipe at ss_100C_1v60, other paths miss by up to 5 ns as well: the characterizer's verdict stages, the gain reader's weighted difference, the shared multiplier of the normalisation and a half-period path from RATIO into the filter's held inputs.
 
 ## Cause
 
-The first version of the falling-edge filter computed the clamped integrator, subtracted the proportional product and then added the shaping fraction, three carry chains in a row behind the products (18.2 ns at tt_025C_1v80, 2.4 ns short). A second half-period path ran from CTRL.shaping on the rising edge into the same adders. After the fix the products themselves remain: a 32-bit ones count, an 8 by 24-bit product and one 36-bit sum. At the slow corners the library's full adders take about 0.9 ns each, and that arithmetic does not fit in 16 ns.
+The first version of the falling-edge filter computed the clamped integrator, subtracted the proportional product and then added the shaping fraction, three carry chains in a row behind the products. A second half-period path ran from CTRL.shaping on the rising edge into the same adders. After the fix the products themselves remain: a 32-bit ones count, an 8 by 24-bit product and one 36-bit sum, which do not fit in 16 ns at the slow corners.
 
 ## Fix
 
