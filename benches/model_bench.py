@@ -68,16 +68,18 @@ def main():
     results = figures.evaluate(params, temperature, log=log)
     log(f"loop model took {cpu_seconds() - model_before:.0f} s of CPU")
 
+    results["measurement_cpu_s"] = params["cpu_s"]["total"]
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
     # Estimate the random jitter at the typical corner
     if settings["name"] == JITTER_CORNER:
         from model import jitter
         estimate = jitter.estimate(settings, workdir / "jitter", jitter_loop(params, temperature))
-        results.update({name: value for name, value in estimate.items() if name.startswith(("jitter_", "phase_noise_"))})
-
-    results["measurement_cpu_s"] = params["cpu_s"]["total"]
-    results["cpu_s"] = cpu_seconds()
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        for name, value in estimate.items():
+            if name.startswith(("jitter_", "phase_noise_")):
+                print(f"{name} = {value:.6g}", flush=True)
+    print(f"cpu_s = {cpu_seconds():.6g}")
     log(f"model bench took {time.time() - started:.0f} s of wall time")
     return 0
 
