@@ -30,7 +30,7 @@ module characterizer_control #(
 
     typedef enum logic [2:0] {IDLE, HOLDING, READING, MULTIPLY, JUDGE} phase_t;
 
-    localparam logic [2:0] JUDGE_STAGES = 3'd5;
+    localparam logic [2:0] JUDGE_STAGES = 3'd6;
 
     phase_t     phase;
     logic [1:0] setting;
@@ -52,7 +52,8 @@ module characterizer_control #(
     logic signed [2*COUNT+1:0] offset_scaled, denominator, gain_error, offset_limit, gain_limit;
     logic signed [COUNT:0]     omission_spread, ones_spread, line;
     logic signed [COUNT+16:0]  step_wide;
-    logic calibration_bad, range_bad;
+    logic signed [2*COUNT+1:0] offset_floor, gain_floor;
+    logic calibration_bad, range_bad, spread_low, slope_low;
 
     // Omit one S0 pulse in 8 frames in setting 0 and one in 4 in setting 1, taps 0, 0, 0 and 32
     assign period = (setting == 2'd0) ? 3'd7 : 3'd3;
@@ -76,24 +77,32 @@ module characterizer_control #(
     // Register one adder a stage, so that every stage fits a period at the slow corner; the verdict waits for the last stage
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
+            spread_low      <= 1'b1;
+            slope_low       <= 1'b1;
             offset_scaled   <= '0;
             denominator     <= '0;
             gain_error      <= '0;
             offset_limit    <= '0;
+            offset_floor    <= '0;
             gain_limit      <= '0;
+            gain_floor      <= '0;
             step_wide       <= '0;
             calibration_bad <= 1'b1;
             range_bad       <= 1'b1;
         end else begin
+            spread_low      <= omission_spread < (FRAMES >> 4);
+            slope_low       <= ones_spread <= 0;
             offset_scaled   <= signed'({2'b0, slope_term}) - signed'({2'b0, offset_low});
             offset_limit    <= (signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4;
+            offset_floor    <= -((signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4);
             step_wide       <= signed'((COUNT+17)'(line)) <<< (15 - FRAMES_LOG2);
             denominator     <= signed'({2'b0, tap0_term}) + offset_scaled;
             gain_error      <= (signed'((2*COUNT+2)'(ones_spread)) <<< FRAMES_LOG2) - denominator;
             gain_limit      <= denominator >>> 4;
-            calibration_bad <= omission_spread < (FRAMES >> 4) || ones_spread <= 0 || denominator <= 0
-                               || offset_scaled > offset_limit || offset_scaled < -offset_limit
-                               || gain_error > gain_limit || gain_error < -gain_limit;
+            gain_floor      <= -(denominator >>> 4);
+            calibration_bad <= spread_low || slope_low || denominator <= 0
+                               || offset_scaled > offset_limit || offset_scaled < offset_floor
+                               || gain_error > gain_limit || gain_error < gain_floor;
             range_bad       <= step_wide < STEP_MIN || step_wide > STEP_MAX;
         end
 

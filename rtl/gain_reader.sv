@@ -25,7 +25,7 @@ module gain_reader #(
     localparam logic [9:0] LOW_LIMIT = SPAN;
     localparam logic [9:0] HIGH_LIMIT = 10'd1023 - SPAN;
 
-    typedef enum logic [2:0] {IDLE, PRODUCT, PREDICT, COUNT_LOW, COUNT_HIGH, GAIN, PRESET} phase_t;
+    typedef enum logic [2:0] {IDLE, PRODUCT, PREDICT, COUNT_LOW, COUNT_HIGH, SLOPE, GAIN, PRESET} phase_t;
 
     phase_t           phase;
     logic [WIDTH-1:0] edges;
@@ -47,7 +47,6 @@ module gain_reader #(
     logic             multiply_start, multiply_done;
     logic [31:0]      product;
 
-    assign delta = (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
 
     // Form the targets and offsets ahead of their use, one operation a stage, because their inputs settle long before
     // Weighted counts of a window of W = 8 U cycles hold the rate times (W/2)^2 = 16 U^2, so N f_ref weighs 2 N U^2 at ratio 8
@@ -61,7 +60,9 @@ module gain_reader #(
             gain_numerator   <= '0;
             preset_magnitude <= '0;
             preset_above     <= 1'b0;
+            delta            <= '0;
         end else begin
+            delta            <= (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
             compare_target   <= 11'(ratio) * 11'(compare_units);
             band_above       <= 12'(compare_target) >= 12'(band_count);
             band_magnitude   <= (12'(compare_target) >= 12'(band_count)) ? 12'(compare_target) - 12'(band_count)
@@ -168,7 +169,11 @@ module gain_reader #(
 
                     // Take 410 codes over the rate difference as the inverse gain: 64 x 410 x 2 U^2 over the weighted difference
                     COUNT_HIGH: if (window_done) begin
-                        code <= predicted;
+                        code  <= predicted;
+                        phase <= SLOPE;
+                    end
+
+                    SLOPE: begin
                         if (delta <= 0) begin
                             failed       <= 1'b1;
                             gain_inverse <= nominal_gain;

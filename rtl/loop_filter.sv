@@ -42,7 +42,7 @@ module loop_filter #(
     localparam logic [23:0]  INT_SCALE_RESET = (INT_PRODUCT_RESET[42:38] != '0) ? 24'hFF_FFFF : INT_PRODUCT_RESET[37:14];
     localparam logic signed [35:0] CODE_RESET = 36'(RESET_CODE) <<< FRACTION;
 
-    logic [68:0] inputs, held;
+    logic [68:0] inputs, taken, held;
     logic [20:0] step_ui;
     logic [36:0] codes_per_step;
     logic [42:0] prop_product, int_product, product;
@@ -74,6 +74,13 @@ module loop_filter #(
 
     assign product = 43'(multiplicand) * 43'(multiplier);
 
+    // Take the inputs on the falling edge before comparing them, so that no half-period path runs from the registers into the comparison
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            taken <= HELD_RESET;
+        else
+            taken <= inputs;
+
     // Hold the inputs and form the normalisation in four registered steps, restarting whenever the inputs move
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -83,8 +90,8 @@ module loop_filter #(
             codes_per_step <= CODES_RESET;
             prop_product   <= PROP_PRODUCT_RESET;
             int_product    <= INT_PRODUCT_RESET;
-        end else if (inputs != held) begin
-            held  <= inputs;
+        end else if (taken != held) begin
+            held  <= taken;
             stage <= 3'd0;
         end else begin
             case (stage)
@@ -99,12 +106,13 @@ module loop_filter #(
         end
 
     // Swap both scales at once when the products are consistent, five cycles after the held inputs last moved, so that a new normalisation scales only later error terms
+    // The flag clears on the first falling edge after the inputs move, which keeps the comparison with the registers to a half period of XOR and OR gates only
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             normalised <= 1'b1;
             prop_scale <= PROP_SCALE_RESET;
             int_scale  <= INT_SCALE_RESET;
-        end else if (inputs != held || stage != 3'd4) begin
+        end else if (inputs != taken || taken != held || stage != 3'd4) begin
             normalised <= 1'b0;
         end else begin
             normalised <= 1'b1;
