@@ -143,7 +143,7 @@ From the counts the controller forms the same quantities as the delta-sigma cali
 | Calibration gain | (y_high − y_low) K against (K − y0 + c K)(w_high − w_low) | within 1/16 of 1 |
 | 32 stages | step ratio = (y32 − y0) × 2^20 / (32 K), that is 4 (y32 − y0) | 983 to 5898 |
 
-A reading that passes every check is a good reading. It replaces the step ratio of the filter when CTRL.tracking is set and the loop is in automatic mode, and clears STATUS.provisional. A reading whose calibration fails sets STATUS.calibration_failed, and a step ratio out of range sets STATUS.reading_out_of_range. Either flag, like CTRL.force_fallback, sets STATUS.fallback, and the filter then uses NORM_TYP until you clear the flag and CTRL.force_fallback. The three products are formed by a serial multiplier in about 50 cycles after the last reading.
+A reading that passes every check is a good reading. It replaces the step ratio of the filter when CTRL.tracking is set and the loop is in automatic mode, and clears STATUS.provisional. A reading whose calibration fails sets STATUS.calibration_failed, and a step ratio out of range sets STATUS.reading_out_of_range. Either flag, like CTRL.force_fallback, sets STATUS.fallback, and the filter then uses NORM_TYP until you clear the flag and CTRL.force_fallback. The three products are formed by a serial multiplier and the checks one adder a cycle, about 55 cycles after the last reading.
 
 ## Timing
 
@@ -180,7 +180,7 @@ where r is the TDC step as a fraction of the reference period (the characterizer
 
 The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. With CTRL.shaping set, the fraction below the code LSB is carried to the next cycle (a first-order modulator). With it clear, u is rounded.
 
-The inputs of the normalisation are held on a falling edge. The products r N, r N G, r N G K_p and r N G K_i are then formed one a cycle, the last three on one shared multiplier, and the sequence starts again whenever the inputs move. Both scales are loaded at once, on the fifth falling edge after the held inputs last moved, when the products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 5.5 cycles later. The products leave reset with the values of the reset inputs, so they need no settling after reset.
+The inputs of the normalisation are taken and then held on two falling edges. The products r N, r N G, r N G K_p and r N G K_i are then formed one a cycle, the last three on one shared multiplier, and the sequence starts again whenever the inputs move. Both scales are loaded at once, on the fifth falling edge after the held inputs last moved, when the products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 6.5 cycles later. The products leave reset with the values of the reset inputs, so they need no settling after reset.
 
 While the sequencer presets the filter, the integrator and the fine code are loaded with the preset code and the filter holds.
 
