@@ -356,7 +356,7 @@ def whole_run(bench, setup, workdir, step, skew, cycles):
     return figures, record, {"placement": placement_cpu, "whole run": cpu}
 
 
-def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles):
+def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, rtl):
     """The settling run with the behavioural DCO and divider, then the short run on transistors in lock."""
     cpu = {}
 
@@ -380,7 +380,9 @@ def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles):
                                     "so it gives no lock state to start the short run from")
 
     # Start the short run from the settled code and phase, one TDC step off
-    short = loop_deck.LoopSetup(**{**setup.__dict__, "preset_code": int(round(figures["fine_code_locked"]))})
+    short = loop_deck.LoopSetup(**{**setup.__dict__, "preset_code": int(round(figures["fine_code_locked"])),
+                                   "image": "short_cosim.vvp"})
+    cosim.compile_logic(workdir / short.image, loop_deck.logic_parameters(short), rtl=rtl)
     lead = figures["error_locked_ps"] * 1e-12 + SHORT_STEP_STEPS * step
     period, cpu["short placement"] = place(short, workdir, "short_placement", skew, lead)
     short.stop = short.reference_delay + short_cycles * loop_deck.PERIOD
@@ -461,7 +463,7 @@ def main():
         figures, record, run_cpu = whole_run(bench, setup, workdir, step, skew, cycles)
         run_names = {"locked_cycles": "whole run", "power_mw": "whole run", "duty_pct": "whole run"}
     else:
-        figures, record, run_cpu = two_runs(bench, setup, workdir, step, skew, cycles, args.short_cycles)
+        figures, record, run_cpu = two_runs(bench, setup, workdir, step, skew, cycles, args.short_cycles, args.rtl)
         run_names = {"locked_cycles": "settling run", "power_mw": "short run", "duty_pct": "short run"}
     cpu.update(run_cpu)
     log(f"first filtered sample: {figures['start_error_ps']:.1f} ps, {figures['locked_cycles']} cycles in lock at the end")

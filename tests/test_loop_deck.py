@@ -401,3 +401,36 @@ def test_model_response_starts_at_the_start_error_and_corrects_it():
     assert response[8] < 100e-12
     late = loop_bench.model_response(readings, (41e-12, 22e-12, [0, 0.25, 0.5, 0.75]), run, 25.0, -300e-12, 12)
     assert late[0] == pytest.approx(-300e-12, abs=1e-15) and late[8] > -100e-12
+
+
+def test_short_run_starts_the_logic_at_the_settled_code(monkeypatch, tmp_path):
+    print("the two-run form with its ngspice runs replaced by records")
+    compiled, placed = [], []
+    monkeypatch.setattr(loop_bench.cosim, "compile_logic",
+                        lambda image, parameters, rtl: compiled.append((image.name, parameters["PRESET_CODE"])))
+
+    def fake_place(run, workdir, name, skew, lead):
+        placed.append((name, run.preset_code, run.uic, round(lead * 1e12, 1)))
+        run.reference_delay = 5e-9
+        return 16e-9, 1.0
+
+    def fake_judge(table, run, step, skew, cycles):
+        if table == "settling":
+            return {"locked_cycles": 40, "start_error_ps": 300.0, "fine_code_locked": 570.4, "error_locked_ps": 5.0}, \
+                (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 570))
+        errors = np.array([0, 45, 40, 30, 20, 12, 8, 5, 3, 2, 1]) * 1e-12
+        codes = np.array([570, 570, 570, 568, 569, 569, 570, 570, 570, 570, 570])
+        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 45.0}, (None, errors, np.ones(11, int), codes)
+
+    monkeypatch.setattr(loop_bench, "place", fake_place)
+    monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
+    monkeypatch.setattr(loop_bench, "judge", fake_judge)
+    bench = CurveBench(bowed)
+    bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
+    figures, _, cpu = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11,
+                                          tmp_path)
+    assert compiled == [("short_cosim.vvp", 570)]
+    assert placed == [("settling_placement", 566, True, 300.0), ("short_placement", 570, False, 45.0)]
+    assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 570
+    assert figures["power_mw"] == 6.0 and figures["short_correction"] < 0
+    assert set(cpu) == {"settling placement", "settling run", "short placement", "short run"}
