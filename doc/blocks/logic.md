@@ -151,7 +151,7 @@ The TDC samples on the rising edge of ref_clk. The logic captures the word on th
 
 The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 10-bit Gray counter in its own domain and sampled on the falling edge of ref_clk through two flops, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is one reference cycle behind the TDC word. The sequencer, the register block, the band search, the gain reader and the characterizer controller run on the rising edge. The band, the divider ratio and the characterizer's inputs therefore change on the rising edge, and the fine code on the falling edge.
 
-The path from the captured word to the fine code is the longest in the logic. A timing estimate with Yosys and the kit's libraries and OpenROAD's repair without placement, at 62.5 MHz with a 5% derate, meets it at tt_025C_1v80 but misses it by 6.5 ns at ss_100C_1v60 even with the stock flow's fast adders (see the failure note on the filter path at the slow corners). The logic has not been through the OpenROAD flow yet.
+The path from the captured word to the fine code is the longest in the logic. A timing estimate with Yosys and the kit's libraries and OpenROAD's repair without placement, at 62.5 MHz with a 5% derate, meets it at tt_025C_1v80 but misses it by 6.5 ns to 8.8 ns at ss_100C_1v60 even with the stock flow's fast adders (see the failure note on the filter path at the slow corners). The logic has not been through the OpenROAD flow yet.
 
 Reset is asserted asynchronously and released synchronously on the rising edge. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
 

@@ -11,8 +11,9 @@ A timing estimate of the whole logic at 62.5 MHz, with a 5% late derate, fails i
 | the same, after the fix | ss_n40C_1v76 | −13.1 ns | word to code |
 | the same, after the fix | ss_100C_1v60 | −15.7 ns | word to code |
 | Kogge-Stone adders and the stock flow's abc_speed script, after the fix | ss_100C_1v60 | −6.5 ns | word to code, about 22 ns |
+| the same, after the verdict, slope and input stages were registered | ss_100C_1v60 | −8.8 ns | word to code |
 
-The estimate is not the OpenROAD flow. The logic was synthesised with Yosys (read_slang and synth, then dfflibmap and abc with the corner's sky130_fd_sc_hd library), and OpenROAD ran repair_design and repair_timing on that netlist without placement and with negligible wire RC, ideal clocks of 16 ns (ref_clk) and 3 ns (div_clk), inputs at zero delay and a 5% late derate. Real wires will only lengthen the paths. With the faster recipe at ss_100C_1v60, other paths miss by up to 5 ns as well: the characterizer's verdict stages, the gain reader's weighted difference, the shared multiplier of the normalisation and a half-period path from RATIO into the filter's held inputs.
+The estimate is not the OpenROAD flow. The logic was synthesised with Yosys (read_slang and synth, then dfflibmap and abc with the corner's sky130_fd_sc_hd library), and OpenROAD ran repair_design and repair_timing on that netlist without placement and with negligible wire RC, ideal clocks of 16 ns (ref_clk) and 3 ns (div_clk), inputs at zero delay and a 5% late derate. Real wires will only lengthen the paths. The two runs with the faster recipe differ by 2.3 ns on the same path because ABC maps the arithmetic differently each time. At ss_100C_1v60 other paths miss as well, by up to 8.6 ns for the shared multiplier of the normalisation and by 2 to 5 ns for single adders and comparisons of the characterizer's verdict, the gain reader and the sequencer's targets, so the whole logic needs about twice the period at that corner.
 
 ## Cause
 
