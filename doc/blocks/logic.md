@@ -212,4 +212,4 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 
 The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 243 cells, of which the filter takes about 6 350 (its two error multipliers and the shared multiplier of the normalisation).
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 614 cells, of which the filter takes about 6 350 (its two error multipliers and the shared multiplier of the normalisation).
