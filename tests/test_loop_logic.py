@@ -32,4 +32,4 @@ def test_loop_logic(tmp_path):
     print(result.stdout)
     checks, failures = summary(result.stdout)
     assert failures == 0
-    assert checks >= 190
+    assert checks >= 250

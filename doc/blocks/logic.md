@@ -205,7 +205,7 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 
 | Test | What it checks |
 |---|---|
-| `tests/test_loop_logic.py` | `loop_logic` in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, the 1.5-cycle delay, a doubled normalisation that leaves the integrator still, the mean of the shaped code, the slip rule in both directions, saturation at both ends and the timing of the dither |
+| `tests/test_loop_logic.py` | `tdc_decode`, `dither_source` and `loop_filter` alone and `hunker_tick_logic` in manual mode, in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, a doubled normalisation that leaves the integrator still for 6.5 cycles and doubles the next step, the mean of the shaped code, saturation and the clamp of the integrator at both ends, the dither source's period and the count of each value in it. Through the top, the 1.5-cycle delay from the sample to the code, the slip rule in both directions, saturated words with one divided edge a cycle and the timing of the dither |
 | `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The lock detector alone: lock after exactly 32 samples at the edge of the window, a restart of the count on one sample outside it, loss on the fourth miss in 16 cycles but not on three, on a slip and on a code at either end, and the saturated code after 4 cycles but not 3. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
 | `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
 | `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |
