@@ -16,7 +16,6 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 | `characterizer_control` | Readings of the characterizer, calibration checks and the step ratio |
 | `fallback` | Step ratio of the filter, last good reading, STATUS.fallback and STATUS.provisional |
 | `tdc_decode`, `dither_source`, `loop_filter` | Error decode, TDC dither and the PI filter |
-| `slip_detect`, `loop_logic` | The filter core with its own 3-bit slip counter, kept for its own testbench |
 
 ## Ports
 
