@@ -98,9 +98,36 @@ The run took 1215 s of CPU, with the band search and the TDC transfer, on a mach
 
 ![Output phase noise at tt, estimate](../img/phase_noise_tt.png)
 
+## Design attempts
+
+Three changes of the starving path were tried on copies of the netlists, one after another, and each copy ran the estimate at tt as the model bench calls it, with band 15, lock code 487 and the 41.2 ps TDC step passed in. Each patch applies alone to the netlists and is kept as `tests/cases/dco_noise_attempt_1.patch` to `_3.patch`. None of them is in `spice/` yet, since the chosen one has to be landed with a rerun of the transistor loop. Every figure below is an estimate from the schematic (no layout).
+
+| Attempt | Bias reference | Starving current | DCO, all | Total (ps rms, estimate) | Frequency at code 479 | Gain a code |
+|---|---|---|---|---|---|---|
+| none (Results at tt) | 68.2 | 47.6 | 47.9 | 83.6 | 999.8 MHz | 439 kHz |
+| 1: filter on the bias line | 3.51 | 47.9 | 48.1 | 48.7 | 999.8 MHz | 445 kHz |
+| 2: filter, reference at 8 fingers | 3.61 | 24.6 | 25.2 | 26.4 | 998.8 MHz | 590 kHz |
+| 3: larger filters, reference at 26 fingers, DAC gate line filtered | 0.59 | 11.9 | 13.1 | 14.8 | 996.5 MHz | 577 kHz |
+
+### Attempt 1, a filter on the bias line
+
+The bias line gets a low-pass filter where it enters each block: 500 µm of `res_high_po_0p35` (about 470 kΩ) in series and 7.3 pF of `cap_mim_m3_1` to vdd, a pole near 47 kHz, once in `dco_core` ahead of `xmp_fixed` and once in `fine_dac` ahead of `xmp_bias`, `xmp_casb` and `xmp_nvh`. It carries no current, so the operating point is the same, and the kick record ran at 999.78 MHz with 445 kHz a code. The bias term fell from 68.2 ps to 3.51 ps, as the noise deck alone had shown, and the total to 48.7 ps, which leaves the footer diode `xmn_ref` (43.2 ps) in charge. The filter's time constant is 3.4 µs, so the gate line takes about 25 µs to settle within 0.1% after the bias reference starts. The logic's bias wait is 32 reference cycles by default and at most 504 (8 µs), so it would have to grow to about 1600 cycles, or a switch across each resistor would have to short it during the wait. Run: `/work/runs/noise/a1-jitter`.
+
+### Attempt 2, a lower mirror ratio
+
+On top of attempt 1, the reference side of both gate lines carries eight fingers of the stage devices (`xmn_ref`, `xmn_pref` and `xmp_pref` at m = 8), so the footers and headers copy it 26 to 8, and the input current is raised eightfold to keep the starving current: `xmp_fixed` at 40 bias units and the DAC's output mirror `xmp_out` at 1:8. The fingers keep the stage devices' size, so the mirror ratio does not move with the length. The flicker of the reference fingers falls by eight in power against the current that they set, and `xmn_ref` fell from 43.2 ps to 19.6 ps. The DAC's share rose, since the ring's gain a code rose by a third (590 kHz at the carry into 480), and its bias diode `xdac.xmn_bias` (9.4 ps), its units (7.7 ps together), `xdac.xmp_bias` (4.4 ps) and the sum diode `xdac.xmp_sum` (4.4 ps) came next. The total was 26.4 ps. The supply current at the deck's operating point rose from 1.83 mA to 2.74 mA, about 1.6 mW more. The gate-line kicks of this attempt and the next were raised to 8 fC and 16 fC in the copy's estimate, because the stiffer lines left a 1 fC kick's shift below the fit's residual and the header line's sign came out wrong. Run: `/work/runs/noise/a2-jitter`.
+
+### Attempt 3, the DAC's gate line filtered apart
+
+On top of attempt 2, the mirror ratio goes to one to one (26 reference fingers, `xmp_fixed` at 130 bias units, `xmp_out` at 1:26), both bias-line filters get 29 pF (a pole near 12 kHz, which also quiets the resistor's own noise near the loop bandwidth), and the DAC's unit gate line `nbias` is filtered apart from its diode `xmn_bias` by 470 kΩ and 29 pF (a pole near 10 kHz with the units' own gates). The switches, `sum` and the output mirror, which carry the code, are left as fast as they were. The reference fingers' share fell to 8.9 ps for `xmn_ref` and 2.4 ps for `xmn_pref`, the DAC's bias diode and bias unit left the list, and the bias reference fell to 0.59 ps. What is left of the starving current is mostly the DAC's signal path: its units (2.3 ps for each of the seven segments that are on, 6.1 ps together) and the sum diode `xdac.xmp_sum` (3.5 ps). The total was 14.8 ps, with 13.1 ps from the DCO, 4.3 ps from the TDC, 4.4 ps from the code steps and 2.8 ps from the DAC's quantisation. The kick record ran at 996.5 MHz at code 479 with 577 kHz a code at the carry, and the code-step excursion stayed as small as before (mean −6.6 ps up, 2.2 ps down). The supply current at the deck's operating point was 5.09 mA, 3.26 mA (about 5.9 mW) more than attempt 1, so the IP would draw about 12.5 mW against the specification's 20 mW. The two filters in series have time constants of 13.5 µs and about 17 µs, so the starving current takes about 120 µs to settle at start-up, about 7500 reference cycles of bias wait, which also rules out the 15 µs cold start of the stretch row unless switches across the resistors short them during the wait. Run: `/work/runs/noise/a3-jitter`.
+
+### Where it stands
+
+Attempt 3 is the best, at 14.8 ps, 0.8 ps over the specification's 14 ps, so the jitter row still fails, and the stretch row's 11 ps is further off. It is the attempt to land, with bypass switches on the filter resistors for start-up and after the DCO bench and the transistor loop have been rerun on it, because it moves the frequency of a code and raises the gain a code by about 30%. Two further steps are likely to bring the row under 14 ps, though neither has been run: a reference at twice the stage devices' current would take `xmn_ref` from 8.9 ps to about 6.3 ps for about 6 mW more, and larger DAC units and a larger sum diode would cut the DAC's 7 ps.
+
 ## Open points
 
-- The jitter row fails by a factor of six. The bias line needs a filter at the oscillator, and the footer and header lines need reference devices whose flicker is far lower relative to their current, before the row can pass. `doc/failures/dco-starving-current-noise.md` holds the details.
+- The jitter row fails. The best of three design attempts (see Design attempts) gives 14.8 ps against the specification's 14 ps, and the starving current still sets the figure. The failure note "Starving-current noise sets the DCO's phase noise" holds the details.
 - The code-step term takes every code move as a carry into a multiple of 32 and the worst share of moving cycles, so it is an upper bound. The step bench saw single-bit steps with a quarter of that excursion.
 - The loop is taken at its nominal gain of 1 and the reference as noiseless. Intersample behaviour of the correction and the noise of the clock buffer and restore stages are left out.
 - The ring's bias points freeze the gate lines and the inner nodes of each stage at their DC solution for the held ring node voltages.

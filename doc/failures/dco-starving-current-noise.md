@@ -10,4 +10,12 @@ The ring's frequency follows its starving current, about 10 MHz/µA at 1.0 GHz, 
 
 ## Fix
 
-Not made yet; the circuits are to be changed and the estimate rerun. A low-pass filter on the bias line where it enters the oscillator (about 0.5 MΩ of `res_high_po_0p35` and 7 pF of `cap_mim_m3_1`) took the bias term to 3.5 ps in a noise deck run on the same kick record. With the same filter and the footer and header reference fingers four times as wide and as long, the starving current still gave 22.9 ps and the total about 24 ps. The mirror fingers need far less flicker relative to their current, for example larger and longer reference devices with a lower mirror ratio, or a fixed starving current whose gate line can be filtered apart from the DAC's.
+Not made in the product netlists yet. A low-pass filter on the bias line where it enters the oscillator removes the bias reference's share, and the mirror's share then needs reference fingers whose flicker is far lower relative to their current. Three design attempts were made on copies of the netlists and estimated at tt with the jitter bench, called with band 15, code 487 and the 41.2 ps TDC step. Their patches are `tests/cases/dco_noise_attempt_1.patch` to `_3.patch`, and the jitter guide's Design attempts section describes them.
+
+| Attempt | Change | Total (ps rms, estimate) | Largest terms left |
+|---|---|---|---|
+| 1 | 470 kΩ and 7.3 pF on the bias line in `dco_core` and `fine_dac` | 48.7 | `xmn_ref` 43.2 ps |
+| 2 | attempt 1, with the reference at 8 fingers (mirror 26 to 8) and the input current raised eightfold | 26.4 | `xmn_ref` 19.6 ps, `xdac.xmn_bias` 9.4 ps, DAC units 7.7 ps |
+| 3 | one-to-one mirror, 29 pF filters, the DAC's unit gate line filtered apart from its diode | 14.8 | `xmn_ref` 8.9 ps, DAC units 6.1 ps, `xdac.xmp_sum` 3.5 ps |
+
+Attempt 3 is the best, at 14.8 ps against the specification's 14 ps, and the one to land once the DCO bench and the transistor loop have been rerun on it, since it moves the frequency of a code (996.5 MHz at code 479 against 999.8 MHz) and raises the gain a code by about 30%. Its filters need about 120 µs to settle at start-up, so the logic's bias wait would have to grow to about 7500 reference cycles, or switches across the filter resistors would have to short them during the wait. It costs about 5.9 mW more, about 12.5 mW for the IP against 20 mW. The reference fingers and the DAC's units and sum diode set what is left.
