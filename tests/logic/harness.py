@@ -154,15 +154,30 @@ def cases_root():
     return Path(os.environ.get("LOGIC_BENCH_ROOT", Path(__file__).resolve().parents[2]))
 
 
-async def run_case(name, log, body):
-    """Run one case body(case); a check that fails fails the case, anything else means it could not run."""
+async def run_case(name, log, body, deferred=None):
+    """Run one case body(case); a check that fails fails the case, anything else means it could not run.
+
+    With a list in deferred, the outcome is appended there instead of raised, so that the cases that
+    share one simulation after it still run; raise_deferred then ends the cocotb test.
+    """
     case = Case(name, log)
     try:
         await body(case)
     except Exception as error:
         case.finish(error=f"{type(error).__name__}: {error}")
         log.error(traceback.format_exc())
-        raise
+        if deferred is None:
+            raise
+        deferred.append(error)
+        return
     status = case.finish()
     if status != "pass":
-        raise CheckFailed(f"case {name} failed: {'; '.join(case.failed)}")
+        failure = CheckFailed(f"case {name} failed: {'; '.join(case.failed)}")
+        if deferred is None:
+            raise failure
+        deferred.append(failure)
+
+
+def raise_deferred(deferred):
+    if deferred:
+        raise deferred[0]

@@ -5,7 +5,7 @@ import os
 import cocotb
 import numpy as np
 
-from harness import NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, Bench, load_corner, run_case
+from harness import NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, Bench, load_corner, raise_deferred, run_case
 from model.parameters import BANDS, TEMPERATURES
 from model.plant import PERIOD, REFERENCE
 
@@ -358,17 +358,21 @@ async def reading_and_ratio_writes(dut):
         case.check(readout & 0xFFFF == context["step"], f"step ratio {readout & 0xFFFF} kept (tracked {context['step']})")
         case.check(not status & (PROVISIONAL | FALLBACK), f"not provisional and no fallback (STATUS {status:#x})")
 
-    async def relock(ratio):
-        await bench.write(RATIO, ratio)
-        if await bench.run(LOCK_CYCLES + DROP_CYCLES, until=lambda r: r.outputs.locked and r.outputs.divide_ratio == ratio) is None:
-            raise RuntimeError(f"no lock at N = {ratio} between the cases")
+    async def relock_then_write(case, start, ratio):
+        if "step" not in context:
+            raise RuntimeError("the first reading did not land")
+        await bench.write(RATIO, start)
+        locked = await bench.run(LOCK_CYCLES + DROP_CYCLES, until=lambda r: r.outputs.locked and r.outputs.divide_ratio == start)
+        if case.check(locked is not None, f"LOCKED at N = {start} before the write"):
+            await write(case, ratio)
 
-    await run_case("normalisation_swap", dut._log, swap)
-    await run_case("integrator_start_vdd", dut._log, start_at_vdd)
-    await run_case("ratio_16_to_18", dut._log, lambda case: write(case, 18))
-    await relock(16)
-    await run_case("ratio_16_to_14", dut._log, lambda case: write(case, 14))
-    await run_case("ratio_14_to_18", dut._log, lambda case: write(case, 18))
+    deferred = []
+    await run_case("normalisation_swap", dut._log, swap, deferred)
+    await run_case("integrator_start_vdd", dut._log, start_at_vdd, deferred)
+    await run_case("ratio_16_to_18", dut._log, lambda case: write(case, 18), deferred)
+    await run_case("ratio_16_to_14", dut._log, lambda case: relock_then_write(case, 16, 14), deferred)
+    await run_case("ratio_14_to_18", dut._log, lambda case: write(case, 18), deferred)
+    raise_deferred(deferred)
 
 
 async def reading_fails(dut, case, bench, flag, name):
