@@ -305,11 +305,13 @@ def build(setup):
     for section in (reference_section, logic_section, bias_section, dco_section, divider_section, tdc_section,
                     characterizer_section):
         lines += [""] + section(setup)
-    # Hold one ring node low through the operating point so that the ring starts, and hold the fine code at
-    # its preset there, because the logic's bridges drive their outputs only from the first time point
+    # Hold the first ring stage's output and header node low through the operating point, a static state that
+    # the stage does not fight, so that the ring starts as the header charges. Hold the fine code at its preset
+    # there, because the logic's bridges drive their outputs only from the first time point
     ic = {**held_levels(setup), **setup.ic}
     if "dco" in setup.transistors:
         ic["xcore.n1"] = 0
+        ic["xcore.h1"] = 0
     for k, level in enumerate(reversed(bits(setup.preset_code, FINE_BITS))):
         ic[f"fine{k}"] = setup.vdd * level
     if ic:
@@ -373,6 +375,7 @@ def placement_deck(setup):
         ic[f"fine{k}"] = setup.vdd * level
     if "dco" in setup.transistors:
         ic["xcore.n1"] = 0
+        ic["xcore.h1"] = 0
     if ic:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
     lines += [

@@ -67,4 +67,12 @@ xr3_ny r3_s r_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 cw_fo fo vss 2f $ 20 um of met1 from the output stage to the gates in the cell
 cw_clk clk vss 2f $ 20 um of met1 along the nine clocked gates
 
+* Start every flop at 0 with the clock low
+* While the clock is low the three outputs are held only by their charge, so the operating point
+* gets them as initial conditions. The first stages and the precharged stages are driven then, and
+* their nodesets only spare ngspice the search. A deck must hold the cell's clock low at its
+* operating point, so that the next cell's clock, this cell's fo, is low as well.
+.ic v(fo)=0 v(b)=0 v(mod_out)=0
+.nodeset v(a_x)=1.8 v(a_y)=1.8 v(b_x)=0 v(b_y)=1.8 v(r_x)=0 v(r_y)=1.8
+
 .ends tspc23

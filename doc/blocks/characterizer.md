@@ -4,7 +4,7 @@ The characterizer measures the delay of 32 stages of the TDC line as a fraction 
 
 ## Design
 
-A Johnson counter of two kit flip-flops, clocked by ref, divides each frame of four reference periods into S1 (high for two periods), S0 (high for the second of them) and CK (the inverse of S1, one period later). S0 always drives the charge side of the pump. The discharge side is driven by S1 or by S0, chosen by the registered comparator bit, delayed by the replica line and cut by an AND gate with S1, so that the discharge pulse ends with S1. A frame that follows a 0 therefore adds I Δ to C_int, and one that follows a 1 removes I (T_ref − Δ), where Δ is the delay from the mux to the pump. The loop holds C_int near vref, so the mean of the bits is Δ / T_ref.
+A reset synchroniser, a kit flip-flop with an asynchronous set (dfbbn), turns int_reset into the internal reset. A Johnson counter of two kit flip-flops, clocked by ref, divides each frame of four reference periods into S1 (high for two periods), S0 (high for the second of them) and CK (the inverse of S1, one period later). S0 always drives the charge side of the pump. The discharge side is driven by S1 or by S0, chosen by the registered comparator bit, delayed by the replica line and cut by an AND gate with S1, so that the discharge pulse ends with S1. A frame that follows a 0 therefore adds I Δ to C_int, and one that follows a 1 removes I (T_ref − Δ), where Δ is the delay from the mux to the pump. The loop holds C_int near vref, so the mean of the bits is Δ / T_ref.
 
 The blocks are these:
 
@@ -34,11 +34,11 @@ S1 passes through the same two gates as S0 (an and2 and an and2b) before the mux
 | vref | output | Comparator reference and reset level, for observation only |
 | chr_bit | output | Registered comparator bit |
 
-Every input must be driven by a kit standard cell. The subcircuit parameter pump_skew (default 0) widens the pump's charge source by that fraction, for deliberate mismatch runs only.
+Every input must be driven by a kit standard cell. The subcircuit has no parameters.
 
 ## Timing
 
-int_reset is taken on the falling edge of ref that follows its change, so the logic can drive it from its own flops on a rising edge. Count reference edges from the rising edge r at which the logic lowers int_reset. Frame j (j = 0, 1, 2 and so on) then runs as follows:
+A rising int_reset resets the characterizer at once through the set of the synchroniser. Its release is taken on the falling edge of ref that follows its fall, so the logic can drive it from its own flops on a rising edge and the counter's reset ends half a period away from the counter's clock. The synchroniser also gives the reset a defined level at a deck's operating point, where int_reset is high. Count reference edges from the rising edge r at which the logic lowers int_reset. Frame j (j = 0, 1, 2 and so on) then runs as follows:
 
 | Event | Reference edge |
 |---|---|
@@ -49,7 +49,7 @@ int_reset is taken on the falling edge of ref that follows its change, so the lo
 | chr_bit takes s_j, cal_omit is registered for frame j + 1 | falling edge r + 4j + 4.5 |
 | CK falls | r + 4j + 6 |
 
-chr_bit holds s_j from the falling edge r + 4j + 4.5 to r + 4j + 8.5, so the logic may take it on any rising edge from r + 4j + 5 to r + 4j + 8. A reading of K frames counts s_0 to s_(K−1). Frame 0 starts at vref with chr_bit cleared.
+chr_bit holds s_j from the falling edge r + 4j + 4.5 to r + 4j + 8.5, so the logic may take it on any rising edge from r + 4j + 5 to r + 4j + 8. When the logic raises int_reset on rising edge r + 4j + 8, chr_bit clears about 1 ns after that edge, which still lets the logic take s_j on it. A reading of K frames counts s_0 to s_(K−1). Frame 0 starts at vref with chr_bit cleared.
 
 Hold int_reset high for at least 12 reference periods (3 frames) between readings and 40 (10 frames) after power-up, when C_int starts empty, as the bench does. The reset settles C_int to vref with a time constant of about 100 ns. A reading that starts a few millivolts from vref loses a fraction of a count, which is 0.003% of an 8192-frame reading.
 
@@ -91,12 +91,12 @@ The reference figure is the delay from the replica's input to its output, measur
 
 ### Long and mismatch runs
 
-benches/characterizer_runs.toml adds three benches that CI does not run. They share the body and differ only in their two parameters. Run them from the project's root:
+benches/characterizer_runs.toml adds three benches that CI does not run. They share the body with the CI bench. Run them from the project's root:
 
     signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128
     signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
 
-characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% wider or 2% narrower than the sink (pump_mismatch = ±0.02). Note that `--at` cannot set these parameters, because the deck's own definition comes later and wins (see the failure note on parameter order).
+characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. On a machine shared with other jobs it can take longer, so give it a patience of 3 in a configuration of your own that includes benches/characterizer_runs.toml. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% stronger or 2% weaker than the sink. The product netlist has no mismatch parameter. Each of the two decks instead alters the multiplier of the charge source, 5.1 or 4.9 units instead of 5, in a control section of its own that runs before the body's transient (see the failure note on altering a transistor's width). Note that `--at` cannot set `frames`, because the deck's own definition comes later and wins (see the failure note on parameter order).
 
 ## Results
 
@@ -108,6 +108,14 @@ Every figure below comes from a transient of the schematic (kit devices, kit cel
 | ss_hot | 1713.8 | 1736.2 | 1.29 | −1.01 | 0.9997 | 40.1 | 40.3 | 145.6 | 948 |
 | ff_cold | 1053.9 | 1057.2 | 0.31 | −1.60 | 1.0000 | 63.1 | 64.1 | 179.9 | 1174 |
 
+The table above was run before the reset synchroniser had its asynchronous set. The present netlist was run again at tt through the same command, with the results below. The run shared its machine with about a dozen other jobs, which is why its CPU time is three times that of the first one.
+
+| Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | supply_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1325.6 | 1333.0 | 0.55 | −1.24 | 1.0003 | 48.9 | 49.9 | 159.3 | 3124 |
+
+The tap-0 reading (0.0889) and the calibration offset are those of the first run. The reading moved by 6.6 ps, which is a third of a millivolt in the end residues of the 16-frame readings. Two short runs of the bench with two frames a reading at tt, one with the earlier synchroniser and one with the present one, took the same CPU time (635 s and 648 s) and sampled C_int within 0.14 mV of each other in every frame, so the set changes nothing in a reading but its start.
+
 The 32 stages are 41.7 ps a stage at tt, 54.3 ps at ss_hot and 33.0 ps at ff_cold. No reading clipped. C_int stays within one count step of vref, which is at most 64 mV. One corner takes 16 to 20 minutes of one core, and CI allows the bench 60 minutes because every bench runs at once there.
 
 The characterizer draws 146 µA to 180 µA from vdd while it reads, 0.29 mW at tt. That is the vref divider (45 µA), the pump's two 25 µA sources, which run all the time and are only steered, its mirror branches and the switching of the kit cells and the replica line. bias_ref is not included.
@@ -118,7 +126,7 @@ At ss_hot the reading is 1.3% short. A waveform run of the first two readings at
 
 ### Pump mismatch
 
-A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames), with the charge source 2% wider or 2% narrower.
+A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames) as they were first written, with the charge source drawn 2% wider or 2% narrower through a subcircuit parameter. A width 2% wider gives 1.87% more current at the pump's bias. The decks now alter the multiplier instead, which gives exactly 2%, and their runs on the present netlist had not completed when this was written.
 
 | Run | tap0_fraction | cal_offset (%) | reading_error_pct | clipped_readings | cpu_s |
 |---|---|---|---|---|---|

@@ -47,7 +47,9 @@ The input capacitance at `in`, taken as the charge drawn on a rising edge over v
 
 ## Start-up and ratio changes
 
-The divider has no reset. From any state of its flops it divides correctly from its second output period on. This was checked on the cell equations for all 4096 states at every ratio, and on the schematic at tt and 1.0 GHz from the DC operating point and from eight random states of every flop node.
+The divider has no reset. From any state of its flops it divides correctly from its second output period on.
+
+A deck still needs one defined state at its operating point, because the TSPC outputs hold only charge while their clock is low, and a level there is set only by leakage and gmin. Each cell therefore starts every flop at 0 with its clock low: initial conditions hold fo, b and mod_out at 0 V through the operating point, and nodesets guide the first and precharged stages to the levels that go with them. fo of one cell is the next cell's clock, so the whole chain is consistent once the input is low at the operating point. A deck must hold `in` low there. The divider bench does so with its pulse source, and the loop deck does so through the ring's initial state. This was checked on the cell equations for all 4096 states at every ratio, and on the schematic at tt and 1.0 GHz from the DC operating point and from eight random states of every flop node.
 
 When the ratio changes, the output period in progress can take any length, down to a few input periods, and a change of ratio4 moves the edge by one cell delay. Every later period is correct. The logic must therefore ignore the divided clock for one output period after it writes the ratio. In schematic runs at tt (8 to 16, 16 to 14, 14 to 18, 15 to 17, 18 to 15 and 16 to 8, at several phases), the first full period after the change was always correct.
 
@@ -63,6 +65,8 @@ The figures come from `signoff sim signoff/hunker_tick.toml divider --corner COR
 | duty_max_pct at 1.0 GHz | 55.7 | 56.0 | 55.6 |
 | power_mw at 1.0 GHz, N = 16 (budget 1.5 at tt) | 0.21 | 0.20 | 0.23 |
 | run time, one thread | 3.2 min | 4.3 min | 4.2 min |
+
+The table was run before the cells had their defined start. The present netlist was run again at ff_cold through the same command and gave the same figures: fmax_ghz 3.48, fmax8_ghz ≥ 4.0, duty 42.8% to 55.6% and 0.23 mW. Its first operating point, without initial conditions, still needs true gmin stepping, and each transient's operating point needs dynamic gmin stepping, because the series nodes inside the flops' stacks are still held by leakage alone at -40 °C.
 
 Ratio 15 sets fmax at every corner, because its first cell swallows one period and the modulus request from cell 1 has the least time to arrive.
 

@@ -11,3 +11,5 @@ The characterizer's mismatch runs were first written down as `signoff sim ... ch
 ## Fix
 
 The bench body (benches/characterizer_body.spice) no longer defines `frames` or `pump_mismatch`. Each deck sets both and then includes the body: benches/characterizer.sp for CI (16 frames, no mismatch), and characterizer_128.sp, characterizer_pump_plus.sp and characterizer_pump_minus.sp for the long and mismatch runs. Those three are benches of their own in benches/characterizer_runs.toml, which includes the project's configuration and gives the long run a time-out of its own, so CI never runs them. Check the first lines of a run's run.sp when a run depends on a parameter.
+
+The mismatch no longer reaches the product through a parameter at all. The characterizer and the charge pump have no subcircuit parameters, and the two mismatch decks alter the multiplier of the pump's charge source in a control section of their own, which runs before the body's transient. Only `frames` is still set by each deck.

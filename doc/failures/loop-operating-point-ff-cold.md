@@ -30,3 +30,21 @@ A start without an operating point (`uic`, every node from 0 V) was tried as wel
 The bench does not reach the operating point at ff_cold yet, so the rows lock_corners and clock_duty stay open at that corner. The deck now gives the logic's outputs 0 V for an unknown state, so no kit buffer behind a bridge starts halfway through its transition, but that alone does not converge.
 
 The most promising fix lies in the divider. A `.nodeset` in the TSPC cell for one consistent state of its flops, as the sense flop has for its latch, would let the direct method or dynamic gmin stepping converge on it and give the whole deck margin again. An asynchronous set of the characterizer's reset flop from int_reset (the usual reset synchroniser, with the release still on the falling edge of ref) would remove its metastable state as well, although that alone did not make the deck converge.
+
+## Defined starts
+
+Every dynamic or bistable node of the deck was then given a defined start, and the deck reaches its operating point at ff_cold.
+
+| Node | Start |
+|---|---|
+| TSPC cells of the divider | Each cell starts every flop at 0 with its clock low. fo, b and mod_out, which hold only charge while the clock is low, are initial conditions at 0 V, and the first and precharged stages, which are driven then, have nodesets. fo of a cell is the next cell's clock, so the chain is consistent when the divider's input is low. |
+| Ring of the DCO | The header node of the first stage (xcore.h1) is held at 0 V with xcore.n1, so that the first stage can neither pull n1 up nor down. n1 at 0 V then no longer fights its stage, n2 and the ring output follow as a consistent static state, and the ring output is low, as the divider needs. The header, a current source, delivers its current into the held node until the first time point, and the ring starts as h1 charges. |
+| Reset synchroniser of the characterizer | int_reset sets the flop asynchronously, and the deck holds int_reset high at the operating point, as the logic drives it from reset. |
+
+These runs used the loop deck as `loop_deck.build()` writes it at ff_cold (band 26, preset code 534), with its transient cut to 1 ns, on a machine loaded with about a dozen other jobs, so their CPU times are about twice what they would be alone.
+
+| Deck | Operating point | CPU of the operating point |
+|---|---|---|
+| TSPC starts, ring start on h1 and n1, int_reset held, and a nodeset on the comparator's latch | converged by true gmin stepping after dynamic gmin stepping failed | 1356 s |
+
+At the converged point the divider, the ring and the synchroniser stand in the states above. The comparator's latch does not: its nodeset did not hold it, and xo and yo both stand at 0.86 V, because C_int is reset to vref at the operating point and the two inputs of the comparator are equal. That latch is the one bistable node left without a defined start, and a consistent initial condition on it (xo at 0 V, yo at vdd) is the next step. It is not in the comparator itself, because in the characterizer bench both of its outputs are held low at the operating point, where C_int starts empty. The comparator's nodeset was therefore left out of the netlist, and the deck as committed differs from the run above only by that nodeset. A run of the committed deck at ff_cold was started and stopped unfinished for lack of time, so its own CPU time is not known yet.
