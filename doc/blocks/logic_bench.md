@@ -49,7 +49,7 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 | gain_bowed_curve | A known DCO whose gain a code falls from 1.45 to 0.55 of its mean across the range, with neighbouring bands 20% of the fine range apart and the target at 45% of the range, three divider phases | The inverse gain within 2% of the known chord (the derivative at the middle of the two counted codes), and within 8% of the local gain at the lock code. The case prints what a chord of 20% and 80% would read | R2, R9 |
 | normalisation_swap | ss_hot, N = 16, C_int starting at vdd. Runs in lock until the first reading lands and replaces NORM_TYP | Every code step in lock stays within the filter's response to the errors of the four cycles before it, with the larger of the two normalisations, and LOCKED stays high | R15 |
 | integrator_start_vdd | The same reading | The step ratio within 1% of the replica's stage over T_ref, no fallback or flag | R6 |
-| ratio_16_to_18, ratio_16_to_14, ratio_14_to_18 | RATIO writes in lock after that reading | LOCKED cleared, relock with the checks of a cold start at the new N, the tracked step ratio kept and STATUS.provisional clear | S3, R15 |
+| ratio_16_to_18, ratio_16_to_14, ratio_14_to_18 | RATIO writes in lock after that reading, the second from a relock at N = 16 | LOCKED cleared, relock with the checks of a cold start at the new N, the tracked step ratio kept and STATUS.provisional clear | S3, R15 |
 | replica_too_fast, replica_too_slow | tt, a replica stage of 10 ps or 100 ps, outside 15 ps to 90 ps | STATUS.fallback and reading_out_of_range, the filter on NORM_TYP, the fallback output high and LOCKED high throughout | Specification |
 | calibration_stuck_0, calibration_stuck_1 | tt, chr_bit held at 0 or at 1 | STATUS.fallback and calibration_failed, NORM_TYP in use, lock held | Specification |
 | integrator_start_0v | ff_cold, C_int starting at 0 V | The first reading within 1% of the replica's stage, no false fallback | R6 |
@@ -66,7 +66,9 @@ The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 
 
 ## Results
 
-No run on the committed model parameters has been made yet, because the model bench had not written `tests/cases/model_<corner>.json` when the bench was built. The bench and its fault were exercised on invented parameters only, and those figures are not given here.
+The model bench had not written the committed parameter files `tests/cases/model_<corner>.json` when this guide was written, so the bench has no result on them yet, and the logic_bench row has no figure. Until the files land, every case reports that it cannot run and the bench exits non-zero, as `signoff sim signoff/hunker_tick.toml logic` showed.
+
+The bench was run during its development on the current RTL with invented parameters, which stand for no corner and are not kept, and its tt cases on a development parameter set of the model bench at tt. Those runs show only that the harness works: all 26 cases passed on the clean RTL, and with the planted fault the cold starts, the window-phase case, the ratio writes and the relocks after a loss of lock failed (12 of the 24 cases that reported in one run; the three ratio cases, rerun after a fix that lets cases sharing a simulation run on after a failure, failed too). The reset test gave 0 unknown output bits. A whole run took 160 s to 190 s of CPU, about 3 minutes of one core, of which the three readings of 8192 frames take about 60 s each.
 
 ## Tests
 
