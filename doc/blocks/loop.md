@@ -1,6 +1,6 @@
 # Closed loop on transistors
 
-The `loop` bench closes the PLL at 1.0 GHz and N = 16 with every analog block as its transistor netlist and the loop logic in ngspice's d_cosim on Icarus. It starts from preset codes with the divided edge 300 ps early at the first filtered sample, and it runs 46 reference cycles (0.74 µs). You run it at one corner with:
+The `loop` bench closes the PLL at 1.0 GHz and N = 16 around the product's logic, the top-level RTL `hunker_tick_logic` in ngspice's d_cosim on Icarus. It starts from preset codes with the divided edge 300 ps early at the first filtered sample. At tt every analog block runs on transistors for the whole run. At ss_hot and ff_cold the whole run would take over 30 minutes of one core, so the bench takes the specification's two-run form there: a settling run with a behavioural oscillator and divider fitted to this corner's readings, and a short run on transistors alone started in lock. Every figure that the bench prints names its run in the log. You run it at one corner with:
 
     signoff sim signoff/hunker_tick.toml loop --corner tt
 
@@ -10,44 +10,73 @@ The `loop` bench closes the PLL at 1.0 GHz and N = 16 with every analog block as
 |---|---|---|---|
 | bias_ref | xbias | supply | fine DAC, ring, charge pump mirrors |
 | fine_dac | xdac | logic's fine code through ten sky130_fd_sc_hd__buf_2 | ring starving node |
-| dco_core | xcore | band code from a sky130_fd_sc_hd__conb_1 tie | two dco_restore, 12 fF a node inside |
+| dco_core | xcore | logic's band through five sky130_fd_sc_hd__buf_2 | two dco_restore, 12 fF a node inside |
 | dco_restore | xrestore_clock, xrestore_divider | ring output | clk_buffer with 5 fF, divider with 10 fF |
 | clk_buffer | xbuffer | restore stage | two sky130_fd_sc_hd__clkbuf_16 inputs and 100 fF (the serializer clock root) |
-| divider | xdivider | restore stage, ratio 16 from a tie | TDC with 10 fF |
-| tdc | xtdc | reference, divided clock, dither through two sky130_fd_sc_hd__buf_1 | bridges into the logic |
-| characterizer | xcharacterizer | reference, tap and cal_omit from a tie, int_reset from a pulse through a kit buffer | a kit buffer on chr_bit |
+| divider | xdivider | restore stage, logic's divide ratio through five sky130_fd_sc_hd__buf_1 | TDC with 10 fF |
+| tdc | xtdc | reference, divided clock, logic's dither through two sky130_fd_sc_hd__buf_1 | bridges into the logic |
+| characterizer | xcharacterizer | reference, logic's tap, cal_omit and int_reset through sky130_fd_sc_hd__buf_1 each | a kit buffer on chr_bit, into the logic |
 
-The reference is a pulse source with 100 ps edges behind 50 Ω and two kit inverters, with 20 fF of wire. The analog edges enter the logic through adc_bridge at vdd/2. The logic drives its outputs through dac_bridge into kit buffers. The IP's blocks share one supply (`vsupply`), whose current gives the power. The reference drivers, the logic's output buffers and the serializer's own cells have separate supplies, because their power belongs to the stimulus, to the logic and to the serializer.
+The reference is a pulse source with 100 ps edges behind 50 Ω and two kit inverters, with 20 fF of wire. The analog edges enter the logic through adc_bridge at vdd/2, and the logic's outputs leave through dac_bridge with 100 ps edges into the kit buffers. No block has a tie or a source of its own any more. The IP's blocks share one supply (`vsupply`), whose current gives the power. The reference drivers, the logic's output buffers and the serializer's own cells have separate supplies, because their power belongs to the stimulus, to the logic and to the serializer.
 
-The logic is `rtl/` compiled with `benches/loop_cosim.sv`, which fixes the register values for the run and holds the preset for five reference cycles while the normalisation settles. The characterizer runs a plain reading at tap 32 with its integrator reset for the first 100 ns. Its result is not used by the logic in this run.
+## The logic in the deck
 
-At the operating point the logic has not yet driven its outputs, so the bridges give 0 V, and an initial condition holds each fine-code buffer output at its preset level and one ring node at 0 V so that the ring starts.
+The deck runs `rtl/` with `benches/loop_cosim.sv`, a wrapper that sets the register reset values through the top's parameters, holds the APB bus idle and pulses the power-on reset for 0.5 ns before the first reference edge. The logic therefore starts in manual mode, as the product does after these register writes, and needs no bus cycle during the run.
+
+| Register (parameter of the top) | Value in the deck |
+|---|---|
+| CTRL (CTRL_RESET) | 0x1F: enable, tracking, dither, shaping and manual, the product's control word with manual mode added |
+| RATIO (RATIO_RESET) | 16 |
+| MANUAL band (MANUAL_BAND_RESET) | the band in use from the DCO readings |
+| MANUAL preset code (MANUAL_PRESET_RESET) | the preset code from the DCO readings |
+| MANUAL_NORM step ratio (MANUAL_STEP_RESET) | the TDC step over the reference period, 2^-20 units |
+| MANUAL_NORM inverse gain (MANUAL_GAIN_RESET) | f_ref over the gain reading, 1/64 code units |
+| GAINS, WINDOWS, NORM_TYP | the product's reset values (proportional 0.135, integral 0.008) |
+
+The logic drives the manual band, the preset code and N = 16 from its reset, so the oscillator and divider run at the preset from the first time point. Reset is released on reference edge 1, and the word sampled on that edge is the first that the filter takes (the first filtered sample). The filter captures each word on the falling edge after its sample and registers the new code on the next falling edge, a loop delay of 1.5 cycles. The bench reads each cycle's code a quarter period after its reference edge, so the code read at edge k answers the error of edge k − 2. `tests/test_loop_cosim.py` checks both timings on the wrapper in Icarus with a single error pulse. The characterizer controller starts its first reading at reset, with int_reset high for the power-up reset, and its result does not land within the run (a reading takes 8192 frames).
+
+At the operating point the logic has not yet driven its outputs, so the bridges give 0 V. An initial condition holds each buffered band, fine-code and ratio bit at its level there, and one ring node at 0 V so that the ring starts.
 
 ## Sequence
 
 1. The bench reads the DCO through the oscillator fixture at this corner, as the band search and gain reading would. It measures the mid code (512) of bands 0 and 31, predicts the band whose mid code is nearest 1.0 GHz from the period, which is linear in the band, and steps to the neighbouring band while that comes nearer. It then measures codes 205 and 819 (20% and 80% of the fine range), which give the inverse-gain register. The preset is the code nearest 1.0 GHz on the measured curve: the two-code line gives the first guess, and secants to the reading on the far side of the target refine it until it lies within half a code (see the failure note on the preset off the bowed curve).
 2. It measures the TDC transfer at this corner (12 skews, straight-line fit), which gives the TDC step and the zero-code skew. In the product the step comes from the characterizer's previous reading. Here it comes from the TDC itself, because a characterizer reading takes 0.5 ms.
-3. A placement run of the oscillator and the divider alone, at the preset code from kit ties, gives the divided edges until the first filtered sample. The loop is open until then, so these edges hold for the loop run. The reference delay is then set so that the divided edge leads the first filtered sample by 300 ps, with the first reference edge no earlier than 2 ns.
-4. The loop run takes 46 reference cycles.
+3. It chooses the run form by the corner's name from the configuration's corner list: the whole run at tt, the two-run form at every other corner. A corner that is not in the list stops the bench.
+4. A placement run of the oscillator and the divider alone gives the divided edges until the first filtered sample. The loop is open until then, so these edges hold for the loop run. The band, code and ratio enter it through the same kit buffers from sources that rise as the logic's bridges do at the start. The reference delay is then set so that a divided edge of the placement run leads the first filtered sample by the wanted phase error, taking the first edge that allows a first reference edge no earlier than 2 ns.
+5. The loop runs (whole run, or settling run and short run), and the model runs from the same presets and start error.
 
-Every run of the bench uses trap with KLU, reltol 2e-3 and a largest step of 30 ps, so the fixture, the placement run and the loop deck run the DCO at the same frequency.
+Every transistor run of the bench uses trap with KLU, reltol 2e-3 and a largest step of 30 ps, so the fixture, the placement run and the loop deck run the DCO at the same frequency.
+
+## Run forms
+
+| Form | Corners | Runs | Figures it gives |
+|---|---|---|---|
+| whole | tt | placement, then the whole deck on transistors for 53 reference cycles from a 300 ps start error | locked_cycles, power_mw, duty_pct, model_error_pct |
+| two-run | ss_hot, ff_cold | settling run: behavioural DCO and divider, transistor TDC and characterizer, the logic, 56 cycles from a 300 ps start error | locked_cycles, model_error_pct |
+| | | short run: placement, then the whole deck on transistors for 11 cycles, started in lock | power_mw, duty_pct |
+
+The settling run replaces the ring, fine DAC, restore stages, buffer and divider by a phase integrator and a divider on its phase. The DCO's frequency is interpolated linearly between this corner's readings of the band in use (every code that step 1 measured on that band, at least 205, 819 and the preset), so it meets each reading exactly, including the one at the preset. The divided clock leaves a tanh of the divided phase with about 1 ns of ramp, which two kit inverters sharpen. The bias reference, the TDC and the characterizer stay on transistors, and the logic's band and ratio bits drive gate loads only (the bench checks their values from the saved bits). Without the ring the deck needs no 30 ps steps, so the settling run takes steps of up to 100 ps. It starts from its initial conditions without an operating point, which it does not reach (see the failure note on the settling deck's operating point). Its own placement run, of the behavioural oscillator and divider, starts in the same way and sets its reference delay.
+
+The short run starts from the settling run's state in lock: the preset code is the mean fine code of its locked cycles, and the phase error at the first filtered sample is the mean error of those cycles plus one TDC step, inside the ±2-step lock window. The step gives the correction a sign to show. The run passes when every cycle from the first filtered sample on holds exactly one divided edge and the code moves against the error. The second condition is judged by the correlation between the code's move from its preset and the filter's response to the measured errors (0.135 times the error plus 0.008 times its running sum, two cycles earlier), which must be negative. Power and duty come from the short run's cycles after the first filtered sample.
 
 ## Judging lock
 
-The phase error of each reference cycle is the reference edge time less the divided edge time less the zero-code skew, with both edges taken at the TDC's inputs at vdd/2. A reference cycle is the window of one period centred on its edge. A cycle is in lock when exactly one divided edge falls in its window and the error is within ±2 TDC steps. `locked_cycles` counts the cycles in lock at the end of the run without a break. Power and duty are averaged over those cycles. The bench prints its figures only after the loop run has completed and been judged. A table that ends early, a wrong count of reference edges or a failed simulation makes it exit non-zero with no figure.
+The phase error of each reference cycle is the reference edge time less the divided edge time less the zero-code skew, with both edges taken at the TDC's inputs at vdd/2. A reference cycle is the window of one period centred on its edge. A cycle is in lock when exactly one divided edge falls in its window and the error is within ±2 TDC steps. `locked_cycles` counts the cycles in lock at the end of the run without a break. The bench prints its figures only after its runs have completed and been judged. A table that ends early, a wrong count of reference edges, a band or ratio other than the manual one, or a failed simulation makes it exit non-zero with no figure.
 
 | Figure | Meaning |
 |---|---|
-| locked_cycles | cycles in lock at the end of the run |
-| power_mw | mean power of the IP's supply over the locked cycles |
-| duty_pct | duty cycle at the serializer clock root over the locked cycles |
+| locked_cycles | cycles in lock at the end of the whole run (tt) or of the settling run (other corners) |
+| power_mw | mean power of the IP's supply over the locked cycles after the first filtered sample, whole run or short run |
+| duty_pct | duty cycle at the serializer clock root over the same cycles |
+| model_error_pct | the model's response against the transistor response, defined below |
 | settle_cycles | cycles after the first filtered sample until the loop stays in lock |
 | start_error_ps | phase error at the first filtered sample |
-| error_rms_ps | rms phase error over the locked cycles |
+| error_rms_ps, error_locked_ps | rms and mean phase error over the locked cycles |
 | fine_code_locked | mean fine code over the locked cycles |
-| cpu_s | CPU time of the placement run and the loop run |
+| short_start_error_ps, short_preset_code, short_correction | start error, preset and correction correlation of the short run |
+| cpu_s | CPU time of the whole bench, every ngspice run and the model included |
 | band, preset_code, preset_mhz, gain_khz_per_code | the DCO reading and presets |
-| preset_offset_pct | divided frequency of the placement run against 62.5 MHz |
+| preset_offset_pct | divided frequency of the placement run before the transistor loop run against 62.5 MHz |
 | tdc_step_ps, tdc_zero_skew_ps | the TDC transfer at this corner |
 
 At tt the bench also writes `build/loop/lock_tt.csv`, one line a reference cycle. This command turns it into the lock plot:
@@ -55,6 +84,16 @@ At tt the bench also writes `build/loop/lock_tt.csv`, one line a reference cycle
     .venv/bin/python scripts/plot_lock.py build/loop/lock_tt.csv doc/img/lock_tt.png
 
 `make lock-plot` runs the same command.
+
+## Comparison with the model
+
+The model runs from the same band, preset code, step ratio and inverse gain, and from the same start error at the first filtered sample, as the run that settled from 300 ps: the whole run at tt and the settling run at the other corners. The model's plant takes the bench's own readings at this corner and its temperature: the band in use through the oscillator readings (`Dco.from_points`), and the TDC step, zero-code skew and dither shifts (`Tdc.from_values`), the shifts from one more TDC run at this corner. Nothing is shared with other benches or cached. The model's filter, dither and timing are its own, bit for bit as the logic's guide gives them.
+
+model_error_pct compares the two per-cycle phase errors e_t (the whole run at tt, the settling run at the other corners, whose oscillator and divider are the behavioural ones fitted to the readings) and e_m (the model) over the first 16 cycles from the first filtered sample, which hold the settling:
+
+model_error_pct = 100 · rms(e_m − e_t) / rms(e_t)
+
+The figure is normalised by the transistor response alone, so it is not symmetric: a model response twice the transistor one gives 100%, and the transistor response against a model twice its size gives 50%. A one-cycle shift of a single-cycle pulse gives 141.4%. `hunker_tick/agreement.py` holds the function, and `tests/test_loop_agreement.py` checks these answers in both orders and refuses a missing, short or incomplete response. When the model cannot run, the bench prints no model_error_pct and says why, so the row fails for want of a figure.
 
 ## Simulation settings and run time
 
@@ -86,11 +125,9 @@ Device bypass stays off, because it makes the DCO's frequency depend on what the
 
 The 6 ps to 8 ps between the zero-code skews is small against the lock window of ±2 steps (82 ps at tt). The XSPICE devices would lower the truncation tolerance of the whole deck to 1, so the deck sets `xtrtol=7` (see the failure note on the XSPICE time step).
 
-The run itself was shortened as well. The settling from 300 ps takes 6 to 7 cycles after the five preset cycles, so 46 cycles leave two to spare above the 32 that the row needs. The first reference edge comes 2 ns to 18 ns into the run instead of 5 ns to 21 ns. The placement run holds the oscillator and divider only, and it costs about 45 s instead of the 3.2 cycles of the whole deck (about 150 s) that placed the phase before. The TDC transfer takes 12 skews instead of 24, and the oscillator runs near the target stop after 24 ns.
+Before the product's logic entered the deck, the run was shortened as well. The settling from 300 ps took 6 to 7 cycles after five preset cycles, so 46 cycles left two to spare above the 32 that the row needs. The first reference edge came 2 ns to 18 ns into the run instead of 5 ns to 21 ns. The placement run holds the oscillator and divider only, and it costs about 45 s instead of the 3.2 cycles of the whole deck (about 150 s) that placed the phase before. The TDC transfer takes 12 skews instead of 24, and the oscillator runs near the target stop after 24 ns. A corner then cost this much CPU on this machine, in the runs of that bench:
 
-A corner then costs this much CPU on this machine, in the runs of the results below:
-
-| Part | tt | ss_hot |
+| Part (earlier logic, 46 cycles) | tt | ss_hot |
 |---|---|---|
 | DCO readings (9 runs) | 77 s | 72 s |
 | TDC transfer (12 skews at 10 ps steps) | 157 s (122 s alone) | 130 s |
@@ -98,34 +135,46 @@ A corner then costs this much CPU on this machine, in the runs of the results be
 | loop run, operating point included | 1781 s (137 319 iterations) | 1689 s (128 871 iterations) |
 | whole bench | 2056 s | 1940 s |
 
-An earlier run of the bench at tt with 48 cycles took 1679 s for its loop run (145 813 iterations), 11.5 ms an iteration against 13.0 ms in the run above. The load of the machine therefore moves a corner between about 31 and 34 minutes of one core, a little over the 30 minutes that CI aims at. The configuration gives the bench 60 minutes, for CI runs every bench at once.
+With the product's logic the first filtered sample comes at reference edge 1 instead of 6, but the settling takes longer (see the failure note on the loop run and the new filter), so the whole run at tt holds 53 cycles, about 1750 s of one core at the rates above. The two-run form replaces the whole run at ss_hot and ff_cold. Its settling run evaluates no ring, so it takes steps of up to 100 ps, and its short run holds 11 cycles of the whole deck.
+
+The runs of the results below were made on this machine while it carried about twelve simulations on its eight cores. An iteration of the whole deck then took about 35 ms of CPU, against 11.5 ms to 13 ms in the earlier runs, so these CPU times are about 2.7 times what the same runs take on a quiet machine.
+
+| Part | CPU on the loaded machine | Run |
+|---|---|---|
+| DCO readings (9 to 11 fixture runs) | 72 s to 77 s | earlier bench, same fixture |
+| TDC transfer (12 skews) | 130 s to 157 s | earlier bench, same deck |
+| settling run at ss_hot, 56 cycles, operating point not needed | 963 s | two-run form at ss_hot |
+| placement run of the short run at tt | 88 s | short run at tt |
+| short run at tt, 11 cycles of the whole deck, operating point included | 1075 s | short run at tt |
+| whole run at tt, 53 cycles | not completed | whole form at tt |
+
+On a quiet machine the whole run at tt should take about 1750 s for its 53 cycles at the earlier 33 s a cycle, and the two-run form about 350 s for its settling run and 400 s for its short run, each with about 250 s of readings. These are estimates from the rates above, not runs.
 
 ## Results
 
-Runs through `signoff sim`, schematic, every analog block on transistors, 46 reference cycles:
+These runs use the product's logic and the schematic of every block. None of them ran through `signoff sim` to its end. The whole run at tt and the two-run form at ss_hot were started through `signoff sim`, which stopped them at its time-out (60 and 90 minutes of wall time, as the configuration then gave the bench) on the loaded machine. The figures below were therefore judged from the tables that the runs had completed, with the bench's own functions (`judge`, `correction`, `model_response` and `model_error_pct`), and each names its run.
 
 | Quantity | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band in use | 15 | 9 | 26 |
-| Gain reading | 879.2 MHz at 205, 1125.3 MHz at 819, 400.8 kHz a code | 872.5 MHz at 205, 1075.3 MHz at 819, 330.2 kHz a code | 842.1 MHz at 205, 1126.1 MHz at 819, 462.6 kHz a code |
+| Gain reading | 879.16 MHz at 205, 1125.27 MHz at 819, 400.8 kHz a code | 872.52 MHz at 205, 1075.28 MHz at 819, 330.2 kHz a code | 842.11 MHz at 205, 1126.14 MHz at 819, 462.6 kHz a code |
 | Preset code | 487 (999.88 MHz) | 566 (999.89 MHz) | 534 (1000.88 MHz) |
-| DCO at the preset in the placement run | -0.032% | -0.016% | +0.011% |
-| TDC step, zero-code skew | 41.20 ps, 22.2 ps | 53.83 ps, 32.0 ps | 32.87 ps, 21.6 ps |
-| start_error_ps | 298.2 | 288.2 | no operating point |
-| settle_cycles | 7 | 6 | |
-| locked_cycles (rows lock_typical and lock_corners need 32) | 34 | 35 | |
-| power_mw | 6.615 | 5.728 | |
-| duty_pct | 49.96 | 48.32 | |
-| error_rms_ps | 19.3 | 34.9 | |
-| fine_code_locked | 486.2 | 564.2 | |
-| cpu_s | 1823 | 1740 | |
+| TDC step, zero-code skew | 41.20 ps, 22.2 ps | 53.83 ps, 32.0 ps | 32.87 ps, 21.6 ps (earlier bench) |
+| locked_cycles (rows lock_typical and lock_corners need 32) | whole run not completed | 47, settling run | settling run not finished |
+| start_error_ps | | 294.8, settling run | |
+| settle_cycles | | 8, settling run | |
+| error_rms_ps, error_locked_ps | | 32.6, −7.4, settling run | |
+| fine_code_locked | | 566.0, settling run | |
+| model_error_pct (row model_agreement, at most 20) | | not finished | not finished |
+| power_mw | 6.534, short run from the preset | short run not completed | not run |
+| duty_pct | 49.98, short run from the preset | short run not completed | not run |
 
-At tt the loop pulls the 300 ps error into the lock window in seven cycles without overshoot, and the fine code then dithers between 486 and 488. From cycle 15 on the phase error stays between -12 ps and +21 ps of the TDC's zero. At ss_hot it stays between +6 ps and +52 ps, rising over the last ten cycles, while the logic reads -2 to +3 quarter steps, so the loop sits within one TDC step (54 ps) of its zero as the TDC sees it. The marker at cycle 0 of the plot is the first reference edge, which comes before the divider's first output edge. The TDC transfer reads odd codes about as often as even ones (5 of 12 at tt, and 8 of 16 in a run with 16 skews), so the rebuilt sense flop no longer favours alternate taps in the loop deck either.
+At ss_hot the settling run pulls the 294.8 ps start into the lock window of ±107.7 ps in 8 cycles. The fine code steps from 566 to 559 two cycles after the first filtered sample, as the filter's 1.5-cycle delay puts it, and comes back to 566 by cycle 16. The phase error undershoots to −54 ps at cycle 23 and then rises slowly through zero to about +20 ps at the end, so the run ends with 47 cycles in lock. The short run at ss_hot started from code 566 with a lead of 46.4 ps (the locked mean of −7.4 ps plus one TDC step) and was stopped by the time-out before its table was written.
 
-At ff_cold the loop deck has no operating point, so the run stops before its first time point and the rows of this corner stay open (see the failure note on the loop deck's operating point at ff_cold). The DCO readings, the TDC transfer and the placement run complete at ff_cold.
+At tt the whole run was stopped in its loop run, so lock_typical has no figure from this bench yet. A short run of the whole deck at tt was made outside `signoff sim` with the bench's functions, from the preset code 487 and a lead of one TDC step (41.2 ps) instead of from a settling run. Every one of its 10 cycles after the first filtered sample holds one divided edge and lies in lock, the error falls from 39.3 ps to 14.2 ps in four cycles, and the code's correlation with the filter's response is −0.58 (the right sign). Its power over those cycles is 6.534 mW and the duty at the serializer root 49.98%.
 
-![Lock transient at tt](../img/lock_tt.png)
+At ff_cold the settling run was started outside `signoff sim` with the bench's functions, from the readings of a bench run at ff_cold that was stopped in its TDC transfer (the transfer of the earlier bench, 32.87 ps and 21.6 ps, was used, which the TDC deck gives unchanged at every corner it ran again). It had not finished when this guide was written. The short run at ff_cold, whose deck has had no operating point at this corner (see the failure note on the loop deck at ff_cold), was not run.
 
 ## Development loop
 
-`make loop-behavioural` runs a development deck with behavioural blocks (not a product bench, and not run in CI): a DCO as a phase integrator with the gain of the oscillator's design target, a divider on its phase and a TDC model in Verilog, around the same logic in d_cosim. With `--transistors divider,tdc,characterizer,dco` (any of them) you can swap blocks for their transistor netlists one at a time. It writes its per-cycle record to `build/dev/loop/behavioural/lock_cycles.csv`.
+`benches/dev/loop_behavioural.py` (`make loop-behavioural`) drove the earlier loop logic through the deck's first wrapper, with a behavioural TDC inside the logic model. It does not run with the product's logic, which takes the TDC word and chr_bit from transistor blocks. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC and characterizer.
