@@ -165,15 +165,15 @@ These runs use the product's logic and the schematic of every block. None of the
 | settle_cycles | | 8, settling run | |
 | error_rms_ps, error_locked_ps | | 32.6, −7.4, settling run | |
 | fine_code_locked | | 566.0, settling run | |
-| model_error_pct (row model_agreement, at most 20) | | not finished | not finished |
+| model_error_pct (row model_agreement, at most 20) | | 25.5, settling run against the model | not finished |
 | power_mw | 6.534, short run from the preset | short run not completed | not run |
 | duty_pct | 49.98, short run from the preset | short run not completed | not run |
 
-At ss_hot the settling run pulls the 294.8 ps start into the lock window of ±107.7 ps in 8 cycles. The fine code steps from 566 to 559 two cycles after the first filtered sample, as the filter's 1.5-cycle delay puts it, and comes back to 566 by cycle 16. The phase error undershoots to −54 ps at cycle 23 and then rises slowly through zero to about +20 ps at the end, so the run ends with 47 cycles in lock. The short run at ss_hot started from code 566 with a lead of 46.4 ps (the locked mean of −7.4 ps plus one TDC step) and was stopped by the time-out before its table was written.
+At ss_hot the settling run pulls the 294.8 ps start into the lock window of ±107.7 ps in 8 cycles. The fine code steps from 566 to 559 two cycles after the first filtered sample, as the filter's 1.5-cycle delay puts it, and comes back to 566 by cycle 16. The phase error undershoots to −54 ps at cycle 23 and then rises slowly through zero to about +20 ps at the end, so the run ends with 47 cycles in lock. The model, run from the same presets and the same 294.8 ps, settles faster: it crosses zero at cycle 10 instead of 13 and undershoots to −76 ps by cycle 16, so model_error_pct is 25.5% and the row model_agreement stays open (see the failure note on the model at ss_hot). The short run at ss_hot started from code 566 with a lead of 46.4 ps (the locked mean of −7.4 ps plus one TDC step) and was stopped by the time-out before its table was written.
 
 At tt the whole run was stopped in its loop run, so lock_typical has no figure from this bench yet. A short run of the whole deck at tt was made outside `signoff sim` with the bench's functions, from the preset code 487 and a lead of one TDC step (41.2 ps) instead of from a settling run. Every one of its 10 cycles after the first filtered sample holds one divided edge and lies in lock, the error falls from 39.3 ps to 14.2 ps in four cycles, and the code's correlation with the filter's response is −0.58 (the right sign). Its power over those cycles is 6.534 mW and the duty at the serializer root 49.98%.
 
-At ff_cold the settling run was started outside `signoff sim` with the bench's functions, from the readings of a bench run at ff_cold that was stopped in its TDC transfer (the transfer of the earlier bench, 32.87 ps and 21.6 ps, was used, which the TDC deck gives unchanged at every corner it ran again). It had not finished when this guide was written. The short run at ff_cold, whose deck has had no operating point at this corner (see the failure note on the loop deck at ff_cold), was not run.
+At ff_cold the settling run was started outside `signoff sim` with the bench's functions, from the readings of a bench run at ff_cold that was stopped in its TDC transfer (the transfer of the earlier bench, 32.87 ps and 21.6 ps, was used; at tt and ss_hot, where the transfer ran again, it gave the earlier figures unchanged). It had not finished when this guide was written. The short run at ff_cold, whose deck has had no operating point at this corner (see the failure note on the loop deck at ff_cold), was not run.
 
 ## Development loop
 
