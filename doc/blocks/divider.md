@@ -80,17 +80,29 @@ The measurement in the bench's control section has known-answer tests in `tests/
 
 ## Crossings
 
-The bench deck was also run once outside CI with ngspice on the kit's corner models at two crossings of the specification's ranges, on the schematic:
+The divider bench was run outside CI at crossings of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them, and each run is `signoff sim benches/crossings/crossings.toml divider --corner CORNER -j 1 --out build/crossings/divider_CORNER`, on the schematic. The TSPC cells were those of the first divider, without initial conditions or nodesets.
 
-| Figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
-|---|---|---|
-| fmax_ghz | 1.98 | 2.97 |
-| fmax8_ghz | 3.34 | ≥ 4.0 |
-| duty_min_pct | 43.0 | 42.9 |
-| duty_max_pct | 55.8 | 55.5 |
-| power_mw | 0.18 | 0.20 |
+| Crossing | Transistors | Supply | Temperature |
+|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C |
+| ff_hot | ff | 1.71 V | 125 °C |
+| sf | sf | 1.8 V | 25 °C |
+| fs | fs | 1.8 V | 25 °C |
 
-Slow devices when cold set the lowest fmax, below ss_hot. The dynamic nodes of the TSPC flops also hold at low input frequency. At 0.25 GHz the divider was correct for N = 8, 18 and 31 at ss_hot and at ff, 1.71 V, 125 °C.
+| Figure | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|
+| fmax_ghz, every ratio 14 to 18 (limit ≥ 1.3) | 1.98 | 2.97 | 2.69 | 2.73 |
+| fmax8_ghz, ratio 8 | 3.34 | ≥ 4.0 | ≥ 4.0 | ≥ 4.0 |
+| duty_min_pct at 1.0 GHz | 43.0 | 42.9 | 43.2 | 43.0 |
+| duty_max_pct at 1.0 GHz | 55.8 | 55.5 | 55.7 | 55.7 |
+| power_mw at 1.0 GHz, N = 16 | 0.18 | 0.20 | 0.21 | 0.21 |
+| commit | af61cfe | e4eab53 | 8beb2e0 | 77e26ec |
+| wall time, machine shared | 15 min | 12 min | 13 min | 16 min |
+
+Slow devices when cold set the lowest fmax, 1.98 GHz, below the 2.08 GHz of ss_hot, and still 52% above the row. The skewed corners stay close to tt (2.73 GHz), at 2.69 GHz for sf and 2.73 GHz for fs. An earlier check at 0.25 GHz found the divider correct for N = 8, 18 and 31 at ss_hot and at ff, 1.71 V, 125 °C, so the dynamic nodes of the TSPC flops also hold at low input frequency.
+
+The divider holds no kit resistors or capacitors, so the two crossings of passives against transistors (ss at 125 °C with low passives, ff at -40 °C with high ones) would repeat the ss_hot and ff_cold figures, as they did in the lines bench. They were not run.
+
 
 ## Not yet done
 
