@@ -80,7 +80,7 @@ The measurement in the bench's control section has known-answer tests in `tests/
 
 ## Crossings
 
-The divider bench was run outside CI at crossings of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them, and each run is `signoff sim benches/crossings/crossings.toml divider --corner CORNER -j 1 --out build/crossings/divider_CORNER`, on the schematic. The TSPC cells were those of the first divider, without initial conditions or nodesets.
+The divider bench was run outside CI at crossings of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them, and each run is `signoff sim benches/crossings/crossings.toml divider --corner CORNER -j 1 --out build/crossings/divider_CORNER`, on the schematic. The commit is the one checked out when the run started. The runs at ss_cold, ff_hot and sf used TSPC cells without initial conditions or nodesets. The run at fs used the cells as they are now, with the initial conditions and nodesets of Start-up and ratio changes, which were in the working tree before they were committed in 7a36ac3.
 
 | Crossing | Transistors | Supply | Temperature |
 |---|---|---|---|
