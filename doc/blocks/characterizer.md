@@ -138,3 +138,22 @@ Neither run clips, and C_int stays within one count step of vref in both. The ca
 ### 128 frames
 
 characterizer_128 repeats the ff_cold run with 128 frames a reading to show that the residue makes the 16-frame figures independent of the reading's length. ff_cold is the corner with the fewest counts in the 32 stages. It takes about 2.5 hours of one core (`make characterizer-128`). No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and two later runs were stopped after 56 and 46 minutes of CPU, so the 16-frame figures stand without this check.
+
+## Crossings
+
+The characterizer bench was run outside CI at crossings of passives against transistors. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them, and each run is `signoff sim benches/crossings/crossings.toml characterizer --corner CORNER -j 1 --out build/crossings/characterizer_CORNER`, on the schematic with 16 frames a reading.
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+
+| Crossing | reading_ps | direct_ps | reading_error_pct (row dsm_reading: at most 5) | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | tap0_fraction | clipped_readings | supply_ua | cpu_s | Commit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_rc_low | 1718.5 | 1737.1 | 1.07 | −0.26 | 0.9998 | 68.9 | 72.3 | 0.1331 | 0 | 181.8 | 2967 | e62f1c4 |
+
+The netlist of that run has the reset synchroniser with its asynchronous set. With low passives the count step I T_ref / C_int, taken from the run, is 72.3 mV against 40.3 mV at ss_hot (see Results), and C_int still stays within one step of vref. The reading is 1.1% short, close to the 1.3% of ss_hot, whose cause is traced under Error at ss_hot. This run was not traced.
+
+The run at ff_cold_rc_high (commit 77a8984 at its start) was still running after 63 minutes of wall time and 43 minutes of CPU time when these results were written, so it has no figures here.
+
+The bench was not run at ss_cold and ff_hot, nor at sf and fs, because one run took 49 minutes of a shared core and the time allowed did not cover them.
