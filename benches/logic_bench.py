@@ -19,7 +19,7 @@ STATUSES = ("pass", "fail", "error")
 
 # The fallback cases read 1024 frames, a test setting of FRAMES_LOG2; every other case runs the product's 8192
 SHORT_CASES = "replica_out_of_range|calibration_stuck"
-IMAGES = (("product", 13, rf"^(?!.*(?:{SHORT_CASES}))"), ("short_readings", 10, rf"(?:{SHORT_CASES})"))
+IMAGES = (("product", 13, rf"^(?!.*(?:{SHORT_CASES}))"), ("short_readings", 10, rf"^(?=.*(?:{SHORT_CASES}))"))
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14, 16, 18)] + [
@@ -127,7 +127,7 @@ def run_cases(folder, cases, only):
                      parameters={"FRAMES_LOG2": frames_log2}, always=True, log_file=folder / f"build_{name}.log")
         environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_ROOT": str(cases),
                        "LOGIC_BENCH_FRAMES_LOG2": str(frames_log2)}
-        selected = selection + (f"(?=.*(?:{only}))" if only else "")
+        selected = f"^(?=.*(?:{only}))" + selection[1:] if only else selection
         outcome = {}
 
         def simulate():
