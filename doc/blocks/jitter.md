@@ -121,9 +121,11 @@ On top of attempt 1, the reference side of both gate lines carries eight fingers
 
 On top of attempt 2, the mirror ratio goes to one to one (26 reference fingers, `xmp_fixed` at 130 bias units, `xmp_out` at 1:26), both bias-line filters get 29 pF (a pole near 12 kHz, which also quiets the resistor's own noise near the loop bandwidth), and the DAC's unit gate line `nbias` is filtered apart from its diode `xmn_bias` by 470 kΩ and 29 pF (a pole near 10 kHz with the units' own gates). The switches, `sum` and the output mirror, which carry the code, are left as fast as they were. The reference fingers' share fell to 8.9 ps for `xmn_ref` and 2.4 ps for `xmn_pref`, the DAC's bias diode and bias unit left the list, and the bias reference fell to 0.59 ps. What is left of the starving current is mostly the DAC's signal path: its units (2.3 ps for each of the seven segments that are on, 6.1 ps together) and the sum diode `xdac.xmp_sum` (3.5 ps). The total was 14.8 ps, with 13.1 ps from the DCO, 4.3 ps from the TDC, 4.4 ps from the code steps and 2.8 ps from the DAC's quantisation. The kick record ran at 996.5 MHz at code 479 with 577 kHz a code at the carry, and the code-step excursion stayed as small as before (mean −6.6 ps up, 2.2 ps down). The supply current at the deck's operating point was 5.09 mA, 3.26 mA (about 5.9 mW) more than attempt 1, so the IP would draw about 12.5 mW against the specification's 20 mW. The two filters in series have time constants of 13.5 µs and about 17 µs, so the starving current takes about 120 µs to settle at start-up, about 7500 reference cycles of bias wait, which also rules out the 15 µs cold start of the stretch row unless switches across the resistors short them during the wait. Run: `/work/runs/noise/a3-jitter`.
 
+The dco bench itself could not finish on the loaded machine before these notes were written, so its deck ran on attempt 3 and on the unchanged netlists with only the points below (runs `/work/runs/noise/a3-dco-points` and `base-dco-points`). Band 15 spans 776.6 to 1195.1 MHz against 784.4 to 1203.3 MHz unchanged, so the fine range (418.5 MHz against 418.9 MHz) holds and the band moves down by 1%. The higher gain at the carry is therefore a local step of the DAC, not a wider range. At code 487 the ring ran at 995.1 MHz against 999.4 MHz, with a 49.8% duty cycle in both, and the DCO's supply drew 11.53 mW against 5.65 mW, so the IP would draw about 12.5 mW against the specification's 20 mW. Band 31, the lowest, spans 524.4 to 823.2 MHz against 529.3 to 830.6 MHz, and the partial dco bench run on attempt 3 (`/work/runs/noise/a3-dco`, stopped) gave 2022.8 MHz at the top of band 0 against 2031.4 MHz, so the band edges keep their margin to 875 and 1125 MHz. The band overlaps were not measured. Attempts 1 and 2 got no dco bench run; attempt 1 leaves the operating point as it was (999.8 MHz at code 479 in its kick record), and attempt 2 ran at 998.8 MHz there.
+
 ### Where it stands
 
-Attempt 3 is the best, at 14.8 ps, 0.8 ps over the specification's 14 ps, so the jitter row still fails, and the stretch row's 11 ps is further off. It is the attempt to land, with bypass switches on the filter resistors for start-up and after the DCO bench and the transistor loop have been rerun on it, because it moves the frequency of a code and raises the gain a code by about 30%. Two further steps are likely to bring the row under 14 ps, though neither has been run: a reference at twice the stage devices' current would take `xmn_ref` from 8.9 ps to about 6.3 ps for about 6 mW more, and larger DAC units and a larger sum diode would cut the DAC's 7 ps.
+Attempt 3 is the best, at 14.8 ps, 0.8 ps over the specification's 14 ps, so the jitter row still fails, and the stretch row's 11 ps is further off. It is the attempt to land, with bypass switches on the filter resistors for start-up and after the DCO bench and the transistor loop have been rerun on it, because it moves the frequency of a code down by about 0.4% and raises the DAC's step at the carry into 480 by about 30%, and its band overlaps have not been measured. Two further steps are likely to bring the row under 14 ps, though neither has been run: a reference at twice the stage devices' current would take `xmn_ref` from 8.9 ps to about 6.3 ps for about 6 mW more, and larger DAC units and a larger sum diode would cut the DAC's 7 ps.
 
 ## Open points
 

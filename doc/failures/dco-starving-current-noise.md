@@ -18,4 +18,4 @@ Not made in the product netlists yet. A low-pass filter on the bias line where i
 | 2 | attempt 1, with the reference at 8 fingers (mirror 26 to 8) and the input current raised eightfold | 26.4 | `xmn_ref` 19.6 ps, `xdac.xmn_bias` 9.4 ps, DAC units 7.7 ps |
 | 3 | one-to-one mirror, 29 pF filters, the DAC's unit gate line filtered apart from its diode | 14.8 | `xmn_ref` 8.9 ps, DAC units 6.1 ps, `xdac.xmp_sum` 3.5 ps |
 
-Attempt 3 is the best, at 14.8 ps against the specification's 14 ps, and the one to land once the DCO bench and the transistor loop have been rerun on it, since it moves the frequency of a code (996.5 MHz at code 479 against 999.8 MHz) and raises the gain a code by about 30%. Its filters need about 120 µs to settle at start-up, so the logic's bias wait would have to grow to about 7500 reference cycles, or switches across the filter resistors would have to short them during the wait. It costs about 5.9 mW more, about 12.5 mW for the IP against 20 mW. The reference fingers and the DAC's units and sum diode set what is left.
+Attempt 3 is the best, at 14.8 ps against the specification's 14 ps, and the one to land once the DCO bench and the transistor loop have been rerun on it, since it moves the frequency of a code (995.1 MHz at code 487 against 999.4 MHz) and raises the DAC's step at the carry into 480 by about 30%. Its filters need about 120 µs to settle at start-up, so the logic's bias wait would have to grow to about 7500 reference cycles, or switches across the filter resistors would have to short them during the wait. The DCO's supply drew 11.53 mW at code 487 against 5.65 mW unchanged (a deck of the dco bench run on a few points), about 12.5 mW for the IP against 20 mW, and band 15 kept its fine range (776.6 to 1195.1 MHz against 784.4 to 1203.3 MHz). The reference fingers and the DAC's units and sum diode set what is left.
