@@ -1,0 +1,128 @@
+# Loop model
+
+The loop model in `model/` is a sampled model of the PLL with one step a reference cycle. It runs on parameters that the `model` bench measures on the schematic blocks at each corner and at both ends of the temperature range, so the band search, the ratios 14 to 18, the cold start and the temperature ramp all run on measured curves. The rows of the specification that the model judges are the tracking bandwidth, the phase margin in fallback, the fine-code headroom and the lock time from a cold start, and at tt it hands the loop to the jitter estimate.
+
+You run it at one corner with:
+
+    signoff sim signoff/hunker_tick.toml model --corner tt
+
+## Equations
+
+### Plant
+
+The DCO runs at f(b, c, T) for band b and fine code c. Bands with full curves follow a least-squares cubic through their seven measured codes, and every other band follows the parabola through its codes 0, 512 and 1023, which keeps the ring's bow. The fit matters for the local gain, because a single reading scatters by a few tenths of a percent (see Parameters), and an interpolation through the points would carry that into the slope as an error of up to 10%. Between the measured ends the frequency moves linearly with temperature:
+
+f(b, c, T) = (1 − w) f(b, c, −40 °C) + w f(b, c, 125 °C), with w = (T + 40) / 165
+
+The divider counts the DCO's cycles. Its phase φ runs from 0 to N, and a divided edge falls where φ passes a multiple of N. At each reference edge the lead of the divided edge over the reference edge is
+
+t_lead = φ' / f, with φ' = φ mod N taken in (−N/2, N/2]
+
+where f is the frequency of the half period before the edge. The TDC reads the count of ones
+
+n = clip(16 + round((t_lead − t_0) / Δ + s_d), 0, 32)
+
+where Δ is the TDC step, t_0 the zero-code skew and s_d the measured shift of dither code d in steps, all interpolated to the temperature. The range is ±16 steps, and n saturates at 0 and 32.
+
+### Logic
+
+The logic's arithmetic is mirrored in Python integers with the formats of the logic's guide (`model/filter.py`). The error is e = 4 (n − 16) − d in quarter steps, with the slip rule: a saturated word takes −64 when the synchronised count moved by 0 and +64 when it moved by 2 to 4. The count step that the rule sees is that between the falling edges k − 1.5 and k − 0.5. The filter is
+
+I[k] = clip(I[k−1] − S_i e[k], 0, 1024 − 2^−20), u[k] = I[k] − S_p e[k]
+
+with the scales S_p and S_i formed from the step ratio r, the ratio N, the inverse gain G and the gains K_p = 8847 and K_i = 524 (2^−16) exactly as the logic's three registered steps form them, truncations and saturation included. With shaping the fraction below the code LSB is carried to the next cycle, otherwise u is rounded. The dither is the logic's 15-bit LFSR.
+
+The word of reference edge k is captured on the falling edge k + 0.5 and its code is registered on the falling edge k + 1.5. The DCO therefore runs the first half of cycle k + 1 at u[k − 1] and the second half at u[k], and the phase advances over each half period at that half's frequency. For small errors this is the loop
+
+L(z) = α (K_p + K_i z / (z − 1)) (z^−1 + z^−2) / (2 (z − 1))
+
+where α is the loop gain over its nominal value, the product of the normalisation's error in r (reading against the true TDC step) and in G (gain reading against the local gain at the lock code).
+
+### Start-up
+
+The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target. The gain reader predicts the lock code from the band count with the nominal inverse gain (13653), counts 192 cycles at 205 codes either side and forms the inverse gain and the preset code in the logic's integer arithmetic. Each window waits five cycles after its change, and PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
+
+### Characterizer
+
+The characterizer model holds the charge on C_int in units of I T_ref. A frame that follows a 0 adds Δ/T_ref, one that follows a 1 removes 1 − Δ/T_ref, an omitted S0 pulse adds 1 − Δ/T_ref more, and every frame adds the pump offset c. The bit is 1 while the charge lies above vref. Δ is the replica's fixed delay at tap 0 and that plus 32 stages at tap 32, from the lines bench at the temperature. `Characterizer.step` follows the frame timing of the characterizer guide, one call a reference cycle. The model's reading is the logic's: two calibration readings (1 in 8 and 1 in 4 omitted), then tap 0 and tap 32, 8192 frames each, and r = (y32 − y0) / 32 rounded to 2^−20. The reading therefore carries the 8192-frame quantisation and the measured difference between the replica and the TDC line.
+
+## Parameters
+
+The `model` bench measures the blocks through the corner's header and netlist with the temperature set in its own decks after the header, and checks the temperature in each ngspice log. It writes `model_parameters.json` into its run folder. `python -m model.generate` runs the bench at the three corners side by side and copies the files to `tests/cases/model_<corner>.json`, whose first key says how they were made.
+
+| Key | Content | Measured by |
+|---|---|---|
+| bands | every band at codes 0, 512 and 1023 at −40 and 125 °C | one transient a temperature end that steps band and code through the oscillator fixture |
+| curves | codes 0, 171, 341, 512, 683, 853 and 1023 of the bands whose code 512 lies nearest 875, 1000 and 1125 MHz at either end | codes 171, 341, 683 and 853 in one transient a temperature end, the others from the band scan |
+| tdc | step, zero-code skew and the shifts of dither codes 1 to 3 in steps | `hunker_tick.tdc.measure_transfer` (8 skews) and `measure_dither` at each end |
+| replica | stage delay, fixed delay at tap 0, and the TDC line's stage | the lines bench at each end |
+| line_mismatch | replica stage over TDC line stage less 1, the larger of the two ends | lines bench |
+| characterizer.offset_counts | pump offset c in counts | typed in from the characterizer bench's results (16 frames), since that transient takes 16 to 20 minutes of one core |
+| cpu_s | CPU time of each measurement | the bench |
+
+The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scan and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. The bands are visited in Gray order at one code after another, so each band change switches one group of capacitors and the scan has only two code changes. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
+
+A transient of the oscillator fixture costs about 0.8 s of one core for each nanosecond here, so the two band scans take most of the bench's time.
+
+## Figures
+
+| Figure | How the model gets it |
+|---|---|
+| tracking_bw_low_mhz, tracking_bw_high_mhz | For N = 14, 16 and 18, the band search and gain reading at one end and the loop running at either end (four pairs), with the characterizer's reading at the running end. The loop runs with a sinusoidal reference phase of 4 TDC steps at 16 tones from 0.24 to 6 MHz, 1024 cycles each after 256 to settle, and the -3 dB point of the measured response is found by `model.bandwidth.fit_bandwidth`. The least and the greatest over the twelve cases |
+| provisional_bw_low_mhz, provisional_bw_high_mhz | The same with NORM_TYP (2621) in place of the reading, which is the window after a cold start until the first reading lands |
+| fallback_pm_deg | Phase margin of L(z) with NORM_TYP and α from the measured step and local gain, least over the twelve cases |
+| fine_headroom_pct | Band search and gain reading at −40 °C, lock, then a ramp to 125 °C and back over 16384 cycles each way with the band frozen, least distance of the fine code from 0 or 1023 over the ramp in % of 1023, least over N = 14, 16 and 18 |
+| lock_time_us | Cold start at the corner's temperature from reset to LOCKED, with NORM_TYP, longest over N = 14, 16 and 18 and four seeds |
+| loop_gain_low, loop_gain_high | α over the twelve tracking cases |
+| jitter_rms_ps (tt) | The jitter estimate (see the jitter guide), given the band, lock code, TDC step and L(z) at the corner's temperature |
+
+You can rerun the figures from a parameter file without the block measurements, for example `python -m model.figures tests/cases/model_tt.json --temperature 25`.
+
+`model.loop.phase_response` runs the model from given presets (band, preset code, step ratio, inverse gain) and a start phase error, and returns the phase error at each reference edge, positive when the divided edge is early. The loop bench compares it with the transistor loop from the same preset.
+
+## Results
+
+Model, with parameters from the schematic block benches of the `model` bench.
+
+Model figures from `python -m model.figures tests/cases/model_CORNER.json --temperature T` (T the corner's own temperature: 25 °C at tt, 125 °C at ss_hot, −40 °C at ff_cold), with parameters that the `model` bench measured on the schematic blocks at that corner (`python -m model.generate`). The jitter figure is the estimate of the same bench run at tt (see the jitter guide), from simulated sensitivities and device noise.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.39 | not finished | not finished |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.96 | not finished | not finished |
+| provisional_bw_low_mhz, NORM_TYP | 2.35 | not finished | not finished |
+| provisional_bw_high_mhz, NORM_TYP | 2.68 | not finished | not finished |
+| loop_gain_low, tracking | 0.915 | not finished | not finished |
+| loop_gain_high, tracking | 1.097 | not finished | not finished |
+| fallback_pm_deg (row: at least 40) | 51.5 | not finished | not finished |
+| fine_headroom_pct (row: at least 15) | 39.6 | not finished | not finished |
+| lock_time_us (stretch row: at most 15) | 16.74 | not finished | not finished |
+
+The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at every corner that ran, with the loop gain within ±10% of nominal. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at tt, N = 14 read at 125 °C and running at −40 °C gives 0.915, and read at −40 °C and running at 125 °C gives 1.097). The lock time misses the 15 µs stretch row: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
+
+The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, of which the two band scans took 1012 s, the curves 256 s and the TDC transfer, dither and lines runs 1277 s. These runs shared an overloaded machine (a load of 13 on 8 cores), which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
+
+The measured parameters, from the same runs:
+
+| Parameter | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| TDC step at −40 and 125 °C (ps) | 39.73, 43.64 | not finished | not finished |
+| zero-code skew at −40 and 125 °C (ps) | 17.1, 30.2 | not finished | not finished |
+| dither codes 1, 2, 3 at −40 °C (steps) | 0.24, 0.52, 0.76 | not finished | not finished |
+| replica stage at −40 and 125 °C (ps) | 39.88, 43.44 | not finished | not finished |
+| line_mismatch (%) | -0.09 | not finished | not finished |
+| bands with full curves | 11, 15, 19, 21 | not finished | not finished |
+| band 0 code 1023, band 31 code 0 at −40 °C (MHz) | 2058, 516 | not finished | not finished |
+| measurement CPU time (s) | 2544 | not finished | not finished |
+
+## Tests
+
+`tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py` and `tests/test_model_loop.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
+
+| Test | Known answer |
+|---|---|
+| bandwidth fit | a first-order loop with its -3 dB point at 2.228 MHz and the PLL at loop gains 0.775, 1 and 1.34 recovered within 2%; a doubled response, a swapped sign and a missing, short, unordered, non-finite or text response are refused |
+| phase margin | L = a / (z − 1), whose margin is 90° less half the crossing angle, within 0.05°; the PLL at 0.55, 1 and 1.8 |
+| filter | two filter steps with shaping and one without, worked by hand from the typical registers, saturation at both ends, decode, the slip rule and the LFSR sequence |
+| plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
+| parameters | a missing file, broken JSON and eight garbled entries are refused |
