@@ -66,9 +66,30 @@ The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 
 
 ## Results
 
-The model bench had not written the committed parameter files `tests/cases/model_<corner>.json` when this guide was written, so the bench has no result on them yet, and the logic_bench row has no figure. Until the files land, every case reports that it cannot run and the bench exits non-zero, as `signoff sim signoff/hunker_tick.toml logic` showed.
+When this guide was written, the model bench had written its parameter file at tt (`tests/cases/model_tt.json`, from `signoff sim signoff/hunker_tick.toml model --corner tt`, schematic block measurements) but not yet those of ss_hot and ff_cold. The 14 cases that use the tt parameters alone were run on it with `.venv/bin/python benches/logic_bench.py --only REGEX` at commit 53df8e7, in two runs, and every one passed. The reset test gave 0 unknown output bits. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
 
-The bench was run during its development on the current RTL with invented parameters, which stand for no corner and are not kept, and its tt cases on a development parameter set of the model bench at tt. Those runs show only that the harness works: all 26 cases passed on the clean RTL, and with the planted fault the cold starts, the window-phase case, the ratio writes and the relocks after a loss of lock failed (12 of the 24 cases that reported in one run; the three ratio cases, rerun after a fix that lets cases sharing a simulation run on after a failure, failed too). The reset test gave 0 unknown output bits. A whole run took 160 s to 190 s of CPU, about 3 minutes of one core, of which the three readings of 8192 frames take about 60 s each.
+| Case | Result | Figures | CPU (s) |
+|---|---|---|---|
+| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.6 |
+| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.4 |
+| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.5 |
+| band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 3.0 |
+| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 1.2 |
+| lock_loss_phase_jump | pass | lost after 4 cycles; locked in 17.76 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain +0.05% from the model | 0.7 |
+| lock_loss_frequency_step | pass | lost after 6 cycles; locked in 17.63 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain +0.21% from the model | 0.9 |
+| pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.6 |
+| pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.7 |
+| refused_writes | pass | 8 refused writes, a refused read and 3 legal writes at and inside the limits | 0.1 |
+| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 7.1 |
+| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 6.5 |
+| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 9.1 |
+| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 7.2 |
+
+The cold starts at ss_hot and ff_cold, normalisation_swap, integrator_start_vdd, the three ratio writes and integrator_start_0v need the parameter files of ss_hot and ff_cold and have not been run on measured parameters. Until those files land, these cases report that they cannot run, the bench exits non-zero, and the logic_bench row has no figure.
+
+During development the whole bench ran on invented parameters, which stand for no corner and are not kept, to show that the harness works. All 26 cases passed there on the clean RTL, and a whole run took 160 s to 190 s of CPU, about 3 minutes of one core, of which the three readings of 8192 frames take about 60 s each.
+
+With the planted fault, the tt subset of cold starts, window phase, losses of lock and pull-ins failed in 5 of its 8 cases on the tt parameters (band 21, 16 and 12 where the model predicts 20, 15 and 11). On the invented parameters the cold starts, the window-phase case, the ratio writes and the relocks failed as well.
 
 ## Tests
 
