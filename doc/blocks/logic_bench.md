@@ -66,7 +66,7 @@ The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 
 
 ## Results
 
-When this guide was written, the model bench had written its parameter file at tt (`tests/cases/model_tt.json`, from `signoff sim signoff/hunker_tick.toml model --corner tt`, schematic block measurements) but not yet those of ss_hot and ff_cold. The 14 cases that use the tt parameters alone were run on it with `.venv/bin/python benches/logic_bench.py --only REGEX` at commit 53df8e7, in two runs, and every one passed. The reset test gave 0 unknown output bits. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
+When this guide was written, the model bench had written its parameter file at tt (`tests/cases/model_tt.json`, from `signoff sim signoff/hunker_tick.toml model --corner tt`, schematic block measurements) but not yet those of ss_hot and ff_cold. The 14 cases that use the tt parameters alone were run on it with `.venv/bin/python benches/logic_bench.py --only REGEX`, in two runs on the RTL of commit 2575b29 and the parameter file of commit 5790253, and every one passed. The reset test gave 0 unknown output bits. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
 
 | Case | Result | Figures | CPU (s) |
 |---|---|---|---|
