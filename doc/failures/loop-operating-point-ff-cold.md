@@ -47,7 +47,8 @@ These runs used the loop deck as `loop_deck.build()` writes it at ff_cold (band 
 |---|---|---|
 | TSPC starts, ring start on h1 and n1, int_reset held, and a nodeset on the comparator's latch | converged by true gmin stepping after dynamic gmin stepping failed | 1356 s |
 | the committed deck at tt (band 15, preset code 487) | converged by dynamic gmin stepping | 208 s |
+| the committed deck at ss_hot (band 9, preset code 566) | converged by dynamic gmin stepping | 123 s |
 
-In both runs the ring output made its first transition within the 1 ns that followed.
+At ff_cold and tt the ring output made its first transition within the 1 ns that followed. At ss_hot a 5 ns run showed h1 charged past mid-supply 33 ps after the start, n1 rising at 0.27 ns, the ring output at 0.66 ns and the clock buffer's output at 1.05 ns, then a period of about 0.98 ns. The placement run starts the ring the same way, so the divided edges it gives still hold for the loop run.
 
 At the converged point the divider, the ring and the synchroniser stand in the states above. The comparator's latch does not: its nodeset did not hold it, and xo and yo both stand at 0.86 V, because C_int is reset to vref at the operating point and the two inputs of the comparator are equal. That latch is the one bistable node left without a defined start, and a consistent initial condition on it (xo at 0 V, yo at vdd) is the next step. It is not in the comparator itself, because in the characterizer bench both of its outputs are held low at the operating point, where C_int starts empty. The comparator's nodeset was therefore left out of the netlist, and the deck as committed differs from the run above only by that nodeset. A run of the committed deck at ff_cold was started and stopped unfinished for lack of time, so its own CPU time is not known yet.
