@@ -96,6 +96,6 @@ Each run is one nominal sample without mismatch, on the schematic: `signoff sim 
 | ss_hot_rc_low | 53.92 | 53.88 | 0.07 | 1710 | 3434 | 029f632 |
 | ff_cold_rc_high | 32.78 | 32.75 | 0.09 | 947 | 1995 | c1e3006 |
 
-The lines hold no kit resistors or capacitors, so the two passives crossings repeat the ss_hot and ff_cold figures exactly. The skewed corners move the step by less than 1.2% from tt, because every stage is an inverter that both device types load alike.
+The lines hold no kit resistors or capacitors, so the two passives crossings repeat the ss_hot and ff_cold figures exactly. The skewed corners move the step by less than 1.2% from tt.
 
 A mismatch run at ss_cold with four fixed-seed samples (`signoff sim benches/crossings/crossings.toml lines --corner ss_cold --samples 4 -j 1 --out build/crossings/lines_ss_cold`, commit 3dc8799) gave differences of 0.36%, 0.49%, 0.65% and 1.23% (samples 1 to 4), against the specification's 4%. The TDC step lay between 50.70 ps and 51.40 ps and the replica step between 50.77 ps and 51.51 ps. An earlier run at ss_cold that asked for the row's 24 samples was stopped after its first eight. It gave the same four figures for samples 1 to 4, and 0.25%, 0.79%, 1.39% and 0.44% for samples 5 to 8, so the worst of the eight is 1.39%. Its run folder was emptied by the runs that followed.
