@@ -82,9 +82,7 @@ You can rerun the figures from a parameter file without the block measurements, 
 
 ## Results
 
-Model, with parameters from the schematic block benches of the `model` bench.
-
-Model figures from `python -m model.figures tests/cases/model_CORNER.json --temperature T` (T the corner's own temperature: 25 °C at tt, 125 °C at ss_hot, −40 °C at ff_cold), with parameters that the `model` bench measured on the schematic blocks at that corner (`python -m model.generate`). The jitter figure is the estimate of the same bench run at tt (see the jitter guide), from simulated sensitivities and device noise.
+Model figures from `python -m model.figures tests/cases/model_tt.json --temperature 25`, with parameters that the `model` bench measured on the schematic blocks at tt (`python -m model.generate`). That bench run completed its measurement and wrote the parameters, and it then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. The runs at ss_hot and ff_cold, made at the same time on a machine with a load of 13 on 8 cores, ran past the same limit before their measurement had finished (ss_hot in its last dither run at 125 °C, ff_cold in its TDC transfer at 125 °C), so those corners have no parameters and no figures yet.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -98,7 +96,7 @@ Model figures from `python -m model.figures tests/cases/model_CORNER.json --temp
 | fine_headroom_pct (row: at least 15) | 39.6 | not finished | not finished |
 | lock_time_us (stretch row: at most 15) | 16.74 | not finished | not finished |
 
-The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at every corner that ran, with the loop gain within ±10% of nominal. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at tt, N = 14 read at 125 °C and running at −40 °C gives 0.915, and read at −40 °C and running at 125 °C gives 1.097). The lock time misses the 15 µs stretch row: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
+At tt the tracking bandwidth stays within 2.0 to 4.0 MHz in every case, with the loop gain within ±10% of nominal. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at tt, N = 14 read at 125 °C and running at −40 °C gives 0.915, and read at −40 °C and running at 125 °C gives 1.097). The lock time misses the 15 µs stretch row: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
 
 The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, of which the two band scans took 1012 s, the curves 256 s and the TDC transfer, dither and lines runs 1277 s. These runs shared an overloaded machine (a load of 13 on 8 cores), which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
 
