@@ -76,10 +76,11 @@ def summary(text, expected):
     missing = [name for name in expected if name not in seen]
     if missing:
         raise ResultError(f"cases that did not report: {', '.join(missing)}")
+    # Count a case that could not run as failed, so the row stays failed while the other figures are judged
     errors = [name for name in expected if seen[name]["status"] == "error"]
     if errors:
-        raise ResultError(f"cases that could not run: {', '.join(errors)}")
-    return sum(seen[name]["status"] == "fail" for name in expected)
+        log(f"cases that could not run, counted as failed: {', '.join(errors)}")
+    return sum(seen[name]["status"] in ("fail", "error") for name in expected)
 
 
 def read_netlist():

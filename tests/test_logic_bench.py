@@ -51,12 +51,13 @@ def test_summary_counts_failures():
     assert logic_bench.summary(records([("a", "pass"), ("b", "pass"), ("c", "pass")]), names) == 0
     assert logic_bench.summary(records([("a", "fail"), ("b", "pass"), ("c", "fail")]), names) == 2
     assert logic_bench.summary(records([("c", "fail"), ("a", "pass"), ("b", "pass")]), names) == 1
+    assert logic_bench.summary(records([("a", "pass"), ("b", "error"), ("c", "pass")]), names) == 1
+    assert logic_bench.summary(records([("a", "error"), ("b", "fail"), ("c", "pass")]), names) == 2
 
 
 @pytest.mark.parametrize("text", [
     "",
     records([("a", "pass"), ("b", "pass")]),
-    records([("a", "pass"), ("b", "error"), ("c", "pass")]),
     records([("a", "pass"), ("b", "pass"), ("c", "pass"), ("d", "pass")]),
     records([("a", "pass"), ("b", "pass"), ("c", "pass"), ("a", "fail")]),
     records([("a", "pass"), ("b", "passed"), ("c", "pass")]),

@@ -38,7 +38,7 @@ The script first runs the Icarus reset test of the logic (`hunker_tick/reset_tes
 | cases | cases run |
 | cpu_s | CPU time of the whole bench |
 
-A case that fails stays counted. A case that cannot run, because a parameter file is missing or the simulation stops, makes the script exit non-zero with no failures figure, and so does a missing reset test. The option `--only REGEX` runs the cocotb tests whose names match, and `--cases DIR` takes the parameter files from `DIR/tests/cases`, both for development only.
+A case that fails stays counted. A case that cannot run, because a parameter file is missing or its simulation stops, is counted as failed and named in the log. A case that does not report at all, a garbled result and a missing reset test make the script exit non-zero with no figure. The option `--only REGEX` runs the cocotb tests whose names match, and `--cases DIR` takes the parameter files from `DIR/tests/cases`, both for development only.
 
 ## Cases
 
@@ -85,7 +85,7 @@ When this guide was written, the model bench had written its parameter file at t
 | calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 9.1 |
 | calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 7.2 |
 
-The cold starts at ss_hot and ff_cold, normalisation_swap, integrator_start_vdd, the three ratio writes and integrator_start_0v need the parameter files of ss_hot and ff_cold and have not been run on measured parameters. Until those files land, these cases report that they cannot run, the bench exits non-zero, and the logic_bench row has no figure.
+The cold starts at ss_hot and ff_cold, normalisation_swap, integrator_start_vdd, the three ratio writes and integrator_start_0v need the parameter files of ss_hot and ff_cold and have not been run on measured parameters. Until those files land, these cases report that they cannot run and are counted as failed, so the logic_bench row fails while the reset test's figure is still judged.
 
 During development the whole bench ran on invented parameters, which stand for no corner and are not kept, to show that the harness works. All 26 cases passed there on the clean RTL, and a whole run took 160 s to 190 s of CPU, about 3 minutes of one core, of which the three readings of 8192 frames take about 60 s each.
 
