@@ -153,8 +153,8 @@ The characterizer bench was run outside CI at crossings of passives against tran
 | ss_hot_rc_low | 1718.5 | 1737.1 | 1.07 | −0.26 | 0.9998 | 68.9 | 72.3 | 0.1331 | 0 | 181.8 | 2967 | e62f1c4 |
 | ff_cold_rc_high | 1072.0 | 1058.8 | 1.24 | −2.41 | 1.0001 | 35.3 | 36.5 | 0.0547 | 0 | 146.4 | 4844 | 77a8984 |
 
-The netlist of that run has the reset synchroniser with its asynchronous set. With low passives the count step I T_ref / C_int, taken from the run, is 72.3 mV against 40.3 mV at ss_hot (see Results), and C_int still stays within one step of vref. The reading is 1.1% short, close to the 1.3% of ss_hot, whose cause is traced under Error at ss_hot. This run was not traced.
+The netlists of both runs have the reset synchroniser with its asynchronous set. At ss_hot_rc_low the count step I T_ref / C_int, taken from the run, is 72.3 mV against 40.3 mV at ss_hot (see Results), and C_int still stays within one step of vref. The reading is 1.1% short, close to the 1.3% of ss_hot, whose cause is traced under Error at ss_hot. This run was not traced.
 
 At ff_cold_rc_high the reading is 1.2% long, and the tap-0 reading, 0.0547, is the lowest seen so far (0.060 at ff_cold). Both runs hold the row with a margin of more than 3.7 points, and no reading clipped. This run took 80 minutes of wall time on the shared machine.
 
-The bench was not run at ss_cold and ff_hot, nor at sf and fs, because one run took 49 minutes of a shared core and the time allowed did not cover them.
+The bench was not run at ss_cold and ff_hot, nor at sf and fs, because the two runs took 49 and 80 minutes of a shared core and the time allowed did not cover more.
