@@ -113,6 +113,7 @@ The table above was run before the reset synchroniser had its asynchronous set. 
 | Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | supply_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1325.6 | 1333.0 | 0.55 | −1.24 | 1.0003 | 48.9 | 49.9 | 159.3 | 3124 |
+| ff_cold | 1053.5 | 1057.6 | 0.39 | −1.61 | 1.0000 | 63.5 | 64.1 | 179.9 | 4684 |
 
 The tap-0 reading (0.0889) and the calibration offset are those of the first run. The reading moved by 6.6 ps, which is a third of a millivolt in the end residues of the 16-frame readings. Two short runs of the bench with two frames a reading at tt, one with the earlier synchroniser and one with the present one, took the same CPU time (635 s and 648 s) and sampled C_int within 0.14 mV of each other in every frame, so the set changes nothing in a reading but its start.
 
@@ -126,7 +127,7 @@ At ss_hot the reading is 1.3% short. A waveform run of the first two readings at
 
 ### Pump mismatch
 
-A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames) as they were first written, with the charge source drawn 2% wider or 2% narrower through a subcircuit parameter. A width 2% wider gives 1.87% more current at the pump's bias. The decks now alter the multiplier instead, which gives exactly 2%, and their runs on the present netlist had not completed when this was written.
+A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames) as they were first written, with the charge source drawn 2% wider or 2% narrower through a subcircuit parameter. A width 2% wider gives 1.87% more current at the pump's bias. The decks now alter the multiplier instead, which gives exactly 2%. On the present netlist, characterizer_pump_plus read tap0_fraction 0.1082, cal_offset +0.67%, reading_error_pct 0.10 and no clipped reading (cpu_s 3861 on the loaded machine). characterizer_pump_minus had not completed when this was written.
 
 | Run | tap0_fraction | cal_offset (%) | reading_error_pct | clipped_readings | cpu_s |
 |---|---|---|---|---|---|
