@@ -108,7 +108,7 @@ Every figure below comes from a transient of the schematic (kit devices, kit cel
 | ss_hot | 1713.8 | 1736.2 | 1.29 | −1.01 | 0.9997 | 40.1 | 40.3 | 145.6 | 948 |
 | ff_cold | 1053.9 | 1057.2 | 0.31 | −1.60 | 1.0000 | 63.1 | 64.1 | 179.9 | 1174 |
 
-The table above was run before the reset synchroniser had its asynchronous set. The present netlist was run again at tt through the same command, with the results below. The run shared its machine with about a dozen other jobs, which is why its CPU time is three times that of the first one.
+The table above was run before the reset synchroniser had its asynchronous set. The present netlist was run again at tt and ff_cold through the same bench, with the results below. The runs shared their machine with about a dozen other jobs, which is why their CPU times are three to four times those of the first ones. At ff_cold the run outran the bench's 60-minute time-out once, and it was run again with a patience of 3.
 
 | Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | supply_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
