@@ -9,8 +9,8 @@ CONFIG := signoff/hunker_tick.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: help setup loop bench loop-behavioural lock-plot dco-plot dac-step dac-dnl \
-	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot test pytest signoff clean
+.PHONY: help setup loop bench lock-plot dco-plot dac-step dac-dnl \
+	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot crossings test pytest signoff clean
 
 # List the targets
 help:
@@ -26,7 +26,7 @@ help:
 	@echo 'make jitter                 random-jitter estimate alone at tt (estimate, about 20 minutes of one core)'
 	@echo 'make phase-noise-plot       phase-noise estimate by source from the last tt jitter run'
 	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
-	@echo 'make loop-behavioural       development loop on behavioural blocks'
+	@echo 'make crossings              block benches at the crossing corners, outside CI (hours of two cores)'
 
 # Python environment
 setup: $(VENV)/.installed
@@ -65,6 +65,11 @@ characterizer-mismatch: setup
 	signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
 
 # Model parameters from the model bench at every corner, three runs side by side
+# Block benches at the crossing corners, outside CI
+crossings: setup
+	signoff sim benches/crossings/crossings.toml lines dco divider --corner ss_cold,ff_hot,sf,fs,ss_hot_rc_low,ff_cold_rc_high --samples 0 -j 2 --out build/crossings/blocks
+	signoff sim benches/crossings/crossings.toml characterizer --corner ss_hot_rc_low,ff_cold_rc_high,ss_cold,ff_hot -j 2 --out build/crossings/characterizer
+
 jitter: setup
 	signoff sim benches/jitter/jitter_runs.toml jitter --corner tt
 
@@ -74,9 +79,7 @@ phase-noise-plot: setup
 model-parameters: setup
 	$(PYTHON) -m model.generate
 
-# Development loop with behavioural blocks
-loop-behavioural: setup
-	$(PYTHON) benches/dev/loop_behavioural.py
+
 
 # Everything CI runs
 test: pytest signoff

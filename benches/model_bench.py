@@ -52,7 +52,7 @@ def main():
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    generated_by = (f"signoff sim signoff/hunker_tick.toml model --corner {settings['name']} "
+    generated_by = (f"signoff sim benches/model_runs.toml model --corner {settings['name']} "
                     f"(benches/model_bench.py, collected by python -m model.generate)")
 
     # Measure the blocks at both temperature ends

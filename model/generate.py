@@ -7,7 +7,7 @@ from pathlib import Path
 from model import parameters
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/hunker_tick.toml"
+CONFIG = "benches/model_runs.toml"
 PARAMETER_FILE = "model_parameters.json"
 
 

@@ -177,4 +177,4 @@ At ff_cold the settling run was started outside `signoff sim` with the bench's f
 
 ## Development loop
 
-`benches/dev/loop_behavioural.py` (`make loop-behavioural`) drove the earlier loop logic through the deck's first wrapper, with a behavioural TDC inside the logic model. It does not run with the product's logic, which takes the TDC word and chr_bit from transistor blocks. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC and characterizer.
+The earlier development loop, which drove the first loop logic with a behavioural TDC inside the logic model, was removed with that logic. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC and characterizer.

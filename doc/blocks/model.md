@@ -4,7 +4,7 @@ The loop model in `model/` is a sampled model of the PLL with one step a referen
 
 You run it at one corner with:
 
-    signoff sim signoff/hunker_tick.toml model --corner tt
+    signoff sim benches/model_runs.toml model --corner tt
 
 ## Equations
 
