@@ -365,5 +365,7 @@ if f_cold > 0
     echo "drift_pct = $&drift_pct"
   end
 end
+* log the simulation time of the whole bench
+rusage time
 .endc
 .end

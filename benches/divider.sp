@@ -320,6 +320,8 @@ end
 if power gt 0
   echo "power_mw = $&power_mw"
 end
+* log the simulation time of the whole bench
+rusage time
 .endc
 
 .end

@@ -98,6 +98,8 @@ let stage_delay_mismatch_pct = abs(replica_step_ps - tdc_step_ps) / tdc_step_ps 
 let replica_tap0_ps = (tap0 - line_start) * 1e12
 let replica_tap32_ps = (tap32 - line_start) * 1e12
 print tdc_step_ps replica_step_ps stage_delay_mismatch_pct replica_tap0_ps replica_tap32_ps
+* log the simulation time of the whole bench
+rusage time
 .endc
 
 .end
