@@ -111,17 +111,17 @@ Three changes of the starving path were tried on copies of the netlists, one aft
 
 ### Attempt 1, a filter on the bias line
 
-The bias line gets a low-pass filter where it enters each block: 500 µm of `res_high_po_0p35` (about 470 kΩ) in series and 7.3 pF of `cap_mim_m3_1` to vdd, a pole near 47 kHz, once in `dco_core` ahead of `xmp_fixed` and once in `fine_dac` ahead of `xmp_bias`, `xmp_casb` and `xmp_nvh`. It carries no current, so the operating point is the same, and the kick record ran at 999.78 MHz with 445 kHz a code. The bias term fell from 68.2 ps to 3.51 ps, as the noise deck alone had shown, and the total to 48.7 ps, which leaves the footer diode `xmn_ref` (43.2 ps) in charge. The filter's time constant is 3.4 µs, so the gate line takes about 25 µs to settle within 0.1% after the bias reference starts. The logic's bias wait is 32 reference cycles by default and at most 504 (8 µs), so it would have to grow to about 1600 cycles, or a switch across each resistor would have to short it during the wait. Run: `/work/runs/noise/a1-jitter`.
+The bias line gets a low-pass filter where it enters each block: 500 µm of `res_high_po_0p35` (about 470 kΩ) in series and 7.3 pF of `cap_mim_m3_1` to vdd, a pole near 47 kHz, once in `dco_core` ahead of `xmp_fixed` and once in `fine_dac` ahead of `xmp_bias`, `xmp_casb` and `xmp_nvh`. It carries no current, so the operating point is the same, and the kick record ran at 999.78 MHz with 445 kHz a code. The bias term fell from 68.2 ps to 3.51 ps, as the noise deck alone had shown, and the total to 48.7 ps, which leaves the footer diode `xmn_ref` (43.2 ps) in charge. The filter's time constant is 3.4 µs, so the gate line takes about 25 µs to settle within 0.1% after the bias reference starts. The logic's bias wait is 32 reference cycles by default and at most 504 (8 µs), so it would have to grow to about 1600 cycles, or a switch across each resistor would have to short it during the wait. Run: the jitter estimate at tt (`make jitter`, with band 15, code 487 and the 41.2 ps TDC step passed in) on a copy of the project with `tests/cases/dco_noise_attempt_1.patch` applied.
 
 ### Attempt 2, a lower mirror ratio
 
-On top of attempt 1, the reference side of both gate lines carries eight fingers of the stage devices (`xmn_ref`, `xmn_pref` and `xmp_pref` at m = 8), so the footers and headers copy it 26 to 8, and the input current is raised eightfold to keep the starving current: `xmp_fixed` at 40 bias units and the DAC's output mirror `xmp_out` at 1:8. The fingers keep the stage devices' size, so the mirror ratio does not move with the length. The flicker of the reference fingers falls by eight in power against the current that they set, and `xmn_ref` fell from 43.2 ps to 19.6 ps. The DAC's share rose, since the ring's gain a code rose by a third (590 kHz at the carry into 480), and its bias diode `xdac.xmn_bias` (9.4 ps), its units (7.7 ps together), `xdac.xmp_bias` (4.4 ps) and the sum diode `xdac.xmp_sum` (4.4 ps) came next. The total was 26.4 ps. The supply current at the deck's operating point rose from 1.83 mA to 2.74 mA, about 1.6 mW more. The gate-line kicks of this attempt and the next were raised to 8 fC and 16 fC in the copy's estimate, because the stiffer lines left a 1 fC kick's shift below the fit's residual and the header line's sign came out wrong. Run: `/work/runs/noise/a2-jitter`.
+On top of attempt 1, the reference side of both gate lines carries eight fingers of the stage devices (`xmn_ref`, `xmn_pref` and `xmp_pref` at m = 8), so the footers and headers copy it 26 to 8, and the input current is raised eightfold to keep the starving current: `xmp_fixed` at 40 bias units and the DAC's output mirror `xmp_out` at 1:8. The fingers keep the stage devices' size, so the mirror ratio does not move with the length. The flicker of the reference fingers falls by eight in power against the current that they set, and `xmn_ref` fell from 43.2 ps to 19.6 ps. The DAC's share rose, since the ring's gain a code rose by a third (590 kHz at the carry into 480), and its bias diode `xdac.xmn_bias` (9.4 ps), its units (7.7 ps together), `xdac.xmp_bias` (4.4 ps) and the sum diode `xdac.xmp_sum` (4.4 ps) came next. The total was 26.4 ps. The supply current at the deck's operating point rose from 1.83 mA to 2.74 mA, about 1.6 mW more. The gate-line kicks of this attempt and the next were raised to 8 fC and 16 fC in the copy's estimate, because the stiffer lines left a 1 fC kick's shift below the fit's residual and the header line's sign came out wrong. Run: the jitter estimate at tt (`make jitter`, with band 15, code 487 and the 41.2 ps TDC step passed in) on a copy of the project with `tests/cases/dco_noise_attempt_2.patch` applied.
 
 ### Attempt 3, the DAC's gate line filtered apart
 
-On top of attempt 2, the mirror ratio goes to one to one (26 reference fingers, `xmp_fixed` at 130 bias units, `xmp_out` at 1:26), both bias-line filters get 29 pF (a pole near 12 kHz, which also quiets the resistor's own noise near the loop bandwidth), and the DAC's unit gate line `nbias` is filtered apart from its diode `xmn_bias` by 470 kΩ and 29 pF (a pole near 10 kHz with the units' own gates). The switches, `sum` and the output mirror, which carry the code, are left as fast as they were. The reference fingers' share fell to 8.9 ps for `xmn_ref` and 2.4 ps for `xmn_pref`, the DAC's bias diode and bias unit left the list, and the bias reference fell to 0.59 ps. What is left of the starving current is mostly the DAC's signal path: its units (2.3 ps for each of the seven segments that are on, 6.1 ps together) and the sum diode `xdac.xmp_sum` (3.5 ps). The total was 14.8 ps, with 13.1 ps from the DCO, 4.3 ps from the TDC, 4.4 ps from the code steps and 2.8 ps from the DAC's quantisation. The kick record ran at 996.5 MHz at code 479 with 577 kHz a code at the carry, and the code-step excursion stayed as small as before (mean −6.6 ps up, 2.2 ps down). The supply current at the deck's operating point was 5.09 mA, 3.26 mA (about 5.9 mW) more than attempt 1, so the IP would draw about 12.5 mW against the specification's 20 mW. The two filters in series have time constants of 13.5 µs and about 17 µs, so the starving current takes about 120 µs to settle at start-up, about 7500 reference cycles of bias wait, which also rules out the 15 µs cold start of the stretch row unless switches across the resistors short them during the wait. Run: `/work/runs/noise/a3-jitter`.
+On top of attempt 2, the mirror ratio goes to one to one (26 reference fingers, `xmp_fixed` at 130 bias units, `xmp_out` at 1:26), both bias-line filters get 29 pF (a pole near 12 kHz, which also quiets the resistor's own noise near the loop bandwidth), and the DAC's unit gate line `nbias` is filtered apart from its diode `xmn_bias` by 470 kΩ and 29 pF (a pole near 10 kHz with the units' own gates). The switches, `sum` and the output mirror, which carry the code, are left as fast as they were. The reference fingers' share fell to 8.9 ps for `xmn_ref` and 2.4 ps for `xmn_pref`, the DAC's bias diode and bias unit left the list, and the bias reference fell to 0.59 ps. What is left of the starving current is mostly the DAC's signal path: its units (2.3 ps for each of the seven segments that are on, 6.1 ps together) and the sum diode `xdac.xmp_sum` (3.5 ps). The total was 14.8 ps, with 13.1 ps from the DCO, 4.3 ps from the TDC, 4.4 ps from the code steps and 2.8 ps from the DAC's quantisation. The kick record ran at 996.5 MHz at code 479 with 577 kHz a code at the carry, and the code-step excursion stayed as small as before (mean −6.6 ps up, 2.2 ps down). The supply current at the deck's operating point was 5.09 mA, 3.26 mA (about 5.9 mW) more than attempt 1, so the IP would draw about 12.5 mW against the specification's 20 mW. The two filters in series have time constants of 13.5 µs and about 17 µs, so the starving current takes about 120 µs to settle at start-up, about 7500 reference cycles of bias wait, which also rules out the 15 µs cold start of the stretch row unless switches across the resistors short them during the wait. Run: the jitter estimate at tt (`make jitter`, with band 15, code 487 and the 41.2 ps TDC step passed in) on a copy of the project with `tests/cases/dco_noise_attempt_3.patch` applied.
 
-The dco bench itself could not finish on the loaded machine before these notes were written, so its deck ran on attempt 3 and on the unchanged netlists with only the points below (runs `/work/runs/noise/a3-dco-points` and `base-dco-points`). Band 15 spans 776.6 to 1195.1 MHz against 784.4 to 1203.3 MHz unchanged, so the fine range (418.5 MHz against 418.9 MHz) holds and the band moves down by 1%. The higher gain at the carry is therefore a local step of the DAC, not a wider range. At code 487 the ring ran at 995.1 MHz against 999.4 MHz, with a 49.8% duty cycle in both, and the DCO's supply drew 11.53 mW against 5.65 mW, so the IP would draw about 12.5 mW against the specification's 20 mW. Band 31, the lowest, spans 524.4 to 823.2 MHz against 529.3 to 830.6 MHz, and the partial dco bench run on attempt 3 (`/work/runs/noise/a3-dco`, stopped) gave 2022.8 MHz at the top of band 0 against 2031.4 MHz, so the band edges keep their margin to 875 and 1125 MHz. The band overlaps were not measured. Attempts 1 and 2 got no dco bench run; attempt 1 leaves the operating point as it was (999.8 MHz at code 479 in its kick record), and attempt 2 ran at 998.8 MHz there.
+The dco bench itself could not finish on the loaded machine before these notes were written, so its deck ran on attempt 3 and on the unchanged netlists with only the points below (the dco bench's deck cut to these points, on a copy with attempt 3's patch and on the unchanged netlists). Band 15 spans 776.6 to 1195.1 MHz against 784.4 to 1203.3 MHz unchanged, so the fine range (418.5 MHz against 418.9 MHz) holds and the band moves down by 1%. The higher gain at the carry is therefore a local step of the DAC, not a wider range. At code 487 the ring ran at 995.1 MHz against 999.4 MHz, with a 49.8% duty cycle in both, and the DCO's supply drew 11.53 mW against 5.65 mW, so the IP would draw about 12.5 mW against the specification's 20 mW. Band 31, the lowest, spans 524.4 to 823.2 MHz against 529.3 to 830.6 MHz, and a dco bench run on attempt 3 that was stopped unfinished gave 2022.8 MHz at the top of band 0 against 2031.4 MHz, so the band edges keep their margin to 875 and 1125 MHz. The band overlaps were not measured. Attempts 1 and 2 got no dco bench run; attempt 1 leaves the operating point as it was (999.8 MHz at code 479 in its kick record), and attempt 2 ran at 998.8 MHz there.
 
 ### Where it stands
 
