@@ -127,7 +127,7 @@ At ss_hot the reading is 1.3% short. A waveform run of the first two readings at
 
 ### Pump mismatch
 
-A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames) as they were first written, with the charge source drawn 2% wider or 2% narrower through a subcircuit parameter. A width 2% wider gives 1.87% more current at the pump's bias. The decks now alter the multiplier instead, which gives exactly 2%. On the present netlist, characterizer_pump_plus read tap0_fraction 0.1082, cal_offset +0.67%, reading_error_pct 0.10 and no clipped reading (cpu_s 3861 on the loaded machine). characterizer_pump_minus read tap0_fraction 0.0689, cal_offset −3.07%, reading_error_pct 0.01 and no clipped reading (cpu_s 2752, `make characterizer-mismatch` run at tt, schematic). Both runs therefore reproduce the earlier figures: no reading clips, and the errors stay at a few hundredths of a percent to 0.1%.
+A 2% mismatch between the charge and discharge currents must not push a zero-stage reading out of the loop's range. The two runs below use characterizer_pump_plus and characterizer_pump_minus at tt (schematic, 16 frames) as they were first written, with the charge source drawn 2% wider or 2% narrower through a subcircuit parameter. A width 2% wider gives 1.87% more current at the pump's bias. The decks now alter the multiplier instead, which gives exactly 2%. On the present netlist, characterizer_pump_plus read tap0_fraction 0.1082, cal_offset +0.67%, reading_error_pct 0.10 and no clipped reading (cpu_s 3861 on the loaded machine). characterizer_pump_minus read tap0_fraction 0.0689, cal_offset −3.07%, reading_error_pct 0.01 and no clipped reading (cpu_s 2752, the characterizer_pump_minus deck at tt through `signoff sim`, schematic). Both runs therefore reproduce the earlier figures: no reading clips, and the errors stay at a few hundredths of a percent to 0.1%.
 
 | Run | tap0_fraction | cal_offset (%) | reading_error_pct | clipped_readings | cpu_s |
 |---|---|---|---|---|---|
