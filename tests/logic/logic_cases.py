@@ -306,7 +306,18 @@ class CodeSteps:
 # First reading in lock, then ratio writes that keep the tracked step ratio (S3, R15), with C_int starting at vdd (R6)
 @cocotb.test()
 async def reading_and_ratio_writes(dut):
-    bench = Bench(dut, "ss_hot")
+    names = ("normalisation_swap", "integrator_start_vdd", "ratio_16_to_18", "ratio_16_to_14", "ratio_14_to_18")
+    deferred = []
+
+    # Report every case of this simulation as unable to run when its bench cannot be built
+    try:
+        bench = Bench(dut, "ss_hot")
+    except Exception as error:
+        async def unavailable(case, error=error):
+            raise error
+        for name in names:
+            await run_case(name, dut._log, unavailable, deferred)
+        raise_deferred(deferred)
     context = {}
 
     async def swap(case):
@@ -366,7 +377,6 @@ async def reading_and_ratio_writes(dut):
         if case.check(locked is not None, f"LOCKED at N = {start} before the write"):
             await write(case, ratio)
 
-    deferred = []
     await run_case("normalisation_swap", dut._log, swap, deferred)
     await run_case("integrator_start_vdd", dut._log, start_at_vdd, deferred)
     await run_case("ratio_16_to_18", dut._log, lambda case: write(case, 18), deferred)
