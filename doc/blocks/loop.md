@@ -175,6 +175,10 @@ At tt the whole run was stopped in its loop run, so lock_typical has no figure f
 
 At ff_cold the settling run was started outside `signoff sim` with the bench's functions, from the readings of a bench run at ff_cold that was stopped in its TDC transfer (the transfer of the earlier bench, 32.87 ps and 21.6 ps, was used; at tt and ss_hot, where the transfer ran again, it gave the earlier figures unchanged). It had not finished when this guide was written. The short run at ff_cold, whose deck has had no operating point at this corner (see the failure note on the loop deck at ff_cold), was not run.
 
+### The whole CI run
+
+The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the bench at every corner with the product's logic. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench then stopped at the short run's sign check with a correlation of +0.33, where a correction of the right sign gives a negative figure (see the failure note on the short run's correction at ss_hot), so it printed no figure at ss_hot. At tt the whole run and at ff_cold the settling run had not ended after about 50 minutes of CPU each when this guide was written.
+
 ## Development loop
 
 The earlier development loop, which drove the first loop logic with a behavioural TDC inside the logic model, was removed with that logic. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC and characterizer.
