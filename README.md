@@ -29,7 +29,7 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | line_match, replica against TDC line, worst of 24 mismatch samples (≤ 4%) | 1.02 | | | lines bench, schematic, CI run |
 | dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 0.55 | 1.28 | 0.39 | characterizer bench, schematic, 16 frames a reading with the end residue, CI run |
 | divider_margin, highest input frequency at every ratio 14 to 18 (≥ 1.3 GHz) | 2.73 | 2.08 | 3.48 | divider bench, schematic, CI run |
-| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | no figure yet: the whole run had not ended when this was written (the earlier logic held 34) | no figure: the short run failed its sign check | no figure: the run had not ended when this was written | loop bench, schematic, CI run (tt the whole transistor run, the others the two-run form) |
+| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 44 (whole transistor run, 296.6 ps at the first filtered sample) | no figure: the short run failed its sign check | no figure: the run had not ended when this was written | loop bench, schematic, CI run (tt the whole transistor run, the others the two-run form) |
 | power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.53 (short run from the preset, outside CI; the earlier logic's whole run gave 6.62) | | | loop bench, whole transistor run at tt, CI run |
 | clock_duty, duty at the serializer clock root (45% to 55%) | 49.98 (short run from the preset, outside CI) | no figure | no figure | loop bench, CI run, as above |
 | model_agreement, model against transistors on the phase step (≤ 20%) | no figure yet | 25.5 (settling run judged from its table, outside CI) | no figure | loop bench |
@@ -46,7 +46,7 @@ The dco bench at ff_cold ran past its 60-minute time-out in the CI run above, af
 
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 53 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 56 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC, characterizer and logic, and a short run of 11 cycles on transistors alone started in lock. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables.
 
-![Lock transient at tt, loop bench, schematic (earlier logic, 46 cycles)](doc/img/lock_tt.png)
+![Lock transient at tt, loop bench, schematic, whole transistor run of the CI run](doc/img/lock_tt.png)
 
 ![Phase noise by source at tt, estimate from the schematic](doc/img/phase_noise_tt.png)
 
@@ -74,7 +74,7 @@ CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at e
 | divider | 402 / 613 / 549 | about 4 a corner |
 | lines, 24 mismatch samples at tt | 3121 in all | about 17 |
 | characterizer, 16 frames a reading | 3078 / 3087 / 3781 | 16 to 20 a corner |
-| loop, whole run at tt | over 2900 (its loop run alone had taken 48 minutes of CPU when this was written) | about 35 to 40 (the earlier 46-cycle run took 31 to 34) |
+| loop, whole run at tt | loop run 3877 (73.1 s a reference cycle), with the readings and the model comparison beside it | about 35 to 40 (the earlier 46-cycle run took 31 to 34) |
 | loop, two-run form at ss_hot and ff_cold | ss_hot: settling run 933, short run 904; ff_cold: settling run over 2250 (not ended when this was written) | about 15 a corner |
 | logic | 55 | about 1 |
 | model bench (outside CI) | | about 42 at tt on a loaded machine; over 75 at ss_hot and ff_cold |

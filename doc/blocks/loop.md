@@ -177,7 +177,7 @@ At ff_cold the settling run was started outside `signoff sim` with the bench's f
 
 ### The whole CI run
 
-The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the bench at every corner with the product's logic. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench then stopped at the short run's sign check with a correlation of +0.33, where a correction of the right sign gives a negative figure (see the failure note on the short run's correction at ss_hot), so it printed no figure at ss_hot. At tt the whole run and at ff_cold the settling run had not ended after about 50 minutes of CPU each when this guide was written.
+The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the bench at every corner with the product's logic. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench then stopped at the short run's sign check with a correlation of +0.33, where a correction of the right sign gives a negative figure (see the failure note on the short run's correction at ss_hot), so it printed no figure at ss_hot. At tt the whole transistor run took 3877 s of CPU (73.1 s a reference cycle) and ended with 44 cycles in lock, from 296.6 ps at the first filtered sample, which meets lock_typical; the plot `doc/img/lock_tt.png` comes from this run. At ff_cold the settling run had not ended after about 50 minutes of CPU when this guide was written.
 
 ## Development loop
 
