@@ -28,17 +28,24 @@ LIMITS = ROOT / "signoff/hunker_tick.limits.toml"
 # Corners whose whole run on transistors fits the bench's time; every other corner takes the two-run form
 WHOLE_RUN_CORNERS = ("tt",)
 
-# Preset cycles, up to 20 cycles to settle from the start error, and 32 in lock. The filter's 1.5-cycle
-# delay lets the response to 300 ps undershoot to about two TDC steps, which the integral path takes
-# some 15 cycles to bring back
+# Preset cycles, up to 12 cycles to settle from the start error, and 32 in lock. The whole run at tt
+# settled in 8 cycles, and the settling run at ss_hot in 8, so 12 leaves a few cycles in hand
 LOCK_ROW = 32
-CYCLES = loop_deck.PRESET_CYCLES + 20 + LOCK_ROW
+SETTLE_ALLOWANCE = 12
+CYCLES = loop_deck.PRESET_CYCLES + SETTLE_ALLOWANCE + LOCK_ROW
 # The settling run is cheaper, so it keeps 3 more cycles in hand
 SETTLING_CYCLES = CYCLES + 3
 SETTLING_STEP = 100e-12
-# The short run: preset cycles, then 10 cycles in lock after a phase step of one TDC step
+# Blocks on transistors in the settling run. The characterizer is left out, because its first reading
+# ends thousands of reference cycles after the start, and it made the run at ff_cold take 12 Newton
+# iterations a time point
+SETTLING_BLOCKS = ("tdc",)
+# The short run: preset cycles, then 10 cycles after a phase step of 1.75 TDC steps from the settled
+# phase. A step of one TDC step moves the code by about one code at the proportional gain, within the
+# TDC's quantisation and dither, so the step is as large as the lock window of 2 steps allows with a
+# quarter step to spare
 SHORT_CYCLES = loop_deck.PRESET_CYCLES + 10
-SHORT_STEP_STEPS = 1
+SHORT_STEP_STEPS = 1.75
 TRANSFER_POINTS = 12
 
 # Cycles from the first filtered sample over which the model's response is compared
@@ -325,6 +332,21 @@ def correction(errors, codes, preset_code, start, lag, proportional=PROPORTIONAL
     return float(np.sum(response * moves) / scale)
 
 
+def short_lead(settled_error, step, steps=SHORT_STEP_STEPS, window=LOCK_STEPS):
+    """Start error of the short run: a phase step of `steps` TDC steps from the settled phase.
+
+    The step points towards zero from the settled mean error, so the start stays inside the lock window
+    of `window` steps. A start outside it is refused.
+    """
+    if step <= 0 or steps <= 0:
+        raise lock.MeasurementError("the short run's phase step needs a positive TDC step")
+    lead = settled_error - steps * step if settled_error > 0 else settled_error + steps * step
+    if abs(lead) > window * step:
+        raise lock.MeasurementError(f"a start of {lead * 1e12:.1f} ps lies outside the lock window of "
+                                    f"+-{window * step * 1e12:.1f} ps")
+    return lead
+
+
 def model_response(readings, tdc_values, setup, temperature, start_error, cycles):
     """Per-cycle phase error of the loop model from the run's presets and start error.
 
@@ -363,7 +385,7 @@ def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, r
     # Settle from the preset with the DCO through this corner's readings of the band in use. The deck
     # starts without an operating point, which it does not reach without the ring and divider (see the
     # failure note on the settling deck's operating point); its placement run starts the same way
-    settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": ("tdc", "characterizer"),
+    settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": SETTLING_BLOCKS,
                                       "dco_curve": bench.curve(setup.band), "max_step": SETTLING_STEP,
                                       "ic": {"phase": loop_deck.RATIO / 4}, "uic": True,
                                       "title": "hunker_tick settling run, behavioural DCO and divider"})
@@ -379,11 +401,11 @@ def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, r
         raise lock.MeasurementError(f"the settling run ends with {figures['locked_cycles']} cycles in lock, "
                                     "so it gives no lock state to start the short run from")
 
-    # Start the short run from the settled code and phase, one TDC step off
+    # Start the short run from the settled code, with a phase step from the settled phase
     short = loop_deck.LoopSetup(**{**setup.__dict__, "preset_code": int(round(figures["fine_code_locked"])),
                                    "image": "short_cosim.vvp"})
     cosim.compile_logic(workdir / short.image, loop_deck.logic_parameters(short), rtl=rtl)
-    lead = figures["error_locked_ps"] * 1e-12 + SHORT_STEP_STEPS * step
+    lead = short_lead(figures["error_locked_ps"] * 1e-12, step)
     period, cpu["short placement"] = place(short, workdir, "short_placement", skew, lead)
     short.stop = short.reference_delay + short_cycles * loop_deck.PERIOD
     short.table = "short.txt"
@@ -455,7 +477,7 @@ def main():
         reference_delay=FIRST_DELAY, stop=FIRST_DELAY, prologue=bench.prologue)
     texts = [bench.netlist]
     kit = loop_deck.kit_cell_names(setup, texts)
-    kit += loop_deck.kit_cell_names(loop_deck.LoopSetup(**{**setup.__dict__, "transistors": ("tdc", "characterizer")}), texts)
+    kit += loop_deck.kit_cell_names(loop_deck.LoopSetup(**{**setup.__dict__, "transistors": SETTLING_BLOCKS}), texts)
     setup.prologue += ngspice.kit_cells([name for name in dict.fromkeys(kit) if name not in bench.defined])
     cosim.compile_logic(workdir / setup.image, loop_deck.logic_parameters(setup), rtl=args.rtl)
 

@@ -33,6 +33,7 @@ OPTIONS = "method=trap klu reltol=2e-3"
 # Gate loads that the placement run puts in place of the TDC and the characterizer: the TDC's
 # input inverters and the clock pins of the characterizer's five kit flops, about 1.8 fF each
 REFERENCE_PINS = "11f"
+CHARACTERIZER_CLOCK_PINS = "9f"
 TDC_DIV_PIN = "1.8f"
 
 
@@ -128,8 +129,8 @@ def reference_section(setup):
 
 def logic_section(setup):
     """The product's logic in d_cosim: analog edges in at vdd/2, its outputs through kit buffers."""
-    if not {"tdc", "characterizer"} <= set(setup.transistors):
-        raise MissingBlock("the product's logic takes the TDC word and chr_bit, so both blocks run on transistors")
+    if "tdc" not in setup.transistors:
+        raise MissingBlock("the product's logic takes the TDC word, so the TDC runs on transistors")
     outputs_d = " ".join(f"{node}_d" for name, width, _ in DRIVEN for node in driven_nodes(name, width))
     outputs_l = " ".join(f"{node}_l" for name, width, _ in DRIVEN for node in driven_nodes(name, width))
     word = bus("tdc_word", WORD_BITS)
@@ -232,8 +233,15 @@ def tdc_section(setup):
 
 
 def characterizer_section(setup):
+    # Hold the comparator bit low without the characterizer, whose first reading ends thousands of
+    # reference cycles after the start and so cannot act on the loop within a run
     if "characterizer" not in setup.transistors:
-        return []
+        return [
+            "* characterizer left out, its comparator bit held low by a kit tie cell",
+            "xchr_tie vss vss vdd vdd chr_high chr_bit sky130_fd_sc_hd__conb_1",
+            f"cload_chr_ref ref vss {CHARACTERIZER_CLOCK_PINS} $ clock pins of the characterizer's five kit flops",
+            "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1",
+        ]
     return [
         "* characterizer under the logic's controller",
         "xcharacterizer vdd vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer",

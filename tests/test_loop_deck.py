@@ -87,6 +87,25 @@ def test_settling_deck_runs_the_dco_through_its_readings():
         loop_deck.build(setup(transistors=("dco", "divider")))
 
 
+def test_settling_deck_holds_the_comparator_bit_by_a_tie_without_the_characterizer():
+    print("building the settling deck of the bench, the TDC alone on transistors")
+    curve = ((205, 880.1e6), (487, 999.9e6), (819, 1125.3e6))
+    run = setup(transistors=loop_bench.SETTLING_BLOCKS, dco_curve=curve, ic={"phase": 4}, uic=True)
+    deck = loop_deck.build(run)
+    for absent in ("xcharacterizer", "characterizer.spice", "replica_line.spice", "xbias", "xcore", "xdivider"):
+        assert absent not in deck
+    assert "xchr_tie vss vss vdd vdd chr_high chr_bit sky130_fd_sc_hd__conb_1" in deck
+    assert "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1" in deck
+    assert "cload_chr_ref ref vss 9f" in deck and "xtdc" in deck
+    logic = next(line for line in deck.splitlines() if line.startswith("ainto"))
+    assert "chr_bit_logic" in logic
+    names = loop_deck.kit_cell_names(run)
+    assert "sky130_fd_sc_hd__conb_1" in names
+    # the whole deck keeps the characterizer and no tie
+    whole = loop_deck.build(setup())
+    assert "xchr_tie" not in whole and "cload_chr_ref" not in whole and "xcharacterizer" in whole
+
+
 def test_kit_cells_are_found_in_the_deck_and_blocks():
     print("listing the kit cells of the deck")
     names = loop_deck.kit_cell_names(setup(), ["xa a b sky130_fd_sc_hd__nand2_1"])
@@ -379,6 +398,27 @@ def test_correction_refuses_missing_cycles_and_a_still_code():
         loop_bench.correction(np.full(12, 20e-12), np.full(12, 500), 500, 2, 2)
 
 
+def test_short_lead_steps_towards_zero_inside_the_lock_window():
+    print("short-run starts from settled phases either side of zero")
+    step = 40e-12
+    assert loop_bench.short_lead(-7e-12, step) == pytest.approx(63e-12)
+    assert loop_bench.short_lead(20e-12, step) == pytest.approx(-50e-12)
+    assert loop_bench.short_lead(0.0, step) == pytest.approx(70e-12)
+    assert loop_bench.short_lead(-7e-12, step, steps=1) == pytest.approx(33e-12)
+    # a step that leaves the window of 2 steps, and a missing step, are refused
+    with pytest.raises(loop_bench.lock.MeasurementError, match="outside the lock window"):
+        loop_bench.short_lead(-7e-12, step, steps=4)
+    with pytest.raises(loop_bench.lock.MeasurementError, match="positive TDC step"):
+        loop_bench.short_lead(-7e-12, 0.0)
+
+
+def test_runs_keep_cycles_in_hand_over_the_lock_row():
+    print("cycles of the whole run and the settling run")
+    assert loop_bench.CYCLES == loop_deck.PRESET_CYCLES + 12 + 32 == 45
+    assert loop_bench.SETTLING_CYCLES == 48
+    assert loop_bench.SHORT_CYCLES - loop_deck.PRESET_CYCLES - loop_deck.CODE_LAG >= 8
+
+
 def test_curve_takes_the_readings_of_the_band_in_rising_code():
     print("the behavioural DCO's points from the bench's readings")
     bench = CurveBench(bowed)
@@ -430,7 +470,7 @@ def test_short_run_starts_the_logic_at_the_settled_code(monkeypatch, tmp_path):
     figures, _, cpu = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11,
                                           tmp_path)
     assert compiled == [("short_cosim.vvp", 570)]
-    assert placed == [("settling_placement", 566, True, 300.0), ("short_placement", 570, False, 45.0)]
+    assert placed == [("settling_placement", 566, True, 300.0), ("short_placement", 570, False, -65.0)]
     assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 570
     assert figures["power_mw"] == 6.0 and figures["short_correction"] < 0
     assert set(cpu) == {"settling placement", "settling run", "short placement", "short run"}
