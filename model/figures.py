@@ -12,8 +12,9 @@ RATIOS = (14, 16, 18)
 SETTLE_CYCLES = 256
 RECORD_CYCLES = 1024
 
-# Tones of the response, in cycles a record (61 kHz apart), densest around the -3 dB point
-TONES = (4, 16, 25, 29, 33, 37, 41, 45, 49, 53, 57, 61, 66, 74, 82, 98)
+# Tones of the response, in cycles a record (61 kHz apart), densest around the -3 dB point. The first
+# lies well below the filter's zero, since the closed loop already peaks by up to 10% at 244 kHz
+TONES = (1, 4, 16, 25, 29, 33, 37, 41, 45, 49, 53, 57, 61, 66, 74, 82, 98)
 MODULATION_STEPS = 4
 RAMP_CYCLES = 16384
 RAMP_UPDATE = 16
