@@ -66,30 +66,42 @@ The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 
 
 ## Results
 
-When this guide was written, the model bench had written its parameter file at tt (`tests/cases/model_tt.json`, from `signoff sim signoff/hunker_tick.toml model --corner tt`, schematic block measurements) but not yet those of ss_hot and ff_cold. The 14 cases that use the tt parameters alone were run on it with `.venv/bin/python benches/logic_bench.py --only REGEX`, in two runs on the RTL of commit 2575b29 and the parameter file of commit 5790253, and every one passed. The reset test gave 0 unknown output bits. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
+The model bench wrote the parameter files of all three corners (`tests/cases/model_tt.json`, `model_ss_hot.json` and `model_ff_cold.json`, from `signoff sim benches/model_runs.toml model --corner X`, schematic block measurements, collected by `python -m model.generate`). The whole bench was then run once with `signoff sim signoff/hunker_tick.toml logic` on the RTL and parameter files of the commit that added the last two files. All 26 cases passed (`logic.failures` 0), the reset test gave 0 unknown output bits, and the run took 165 s of CPU. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
 
 | Case | Result | Figures | CPU (s) |
 |---|---|---|---|
-| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.6 |
-| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.4 |
-| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.5 |
-| band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 3.0 |
-| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 1.2 |
+| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.4 |
+| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.6 |
+| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.7 |
+| cold_start_ss_hot_n14 | pass | locked in 18.11 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain -0.01% from the model | 0.6 |
+| cold_start_ss_hot_n16 | pass | locked in 16.80 µs, band 9 (model 9), preset 581 (+0.51% of f), inverse gain +0.04% from the model | 0.6 |
+| cold_start_ss_hot_n18 | pass | locked in 16.88 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain +0.07% from the model | 0.5 |
+| cold_start_ff_cold_n14 | pass | locked in 15.79 µs, band 31 (model 31), preset 463 (+0.35% of f), inverse gain +0.04% from the model | 0.6 |
+| cold_start_ff_cold_n16 | pass | locked in 16.75 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain +0.04% from the model | 0.6 |
+| cold_start_ff_cold_n18 | pass | locked in 17.41 µs, band 20 (model 20), preset 515 (+0.32% of f), inverse gain -0.02% from the model | 0.7 |
+| band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 3.6 |
+| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 1.7 |
+| normalisation_swap | pass | readings of 8192 frames, as the product; step ratio 2621 before the reading, 3532 after it; largest code step in lock 0.73 of its bound, 0.73 around the swap | 54.1 |
+| integrator_start_vdd | pass | step ratio 3532 against the replica's 3530.9 (+0.03%) | 0.0 |
+| ratio_16_to_18 | pass | locked in 16.43 µs, band 5 (model 5), preset 468 (+0.46% of f), inverse gain +0.04% from the model | 0.3 |
+| ratio_16_to_14 | pass | locked in 16.21 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain +0.09% from the model | 0.5 |
+| ratio_14_to_18 | pass | locked in 16.30 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain -0.21% from the model | 0.3 |
+| integrator_start_0v | pass | readings of 8192 frames, as the product; step ratio 2148 against the replica's 2146.4 (+0.07%) | 54.3 |
 | lock_loss_phase_jump | pass | lost after 4 cycles; locked in 17.76 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain +0.05% from the model | 0.7 |
-| lock_loss_frequency_step | pass | lost after 6 cycles; locked in 17.63 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain +0.21% from the model | 0.9 |
-| pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.6 |
-| pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.7 |
-| refused_writes | pass | 8 refused writes, a refused read and 3 legal writes at and inside the limits | 0.1 |
-| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 7.1 |
-| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 6.5 |
-| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 9.1 |
-| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 7.2 |
+| lock_loss_frequency_step | pass | lost after 6 cycles; locked in 17.63 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain +0.21% from the model | 0.7 |
+| pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.7 |
+| pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.4 |
+| refused_writes | pass | 8 refµsed writes, a refµsed read and 3 legal writes at and inside the limits | 0.1 |
+| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 6.2 |
+| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 5.6 |
+| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 8.9 |
+| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 7.7 |
 
-The cold starts at ss_hot and ff_cold, normalisation_swap, integrator_start_vdd, the three ratio writes and integrator_start_0v need the parameter files of ss_hot and ff_cold and have not been run on measured parameters. Until those files land, these cases report that they cannot run and are counted as failed, so the logic_bench row fails while the reset test's figure is still judged.
+Two cold starts at ss_hot (N = 18 and the ratio write 14 to 18) settle in band 6 where the model's own band search picks band 5. The two bands' mid codes lie within one count of the comparison window of the target's distance from each other, so the search cannot tell them apart, and the case accepts the runner-up in that event alone.
 
-During development the whole bench ran on invented parameters, which stand for no corner and are not kept, to show that the harness works. All 26 cases passed there on the clean RTL, and a whole run took 160 s to 190 s of CPU, about 3 minutes of one core, of which the three readings of 8192 frames take about 60 s each.
+During development the whole bench also ran on invented parameters, which stand for no corner and are not kept, to show that the harness works. There, too, all 26 cases passed on the clean RTL.
 
-With the planted fault, the tt subset of cold starts, window phase, losses of lock and pull-ins failed in 5 of its 8 cases on the tt parameters (band 21, 16 and 12 where the model predicts 20, 15 and 11). On the invented parameters the cold starts, the window-phase case, the ratio writes and the relocks failed as well.
+With the planted fault (`tests/faults/logic_band_compare.patch`, the swapped comparison in the band search's last step, applied to a copy), the whole bench on the three parameter files failed 8 of its 26 cases (`logic.failures` 8): the cold starts at tt, at ss_hot with N = 14 and at ff_cold with N = 18, the window-phase case, the ratio write 16 to 14 and the relock after the phase jump settled one band above the model's prediction (band 21, 16 and 12 at tt where the model predicts 20, 15 and 11). signoff's fault run repeats this in CI.
 
 ## Tests
 
