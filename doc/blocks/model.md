@@ -82,36 +82,38 @@ You can rerun the figures from a parameter file without the block measurements, 
 
 ## Results
 
-Model figures from `python -m model.figures tests/cases/model_tt.json --temperature 25`, with parameters that the `model` bench measured on the schematic blocks at tt (`python -m model.generate`). That bench run completed its measurement and wrote the parameters, and it then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. The runs at ss_hot and ff_cold, made at the same time on a machine with a load of 13 on 8 cores, ran past the same limit before their measurement had finished (ss_hot in its last dither run at 125 °C, ff_cold in its TDC transfer at 125 °C), so those corners have no parameters and no figures yet.
+Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/`). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tracking_bw_low_mhz (row: at least 2.0) | 2.39 | not finished | not finished |
-| tracking_bw_high_mhz (row: at most 4.0) | 2.96 | not finished | not finished |
-| provisional_bw_low_mhz, NORM_TYP | 2.35 | not finished | not finished |
-| provisional_bw_high_mhz, NORM_TYP | 2.68 | not finished | not finished |
-| loop_gain_low, tracking | 0.915 | not finished | not finished |
-| loop_gain_high, tracking | 1.097 | not finished | not finished |
-| fallback_pm_deg (row: at least 40) | 51.5 | not finished | not finished |
-| fine_headroom_pct (row: at least 15) | 39.6 | not finished | not finished |
-| lock_time_us (stretch row: at most 15) | 16.74 | not finished | not finished |
+| tracking_bw_low_mhz (row: at least 2.0) | 2.39 | 2.18 | 2.17 |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.96 | 3.48 | 3.09 |
+| provisional_bw_low_mhz, NORM_TYP | 2.35 | 1.71 | 2.72 |
+| provisional_bw_high_mhz, NORM_TYP | 2.68 | 2.43 | 3.49 |
+| loop_gain_low, tracking | 0.915 | 0.842 | 0.837 |
+| loop_gain_high, tracking | 1.097 | 1.249 | 1.137 |
+| fallback_pm_deg (row: at least 40) | 51.5 | 49.2 | 51.7 |
+| fine_headroom_pct (row: at least 15) | 39.6 | 37.9 | 33.4 |
+| lock_time_us (stretch row: at most 15) | 16.74 | 16.86 | 16.61 |
 
-At tt the tracking bandwidth stays within 2.0 to 4.0 MHz in every case, with the loop gain within ±10% of nominal. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at tt, N = 14 read at 125 °C and running at −40 °C gives 0.915, and read at −40 °C and running at 125 °C gives 1.097). The lock time misses the 15 µs stretch row: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
+The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at all three corners. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at ss_hot, N = 14 read at −40 °C and running at 125 °C gives a loop gain of 1.249 and 3.48 MHz, and read at 125 °C and running at −40 °C gives 0.842 and 2.18 MHz). With the normalisation frozen at NORM_TYP, the ss_hot loop runs at 0.66 to 0.93 of its gain, and its bandwidth falls to 1.71 MHz, which no row judges but which shows why the reading matters. The lock time misses the 15 µs stretch row at every corner: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
 
-The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, of which the two band scans took 1012 s, the curves 256 s and the TDC transfer, dither and lines runs 1277 s. These runs shared an overloaded machine (a load of 13 on 8 cores), which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
+The closed loop peaks. In the linear model with the product's gains (0.135 and 0.008, 1.5-cycle delay) the response to reference phase peaks at 1.34 (2.6 dB) near 0.87 MHz at a loop gain of 1, at 1.30 (2.3 dB) near 1.0 MHz at a gain of 1.25, and at 1.45 (3.2 dB) near 0.7 MHz at the lowest gain of the provisional window, 0.66. No row of the specification judges the peaking, but it raises the reference and TDC noise that the loop passes in that band, and the jitter estimate includes it through the same transfer.
+
+The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, 2153 s at ss_hot and 2508 s at ff_cold, each shared between the two band scans (970 to 1012 s), the curves (210 to 308 s) and the TDC transfer, dither and lines runs (971 to 1277 s). These runs shared a loaded machine, which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
 
 The measured parameters, from the same runs:
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| TDC step at −40 and 125 °C (ps) | 39.73, 43.64 | not finished | not finished |
-| zero-code skew at −40 and 125 °C (ps) | 17.1, 30.2 | not finished | not finished |
-| dither codes 1, 2, 3 at −40 °C (steps) | 0.24, 0.52, 0.76 | not finished | not finished |
-| replica stage at −40 and 125 °C (ps) | 39.88, 43.44 | not finished | not finished |
-| line_mismatch (%) | -0.09 | not finished | not finished |
-| bands with full curves | 11, 15, 19, 21 | not finished | not finished |
-| band 0 code 1023, band 31 code 0 at −40 °C (MHz) | 2058, 516 | not finished | not finished |
-| measurement CPU time (s) | 2544 | not finished | not finished |
+| TDC step at −40 and 125 °C (ps) | 39.73, 43.64 | 50.42, 54.05 | 33.06, 35.71 |
+| zero-code skew at −40 and 125 °C (ps) | 17.1, 30.2 | 8.2, 27.5 | 20.2, 25.3 |
+| dither codes 1, 2, 3 at −40 °C (steps) | 0.24, 0.52, 0.76 | 0.24, 0.50, 0.74 | 0.24, 0.50, 0.74 |
+| replica stage at −40 and 125 °C (ps) | 39.88, 43.44 | 51.19, 53.88 | 32.75, 36.45 |
+| line_mismatch (%) | -0.09 | -0.09 | -0.09 |
+| bands with full curves | 11, 15, 19, 21 | 5, 8, 11, 12 | 20, 22, 25, 28, 31 |
+| band 0 code 1023, band 31 code 0 at −40 °C (MHz) | 2058, 516 | 1672, 391 | 2481, 664 |
+| measurement CPU time (s) | 2544 | 2153 | 2508 |
 
 ## Tests
 
