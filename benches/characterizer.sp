@@ -1,7 +1,7 @@
 characterizer bench
 
 * frames a reading
-.param frames=16
+.param frames=8
 
 .include characterizer_body.spice
 

@@ -76,8 +76,10 @@ xtap_buffer tap_source vss vss vdd vdd tap sky130_fd_sc_hd__buf_1
 * (fourth reading). A request for frame j is held from edge 4j-2 to 4j+2 after release,
 * around the falling edge at 4j+0.5 where the characterizer registers it.
 * A request only takes effect in a frame that selects S0, so a setting can lose requests.
-* On the ideal loop, in 16 frames, one in two still gives 3 omissions or more and one in
-* eight 2 at most, for tap-0 readings up to 0.25, so the two settings never coincide.
+* On the ideal loop, for tap-0 readings up to 0.25, one in two still gives 3 omissions or
+* more in 16 frames and 2 or more in 8, where one in eight gives 2 and 1 at most, so the two
+* settings never coincide. In 8 frames that needs a start within half a count of vref, which
+* the reset gives.
 vone_in_eight one_in_eight 0 pulse(0 {vdd} {tfirst + (r2 + 2)*tref + 0.5n} 100p 100p {4*tref - 100p} {32*tref})
 vone_in_two one_in_two 0 pulse(0 {vdd} {tfirst + (r3 + 2)*tref + 0.5n} 100p 100p {4*tref - 100p} {8*tref})
 vwindow_eight window_eight 0 pulse(0 {vdd} {tfirst + (r2 + 1)*tref + 0.5n} 100p 100p {(4*frames + 2)*tref} {4*tstop})

@@ -160,12 +160,14 @@ def test_clipping_is_flagged(delay, mismatch, clipped):
         assert len(set(record["bit"][1:-1])) == 1, "a clipped case must have its bits stuck"
 
 
-def test_calibration_settings_stay_apart():
-    print("counting effective omissions of 1 in 8 and 1 in 2 over 16 frames")
-    most, least = 0, 16
+@pytest.mark.parametrize("frames, spread, ceiling", [(16, 1.0, 2), (8, 0.5, 1)])
+def test_calibration_settings_stay_apart(frames, spread, ceiling):
+    print(f"counting effective omissions of 1 in 8 and 1 in 2 over {frames} frames, "
+          f"starting within {spread} count of vref")
+    most, least = 0, frames
     for delay in np.linspace(0.03, 0.25, 12):
         for mismatch in (-0.04, -0.02, 0.0, 0.02, 0.04):
-            for start in np.linspace(0.85, 0.95, 11):
-                most = max(most, dsm.extract(loop_record(delay, 16, mismatch, every=8, start=start), STEP).omitted)
-                least = min(least, dsm.extract(loop_record(delay, 16, mismatch, every=2, start=start), STEP).omitted)
-    assert most <= 2 < least
+            for start in np.linspace(0.9 - spread * STEP, 0.9 + spread * STEP, 11):
+                most = max(most, dsm.extract(loop_record(delay, frames, mismatch, every=8, start=start), STEP).omitted)
+                least = min(least, dsm.extract(loop_record(delay, frames, mismatch, every=2, start=start), STEP).omitted)
+    assert most <= ceiling < least
