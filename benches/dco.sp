@@ -1,5 +1,6 @@
 DCO bands
 .include dco_fixture.spice
+.include ../spice/tspc23.spice
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -41,18 +42,32 @@ rf0 fine0_src fine0 1k
 xdco vdd 0 vdd_aux band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + ibias_n ibias_p clk_out div_in dco_fixture
 
-* Divider at ratio 16 as the restore's load, on the auxiliary supply
-.include ../spice/divider.spice
+* Divider's front as the restore's load, at ratio 16 on the auxiliary supply
+* The input buffer is copied from the divider netlist, and tests/test_dco_bench.py compares the copy.
+* Cell 1 loads cell 0 as in the divider and ends the chain with mod_in high, as the divider's last
+* cell does. The ring sees nothing past the input buffer's gates.
 xratio_tie 0 0 vdd_aux vdd_aux ratio_hi ratio_lo sky130_fd_sc_hd__conb_1
-xdivider vdd_aux 0 div_in ratio_hi ratio_lo ratio_lo ratio_lo ratio_lo div_clk divider
-* cw_div_clk: the divider's output wire and the TDC input it meets, 10 fF
-cw_div_clk div_clk 0 10f
+xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin1_p div_in_b div_in vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2_n div_clk0 div_in_b 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xin2_p div_clk0 div_in_b vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcell0 vdd_aux 0 div_clk0 ratio_lo div_mod1 div_fo0 div_mod0 tspc23
+xcell1 vdd_aux 0 div_fo0 ratio_lo vdd_aux div_fo1 div_mod1 tspc23
+* cw_div_mod0: unused output of cell 0, 10 um stub, as in the divider
+cw_div_mod0 div_mod0 0 1f
+* cw_div_fo1: cell 1's output, 10 um stub
+cw_div_fo1 div_fo1 0 1f
 
 * Start the ring off its balanced point
 .ic v(xdco.xcore.n1)=0
 
 .control
 set num_threads=1
+option klu
+* Find each operating point by source stepping alone. At ff_cold the first Newton attempt failed and
+* gmin stepping took about 1000 iterations a point; source stepping reaches the same point in about
+* half as many.
+option noopiter gminsteps=0
 * Keep every state vector in the const plot, where each transient's plot can see and change it;
 * a measure also writes into a const vector of its name
 setplot const
@@ -86,6 +101,9 @@ let fmeas = 0
 let fmhz = 0
 let tries = 0
 let tmax = 0
+let stretch = 1
+let ftop = 0
+let ratio_now = 0
 let tstop = 0
 let tstep = 0
 let t_first = -1
@@ -116,17 +134,21 @@ let vhalf = vsup/2
 echo "dco: supply $&vsup V"
 
 * Job list: band, fine code, temperature (999 keeps the corner's), kind
-* kind 0 is a band edge, 1 a point on a tuning curve, 2 the 1.0 GHz run, 3 a drift run, 4 a probe
-let job_kind[0] = 4
+* kind 0 is a band edge, 1 a point on a tuning curve, 2 the 1.0 GHz run, 3 a drift run
 let b = 0
 while b < 32
+  let job_band[2*b] = b
   let job_band[2*b+1] = b
-  let job_band[2*b+2] = b
-  let job_code[2*b+2] = 1023
+  let job_code[2*b+1] = 1023
   let b = b + 1
 end
-let njobs = 65
-let fest = 1.8e9
+let njobs = 64
+
+* Each run's frequency estimate fest sizes its window, and ftop, on the high side, its time step.
+* The first run has neither, so its step is fine enough for the fastest corner and its window long
+* enough for the slowest.
+let fest = 1.1e9
+let ftop = 1.8e9
 echo "* band low_mhz high_mhz" > dco_bands.txt
 echo "* band code mhz" > dco_curves.txt
 
@@ -171,21 +193,30 @@ while j < njobs
     option temp = $&temp_now
   end
 
+  * Estimate a tuning point from the chord between its band's edges, which the curve lies above
+  if job_kind[j] = 1
+    let fest = 1e6*(flo[band] + (fhi[band] - flo[band])*code/1023)
+    let ftop = 1.02*fest
+  end
+
   * Let the starving gates settle, then time four periods at 50 steps a period
   * The ring starts from a stopped operating point, and its starving gates take 3 ns to 5 ns to reach their running level.
   * Timing starts at the second rising edge after 3 ns, because ngspice can misplace a first crossing that lies within a step of td.
+  * The last edge lies at most cycles + 2 periods after 3 ns, so the window holds that with 5% to spare.
   let cycles = 4
   if job_kind[j] = 2
     let cycles = 16
   end
   if fest < 1e8
-    let fest = 1e9
+    let fest = 4e8
+    let ftop = 2.6e9
   end
   let fmeas = 0
+  let stretch = 1
   let tries = 0
   while tries < 4
-    let tmax = 1/(50*fest)
-    let tstop = 3e-9 + (cycles + 2.5)/(0.85*fest)
+    let tmax = 1/(50*ftop)
+    let tstop = 3e-9 + stretch*(cycles + 2)/(0.95*fest)
     let tstep = tmax
     tran $&tstep $&tstop 0 $&tmax
     let rise_last = cycles + 2
@@ -194,17 +225,25 @@ while j < njobs
     let t_last = -1
     meas tran t_first when v(clk_out)=$&vhalf rise=2 td=3e-9
     meas tran t_last when v(clk_out)=$&vhalf rise=$&rise_last td=3e-9
+    let tries = tries + 1
     if t_first > 0
       if t_last > t_first
         let fmeas = cycles/(t_last - t_first)
-        break
+        * Run again on a finer step when the estimate was more than 10% low
+        if fmeas <= 1.1*ftop
+          break
+        end
+        let fest = fmeas
+        let ftop = fmeas
+        let fmeas = 0
+        continue
       end
     end
-    let fest = fest/2
-    let tries = tries + 1
+    let stretch = 2*stretch
   end
   let job_freq[j] = fmeas
   let fest = fmeas
+  let ftop = fmeas
   if fmeas = 0
     echo "dco: no oscillation at band $&band code $&code"
   end
@@ -214,12 +253,22 @@ while j < njobs
   * Band edges
   if job_kind[j] = 0
     if code = 0
+      * Estimate code 1023 from the fine range of the band before, and keep the step that 1.6 times
+      * the frequency at code 0 gives
       let flo[band] = fmhz
-      let fest = 1.6*fmeas
+      let ratio_now = 1.35
+      if band > 0
+        if flo[band - 1] > 0
+          let ratio_now = fhi[band - 1]/flo[band - 1]
+        end
+      end
+      let fest = ratio_now*fmeas
+      let ftop = 1.6*fmeas
     else
       let fhi[band] = fmhz
       let low_now = flo[band]
       let fest = 0.95e6*low_now
+      let ftop = fest
       echo "$&band $&low_now $&fmhz" >> dco_bands.txt
     end
   end
@@ -270,7 +319,7 @@ while j < njobs
   end
 
   * Plan the tuning curves once every band edge is known
-  if j = 64
+  if j = 63
     let best = 1e9
     let b = 0
     while b < 32
@@ -303,7 +352,6 @@ while j < njobs
         let b = b + 1
       end
     end
-    let fest = 1e9
   end
 
   * Interpolate the code for 1.0 GHz on the nominal band's curve
@@ -313,7 +361,7 @@ while j < njobs
       let curve_mhz[0] = flo[nominal_band]
       let curve_code[4] = 1023
       let curve_mhz[4] = fhi[nominal_band]
-      let m = 65
+      let m = 64
       while m < njobs
         if job_band[m] = nominal_band
           let point = job_code[m]/256
@@ -347,6 +395,7 @@ while j < njobs
       let job_temp[njobs+2] = 125
       let njobs = njobs + 3
       let fest = 1e9
+      let ftop = 1e9
     end
   end
   let j = j + 1
@@ -365,7 +414,7 @@ if f_cold > 0
     echo "drift_pct = $&drift_pct"
   end
 end
-* log the simulation time of the whole bench
-rusage time
+* Log the simulation time and the solver's statistics of the whole bench
+rusage all
 .endc
 .end

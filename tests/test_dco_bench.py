@@ -1,0 +1,65 @@
+"""The dco bench's load against the divider netlist."""
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Divider nets as the bench names them; cell 1 ends the chain, so its mod_in is the supply
+BENCH_NETS = {
+    "vdd": "vdd_aux", "vss": "0", "in": "div_in", "in_b": "div_in_b", "clk0": "div_clk0",
+    "ratio0": "ratio_lo", "ratio1": "ratio_lo", "mod0": "div_mod0", "mod1": "div_mod1",
+    "fo0": "div_fo0", "fo1": "div_fo1", "mod2": "vdd_aux",
+}
+COPIED = ("xin1_n", "xin1_p", "xin2_n", "xin2_p", "xcell0", "xcell1")
+
+
+def instances(text):
+    """Instance lines by name, split into fields."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            found[fields[0].lower()] = fields
+    return found
+
+
+def mismatches(divider_text, bench_text):
+    """Copied instances whose nets or sizes differ from the divider's."""
+    divider, bench = instances(divider_text), instances(bench_text)
+    missing = [name for name in COPIED if name not in divider or name not in bench]
+    if missing:
+        raise ValueError(f"instances missing: {missing}")
+    differ = []
+    for name in COPIED:
+        expected = [BENCH_NETS.get(field, field) if field.count("=") == 0 and k > 0 else field
+                    for k, field in enumerate(divider[name])]
+        if bench[name] != expected:
+            differ.append(name)
+    return differ
+
+
+def test_bench_copies_the_divider_front():
+    print("comparing the dco bench's divider front with the divider netlist")
+    divider = (ROOT / "spice/divider.spice").read_text()
+    bench = (ROOT / "benches/dco.sp").read_text()
+    assert mismatches(divider, bench) == []
+
+
+def test_changed_size_is_found():
+    print("changing one width in the bench's copy")
+    divider = (ROOT / "spice/divider.spice").read_text()
+    bench = (ROOT / "benches/dco.sp").read_text()
+    changed = bench.replace("xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42",
+                            "xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84")
+    assert changed != bench
+    assert mismatches(divider, changed) == ["xin1_n"]
+
+
+def test_missing_instance_fails():
+    print("dropping cell 1 from the bench")
+    divider = (ROOT / "spice/divider.spice").read_text()
+    bench = "\n".join(line for line in (ROOT / "benches/dco.sp").read_text().splitlines()
+                      if not line.startswith("xcell1"))
+    with pytest.raises(ValueError):
+        mismatches(divider, bench)
