@@ -37,8 +37,7 @@ CYCLES = loop_deck.PRESET_CYCLES + SETTLE_ALLOWANCE + LOCK_ROW
 SETTLING_CYCLES = CYCLES + 3
 SETTLING_STEP = 100e-12
 # Blocks on transistors in the settling run. The characterizer is left out, because its first reading
-# ends thousands of reference cycles after the start, and it made the run at ff_cold take 12 Newton
-# iterations a time point
+# ends thousands of reference cycles after the start, and it doubled the CPU of the run at ff_cold
 SETTLING_BLOCKS = ("tdc",)
 # The short run: preset cycles, then 10 cycles after a phase step of 1.75 TDC steps from the settled
 # phase. A step of one TDC step moves the code by about one code at the proportional gain, within the

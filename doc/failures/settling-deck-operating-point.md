@@ -11,3 +11,5 @@ The behavioural phase integrator is not the cause. A copy of the deck with the i
 ## Fix
 
 The settling run and its placement run start from their initial conditions without an operating point (`uic`). In the settling run this costs nothing that the loop sees. The oscillator and divider are behavioural and do not use the bias. The TDC has no bias either, and the first word that the filter takes comes at reference edge 1, at least 18 ns into the run. The characterizer's reading, which does use the bias, does not land within the run. The initial conditions hold the logic's outputs at their reset levels and the phase integrator at a quarter of the divided period, and the placement run starts in the same way, so the divided edges of the two runs agree.
+
+The characterizer, and with it the bias reference, has since been left out of the settling run, so the TDC is the only block on transistors there (see the failure note on the settling run's CPU time at ff_cold). The run still starts from its initial conditions.

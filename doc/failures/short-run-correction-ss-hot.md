@@ -6,8 +6,12 @@ In the whole CI run on a clean clone, the loop bench at ss_hot completed its set
 
 ## Cause
 
-Not found yet. The sign check correlates the code's move from its preset with the filter's response to the measured errors, lagged by the filter's delay. A short run at tt made outside signoff from a lead of one TDC step gave −0.58, the right sign. At ss_hot the start lies one TDC step (53.8 ps) from the settled phase, close to the TDC's own step and its dither, so six or so filtered samples may be too few for the correlation to show the sign. The lag that the check assumes and the cycle at which it starts counting must also be checked against the logic's timing in the deck (first filtered sample at reference edge 1, code at edge k answering the error of edge k − 2).
+The phase step was too small for the filter to answer it. The short run started one TDC step (53.8 ps) from the settled phase, at 42.3 ps or 0.79 steps on the bench's scale at the first filtered sample. The error then fell by itself to 20 to 22 ps (0.4 steps) by the sixth cycle and stayed there. An error of under one step lies within the TDC's quantisation and the dither's sweep of one step, and at ss_hot the proportional path moves the code by about 1.4 codes a TDC step (10.2 codes a step for a whole correction, times 0.135). The code therefore stayed at its preset 566 for nine cycles and went to 567 at the last one, and the correlation of +0.33 was computed on that single move.
+
+The check's timing is right. In the whole run at tt of the same CI run, the code first moves (487 to 480) at reference edge 3, two edges after the first filtered sample at edge 1. Judged from that run's table over its first 12 cycles, the correlation is −0.917 with a lag of one cycle, −0.996 with the lag of two that the check uses, and −0.996 with three. The settling run at ss_hot gives −0.918, −0.991 and −0.983 in the same way.
 
 ## Fix
 
-Open. The next steps are to judge the short run's table offline with the check's lag and start varied by one cycle, and to start the short run further from the settled phase (two or three TDC steps) so that the correction stands above the quantisation.
+The short run now starts 1.75 TDC steps from the settled phase. The step is taken in the direction that crosses zero error, so the start lies within 1.75 steps of zero, a quarter step inside the lock window of ±2 steps that the logic's lock detector and the bench both use. The detector counts a filtered sample in its window when the error lies within ±8 quarter steps. A step of four TDC steps would lie outside that window. `short_lead` in the bench refuses a start outside the window.
+
+The bench was then run at ss_hot through `signoff sim` (schematic, 48-cycle settling run without the characterizer). The settling run ended at code 565.8 with a mean error of −12.3 ps, so the short run started from code 566 aimed at 81.9 ps and placed its first filtered sample at 75.9 ps (1.41 steps). The code went from 566 to 564 two cycles later, the error fell to 28.6 ps by the sixth cycle and held there, and the correlation was −0.82. The short run holds its error near 29 ps, about 41 ps (0.76 steps) above the settling run's mean, and the CI run's short run held 21 ps in the same way. On the bench's scale, the phase that the logic holds in the transistor deck therefore lies about 40 ps from the one it holds in the settling deck. That offset is why a start of one step from the settled phase came so close to the phase that the short run holds.
