@@ -8,6 +8,17 @@ At ss_hot the loop model, run from the settling run's presets (band 9, code 566,
 
 Not found yet. The run's first code step is 566 to 559, two cycles after the first filtered sample, as the model's timing has it. The oscillator of the settling run and the model's DCO both pass through the same readings of band 9 (318 kHz a code between codes 512 and 566), and the dither shifts of the model come from a TDC run at ss_hot (0, 0.243, 0.499 and 0.746 steps). The next checks are the model's code sequence against the run's, cycle by cycle, and the TDC's transfer at leads of four to six steps, where the 12-skew straight-line fit may not hold.
 
+Later runs of the bench through `signoff sim` give 22.8% at ss_hot (48-cycle settling run) and 23.1% at tt (whole run on transistors), so the model settles faster at tt as well. Two findings point at the oscillator's frequency a code near the preset, not at the filter or the TDC:
+
+| Check | Model | Transistor or settling run |
+|---|---|---|
+| tt, codes two to eleven cycles after the first filtered sample | 480, 481, 479, 482, 482, 482, 484, 484, 485, 485 | 480, 481, 481, 482, 482, 483, 483, 484, 484, 486 |
+| tt, phase lost in a cycle at code 482 | 37.4 ps (997.67 MHz) | 28.6 ps (about 998.2 MHz) |
+| tt, phase lost in a cycle at code 484 | 23.2 ps (998.55 MHz) | 16.5 ps (about 998.97 MHz) |
+| ss_hot, frequency at code 558 | 997.15 MHz | 997.35 MHz in the settling deck |
+
+At tt the codes agree to within two, but near code 482 the model's DCO gives about 440 kHz a code below the preset where the phase that the whole run loses a cycle gives 290 kHz to 330 kHz. The model's DCO (`Dco.from_points`) draws a PCHIP curve through the bench's readings, which at tt are bunched near the preset (487 and 489 differ by 0.90 MHz) and have none between 205 and 487. The settling deck draws straight lines between the same readings, so at ss_hot the two differ by 0.19 MHz at code 558, about 3 ps a cycle. Neither finding has been shown to account for the whole difference.
+
 ## Fix
 
-None yet. The model_agreement row stays open at ss_hot with this figure.
+None yet. The model_agreement row stays open at tt and ss_hot.
