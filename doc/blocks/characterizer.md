@@ -67,11 +67,11 @@ hunker_tick/dsm.py holds this arithmetic (calibrate, line_fraction, calibration_
 
 ## Bench
 
-benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's even in 16 frames (see the failure note on coinciding calibration settings). The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
+benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's in readings of 7 frames or more that start within half a count of vref, as the reset leaves them (see the failure note on coinciding calibration settings). In 6 frames or fewer the ideal loop can take a single omission at both settings, and the calibration then fails. The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
 
 The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edges of S1 and S0, over their falling edge and over the comparator's decision, and lets the step grow to 4 ns elsewhere.
 
-CI runs 16 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 14 s to 17 s of CPU time here, so four readings of 128 frames would take 2 to 2.5 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. With the residue, a reading is exact to the charge on C_int, so its length does not set its accuracy. One 128-frame run at ff_cold checks this (see Results).
+CI runs 8 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 13 s to 16 s of one core alone here, so four readings of 128 frames take more than 2 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. Reading length below gives the error that the residue leaves and the reason for 8 frames.
 
 The reference figure is the delay from the replica's input to its output, measured on every frame of the two tap readings in the same run and averaged. The bench writes characterizer_frames.txt, characterizer_direct.txt and characterizer_readings.txt into its run folder, and benches/characterizer_post.py turns them into these figures:
 
@@ -89,6 +89,33 @@ The reference figure is the delay from the replica's input to its output, measur
 | supply_ua | mean current of the characterizer from vdd during the readings |
 | cpu_s | analysis time of the ngspice run, from its log |
 
+### Reading length
+
+Without the residue a reading of K frames is quantised to one count in K. At 8 frames that is 12.5% of T_ref, about twice the 32 stages at ff_cold. With the residue, a reading is the mean charge of its K frames in counts, and that quantisation is gone. What the length still sets is how well K frames stand for a long reading. The charge of a frame depends a little on where C_int sits, and over the one count that C_int spans it moves by w, 0.2% to 0.4% of a count in the runs below. C_int moves in a sawtooth with a period of P = 1/y frames for a reading y, so the charges of any K consecutive frames add up to within q = w P / 8 counts of K times their long-run mean. q is what remains of the residue's quantisation. A reading of K frames therefore lies within q / K of its long-run value, and the 32 stages, the difference f_32 of the tap-32 and tap-0 readings, within
+
+    e_K = (q_0 + q_32) / (K f_32)
+
+of theirs, as a share of the 32 stages. The table takes w, P and f_32 from the frames of the last CI run, with 16 frames a reading, and of the two crossing runs (schematic). An 8-frame figure lies within e_16 + e_8 of the 16-frame one, so the last column, the 16-frame error plus both bounds, bounds the error of the 8-frame bench.
+
+| Corner | f_32 | q_0 (counts) | q_32 (counts) | e_16 (%) | e_8 (%) | reading_error_pct, 16 frames | Bound at 8 frames (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0829 | 0.0038 | 0.0015 | 0.40 | 0.79 | 0.55 | 1.74 |
+| ss_hot | 0.1072 | 0.0025 | 0.0017 | 0.24 | 0.48 | 1.28 | 2.00 |
+| ff_cold | 0.0658 | 0.0078 | 0.0043 | 1.15 | 2.30 | 0.39 | 3.84 |
+| ss_hot_rc_low | 0.1074 | 0.0035 | 0.0018 | 0.31 | 0.61 | 1.07 | 1.99 |
+| ff_cold_rc_high | 0.0670 | 0.0067 | 0.0025 | 0.85 | 1.71 | 1.24 | 3.80 |
+
+ff_cold has the largest bound, because its 32 stages are the fewest counts and its tap-0 reading has the slowest sawtooth (P = 16.8 frames). At ff_cold the bound reproduces the spread of the 16-frame run's own first K frames, whose q_0 reaches 0.0079 counts against the 0.0078 of the formula. Eight frames keep every bound under the dsm_reading row's 5%, by 1.2 points at ff_cold. Seven would leave 0.8 points there (e_7 = 2.63%) and save about a minute of one core alone, and six or fewer break the calibration (see Bench). The bench therefore reads 8 frames.
+
+A whole 8-frame run does not repeat the first 8 frames of a 16-frame run exactly. After the shorter tap-0 reading the reset leaves C_int a few millivolts from vref (2.6 mV higher at tt), so the tap-32 reading runs along another stretch of the sawtooth. At tt that moved the figure from 0.54% in the first 8 frames of the CI run to 1.08% in the 8-frame run, a difference within the 2 e_8 that the bound allows.
+
+The cost of the bench follows its counted frames, about 3,550 Newton iterations each at tt and 4,200 at ff_cold, on top of 18,000 and 44,000 for the reset frames. The CPU times alone of the 8-frame bench are estimated from its iteration counts at the rates of the 16-frame runs alone in the first table of Results (3.75 ms, 3.66 ms and 3.57 ms an iteration at tt, ss_hot and ff_cold). Those runs had the earlier synchroniser, which took the same CPU time a frame (see Results).
+
+| Frames a reading | Iterations tt / ss_hot / ff_cold | CPU of one core alone, s | CPU on the shared machine, s |
+|---|---|---|---|
+| 16 | 259,364 / 258,837 / 329,228 | 973 / 948 / 1174, measured | 3078 / 3087 / 3781, last CI run |
+| 8 | 145,883 / 144,941 / 195,207 | 547 / 531 / 697, estimated | 1436 / 1413 / 2152, beside about eight other jobs |
+
 ### Long and mismatch runs
 
 benches/characterizer_runs.toml adds three benches that CI does not run. They share the body with the CI bench. Run them from the project's root:
@@ -100,7 +127,20 @@ characterizer_128 reads 128 frames a reading and may take 7 hours before it time
 
 ## Results
 
-Every figure below comes from a transient of the schematic (kit devices, kit cells and wire estimates, no layout) through `signoff sim signoff/hunker_tick.toml characterizer --corner CORNER`, with 16 frames a reading. The 32 stages are compared with the specification's dsm_reading row (at most 5%).
+Every figure below comes from a transient of the schematic (kit devices, kit cells and wire estimates, no layout) through `signoff sim signoff/hunker_tick.toml characterizer --corner CORNER`. The 32 stages are compared with the specification's dsm_reading row (at most 5%). The bench reads 8 frames a reading, and it gave the figures below on the present netlist, beside about eight other jobs on the machine.
+
+| Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | tap0_fraction | supply_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1318.3 | 1332.7 | 1.08 | −1.22 | 1.0001 | 46.4 | 49.8 | 0.0890 | 161.0 | 1436 |
+| ss_hot | 1711.7 | 1736.9 | 1.46 | −0.79 | 1.0003 | 37.1 | 40.3 | 0.1280 | 146.4 | 1413 |
+| ff_cold | 1031.9 | 1056.6 | 2.34 | −1.62 | 1.0001 | 59.9 | 64.1 | 0.0605 | 182.3 | 2152 |
+
+All three lie within their bounds at 8 frames (1.74%, 2.00% and 3.84%, see Reading length). No reading clipped. The calibration readings took 0 and 3 omissions at every corner.
+
+The first 8 frames of the 16-frame CI run read 0.54%, 1.51% and 1.80%. At ff_cold the 8-frame run's tap-32 reading started 2.7 mV lower than the CI run's, and its seventh decision came 2.4 mV below vref where the CI run's came 0.1 mV above. Its eighth frame was therefore an S0 frame instead of an S1 frame. The residue makes up the count, but an S1 frame carries about 0.004 counts more charge than an S0 frame at the same C_int, which is 0.8% of the 32 stages over 8 frames.
+
+The tables that follow were made with 16 frames a reading, before the bench was shortened.
+
 
 | Corner | reading_ps | direct_ps | reading_error_pct | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | supply_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -117,7 +157,7 @@ The table above was run before the reset synchroniser had its asynchronous set. 
 
 The tap-0 reading (0.0889) and the calibration offset are those of the first run. The reading moved by 6.6 ps, which is a third of a millivolt in the end residues of the 16-frame readings. Two short runs of the bench with two frames a reading at tt, one with the earlier synchroniser and one with the present one, took the same CPU time (635 s and 648 s) and sampled C_int within 0.14 mV of each other in every frame, so the set changes nothing in a reading but its start.
 
-The 32 stages are 41.7 ps a stage at tt, 54.3 ps at ss_hot and 33.0 ps at ff_cold. No reading clipped. C_int stays within one count step of vref, which is at most 64 mV. One corner takes 16 to 20 minutes of one core, and CI allows the bench 60 minutes because every bench runs at once there.
+The 32 stages are 41.7 ps a stage at tt, 54.3 ps at ss_hot and 33.0 ps at ff_cold. No reading clipped. C_int stays within one count step of vref, which is at most 64 mV. With 16 frames a reading one corner took 16 to 20 minutes of one core alone. With 8 it takes about 9 to 12 minutes (see Reading length), and CI allows the bench 45 minutes because every bench runs at once there.
 
 The characterizer draws 146 µA to 180 µA from vdd while it reads, 0.29 mW at tt. That is the vref divider (45 µA), the pump's two 25 µA sources, which run all the time and are only steered, its mirror branches and the switching of the kit cells and the replica line. bias_ref is not included.
 
@@ -138,7 +178,11 @@ Neither run clips, and C_int stays within one count step of vref in both. The ca
 
 ### 128 frames
 
-characterizer_128 repeats the ff_cold run with 128 frames a reading to show that the residue makes the 16-frame figures independent of the reading's length. ff_cold is the corner with the fewest counts in the 32 stages. It takes about 2.5 hours of one core (`make characterizer-128`). No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and two later runs were stopped after 56 and 46 minutes of CPU, so the 16-frame figures stand without this check.
+characterizer_128 repeats the ff_cold run with 128 frames a reading, to check the bound of Reading length against a long reading. The first K frames of each of its readings give a K-frame reading, and the whole 128 frames give the long-run value within 0.14% (e_128). ff_cold is the corner with the fewest counts in the 32 stages and the largest bound.
+
+From the 8-frame and 16-frame runs at ff_cold, the run takes about 2.2 million Newton iterations, 129 frames a reading at 4,200 iterations each on top of the reset frames. That is about 2.2 hours of one core alone at 3.57 ms an iteration, and 6 to 7 hours beside eight other jobs, where an iteration took 9.8 ms to 11.0 ms in the 8-frame runs. It needs about 1.1 GB, almost all of it the kit's models, because the bench saves only the ten nets that it reads (the 8-frame and 16-frame runs peaked at 1058 MB and 1062 MB).
+
+No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and three later runs were stopped after 56, 46 and 25 minutes of CPU. A fifth, `signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold` on the present netlist on the shared machine, had run for 95 minutes of CPU and was still running when this page was last revised, so the bounds of Reading length stand without this check.
 
 ## Crossings
 
