@@ -1,6 +1,6 @@
 # Closed loop on transistors
 
-The `loop` bench closes the PLL at 1.0 GHz and N = 16 around the product's logic, the top-level RTL `hunker_tick_logic` in ngspice's d_cosim on Icarus. It starts from preset codes with the divided edge 300 ps early at the first filtered sample. At tt every analog block runs on transistors for the whole run. At ss_hot and ff_cold the whole run would take over 30 minutes of one core, so the bench takes the specification's two-run form there: a settling run with a behavioural oscillator and divider fitted to this corner's readings, and a short run on transistors alone started in lock. Every figure that the bench prints names its run in the log. You run it at one corner with:
+The `loop` bench closes the PLL at 1.0 GHz and N = 16 around the product's logic, the top-level RTL `hunker_tick_logic` in ngspice's d_cosim on Icarus. It starts from preset codes with the divided edge 300 ps early at the first filtered sample. At tt every analog block runs on transistors for the whole run. At ss_hot and ff_cold the whole run would take over 30 minutes of one core, so the bench takes the specification's two-run form there: a settling run with a behavioural oscillator and divider fitted to this corner's readings and the TDC on transistors, and a short run with every block on transistors, started in lock. Every figure that the bench prints names its run in the log. You run it at one corner with:
 
     signoff sim signoff/hunker_tick.toml loop --corner tt
 
@@ -51,13 +51,13 @@ Every transistor run of the bench uses trap with KLU, reltol 2e-3 and a largest 
 
 | Form | Corners | Runs | Figures it gives |
 |---|---|---|---|
-| whole | tt | placement, then the whole deck on transistors for 53 reference cycles from a 300 ps start error | locked_cycles, power_mw, duty_pct, model_error_pct |
-| two-run | ss_hot, ff_cold | settling run: behavioural DCO and divider, transistor TDC and characterizer, the logic, 56 cycles from a 300 ps start error | locked_cycles, model_error_pct |
-| | | short run: placement, then the whole deck on transistors for 11 cycles, started in lock | power_mw, duty_pct |
+| whole | tt | placement, then the whole deck on transistors for 45 reference cycles from a 300 ps start error | locked_cycles, power_mw, duty_pct, model_error_pct |
+| two-run | ss_hot, ff_cold | settling run: behavioural DCO and divider, transistor TDC, the logic, 48 cycles from a 300 ps start error | locked_cycles, model_error_pct |
+| | | short run: placement, then the whole deck on transistors for 11 cycles, started in lock 1.75 TDC steps from the settled phase | power_mw, duty_pct, short_correction |
 
-The settling run replaces the ring, fine DAC, restore stages, buffer and divider by a phase integrator and a divider on its phase. The DCO's frequency is interpolated linearly between this corner's readings of the band in use (every code that step 1 measured on that band, at least 205, 819 and the preset), so it meets each reading exactly, including the one at the preset. The divided clock leaves a tanh of the divided phase with about 1 ns of ramp, which two kit inverters sharpen. The bias reference, the TDC and the characterizer stay on transistors, and the logic's band and ratio bits drive gate loads only (the bench checks their values from the saved bits). Without the ring the deck needs no 30 ps steps, so the settling run takes steps of up to 100 ps. It starts from its initial conditions without an operating point, which it does not reach (see the failure note on the settling deck's operating point). Its own placement run, of the behavioural oscillator and divider, starts in the same way and sets its reference delay.
+The settling run replaces the ring, fine DAC, restore stages, buffer and divider by a phase integrator and a divider on its phase. The DCO's frequency is interpolated linearly between this corner's readings of the band in use (every code that step 1 measured on that band, at least 205, 819 and the preset), so it meets each reading exactly, including the one at the preset. The divided clock leaves a tanh of the divided phase with about 1 ns of ramp, which two kit inverters sharpen. The TDC stays on transistors, and the logic's band and ratio bits drive gate loads only (the bench checks their values from the saved bits). The characterizer is left out, because its first reading ends thousands of reference cycles after the start and so cannot act on the loop within the run. A kit tie cell holds its comparator bit low, and 9 fF on the reference stands for its flop clocks. The bias reference, which then feeds no block, goes with it. With the characterizer the run at ff_cold took twice the CPU (see the failure note on the settling run's CPU time at ff_cold), and the short run, which keeps every block on transistors, gives the power with the characterizer included. Without the ring the deck needs no 30 ps steps, so the settling run takes steps of up to 100 ps. It starts from its initial conditions without an operating point, which it does not reach (see the failure note on the settling deck's operating point). Its own placement run, of the behavioural oscillator and divider, starts in the same way and sets its reference delay.
 
-The short run starts from the settling run's state in lock: the preset code is the mean fine code of its locked cycles, and the phase error at the first filtered sample is the mean error of those cycles plus one TDC step, inside the ±2-step lock window. The step gives the correction a sign to show. The run passes when every cycle from the first filtered sample on holds exactly one divided edge and the code moves against the error. The second condition is judged by the correlation between the code's move from its preset and the filter's response to the measured errors (0.135 times the error plus 0.008 times its running sum, two cycles earlier), which must be negative. Power and duty come from the short run's cycles after the first filtered sample.
+The short run starts from the settling run's state in lock. Its preset code is the mean fine code of the locked cycles, and its phase error at the first filtered sample is the mean error of those cycles moved by 1.75 TDC steps in the direction that crosses zero. The start then lies within 1.75 steps of zero, a quarter step inside the ±2-step lock window of the bench and of the logic's lock detector (±8 quarter steps). The step gives the correction a sign to show. At one TDC step, the start lay within the TDC's quantisation and dither, and the code did not move (see the failure note on the short run's correction at ss_hot). The run passes when every cycle from the first filtered sample on holds exactly one divided edge and the code moves against the error. The second condition is judged by the correlation between the code's move from its preset and the filter's response to the measured errors (0.135 times the error plus 0.008 times its running sum, two cycles earlier), which must be negative. Power and duty come from the short run's cycles after the first filtered sample.
 
 ## Judging lock
 
@@ -125,60 +125,58 @@ Device bypass stays off, because it makes the DCO's frequency depend on what the
 
 The 6 ps to 8 ps between the zero-code skews is small against the lock window of ±2 steps (82 ps at tt). The XSPICE devices would lower the truncation tolerance of the whole deck to 1, so the deck sets `xtrtol=7` (see the failure note on the XSPICE time step).
 
-Before the product's logic entered the deck, the run was shortened as well. The settling from 300 ps took 6 to 7 cycles after five preset cycles, so 46 cycles left two to spare above the 32 that the row needs. The first reference edge came 2 ns to 18 ns into the run instead of 5 ns to 21 ns. The placement run holds the oscillator and divider only, and it costs about 45 s instead of the 3.2 cycles of the whole deck (about 150 s) that placed the phase before. The TDC transfer takes 12 skews instead of 24, and the oscillator runs near the target stop after 24 ns. A corner then cost this much CPU on this machine, in the runs of that bench:
+The settling allowance is 12 cycles. The whole run at tt settled in 8 cycles after the first filtered sample, in the CI run and again below, so the whole run holds 45 cycles (one preset cycle, 12 to settle and the 32 that the rows need) and ends with a few cycles in hand. The settling run holds 48. A larger largest step or a looser reltol was not tried for the whole run, so the simulator's accuracy is as above.
 
-| Part (earlier logic, 46 cycles) | tt | ss_hot |
-|---|---|---|
-| DCO readings (9 runs) | 77 s | 72 s |
-| TDC transfer (12 skews at 10 ps steps) | 157 s (122 s alone) | 130 s |
-| placement run | 41 s | 51 s |
-| loop run, operating point included | 1781 s (137 319 iterations) | 1689 s (128 871 iterations) |
-| whole bench | 2056 s | 1940 s |
+The runs of the results below were made through `signoff sim` on this machine while it carried six to nine other simulations on its eight cores. An iteration of the whole deck took 23 ms of CPU in the whole run at tt (3104 s for 133 886 iterations), against 11.5 ms to 13 ms in earlier runs on a quieter machine, so these CPU times are about 1.8 times what the same runs take alone. The CPU of each part, as the bench prints it:
 
-With the product's logic the first filtered sample comes at reference edge 1 instead of 6, but the settling takes longer (see the failure note on the loop run and the new filter), so the whole run at tt holds 53 cycles, about 1750 s of one core at the rates above. The two-run form replaces the whole run at ss_hot and ff_cold. Its settling run evaluates no ring, so it takes steps of up to 100 ps, and its short run holds 11 cycles of the whole deck.
+| Part | tt, whole form | ss_hot, two-run form | ff_cold, two-run form |
+|---|---|---|---|
+| DCO readings (9 fixture runs) | 200 s | 190 s | not printed |
+| TDC transfer (12 skews) | 443 s | 408 s | not printed |
+| placement runs | 72 s | 1 s and 56 s | not printed |
+| whole run, 45 cycles | 3104 s (133 886 iterations, 26 015 points) | | |
+| settling run, 48 cycles | | 308 s (38 977 iterations, 8935 points) | 1149 s (140 953 iterations, 12 039 points) |
+| short run, 11 cycles, operating point included | | 863 s | over 2400 s, not finished |
+| model and dither reading | 121 s | 117 s | not run |
+| whole bench | 3940 s | 1943 s | not finished |
 
-The runs of the results below were made on this machine while it carried about twelve simulations on its eight cores. An iteration of the whole deck then took about 35 ms of CPU, against 11.5 ms to 13 ms in the earlier runs, so these CPU times are about 2.7 times what the same runs take on a quiet machine.
+Alone, at 1.8 times less, the bench should take about 36 minutes of one core at tt (28 of them in the whole run), 18 at ss_hot and more at ff_cold, whose short run had not finished when this guide was written. These are estimates from the iteration rates, not runs on a quiet machine. The settling run at ff_cold takes 11.7 iterations a time point against 4.4 at ss_hot, because of the TDC's delay lines at that corner (see the failure note on the settling run's CPU time at ff_cold). Without the characterizer it costs half of what it did with it, about 11 minutes of one core alone at the rate above (an estimate).
 
-| Part | CPU on the loaded machine | Run |
-|---|---|---|
-| DCO readings (9 to 11 fixture runs) | 72 s to 77 s | earlier bench, same fixture |
-| TDC transfer (12 skews) | 130 s to 157 s | earlier bench, same deck |
-| settling run at ss_hot, 56 cycles, operating point not needed | 963 s | two-run form at ss_hot |
-| placement run of the short run at tt | 88 s | short run at tt |
-| short run at tt, 11 cycles of the whole deck, operating point included | 1075 s | short run at tt |
-| whole run at tt, 53 cycles | not completed | whole form at tt |
-
-On a quiet machine the whole run at tt should take about 1750 s for its 53 cycles at the earlier 33 s a cycle, and the two-run form about 350 s for its settling run and 400 s for its short run, each with about 250 s of readings. These are estimates from the rates above, not runs.
+The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together. No saving worth its cost was found in them.
 
 ## Results
 
-These runs use the product's logic and the schematic of every block. None of them ran through `signoff sim` to its end. The whole run at tt and the two-run form at ss_hot were started through `signoff sim`, which stopped them at its time-out (60 and 90 minutes of wall time, as the configuration then gave the bench) on the loaded machine. The figures below were therefore judged from the tables that the runs had completed, with the bench's own functions (`judge`, `correction`, `model_response` and `model_error_pct`), and each names its run.
+These runs use the product's logic and the schematic of every block. The runs at tt and ss_hot ran through `signoff sim` to their end, and the run at ff_cold was still in its short run when this guide was written, each with the bench as committed with this guide (settling allowance of 12 cycles, settling run without the characterizer, short run started 1.75 TDC steps from the settled phase).
 
 | Quantity | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| Form | whole | two-run | two-run |
 | Band in use | 15 | 9 | 26 |
 | Gain reading | 879.16 MHz at 205, 1125.27 MHz at 819, 400.8 kHz a code | 872.52 MHz at 205, 1075.28 MHz at 819, 330.2 kHz a code | 842.11 MHz at 205, 1126.14 MHz at 819, 462.6 kHz a code |
 | Preset code | 487 (999.88 MHz) | 566 (999.89 MHz) | 534 (1000.88 MHz) |
-| TDC step, zero-code skew | 41.20 ps, 22.2 ps | 53.83 ps, 32.0 ps | 32.87 ps, 21.6 ps (earlier bench) |
-| locked_cycles (rows lock_typical and lock_corners need 32) | whole run not completed | 47, settling run | settling run not finished |
-| start_error_ps | | 294.8, settling run | |
-| settle_cycles | | 8, settling run | |
-| error_rms_ps, error_locked_ps | | 32.6, −7.4, settling run | |
-| fine_code_locked | | 566.0, settling run | |
-| model_error_pct (row model_agreement, at most 20) | | 25.5, settling run against the model | not finished |
-| power_mw | 6.534, short run from the preset | short run not completed | not run |
-| duty_pct | 49.98, short run from the preset | short run not completed | not run |
+| TDC step, zero-code skew | 41.20 ps, 22.2 ps | 53.83 ps, 32.0 ps | 32.87 ps, 21.6 ps |
+| locked_cycles (rows lock_typical and lock_corners need 32) | 36 of 45, whole run | 40 of 48, settling run | 38 of 48, settling run |
+| start_error_ps | 296.6, whole run | 292.7, settling run | 307.9, settling run |
+| settle_cycles | 8 | 7 | 9 |
+| error_rms_ps, error_locked_ps | 28.2, −10.1 | 35.1, −12.3 | 23.5, −6.2 |
+| fine_code_locked | 486.5 | 565.8 | 532.9 |
+| short run: preset, start error, correlation | | 566, 75.9 ps, −0.82 | 533, aimed at 51.3 ps, not finished |
+| model_error_pct (row model_agreement, at most 20) | 23.1, whole run | 22.8, settling run | not printed |
+| power_mw | 6.537, whole run | 5.643, short run | not printed |
+| duty_pct | 49.95, whole run | 48.27, short run | not printed |
 
-At ss_hot the settling run pulls the 294.8 ps start into the lock window of ±107.7 ps in 8 cycles. The fine code steps from 566 to 559 two cycles after the first filtered sample, as the filter's 1.5-cycle delay puts it, and comes back to 566 by cycle 16. The phase error undershoots to −54 ps at cycle 23 and then rises slowly through zero to about +20 ps at the end, so the run ends with 47 cycles in lock. The model, run from the same presets and the same 294.8 ps, settles faster: it crosses zero at cycle 10 instead of 13 and undershoots to −76 ps by cycle 16, so model_error_pct is 25.5% and the row model_agreement stays open (see the failure note on the model at ss_hot). The short run at ss_hot started from code 566 with a lead of 46.4 ps (the locked mean of −7.4 ps plus one TDC step) and was stopped by the time-out before its table was written.
+At tt the whole run pulls the 296.6 ps start into the lock window of ±82.4 ps by reference edge 9, 8 cycles after the first filtered sample. The code steps from 487 to 480 two cycles after the first filtered sample and climbs back to 486 by edge 12. The error undershoots to −44 ps at edge 23 and then rises slowly through zero to about +28 ps at the end. The run ends with 36 cycles in lock, 4 more than lock_typical and lock_corners need.
 
-At tt the whole run was stopped in its loop run, so lock_typical has no figure from this bench yet. A short run of the whole deck at tt was made outside `signoff sim` with the bench's functions, from the preset code 487 and a lead of one TDC step (41.2 ps) instead of from a settling run. Every one of its 10 cycles after the first filtered sample holds one divided edge and lies in lock, the error falls from 39.3 ps to 14.2 ps in four cycles, and the code's correlation with the filter's response is −0.58 (the right sign). Its power over those cycles is 6.534 mW and the duty at the serializer root 49.98%.
+At ss_hot the settling run settles in 7 cycles and ends with 40 cycles in lock. Its short run starts from code 566 at 75.9 ps, 1.41 TDC steps. The code moves to 564 two cycles later, the error falls to 28.6 ps by the sixth cycle and holds there, and the correlation of the code's move with the filter's response is −0.82.
 
-At ff_cold the settling run was started outside `signoff sim` with the bench's functions, from the readings of a bench run at ff_cold that was stopped in its TDC transfer (the transfer of the earlier bench, 32.87 ps and 21.6 ps, was used; at tt and ss_hot, where the transfer ran again, it gave the earlier figures unchanged). It had not finished when this guide was written. The short run at ff_cold, whose deck has had no operating point at this corner (see the failure note on the loop deck at ff_cold), was not run.
+At ff_cold the settling run pulls the 307.9 ps start into the lock window of ±65.7 ps in 9 cycles and ends with 38 cycles in lock, at code 532.9 and a mean error of −6.2 ps. These figures were judged from its table with the bench's `judge`, because the bench prints its figures only at its end. Its short run started from code 533, aimed at 51.3 ps, and had run for over 40 minutes of CPU, operating point included, when this guide was written. The bench had therefore printed no figure at ff_cold, and power, duty and model_error_pct have none there yet.
+
+The model settles faster than the transistor loop at both corners judged so far, as the failure note on the model at ss_hot describes, so model_agreement stays open. At tt the model crosses zero at cycle 9 and undershoots to −80 ps by cycle 15, while the whole run crosses zero at cycle 11 and reaches −24 ps by cycle 15 (cycles counted from the first filtered sample).
 
 ### The whole CI run
 
-The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the bench at every corner with the product's logic. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench then stopped at the short run's sign check with a correlation of +0.33, where a correction of the right sign gives a negative figure (see the failure note on the short run's correction at ss_hot), so it printed no figure at ss_hot. At tt the whole transistor run took 3877 s of CPU (73.1 s a reference cycle) and ended with 44 cycles in lock, from 296.6 ps at the first filtered sample, which meets lock_typical; the plot `doc/img/lock_tt.png` comes from this run. At ff_cold the settling run had not ended after about 50 minutes of CPU when this guide was written.
+The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the earlier form of the bench at every corner: 53 cycles at tt, a 56-cycle settling run with the characterizer, and a short run one TDC step from the settled phase. At tt the whole transistor run took 3877 s of CPU (73.1 s a reference cycle) and ended with 44 cycles in lock from 296.6 ps at the first filtered sample. The plot `doc/img/lock_tt.png` comes from this run. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench stopped at the short run's sign check with a correlation of +0.33 (see the failure note on the short run's correction at ss_hot). At ff_cold the settling run took 3037 s of CPU (see the failure note on the settling run's CPU time at ff_cold), and the CI run's ceiling ended the bench in its short run.
 
 ## Development loop
 
-The earlier development loop, which drove the first loop logic with a behavioural TDC inside the logic model, was removed with that logic. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC and characterizer.
+The earlier development loop, which drove the first loop logic with a behavioural TDC inside the logic model, was removed with that logic. The settling run of the two-run form is the same kind of deck with the product's logic: a behavioural DCO and divider around the transistor TDC.
