@@ -127,9 +127,9 @@ let f_cold = -1
 let f_hot = -1
 let drift_pct = -1
 
-echo "dco: bias and codes at the operating point"
-op
-let vsup = v(vdd)
+* Read the supply from its source
+* A DC operating point without the ring's initial condition failed to converge by source stepping at ss_hot.
+let vsup = @vdd[dc]
 let vhalf = vsup/2
 echo "dco: supply $&vsup V"
 

@@ -69,7 +69,22 @@ Note that `div_in` must be loaded by the divider (its input is about 6 fF), and 
 
 ## The dco bench
 
-`signoff sim signoff/hunker_tick.toml dco --corner CORNER` runs `benches/dco.sp`. The bench drives the fixture from voltage sources behind 1 kΩ and loads `div_in` with the divider at ratio 16. For every band it measures the frequency at fine codes 0 and 1023, as the mean of four periods at clk_out after the ring has settled, with 50 time steps a period. It then measures codes 256, 512 and 768 of the band whose range is centred nearest 1.0 GHz and of its two neighbours, interpolates the code for 1.0 GHz, and runs that code for 16 periods (duty and power), and again at -40 °C and 125 °C (drift). The band table goes to `dco_bands.txt` and the tuning points to `dco_curves.txt` in the run folder. `benches/dco_post.py` reads the table and prints the band figures.
+`signoff sim signoff/hunker_tick.toml dco --corner CORNER` runs `benches/dco.sp`. The bench drives the fixture from voltage sources behind 1 kΩ and loads `div_in` with the front of the divider at ratio 16, on the auxiliary supply. The front is the divider's input buffer, copied from the divider netlist, then cell 0, loaded by cell 1 as in the divider. Cell 1 ends the chain with mod_in high, as the divider's last cell does. The ring sees nothing past the input buffer's gates, and `tests/test_dco_bench.py` checks that the copied instances match the divider netlist.
+
+For every band the bench measures the frequency at fine codes 0 and 1023, as the mean of four periods at clk_out after the ring has settled, with 50 time steps a period. It then measures codes 256, 512 and 768 of the band whose range is centred nearest 1.0 GHz and of its two neighbours, interpolates the code for 1.0 GHz, and runs that code for 16 periods (duty and power), and again at -40 °C and 125 °C (drift). The band table goes to `dco_bands.txt` and the tuning points to `dco_curves.txt` in the run folder. `benches/dco_post.py` reads the table and prints the band figures.
+
+Each point is a transient of its own from the DC operating point. Timing starts at the second rising edge after 3 ns, which gives the starving gates time to reach their running level, so the last timed edge lies at most six periods after 3 ns (18 at the 1.0 GHz point). The bench sizes each transient from a frequency estimate to hold those six periods with 5% to spare, and takes the time step from a second estimate on the high side.
+
+| Point | Window estimate | Time step from |
+|---|---|---|
+| band 0, code 0 | 1.1 GHz | 1.8 GHz |
+| band b, code 0 | 0.95 times code 0 of band b - 1 | the same |
+| band b, code 1023 | code 0 times the fine range of band b - 1 (1.35 for band 0) | 1.6 times code 0 |
+| tuning point | the chord between the band's two edges | 1.02 times the chord |
+| 1.0 GHz point | 1.0 GHz | 1.0 GHz |
+| drift points | the point before | the same |
+
+A point whose transient holds too few edges is run again with a window twice as long, and a point that runs more than 10% faster than its step estimate is run again on a step from its measured frequency, up to four runs in all. The bench solves with KLU and finds each operating point by source stepping alone (`noopiter`, `gminsteps=0`). At ff_cold the default path, a failed Newton attempt and then gmin stepping, took about 1000 iterations an operating point, source stepping about 470, and the two reached the same bias within 2 µV at tt, ss_hot and ff_cold. Source stepping also converged on four points each at the ss_cold and ff_hot crossings. It needs the ring's initial condition, so the bench reads the supply from its source instead of running a DC operating point of its own, which failed to converge by source stepping at ss_hot.
 
 | Figure | Meaning |
 |---|---|
@@ -105,7 +120,7 @@ Steps are 442/443, 447/448, 479/480, 510/514, 511/512 and 575/576 in both direct
 
 ## Results
 
-Schematic, one run a corner of each bench, with the current-steering fine DAC. The wire loads are estimates, and the core is not drawn yet. Three runs shared the machine at a time, so the run times are longer than a run alone takes.
+Schematic, one run a corner of each bench, with the current-steering fine DAC. The wire loads are estimates, and the core is not drawn yet. Three runs shared the machine at a time, so the run times are longer than a run alone takes. The dco bench's figures and run times in the first table come from the bench before its run time was cut (see Run time of the dco bench below), whose band edges agree with the present bench's within 0.1%.
 
 ### dco bench
 
@@ -125,7 +140,7 @@ Schematic, one run a corner of each bench, with the current-steering fine DAC. T
 | drift_pct | 2.0 | 3.3 | 5.3 |
 | run time | 636 s | 606 s | 937 s |
 
-The divider on `div_in` takes about half of each run's time. The gain per code at the preset band, from a cubic fit through the five measured codes (0, 256, 512, 768, 1023), is given below against its mean between 20% and 80% of the range, where the logic reads it.
+The gain per code at the preset band, from a cubic fit through the five measured codes (0, 256, 512, 768, 1023), is given below against its mean between 20% and 80% of the range, where the logic reads it.
 
 | Gain per code | tt, band 15 | ss_hot, band 8 | ff_cold, band 25 |
 |---|---|---|---|
@@ -137,6 +152,40 @@ The divider on `div_in` takes about half of each run's time. The gain per code a
 The tuning curves and band edges at tt are in `doc/img/dco_tuning_tt.png`, made by `scripts/plot_dco.py` from the tt run folder.
 
 ![DCO tuning at tt](../img/dco_tuning_tt.png)
+
+### Run time of the dco bench
+
+The bench took 636 s of CPU at tt and 937 s at ff_cold with three runs on the machine (table above), and its ff_cold run came close to 60 minutes in a whole CI run. ngspice's statistics (`rusage all`) of the bench at commit 93e7915 put 70% of the time at tt and 76% at ff_cold in device evaluation and about 20% in the sparse solver. The operating points took 19% at tt and 40% at ff_cold, since their Newton attempt failed at most points and gmin stepping took over. They averaged 240 iterations an operating point at tt and 1040 at ff_cold. The whole divider on `div_in` held 194 transistors, where its front holds 86.
+
+The present bench measures the same points in the same way. The divider's front replaced the whole divider, the solver is KLU, each operating point is found by source stepping, the probe run at band 0 is gone, and each window holds the six periods after 3 ns with 5% to spare instead of 7.6 periods. The table compares the two benches at tt and ff_cold on the schematic (`signoff sim signoff/hunker_tick.toml dco --corner CORNER`, at commit 93e7915 and at commit ee6e1de, which differs from the present bench only in running a DC operating point of its own to read the supply). Every run shared the machine's eight cores with five to eight other ngspice jobs, which raises a run's CPU time up to three times over its time alone, and the runs before met more load than the runs after.
+
+| | tt, before | tt, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|
+| CPU time, machine shared | 1946 s | 1004 s | 3052 s | 1136 s |
+| CPU time alone, estimate | 636 s, three runs on the machine (table above) | 330 s to 370 s | 937 s, as at tt | 350 s to 530 s |
+| transients | 77 | 76 | 79 | 76 |
+| time points | 48684 | 43156 | 53881 | 45781 |
+| Newton iterations | 225814 | 205696 | 331326 | 244284 |
+| of them in operating points | 18780 | 22154 | 82484 | 35045 |
+| f_low_mhz | 529.12 | 529.24 | 666.18 | 665.97 |
+| f_high_mhz | 2031.34 | 2031.36 | 2529.19 | 2529.15 |
+| overlap_min_pct | 91.30 | 91.34 | 94.58 | 94.60 |
+| span | 3.839 | 3.838 | 3.797 | 3.798 |
+| fine_range_min_pct | 38.79 | 38.78 | 47.08 | 47.01 |
+| band_step_max_pct | 13.78 | 13.87 | 10.37 | 10.44 |
+| nominal_band, nominal_code | 15, 475 | 15, 476 | 25, 482 | 25, 481 |
+| nominal_mhz | 997.63 | 998.12 | 999.35 | 998.91 |
+| gain_khz_per_code | 424.8 | 425.6 | 495.8 | 493.3 |
+| duty_pct | 50.17 | 50.10 | 50.70 | 50.74 |
+| power_mw | 5.641 | 5.632 | 6.962 | 6.950 |
+| drift_pct | 1.98 | 2.08 | 5.15 | 5.16 |
+| gain at 15% and 85% of the range against its mean (cubic fit, preset band) | +17.0%, -12.6% | +16.0%, -13.0% | +11.4%, -10.9% | +12.5%, -10.0% |
+
+No run here had the machine to itself, and a run's CPU time per Newton iteration rose with the load, so the time alone is estimated. The earlier runs in the first table are scaled by the ratio of the two benches, taken two ways. The first is the ratio of the CPU times in this table (0.52 at tt, 0.37 at ff_cold), which the heavier load on the runs before makes too favourable. The second is the ratio of Newton iterations (0.91 and 0.74) times the ratio of CPU per iteration of the two benches' netlists and options on the same four points, run one after the other (0.64 at tt, 0.70 and 0.77 in two pairs at ff_cold). The bench therefore takes about 6 minutes of one core alone at tt and 6 to 9 at ff_cold, against 11 and 16 before.
+
+Band by band, the edges of the two benches agree within 0.1%, with a mean difference under 0.02% at both corners. That is the scatter between two runs of the present bench whose operating points differed by a few microvolts (gmin stepping against source stepping, at tt), in which single edges moved by up to 0.16%. The tuning points moved by up to 0.16%, since they now run at about 51 time steps a period instead of the 45 to 63 that the earlier frequency estimates gave. With them the gain per code moved by up to 0.5%, the preset code by one, and the cubic fit's deviations by about one point. Drift is a difference of two such readings, and it moved by 0.1 points at tt. The ff_cold run before needed two runs again after a window that was too short, and the runs after needed none.
+
+At ss_hot the present bench gave f_low_mhz 422.85, f_high_mhz 1618.31 and overlap_min_pct 86.38, against 423.1, 1618.4 and 86.4 in the CI run of 20 December 2026, with every band edge within 0.09% of that run's, in 872 s of CPU on the shared machine. The cubic fit's deviations at its preset band 8 came out at +25.6% and -16.5%.
 
 ### Step bench
 
