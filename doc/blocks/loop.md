@@ -131,22 +131,22 @@ The runs of the results below were made through `signoff sim` on this machine wh
 
 | Part | tt, whole form | ss_hot, two-run form | ff_cold, two-run form |
 |---|---|---|---|
-| DCO readings (9 fixture runs) | 200 s | 190 s | not printed |
-| TDC transfer (12 skews) | 443 s | 408 s | not printed |
-| placement runs | 72 s | 1 s and 56 s | not printed |
+| DCO readings (9 fixture runs) | 200 s | 190 s | 354 s |
+| TDC transfer (12 skews) | 443 s | 408 s | 446 s |
+| placement runs | 72 s | 1 s and 56 s | 2 s and 103 s |
 | whole run, 45 cycles | 3104 s (133 886 iterations, 26 015 points) | | |
 | settling run, 48 cycles | | 308 s (38 977 iterations, 8935 points) | 1149 s (140 953 iterations, 12 039 points) |
-| short run, 11 cycles, operating point included | | 863 s | over 2400 s, not finished |
-| model and dither reading | 121 s | 117 s | not run |
-| whole bench | 3940 s | 1943 s | not finished |
+| short run, 11 cycles, operating point included | | 863 s | 2528 s, 884 s of it the operating point (77 296 iterations, 7686 points) |
+| model and dither reading | 121 s | 117 s | 109 s |
+| whole bench | 3940 s | 1943 s | 4692 s |
 
-Alone, at 1.8 times less, the bench should take about 36 minutes of one core at tt (28 of them in the whole run), 18 at ss_hot and more at ff_cold, whose short run had not finished when this guide was written. These are estimates from the iteration rates, not runs on a quiet machine. The settling run at ff_cold takes 11.7 iterations a time point against 4.4 at ss_hot, because of the TDC's delay lines at that corner (see the failure note on the settling run's CPU time at ff_cold). Without the characterizer it costs half of what it did with it, about 11 minutes of one core alone at the rate above (an estimate).
+Alone, at 1.8 times less, the bench should take about 36 minutes of one core at tt (28 of them in the whole run), 18 at ss_hot and 43 at ff_cold. These are estimates from the iteration rates, not runs on a quiet machine. The settling run at ff_cold takes 11.7 iterations a time point against 4.4 at ss_hot, because of the TDC's delay lines at that corner (see the failure note on the settling run's CPU time at ff_cold). Without the characterizer it costs half of what it did with it, about 11 minutes of one core alone at the rate above (an estimate). At ff_cold the short run costs more than the settling run. Its operating point takes 884 s, and its transient takes 10 iterations a time point against about 5 for the whole deck at tt, which points at the TDC at that corner again.
 
 The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together. No saving worth its cost was found in them.
 
 ## Results
 
-These runs use the product's logic and the schematic of every block. The runs at tt and ss_hot ran through `signoff sim` to their end, and the run at ff_cold was still in its short run when this guide was written, each with the bench as committed with this guide (settling allowance of 12 cycles, settling run without the characterizer, short run started 1.75 TDC steps from the settled phase).
+These runs use the product's logic and the schematic of every block. Each ran through `signoff sim` to its end with the bench as committed with this guide (settling allowance of 12 cycles, settling run without the characterizer, short run started 1.75 TDC steps from the settled phase).
 
 | Quantity | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -160,18 +160,18 @@ These runs use the product's logic and the schematic of every block. The runs at
 | settle_cycles | 8 | 7 | 9 |
 | error_rms_ps, error_locked_ps | 28.2, −10.1 | 35.1, −12.3 | 23.5, −6.2 |
 | fine_code_locked | 486.5 | 565.8 | 532.9 |
-| short run: preset, start error, correlation | | 566, 75.9 ps, −0.82 | 533, aimed at 51.3 ps, not finished |
-| model_error_pct (row model_agreement, at most 20) | 23.1, whole run | 22.8, settling run | not printed |
-| power_mw | 6.537, whole run | 5.643, short run | not printed |
-| duty_pct | 49.95, whole run | 48.27, short run | not printed |
+| short run: preset, start error, correlation | | 566, 75.9 ps, −0.82 | 533, 49.6 ps, −0.40 |
+| model_error_pct (row model_agreement, at most 20) | 23.1, whole run | 22.8, settling run | 23.9, settling run |
+| power_mw | 6.537, whole run | 5.643, short run | 8.003, short run |
+| duty_pct | 49.95, whole run | 48.27, short run | 50.53, short run |
 
 At tt the whole run pulls the 296.6 ps start into the lock window of ±82.4 ps by reference edge 9, 8 cycles after the first filtered sample. The code steps from 487 to 480 two cycles after the first filtered sample and climbs back to 486 by edge 12. The error undershoots to −44 ps at edge 23 and then rises slowly through zero to about +28 ps at the end. The run ends with 36 cycles in lock, 4 more than lock_typical and lock_corners need.
 
 At ss_hot the settling run settles in 7 cycles and ends with 40 cycles in lock. Its short run starts from code 566 at 75.9 ps, 1.41 TDC steps. The code moves to 564 two cycles later, the error falls to 28.6 ps by the sixth cycle and holds there, and the correlation of the code's move with the filter's response is −0.82.
 
-At ff_cold the settling run pulls the 307.9 ps start into the lock window of ±65.7 ps in 9 cycles and ends with 38 cycles in lock, at code 532.9 and a mean error of −6.2 ps. These figures were judged from its table with the bench's `judge`, because the bench prints its figures only at its end. Its short run started from code 533, aimed at 51.3 ps, and had run for over 40 minutes of CPU, operating point included, when this guide was written. The bench had therefore printed no figure at ff_cold, and power, duty and model_error_pct have none there yet.
+At ff_cold the settling run pulls the 307.9 ps start into the lock window of ±65.7 ps in 9 cycles and ends with 38 cycles in lock, at code 532.9 and a mean error of −6.2 ps. Its short run starts from code 533 at 49.6 ps, 1.51 TDC steps. The code moves to 532 two cycles later and the error falls to about zero by the sixth cycle, with the code back at 533 and 534. The correlation is −0.40, weaker than at ss_hot, because the proportional path moves the code by only 0.6 codes a TDC step at ff_cold (4.4 codes a step for a whole correction, times 0.135), so the correction is a single code.
 
-The model settles faster than the transistor loop at both corners judged so far, as the failure note on the model at ss_hot describes, so model_agreement stays open. At tt the model crosses zero at cycle 9 and undershoots to −80 ps by cycle 15, while the whole run crosses zero at cycle 11 and reaches −24 ps by cycle 15 (cycles counted from the first filtered sample).
+The model settles faster than the transistor loop at every corner, as the failure note on the model at ss_hot describes, so model_agreement stays open. At tt the model crosses zero at cycle 9 and undershoots to −80 ps by cycle 15, while the whole run crosses zero at cycle 11 and reaches −24 ps by cycle 15 (cycles counted from the first filtered sample).
 
 ### The whole CI run
 
