@@ -15,3 +15,5 @@ The check's timing is right. In the whole run at tt of the same CI run, the code
 The short run now starts 1.75 TDC steps from the settled phase. The step is taken in the direction that crosses zero error, so the start lies within 1.75 steps of zero, a quarter step inside the lock window of ±2 steps that the logic's lock detector and the bench both use. The detector counts a filtered sample in its window when the error lies within ±8 quarter steps. A step of four TDC steps would lie outside that window. `short_lead` in the bench refuses a start outside the window.
 
 The bench was then run at ss_hot through `signoff sim` (schematic, 48-cycle settling run without the characterizer). The settling run ended at code 565.8 with a mean error of −12.3 ps, so the short run started from code 566 aimed at 81.9 ps and placed its first filtered sample at 75.9 ps (1.41 steps). The code went from 566 to 564 two cycles later, the error fell to 28.6 ps by the sixth cycle and held there, and the correlation was −0.82. The short run holds its error near 29 ps, about 41 ps (0.76 steps) above the settling run's mean, and the CI run's short run held 21 ps in the same way. On the bench's scale, the phase that the logic holds in the transistor deck therefore lies about 40 ps from the one it holds in the settling deck. That offset is why a start of one step from the settled phase came so close to the phase that the short run holds.
+
+At ff_cold the bench's short run started from code 533 at 49.6 ps (1.51 steps). The code went to 532 two cycles later, the error fell to about zero by the sixth cycle, and the correlation was −0.40. It is weaker than at ss_hot because the proportional path moves the code by only 0.6 codes a TDC step there, so the whole correction is a single code.
