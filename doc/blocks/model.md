@@ -57,7 +57,7 @@ The `model` bench measures the blocks through the corner's header and netlist wi
 | tdc | step, zero-code skew and the shifts of dither codes 1 to 3 in steps | `hunker_tick.tdc.measure_transfer` (8 skews) and `measure_dither` at each end |
 | replica | stage delay, fixed delay at tap 0, and the TDC line's stage | the lines bench at each end |
 | line_mismatch | replica stage over TDC line stage less 1, the larger of the two ends | lines bench |
-| characterizer.offset_counts | pump offset c in counts | typed in from the characterizer bench's results (16 frames), since that transient takes 16 to 20 minutes of one core |
+| characterizer.offset_counts | pump offset c in counts | typed in from the characterizer bench's results (16 frames), since that transient takes 9 to 12 minutes of one core with 8 frames |
 | cpu_s | CPU time of each measurement | the bench |
 
 The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scan and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. The bands are visited in Gray order at one code after another, so each band change switches one group of capacitors and the scan has only two code changes. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
