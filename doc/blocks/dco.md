@@ -251,25 +251,27 @@ The dco bench was run outside CI at crossings of the specification's ranges (1.8
 
 Each run is `signoff sim benches/crossings/crossings.toml dco --corner CORNER -j 1 --out build/crossings/dco_CORNER`, on the schematic. The commit is the one checked out when the run started.
 
-| Figure | ss_cold (16 of 32 bands) | ff_hot |
-|---|---|---|
-| f_low_mhz (row: at most 875) | ≤ 612.6, band 15 | 736.0 |
-| f_high_mhz (row: at least 1125) | 1699.7 | 2236.1 |
-| overlap_min_pct (row: at least 10) | 82.7 | 94.6 |
-| span | 2.77 over bands 0 to 15 | 3.04 |
-| fine_range_min_pct | 29.3 | 39.4 |
-| band_step_max_pct | 23.8 over bands 0 to 15 | 9.3 |
-| nominal_band, nominal_code | not reached | 27, 431 |
-| nominal_mhz | not reached | 999.2 |
-| gain_khz_per_code | not reached | 436 |
-| duty_pct | not reached | 48.3 |
-| power_mw | not reached | 6.32 |
-| drift_pct | not reached | 4.96 |
-| commit | d4a8a51 | 792dc20 |
-| wall time, machine shared | 30 min, timed out | 35 min |
+| Figure | ss_cold | ff_hot | sf | fs | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|
+| f_low_mhz (row: at most 875) | 391.2 | 736.0 | 533.0 | 519.2 | 717.6 | 353.3 |
+| f_high_mhz (row: at least 1125) | 1699.7 | 2236.1 | 2091.6 | 1907.0 | 1863.5 | 1958.0 |
+| overlap_min_pct (row: at least 10) | 82.7 | 94.6 | 90.5 | 91.8 | 91.6 | 89.4 |
+| span | 4.35 | 3.04 | 3.92 | 3.67 | 2.60 | 5.54 |
+| fine_range_min_pct | 29.3 | 39.4 | 36.6 | 40.0 | 26.3 | 52.0 |
+| band_step_max_pct | 23.9 | 9.3 | 16.0 | 11.7 | 13.0 | 14.0 |
+| nominal_band, nominal_code | 8, 551 | 27, 431 | 15, 442 | 14, 490 | 21, 388 | 8, 511 |
+| nominal_mhz | 999.7 | 999.2 | 999.9 | 996.4 | 1000.5 | 996.3 |
+| gain_khz_per_code | 297 | 436 | 409 | 424 | 301 | 541 |
+| duty_pct | 51.1 | 48.3 | 51.1 | 49.0 | 47.9 | 51.8 |
+| power_mw | 4.20 | 6.32 | 5.34 | 5.91 | 5.39 | 5.93 |
+| drift_pct | 3.75 | 4.96 | 2.45 | 4.89 | 4.39 | 2.32 |
+| commit | 575d538 | 792dc20 | 575d538 | 575d538 | 575d538 | 575d538 |
+| ngspice analysis time, machine shared (s) | 1119 | 35 min of wall time | 1174 | 1064 | 1038 | 1324 |
 
-The ss_cold run had no tripled time-out yet and was stopped by signoff after 30 minutes, with bands 0 to 15 in its band table. Those bands already settle the three rows at ss_cold. Band 0 reaches 1699.7 MHz, and band 15 reaches down to 612.6 MHz, so the lowest band can only go lower. Band 15 ends at 871.7 MHz, below the served range, and the bands above it are slower still, so every band that serves 875 MHz to 1125 MHz (bands 3 to 14) is in the table, and their least overlap is 82.7%. The figures in that column come from the same band-table code that the bench's post script uses, run on the partial table. The preset, gain, duty, power and drift runs come after the band table and were not reached.
+The ss_cold, sf, fs, ss_hot_rc_low and ff_cold_rc_high runs used the shortened bench (see Run time of the dco bench), side by side with the three loop benches of a whole CI run. An earlier run at ss_cold, on the longer bench and with no tripled time-out, was stopped by signoff after 30 minutes with bands 0 to 15 in its table, and the whole run above agrees with it on those bands (f_high_mhz 1699.7 MHz, least overlap 82.7%).
+
+Every crossing meets the three band rows. The narrowest figures are the least fine range over the bands at ss_hot_rc_low (26.3%, where the plan asks at least 30% of f at the band in use) and the largest band step at ss_cold (23.9% of the fine range, against the plan's 20%). Both come with slow transistors, and the band rows themselves keep wide margins there.
 
 At ff_hot the preset for 1.0 GHz sits in band 27 of 32, against band 25 at ff_cold. The gain per code at that band, from a cubic fit through codes 0, 256, 512, 768 and 1023 against its mean slope between 20% and 80% of the range, is 0.509 MHz at 15% of the range, 0.406 MHz on average and 0.322 MHz at 85%, that is +26% and -21%. The bow is thus at least as large as at any of the three sign-off corners, where it is +17% and -12% (tt), +26% and -16% (ss_hot) and +11% and -10% (ff_cold).
 
-The dco bench was not run at sf, fs, ss_hot_rc_low and ff_cold_rc_high, nor run to completion at ss_cold, because one run took 35 minutes of a shared core and the time allowed did not cover them.
+The gain's bow was fitted at ff_hot only; the tuning points of the other crossings are in their run folders' `dco_curves.txt` but were not fitted.
