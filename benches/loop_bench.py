@@ -6,6 +6,7 @@ import resource
 import shutil
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -451,22 +452,30 @@ def main():
     vdd = settings["vdd"]
     cpu = {}
 
+    log(f"loop at {settings['name']}, {form} form: DCO band and gain, TDC dither and transfer")
+
+    # Start the TDC's dither and transfer readings beside the oscillator's, since neither needs the other.
+    # The second ngspice run at a time, for about a quarter of the bench, saves the oscillator's readings
+    # and the dither reading from the bench's time at every corner
+    readings = ThreadPoolExecutor(max_workers=1)
+    dither_job = readings.submit(tdc.measure_dither, settings, workdir / "tdc_dither")
+    transfer_job = readings.submit(tdc.measure_transfer, settings, workdir / "tdc", points=TRANSFER_POINTS)
+    readings.shutdown(wait=False)
+
     # Read the oscillator at this corner as the band search and gain reading would
-    log(f"loop at {settings['name']}, {form} form: DCO band and gain")
     before = cpu_seconds()
     band, _ = bench.band_in_use()
     gain, low, high = bench.gain_reading(band)
     gain_inverse = round(loop_deck.REFERENCE / gain * 64)
     interpolated = LOW_CODE + (TARGET - low) / gain
     preset_code, preset_frequency = bench.code_for_target(band, low, high, gain)
-    cpu["DCO readings"] = cpu_seconds() - before
     log(f"band {band}, {gain / 1e3:.1f} kHz a code, line gives code {interpolated:.1f}, "
         f"preset {preset_code} at {preset_frequency / 1e6:.2f} MHz")
 
     # Take the TDC step as the characterizer's previous reading would give it
-    before = cpu_seconds()
-    transfer = tdc.measure_transfer(settings, workdir / "tdc", points=TRANSFER_POINTS)
-    cpu["TDC transfer"] = cpu_seconds() - before
+    transfer = transfer_job.result()
+    wait([dither_job])
+    cpu["DCO and TDC readings"] = cpu_seconds() - before
     step = transfer["step_ps"] * 1e-12
     skew = transfer["zero_skew_ps"] * 1e-12
     step_ratio = round(step / loop_deck.PERIOD * 2**20)
@@ -497,7 +506,7 @@ def main():
     # Compare the model's response with the run that settled from the 300 ps start
     before = cpu_seconds()
     try:
-        shifts = tdc.measure_dither(settings, workdir / "tdc")
+        shifts = dither_job.result()
         tdc_values = (step, skew, [shift * 1e-12 / step for shift in shifts])
         response = model_response(bench.curve(band), tdc_values, setup, settings["temp"],
                                   figures["start_error_ps"] * 1e-12, COMPARED_CYCLES)
@@ -510,7 +519,7 @@ def main():
     except Exception as error:  # noqa: BLE001
         # Keep the lock figures of a run that has been judged; the model's row fails for want of its figure
         log(f"model comparison failed, so the bench prints no model_error_pct: {type(error).__name__}: {error}")
-    cpu["model and dither reading"] = cpu_seconds() - before
+    cpu["model comparison"] = cpu_seconds() - before
 
     # Print every figure only once the runs are judged
     figures.update({

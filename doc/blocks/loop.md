@@ -142,7 +142,9 @@ The runs of the results below were made through `signoff sim` on this machine wh
 
 Alone, at 1.8 times less, the bench should take about 36 minutes of one core at tt (28 of them in the whole run), 18 at ss_hot and 43 at ff_cold. These are estimates from the iteration rates, not runs on a quiet machine. The settling run at ff_cold takes 11.7 iterations a time point against 4.4 at ss_hot, because of the TDC's delay lines at that corner (see the failure note on the settling run's CPU time at ff_cold). Without the characterizer it costs half of what it did with it, about 11 minutes of one core alone at the rate above (an estimate). At ff_cold the short run costs more than the settling run. Its operating point takes 884 s, and its transient takes 10 iterations a time point against about 5 for the whole deck at tt, which points at the TDC at that corner again.
 
-The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together. No saving worth its cost was found in them.
+The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together.
+
+The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU figures do not change, and the CPU of the part "DCO and TDC readings" holds all three readings.
 
 ## Results
 
