@@ -202,4 +202,20 @@ The netlists of both runs have the reset synchroniser with its asynchronous set.
 
 At ff_cold_rc_high the reading is 1.2% long, and the tap-0 reading, 0.0547, is the lowest seen so far (0.060 at ff_cold). Both runs hold the row with a margin of more than 3.7 points, and no reading clipped. This run took 80 minutes of wall time on the shared machine.
 
-The bench was not run at ss_cold and ff_hot, nor at sf and fs, because the two runs took 49 and 80 minutes of a shared core and the time allowed did not cover more.
+The bench then ran at the four other crossings with 8 frames a reading, on commit 4d15714, through the same command, side by side with the loop benches of a whole CI run and with each other:
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| sf | sf | 1.8 V | 25 °C | typical |
+| fs | fs | 1.8 V | 25 °C | typical |
+
+| Crossing | reading_ps | direct_ps | reading_error_pct (row dsm_reading: at most 5) | cal_offset (%) | cal_gain | vcap_excursion_mv | step_mv | tap0_fraction | clipped_readings | supply_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1682.7 | 1660.2 | 1.35 | −0.38 | 1.0001 | 35.8 | 36.7 | 0.1253 | 0 | 138.8 | 1625 |
+| ff_hot | 1326.5 | 1337.9 | 0.86 | −1.45 | 0.9998 | 60.6 | 68.4 | 0.0880 | 0 | 193.7 | 1502 |
+| sf | 1331.2 | 1349.0 | 1.32 | −1.82 | 0.9997 | 45.9 | 48.6 | 0.0812 | 0 | 158.0 | 1621 |
+| fs | 1351.6 | 1332.8 | 1.41 | −0.38 | 0.9999 | 46.1 | 50.9 | 0.0963 | 0 | 164.0 | 1573 |
+
+Every crossing holds the row with a margin of more than 3.5 points, and no reading clipped. The reading runs long at ss_cold and fs and short at ff_hot and sf, by at most 1.41%.
