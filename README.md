@@ -19,38 +19,37 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `signoff run signoff/hunker_tick.toml` on a clean clone of this project on 20 December 2026, whose figures signoff judged; the block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 552f36d with an empty HOME on 21 December 2026, whose figures signoff judged (its last line SIGNOFF OPEN, every failure on the pending list, and the planted logic fault caught); the block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| band_low_edge, lowest frequency of the band set (≤ 875 MHz) | 529.1 | 423.1 | 665.3 | dco bench, schematic, CI run (ff_cold from the previous CI run, see below) |
-| band_high_edge, highest frequency of the band set (≥ 1125 MHz) | 2031.3 | 1618.4 | 2529.3 | dco bench, schematic, as above |
-| band_overlap, least overlap of neighbouring bands (≥ 10%) | 91.3 | 86.4 | 94.7 | dco bench, schematic, as above |
+| band_low_edge, lowest frequency of the band set (≤ 875 MHz) | 529.2 | 422.9 | 666.0 | dco bench, schematic, CI run |
+| band_high_edge, highest frequency of the band set (≥ 1125 MHz) | 2031.4 | 1618.3 | 2529.2 | dco bench, schematic, CI run |
+| band_overlap, least overlap of neighbouring bands (≥ 10%) | 91.3 | 86.4 | 94.6 | dco bench, schematic, CI run |
 | line_match, replica against TDC line, worst of 24 mismatch samples (≤ 4%) | 1.02 | | | lines bench, schematic, CI run |
-| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 0.55 | 1.28 | 0.39 | characterizer bench, schematic, 16 frames a reading with the end residue, CI run |
+| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.08 | 1.46 | 2.34 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
 | divider_margin, highest input frequency at every ratio 14 to 18 (≥ 1.3 GHz) | 2.73 | 2.08 | 3.48 | divider bench, schematic, CI run |
-| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 44 (whole transistor run, 296.6 ps at the first filtered sample) | no figure: the short run failed its sign check | no figure: the run had not ended when this was written | loop bench, schematic, CI run (tt the whole transistor run, the others the two-run form) |
-| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.53 (short run from the preset, outside CI; the earlier logic's whole run gave 6.62) | | | loop bench, whole transistor run at tt, CI run |
-| clock_duty, duty at the serializer clock root (45% to 55%) | 49.98 (short run from the preset, outside CI) | no figure | no figure | loop bench, CI run, as above |
-| model_agreement, model against transistors on the phase step (≤ 20%) | no figure yet | 25.5 (settling run judged from its table, outside CI) | no figure | loop bench |
-| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | no figure | no figure | model on the parameters measured at tt (`make model-parameters`, then `python -m model.figures`), not in CI |
-| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | no figure | no figure | model, as above |
-| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.6 | no figure | no figure | model, as above |
-| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | 16.7 | no figure | no figure | model, as above |
+| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.6 ps at the first filtered sample) | 40 of 48 (settling run, 292.7 ps) | 38 of 48 (settling run, 307.9 ps) | loop bench, schematic, CI run |
+| short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.82 (start 75.9 ps) | −0.40 (start 49.6 ps) | loop bench, schematic, CI run |
+| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.00 (short run) | loop bench, schematic, CI run |
+| clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.27 (short run) | 50.53 (short run) | loop bench, schematic, CI run |
+| model_agreement, model against transistors on the phase step (≤ 20%) | 23.1 | 22.8 | 23.9 | loop bench, model against the whole run (tt) or the settling run, CI run |
+| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | 2.18 to 3.48 | 2.17 to 3.09 | model on the parameters the model bench measured on the schematic (`make model-parameters`, then `python -m model.figures`), not in CI |
+| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model, as above |
+| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.6 | 37.9 | 33.4 | model, as above |
+| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | 16.7 | 16.9 | 16.6 | model, as above |
 | jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 83.6 (estimate) | | | jitter estimate from the schematic (`make jitter`); three design attempts on the starving path reached 14.8 ps (jitter guide) |
-| logic_bench, failed cases of the logic bench (0) | 12 of 26 | | | logic bench, CI run; the 12 cases need the model's parameter files of ss_hot and ff_cold, which do not exist yet |
-| logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench |
+| logic_bench, failed cases of the logic bench (0) | 0 of 26 | | | logic bench against the model's parameters of all three corners, CI run |
+| logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-The dco bench at ff_cold ran past its 60-minute time-out in the CI run above, after 75 of its 79 transients, so its ff_cold figures are those of the previous CI run on the same DCO netlists; the bench now has 90 minutes.
+The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and a short run of 11 cycles with every block on transistors, started in lock and then 1.75 TDC steps from the settled phase. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
-The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 53 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 56 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC, characterizer and logic, and a short run of 11 cycles on transistors alone started in lock. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables.
-
-![Lock transient at tt, loop bench, schematic, whole transistor run of the CI run](doc/img/lock_tt.png)
+![Lock transient at tt, loop bench, schematic, whole transistor run of 45 cycles in the CI run](doc/img/lock_tt.png)
 
 ![Phase noise by source at tt, estimate from the schematic](doc/img/phase_noise_tt.png)
 
-The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model bench and the jitter estimate run outside CI for now, because their block measurements take 42 minutes and 20 minutes of one core at tt (see CI time below), so the model rows are judged from their own runs and stand pending in CI.
+The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model bench and the jitter estimate run outside CI for now, because their block measurements take 36 to 42 minutes and 20 minutes of one core a corner (see CI time below), so the model rows are judged from their own runs and stand pending in CI.
 
 ## Set-up and use
 
@@ -65,21 +64,21 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 
 ## CI time
 
-CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once. signoff starts the jobs in the order of the rows in the limits file, so the loop bench starts only after the dco, characterizer and lines jobs have taken their slots. Each bench logs its CPU time (the loop, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the verification run named below, with every other job beside it, and the time alone where a quieter run measured it.
+CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file, so the loop bench starts only after the dco jobs and the 24 lines samples have freed their slots. Each bench logs its CPU time (the loop, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it.
 
-| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Alone, from a quieter run (minutes of one core) |
+| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Alone (minutes of one core) |
 |---|---|---|
-| pytest suite | 89 s of wall time in all | about 2 |
-| dco | 2329 / 2218 / over 3600 (stopped by its 60-minute time-out after 75 of 79 transients) | about 12 a corner |
-| divider | 402 / 613 / 549 | about 4 a corner |
-| lines, 24 mismatch samples at tt | 3121 in all | about 17 |
-| characterizer, 16 frames a reading | 3078 / 3087 / 3781 | 16 to 20 a corner |
-| loop, whole run at tt | loop run 3877 (73.1 s a reference cycle), with the readings and the model comparison beside it | about 35 to 40 (the earlier 46-cycle run took 31 to 34) |
-| loop, two-run form at ss_hot and ff_cold | ss_hot: settling run 933, short run 904; ff_cold: settling run over 2250 (not ended when this was written) | about 15 a corner |
-| logic | 55 | about 1 |
-| model bench (outside CI) | | about 42 at tt on a loaded machine; over 75 at ss_hot and ff_cold |
+| pytest suite | 104 s of wall time in all | about 2 |
+| dco | 1132 / 1023 / 1301 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
+| divider | 561 / 718 / 905 | about 4 a corner |
+| lines, 24 mismatch samples at tt | 3069 in all | about 17 |
+| characterizer, 8 frames a reading | 1632 / 1623 / 2203 | 9 to 12 a corner (estimate, characterizer guide) |
+| loop, whole run at tt | 4413 in all, of which the 45-cycle run 3421 (76.0 s a reference cycle) | about 36 (estimate, loop guide) |
+| loop, two-run form at ss_hot and ff_cold | ss_hot 2416 in all (settling run 440, short run 1006); ff_cold 5053 in all (settling run 1289, short run 2452) | about 18 at ss_hot and 43 at ff_cold (estimate) |
+| logic | 178 | about 3 |
+| model bench (outside CI) | | 36 to 42 a corner on a loaded machine |
 
-The whole CI run took over 90 minutes (the loop bench at tt and ff_cold had not ended after 90 minutes when this was written) on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. Every job in it ran two to three times slower than alone, because eight ngspice runs at once share the machine's cores, and signoff starts the loop bench, the longest job, only after the dco, characterizer and lines jobs. The plan's ways to shorten it stand open in the pending list (row ci_time).
+The whole CI run took 116 minutes of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. From its 47th minute the machine also carried the dco and characterizer benches at the crossing corners, up to eight runs, so its later jobs ran slower than CI alone would run them. The loop bench at ff_cold is the longest job: the TDC's lines take about 10 Newton iterations a time point at −40 °C against 4.5 at ss_hot, in its TDC transfer, its settling run and its short run, and the short run's operating point takes true gmin stepping there (note on the settling run's CPU time at ff_cold). Since that run the loop bench reads the TDC beside the oscillator, and the TDC's decks are solved with KLU. In single runs of the bench beside two other loop runs, the readings before the loop run took 11 minutes of wall time at tt and ff_cold with the first change alone, against 14 and 20 minutes in the CI run, and KLU halves the TDC transfer that sets them. The ways left to shorten CI stand in the pending list (row ci_time).
 
 ## Sign-off
 

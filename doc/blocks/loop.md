@@ -144,7 +144,7 @@ Alone, at 1.8 times less, the bench should take about 36 minutes of one core at 
 
 The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together.
 
-The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU figures do not change, and the CPU of the part "DCO and TDC readings" holds all three readings.
+The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU of the part "DCO and TDC readings" holds all three readings. The TDC's decks are also solved with KLU now, which halves their CPU: 20 ns of the transfer deck at ff_cold took 107 s against 209 s, at the same 2068 time points and 8240 Newton iterations, with every word bit the same and no waveform more than 29 mV apart during an edge.
 
 ## Results
 
@@ -175,9 +175,11 @@ At ff_cold the settling run pulls the 307.9 ps start into the lock window of ±6
 
 The model settles faster than the transistor loop at every corner, as the failure note on the model at ss_hot describes, so model_agreement stays open. At tt the model crosses zero at cycle 9 and undershoots to −80 ps by cycle 15, while the whole run crosses zero at cycle 11 and reaches −24 ps by cycle 15 (cycles counted from the first filtered sample).
 
-### The whole CI run
+### The whole CI runs
 
-The whole `signoff run` on a clean clone (every bench at once, eight jobs) ran the earlier form of the bench at every corner: 53 cycles at tt, a 56-cycle settling run with the characterizer, and a short run one TDC step from the settled phase. At tt the whole transistor run took 3877 s of CPU (73.1 s a reference cycle) and ended with 44 cycles in lock from 296.6 ps at the first filtered sample. The plot `doc/img/lock_tt.png` comes from this run. At ss_hot the settling run took 933 s of CPU and the short run 904 s, and the bench stopped at the short run's sign check with a correlation of +0.33 (see the failure note on the short run's correction at ss_hot). At ff_cold the settling run took 3037 s of CPU (see the failure note on the settling run's CPU time at ff_cold), and the CI run's ceiling ended the bench in its short run.
+A whole `.ci/run` on a clean clone at commit 552f36d (every bench at once, eight jobs, the machine also carrying other runs from its 47th minute) ran the bench as the table above describes it, before the TDC's readings moved beside the oscillator's. It gave the same figures as the single runs at every corner: 36, 40 and 38 cycles in lock, power 6.54, 5.64 and 8.00 mW, duty 49.95%, 48.27% and 50.53%, short-run correlations −0.82 and −0.40, and model_error_pct 23.1, 22.8 and 23.9. The bench took 4413 s of CPU at tt (the whole run 3421 s, 76.0 s a reference cycle), 2416 s at ss_hot and 5053 s at ff_cold (settling run 1289 s, short run 2452 s), and the ff_cold job ran for about 90 minutes of wall time from minute 22 of signoff. The plot `doc/img/lock_tt.png` comes from its whole run at tt.
+
+An earlier whole run, on the form of the bench before this one (53 cycles at tt, a 56-cycle settling run with the characterizer, and a short run one TDC step from the settled phase), ended with 44 cycles in lock at tt from the same start. Its ss_hot bench stopped at the short run's sign check with a correlation of +0.33 (see the failure note on the short run's correction at ss_hot), and its ff_cold settling run took 3037 s of CPU (see the failure note on the settling run's CPU time at ff_cold) before CI's ceiling ended it.
 
 ## Development loop
 
