@@ -100,6 +100,9 @@ xtdc vdd vss ref div {dither} {word} tdc
 * route to the logic's capture flop and its input
 {loads}
 
+* Solve with KLU, which halves the CPU of these runs and gives the same codes
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
