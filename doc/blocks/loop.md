@@ -179,6 +179,8 @@ The model settles faster than the transistor loop at every corner, as the failur
 
 A whole `.ci/run` on a clean clone at commit 552f36d (every bench at once, eight jobs, the machine also carrying other runs from its 47th minute) ran the bench as the table above describes it, before the TDC's readings moved beside the oscillator's. It gave the same figures as the single runs at every corner: 36, 40 and 38 cycles in lock, power 6.54, 5.64 and 8.00 mW, duty 49.95%, 48.27% and 50.53%, short-run correlations −0.82 and −0.40, and model_error_pct 23.1, 22.8 and 23.9. The bench took 4413 s of CPU at tt (the whole run 3421 s, 76.0 s a reference cycle), 2416 s at ss_hot and 5053 s at ff_cold (settling run 1289 s, short run 2452 s), and the ff_cold job ran for about 90 minutes of wall time from minute 22 of signoff. The plot `doc/img/lock_tt.png` comes from its whole run at tt.
 
+After the TDC's readings moved beside the oscillator's and its decks took KLU, the bench ran once more at ss_hot through `signoff sim`, beside two other loop runs. It gave the same TDC step, zero-code skew and dither shifts to the last printed digit and the same figures (40 cycles in lock, 5.643 mW, 48.27%, correlation −0.82, model_error_pct 22.81), in 29 minutes of wall time against about 44 in the CI run, with the three readings at 513 s of CPU against 880 s.
+
 An earlier whole run, on the form of the bench before this one (53 cycles at tt, a 56-cycle settling run with the characterizer, and a short run one TDC step from the settled phase), ended with 44 cycles in lock at tt from the same start. Its ss_hot bench stopped at the short run's sign check with a correlation of +0.33 (see the failure note on the short run's correction at ss_hot), and its ff_cold settling run took 3037 s of CPU (see the failure note on the settling run's CPU time at ff_cold) before CI's ceiling ended it.
 
 ## Development loop
