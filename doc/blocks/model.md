@@ -98,7 +98,7 @@ Model figures on parameters that the `model` bench measured on the schematic blo
 
 The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at all three corners. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at ss_hot, N = 14 read at −40 °C and running at 125 °C gives a loop gain of 1.249 and 3.48 MHz, and read at 125 °C and running at −40 °C gives 0.842 and 2.18 MHz). With the normalisation frozen at NORM_TYP, the ss_hot loop runs at 0.66 to 0.93 of its gain, and its bandwidth falls to 1.71 MHz, which no row judges but which shows why the reading matters. The lock time misses the 15 µs stretch row at every corner: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
 
-The closed loop peaks. In the linear model with the product's gains (0.135 and 0.008, 1.5-cycle delay) the response to reference phase peaks at 1.34 (2.6 dB) near 0.87 MHz at a loop gain of 1, at 1.30 (2.3 dB) near 1.0 MHz at a gain of 1.25, and at 1.45 (3.2 dB) near 0.7 MHz at the lowest gain of the provisional window, 0.66. No row of the specification judges the peaking, but it raises the reference and TDC noise that the loop passes in that band, and the jitter estimate includes it through the same transfer.
+The closed loop peaks. In the linear model with the product's gains (0.135 and 0.008, 1.5-cycle delay), evaluated with `bandwidth.closed_loop(bandwidth.open_loop(alpha, 0.135, 0.008), f)` from `model/bandwidth.py` on 5000 frequencies from 10 kHz to 5 MHz, the response to reference phase peaks at 1.34 (2.6 dB) near 0.87 MHz at a loop gain of 1, at 1.30 (2.3 dB) near 1.0 MHz at a gain of 1.25, and at 1.45 (3.2 dB) near 0.7 MHz at the lowest gain of the provisional window, 0.66. No row of the specification judges the peaking, but it raises the reference and TDC noise that the loop passes in that band, and the jitter estimate includes it through the same transfer.
 
 The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, 2153 s at ss_hot and 2508 s at ff_cold, each shared between the two band scans (970 to 1012 s), the curves (210 to 308 s) and the TDC transfer, dither and lines runs (971 to 1277 s). These runs shared a loaded machine, which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
 
