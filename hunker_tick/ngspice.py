@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+CPU_LINE = re.compile(r"^ngspice CPU time: ([0-9.]+) s$", re.MULTILINE)
 ERRORS = re.compile(r"(^Error|error:|Simulation interrupted|Timestep too small|doAnalyses:)", re.IGNORECASE | re.MULTILINE)
 
 SPICEINIT = """set num_threads=1
@@ -69,6 +70,14 @@ def kit_cells(names):
     return "\n".join(cells) + "\n"
 
 
+def run_cpu(text):
+    """CPU seconds of the ngspice run whose log text this is."""
+    found = CPU_LINE.findall(text)
+    if not found:
+        raise SimulationError("the log holds no CPU time of its run")
+    return float(found[-1])
+
+
 def run(deck, workdir, name, tolerate=None):
     """Run one deck in batch mode; return the figures it printed as name = value.
 
@@ -76,16 +85,33 @@ def run(deck, workdir, name, tolerate=None):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    # Replace the settings file whole, since runs side by side share a folder
+    init = workdir / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        staged = workdir / f".spiceinit.{name}"
+        staged.write_text(SPICEINIT)
+        os.replace(staged, init)
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log_file, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    # Note the run's own CPU time, which the benches add up by part even when runs overlap
+    with open(log_path, "a") as log_file:
+        log_file.write(f"\nngspice CPU time: {usage.ru_utime + usage.ru_stime:.2f} s\n")
     text = log_path.read_text(errors="replace")
     checked = text if tolerate is None else "\n".join(line for line in text.splitlines() if not tolerate.search(line))
-    if result.returncode != 0 or ERRORS.search(checked):
-        raise SimulationError(f"ngspice failed on {deck_path} (exit {result.returncode}), see {log_path}")
+    if process.returncode != 0 or ERRORS.search(checked):
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {process.returncode}), see {log_path}")
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

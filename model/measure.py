@@ -1,7 +1,7 @@
 """Block measurements of the model's parameters at one corner."""
 import importlib.util
 import re
-import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGETS = (875e6, 1000e6, 1125e6)
 CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
 TRANSFER_POINTS = 8
+
+# ngspice runs at once: the band scans and the TDC readings of both temperature ends
+PARALLEL_RUNS = 4
 
 # The starving gates take about 14 ns to settle after a jump across the fine range and about
 # 10 ns after a step of a sixth of it, while a band change at a fixed code settles within one
@@ -67,11 +70,6 @@ LINES_FIGURES = ("tdc_step_ps", "replica_step_ps", "replica_tap0_ps", "replica_t
 
 class MeasurementError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def loop_bench():
@@ -161,12 +159,12 @@ def scan(settings, bench, points, workdir, name, period, periods, code_settle):
         prologue=bench.dco_prologue, fixture=bench.fixture, vdd=vdd, sources=sources,
         band=loop_deck.bus("band", loop_deck.BAND_BITS), fine=loop_deck.bus("fine", loop_deck.FINE_BITS),
         step=loop_deck.MAX_STEP, stop=starts[-1], options=loop_deck.OPTIONS, data=data)
-    before = cpu_seconds()
     _, text = ngspice.run(deck, workdir, name)
     check_temperature(text, settings["temp"], name)
     table = np.loadtxt(Path(workdir) / data, ndmin=2)
     frequencies = window_frequencies(table[:, 0], table[:, 1], vdd / 2, starts, settles, periods)
-    log(f"  {name}: {len(points)} points, {starts[-1] * 1e9:.0f} ns, {cpu_seconds() - before:.0f} s of CPU")
+    log(f"  {name} at {settings['temp']:g} C: {len(points)} points, {starts[-1] * 1e9:.0f} ns, "
+        f"{ngspice.run_cpu(text):.0f} s of CPU")
     return dict(zip(points, frequencies))
 
 
@@ -207,8 +205,56 @@ def replica(settings, workdir, name):
     return figures
 
 
-def measure(settings, workdir, generated_by):
-    """Every block measurement of the model at the corner; returns the parameter set."""
+def run_cpu(folder, names):
+    """CPU seconds of the ngspice runs of a folder whose logs are named."""
+    return sum(ngspice.run_cpu(Path(folder, f"{name}.log").read_text(errors="replace")) for name in names)
+
+
+def band_table(settings, bench, folder):
+    """Every band at the band codes at one temperature end, windows sized from a prescan there."""
+    prescan = scan(settings, bench, list(PRESCAN), folder, "prescan",
+                   lambda band, code: 2.5e-9, BAND_PERIODS, BAND_CODE_SETTLE)
+    log(f"model measurement at {settings['temp']:g} C: every band at codes {BAND_CODES}")
+    values = scan(settings, bench, by_code(GRAY_ORDER, [512, 1023, 0]), folder, "bands",
+                  period_model(prescan), BAND_PERIODS, BAND_CODE_SETTLE)
+    return [[values[(band, code)] for code in BAND_CODES] for band in range(BANDS)]
+
+
+def band_curves(settings, bench, folder, table, serving):
+    """Curves of the serving bands at one temperature end, at the codes the band table lacks."""
+    between = [code for code in CURVE_CODES if code not in BAND_CODES]
+    period = lambda band, code: 1 / np.interp(code, BAND_CODES, table[band])  # noqa: E731
+    values = scan(settings, bench, by_code(serving, between), folder, "curves", period, CURVE_PERIODS,
+                  CURVE_CODE_SETTLE)
+    values.update({(band, code): table[band][k] for band in serving for k, code in enumerate(BAND_CODES)})
+    return {str(band): {"codes": list(CURVE_CODES), "freq": [values[(band, code)] for code in CURVE_CODES]}
+            for band in serving}
+
+
+def lines_and_tdc(settings, folder):
+    """TDC transfer and dither shifts, and the stage delays of both lines, at one temperature end."""
+    end = settings["temp"]
+    transfer = tdc.measure_transfer(settings, folder / "tdc", points=TRANSFER_POINTS)
+    shifts = tdc.measure_dither(settings, folder / "tdc")
+    check_logs(folder / "tdc", end)
+    lines = replica(settings, folder / "lines", "lines")
+    step = transfer["step_ps"] * 1e-12
+    log(f"  {end:g} C: TDC step {step * 1e12:.2f} ps, zero skew {transfer['zero_skew_ps']:.1f} ps, "
+        f"dither {[round(float(shift) * 1e-12 / step, 3) for shift in shifts]} steps, "
+        f"replica stage {lines['replica_step_ps']:.2f} ps")
+    return ({"step_s": step, "zero_skew_s": transfer["zero_skew_ps"] * 1e-12,
+             "dither_shift_steps": [float(shift) * 1e-12 / step for shift in shifts]},
+            {"stage_s": lines["replica_step_ps"] * 1e-12, "fixed_delay_s": lines["replica_tap0_ps"] * 1e-12,
+             "line_stage_s": lines["tdc_step_ps"] * 1e-12},
+            lines["replica_step_ps"] / lines["tdc_step_ps"] - 1)
+
+
+def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
+    """Every block measurement of the model at the corner; returns the parameter set.
+
+    The runs of the two temperature ends need nothing from each other, so up to `parallel` of them
+    run at once, and each part's CPU is summed from its own runs.
+    """
     workdir = Path(workdir)
     params = {
         "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
@@ -218,64 +264,36 @@ def measure(settings, workdir, generated_by):
         "cpu_s": {},
     }
     ends = {end: at_temperature(settings, end, workdir / f"t{end}") for end in TEMPERATURES}
+    folders = {end: workdir / f"t{end}" for end in TEMPERATURES}
     fixture = loop_bench()
-    benches = {end: fixture.Bench(ends[end], workdir / f"t{end}") for end in TEMPERATURES}
+    benches = {end: fixture.Bench(ends[end], folders[end]) for end in TEMPERATURES}
     if ".subckt" not in benches[TEMPERATURES[0]].netlist.lower():
         raise MeasurementError(f"{settings['netlist']} holds no cells")
 
-    # Scan every band at three codes, windows sized from a prescan at the first end
-    period = None
-    for end in TEMPERATURES:
-        folder = workdir / f"t{end}"
-        before = cpu_seconds()
-        if period is None:
-            prescan = scan(ends[end], benches[end], list(PRESCAN), folder, "prescan",
-                           lambda band, code: 2.5e-9, BAND_PERIODS, BAND_CODE_SETTLE)
-            period = period_model(prescan)
-        log(f"model measurement at {settings['name']}, {end} C: every band at codes {BAND_CODES}")
-        values = scan(ends[end], benches[end], by_code(GRAY_ORDER, [512, 1023, 0]), folder, "bands",
-                      period, BAND_PERIODS, BAND_CODE_SETTLE)
-        params["bands"][str(end)] = [[values[(band, code)] for code in BAND_CODES] for band in range(BANDS)]
-        params["cpu_s"][f"bands_{end}"] = cpu_seconds() - before
-        period = lambda band, code, values=values: 1 / values[(band, code)]
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        # Scan every band at the band codes, and read the TDC and both lines, at both ends
+        tables = {end: pool.submit(band_table, ends[end], benches[end], folders[end]) for end in TEMPERATURES}
+        timing = {end: pool.submit(lines_and_tdc, ends[end], folders[end]) for end in TEMPERATURES}
+        for end in TEMPERATURES:
+            params["bands"][str(end)] = tables[end].result()
+            params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], ["prescan", "bands"])
 
-    # Full curves of the bands that serve the three targets at either end, at the codes the band scan lacks
-    serving = sorted({nearest_band(params["bands"][str(end)], target) for end in TEMPERATURES for target in TARGETS})
-    between = [code for code in CURVE_CODES if code not in BAND_CODES]
-    log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
-    for end in TEMPERATURES:
-        before = cpu_seconds()
-        table = params["bands"][str(end)]
-        period = lambda band, code, table=table: 1 / np.interp(code, BAND_CODES, table[band])
-        values = scan(ends[end], benches[end], by_code(serving, between), workdir / f"t{end}", "curves",
-                      period, CURVE_PERIODS, CURVE_CODE_SETTLE)
-        values.update({(band, code): table[band][k] for band in serving for k, code in enumerate(BAND_CODES)})
-        params["curves"][str(end)] = {
-            str(band): {"codes": list(CURVE_CODES), "freq": [values[(band, code)] for code in CURVE_CODES]}
-            for band in serving}
-        params["cpu_s"][f"curves_{end}"] = cpu_seconds() - before
-
-    # TDC transfer, dither shifts and the replica line
-    mismatch = []
-    for end in TEMPERATURES:
-        before = cpu_seconds()
-        folder = workdir / f"t{end}" / "tdc"
-        transfer = tdc.measure_transfer(ends[end], folder, points=TRANSFER_POINTS)
-        shifts = tdc.measure_dither(ends[end], folder)
-        check_logs(folder, end)
-        step = transfer["step_ps"] * 1e-12
-        params["tdc"][str(end)] = {
-            "step_s": step, "zero_skew_s": transfer["zero_skew_ps"] * 1e-12,
-            "dither_shift_steps": [float(shift) * 1e-12 / step for shift in shifts]}
-        lines = replica(ends[end], workdir / f"t{end}" / "lines", "lines")
-        params["replica"][str(end)] = {
-            "stage_s": lines["replica_step_ps"] * 1e-12, "fixed_delay_s": lines["replica_tap0_ps"] * 1e-12,
-            "line_stage_s": lines["tdc_step_ps"] * 1e-12}
-        mismatch.append(lines["replica_step_ps"] / lines["tdc_step_ps"] - 1)
-        params["cpu_s"][f"tdc_{end}"] = cpu_seconds() - before
-        log(f"  {end} C: TDC step {step * 1e12:.2f} ps, zero skew {transfer['zero_skew_ps']:.1f} ps, "
-            f"dither {[round(s, 3) for s in params['tdc'][str(end)]['dither_shift_steps']]} steps, "
-            f"replica stage {lines['replica_step_ps']:.2f} ps")
+        # Take full curves of the bands that serve the three targets at either end
+        serving = sorted({nearest_band(params["bands"][str(end)], target)
+                          for end in TEMPERATURES for target in TARGETS})
+        log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
+        curves = {end: pool.submit(band_curves, ends[end], benches[end], folders[end],
+                                   params["bands"][str(end)], serving) for end in TEMPERATURES}
+        mismatch = []
+        for end in TEMPERATURES:
+            params["tdc"][str(end)], params["replica"][str(end)], line_mismatch = timing[end].result()
+            mismatch.append(line_mismatch)
+            logs = sorted(path.stem for path in (folders[end] / "tdc").glob("*.log"))
+            params["cpu_s"][f"tdc_{end}"] = run_cpu(folders[end] / "tdc", logs) + \
+                run_cpu(folders[end] / "lines", ["lines"])
+        for end in TEMPERATURES:
+            params["curves"][str(end)] = curves[end].result()
+            params["cpu_s"][f"curves_{end}"] = run_cpu(folders[end], ["curves"])
 
     # Keep the larger mismatch of the two ends
     params["line_mismatch"] = max(mismatch, key=abs)

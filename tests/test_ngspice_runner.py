@@ -41,3 +41,21 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.corner()
+
+
+def test_run_notes_its_own_cpu_time(tmp_path):
+    print("reading the CPU time of one run from its log")
+    _, text = ngspice.run(DIVIDER, tmp_path, "divider")
+    assert 0 <= ngspice.run_cpu(text) < 60
+    assert ngspice.run_cpu(text + "\nngspice CPU time: 12.50 s\n") == pytest.approx(12.5)
+    with pytest.raises(ngspice.SimulationError, match="no CPU time"):
+        ngspice.run_cpu("Total analysis time (seconds) = 0.01\n")
+
+
+def test_runs_side_by_side_share_a_folder(tmp_path):
+    print("two runs at once in one folder")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda name: ngspice.run(DIVIDER, tmp_path, name)[0]["ratio"], ["first", "second"]))
+    assert results == pytest.approx([0.25, 0.25])
+    assert (tmp_path / ".spiceinit").read_text() == ngspice.SPICEINIT
