@@ -1,6 +1,7 @@
 DCO bands
 .include dco_fixture.spice
 .include ../spice/tspc23.spice
+.include ../spice/divider.spice
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -43,14 +44,10 @@ xdco vdd 0 vdd_aux band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 f
 + ibias_n ibias_p clk_out div_in dco_fixture
 
 * Divider's front as the restore's load, at ratio 16 on the auxiliary supply
-* The input buffer is copied from the divider netlist, and tests/test_dco_bench.py compares the copy.
 * Cell 1 loads cell 0 as in the divider and ends the chain with mod_in high, as the divider's last
 * cell does. The ring sees nothing past the input buffer's gates.
 xratio_tie 0 0 vdd_aux vdd_aux ratio_hi ratio_lo sky130_fd_sc_hd__conb_1
-xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin1_p div_in_b div_in vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2_n div_clk0 div_in_b 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xin2_p div_clk0 div_in_b vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinput vdd_aux 0 div_in div_clk0 divider_input
 xcell0 vdd_aux 0 div_clk0 ratio_lo div_mod1 div_fo0 div_mod0 tspc23
 xcell1 vdd_aux 0 div_fo0 ratio_lo vdd_aux div_fo1 div_mod1 tspc23
 * cw_div_mod0: unused output of cell 0, 10 um stub, as in the divider

@@ -1,13 +1,19 @@
 * divider: programmable divider, ratios 8 to 31
-.subckt divider vdd vss in ratio4 ratio3 ratio2 ratio1 ratio0 div_clk
 
-* Buffer the input
+* Input buffer, also the restore stage's load in the dco bench
+.subckt divider_input vdd vss in clk0
 * small first inverter keeps the load on the restore stage low
 xin1_n in_b in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xin1_p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * second inverter drives the first cell's nine clocked gates, about 20 fF
 xin2_n clk0 in_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xin2_p clk0 in_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends divider_input
+
+.subckt divider vdd vss in ratio4 ratio3 ratio2 ratio1 ratio0 div_clk
+
+* Buffer the input
+xinput vdd vss in clk0 divider_input
 
 * Chain four 2/3 cells
 * cell 3 runs with mod_in high, so it divides by 2 or 3 in every output period

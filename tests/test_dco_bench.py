@@ -7,11 +7,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Divider nets as the bench names them; cell 1 ends the chain, so its mod_in is the supply
 BENCH_NETS = {
-    "vdd": "vdd_aux", "vss": "0", "in": "div_in", "in_b": "div_in_b", "clk0": "div_clk0",
+    "vdd": "vdd_aux", "vss": "0", "in": "div_in", "clk0": "div_clk0",
     "ratio0": "ratio_lo", "ratio1": "ratio_lo", "mod0": "div_mod0", "mod1": "div_mod1",
     "fo0": "div_fo0", "fo1": "div_fo1", "mod2": "vdd_aux",
 }
-COPIED = ("xin1_n", "xin1_p", "xin2_n", "xin2_p", "xcell0", "xcell1")
+COPIED = ("xinput", "xcell0", "xcell1")
 
 
 def instances(text):
@@ -39,21 +39,27 @@ def mismatches(divider_text, bench_text):
     return differ
 
 
-def test_bench_copies_the_divider_front():
+def test_bench_loads_the_restore_with_the_divider_front():
     print("comparing the dco bench's divider front with the divider netlist")
     divider = (ROOT / "spice/divider.spice").read_text()
     bench = (ROOT / "benches/dco.sp").read_text()
     assert mismatches(divider, bench) == []
 
 
-def test_changed_size_is_found():
-    print("changing one width in the bench's copy")
+def test_bench_includes_the_divider_netlist():
+    print("the dco bench takes the input buffer from the divider netlist")
+    bench = (ROOT / "benches/dco.sp").read_text()
+    assert ".include ../spice/divider.spice" in bench
+    assert "divider_input" in instances(bench)["xinput"]
+
+
+def test_changed_connection_is_found():
+    print("moving cell 0's clock in the bench")
     divider = (ROOT / "spice/divider.spice").read_text()
     bench = (ROOT / "benches/dco.sp").read_text()
-    changed = bench.replace("xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42",
-                            "xin1_n div_in_b div_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84")
+    changed = bench.replace("xcell0 vdd_aux 0 div_clk0 ", "xcell0 vdd_aux 0 div_in ")
     assert changed != bench
-    assert mismatches(divider, changed) == ["xin1_n"]
+    assert mismatches(divider, changed) == ["xcell0"]
 
 
 def test_missing_instance_fails():

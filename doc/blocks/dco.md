@@ -69,7 +69,7 @@ Note that `div_in` must be loaded by the divider (its input is about 6 fF), and 
 
 ## The dco bench
 
-`signoff sim signoff/hunker_tick.toml dco --corner CORNER` runs `benches/dco.sp`. The bench drives the fixture from voltage sources behind 1 kΩ and loads `div_in` with the front of the divider at ratio 16, on the auxiliary supply. The front is the divider's input buffer, copied from the divider netlist, then cell 0, loaded by cell 1 as in the divider. Cell 1 ends the chain with mod_in high, as the divider's last cell does. The ring sees nothing past the input buffer's gates, and `tests/test_dco_bench.py` checks that the copied instances match the divider netlist.
+`signoff sim signoff/hunker_tick.toml dco --corner CORNER` runs `benches/dco.sp`. The bench drives the fixture from voltage sources behind 1 kΩ and loads `div_in` with the front of the divider at ratio 16, on the auxiliary supply. The front is the divider's input buffer (the `divider_input` subcircuit of the divider netlist, which the divider itself instantiates), then cell 0, loaded by cell 1 as in the divider. Cell 1 ends the chain with mod_in high, as the divider's last cell does. The ring sees nothing past the input buffer's gates, and `tests/test_dco_bench.py` checks that the bench connects the buffer and the two cells as the divider does.
 
 For every band the bench measures the frequency at fine codes 0 and 1023, as the mean of four periods at clk_out after the ring has settled, with 50 time steps a period. It then measures codes 256, 512 and 768 of the band whose range is centred nearest 1.0 GHz and of its two neighbours, interpolates the code for 1.0 GHz, and runs that code for 16 periods (duty and power), and again at -40 °C and 125 °C (drift). The band table goes to `dco_bands.txt` and the tuning points to `dco_curves.txt` in the run folder. `benches/dco_post.py` reads the table and prints the band figures.
 
