@@ -40,16 +40,21 @@ SETTLING_STEP = 100e-12
 # Blocks on transistors in the settling run. The characterizer is left out, because its first reading
 # ends thousands of reference cycles after the start, and it doubled the CPU of the run at ff_cold
 SETTLING_BLOCKS = ("tdc",)
-# The short run: preset cycles, then 10 cycles after a phase step of 1.75 TDC steps from the settled
-# phase. A step of one TDC step moves the code by about one code at the proportional gain, within the
-# TDC's quantisation and dither, so the step is as large as the lock window of 2 steps allows with a
-# quarter step to spare
+# The short run: preset cycles, then 10 cycles at the preset code after a phase step of 1.75 TDC steps
+# from zero error. A step of one TDC step moves the code by about one code at the proportional gain,
+# within the TDC's quantisation and dither, so the step is as large as the lock window of 2 steps
+# allows with a quarter step to spare
 SHORT_CYCLES = loop_deck.PRESET_CYCLES + 10
 SHORT_STEP_STEPS = 1.75
 TRANSFER_POINTS = 12
 
 # Cycles from the first filtered sample over which the model's response is compared
 COMPARED_CYCLES = 16
+
+# The model's oscillator: a least-squares parabola through the band's readings. The readings scatter
+# by 0.01% to 0.03%, as much as one code moves them, and the readings near the preset lie a few codes apart
+CURVE_ORDER = 2
+CURVE_POINTS = 9
 
 # Filter gains of the product, for the sign of the short run's correction
 PROPORTIONAL = 0.135
@@ -208,9 +213,8 @@ def run_form(corner, limits=LIMITS):
 
 def run_loop(setup, workdir, name):
     """One loop run; returns its table and the CPU time of ngspice."""
-    before = cpu_seconds()
     _, text = ngspice.run(loop_deck.build(setup), workdir, name, tolerate=loop_deck.TIME_REVERSAL)
-    cpu = cpu_seconds() - before
+    cpu = ngspice.run_cpu(text)
     reversals = loop_deck.time_reversals(text)
     if reversals:
         log(f"{reversals} time reversals in the logic shim, each at a rejected time point")
@@ -221,9 +225,8 @@ def run_loop(setup, workdir, name):
 
 def run_placement(setup, workdir, name):
     """A placement run; returns its table of ref and div_clk and its CPU time."""
-    before = cpu_seconds()
-    ngspice.run(loop_deck.placement_deck(setup), workdir, name)
-    cpu = cpu_seconds() - before
+    _, text = ngspice.run(loop_deck.placement_deck(setup), workdir, name)
+    cpu = ngspice.run_cpu(text)
     table = cosim.read_table(Path(workdir) / setup.table, ["ref", "div_clk"])
     complete(table, setup)
     return table, cpu
@@ -347,17 +350,34 @@ def short_lead(settled_error, step, steps=SHORT_STEP_STEPS, window=LOCK_STEPS):
     return lead
 
 
+def smooth_curve(readings, order=CURVE_ORDER, points=CURVE_POINTS):
+    """Least-squares polynomial through a band's readings, sampled at evenly spaced codes.
+
+    Readings a few codes apart differ by their scatter as much as by the gain, so a curve through
+    each of them gives the model a local gain that is mostly scatter.
+    """
+    codes, frequencies = (np.asarray(values, dtype=float) for values in zip(*readings))
+    if codes.size < 2:
+        raise agreement.AgreementError("the model's oscillator needs at least two readings of the band")
+    order = min(order, codes.size - 1)
+    grid = np.round(np.linspace(codes.min(), codes.max(), points))
+    fitted = np.polyval(np.polyfit(codes, frequencies, order), grid)
+    if np.any(np.diff(fitted) <= 0):
+        raise agreement.AgreementError("the fit through the band's readings does not rise at every code")
+    return grid, fitted
+
+
 def model_response(readings, tdc_values, setup, temperature, start_error, cycles):
     """Per-cycle phase error of the loop model from the run's presets and start error.
 
     The model's plant takes this corner's readings at the corner's temperature: the band in use
-    through the oscillator readings, and the TDC step, zero-code skew and dither shifts.
+    through a smooth fit of the oscillator readings, and the TDC step, zero-code skew and dither shifts.
     """
     try:
         from model import loop as model_loop, plant
     except ImportError as error:
         raise agreement.AgreementError(f"the loop model cannot be imported: {error}") from error
-    codes, frequencies = zip(*readings)
+    codes, frequencies = smooth_curve(readings)
     dco = plant.Dco.from_points(setup.band, codes, frequencies, temperature)
     tdc_model = plant.Tdc.from_values(*tdc_values)
     return model_loop.phase_response(None, temperature, setup.band, setup.preset_code, setup.step_ratio,
@@ -378,8 +398,8 @@ def whole_run(bench, setup, workdir, step, skew, cycles):
     return figures, record, {"placement": placement_cpu, "whole run": cpu}
 
 
-def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, rtl):
-    """The settling run with the behavioural DCO and divider, then the short run on transistors in lock."""
+def settling_run(bench, setup, workdir, step, skew, cycles):
+    """The settling run with the behavioural DCO and divider; returns its figures, record and CPU by part."""
     cpu = {}
 
     # Settle from the preset with the DCO through this corner's readings of the band in use. The deck
@@ -391,41 +411,58 @@ def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, r
                                       "title": "hunker_tick settling run, behavioural DCO and divider"})
     log("settling run: DCO through " + ", ".join(f"{c} {f / 1e6:.2f} MHz" for c, f in settling.dco_curve))
     _, cpu["settling placement"] = place(settling, workdir, "settling_placement", skew, PHASE_ERROR)
-    settling.stop = settling.reference_delay + settling_cycles * loop_deck.PERIOD
+    settling.stop = settling.reference_delay + cycles * loop_deck.PERIOD
     settling.table = "settling.txt"
-    log(f"running {settling_cycles} reference cycles with the behavioural DCO and divider")
+    log(f"running {cycles} reference cycles with the behavioural DCO and divider")
     table, cpu["settling run"] = run_loop(settling, workdir, "settling")
     log(f"settling run took {cpu['settling run']:.0f} s of CPU")
-    figures, record = judge(table, settling, step, skew, settling_cycles)
-    if "fine_code_locked" not in figures:
-        raise lock.MeasurementError(f"the settling run ends with {figures['locked_cycles']} cycles in lock, "
-                                    "so it gives no lock state to start the short run from")
+    figures, record = judge(table, settling, step, skew, cycles)
+    return figures, record, cpu
 
-    # Start the short run from the settled code, with a phase step from the settled phase
-    short = loop_deck.LoopSetup(**{**setup.__dict__, "preset_code": int(round(figures["fine_code_locked"])),
-                                   "image": "short_cosim.vvp"})
+
+def short_run(setup, workdir, step, skew, cycles, rtl):
+    """The short run on transistors, started in lock; returns its figures and CPU by part.
+
+    It starts from the preset code, which the gain reading puts within a code of the lock code, with
+    the divided edge a phase step of SHORT_STEP_STEPS TDC steps from zero error.
+    """
+    cpu = {}
+    short = loop_deck.LoopSetup(**{**setup.__dict__, "image": "short_cosim.vvp"})
     cosim.compile_logic(workdir / short.image, loop_deck.logic_parameters(short), rtl=rtl)
-    lead = short_lead(figures["error_locked_ps"] * 1e-12, step)
+    lead = short_lead(0.0, step)
     period, cpu["short placement"] = place(short, workdir, "short_placement", skew, lead)
-    short.stop = short.reference_delay + short_cycles * loop_deck.PERIOD
+    short.stop = short.reference_delay + cycles * loop_deck.PERIOD
     short.table = "short.txt"
-    log(f"short run: {short_cycles} reference cycles on transistors from code {short.preset_code}, "
-        f"{lead * 1e12:.1f} ps")
+    log(f"short run: {cycles} reference cycles on transistors from code {short.preset_code}, {lead * 1e12:.1f} ps")
     table, cpu["short run"] = run_loop(short, workdir, "short")
     log(f"short run took {cpu['short run']:.0f} s of CPU")
-    short_figures, short_record = judge(table, short, step, skew, short_cycles)
-    _, errors, counts, codes = short_record
+    figures, (_, errors, counts, codes) = judge(table, short, step, skew, cycles)
     start = loop_deck.PRESET_CYCLES
     if np.any(counts[start:] != 1):
         raise lock.MeasurementError(f"the short run shows {counts[start:].tolist()} divided edges a cycle")
     sign = correction(errors, codes, short.preset_code, start, loop_deck.CODE_LAG)
     if sign >= 0:
         raise lock.MeasurementError(f"the short run's code follows the phase error (correlation {sign:.2f})")
-    log(f"short run: one divided edge in each of {short_cycles - start} cycles, correction correlation {sign:.2f}")
-    figures.update({
-        "power_mw": short_figures["power_mw"], "duty_pct": short_figures["duty_pct"],
-        "short_start_error_ps": short_figures["start_error_ps"], "short_correction": sign,
-        "short_preset_code": short.preset_code, "preset_offset_pct": (loop_deck.RATIO / period / TARGET - 1) * 100})
+    log(f"short run: one divided edge in each of {cycles - start} cycles, correction correlation {sign:.2f}")
+    return {
+        "power_mw": figures["power_mw"], "duty_pct": figures["duty_pct"],
+        "short_start_error_ps": figures["start_error_ps"], "short_correction": sign,
+        "short_preset_code": short.preset_code, "preset_offset_pct": (loop_deck.RATIO / period / TARGET - 1) * 100}, cpu
+
+
+def two_runs(bench, setup, workdir, step, skew, settling_cycles, short_cycles, rtl):
+    """The settling run with the behavioural DCO and divider, and beside it the short run on transistors."""
+
+    # Run both at once, since neither needs the other; the short run is the longer at both corners
+    with ThreadPoolExecutor(max_workers=2) as runs:
+        short_job = runs.submit(short_run, setup, workdir, step, skew, short_cycles, rtl)
+        settling_job = runs.submit(settling_run, bench, setup, workdir, step, skew, settling_cycles)
+        figures, record, cpu = settling_job.result()
+        short_figures, short_cpu = short_job.result()
+    if "fine_code_locked" not in figures:
+        log(f"the settling run ends with {figures['locked_cycles']} cycles in lock")
+    figures.update(short_figures)
+    cpu.update(short_cpu)
     return figures, record, cpu
 
 

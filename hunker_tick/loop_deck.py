@@ -33,7 +33,6 @@ OPTIONS = "method=trap klu reltol=2e-3"
 # Gate loads that the placement run puts in place of the TDC and the characterizer: the TDC's
 # input inverters and the clock pins of the characterizer's five kit flops, about 1.8 fF each
 REFERENCE_PINS = "11f"
-CHARACTERIZER_CLOCK_PINS = "9f"
 TDC_DIV_PIN = "1.8f"
 
 
@@ -239,8 +238,13 @@ def characterizer_section(setup):
         return [
             "* characterizer left out, its comparator bit held low by a kit tie cell",
             "xchr_tie vss vss vdd vdd chr_high chr_bit sky130_fd_sc_hd__conb_1",
-            f"cload_chr_ref ref vss {CHARACTERIZER_CLOCK_PINS} $ clock pins of the characterizer's five kit flops",
             "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1",
+            "* its five flops stay on the reference as its clock load, held as in its reset",
+            "xchr_sync ref chr_bit chr_high chr_bit vss vss vdd vdd chr_sync chr_sync_b sky130_fd_sc_hd__dfbbn_1",
+            "xchr_johnson0 ref chr_bit chr_bit vss vss vdd vdd chr_q0 sky130_fd_sc_hd__dfrtp_1",
+            "xchr_johnson1 ref chr_bit chr_bit vss vss vdd vdd chr_q1 sky130_fd_sc_hd__dfrtp_1",
+            "xchr_bit ref chr_bit chr_bit vss vss vdd vdd chr_bit_q sky130_fd_sc_hd__dfrtn_1",
+            "xchr_omit ref chr_bit chr_bit vss vss vdd vdd chr_omit sky130_fd_sc_hd__dfrtn_1",
         ]
     return [
         "* characterizer under the logic's controller",

@@ -96,7 +96,10 @@ def test_settling_deck_holds_the_comparator_bit_by_a_tie_without_the_characteriz
         assert absent not in deck
     assert "xchr_tie vss vss vdd vdd chr_high chr_bit sky130_fd_sc_hd__conb_1" in deck
     assert "xchr_load chr_bit vss vss vdd_logic vdd_logic chr_bit_logic sky130_fd_sc_hd__buf_1" in deck
-    assert "cload_chr_ref ref vss 9f" in deck and "xtdc" in deck
+    assert "cload_chr_ref" not in deck and "xtdc" in deck
+    # the characterizer's five flops stay as the reference's clock load
+    flops = [line.split() for line in deck.splitlines() if line.startswith("xchr_") and "__df" in line]
+    assert len(flops) == 5 and all(fields[1] == "ref" for fields in flops)
     logic = next(line for line in deck.splitlines() if line.startswith("ainto"))
     assert "chr_bit_logic" in logic
     names = loop_deck.kit_cell_names(run)
@@ -443,7 +446,7 @@ def test_model_response_starts_at_the_start_error_and_corrects_it():
     assert late[0] == pytest.approx(-300e-12, abs=1e-15) and late[8] > -100e-12
 
 
-def test_short_run_starts_the_logic_at_the_settled_code(monkeypatch, tmp_path):
+def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypatch, tmp_path):
     print("the two-run form with its ngspice runs replaced by records")
     compiled, placed = [], []
     monkeypatch.setattr(loop_bench.cosim, "compile_logic",
@@ -456,11 +459,11 @@ def test_short_run_starts_the_logic_at_the_settled_code(monkeypatch, tmp_path):
 
     def fake_judge(table, run, step, skew, cycles):
         if table == "settling":
-            return {"locked_cycles": 40, "start_error_ps": 300.0, "fine_code_locked": 570.4, "error_locked_ps": 5.0}, \
-                (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 570))
-        errors = np.array([0, 45, 40, 30, 20, 12, 8, 5, 3, 2, 1]) * 1e-12
-        codes = np.array([570, 570, 570, 568, 569, 569, 570, 570, 570, 570, 570])
-        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 45.0}, (None, errors, np.ones(11, int), codes)
+            return {"locked_cycles": 40, "start_error_ps": 300.0, "fine_code_locked": 565.6, "error_locked_ps": 5.0}, \
+                (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 566))
+        errors = np.array([0, 70, 60, 45, 30, 20, 12, 8, 5, 3, 2]) * 1e-12
+        codes = np.array([566, 566, 566, 563, 564, 565, 565, 566, 566, 566, 566])
+        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 70.0}, (None, errors, np.ones(11, int), codes)
 
     monkeypatch.setattr(loop_bench, "place", fake_place)
     monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
@@ -469,8 +472,61 @@ def test_short_run_starts_the_logic_at_the_settled_code(monkeypatch, tmp_path):
     bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
     figures, _, cpu = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11,
                                           tmp_path)
-    assert compiled == [("short_cosim.vvp", 570)]
-    assert placed == [("settling_placement", 566, True, 300.0), ("short_placement", 570, False, -65.0)]
-    assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 570
+    assert compiled == [("short_cosim.vvp", 566)]
+    assert sorted(placed) == [("settling_placement", 566, True, 300.0), ("short_placement", 566, False, 70.0)]
+    assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 566
     assert figures["power_mw"] == 6.0 and figures["short_correction"] < 0
     assert set(cpu) == {"settling placement", "settling run", "short placement", "short run"}
+
+
+def test_short_run_that_follows_its_error_fails_the_two_runs(monkeypatch, tmp_path):
+    print("a short run whose code moves with the phase error")
+    monkeypatch.setattr(loop_bench.cosim, "compile_logic", lambda image, parameters, rtl: None)
+
+    def fake_place(run, workdir, name, skew, lead):
+        run.reference_delay = 5e-9
+        return 16e-9, 1.0
+
+    def fake_judge(table, run, step, skew, cycles):
+        if table == "settling":
+            return {"locked_cycles": 40, "start_error_ps": 300.0}, \
+                (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 566))
+        errors = np.array([0, 70, 60, 45, 30, 20, 12, 8, 5, 3, 2]) * 1e-12
+        codes = np.array([566, 566, 566, 569, 568, 567, 567, 566, 566, 566, 566])
+        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 70.0}, (None, errors, np.ones(11, int), codes)
+
+    monkeypatch.setattr(loop_bench, "place", fake_place)
+    monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
+    monkeypatch.setattr(loop_bench, "judge", fake_judge)
+    bench = CurveBench(bowed)
+    bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
+    with pytest.raises(loop_bench.lock.MeasurementError, match="follows the phase error"):
+        loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11, tmp_path)
+
+
+def test_smooth_curve_keeps_the_gain_of_scattered_readings():
+    print("a bowed band read at close codes with 0.02% scatter")
+    true = lambda code: 880e6 + 420e3 * (code - 205) - 60.0 * (code - 205) ** 2  # noqa: E731
+    codes = [205, 485, 486, 505, 512, 819]
+    scatter = [0.0, 0.2e6, -0.2e6, 0.15e6, -0.15e6, 0.0]
+    readings = [(code, true(code) + error) for code, error in zip(codes, scatter)]
+    grid, fitted = loop_bench.smooth_curve(readings)
+    local = np.interp(496, grid, np.gradient(fitted, grid))
+    wanted = 420e3 - 120.0 * (496 - 205)
+    assert local == pytest.approx(wanted, rel=0.05)
+    # a curve through each reading would give the scatter's slope between 485 and 486
+    assert abs((readings[2][1] - readings[1][1]) - wanted) > 0.5 * wanted
+    # twice the gain is read as twice the gain
+    doubled = [(code, 2 * frequency - 1e9) for code, frequency in readings]
+    grid, fitted = loop_bench.smooth_curve(doubled)
+    assert np.interp(496, grid, np.gradient(fitted, grid)) == pytest.approx(2 * wanted, rel=0.05)
+
+
+def test_smooth_curve_refuses_too_few_or_falling_readings():
+    print("one reading, and readings that fall")
+    with pytest.raises(loop_bench.agreement.AgreementError, match="at least two"):
+        loop_bench.smooth_curve([(487, 1e9)])
+    with pytest.raises(loop_bench.agreement.AgreementError, match="does not rise"):
+        loop_bench.smooth_curve([(205, 1.1e9), (487, 1.0e9), (819, 0.9e9)])
+    grid, fitted = loop_bench.smooth_curve([(205, 0.88e9), (819, 1.12e9)])
+    assert grid[0] == 205 and grid[-1] == 819 and fitted[-1] == pytest.approx(1.12e9)

@@ -53,11 +53,11 @@ Every transistor run of the bench uses trap with KLU, reltol 2e-3 and a largest 
 |---|---|---|---|
 | whole | tt | placement, then the whole deck on transistors for 45 reference cycles from a 300 ps start error | locked_cycles, power_mw, duty_pct, model_error_pct |
 | two-run | ss_hot, ff_cold | settling run: behavioural DCO and divider, transistor TDC, the logic, 48 cycles from a 300 ps start error | locked_cycles, model_error_pct |
-| | | short run: placement, then the whole deck on transistors for 11 cycles, started in lock 1.75 TDC steps from the settled phase | power_mw, duty_pct, short_correction |
+| | | short run, beside the settling run: placement, then the whole deck on transistors for 11 cycles, started in lock at the preset code, 1.75 TDC steps from zero error | power_mw, duty_pct, short_correction |
 
-The settling run replaces the ring, fine DAC, restore stages, buffer and divider by a phase integrator and a divider on its phase. The DCO's frequency is interpolated linearly between this corner's readings of the band in use (every code that step 1 measured on that band, at least 205, 819 and the preset), so it meets each reading exactly, including the one at the preset. The divided clock leaves a tanh of the divided phase with about 1 ns of ramp, which two kit inverters sharpen. The TDC stays on transistors, and the logic's band and ratio bits drive gate loads only (the bench checks their values from the saved bits). The characterizer is left out, because its first reading ends thousands of reference cycles after the start and so cannot act on the loop within the run. A kit tie cell holds its comparator bit low, and 9 fF on the reference stands for its flop clocks. The bias reference, which then feeds no block, goes with it. With the characterizer the run at ff_cold took twice the CPU (see the failure note on the settling run's CPU time at ff_cold), and the short run, which keeps every block on transistors, gives the power with the characterizer included. Without the ring the deck needs no 30 ps steps, so the settling run takes steps of up to 100 ps. It starts from its initial conditions without an operating point, which it does not reach (see the failure note on the settling deck's operating point). Its own placement run, of the behavioural oscillator and divider, starts in the same way and sets its reference delay.
+The settling run replaces the ring, fine DAC, restore stages, buffer and divider by a phase integrator and a divider on its phase. The DCO's frequency is interpolated linearly between this corner's readings of the band in use (every code that step 1 measured on that band, at least 205, 819 and the preset), so it meets each reading exactly, including the one at the preset. The divided clock leaves a tanh of the divided phase with about 1 ns of ramp, which two kit inverters sharpen. The TDC stays on transistors, and the logic's band and ratio bits drive gate loads only (the bench checks their values from the saved bits). The characterizer is left out, because its first reading ends thousands of reference cycles after the start and so cannot act on the loop within the run. A kit tie cell holds its comparator bit low, and its five kit flops stay on the reference as its clock load, held as in its reset. The bias reference, which then feeds no block, goes with it. With the characterizer the run at ff_cold took twice the CPU (see the failure note on the settling run's CPU time at ff_cold), and the short run, which keeps every block on transistors, gives the power with the characterizer included. Without the ring the deck needs no 30 ps steps, so the settling run takes steps of up to 100 ps. It starts from its initial conditions without an operating point, which it does not reach (see the failure note on the settling deck's operating point). Its own placement run, of the behavioural oscillator and divider, starts in the same way and sets its reference delay.
 
-The short run starts from the settling run's state in lock. Its preset code is the mean fine code of the locked cycles, and its phase error at the first filtered sample is the mean error of those cycles moved by 1.75 TDC steps in the direction that crosses zero. The start then lies within 1.75 steps of zero, a quarter step inside the ±2-step lock window of the bench and of the logic's lock detector (±8 quarter steps). The step gives the correction a sign to show. At one TDC step, the start lay within the TDC's quantisation and dither, and the code did not move (see the failure note on the short run's correction at ss_hot). The run passes when every cycle from the first filtered sample on holds exactly one divided edge and the code moves against the error. The second condition is judged by the correlation between the code's move from its preset and the filter's response to the measured errors (0.135 times the error plus 0.008 times its running sum, two cycles earlier), which must be negative. Power and duty come from the short run's cycles after the first filtered sample.
+The short run starts in lock at the preset code, which the gain reading puts within a code of the code that the settling run settles to (487 against 486.5 at tt, 566 against 565.8 at ss_hot and 534 against 532.9 at ff_cold in the runs below), and its phase error at the first filtered sample is 1.75 TDC steps from zero, with the divided edge early. A code off by one moves the phase by 5 ps to 8 ps a reference cycle, a tenth of the lock window. The start lies a quarter step inside the ±2-step lock window of the bench and of the logic's lock detector (±8 quarter steps). Since the short run needs nothing from the settling run, the two run at once, and the bench's wall time at the two-run corners is set by the short run alone. Until that change the short run started from the settling run's mean code and mean error in lock, moved by 1.75 steps towards zero, so it waited for the settling run to end. The step gives the correction a sign to show. At one TDC step, the start lay within the TDC's quantisation and dither, and the code did not move (see the failure note on the short run's correction at ss_hot). The run passes when every cycle from the first filtered sample on holds exactly one divided edge and the code moves against the error. The second condition is judged by the correlation between the code's move from its preset and the filter's response to the measured errors (0.135 times the error plus 0.008 times its running sum, two cycles earlier), which must be negative. Power and duty come from the short run's cycles after the first filtered sample.
 
 ## Judging lock
 
@@ -87,7 +87,7 @@ At tt the bench also writes `build/loop/lock_tt.csv`, one line a reference cycle
 
 ## Comparison with the model
 
-The model runs from the same band, preset code, step ratio and inverse gain, and from the same start error at the first filtered sample, as the run that settled from 300 ps: the whole run at tt and the settling run at the other corners. The model's plant takes the bench's own readings at this corner and its temperature: the band in use through the oscillator readings (`Dco.from_points`), and the TDC step, zero-code skew and dither shifts (`Tdc.from_values`), the shifts from one more TDC run at this corner. Nothing is shared with other benches or cached. The model's filter, dither and timing are its own, bit for bit as the logic's guide gives them.
+The model runs from the same band, preset code, step ratio and inverse gain, and from the same start error at the first filtered sample, as the run that settled from 300 ps: the whole run at tt and the settling run at the other corners. The model's plant takes the bench's own readings at this corner and its temperature: the band in use through a least-squares parabola through the oscillator readings of that band, sampled at nine codes (`smooth_curve`, then `Dco.from_points`), because readings a few codes apart scatter by as much as a code moves them (see the failure note on the model settling faster than the settling run), and the TDC step, zero-code skew and dither shifts (`Tdc.from_values`), the shifts from one more TDC run at this corner. Nothing is shared with other benches or cached. The model's filter, dither and timing are its own, bit for bit as the logic's guide gives them.
 
 model_error_pct compares the two per-cycle phase errors e_t (the whole run at tt, the settling run at the other corners, whose oscillator and divider are the behavioural ones fitted to the readings) and e_m (the model) over the first 16 cycles from the first filtered sample, which hold the settling:
 

@@ -19,6 +19,18 @@ Later runs of the bench through `signoff sim` give 22.8% at ss_hot (48-cycle set
 
 At tt the codes agree to within two, but near code 482 the model's DCO gives about 440 kHz a code below the preset where the phase that the whole run loses a cycle gives 290 kHz to 330 kHz. The model's DCO (`Dco.from_points`) draws a PCHIP curve through the bench's readings, which at tt are bunched near the preset (487 and 489 differ by 0.90 MHz) and have none between 205 and 487. The settling deck draws straight lines between the same readings, so at ss_hot the two differ by 0.19 MHz at code 558, about 3 ps a cycle. Neither finding has been shown to account for the whole difference.
 
+The runs of the loop bench on the later form (short run beside the settling run) were compared again offline, with the model's oscillator drawn three ways through the same readings of the band in use. The transistor responses are the bench's own logged ones, and the TDC values are those that the bench read:
+
+| Run (loop bench through `signoff sim`, schematic) | Readings of the band | PCHIP through every reading | straight lines between readings | least-squares parabola |
+|---|---|---|---|---|
+| ss_hot, settling run with a 9 fF load for the characterizer's flops | 205, 512, 566, 570, 591, 819 | 22.3% | 15.9% | 11.0% |
+| ff_cold, the same form | 205, 512, 532, 534, 546, 819 | 23.5% | 12.1% | 5.1% |
+| tt, a 20-cycle whole run at reltol 1e-3 (a trial, not the bench's setting) | 205, 485, 486, 505, 512, 819 | 102.4% | 4.7% | 7.8% |
+
+The readings near the preset lie one to four codes apart and scatter by 0.01% to 0.03%, as much as one code moves them (at tt with reltol 1e-3, codes 485 and 486 read 1000.29 MHz and 1000.38 MHz, 90 kHz apart against about 400 kHz a code). PCHIP passes through each reading and turns that scatter into the local gain near the preset, where the loop spends its first cycles. That is the cause of most of the difference.
+
 ## Fix
 
-None yet. The model_agreement row stays open at tt and ss_hot.
+The bench's model now draws the band in use as a least-squares parabola through its readings, sampled at nine evenly spaced codes, as the model's own tuning curves average their scatter with a least-squares cubic. `tests/test_loop_deck.py` checks that the fit keeps the gain of a bowed band read at close codes with 0.02% scatter, and reads twice the gain as twice the gain. The settling deck still draws straight lines between the readings.
+
+At ss_hot a settling run with the characterizer's five flops as the reference's load, in place of the 9 fF capacitor, settles more slowly (51 ps at cycle 9 against 42 ps) and gives 26.8% with PCHIP and 14.8% with the parabola. The whole CI run gives the figures at each corner (loop guide, Results).
