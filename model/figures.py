@@ -5,7 +5,7 @@ from model import bandwidth
 from model import filter as loop_filter
 from model.loop import Loop, Normalisation, characterizer_reading, loop_gain
 from model.parameters import TEMPERATURES
-from model.plant import FINE_MAX, PERIOD, REFERENCE, Dco, Tdc
+from model.plant import FINE_MAX, PERIOD, REFERENCE, Dco, PhaseNoise, Tdc
 from model.startup import Windows, cold_start, find_band
 
 RATIOS = (14, 16, 18)
@@ -20,6 +20,8 @@ RAMP_CYCLES = 16384
 RAMP_UPDATE = 16
 LOCK_SEEDS = (1, 2, 3, 4)
 LOCK_LIMIT = 4096
+RAMP_SEED = 11
+LOCK_NOISE_SEED = 100
 
 
 def log_nothing(message):
@@ -63,19 +65,21 @@ class Corner:
         return code
 
 
-def modulation_response(params, temperature, band, code, normalisation, dco):
+def modulation_response(params, temperature, band, code, normalisation, dco, noise=False):
     """Closed-loop response of the divided edge to a sinusoidal reference phase, quantiser and all.
 
     Each tone is a whole number of cycles in the measured record, and its amplitude is
     MODULATION_STEPS TDC steps, so the quantiser's error averages out of the Fourier sums.
-    Returns the tone frequencies and the complex response at each.
+    noise adds the DCO's seeded phase noise, one seed a tone. Returns the tone frequencies and
+    the complex response at each.
     """
     tdc = Tdc(params, temperature)
     amplitude = MODULATION_STEPS * tdc.step
     frequencies, response = [], []
     for harmonic in TONES:
+        phase_noise = PhaseNoise.sized(params, harmonic) if noise else None
         loop = Loop(params, temperature, band, int(round(code)), normalisation, lead=tdc.zero_skew,
-                    lfsr=harmonic * 997 % 32767 + 1, dco=dco)
+                    lfsr=harmonic * 997 % 32767 + 1, dco=dco, phase_noise=phase_noise)
         angles = 2 * np.pi * harmonic / RECORD_CYCLES * np.arange(SETTLE_CYCLES + RECORD_CYCLES)
         errors = []
         for angle in angles:
@@ -89,7 +93,7 @@ def modulation_response(params, temperature, band, code, normalisation, dco):
     return np.array(frequencies), np.array(response)
 
 
-def tracking_bandwidth(corner, provisional=False):
+def tracking_bandwidth(corner, provisional=False, noise=False):
     """Closed-loop -3 dB bandwidth for every ratio and every pair of reading and operating ends."""
     results = []
     for ratio in RATIOS:
@@ -101,7 +105,7 @@ def tracking_bandwidth(corner, provisional=False):
                 code = corner.locked_code(start.band, ratio, end)
                 alpha = loop_gain(corner.params, end, start.band, code, normalisation, dco=corner.dco[end])
                 fitted = bandwidth.fit_bandwidth(*modulation_response(
-                    corner.params, end, start.band, code, normalisation, corner.dco[end]))
+                    corner.params, end, start.band, code, normalisation, corner.dco[end], noise=noise))
                 linear = bandwidth.fit_bandwidth(*linear_response(alpha, normalisation))
                 corner.log(f"  N = {ratio}, gain read at {read_end} C, running at {end} C: code {code:.0f}, "
                            f"loop gain {alpha:.3f}, bandwidth {fitted / 1e6:.2f} MHz (linear {linear / 1e6:.2f})")
@@ -135,7 +139,7 @@ def fallback_margin(corner):
     return min(margins)
 
 
-def fine_headroom(corner):
+def fine_headroom(corner, noise=True):
     """Least distance of the fine code from either end through -40 -> 125 -> -40 C, bands frozen, in %."""
     low, high = TEMPERATURES
     least = None
@@ -143,8 +147,9 @@ def fine_headroom(corner):
         start = corner.start(ratio, low)
         dco = Dco(corner.params, low)
         normalisation = Normalisation(corner.reading(low), start.gain_inverse, ratio)
+        phase_noise = PhaseNoise.sized(corner.params, RAMP_SEED + ratio) if noise else None
         loop = Loop(corner.params, low, start.band, start.preset_code, normalisation,
-                    lead=Tdc(corner.params, low).zero_skew, dco=dco)
+                    lead=Tdc(corner.params, low).zero_skew, dco=dco, phase_noise=phase_noise)
         for _ in range(SETTLE_CYCLES):
             loop.cycle()
         codes = []
@@ -161,33 +166,48 @@ def fine_headroom(corner):
     return least
 
 
-def lock_time(corner, temperature):
-    """Longest cold start from reset to LOCKED over the ratios and seeds, in seconds."""
-    worst = 0
+def lock_time(corner, temperature, noise=True):
+    """Longest cold start from reset to LOCKED over the ratios and seeds, in seconds, and the starts that missed.
+
+    A start that is not LOCKED within LOCK_LIMIT cycles of tracking counts with its windows and the
+    whole limit, so the time is a lower bound whenever one missed.
+    """
+    worst, misses = 0, 0
+    windows = Windows()
     for ratio in RATIOS:
         for seed in LOCK_SEEDS:
-            cycles, start = cold_start(corner.params, temperature, ratio, Windows(), seed=seed, limit=LOCK_LIMIT)
+            phase_noise = PhaseNoise.sized(corner.params, LOCK_NOISE_SEED * ratio + seed) if noise else None
+            cycles, start = cold_start(corner.params, temperature, ratio, windows, seed=seed, limit=LOCK_LIMIT,
+                                       phase_noise=phase_noise)
             if cycles is None:
-                raise RuntimeError(f"no lock within {LOCK_LIMIT} cycles of tracking at N = {ratio}, seed {seed}")
-            corner.log(f"  cold start at {temperature} C, N = {ratio}, seed {seed}: band {start.band}, "
-                       f"LOCKED after {cycles} cycles ({cycles * PERIOD * 1e6:.2f} us)")
+                misses += 1
+                cycles = windows.bias_wait + start.cycles + windows.preset + LOCK_LIMIT
+                corner.log(f"  cold start at {temperature} C, N = {ratio}, seed {seed}: band {start.band}, "
+                           f"not LOCKED within {LOCK_LIMIT} cycles of tracking ({cycles * PERIOD * 1e6:.2f} us)")
+            else:
+                corner.log(f"  cold start at {temperature} C, N = {ratio}, seed {seed}: band {start.band}, "
+                           f"LOCKED after {cycles} cycles ({cycles * PERIOD * 1e6:.2f} us)")
             worst = max(worst, cycles)
-    return worst * PERIOD
+    return worst * PERIOD, misses
 
 
-def evaluate(params, temperature, log=log_nothing, corner=None):
-    """Every model figure at the corner; the corner's own temperature sets the cold start."""
+def evaluate(params, temperature, log=log_nothing, corner=None, noise=True, bandwidth_noise=False):
+    """Every model figure at the corner; the corner's own temperature sets the cold start.
+
+    noise runs the DCO's seeded phase noise through the temperature ramp and the cold starts.
+    The bandwidth fit runs without it unless bandwidth_noise is set (model guide, Noise).
+    """
     corner = corner if corner is not None else Corner(params, log)
     log("tracking bandwidth with the characterizer's reading")
-    tracking = tracking_bandwidth(corner)
+    tracking = tracking_bandwidth(corner, noise=bandwidth_noise)
     log("provisional window with NORM_TYP")
-    provisional = tracking_bandwidth(corner, provisional=True)
+    provisional = tracking_bandwidth(corner, provisional=True, noise=bandwidth_noise)
     log("phase margin in fallback")
     margin = fallback_margin(corner)
     log("fine headroom through the temperature ramp")
-    headroom = fine_headroom(corner)
+    headroom = fine_headroom(corner, noise)
     log("cold start")
-    lock = lock_time(corner, temperature)
+    lock, misses = lock_time(corner, temperature, noise)
     return {
         "tracking_bw_low_mhz": min(r["bandwidth_hz"] for r in tracking) / 1e6,
         "tracking_bw_high_mhz": max(r["bandwidth_hz"] for r in tracking) / 1e6,
@@ -198,6 +218,7 @@ def evaluate(params, temperature, log=log_nothing, corner=None):
         "fallback_pm_deg": margin,
         "fine_headroom_pct": headroom,
         "lock_time_us": lock * 1e6,
+        "lock_misses": misses,
     }
 
 
@@ -209,8 +230,11 @@ def main():
     parser = argparse.ArgumentParser(description="Model figures from a parameter file")
     parser.add_argument("parameters", help="tests/cases/model_<corner>.json")
     parser.add_argument("--temperature", type=float, required=True, help="temperature of the cold start in C")
+    parser.add_argument("--quiet", action="store_true", help="run the ramp and the cold starts without phase noise")
+    parser.add_argument("--bandwidth-noise", action="store_true", help="run the bandwidth fit with phase noise too")
     args = parser.parse_args()
-    results = evaluate(load(args.parameters), args.temperature, log=lambda message: print(message, file=sys.stderr, flush=True))
+    results = evaluate(load(args.parameters), args.temperature, noise=not args.quiet, bandwidth_noise=args.bandwidth_noise,
+                       log=lambda message: print(message, file=sys.stderr, flush=True))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

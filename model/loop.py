@@ -33,8 +33,9 @@ class Loop:
     """
 
     def __init__(self, params, temperature, band, code, normalisation, lead=0.0, dither=True, shaping=True,
-                 lfsr=1, tdc_noise_s=0.0, seed=1, dco=None, tdc=None):
+                 lfsr=1, tdc_noise_s=0.0, seed=1, dco=None, tdc=None, phase_noise=None):
         self.dco = dco if dco is not None else Dco(params, temperature)
+        self.phase_noise = phase_noise
         self.tdc = tdc if tdc is not None else Tdc(params, temperature, noise_s=tdc_noise_s, seed=seed)
         self.band = band
         self.normalisation = normalisation
@@ -75,27 +76,36 @@ class Loop:
         code = self.filter.update(error) if self.loop_enable else self.filter.code
 
         # Run the first half period, then register the previous code on the falling edge
-        self.divider.advance(self.frequency() * PERIOD / 2)
+        self.advance()
         self.counts = [self.counts[-1], self.divider.edges]
         self.dither.step()
         self.applied, self.pending = self.pending, code
-        self.divider.advance(self.frequency() * PERIOD / 2)
+        self.advance()
         return lead - self.tdc.zero_skew, error
+
+    def advance(self):
+        """Run the DCO for half a reference period at the applied code."""
+        frequency = self.frequency()
+        cycles = frequency * PERIOD / 2
+        if self.phase_noise is not None:
+            cycles = self.phase_noise.cycles(frequency, cycles)
+        self.divider.advance(cycles)
 
 
 def phase_response(params, temperature, band, preset_code, step_ratio, gain_inverse, start_error_s, cycles,
-                   ratio=16, dither=True, shaping=True, lfsr=1, dco=None, tdc=None):
+                   ratio=16, dither=True, shaping=True, lfsr=1, dco=None, tdc=None, phase_noise=None):
     """Phase error at each reference edge from the first filtered sample, started from presets.
 
     The DCO has run at the preset code before the first sample, whose divided edge leads the
     TDC's zero by start_error_s. Returns an array of cycles errors in seconds, positive when
     the divided edge is early. dco and tdc (Dco.from_points, Tdc.from_values) stand in for
     the parameter set where a bench has read the band and the TDC itself; params may then be None.
+    phase_noise (plant.PhaseNoise) adds the DCO's seeded period errors; None runs it noiseless.
     """
     normalisation = Normalisation(step_ratio, gain_inverse, ratio)
     tdc = tdc if tdc is not None else Tdc(params, temperature)
     loop = Loop(params, temperature, band, preset_code, normalisation, lead=start_error_s + tdc.zero_skew,
-                dither=dither, shaping=shaping, lfsr=lfsr, dco=dco, tdc=tdc)
+                dither=dither, shaping=shaping, lfsr=lfsr, dco=dco, tdc=tdc, phase_noise=phase_noise)
     return np.array([loop.cycle()[0] for _ in range(cycles)])
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from hunker_tick import loop_deck, ngspice, tdc
 from hunker_tick.lock import crossings
 from hunker_tick.ngspice import log
+from model import pump
 from model.parameters import BAND_CODES, BANDS, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +39,6 @@ GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 
 # Prescan at the first end: the slowest and fastest band at the two ends of the fine range
 PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))
-
-PUMP_OFFSET = {"tt": -0.0124, "ss_hot": -0.0101, "ff_cold": -0.0160}
 
 TEMPERATURE_PROBE = """* temperature actually used
 btemperature_probe temperature_probe 0 v=temper
@@ -205,6 +204,26 @@ def replica(settings, workdir, name):
     return figures
 
 
+def pump_offset(settings, workdir):
+    """Pump offset c in counts at one temperature end, from a short reading of the characterizer."""
+    try:
+        figures, text = pump.run(settings, workdir)
+    except pump.PumpError as error:
+        raise MeasurementError(f"pump offset at {settings['temp']:g} C: {error}") from None
+    check_temperature(text, settings["temp"], "pump")
+    log(f"  {settings['temp']:g} C: pump offset {figures['offset_counts'] * 100:.2f}% of a count, count step "
+        f"{figures['count_v'] * 1e3:.1f} mV, tap-0 reading {figures['tap0_fraction']:.4f}, "
+        f"{ngspice.run_cpu(text):.0f} s of CPU")
+    return figures["offset_counts"]
+
+
+def pump_offsets(settings, workdir):
+    """Pump offset at both temperature ends, one run after the other."""
+    workdir = Path(workdir)
+    return {end: pump_offset(at_temperature(settings, end, workdir / f"t{end}"), workdir / f"t{end}")
+            for end in TEMPERATURES}
+
+
 def run_cpu(folder, names):
     """CPU seconds of the ngspice runs of a folder whose logs are named."""
     return sum(ngspice.run_cpu(Path(folder, f"{name}.log").read_text(errors="replace")) for name in names)
@@ -260,7 +279,7 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
         "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
         "process": settings.get("process", ""), "temperatures": list(TEMPERATURES),
         "band_codes": list(BAND_CODES), "bands": {}, "curves": {}, "tdc": {}, "replica": {},
-        "characterizer": {"offset_counts": PUMP_OFFSET.get(settings["name"], 0.0)},
+        "characterizer": {"offset_counts": {}},
         "cpu_s": {},
     }
     ends = {end: at_temperature(settings, end, workdir / f"t{end}") for end in TEMPERATURES}
@@ -274,6 +293,7 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
         # Scan every band at the band codes, and read the TDC and both lines, at both ends
         tables = {end: pool.submit(band_table, ends[end], benches[end], folders[end]) for end in TEMPERATURES}
         timing = {end: pool.submit(lines_and_tdc, ends[end], folders[end]) for end in TEMPERATURES}
+        pumps = {end: pool.submit(pump_offset, ends[end], folders[end] / "pump") for end in TEMPERATURES}
         for end in TEMPERATURES:
             params["bands"][str(end)] = tables[end].result()
             params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], ["prescan", "bands"])
@@ -294,6 +314,8 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
         for end in TEMPERATURES:
             params["curves"][str(end)] = curves[end].result()
             params["cpu_s"][f"curves_{end}"] = run_cpu(folders[end], ["curves"])
+            params["characterizer"]["offset_counts"][str(end)] = pumps[end].result()
+            params["cpu_s"][f"pump_{end}"] = run_cpu(folders[end] / "pump", ["pump"])
 
     # Keep the larger mismatch of the two ends
     params["line_mismatch"] = max(mismatch, key=abs)

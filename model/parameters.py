@@ -101,8 +101,19 @@ def validate(params):
     characterizer = params.get("characterizer", {})
     if not isinstance(characterizer, dict):
         raise ParameterError("'characterizer' has the wrong type")
-    if "offset_counts" in characterizer:
-        _number(characterizer["offset_counts"], "characterizer offset")
+    offset = characterizer.get("offset_counts", 0.0)
+    if isinstance(offset, dict):
+        for temperature, value in _ends(offset, "characterizer offset").items():
+            _number(value, f"characterizer offset at {temperature} C")
+    else:
+        _number(offset, "characterizer offset")
+    noise = params.get("dco_noise")
+    if noise is not None:
+        if not isinstance(noise, dict):
+            raise ParameterError("'dco_noise' has the wrong type")
+        _number(noise.get("phase_noise_dbc"), "DCO phase noise")
+        _number(noise.get("offset_hz"), "offset of the DCO phase noise", positive=True)
+        _number(noise.get("carrier_hz"), "carrier of the DCO phase noise", positive=True)
     return params
 
 

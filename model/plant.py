@@ -11,6 +11,14 @@ WORD_BITS = 32
 MID_CODE = 16
 FRAME_CYCLES = 4
 
+# Free-running phase noise of the DCO at 1 MHz from a 1.0 GHz carrier, ring, starving current and
+# bias reference together, from the jitter estimate at tt (jitter guide, Results at tt). The
+# estimate runs at tt only, so every parameter set without its own dco_noise entry takes it.
+FREE_RUNNING_DBC = -69.8
+FREE_RUNNING_OFFSET = 1e6
+FREE_RUNNING_CARRIER = 1e9
+NOISE_STREAM = 7
+
 
 def end_weight(temperature):
     """Weight of the hot end at a temperature between the two measured ends."""
@@ -94,6 +102,48 @@ class Dco:
         return float(np.interp(target, row, np.arange(FINE_MAX + 1)))
 
 
+def period_jitter(params=None):
+    """Rms jitter of one DCO period (s) for the seeded phase noise.
+
+    Independent period errors of rms s are white frequency noise with L(f) = f0^3 s^2 / f^2, so s
+    follows from L at one offset. The whole of L(1 MHz) is taken as white FM, although the estimate
+    finds the starving current's flicker there as well, so the closed loop carries somewhat more
+    jitter than the estimate (model guide, Noise).
+    """
+    noise = (params or {}).get("dco_noise")
+    if noise:
+        dbc, offset, carrier = noise["phase_noise_dbc"], noise["offset_hz"], noise["carrier_hz"]
+    else:
+        dbc, offset, carrier = FREE_RUNNING_DBC, FREE_RUNNING_OFFSET, FREE_RUNNING_CARRIER
+    return float(np.sqrt(10 ** (dbc / 10) * offset**2 / carrier**3))
+
+
+class PhaseNoise:
+    """Seeded random period errors of the DCO, summed over the periods of each step.
+
+    The errors of n periods add to one normal number of n times the variance, so one draw a step
+    gives the same sequence of edge times as one draw a period would.
+    """
+
+    def __init__(self, period_jitter_s, seed=1):
+        if not period_jitter_s >= 0:
+            raise ParameterError(f"period jitter {period_jitter_s} is not a size")
+        self.period_jitter = float(period_jitter_s)
+        self.random = np.random.default_rng([NOISE_STREAM, seed])
+
+    @classmethod
+    def sized(cls, params, seed=1):
+        return cls(period_jitter(params), seed)
+
+    def delay(self, periods):
+        """Time by which the edges fall later after a number of DCO periods (s)."""
+        return self.period_jitter * np.sqrt(periods) * self.random.standard_normal()
+
+    def cycles(self, frequency, periods):
+        """The periods that the DCO at a frequency really runs in the time of `periods` noiseless ones."""
+        return periods - frequency * self.delay(periods)
+
+
 class Tdc:
     """Flash TDC as a quantiser: step, zero-code skew, range of +-16 steps and the dither shifts.
 
@@ -173,12 +223,21 @@ class Divider:
         return since / frequency
 
 
+def pump_offset(params, temperature):
+    """Pump offset c in counts at a temperature, from one figure or one a temperature end."""
+    offset = params.get("characterizer", {}).get("offset_counts", 0.0)
+    if isinstance(offset, dict):
+        return between_ends({end: offset[str(end)] for end in TEMPERATURES}, temperature)
+    return offset
+
+
 class Characterizer:
     """First-order delta-sigma loop around the replica line, one call a reference cycle.
 
     step(tap, cal_omit, int_reset) takes the logic's outputs as driven after rising edge k
     and returns chr_bit as the logic samples it at rising edge k + 1. The charge on C_int is
-    kept in units of I T_ref, and the pump adds offset_counts of a count every frame.
+    kept in units of I T_ref, and the pump adds offset_counts of a count every frame (by default the
+    parameter set's, interpolated between the temperature ends where it holds one at each).
     """
 
     def __init__(self, params, temperature, offset_counts=None, noise_counts=0.0, seed=1):
@@ -187,7 +246,7 @@ class Characterizer:
         self.fixed = between_ends({end: value["fixed_delay_s"] for end, value in replica.items()}, temperature) / PERIOD
         self.stage = between_ends({end: value["stage_s"] for end, value in replica.items()}, temperature) / PERIOD
         if offset_counts is None:
-            offset_counts = params.get("characterizer", {}).get("offset_counts", 0.0)
+            offset_counts = pump_offset(params, temperature)
         self.offset = offset_counts
         self.noise = noise_counts
         self.random = np.random.default_rng(seed)

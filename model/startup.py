@@ -43,16 +43,23 @@ class Start:
 class Counter:
     """Divided-edge counts of the DCO at fixed codes, with the divider's phase carried between windows."""
 
-    def __init__(self, dco, phase=0.0):
+    def __init__(self, dco, phase=0.0, phase_noise=None):
         self.dco = dco
         self.divider = Divider(SEARCH_RATIO, phase)
         self.cycles = 0
+        self.phase_noise = phase_noise
+
+    def run(self, frequency, periods):
+        cycles = frequency * PERIOD * periods
+        if self.phase_noise is not None:
+            cycles = self.phase_noise.cycles(frequency, cycles)
+        self.divider.advance(cycles)
 
     def count(self, band, code, window, dead):
-        cycles_per_period = float(self.dco.frequency(band, code)) * PERIOD
-        self.divider.advance(cycles_per_period * dead)
+        frequency = float(self.dco.frequency(band, code))
+        self.run(frequency, dead)
         before = self.divider.edges
-        self.divider.advance(cycles_per_period * window)
+        self.run(frequency, window)
         self.cycles += dead + window
         return self.divider.edges - before
 
@@ -105,29 +112,32 @@ def gain_reading(counter, band, band_count, ratio, windows, nominal_gain=NOMINAL
     return gain_inverse, preset, {"low": (low, count_low), "high": (high, count_high)}
 
 
-def find_band(dco, ratio, windows, phase=0.0):
+def find_band(dco, ratio, windows, phase=0.0, phase_noise=None):
     """Band search and gain reading at the DCO's temperature."""
-    counter = Counter(dco, phase)
+    counter = Counter(dco, phase, phase_noise)
     band, band_count = band_search(counter, ratio, windows)
     gain_inverse, preset, counts = gain_reading(counter, band, band_count, ratio, windows)
     return Start(band, preset, gain_inverse, counter.cycles, counts), counter
 
 
-def cold_start(params, temperature, ratio, windows, step_ratio=loop_filter.NORM_TYP, seed=1, limit=4096, dco=None):
+def cold_start(params, temperature, ratio, windows, step_ratio=loop_filter.NORM_TYP, seed=1, limit=4096, dco=None,
+               phase_noise=None):
     """Reference cycles from reset to LOCKED, with the divider's phase at the ratio change drawn from a seed.
 
     The loop closes on NORM_TYP, because the first characterizer reading lands 2.1 ms after the bias.
-    Returns the cycles to LOCKED (None if not within limit) and the start.
+    phase_noise (plant.PhaseNoise) runs through the counts and the loop alike. Returns the cycles to
+    LOCKED (None if not within limit) and the start.
     """
     random = np.random.default_rng(seed)
     dco = dco if dco is not None else Dco(params, temperature)
-    start, counter = find_band(dco, ratio, windows, phase=random.uniform(0, SEARCH_RATIO))
+    start, counter = find_band(dco, ratio, windows, phase=random.uniform(0, SEARCH_RATIO), phase_noise=phase_noise)
     cycles = windows.bias_wait + start.cycles + windows.preset
 
     # Close the loop on the preset with the divided phase the ratio change leaves
     lead = random.uniform(-0.5, 0.5) * ratio / float(dco.frequency(start.band, start.preset_code))
     loop = Loop(params, temperature, start.band, start.preset_code,
-                Normalisation(step_ratio, start.gain_inverse, ratio), lead=lead, lfsr=int(random.integers(1, 2**15)), dco=dco)
+                Normalisation(step_ratio, start.gain_inverse, ratio), lead=lead, lfsr=int(random.integers(1, 2**15)), dco=dco,
+                phase_noise=phase_noise)
     inside = 0
     for k in range(limit):
         moved = loop.counts[-1] - loop.counts[-2]

@@ -1,10 +1,12 @@
 """Cycle loop, start-up and characterizer reading of the model."""
+import hashlib
+
 import numpy as np
 import pytest
 
 from model import figures, synthetic
 from model.loop import characterizer_reading, phase_response
-from model.plant import PERIOD, REFERENCE, Dco, Tdc
+from model.plant import PERIOD, REFERENCE, Dco, PhaseNoise, Tdc
 from model.startup import Windows, cold_start, find_band
 
 
@@ -68,6 +70,14 @@ def test_characterizer_reading_gives_the_stage(params):
     assert offset == pytest.approx(params["characterizer"]["offset_counts"], abs=0.002)
 
 
+def test_characterizer_reading_with_an_offset_at_each_end(params):
+    params = dict(params, characterizer={"offset_counts": {"-40": -0.016, "125": -0.010}})
+    _, offset = characterizer_reading(params, 125)
+    assert offset == pytest.approx(-0.010, abs=0.002)
+    _, offset = characterizer_reading(params, -40)
+    assert offset == pytest.approx(-0.016, abs=0.002)
+
+
 def test_fine_headroom_on_round_numbers(params):
     corner = figures.Corner(params)
     headroom = figures.fine_headroom(corner)
@@ -85,3 +95,72 @@ def test_phase_response_from_the_loop_bench_readings(params):
     full = phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 40)
     read = phase_response(None, -40, 13, code, step_ratio, gain_inverse, 300e-12, 40, dco=local, tdc=tdc)
     assert np.max(np.abs(full - read)) < 0.5 * reference.step
+
+
+# Responses of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat
+QUIET_RESPONSE_SHA256 = "2ec46261363e06d13ed4dd820c2bf941b79c177cb05317e57ba2787170fbce33"
+QUIET_RESPONSE = {0: "0x1.49da7e361ce4cp-32", 10: "-0x1.be90c55ac088cp-38", 255: "0x1.a14d920f49168p-39"}
+QUIET_LOCK_CYCLES = [1038, 973, 1046, 984, 1042, 991]
+QUIET_HEADROOM = 37.24340175953079
+
+
+def quiet_response(params, phase_noise=None):
+    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
+    return phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 256, phase_noise=phase_noise)
+
+
+def test_noise_off_repeats_the_old_response_bit_for_bit(params):
+    errors = quiet_response(params)
+    print("digest", hashlib.sha256(errors.tobytes()).hexdigest())
+    assert hashlib.sha256(errors.tobytes()).hexdigest() == QUIET_RESPONSE_SHA256
+    assert {k: float(errors[k]).hex() for k in QUIET_RESPONSE} == QUIET_RESPONSE
+    assert np.array_equal(quiet_response(params, PhaseNoise(0.0, seed=9)), errors)
+
+
+def test_noise_off_repeats_the_old_cold_starts_and_ramp(params):
+    cycles = [cold_start(params, 25.0, ratio, Windows(), seed=seed)[0] for ratio in (14, 16, 18) for seed in (1, 2)]
+    print("cold starts", cycles)
+    assert cycles == QUIET_LOCK_CYCLES
+    assert figures.fine_headroom(figures.Corner(params), noise=False) == QUIET_HEADROOM
+
+
+def test_noise_on_moves_the_response_and_repeats_with_its_seed(params):
+    quiet = quiet_response(params)
+    first = quiet_response(params, PhaseNoise.sized(params, seed=3))
+    again = quiet_response(params, PhaseNoise.sized(params, seed=3))
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, quiet)
+    # The first edge comes before any noise, so the start is the same
+    assert first[0] == quiet[0]
+
+
+def test_locked_error_carries_the_sized_noise(params):
+    # White FM of 10.2 ps a period gives about 94 ps rms through 1/(1 + L) at a loop gain of 1, 10 kHz
+    # to 31.25 MHz (model guide, Noise), so the locked error must lie near it and far from half or twice
+    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
+    errors = phase_response(params, -40, 13, code, step_ratio, gain_inverse, 0.0, 8192,
+                            phase_noise=PhaseNoise.sized(params, seed=4))
+    rms = float(np.std(errors[512:]))
+    print(f"locked error {rms * 1e12:.1f} ps rms")
+    assert 75e-12 < rms < 125e-12
+
+
+def test_cold_start_and_ramp_take_the_noise_by_default(params, monkeypatch):
+    calls = []
+    original = PhaseNoise.sized.__func__
+
+    def counted(cls, params, seed=1):
+        calls.append(seed)
+        return original(cls, params, seed)
+
+    monkeypatch.setattr(PhaseNoise, "sized", classmethod(counted))
+    monkeypatch.setattr(figures, "RATIOS", (16,))
+    monkeypatch.setattr(figures, "LOCK_SEEDS", (1,))
+    monkeypatch.setattr(figures, "RAMP_CYCLES", 256)
+    corner = figures.Corner(params)
+    figures.lock_time(corner, 25.0)
+    figures.fine_headroom(corner)
+    assert len(calls) == 2
+    figures.lock_time(corner, 25.0, noise=False)
+    figures.fine_headroom(corner, noise=False)
+    assert len(calls) == 2

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, pump
 
 
 def square_wave(frequencies, starts, step=5e-12, vdd=1.8):
@@ -65,3 +65,97 @@ def test_temperature_check():
         measure.check_temperature(log, 125, "run")
     with pytest.raises(measure.MeasurementError):
         measure.check_temperature("no measurement here\n", -40, "run")
+
+
+# Pump offset from a short reading of the characterizer
+def frame_charges(delay, offset, frames=pump.FRAMES, omitted=pump.OMITTED_FRAMES):
+    """Charge of each frame in counts and its kind, from the characterizer's frame rules."""
+    charge, bit, steps, kinds = 0.0, 0, [], []
+    for frame in range(frames):
+        if bit:
+            step, kind = delay - 1 + offset, "s1"
+        elif frame in omitted:
+            step, kind = 1 + offset, "omitted"
+        else:
+            step, kind = delay + offset, "s0"
+        charge += step
+        bit = int(charge > 0)
+        steps.append(step)
+        kinds.append(kind)
+    return steps, kinds
+
+
+def reading_table(path, delay, offset, count_v=0.0498, vdd=1.8, sign=1, step=20e-12):
+    """A wrdata table of the short reading: C_int ramps through each frame's pulses, registers move at falling edges."""
+    steps, kinds = frame_charges(delay, offset)
+    release = pump.release_edge()
+    times = np.arange(0, pump.edge(release + pump.FRAME_CYCLES * (pump.FRAMES + 1)), step)
+    cycles = (times - pump.FIRST_EDGE) / pump.PERIOD - release
+    cap = np.full_like(times, vdd / 2)
+    for frame, charge in enumerate(steps):
+        ramp = np.clip((cycles - (pump.FRAME_CYCLES * frame + 1)) / 2, 0, 1)
+        cap += sign * count_v * charge * ramp
+    clock = np.where(cycles < 2, vdd, np.where(np.mod(cycles - 4, 4) < 2, vdd, 0.0))
+    frame_of = np.floor((cycles - 0.5) / pump.FRAME_CYCLES).astype(int)
+    bit = np.zeros_like(times)
+    omit = np.zeros_like(times)
+    for frame, kind in enumerate(kinds):
+        inside = frame_of == frame
+        bit[inside] = vdd * (kind == "s1")
+        omit[inside] = vdd * (kind == "omitted")
+    reset = np.where(cycles < 0.5 / pump.PERIOD * 1e-9, vdd, 0.0)
+    names = ["time"] + list(pump.VECTORS)
+    columns = [times, cap, clock, bit, omit, reset]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    return path
+
+
+@pytest.mark.parametrize("delay, offset", [(0.089, -0.0124), (0.128, -0.0101), (0.0605, -0.0160), (0.09, 0.02)])
+def test_pump_offset_known_answer(tmp_path, delay, offset):
+    found = pump.reduce(reading_table(tmp_path / pump.TABLE, delay, offset), 1.8)
+    print(f"offset {found['offset_counts']:.5f} against {offset}, tap 0 {found['tap0_fraction']:.4f}, "
+          f"count {found['count_v'] * 1e3:.2f} mV, frames {found['frames']}")
+    # A tenth of the offset tells it from twice or minus the offset
+    assert found["offset_counts"] == pytest.approx(offset, abs=0.1 * abs(offset))
+    assert found["offset_counts"] == pytest.approx(offset, abs=2e-5)
+    assert found["tap0_fraction"] == pytest.approx(delay, abs=2e-5)
+    assert found["count_v"] == pytest.approx(0.0498, rel=1e-4)
+    assert found["frames"] == {"s0": 2, "s1": 3, "omitted": 2}
+
+
+def test_pump_offset_tells_twice_and_minus_apart(tmp_path):
+    offsets = [pump.reduce(reading_table(tmp_path / f"{k}.txt", 0.089, value), 1.8)["offset_counts"]
+               for k, value in enumerate((-0.0124, -0.0248, 0.0124))]
+    assert offsets[1] == pytest.approx(2 * offsets[0], rel=0.01)
+    assert offsets[2] == pytest.approx(-offsets[0], rel=0.01)
+
+
+def test_pump_offset_refuses_a_swapped_sign(tmp_path):
+    with pytest.raises(pump.PumpError):
+        pump.reduce(reading_table(tmp_path / pump.TABLE, 0.089, -0.0124, sign=-1), 1.8)
+
+
+def test_pump_offset_refuses_a_missing_or_short_table(tmp_path):
+    with pytest.raises(pump.PumpError):
+        pump.reduce(tmp_path / pump.TABLE, 1.8)
+    path = reading_table(tmp_path / pump.TABLE, 0.089, -0.0124)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(pump.PumpError):
+        pump.reduce(path, 1.8)
+
+
+def test_pump_offset_refuses_a_table_without_omissions(tmp_path):
+    path = reading_table(tmp_path / pump.TABLE, 0.089, -0.0124)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 4] = 0.0
+    np.savetxt(path, table, header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(pump.PumpError):
+        pump.reduce(path, 1.8)
+
+
+def test_pump_deck_requests_the_two_omissions():
+    points = pump.omission_points(1.8)
+    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value > before]
+    cycles = [round((time - 0.6e-9 - pump.FIRST_EDGE) / pump.PERIOD) - pump.release_edge() for time in rises]
+    assert cycles == [pump.FRAME_CYCLES * frame - 2 for frame in pump.OMITTED_FRAMES]

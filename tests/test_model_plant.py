@@ -6,7 +6,8 @@ import pytest
 
 from model import synthetic as model_synthetic
 from model import parameters
-from model.plant import PERIOD, Characterizer, Dco, Divider, Tdc
+from model import jitter
+from model.plant import PERIOD, Characterizer, Dco, Divider, PhaseNoise, Tdc, period_jitter, pump_offset
 
 
 @pytest.fixture
@@ -111,6 +112,68 @@ def test_characterizer_reading_and_omissions(params):
     assert value == pytest.approx(delay + 32 * stage + offset, abs=2 / 4096)
 
 
+def test_characterizer_offset_between_the_ends(params):
+    params["characterizer"]["offset_counts"] = {"-40": -0.016, "125": -0.010}
+    assert pump_offset(params, -40) == -0.016
+    assert pump_offset(params, 125) == -0.010
+    assert pump_offset(params, 42.5) == pytest.approx(-0.013)
+    assert Characterizer(params, 42.5).offset == pytest.approx(-0.013)
+    params["characterizer"]["offset_counts"] = -0.0124
+    assert Characterizer(params, 42.5).offset == -0.0124
+
+
+# Phase noise of the DCO
+def test_period_jitter_from_the_free_running_phase_noise():
+    # L = f0^3 s^2 / f^2: -69.8 dBc/Hz at 1 MHz from 1 GHz is 10.233 ps a period
+    assert period_jitter() == pytest.approx(10.233e-12, rel=1e-4)
+    own = {"dco_noise": {"phase_noise_dbc": -89.8, "offset_hz": 1e6, "carrier_hz": 1e9}}
+    assert period_jitter(own) == pytest.approx(1.0233e-12, rel=1e-4)
+
+
+def test_seeded_phase_noise_repeats_exactly():
+    first = PhaseNoise(10e-12, seed=3).delay(8)
+    sequences = []
+    for _ in range(2):
+        noise = PhaseNoise(10e-12, seed=3)
+        sequences.append([noise.delay(8) for _ in range(64)])
+    other = PhaseNoise(10e-12, seed=4)
+    print("first draws (ps):", np.round(np.array(sequences[0][:4]) * 1e12, 3))
+    assert sequences[0] == sequences[1]
+    assert sequences[0][0] == first
+    assert sequences[0] != [other.delay(8) for _ in range(64)]
+
+
+@pytest.mark.parametrize("periods", [1, 8, 9.125])
+def test_phase_noise_variance_matches_its_size(periods):
+    size = period_jitter()
+    noise = PhaseNoise.sized(None, seed=5)
+    draws = np.array([noise.delay(periods) for _ in range(40000)])
+    ratio = np.var(draws) / (periods * size**2)
+    print(f"{periods} periods: variance over the sizing {ratio:.4f}")
+    # 40000 draws hold the variance within 1.5% (two sigma), where a factor of 2 in s or s^2 is 50% off
+    assert ratio == pytest.approx(1.0, abs=0.03)
+    assert abs(np.mean(draws)) < 4 * size * np.sqrt(periods / draws.size)
+
+
+def test_phase_noise_reproduces_the_free_running_spectrum():
+    # White FM of the drawn half-period steps, back to L(1 MHz) through the jitter estimate's conversion
+    noise = PhaseNoise.sized(None, seed=6)
+    step = PERIOD / 2
+    draws = np.array([noise.delay(1e9 * step) for _ in range(40000)])
+    density = 2 * np.var(draws) / step / (2 * np.pi * 1e6) ** 2
+    level = float(jitter.phase_noise_dbc(density, 1e9))
+    print(f"L(1 MHz) of the drawn sequence: {level:.2f} dBc/Hz")
+    assert level == pytest.approx(-69.8, abs=0.3)
+
+
+def test_noise_moves_the_divider_the_right_way():
+    noise = PhaseNoise(10e-12, seed=2)
+    later = noise.delay(8)
+    noise = PhaseNoise(10e-12, seed=2)
+    assert noise.cycles(1e9, 8.0) == pytest.approx(8.0 - 1e9 * later)
+    assert PhaseNoise(0.0).cycles(1e9, 8.0) == 8.0
+
+
 def test_parameter_file_round_trip(params, tmp_path):
     path = parameters.save(params, tmp_path / "model_tt.json")
     assert next(iter(json.loads(path.read_text()))) == "generated_by"
@@ -138,7 +201,21 @@ def test_garbled_parameter_file_fails(tmp_path):
     (("generated_by",), None),
     (("corner",), "typical"),
     (("replica", "125", "stage_s"), "41e-12"),
+    (("characterizer", "offset_counts"), {"-40": -0.01}),
+    (("characterizer", "offset_counts"), {"-40": -0.01, "125": "x"}),
+    (("dco_noise",), {"phase_noise_dbc": -70.0, "offset_hz": -1e6, "carrier_hz": 1e9}),
+    (("dco_noise",), {"phase_noise_dbc": -70.0, "carrier_hz": 1e9}),
 ])
 def test_garbled_parameters_fail(params, path, value):
     with pytest.raises(parameters.ParameterError):
         parameters.validate(model_synthetic.garbled(params, path, value))
+
+
+@pytest.mark.parametrize("corner", parameters.CORNERS)
+def test_committed_parameter_files_hold_a_measured_offset_at_each_end(corner):
+    params = parameters.load(parameters.corner_file(corner))
+    offsets = params["characterizer"]["offset_counts"]
+    print(corner, offsets)
+    assert set(offsets) == {"-40", "125"}
+    assert all(-0.05 < value < 0.05 for value in offsets.values())
+    assert "model_pump" in params["generated_by"]

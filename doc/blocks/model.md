@@ -44,7 +44,28 @@ The band search, the gain reader and the lock detector are modelled from the log
 
 ### Characterizer
 
-The characterizer model holds the charge on C_int in units of I T_ref. A frame that follows a 0 adds Δ/T_ref, one that follows a 1 removes 1 − Δ/T_ref, an omitted S0 pulse adds 1 − Δ/T_ref more, and every frame adds the pump offset c. The bit is 1 while the charge lies above vref. Δ is the replica's fixed delay at tap 0 and that plus 32 stages at tap 32, from the lines bench at the temperature. `Characterizer.step` follows the frame timing of the characterizer guide, one call a reference cycle. The model's reading is the logic's: two calibration readings (1 in 8 and 1 in 4 omitted), then tap 0 and tap 32, 8192 frames each, and r = (y32 − y0) / 32 rounded to 2^−20. The reading therefore carries the 8192-frame quantisation and the measured difference between the replica and the TDC line.
+The characterizer model holds the charge on C_int in units of I T_ref. A frame that follows a 0 adds Δ/T_ref, one that follows a 1 removes 1 − Δ/T_ref, an omitted S0 pulse adds 1 − Δ/T_ref more, and every frame adds the pump offset c, measured at both temperature ends and interpolated between them. The bit is 1 while the charge lies above vref. Δ is the replica's fixed delay at tap 0 and that plus 32 stages at tap 32, from the lines bench at the temperature. `Characterizer.step` follows the frame timing of the characterizer guide, one call a reference cycle. The model's reading is the logic's: two calibration readings (1 in 8 and 1 in 4 omitted), then tap 0 and tap 32, 8192 frames each, and r = (y32 − y0) / 32 rounded to 2^−20. The reading therefore carries the 8192-frame quantisation and the measured difference between the replica and the TDC line.
+
+### Noise
+
+The DCO carries random period errors as a seeded sequence (`model.plant.PhaseNoise`). The errors of successive periods are independent with an rms of s, so the edges wander as a random walk, which is white frequency noise with
+
+L(f) = f0³ s² / f²
+
+s is sized from the free-running DCO noise of the jitter estimate at tt, −69.8 dBc/Hz at 1 MHz from 1.0 GHz with the ring, the starving current and the bias reference together (jitter guide, Results at tt). That gives s = 10.2 ps a period, or 40.9 ps over a reference cycle at N = 16. The whole of L(1 MHz) is taken as white frequency noise, although the estimate finds the starving current's flicker there as well, so the model is somewhat noisier than the estimate near and above the loop bandwidth. Through 1/(1 + L) at a loop gain of 1 it integrates to 94 ps rms from 10 kHz to 31.25 MHz, against 83.3 ps for the estimate's DCO and bias terms together.
+
+The estimate runs at tt only, so ss_hot and ff_cold take the tt figure, and the same s serves every ratio and temperature. A parameter set can carry its own entry `dco_noise` (phase_noise_dbc, offset_hz, carrier_hz), which then sizes s for that corner. No committed parameter file has one.
+
+The loop draws one number every half reference period, which is the sum of that half period's errors, because n independent normal errors add to one normal error of n times the variance. The band search and the gain reader count through the same sequence. The TDC keeps its quantisation and its subtracted dither.
+
+| Run | Noise | Seed |
+|---|---|---|
+| cold start (lock_time_us) | on | 100 N + the start's seed (1 to 4) |
+| temperature ramp (fine_headroom_pct) | on | 11 + N |
+| bandwidth fit by modulation tones | off | 1 to 98, the tone's cycles a record, with `--bandwidth-noise` |
+| `model.loop.phase_response` (loop bench) | off unless a `PhaseNoise` is passed | the caller's |
+
+The bandwidth fit runs without noise, because the noise spoils it. The DCO noise in the loop's error is of the order of the 4-step modulation tone (about 95 ps rms against 160 ps), so over a 1024-cycle record each tone's Fourier sum carries an error of a few percent, and the seeds are shared by tone across the twelve cases. At tt (`python -m model.figures tests/cases/model_tt.json --temperature 25 --bandwidth-noise`, parameter file before the measured pump offset) the fitted bandwidths moved by −7.6% to +6.2% case by case, and their spread over the twelve cases shrank from 2.39 to 2.96 MHz to 2.54 to 2.74 MHz, although the loop gains were the same. The bandwidth rows judge the loop's small-signal response, which the noise does not change. `--quiet` runs the ramp and the cold starts without noise as well, and then repeats the figures from before the noise was added bit for bit.
 
 ## Parameters
 
@@ -57,22 +78,36 @@ The `model` bench measures the blocks through the corner's header and netlist wi
 | tdc | step, zero-code skew and the shifts of dither codes 1 to 3 in steps | `hunker_tick.tdc.measure_transfer` (8 skews) and `measure_dither` at each end |
 | replica | stage delay, fixed delay at tap 0, and the TDC line's stage | the lines bench at each end |
 | line_mismatch | replica stage over TDC line stage less 1, the larger of the two ends | lines bench |
-| characterizer.offset_counts | pump offset c in counts | typed in from the characterizer bench's results (16 frames), since that transient takes 9 to 12 minutes of one core with 8 frames |
+| characterizer.offset_counts | pump offset c in counts at −40 and 125 °C (an older file holds one figure for both) | a short reading of the characterizer at each end (`model/pump.py`) |
+| dco_noise | optional: free-running phase noise of the DCO at one offset | not measured by the bench; without it the jitter estimate's tt figure is used (see Noise) |
 | cpu_s | CPU time of each measurement | the bench |
 
 The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scan and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. The bands are visited in Gray order at one code after another, so each band change switches one group of capacitors and the scan has only two code changes. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
 
 A transient of the oscillator fixture costs about 0.8 s of one core for each nanosecond here, so the two band scans take most of the bench's time.
 
+### Pump offset
+
+The pump offset is read from eight frames of the characterizer itself, at tap 0, with bias_ref, the reference through a kit clock buffer behind 50 Ω, its inputs through kit buffers moved 0.5 ns after a rising edge, and the 80 ps time-step comb of the characterizer bench. C_int starts at vref, int_reset is released after three frames, and omissions are requested for frames 2 and 5. A tap-0 frame adds less than a quarter of a count at every corner, so frames 1 to 7 always run S1, omitted, S1, S0, omitted, S1 and S0. C_int is read 2 ns before each CK edge, so each frame's step holds one decision's kickback, both pump pulses and the falling CK edge. Frame 0 has no decision ahead of it and is left out.
+
+With the mean steps ΔV0, ΔV1 and ΔVω of the S0, S1 and omitted frames, one count is u = ΔV0 − ΔV1, and
+
+c = ΔVω / u − 1
+
+Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between, and each end costs one transient of about 5.5 minutes of CPU on the loaded machine (327 to 339 s).
+
+The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
+
 ## Figures
 
 | Figure | How the model gets it |
 |---|---|
-| tracking_bw_low_mhz, tracking_bw_high_mhz | For N = 14, 16 and 18, the band search and gain reading at one end and the loop running at either end (four pairs), with the characterizer's reading at the running end. The loop runs with a sinusoidal reference phase of 4 TDC steps at 16 tones from 0.24 to 6 MHz, 1024 cycles each after 256 to settle, and the -3 dB point of the measured response is found by `model.bandwidth.fit_bandwidth`. The least and the greatest over the twelve cases |
+| tracking_bw_low_mhz, tracking_bw_high_mhz | For N = 14, 16 and 18, the band search and gain reading at one end and the loop running at either end (four pairs), with the characterizer's reading at the running end. The loop runs with a sinusoidal reference phase of 4 TDC steps at 17 tones from 0.06 to 6 MHz, 1024 cycles each after 256 to settle, and the -3 dB point of the measured response is found by `model.bandwidth.fit_bandwidth`. The least and the greatest over the twelve cases |
 | provisional_bw_low_mhz, provisional_bw_high_mhz | The same with NORM_TYP (2621) in place of the reading, which is the window after a cold start until the first reading lands |
 | fallback_pm_deg | Phase margin of L(z) with NORM_TYP and α from the measured step and local gain, least over the twelve cases |
-| fine_headroom_pct | Band search and gain reading at −40 °C, lock, then a ramp to 125 °C and back over 16384 cycles each way with the band frozen, least distance of the fine code from 0 or 1023 over the ramp in % of 1023, least over N = 14, 16 and 18 |
-| lock_time_us | Cold start at the corner's temperature from reset to LOCKED, with NORM_TYP, longest over N = 14, 16 and 18 and four seeds |
+| fine_headroom_pct | Band search and gain reading at −40 °C, lock, then a ramp to 125 °C and back over 16384 cycles each way with the band frozen and the DCO's phase noise on, least distance of the fine code from 0 or 1023 over the ramp in % of 1023, least over N = 14, 16 and 18 |
+| lock_time_us | Cold start at the corner's temperature from reset to LOCKED, with NORM_TYP and the DCO's phase noise, longest over N = 14, 16 and 18 and four seeds. A start that is not LOCKED within 4096 cycles of tracking counts with its windows and the 4096 cycles, so the figure is then a lower bound |
+| lock_misses | Starts of lock_time_us that were not LOCKED within 4096 cycles of tracking |
 | loop_gain_low, loop_gain_high | α over the twelve tracking cases |
 | jitter_rms_ps (tt) | The jitter estimate (see the jitter guide), given the band, lock code, TDC step and L(z) at the corner's temperature |
 
@@ -84,19 +119,34 @@ You can rerun the figures from a parameter file without the block measurements, 
 
 Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/`). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| tracking_bw_low_mhz (row: at least 2.0) | 2.39 | 2.18 | 2.17 |
-| tracking_bw_high_mhz (row: at most 4.0) | 2.96 | 3.48 | 3.09 |
-| provisional_bw_low_mhz, NORM_TYP | 2.35 | 1.71 | 2.72 |
-| provisional_bw_high_mhz, NORM_TYP | 2.68 | 2.43 | 3.49 |
-| loop_gain_low, tracking | 0.915 | 0.842 | 0.837 |
-| loop_gain_high, tracking | 1.097 | 1.249 | 1.137 |
-| fallback_pm_deg (row: at least 40) | 51.5 | 49.2 | 51.7 |
-| fine_headroom_pct (row: at least 15) | 39.6 | 37.9 | 33.4 |
-| lock_time_us (stretch row: at most 15) | 16.74 | 16.86 | 16.61 |
+Since then the model carries the DCO's seeded phase noise in the cold start and the temperature ramp, and the parameter files carry the pump offset that the model bench measures at each temperature end in place of the typed one (see Noise and Pump offset). The table gives both sets, all of them model figures on schematic parameters from `tests/cases/model_<corner>.json`, run with `python -m model.figures tests/cases/model_<corner>.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "Before" is the model and the parameter files of commit 5349833, whose figures the runs above gave. "After" is the model with the noise on and the files with the measured offsets.
 
-The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at all three corners. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at ss_hot, N = 14 read at −40 °C and running at 125 °C gives a loop gain of 1.249 and 3.48 MHz, and read at 125 °C and running at −40 °C gives 0.842 and 2.18 MHz). With the normalisation frozen at NORM_TYP, the ss_hot loop runs at 0.66 to 0.93 of its gain, and its bandwidth falls to 1.71 MHz, which no row judges but which shows why the reading matters. The lock time misses the 15 µs stretch row at every corner: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.39 | 2.39 | 2.18 | 2.19 | 2.17 | 2.17 |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.96 | 2.96 | 3.48 | 3.48 | 3.09 | 3.09 |
+| provisional_bw_low_mhz, NORM_TYP | 2.35 | 2.35 | 1.71 | 1.71 | 2.72 | 2.72 |
+| provisional_bw_high_mhz, NORM_TYP | 2.68 | 2.68 | 2.43 | 2.43 | 3.49 | 3.49 |
+| loop_gain_low, tracking | 0.915 | 0.914 | 0.842 | 0.843 | 0.837 | 0.837 |
+| loop_gain_high, tracking | 1.097 | 1.097 | 1.249 | 1.249 | 1.137 | 1.137 |
+| fallback_pm_deg (row: at least 40) | 51.5 | 51.5 | 49.2 | 49.2 | 51.7 | 51.7 |
+| fine_headroom_pct (row: at least 15) | 39.6 | 39.0 | 37.9 | 37.3 | 33.4 | 33.0 |
+| lock_time_us (stretch row: at most 15) | 16.74 | ≥ 79.66 | 16.86 | 38.75 | 16.61 | ≥ 79.66 |
+| lock_misses, of 12 starts | 0 | 2 | 0 | 0 | 0 | 12 |
+
+The tracking bandwidth stays within 2.0 to 4.0 MHz in every case at all three corners. The largest departures come from the gain reading at one temperature end and the loop running at the other, where the lock code has moved along the bowed curve (at ss_hot, N = 14 read at −40 °C and running at 125 °C gives a loop gain of 1.249 and 3.48 MHz, and read at 125 °C and running at −40 °C gives 0.842 and 2.18 MHz). With the normalisation frozen at NORM_TYP, the ss_hot loop runs at 0.66 to 0.93 of its gain, and its bandwidth falls to 1.71 MHz, which no row judges but which shows why the reading matters. The lock time misses the 15 µs stretch row at every corner, also without noise: the windows alone take 883 cycles (14.1 µs) before the loop closes, and the pull-in from an arbitrary divided phase and the 32 cycles of lock detection take about 150 to 170 more.
+
+The measured offsets move only the step ratio's last bits, because c leaves the difference of the tap-32 and tap-0 readings: the reading at −40 °C went from 2616 to 2612 at tt and from 3352 to 3356 at ss_hot, which moved the least tracking bandwidth by 0.003 MHz at tt and 0.008 MHz at ss_hot. The fine-code headroom falls by 0.4 to 0.6 points with the noise and the new reading, and keeps its margin. It breaks the lock detection at tt and ff_cold: a start that is not LOCKED within 4096 cycles of tracking counts as 79.66 µs, so the lock time there is a lower bound. The lock detector asks for 32 cycles in a row within two TDC steps, and the DCO's noise leaves the loop with about 99 ps rms of error at tt, against steps of 41 ps at tt and 33 ps at ff_cold at −40 °C (note on the lock detector under the DCO's noise). `python -m model.figures ... --quiet` on the parameter files of commit 5349833 repeats every "before" figure bit for bit, which was run at tt.
+
+The pump offsets, from `signoff sim benches/model_runs.toml model_pump --corner CORNER` (schematic), against the calibration offset of the characterizer bench (characterizer guide, Results), whose 16-frame figures were typed into the files before:
+
+| Corner | c at −40 °C (%) | c at 125 °C (%) | c at the bench's temperature (%) | Characterizer bench, 16 and 8 frames (%) | Tap-0 reading c + Δ0/T_ref, short reading and bench | CPU a temperature end (s) |
+|---|---|---|---|---|---|---|
+| tt (25 °C) | −0.75 | −1.66 | −1.15 (own run at 25 °C), −1.11 between the ends | −1.24, −1.22 | 0.0890, 0.0890 | 327, 339 |
+| ss_hot (125 °C) | +0.01 | −0.70 | −0.70 | −1.01, −0.79 | 0.1278, 0.1280 | 316, 335 |
+| ff_cold (−40 °C) | −1.67 | −2.15 | −1.67 | −1.60, −1.62 | 0.0609, 0.0605 | 465, 351 |
+
+The run at 25 °C took the header and netlist of the model_pump run at tt and ran `model.measure.pump_offset` at 25 °C (359 s of CPU). The short reading and the bench agree on the tap-0 reading within 0.0004 counts at every corner, so they agree on what a reading holds. They differ in how they split it between c and the delay Δ0, by 0.09 points at tt, 0.31 points at ss_hot and 0.07 points at ff_cold against the 16-frame figures. The bench takes its split from the slope between two calibration readings a few omissions apart, so the end residues of those short readings reach c enlarged, and its own figure at ss_hot moved by 0.22 points between 16 and 8 frames. The short reading takes it from the charge of two omitted frames, which lies within a few hundredths of a millivolt from frame to frame. Both methods see frames whose charge depends a little on the level of C_int, and they visit different levels. The difference at ss_hot was not traced further.
 
 The closed loop peaks. In the linear model with the product's gains (0.135 and 0.008, 1.5-cycle delay), evaluated with `bandwidth.closed_loop(bandwidth.open_loop(alpha, 0.135, 0.008), f)` from `model/bandwidth.py` on 5000 frequencies from 10 kHz to 5 MHz, the response to reference phase peaks at 1.34 (2.6 dB) near 0.87 MHz at a loop gain of 1, at 1.30 (2.3 dB) near 1.0 MHz at a gain of 1.25, and at 1.45 (3.2 dB) near 0.7 MHz at the lowest gain of the provisional window, 0.66. No row of the specification judges the peaking, but it raises the reference and TDC noise that the loop passes in that band, and the jitter estimate includes it through the same transfer.
 
@@ -117,7 +167,7 @@ The measured parameters, from the same runs:
 
 ## Tests
 
-`tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py` and `tests/test_model_loop.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
+`tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
 
 | Test | Known answer |
 |---|---|
@@ -125,4 +175,9 @@ The measured parameters, from the same runs:
 | phase margin | L = a / (z − 1), whose margin is 90° less half the crossing angle, within 0.05°; the PLL at 0.55, 1 and 1.8 |
 | filter | two filter steps with shaping and one without, worked by hand from the typical registers, saturation at both ends, decode, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
-| parameters | a missing file, broken JSON and eight garbled entries are refused |
+| parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
+| phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
+| noise off | the phase response from a 300 ps start (256 cycles, digest and three values), six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise bit for bit, also with a noise source of zero size |
+| noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
+| characterizer offset | one offset a temperature end is interpolated between the ends, and the reading's calibration recovers it at each end within 0.002 counts |
+| pump offset | synthetic tables of the short reading (linear C_int steps with the frame rules) give back c within 2e-5 counts for four pairs of delay and offset, twice the offset reads twice and a swapped sign reads minus; a table with C_int's sign swapped, a missing or cut table and a table without omissions are refused; the deck requests omissions for frames 2 and 5 |
