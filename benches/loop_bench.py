@@ -47,6 +47,7 @@ SETTLING_BLOCKS = ("tdc",)
 SHORT_CYCLES = loop_deck.PRESET_CYCLES + 10
 SHORT_STEP_STEPS = 1.75
 TRANSFER_POINTS = 12
+TRANSFER_PARTS = 2
 
 # Cycles from the first filtered sample over which the model's response is compared
 COMPARED_CYCLES = 16
@@ -492,11 +493,11 @@ def main():
     log(f"loop at {settings['name']}, {form} form: DCO band and gain, TDC dither and transfer")
 
     # Start the TDC's dither and transfer readings beside the oscillator's, since neither needs the other.
-    # The second ngspice run at a time, for about a quarter of the bench, saves the oscillator's readings
-    # and the dither reading from the bench's time at every corner
-    readings = ThreadPoolExecutor(max_workers=1)
+    # The transfer runs as two sweeps at once, so no TDC reading outlasts the oscillator's readings
+    readings = ThreadPoolExecutor(max_workers=2)
+    transfer_job = readings.submit(tdc.measure_transfer, settings, workdir / "tdc", points=TRANSFER_POINTS,
+                                   parts=TRANSFER_PARTS)
     dither_job = readings.submit(tdc.measure_dither, settings, workdir / "tdc_dither")
-    transfer_job = readings.submit(tdc.measure_transfer, settings, workdir / "tdc", points=TRANSFER_POINTS)
     readings.shutdown(wait=False)
 
     # Read the oscillator at this corner as the band search and gain reading would

@@ -1,4 +1,5 @@
 """TDC word decode and the TDC transfer at a corner."""
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -134,17 +135,17 @@ def transfer_skews(points, span, seed=1):
     return np.random.default_rng(seed).permutation(skews)
 
 
-def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0):
-    """Sweep the divided edge against the reference and fit the TDC transfer.
+def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0):
+    """Run one sweep of skews and read the skew and code of each cycle after the first.
 
-    One cycle a skew, at a cycle of `period` (shorter than the reference period, to
-    keep the transient short, and long enough for the divided clock's falling edge
-    to reset the line). The word is read at the reference's falling edge at the TDC
-    pin. Returns the step and zero-code skew in ps and the record.
+    One cycle a skew, at a cycle of `period` (shorter than the reference period, to keep the
+    transient short, and long enough for the divided clock's falling edge to reset the line).
+    The first cycle, at zero skew, only starts the line. The word is read at the reference's
+    falling edge at the TDC pin.
     """
     vdd = settings["vdd"]
     first = 2e-9
-    skews = np.concatenate([[0.0], transfer_skews(points, span)])
+    skews = np.concatenate([[0.0], skews])
     corners = ["0 0"]
     for k, skew in enumerate(skews):
         rise = first + k * period - skew
@@ -165,11 +166,9 @@ def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, di
     ])
     columns = ["v(ref)", "v(div)"] + [f"v(word{k})" for k in range(WORD_BITS)]
     stop = first + len(skews) * period
-    deck = _deck(settings, sources, dither_nodes, stop, columns, "transfer.txt")
-
-    log(f"TDC transfer at {settings['name']}, dither {dither}: {points} skews over +-{span * 1e12:.0f} ps")
-    ngspice.run(deck, workdir, f"tdc_transfer_d{dither}")
-    times, waves = _read_columns(Path(workdir) / "transfer.txt", columns)
+    data = f"{name}.txt"
+    ngspice.run(_deck(settings, sources, dither_nodes, stop, columns, data), workdir, name)
+    times, waves = _read_columns(Path(workdir) / data, columns)
     half = vdd / 2
     reference_rise = crossings(times, waves["v(ref)"], half, rising=True)
     reference_fall = crossings(times, waves["v(ref)"], half, rising=False)
@@ -185,7 +184,29 @@ def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, di
             raise ngspice.SimulationError(f"TDC word not settled at the falling edge of cycle {k}")
         measured.append(reference_rise[k] - divided_rise[k])
         codes.append(decode(levels > half) + MID_CODE)
-        log(f"  skew {measured[-1] * 1e12:8.1f} ps: code {codes[-1]}")
+    return measured, codes
+
+
+def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0, parts=1):
+    """Sweep the divided edge against the reference and fit the TDC transfer.
+
+    The shuffled skews are split into `parts` sweeps of their own, which run side by side.
+    Returns the step and zero-code skew in ps and the record.
+    """
+    skews = transfer_skews(points, span)
+    if not 1 <= parts <= points:
+        raise ValueError(f"{points} skews cannot be split into {parts} sweeps")
+    log(f"TDC transfer at {settings['name']}, dither {dither}: {points} skews over +-{span * 1e12:.0f} ps"
+        + (f" in {parts} sweeps" if parts > 1 else ""))
+    names = [f"tdc_transfer_d{dither}"] if parts == 1 else [f"tdc_transfer_d{dither}_{k}" for k in range(parts)]
+    groups = np.array_split(skews, parts)
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        records = list(pool.map(lambda job: transfer_record(settings, workdir, job[0], job[1], period, dither),
+                                zip(groups, names)))
+    measured = [skew for record in records for skew in record[0]]
+    codes = [code for record in records for code in record[1]]
+    for skew, code in zip(measured, codes):
+        log(f"  skew {skew * 1e12:8.1f} ps: code {code}")
     step, zero = fit_transfer(measured, codes)
     log(f"TDC step {step * 1e12:.2f} ps, zero-code skew {zero * 1e12:.1f} ps")
     return {"step_ps": step * 1e12, "zero_skew_ps": zero * 1e12,

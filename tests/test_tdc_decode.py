@@ -124,3 +124,24 @@ def test_fit_refuses_scattered_codes():
     codes = np.random.default_rng(3).integers(1, 32, skews.size)
     with pytest.raises(tdc.DecodeError):
         tdc.fit_transfer(skews, codes)
+
+
+def test_transfer_in_two_sweeps_reads_every_skew_once(monkeypatch, tmp_path):
+    print("a transfer of 12 skews split into two sweeps, with a TDC of 40 ps steps")
+    swept = []
+
+    def fake_record(settings, workdir, skews, name, period, dither):
+        swept.append((name, list(skews)))
+        codes = [int(np.clip(np.floor((skew - 20e-12) / 40e-12 + 0.5) + 16, 0, 32)) for skew in skews]
+        return list(skews), codes
+
+    monkeypatch.setattr(tdc, "transfer_record", fake_record)
+    whole = tdc.measure_transfer({"name": "tt", "vdd": 1.8}, tmp_path, points=12, parts=1)
+    split = tdc.measure_transfer({"name": "tt", "vdd": 1.8}, tmp_path, points=12, parts=2)
+    names = sorted(name for name, _ in swept[1:])
+    assert names == ["tdc_transfer_d0_0", "tdc_transfer_d0_1"]
+    assert sorted(skew for _, skews in swept[1:] for skew in skews) == pytest.approx(sorted(swept[0][1]))
+    assert split["step_ps"] == pytest.approx(whole["step_ps"]) and split["zero_skew_ps"] == pytest.approx(whole["zero_skew_ps"])
+    assert whole["step_ps"] == pytest.approx(40, rel=0.1)
+    with pytest.raises(ValueError):
+        tdc.measure_transfer({"name": "tt", "vdd": 1.8}, tmp_path, points=12, parts=0)
