@@ -34,16 +34,16 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.00 (short run) | loop bench, schematic, CI run |
 | clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.27 (short run) | 50.53 (short run) | loop bench, schematic, CI run |
 | model_agreement, model against transistors on the phase step (≤ 20%) | 23.1 | 22.8 | 23.9 | loop bench, model against the whole run (tt) or the settling run, CI run |
-| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | 2.18 to 3.48 | 2.17 to 3.09 | model on the parameters the model bench measured on the schematic (`make model-parameters`, then `python -m model.figures`), not in CI |
+| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | 2.19 to 3.48 | 2.17 to 3.09 | model on the parameters the model bench measured on the schematic (`make model-parameters`, then `python -m model.figures`), not in CI; the bandwidth fit runs without the DCO's phase noise |
 | fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model, as above |
-| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.6 | 37.9 | 33.4 | model, as above |
-| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | 16.7 | 16.9 | 16.6 | model, as above |
+| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.0 | 37.3 | 33.0 | model, as above, with the DCO's seeded phase noise |
+| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 38.8 | at least 79.7 (12 of 12 miss) | model, as above, with the DCO's seeded phase noise sized from the jitter estimate; without it 16.7, 16.9 and 16.6 (note on the lock detector under the DCO's noise) |
 | jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 83.6 (estimate) | | | jitter estimate from the schematic (`make jitter`); three design attempts on the starving path reached 14.8 ps (jitter guide) |
 | logic_bench, failed cases of the logic bench (0) | 0 of 26 | | | logic bench against the model's parameters of all three corners, CI run |
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and a short run of 11 cycles with every block on transistors, started in lock and then 1.75 TDC steps from the settled phase. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
+The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
 ![Lock transient at tt, loop bench, schematic, whole transistor run of 45 cycles in the CI run](doc/img/lock_tt.png)
 

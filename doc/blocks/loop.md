@@ -40,7 +40,7 @@ At the operating point the logic has not yet driven its outputs, so the bridges 
 ## Sequence
 
 1. The bench reads the DCO through the oscillator fixture at this corner, as the band search and gain reading would. It measures the mid code (512) of bands 0 and 31, predicts the band whose mid code is nearest 1.0 GHz from the period, which is linear in the band, and steps to the neighbouring band while that comes nearer. It then measures codes 205 and 819 (20% and 80% of the fine range), which give the inverse-gain register. The preset is the code nearest 1.0 GHz on the measured curve: the two-code line gives the first guess, and secants to the reading on the far side of the target refine it until it lies within half a code (see the failure note on the preset off the bowed curve).
-2. It measures the TDC transfer at this corner (12 skews, straight-line fit), which gives the TDC step and the zero-code skew. In the product the step comes from the characterizer's previous reading. Here it comes from the TDC itself, because a characterizer reading takes 0.5 ms.
+2. It measures the TDC transfer at this corner (12 skews in two sweeps of 6 that run at once, straight-line fit), which gives the TDC step and the zero-code skew. In the product the step comes from the characterizer's previous reading. Here it comes from the TDC itself, because a characterizer reading takes 0.5 ms.
 3. It chooses the run form by the corner's name from the configuration's corner list: the whole run at tt, the two-run form at every other corner. A corner that is not in the list stops the bench.
 4. A placement run of the oscillator and the divider alone gives the divided edges until the first filtered sample. The loop is open until then, so these edges hold for the loop run. The band, code and ratio enter it through the same kit buffers from sources that rise as the logic's bridges do at the start. The reference delay is then set so that a divided edge of the placement run leads the first filtered sample by the wanted phase error, taking the first edge that allows a first reference edge no earlier than 2 ns.
 5. The loop runs (whole run, or settling run and short run), and the model runs from the same presets and start error.
@@ -144,7 +144,7 @@ Alone, at 1.8 times less, the bench should take about 36 minutes of one core at 
 
 The readings before and after the loop runs take about 800 s of the total at each corner on the loaded machine. The TDC transfer is the largest of them, because it runs 80 ns of the TDC at fixed 10 ps steps. A transfer of 8 skews instead of 12, run at tt and ff_cold on the same machine, took 365 s and 392 s of CPU against 443 s for 12 at tt, and it gave 41.10 ps and 25.7 ps at tt (12 skews: 41.20 ps and 22.2 ps) and 33.06 ps and 20.2 ps at ff_cold (32.87 ps and 21.6 ps). It would save about 80 s a corner, 2% of the bench at tt, and it moved the zero-code skew by 3.5 ps at tt, so the bench keeps 12 skews. The DCO readings take about 22 s a fixture run, and the dither reading and the model about 120 s together.
 
-The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU of the part "DCO and TDC readings" holds all three readings. The TDC's decks are also solved with KLU now, which halves their CPU: 20 ns of the transfer deck at ff_cold took 107 s against 209 s, at the same 2068 time points and 8240 Newton iterations, with every word bit the same and no waveform more than 29 mV apart during an edge.
+The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU of the part "DCO and TDC readings" holds all three readings. Since then the transfer runs as two sweeps of six skews at once, beside the dither reading, so the TDC's readings end before the oscillator's. At tt the two sweeps gave the same twelve codes and skews as one sweep (step 41.20 ps, zero-code skew 22.24 ps in both) in 2.6 minutes of wall time against 4.2, for 294 s of CPU against 253 s, with the CI run beside them. The TDC's decks are also solved with KLU now, which halves their CPU: 20 ns of the transfer deck at ff_cold took 107 s against 209 s, at the same 2068 time points and 8240 Newton iterations, with every word bit the same and no waveform more than 29 mV apart during an edge.
 
 ## Results
 

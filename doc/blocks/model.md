@@ -150,7 +150,7 @@ The run at 25 °C took the header and netlist of the model_pump run at tt and ra
 
 The closed loop peaks. In the linear model with the product's gains (0.135 and 0.008, 1.5-cycle delay), evaluated with `bandwidth.closed_loop(bandwidth.open_loop(alpha, 0.135, 0.008), f)` from `model/bandwidth.py` on 5000 frequencies from 10 kHz to 5 MHz, the response to reference phase peaks at 1.34 (2.6 dB) near 0.87 MHz at a loop gain of 1, at 1.30 (2.3 dB) near 1.0 MHz at a gain of 1.25, and at 1.45 (3.2 dB) near 0.7 MHz at the lowest gain of the provisional window, 0.66. No row of the specification judges the peaking, but it raises the reference and TDC noise that the loop passes in that band, and the jitter estimate includes it through the same transfer.
 
-The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, 2153 s at ss_hot and 2508 s at ff_cold, each shared between the two band scans (970 to 1012 s), the curves (210 to 308 s) and the TDC transfer, dither and lines runs (971 to 1277 s). These runs shared a loaded machine, which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench.
+The measurement costs far more than the 15 minutes of one core that the plan gives the bench: 2544 s at tt, 2153 s at ss_hot and 2508 s at ff_cold, each shared between the two band scans (970 to 1012 s), the curves (210 to 308 s) and the TDC transfer, dither and lines runs (971 to 1277 s). These runs shared a loaded machine, which lengthens the CPU time of a run, but the oscillator fixture alone costs about 0.8 s of one core for each nanosecond of transient, and the 8-skew TDC transfer about 5 minutes a temperature end. Halving it needs fewer readings, for example the TDC step from the lines bench in place of the transfer, or one band scan shared with the dco bench. Since then the TDC's decks are solved with KLU, and the bench runs the measurements of the two temperature ends side by side, four ngspice runs at a time: each end's band scan with its own prescan, and each end's TDC transfer, dither and lines runs, then the two ends' curves. A run at tt (`signoff sim benches/model_runs.toml model --corner tt`, on a machine carrying six to ten other runs) took 1890 s of CPU for these measurements (band scans with their prescans 889 s, curves 220 s, TDC and lines 781 s) in 11.5 minutes of wall time. That run was stopped after the measurements, so it gave no figures. The pump offset adds 316 s to 465 s a temperature end, and the jitter estimate at tt about 20 minutes of one core.
 
 The measured parameters, from the same runs:
 
