@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 552f36d with an empty HOME on 21 December 2026, whose figures signoff judged (its last line SIGNOFF OPEN, every failure on the pending list, and the planted logic fault caught); the block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 2190bfc with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF FAIL for one item alone: the pending list still held model_agreement, which that run met at every corner, so signoff asked for the row's removal, and the row was then removed. Every other failure was on the pending list, and the planted logic fault was caught; the block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -29,11 +29,11 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | line_match, replica against TDC line, worst of 24 mismatch samples (≤ 4%) | 1.02 | | | lines bench, schematic, CI run |
 | dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.08 | 1.46 | 2.34 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
 | divider_margin, highest input frequency at every ratio 14 to 18 (≥ 1.3 GHz) | 2.73 | 2.08 | 3.48 | divider bench, schematic, CI run |
-| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.6 ps at the first filtered sample) | 40 of 48 (settling run, 292.7 ps) | 38 of 48 (settling run, 307.9 ps) | loop bench, schematic, CI run |
-| short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.82 (start 75.9 ps) | −0.40 (start 49.6 ps) | loop bench, schematic, CI run |
-| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.00 (short run) | loop bench, schematic, CI run |
-| clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.27 (short run) | 50.53 (short run) | loop bench, schematic, CI run |
-| model_agreement, model against transistors on the phase step (≤ 20%) | 23.1 | 22.8 | 23.9 | loop bench, model against the whole run (tt) or the settling run, CI run |
+| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.6 ps at the first filtered sample) | 40 of 48 (settling run, 291.8 ps) | 38 of 48 (settling run, 301.3 ps) | loop bench, schematic, CI run |
+| short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.88 (start 89.7 ps) | −0.78 (start 48.4 ps) | loop bench, schematic, CI run |
+| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.65 (short run) | 8.01 (short run) | loop bench, schematic, CI run |
+| clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.31 (short run) | 50.56 (short run) | loop bench, schematic, CI run |
+| model_agreement, model against transistors on the phase step (≤ 20%) | 12.1 | 14.9 | 5.8 | loop bench, model against the whole run (tt) or the settling run, CI run |
 | tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | 2.19 to 3.48 | 2.17 to 3.09 | model on the parameters the model bench measured on the schematic (`make model-parameters`, then `python -m model.figures`), not in CI; the bandwidth fit runs without the DCO's phase noise |
 | fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model, as above |
 | fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.0 | 37.3 | 33.0 | model, as above, with the DCO's seeded phase noise |
@@ -49,7 +49,7 @@ The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cos
 
 ![Phase noise by source at tt, estimate from the schematic](doc/img/phase_noise_tt.png)
 
-The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model bench and the jitter estimate run outside CI for now, because their block measurements take 36 to 42 minutes and 20 minutes of one core a corner (see CI time below), so the model rows are judged from their own runs and stand pending in CI.
+The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model bench and the jitter estimate run outside CI for now, because the model's block measurements take about 31 minutes of one core a corner and the jitter estimate 20 minutes at tt (see CI time below), so the model rows are judged from their own runs and stand pending in CI.
 
 ## Set-up and use
 
@@ -64,21 +64,22 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 
 ## CI time
 
-CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file, so the loop bench starts only after the dco jobs and the 24 lines samples have freed their slots. Each bench logs its CPU time (the loop, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it.
+CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file, so the loop bench starts only after the dco and characterizer jobs and the 24 lines samples have taken their slots. Each bench logs its CPU time (the loop, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it. That run shared the machine with one more simulation throughout and with up to four more in its first 30 minutes, so its CPU times run higher than those of a CI run alone.
 
-| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Alone (minutes of one core) |
-|---|---|---|
-| pytest suite | 104 s of wall time in all | about 2 |
-| dco | 1132 / 1023 / 1301 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
-| divider | 561 / 718 / 905 | about 4 a corner |
-| lines, 24 mismatch samples at tt | 3069 in all | about 17 |
-| characterizer, 8 frames a reading | 1632 / 1623 / 2203 | 9 to 12 a corner (estimate, characterizer guide) |
-| loop, whole run at tt | 4413 in all, of which the 45-cycle run 3421 (76.0 s a reference cycle) | about 36 (estimate, loop guide) |
-| loop, two-run form at ss_hot and ff_cold | ss_hot 2416 in all (settling run 440, short run 1006); ff_cold 5053 in all (settling run 1289, short run 2452) | about 18 at ss_hot and 43 at ff_cold (estimate) |
-| logic | 178 | about 3 |
-| model bench (outside CI) | | 36 to 42 a corner on a loaded machine |
+| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) | Alone (minutes of one core) |
+|---|---|---|---|
+| pytest suite | 93 s of wall time in all | before signoff | about 2 |
+| dco | 1458 / 1329 / 1686 | 0 to 25, 23, 29 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
+| divider | 583 / 607 / 606 | 31 to 41, 31 to 41, 35 to 46 | about 4 a corner |
+| lines, 24 mismatch samples at tt | 3906 in all | 0 to 31 | about 17 (1.5 minutes a sample alone) |
+| characterizer, 8 frames a reading | 2104 / 2091 / 2651 | 0 to 36, 35, 45 | 9 to 12 a corner (estimate, characterizer guide) |
+| loop, whole run at tt | 3844 in all, of which the 45-cycle run 3218 (71.5 s a reference cycle) | 28 to 94 | about 36 (estimate, loop guide) |
+| loop, two-run form | ss_hot 1929 in all (settling run 420 and short run 905, side by side); ff_cold 4525 in all (settling run 1289 and short run 2385, side by side) | 29 to 54 and 30 to 84 | about 18 at ss_hot and 43 at ff_cold (estimate) |
+| logic | 134 | 36 to 39 | about 3 |
+| planted logic fault | 183 s of wall time | after the benches | about 3 |
+| model bench (outside CI) | 1890 s for the block measurements at tt (model guide) | | about 31 a corner, with the jitter estimate about 20 more at tt |
 
-The whole CI run took 116 minutes of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. From its 47th minute the machine also carried the dco and characterizer benches at the crossing corners, up to eight runs, so its later jobs ran slower than CI alone would run them. The loop bench at ff_cold is the longest job: the TDC's lines take about 10 Newton iterations a time point at −40 °C against 4.5 at ss_hot, in its TDC transfer, its settling run and its short run, and the short run's operating point takes true gmin stepping there (note on the settling run's CPU time at ff_cold). Since that run the loop bench reads the TDC beside the oscillator, and the TDC's decks are solved with KLU. In single runs of the bench beside two other loop runs, the readings before the loop run took 11 minutes of wall time at tt and ff_cold with the first change alone, against 14 and 20 minutes in the CI run, and KLU halves the TDC transfer that sets them. The ways left to shorten CI stand in the pending list (row ci_time).
+The whole CI run took 5960 s (99 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. The loop bench at tt is now the longest job: it starts at minute 28, when the last lines sample and the first dco and characterizer jobs have freed their slots, and its whole run of 45 cycles on transistors takes about an hour under this load. The short run at ss_hot and ff_cold now runs beside the settling run, so the loop bench at ff_cold ended at minute 84 instead of about minute 112 in the CI run on commit 552f36d. Since that run the bench also takes the TDC transfer in two sweeps side by side, which shortens its readings before the loop runs at every corner. The ways left to shorten CI stand in the pending list (row ci_time).
 
 ## Sign-off
 

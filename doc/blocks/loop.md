@@ -148,7 +148,7 @@ The TDC's dither and transfer readings need nothing from the oscillator's readin
 
 ## Results
 
-These runs use the product's logic and the schematic of every block. Each ran through `signoff sim` to its end with the bench as committed with this guide (settling allowance of 12 cycles, settling run without the characterizer, short run started 1.75 TDC steps from the settled phase).
+These figures come from the whole CI run on a clean clone at commit 2190bfc (`.ci/run`, every bench at once, eight jobs), with the product's logic and the schematic of every block, and the bench as committed with this guide apart from the TDC transfer's two sweeps, which came after it (settling allowance of 12 cycles, settling run without the characterizer but with its five flops on the reference, short run at the preset code beside the settling run, model oscillator a parabola through the readings).
 
 | Quantity | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -158,26 +158,28 @@ These runs use the product's logic and the schematic of every block. Each ran th
 | Preset code | 487 (999.88 MHz) | 566 (999.89 MHz) | 534 (1000.88 MHz) |
 | TDC step, zero-code skew | 41.20 ps, 22.2 ps | 53.83 ps, 32.0 ps | 32.87 ps, 21.6 ps |
 | locked_cycles (rows lock_typical and lock_corners need 32) | 36 of 45, whole run | 40 of 48, settling run | 38 of 48, settling run |
-| start_error_ps | 296.6, whole run | 292.7, settling run | 307.9, settling run |
+| start_error_ps | 296.6, whole run | 291.8, settling run | 301.3, settling run |
 | settle_cycles | 8 | 7 | 9 |
-| error_rms_ps, error_locked_ps | 28.2, −10.1 | 35.1, −12.3 | 23.5, −6.2 |
-| fine_code_locked | 486.5 | 565.8 | 532.9 |
-| short run: preset, start error, correlation | | 566, 75.9 ps, −0.82 | 533, 49.6 ps, −0.40 |
-| model_error_pct (row model_agreement, at most 20) | 23.1, whole run | 22.8, settling run | 23.9, settling run |
-| power_mw | 6.537, whole run | 5.643, short run | 8.003, short run |
-| duty_pct | 49.95, whole run | 48.27, short run | 50.53, short run |
+| error_rms_ps, error_locked_ps | 28.2, −10.1 | 32.6, −6.1 | 19.6, −1.9 |
+| fine_code_locked | 486.5 | 565.9 | 533.0 |
+| short run: preset, start error, correlation | | 566, 89.7 ps, −0.88 | 534, 48.4 ps, −0.78 |
+| model_error_pct (row model_agreement, at most 20) | 12.1, whole run | 14.9, settling run | 5.8, settling run |
+| power_mw | 6.537, whole run | 5.645, short run | 8.013, short run |
+| duty_pct | 49.95, whole run | 48.31, short run | 50.56, short run |
 
 At tt the whole run pulls the 296.6 ps start into the lock window of ±82.4 ps by reference edge 9, 8 cycles after the first filtered sample. The code steps from 487 to 480 two cycles after the first filtered sample and climbs back to 486 by edge 12. The error undershoots to −44 ps at edge 23 and then rises slowly through zero to about +28 ps at the end. The run ends with 36 cycles in lock, 4 more than lock_typical and lock_corners need.
 
-At ss_hot the settling run settles in 7 cycles and ends with 40 cycles in lock. Its short run starts from code 566 at 75.9 ps, 1.41 TDC steps. The code moves to 564 two cycles later, the error falls to 28.6 ps by the sixth cycle and holds there, and the correlation of the code's move with the filter's response is −0.82.
+At ss_hot the settling run settles in 7 cycles and ends with 40 cycles in lock, at code 565.9 and a mean error of −6.1 ps. Its short run starts at the preset code 566 with the divided edge aimed 94.2 ps early (1.75 TDC steps), which the first filtered sample reads as 89.7 ps, and the correlation of the code's move with the filter's response is −0.88.
 
-At ff_cold the settling run pulls the 307.9 ps start into the lock window of ±65.7 ps in 9 cycles and ends with 38 cycles in lock, at code 532.9 and a mean error of −6.2 ps. Its short run starts from code 533 at 49.6 ps, 1.51 TDC steps. The code moves to 532 two cycles later and the error falls to about zero by the sixth cycle, with the code back at 533 and 534. The correlation is −0.40, weaker than at ss_hot, because the proportional path moves the code by only 0.6 codes a TDC step at ff_cold (4.4 codes a step for a whole correction, times 0.135), so the correction is a single code.
+At ff_cold the settling run pulls the 301.3 ps start into the lock window of ±65.7 ps in 9 cycles and ends with 38 cycles in lock, at code 533.0 and a mean error of −1.9 ps. Its short run starts at the preset code 534 aimed 57.5 ps early, read as 48.4 ps, and the correlation is −0.78. The proportional path moves the code by only 0.6 codes a TDC step at ff_cold (4.4 codes a step for a whole correction, times 0.135), so the start of 1.75 steps from zero error gives the correction a code or two to show.
 
-The model settles faster than the transistor loop at every corner, as the failure note on the model at ss_hot describes, so model_agreement stays open. At tt the model crosses zero at cycle 9 and undershoots to −80 ps by cycle 15, while the whole run crosses zero at cycle 11 and reaches −24 ps by cycle 15 (cycles counted from the first filtered sample).
+The model now agrees with the transistors within 12.1%, 14.9% and 5.8%. Its oscillator had been a PCHIP curve through the readings, which turned their scatter into the local gain near the preset and made the model settle faster than the runs, by 23.1%, 22.8% and 23.9% in the CI run on commit 552f36d (see the failure note on the model settling faster than the settling run). The transistor side still settles a little more slowly than the model and undershoots less (at ss_hot 51.3 ps against 22.1 ps at cycle 9 and −23.8 ps against −58.5 ps at cycle 15, at tt −24.3 ps against −64.2 ps at cycle 15).
 
 ### The whole CI runs
 
-A whole `.ci/run` on a clean clone at commit 552f36d (every bench at once, eight jobs, the machine also carrying other runs from its 47th minute) ran the bench as the table above describes it, before the TDC's readings moved beside the oscillator's. It gave the same figures as the single runs at every corner: 36, 40 and 38 cycles in lock, power 6.54, 5.64 and 8.00 mW, duty 49.95%, 48.27% and 50.53%, short-run correlations −0.82 and −0.40, and model_error_pct 23.1, 22.8 and 23.9. The bench took 4413 s of CPU at tt (the whole run 3421 s, 76.0 s a reference cycle), 2416 s at ss_hot and 5053 s at ff_cold (settling run 1289 s, short run 2452 s), and the ff_cold job ran for about 90 minutes of wall time from minute 22 of signoff. The plot `doc/img/lock_tt.png` comes from its whole run at tt.
+The whole CI run at commit 2190bfc took 3844 s of CPU for the bench at tt (the whole run 3218 s, 71.5 s a reference cycle), 1929 s at ss_hot (settling run 420 s and short run 905 s, side by side) and 4525 s at ff_cold (settling run 1289 s and short run 2385 s, side by side). The jobs ran from minute 28 to 94, 29 to 54 and 30 to 84 of signoff, so the bench at tt is now the longest job. A run at ss_hot through `signoff sim` with the transfer's two sweeps (the bench as committed with this guide) gave the same figures to the last printed digit but the short run's start error (89.73 ps against 89.71 ps), in 21 minutes of wall time.
+
+A whole `.ci/run` on a clean clone at commit 552f36d (every bench at once, eight jobs, the machine also carrying other runs from its 47th minute) ran the bench before the TDC's readings moved beside the oscillator's, with the short run started from the settling run's state and the model's PCHIP oscillator. It gave the same figures as the single runs at every corner: 36, 40 and 38 cycles in lock, power 6.54, 5.64 and 8.00 mW, duty 49.95%, 48.27% and 50.53%, short-run correlations −0.82 and −0.40, and model_error_pct 23.1, 22.8 and 23.9. The bench took 4413 s of CPU at tt (the whole run 3421 s, 76.0 s a reference cycle), 2416 s at ss_hot and 5053 s at ff_cold (settling run 1289 s, short run 2452 s), and the ff_cold job ran for about 90 minutes of wall time from minute 22 of signoff. The plot `doc/img/lock_tt.png` comes from its whole run at tt.
 
 After the TDC's readings moved beside the oscillator's and its decks took KLU, the bench ran once more at ss_hot through `signoff sim`, beside two other loop runs. It gave the same TDC step, zero-code skew and dither shifts to the last printed digit and the same figures (40 cycles in lock, 5.643 mW, 48.27%, correlation −0.82, model_error_pct 22.81), in 29 minutes of wall time against about 44 in the CI run, with the three readings at 513 s of CPU against 880 s.
 

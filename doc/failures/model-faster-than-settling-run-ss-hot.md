@@ -33,4 +33,4 @@ The readings near the preset lie one to four codes apart and scatter by 0.01% to
 
 The bench's model now draws the band in use as a least-squares parabola through its readings, sampled at nine evenly spaced codes, as the model's own tuning curves average their scatter with a least-squares cubic. `tests/test_loop_deck.py` checks that the fit keeps the gain of a bowed band read at close codes with 0.02% scatter, and reads twice the gain as twice the gain. The settling deck still draws straight lines between the readings.
 
-At ss_hot a settling run with the characterizer's five flops as the reference's load, in place of the 9 fF capacitor, settles more slowly (51 ps at cycle 9 against 42 ps) and gives 26.8% with PCHIP and 14.8% with the parabola. The whole CI run gives the figures at each corner (loop guide, Results).
+At ss_hot a settling run with the characterizer's five flops as the reference's load, in place of the 9 fF capacitor, settles more slowly (51 ps at cycle 9 against 42 ps) and gives 26.8% with PCHIP and 14.8% with the parabola. In the whole CI run at commit 2190bfc, with the parabola and the flops, model_error_pct was 12.1% at tt (whole run), 14.9% at ss_hot and 5.8% at ff_cold (settling runs), so model_agreement is met at every corner (loop guide, Results). The transistor side still settles a little more slowly and undershoots less than the model.
