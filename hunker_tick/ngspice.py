@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CPU_LINE = re.compile(r"^ngspice CPU time: ([0-9.]+) s$", re.MULTILINE)
 ERRORS = re.compile(r"(^Error|error:|Simulation interrupted|Timestep too small|doAnalyses:)", re.IGNORECASE | re.MULTILINE)
@@ -118,3 +120,27 @@ def run(deck, workdir, name, tolerate=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, text
+
+
+def read_named_table(path, required, error=SimulationError, lower=False):
+    """Columns of a wrdata table whose first line names them, refusing a missing, short or garbled table."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no table {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise error(f"{path.name} holds no rows")
+    names = [name.lower() if lower else name for name in lines[0].split()]
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as reason:
+        raise error(f"{path.name}: {reason}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise error(f"{path.name}: rows do not match the {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path.name} holds a value that is not a number")
+    table = {name: data[:, k] for k, name in enumerate(names)}
+    missing = [name for name in required if name not in table]
+    if missing:
+        raise error(f"{path.name} lacks {', '.join(missing)}")
+    return table

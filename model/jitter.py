@@ -262,26 +262,7 @@ def step_variance(mean_up, mean_down):
 
 def read_columns(path, required):
     """Columns of a wrdata table with vector names, refusing a missing, short or garbled table."""
-    path = Path(path)
-    if not path.is_file():
-        raise JitterError(f"no table {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise JitterError(f"{path.name} holds no rows")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise JitterError(f"{path.name}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise JitterError(f"{path.name}: rows do not match the {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise JitterError(f"{path.name} holds a value that is not a number")
-    table = {name: data[:, k] for k, name in enumerate(names)}
-    missing = [name for name in required if name not in table]
-    if missing:
-        raise JitterError(f"{path.name} lacks {', '.join(missing)}")
-    return table
+    return ngspice.read_named_table(path, required, error=JitterError)
 
 
 def read_raw(path):

@@ -149,24 +149,7 @@ def deck(settings, frames=FRAMES):
 
 def read_table(path):
     """Columns of the run's wrdata table by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PumpError(f"no table {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise PumpError(f"{path.name} holds no rows")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise PumpError(f"{path.name}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise PumpError(f"{path.name}: the rows do not match the {len(names)} names or hold non-numbers")
-    table = {name.lower(): data[:, k] for k, name in enumerate(names)}
-    missing = [name for name in ("time",) + VECTORS if name not in table]
-    if missing:
-        raise PumpError(f"{path.name} lacks {', '.join(missing)}")
-    return table
+    return ngspice.read_named_table(path, ("time",) + VECTORS, error=PumpError, lower=True)
 
 
 def frame_steps(table, vdd, frames=FRAMES):

@@ -446,8 +446,8 @@ def test_model_response_starts_at_the_start_error_and_corrects_it():
     assert late[0] == pytest.approx(-300e-12, abs=1e-15) and late[8] > -100e-12
 
 
-def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypatch, tmp_path):
-    print("the two-run form with its ngspice runs replaced by records")
+def two_runs_with_records(monkeypatch, tmp_path, short_codes):
+    """The two-run form with its ngspice runs replaced by records; returns its result and the runs' starts."""
     compiled, placed = [], []
     monkeypatch.setattr(loop_bench.cosim, "compile_logic",
                         lambda image, parameters, rtl: compiled.append((image.name, parameters["PRESET_CODE"])))
@@ -462,16 +462,22 @@ def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypa
             return {"locked_cycles": 40, "start_error_ps": 300.0, "fine_code_locked": 565.6, "error_locked_ps": 5.0}, \
                 (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 566))
         errors = np.array([0, 70, 60, 45, 30, 20, 12, 8, 5, 3, 2]) * 1e-12
-        codes = np.array([566, 566, 566, 563, 564, 565, 565, 566, 566, 566, 566])
-        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 70.0}, (None, errors, np.ones(11, int), codes)
+        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 70.0}, \
+            (None, errors, np.ones(11, int), np.array(short_codes))
 
     monkeypatch.setattr(loop_bench, "place", fake_place)
     monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
     monkeypatch.setattr(loop_bench, "judge", fake_judge)
     bench = CurveBench(bowed)
     bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
-    figures, _, cpu = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11,
-                                          tmp_path)
+    result = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11, tmp_path)
+    return result, compiled, placed
+
+
+def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypatch, tmp_path):
+    print("the two-run form with its ngspice runs replaced by records")
+    (figures, _, cpu), compiled, placed = two_runs_with_records(
+        monkeypatch, tmp_path, [566, 566, 566, 563, 564, 565, 565, 566, 566, 566, 566])
     assert compiled == [("short_cosim.vvp", 566)]
     assert sorted(placed) == [("settling_placement", 566, True, 300.0), ("short_placement", 566, False, 70.0)]
     assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 566
@@ -481,27 +487,8 @@ def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypa
 
 def test_short_run_that_follows_its_error_fails_the_two_runs(monkeypatch, tmp_path):
     print("a short run whose code moves with the phase error")
-    monkeypatch.setattr(loop_bench.cosim, "compile_logic", lambda image, parameters, rtl: None)
-
-    def fake_place(run, workdir, name, skew, lead):
-        run.reference_delay = 5e-9
-        return 16e-9, 1.0
-
-    def fake_judge(table, run, step, skew, cycles):
-        if table == "settling":
-            return {"locked_cycles": 40, "start_error_ps": 300.0}, \
-                (None, np.zeros(cycles), np.ones(cycles, int), np.full(cycles, 566))
-        errors = np.array([0, 70, 60, 45, 30, 20, 12, 8, 5, 3, 2]) * 1e-12
-        codes = np.array([566, 566, 566, 569, 568, 567, 567, 566, 566, 566, 566])
-        return {"power_mw": 6.0, "duty_pct": 50.0, "start_error_ps": 70.0}, (None, errors, np.ones(11, int), codes)
-
-    monkeypatch.setattr(loop_bench, "place", fake_place)
-    monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
-    monkeypatch.setattr(loop_bench, "judge", fake_judge)
-    bench = CurveBench(bowed)
-    bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
     with pytest.raises(loop_bench.lock.MeasurementError, match="follows the phase error"):
-        loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11, tmp_path)
+        two_runs_with_records(monkeypatch, tmp_path, [566, 566, 566, 569, 568, 567, 567, 566, 566, 566, 566])
 
 
 def test_smooth_curve_keeps_the_gain_of_scattered_readings():
