@@ -337,10 +337,10 @@ def correction(errors, codes, preset_code, start, lag, proportional=PROPORTIONAL
 
 
 def short_lead(settled_error, step, steps=SHORT_STEP_STEPS, window=LOCK_STEPS):
-    """Start error of the short run: a phase step of `steps` TDC steps from the settled phase.
+    """Start error of the short run: a phase step of `steps` TDC steps from a settled phase error.
 
-    The step points towards zero from the settled mean error, so the start stays inside the lock window
-    of `window` steps. A start outside it is refused.
+    The step points towards zero from the settled error (from zero error it leaves the divided edge
+    early), so the start stays inside the lock window of `window` steps. A start outside it is refused.
     """
     if step <= 0 or steps <= 0:
         raise lock.MeasurementError("the short run's phase step needs a positive TDC step")
