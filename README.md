@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 2190bfc with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF FAIL for one item alone: the pending list still held model_agreement, which that run met at every corner, so signoff asked for the row's removal, and the row was then removed. Every other failure was on the pending list, and the planted logic fault was caught; the block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 2190bfc with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF FAIL for one item alone: the pending list still held model_agreement, which that run met at every corner, so signoff asked for the row's removal, and the row was then removed. Every other failure was on the pending list, and the planted logic fault was caught. A second whole CI run on commit 86a1e6f ended SIGNOFF OPEN with the same figures from every bench but the loop bench, whose figures moved by a few hundredths (duty 49.96%, 48.31% and 50.53%, power 6.54 mW at tt and 8.00 mW at ff_cold, the same lock counts) except model_agreement, 13.2% at tt, 14.9% at ss_hot and 6.7% at ff_cold, and the short run at ff_cold (correlation −0.83 from a start of 51.0 ps); the block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at e
 | planted logic fault | 183 s of wall time | after the benches | about 3 |
 | model bench (outside CI) | 1890 s for the block measurements at tt (model guide) | | about 31 a corner, with the jitter estimate about 20 more at tt |
 
-The whole CI run took 5960 s (99 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. The loop bench at tt is now the longest job: it starts at minute 28, when the last lines sample and the first dco and characterizer jobs have freed their slots, and its whole run of 45 cycles on transistors takes about an hour under this load. The short run at ss_hot and ff_cold now runs beside the settling run, so the loop bench at ff_cold ended at minute 84 instead of about minute 112 in the CI run on commit 552f36d. Since that run the bench also takes the TDC transfer in two sweeps side by side, which shortens its readings before the loop runs at every corner. The ways left to shorten CI stand in the pending list (row ci_time).
+The whole CI run took 5960 s (99 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. A second whole CI run on commit 86a1e6f (the TDC transfer in two sweeps, the model's noise and pump offset, the pending list without model_agreement) ended SIGNOFF OPEN in 6456 s (108 minutes), with the loop bench at tt again from minute 28 and its whole run at 4534 s of CPU for the bench, beside a long characterizer run outside CI. The loop bench at tt is now the longest job: it starts at minute 28, when the last lines sample and the first dco and characterizer jobs have freed their slots, and its whole run of 45 cycles on transistors takes about an hour under this load. The short run at ss_hot and ff_cold now runs beside the settling run, so the loop bench at ff_cold ended at minute 84 instead of about minute 112 in the CI run on commit 552f36d. Since that run the bench also takes the TDC transfer in two sweeps side by side, which shortens its readings before the loop runs at every corner. The ways left to shorten CI stand in the pending list (row ci_time).
 
 ## Sign-off
 

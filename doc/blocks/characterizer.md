@@ -182,7 +182,7 @@ characterizer_128 repeats the ff_cold run with 128 frames a reading, to check th
 
 From the 8-frame and 16-frame runs at ff_cold, the run takes about 2.2 million Newton iterations, 129 frames a reading at 4,200 iterations each on top of the reset frames. That is about 2.2 hours of one core alone at 3.57 ms an iteration, and 6 to 7 hours beside eight other jobs, where an iteration took 9.8 ms to 11.0 ms in the 8-frame runs. It needs about 1.1 GB, almost all of it the kit's models, because the bench saves only the ten nets that it reads (the 8-frame and 16-frame runs peaked at 1058 MB and 1062 MB).
 
-No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and three later runs were stopped after 56, 46 and 25 minutes of CPU. A fifth, `signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold` on the present netlist on the shared machine, was stopped unfinished after about 2 hours 20 minutes of CPU, about a third of its 2.2 million Newton iterations, when the machine was needed for a whole CI run. The bounds of Reading length therefore stand without this check. The run needs about 2.2 hours of one core on a machine of its own.
+No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and three later runs were stopped after 56, 46 and 25 minutes of CPU. A fifth, `signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold` on the present netlist on the shared machine, was stopped unfinished after about 2 hours 20 minutes of CPU, about a third of its 2.2 million Newton iterations, when the machine was needed for a whole CI run. A sixth, the same command on the same netlist, ran beside two whole CI runs and other benches and was stopped unfinished after 4 hours 2 minutes of CPU (4 hours 28 minutes of wall time) when the machine was needed again. The bounds of Reading length therefore stand without this check. The run needs about 2.2 hours of one core on a machine of its own.
 
 ## Crossings
 
