@@ -42,6 +42,8 @@ cw_div div_clk vss 20f $ 200 um of met2 to the TDC and the logic
 set num_threads=1
 save vdd div_clk vdiv#branch
 option noinit
+* KLU gives the same time points as the default solver in less time
+option klu
 
 * Read the corner's supply
 op
@@ -53,14 +55,22 @@ let vmid = vsup/2
 
 * Set the search
 * a run skips one output period from its power-up state, then counts three
+* the search runs on a grid of 64 steps from f_low to f_high, 46.875 MHz apart
 let settle = 1
 let window = 3
 let f_duty = 1e9
 let f_low = 1e9
 let f_high = 4e9
-let resolution = 50e6
+let steps = 64
+let f_step = (f_high - f_low)/steps
 compose duty_ratios values 8 14 15 16 17 18
-compose search_ratios values 14 15 16 17 18
+compose search_ratios values 15 14 16 17 18
+
+* Set the first guesses
+* fmax times the delay from the input source to div_clk at ratio 15 came to 2.30 at tt and 2.35 at
+* ff_cold, and fmax8 is scaled from the ss_hot figures. A poor guess costs runs, never the result.
+let lag_fmax = 2.36
+let lag_fmax8 = 4.0
 
 * Clear the results
 let duty_min = 100
@@ -72,37 +82,115 @@ let duty_failed = 0
 let duty8_failed = 0
 
 * Step through the jobs
-* phase 1 runs every duty ratio at 1.0 GHz, phase 2 bisects ratios 14 to 18, phase 3 ratio 8
+* phase 1 runs every duty ratio at 1.0 GHz, phase 2 searches ratios 14 to 18, phase 3 ratio 8
 let phase = 1
 let job = 0
-let low = f_low
-let high = f_high
-let tried_high = 0
-let first = 0
-let in_ratio = 0
+let group = search_ratios
+let size = 5
+let top_pass = vector(5)*0
+let low_fail = vector(5)*0 + steps + 1
+let tests = 0
+let trend = 0
+let reach = 1
+let guess = floor((steps + 1)/2)
+let guess8 = steps
 let done = 0
 while done eq 0
 
   * Pick the job
+  let picked = 0
   if phase eq 1
     let ratio = duty_ratios[job]
     let fin = f_duty
-  else
-    if tried_high eq 0
-      let fin = high
-    else
-      let fin = (low + high)/2
-    end
-    if phase eq 2
-      let pick = first + in_ratio
-      if pick ge 5
-        let pick = pick - 5
+    let picked = 1
+  end
+  while picked eq 0
+
+    * Find the lowest failing step of the group
+    let fail_min = low_fail[0]
+    let lead = 0
+    let i = 1
+    while i lt size
+      if low_fail[i] lt fail_min
+        let fail_min = low_fail[i]
+        let lead = i
       end
-      let ratio = search_ratios[pick]
-    else
-      let pick = 0
-      let ratio = 8
+      let i = i + 1
     end
+
+    * Bisect the ratio that failed lowest, then try every other ratio one step below it
+    * Only the ratio that bounds the search needs the bisection, because each ratio is
+    * assumed to divide correctly below any frequency at which it did. Ratio 15 leads until
+    * another fails lower, since its modulus request has the least time to arrive.
+    let pick = -1
+    if top_pass[lead] lt fail_min - 1
+      let pick = lead
+      let step = floor((top_pass[lead] + fail_min)/2)
+
+      * Start from the guess and widen the step while the answers agree
+      if tests eq 0
+        let step = first_step
+      end
+      if trend gt 0
+        let step = top_pass[lead] + reach
+      end
+      if trend lt 0
+        let step = fail_min - reach
+      end
+      if step ge fail_min
+        let step = fail_min - 1
+      end
+      if step le top_pass[lead]
+        let step = top_pass[lead] + 1
+      end
+    else
+      let trend = 0
+      let i = 0
+      while i lt size
+        if pick lt 0
+          if top_pass[i] lt fail_min - 1
+            let pick = i
+          end
+        end
+        let i = i + 1
+      end
+      let step = fail_min - 1
+    end
+
+    * Close the search once every ratio passed one step below the lowest failure
+    if pick ge 0
+      let ratio = group[pick]
+      let fin = f_low + step*f_step
+      let picked = 1
+    else
+      if fail_min gt steps
+        echo "divider: still correct at the top of the search"
+      end
+      let found = f_low + (fail_min - 1)*f_step
+      if phase eq 2
+        let fmax = found
+        let phase = 3
+        let group = vector(5)*0 + 8
+        let size = 1
+        let top_pass = vector(5)*0
+        let low_fail = vector(5)*0 + steps + 1
+        let tests = 0
+        let trend = 0
+        let first_step = guess8
+        if duty8_failed eq 1
+          let fmax8 = 0
+          let done = 1
+          let picked = 1
+        end
+      else
+        let fmax8 = found
+        let done = 1
+        let picked = 1
+      end
+    end
+  end
+  if done eq 1
+    break
   end
 
   * Set the ratio sources
@@ -129,7 +217,14 @@ while done eq 0
   alter @vclk[pulse] = [ 0 $&vsup $&delay 40p 40p $&width $&period ]
 
   * Run from the power-up state
-  let tstop = (settle + window + 1.2)*ratio*period + 2n
+  * From every flop at 0 the first output edge follows the 5th input edge below ratio 16 and the
+  * 9th from 16 on, so a run ends one input period and 2 ns after the input edge that ends the
+  * last counted period.
+  let first_edge = 5
+  if ratio ge 16
+    let first_edge = 9
+  end
+  let tstop = ((settle + window)*ratio + first_edge)*period + delay + 2n
   let tmax = period/15
   tran $&tmax $&tstop 0 $&tmax
   set run = $curplot
@@ -225,6 +320,17 @@ while done eq 0
       if run_duty_max gt duty_max
         let duty_max = run_duty_max
       end
+
+      * Guess the search's start from the delay at ratio 15
+      if ratio eq 15
+        let lag = rises[settle] - (delay + (first_edge + settle*ratio - 1)*period + 20p)
+        let lag_ns = lag*1e9
+        echo "divider: input to div_clk $&lag_ns ns at ratio 15"
+        if lag gt 0
+          let guess = floor((lag_fmax/lag - f_low)/f_step)
+          let guess8 = floor((lag_fmax8/lag - f_low)/f_step)
+        end
+      end
       if ratio eq 16
         let first_index = rise_index[settle]
         let last_index = rise_index[settle + window]
@@ -240,70 +346,40 @@ while done eq 0
     let job = job + 1
     if job ge 6
       let phase = 2
-      let in_ratio = 0
+      let first_step = guess
       if duty_failed eq 1
         let fmax = 0
         let phase = 3
-      end
-    end
-    if phase eq 3
-      if duty8_failed eq 1
-        let fmax8 = 0
-        let done = 1
-      end
-    end
-  else
-
-    * Step the bisection
-    if phase eq 2
-      let ratios_in_phase = 5
-    else
-      let ratios_in_phase = 1
-    end
-    let verdict = -1
-    if pass eq 0
-      let verdict = 0
-      let first = pick
-    else
-      let in_ratio = in_ratio + 1
-      if in_ratio ge ratios_in_phase
-        let verdict = 1
-      end
-    end
-    if verdict ge 0
-      let in_ratio = 0
-      if tried_high eq 0
-        let tried_high = 1
-        if verdict eq 1
-          let low = high
-        end
-      else
-        if verdict eq 1
-          let low = fin
-        else
-          let high = fin
-        end
-      end
-      if high - low le resolution
-        if low ge f_high
-          echo "divider: still correct at the top of the search"
-        end
-        if phase eq 2
-          let fmax = low
-          let phase = 3
-          let low = f_low
-          let high = f_high
-          let tried_high = 0
-          if duty8_failed eq 1
-            let fmax8 = 0
-            let done = 1
-          end
-        else
-          let fmax8 = low
+        let group = vector(5)*0 + 8
+        let size = 1
+        let first_step = guess8
+        if duty8_failed eq 1
+          let fmax8 = 0
           let done = 1
         end
       end
     end
+  else
+
+    * Narrow the ratio's bracket
+    if pass eq 1
+      let top_pass[pick] = step
+    else
+      let low_fail[pick] = step
+    end
+
+    * Double the reach while the answers agree with the first
+    if tests eq 0
+      let trend = 2*pass - 1
+      let reach = 1
+    else
+      if trend*(2*pass - 1) gt 0
+        let reach = 2*reach
+      else
+        let trend = 0
+      end
+    end
+    let tests = tests + 1
   end
 end
 

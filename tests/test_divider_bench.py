@@ -1,4 +1,5 @@
 # Divider bench measurement
+import re
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,8 @@ from hunker_tick import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/divider.sp"
 STAND_IN = ROOT / "tests/cases/divider_stand_in.spice"
+RUN_LINE = re.compile(r"^divider: ratio (\d+) at ([0-9.e+-]+) GHz: (correct|wrong)", re.MULTILINE)
+GRID_GHZ = 3.0 / 64
 
 
 def bench_control():
@@ -22,7 +25,8 @@ def run_stand_in(tmp_path, name, fail_ratio=15, fail_ghz=2.3, fail8_ghz=3.1, hig
         f"fail8_period={1 / (fail8_ghz * 1e9):.6e} high14={high14} high18={high18} mode={mode}\n"
     )
     deck = "divider bench on a stand-in\n" + params + STAND_IN.read_text() + bench_control() + "\n.end\n"
-    figures, _ = ngspice.run(deck, tmp_path, name)
+    figures, text = ngspice.run(deck, tmp_path, name)
+    figures["runs"] = RUN_LINE.findall(text)
     return figures
 
 
@@ -37,6 +41,31 @@ def test_search_finds_the_failing_frequencies(nominal):
     assert 3.05 <= nominal["fmax8_ghz"] < 3.1
 
 
+def verdict(figures, ratio, ghz):
+    """The verdict of the run at this ratio and input frequency, or None if there was none."""
+    for run_ratio, run_ghz, run_verdict in figures["runs"]:
+        if int(run_ratio) == ratio and abs(float(run_ghz) - ghz) < 1e-3:
+            return run_verdict == "correct"
+    return None
+
+
+def test_every_ratio_is_judged_at_the_figure(nominal):
+    fmax = nominal["fmax_ghz"]
+    fmax8 = nominal["fmax8_ghz"]
+    assert all(verdict(nominal, ratio, fmax) for ratio in (14, 15, 16, 17, 18))
+    assert verdict(nominal, 15, fmax + GRID_GHZ) is False
+    assert verdict(nominal, 8, fmax8) is True
+    assert verdict(nominal, 8, fmax8 + GRID_GHZ) is False
+
+
+def test_search_stops_at_the_top(tmp_path):
+    print("running the bench on a stand-in that divides correctly up to 5 GHz")
+    figures = run_stand_in(tmp_path, "top", fail_ghz=5.0, fail8_ghz=5.0)
+    assert figures["fmax_ghz"] == 4.0
+    assert figures["fmax8_ghz"] == 4.0
+    assert all(result == "correct" for _, _, result in figures["runs"])
+
+
 def test_duty_extremes_come_from_their_ratios(nominal):
     assert nominal["duty_min_pct"] == pytest.approx(100 * 5 / 14, abs=0.1)
     assert nominal["duty_max_pct"] == pytest.approx(100 * 11 / 18, abs=0.1)
@@ -48,6 +77,7 @@ def test_duty_extremes_in_the_other_order(tmp_path):
     assert figures["duty_min_pct"] == pytest.approx(100 * 7 / 18, abs=0.1)
     assert figures["duty_max_pct"] == pytest.approx(100 * 9 / 14, abs=0.1)
     assert 1.75 <= figures["fmax_ghz"] < 1.8
+    assert verdict(figures, 18, figures["fmax_ghz"] + GRID_GHZ) is False
 
 
 def test_power_is_the_divider_supply(nominal):

@@ -47,6 +47,8 @@ bmodulus modulus 0 v = v(ratio) - (v(fast) > 0.5 && abs(v(ratio) - fail_ratio) <
 
 * Shape the output
 * high for high14 input periods at ratio 14, high18 at 18, and N/2 rounded down otherwise; mode 1 holds it low
-bdiv div_raw 0 v = mode == 1 ? 0 : vdd*((v(count) + 0.5 - v(modulus)*floor((v(count) + 0.5)/v(modulus))) < (abs(v(ratio) - 14) < 0.5 ? high14 : (abs(v(ratio) - 18) < 0.5 ? high18 : floor(v(ratio)/2))))
+* the first rising edge follows input edge 5 below ratio 16 and edge 9 from 16 on, as in the divider
+bphase phase 0 v = v(count) - (v(ratio) < 15.5 ? 5 : 9) + 0.5
+bdiv div_raw 0 v = mode == 1 ? 0 : vdd*((v(phase) - v(modulus)*floor(v(phase)/v(modulus))) < (abs(v(ratio) - 14) < 0.5 ? high14 : (abs(v(ratio) - 18) < 0.5 ? high18 : floor(v(ratio)/2))))
 rout div_raw div_clk 1k
 cout div_clk 0 20f

@@ -74,9 +74,31 @@ Ratio 15 sets fmax at every corner, because its first cell swallows one period a
 
 The testbench `benches/divider.sp` drives `in` from a pulse source with 40 ps edges through a kit inv_1 and inv_2, which stand in for the restore stage of the oscillator. The ratio inputs come through kit buf_1 cells. div_clk drives a kit dfxtp_1 clock pin (the logic's Gray counter), a kit inv_1 that stands in for the TDC's div input (an inverter of 0.42/1.0 µm) and a 20 fF wire estimate. The whole TDC is not loaded onto the divider, because it would multiply the run time by six and its line sits behind that one inverter. The divider has its own supply, so the power excludes the driver and the loads.
 
-Every run starts from the DC operating point, skips the first output period, and then checks three output periods. A period is correct when it is within a quarter of an input period of N input periods. The duty runs at 1.0 GHz for N = 8 and 14 to 18 come first, and the power is taken at N = 16 over the counted periods. fmax_ghz is then found by bisection between 1.0 and 4.0 GHz over all of N = 14 to 18, to a resolution of 50 MHz, and fmax8_ghz by the same search at N = 8. A figure of 4.0 GHz means that the divider was still correct at the top of the search. The search assumes that a divider that is correct at some frequency is also correct at every lower one in the range. If a run at 1.0 GHz fails, the bench prints 0 for the frequency it bears on and leaves out the duty cycle.
+Every run starts from the DC operating point, skips the first output period, and then checks three output periods. A period is correct when it is within a quarter of an input period of N input periods. From the power-up state the first output edge follows the 5th input edge for N below 16 and the 9th from 16 on, on the cell equations and in every run at tt, so a run ends one input period and 2 ns after the input edge that ends its last counted period. The duty runs at 1.0 GHz for N = 8 and 14 to 18 come first, and the power is taken at N = 16 over the counted periods.
 
-The measurement in the bench's control section has known-answer tests in `tests/test_divider_bench.py`. They run the same section around a behavioural stand-in with known failing frequencies, duty cycles and supply load.
+fmax_ghz is the highest frequency at which every N from 14 to 18 divides correctly, on a grid of 64 steps from 1.0 to 4.0 GHz (46.875 MHz apart), and fmax8_ghz is the same for N = 8. A figure of 4.0 GHz means that the divider was still correct at the top of the grid. The search assumes that a divider that is correct at some frequency is also correct at every lower one in the range. It therefore narrows only the ratio that failed lowest, and then runs every other ratio once, one step below that failure. N = 15 leads until another ratio fails lower, because it sets fmax at every corner. The search starts from a guess made from the delay between the input source and div_clk in the duty run at N = 15, which scales with fmax (fmax times that delay came to 2.30 at tt and 2.35 at ff_cold). From the guess the step widens to 1, 2 and 4 steps while the runs agree, and bisection takes over once one run has passed and another failed. A poor guess costs runs but does not change the figure, which is the grid step that a bisection over the whole grid finds. If a run at 1.0 GHz fails, the bench prints 0 for the frequency it bears on and leaves out the duty cycle.
+
+The measurement in the bench's control section has known-answer tests in `tests/test_divider_bench.py`. They run the same section around a behavioural stand-in with known failing frequencies, duty cycles and supply load, whose first output edge comes at the same input edge as the divider's.
+
+## Run time
+
+The bench used to search with a bisection from 1.0 and 4.0 GHz that ran all five ratios at every frequency that passed, and each run lasted 5.2 output periods and 2 ns. That made 27 transients at tt, 37 at ss_hot and 31 at ff_cold, of 1200 to 3400 time points each. Device evaluation takes about three quarters of a run's time. In the CI run on 86a1e6f, with every bench at once, the bench took 887 s of CPU at tt, 928 s at ss_hot and 858 s at ff_cold.
+
+The present bench runs the same six duty runs and finds the same grid step with fewer runs, because only the leading ratio is narrowed and the guess lands within a step of the figure. Each run is 9% to 16% shorter, and the solver is KLU, which gave the same time points and edges to seven digits as the default solver on a run at N = 16. A relative tolerance of 2e-3 saved 14% of the Newton iterations in the same run but moved the output edges by up to 48 ps, so the default of 1e-3 stays.
+
+The table compares the two benches on the schematic (`signoff sim signoff/hunker_tick.toml divider --corner CORNER`). The run before at tt was at commit c3083a5, the one before at ff_cold was part of the CI run on 2190bfc, and the runs after used the present bench. CPU time is ngspice's analysis time. Every run shared the machine with 7 to 11 other ngspice jobs, so each took longer than it would alone.
+
+| | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| transients | 27 | 13 | 31 | 15 |
+| time points | 66000 | 28300 | 76400 | 32300 |
+| CPU time, machine shared | 471 s | 195 s | 606 s (whole CI run) | 204 s |
+| fmax_ghz | 2.73438 | 2.73438 | 3.48438 | 3.48438 |
+| fmax8_ghz | 4 | 4 | 4 | 4 |
+| duty_min_pct, duty_max_pct | 43.0553, 55.7421 | 43.0553, 55.7421 | 42.7893, 55.5768 | 42.7893, 55.5768 |
+| power_mw | 0.21166 | 0.21166 | 0.230053 | 0.230053 |
+
+The ff_cold run after used a guess factor of 2.32 and took four runs for N = 15 where the present factor of 2.36 takes two, so the present bench runs 13 transients there. The bench was not run at ss_hot after the change. There the old bench's 37 transients included eight at N = 8, since fmax8 lies below 4.0 GHz, and the guess for N = 8 is taken from the ss_hot figures of the old bench.
 
 ## Crossings
 
