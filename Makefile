@@ -82,7 +82,14 @@ model-parameters: setup
 
 
 # Everything CI runs
-test: pytest signoff
+# The pytest suite runs beside signoff's first jobs, since the loop bench at tt sets CI's length.
+test: setup
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "pytest suite (run beside signoff):"; cat build/pytest.log; \
+	[ $$passed -eq 0 ] && [ $$signoff -eq 0 ]
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
