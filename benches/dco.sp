@@ -58,6 +58,12 @@ cw_div_fo1 div_fo1 0 1f
 * Start the ring off its balanced point
 .ic v(xdco.xcore.n1)=0
 
+* End each four-period transient at its last timed edge
+* With autostop set, ngspice ends a transient once every .meas line is met. This one repeats the
+* control section's measure of the last edge of four periods, so the time points up to that edge are
+* exactly those of the full window, and a window too short shows as t_last failing here as well.
+.meas tran t_last when v(clk_out)={vdd/2} rise=6 td=3e-9
+
 .control
 set num_threads=1
 option klu
@@ -65,6 +71,9 @@ option klu
 * gmin stepping took about 1000 iterations a point; source stepping reaches the same point in about
 * half as many.
 option noopiter gminsteps=0
+set autostop
+* Keep only the two vectors that the measures read
+save clk_out vdd#branch
 * Keep every state vector in the const plot, where each transient's plot can see and change it;
 * a measure also writes into a const vector of its name
 setplot const
@@ -211,6 +220,10 @@ while j < njobs
   let fmeas = 0
   let stretch = 1
   let tries = 0
+  * Run the 16-period point to the end of its window, which the .meas line would cut after four periods
+  if cycles > 4
+    unset autostop
+  end
   while tries < 4
     let tmax = 1/(50*ftop)
     let tstop = 3e-9 + stretch*(cycles + 2)/(0.95*fest)
@@ -238,6 +251,7 @@ while j < njobs
     end
     let stretch = 2*stretch
   end
+  set autostop
   let job_freq[j] = fmeas
   let fest = fmeas
   let ftop = fmeas
@@ -315,7 +329,7 @@ while j < njobs
     end
   end
 
-  * Plan the tuning curves once every band edge is known
+  * Plan the nominal band's tuning curve once every band edge is known
   if j = 63
     let best = 1e9
     let b = 0
@@ -332,21 +346,13 @@ while j < njobs
       let b = b + 1
     end
     if nominal_band >= 0
-      let b = nominal_band - 1
-      while b <= nominal_band + 1
-        if b >= 0
-          if b < 32
-            let c = 256
-            while c < 1024
-              let job_band[njobs] = b
-              let job_code[njobs] = c
-              let job_kind[njobs] = 1
-              let njobs = njobs + 1
-              let c = c + 256
-            end
-          end
-        end
-        let b = b + 1
+      let c = 256
+      while c < 1024
+        let job_band[njobs] = nominal_band
+        let job_code[njobs] = c
+        let job_kind[njobs] = 1
+        let njobs = njobs + 1
+        let c = c + 256
       end
     end
   end

@@ -69,3 +69,52 @@ def test_missing_instance_fails():
                       if not line.startswith("xcell1"))
     with pytest.raises(ValueError):
         mismatches(divider, bench)
+
+
+def control_measures(text):
+    """The control section's measure lines, split into fields."""
+    control = text.split(".control", 1)[1]
+    return [line.split() for line in control.splitlines() if line.strip().startswith("meas tran")]
+
+
+def test_autostop_measure_repeats_the_last_edge_of_four_periods():
+    print("comparing the bench's .meas line with its own measure of the last edge")
+    bench = (ROOT / "benches/dco.sp").read_text()
+    netlist = bench.split(".control", 1)[0]
+    lines = [line.split() for line in netlist.splitlines() if line.lower().startswith(".meas")]
+    assert lines == [[".meas", "tran", "t_last", "when", "v(clk_out)={vdd/2}", "rise=6", "td=3e-9"]]
+
+    # Same edge, level and delay as the control section's t_last at four periods
+    last = [fields for fields in control_measures(bench) if fields[2] == "t_last"]
+    assert last == [["meas", "tran", "t_last", "when", "v(clk_out)=$&vhalf", "rise=$&rise_last", "td=3e-9"]]
+    assert "let vhalf = vsup/2" in bench
+    assert "let vsup = @vdd[dc]" in bench
+    assert "let cycles = 4\n" in bench
+    assert "let rise_last = cycles + 2" in bench
+
+
+def test_longer_runs_turn_autostop_off():
+    print("the 16-period run must not end at the fourth period")
+    bench = (ROOT / "benches/dco.sp").read_text()
+    control = bench.split(".control", 1)[1]
+    assert "set autostop" in control
+    unset = control.index("unset autostop")
+    guard = control.rindex("if cycles > 4", 0, unset)
+    transient = control.index("tran $&tstep", unset)
+    assert guard < unset < transient
+    assert control.index("set autostop", transient) > transient
+
+
+def test_saved_vectors_cover_every_measure():
+    print("every vector that a measure reads must be saved")
+    bench = (ROOT / "benches/dco.sp").read_text()
+    saved = next(line.split()[1:] for line in bench.splitlines() if line.startswith("save "))
+    read = set()
+    for fields in control_measures(bench):
+        for field in fields[3:]:
+            for vector in ("v(clk_out)", "i(vdd)"):
+                if vector in field:
+                    read.add(vector)
+    names = {"v(clk_out)": "clk_out", "i(vdd)": "vdd#branch"}
+    assert read == {"v(clk_out)", "i(vdd)"}
+    assert sorted(names[vector] for vector in read) == sorted(saved)
