@@ -63,6 +63,31 @@ vclear_source clear_source 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xclear_buffer clear_source vss vss vdd vdd clear_n sky130_fd_sc_hd__buf_1
 xtap_flop aligned dither_high clear_n vss vss vdd vdd tap sky130_fd_sc_hd__dfrtp_1
 
+* start every sense flop with q low
+* The flops' own nodesets hold only while the direct method runs. At ff_cold it does not converge, and
+* the stepping that follows would leave latches at their metastable point, so q is held through the
+* whole operating point. Odd TDC flops give q to the word.
+.ic v(xtdc.ffq0)=0 v(word1)=0 v(xtdc.ffq2)=0 v(word3)=0 v(xtdc.ffq4)=0 v(word5)=0 v(xtdc.ffq6)=0 v(word7)=0
++ v(xtdc.ffq8)=0 v(word9)=0 v(xtdc.ffq10)=0 v(word11)=0 v(xtdc.ffq12)=0 v(word13)=0 v(xtdc.ffq14)=0 v(word15)=0
++ v(xtdc.ffq16)=0 v(word17)=0 v(xtdc.ffq18)=0 v(word19)=0 v(xtdc.ffq20)=0 v(word21)=0 v(xtdc.ffq22)=0 v(word23)=0
++ v(xtdc.ffq24)=0 v(word25)=0 v(xtdc.ffq26)=0 v(word27)=0 v(xtdc.ffq28)=0 v(word29)=0 v(xtdc.ffq30)=0 v(word31)=0
++ v(xreplica.ffq1)=0 v(xreplica.ffq2)=0 v(xreplica.ffq3)=0 v(xreplica.ffq4)=0 v(xreplica.ffq5)=0 v(xreplica.ffq6)=0 v(xreplica.ffq7)=0 v(xreplica.ffq8)=0
++ v(xreplica.ffq9)=0 v(xreplica.ffq10)=0 v(xreplica.ffq11)=0 v(xreplica.ffq12)=0 v(xreplica.ffq13)=0 v(xreplica.ffq14)=0 v(xreplica.ffq15)=0 v(xreplica.ffq16)=0
++ v(xreplica.ffq17)=0 v(xreplica.ffq18)=0 v(xreplica.ffq19)=0 v(xreplica.ffq20)=0 v(xreplica.ffq21)=0 v(xreplica.ffq22)=0 v(xreplica.ffq23)=0 v(xreplica.ffq24)=0
++ v(xreplica.ffq25)=0 v(xreplica.ffq26)=0 v(xreplica.ffq27)=0 v(xreplica.ffq28)=0 v(xreplica.ffq29)=0 v(xreplica.ffq30)=0 v(xreplica.ffq31)=0 v(xreplica.ffq32)=0
+
+* solve with KLU, and step the sources if the direct method fails
+* The direct method takes 90 to 180 iterations at tt. Source stepping reaches ff_cold in fewer
+* iterations than gmin stepping.
+.option klu itl1=300 gminsteps=0
+
+* end the transient once tap 32 has been read
+* With autostop, ngspice ends a transient once every .meas line is met. This one repeats the control
+* section's reading of tap 32, the last event measured, so the time points up to it are those of the
+* whole 4.5 ns.
+.option autostop
+.meas tran tap32_read when v(line_out)={vdd/2} rise=2
+
 .control
 set num_threads=1
 tran 10p 4.5n
@@ -70,6 +95,26 @@ tran 10p 4.5n
 * find mid-rail
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
+
+* check that every sense flop started from a stable state
+foreach bit 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30
+  if abs(v(xtdc.ffq$bit)[0] - v(word$bit)[0]) < half
+    echo "error: TDC flop $bit started at its metastable point"
+    quit 1
+  end
+end
+foreach bit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
+  if abs(v(word$bit)[0] - v(xtdc.ffqb$bit)[0]) < half
+    echo "error: TDC flop $bit started at its metastable point"
+    quit 1
+  end
+end
+foreach bit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  if abs(v(xreplica.ffq$bit)[0] - v(xreplica.ffqb$bit)[0]) < half
+    echo "error: replica flop $bit started at its metastable point"
+    quit 1
+  end
+end
 
 * time the TDC line and the replica taps
 meas tran tdc_in when v(xtdc.n0)=$&half rise=1
@@ -98,8 +143,12 @@ let stage_delay_mismatch_pct = abs(replica_step_ps - tdc_step_ps) / tdc_step_ps 
 let replica_tap0_ps = (tap0 - line_start) * 1e12
 let replica_tap32_ps = (tap32 - line_start) * 1e12
 print tdc_step_ps replica_step_ps stage_delay_mismatch_pct replica_tap0_ps replica_tap32_ps
-* log the simulation time of the whole bench
+* log the simulation time and the solver's work
 rusage time
+rusage totiter traniter tranpoints
+
+* end here, since with a .meas line in the deck ngspice would run the transient again
+quit
 .endc
 
 .end

@@ -189,14 +189,4 @@ xout_na1 out muxn0 outs1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=
 xout_nb1 outs1 muxn32 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xout_na2 out muxn32 outs2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xout_nb2 outs2 muxn0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-
-* start the operating point from the idle state
-* long inverter chains otherwise send the operating point into gmin stepping, which costs more than the transient
-.nodeset v(fdd1)=0 v(fdd2)=1.8 v(fdd3)=0 v(fdd4)=1.8
-+ v(f1)=1.8 v(f2)=0 v(f3)=1.8 v(f4)=0 v(f5)=1.8 v(f6)=0 v(f7)=1.8 v(n0)=0
-+ v(n1)=1.8 v(n2)=0 v(n3)=1.8 v(n4)=0 v(n5)=1.8 v(n6)=0 v(n7)=1.8 v(n8)=0
-+ v(n9)=1.8 v(n10)=0 v(n11)=1.8 v(n12)=0 v(n13)=1.8 v(n14)=0 v(n15)=1.8 v(n16)=0
-+ v(n17)=1.8 v(n18)=0 v(n19)=1.8 v(n20)=0 v(n21)=1.8 v(n22)=0 v(n23)=1.8 v(n24)=0
-+ v(n25)=1.8 v(n26)=0 v(n27)=1.8 v(n28)=0 v(n29)=1.8 v(n30)=0 v(n31)=1.8 v(n32)=0
-+ v(n33)=1.8 v(n34)=0 v(cd1)=1.8 v(cd2)=0 v(cd3)=1.8 v(c16)=0 v(ckb)=1.8 v(ck)=0
 .ends replica_line

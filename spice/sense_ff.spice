@@ -48,6 +48,7 @@ xsp3 q op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xsp4 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start the latch in a stable state
-* a symmetric latch has a metastable DC solution that costs the operating point gmin stepping
-.nodeset v(q)=0 v(qb)=1.8
+* Without it a symmetric latch settles at its metastable DC solution. Only q is set, because qb
+* follows and each nodeset costs every iteration of the operating point a pass over all nodes.
+.nodeset v(q)=0
 .ends sense_ff

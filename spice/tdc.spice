@@ -232,15 +232,4 @@ xff28 vdd vss ck n29 ffq28 tdc_word28 sense_ff
 xff29 vdd vss ck n30 tdc_word29 ffqb29 sense_ff
 xff30 vdd vss ck n31 ffq30 tdc_word30 sense_ff
 xff31 vdd vss ck n32 tdc_word31 ffqb31 sense_ff
-
-* start the operating point from the idle state
-* long inverter chains otherwise send the operating point into gmin stepping, which costs more than the transient
-.nodeset v(refb)=1.8 v(divb)=1.8 v(dd1)=0 v(dd2)=1.8 v(dd3)=0 v(dd4)=1.8
-+ v(c0)=0 v(c1)=1.8 v(c2)=0 v(c3)=1.8 v(c4)=0 v(c5)=1.8
-+ v(c6)=0 v(c7)=1.8 v(c8)=0 v(c9)=1.8 v(c10)=0 v(c11)=1.8 v(c12)=0 v(c13)=1.8
-+ v(c14)=0 v(c15)=1.8 v(c16)=0 v(n0)=0 v(n1)=1.8 v(n2)=0 v(n3)=1.8 v(n4)=0
-+ v(n5)=1.8 v(n6)=0 v(n7)=1.8 v(n8)=0 v(n9)=1.8 v(n10)=0 v(n11)=1.8 v(n12)=0
-+ v(n13)=1.8 v(n14)=0 v(n15)=1.8 v(n16)=0 v(n17)=1.8 v(n18)=0 v(n19)=1.8 v(n20)=0
-+ v(n21)=1.8 v(n22)=0 v(n23)=1.8 v(n24)=0 v(n25)=1.8 v(n26)=0 v(n27)=1.8 v(n28)=0
-+ v(n29)=1.8 v(n30)=0 v(n31)=1.8 v(n32)=0 v(n33)=1.8 v(n34)=0 v(ckb)=1.8 v(ck)=0
 .ends tdc
