@@ -60,15 +60,17 @@ Every figure comes from the schematic with estimated wire loads. The runs use ti
 
 The threshold search, the flop settling and the input capacitances come from development decks that are not kept among the project's benches. The zero-code skew is where the straight-line fit of the code reads 16, the centre of code 16's bin. Flop settling is the time from the flop clock to q at mid-rail, with the tap edge that close to the flop's threshold. It grows by about 67 ps (tt), 88 ps (ss_hot) and 53 ps (ff_cold) for each decade closer, so a tap resolves within the 8 ns to the falling edge of ref unless it lies far below any noise in the circuit.
 
-The mismatch run of the lines bench (24 fixed-seed samples at tt, run by signoff) gives a difference of mean stage delay between the replica and the TDC line of at most 1.02% (sample 7), with a standard deviation of 0.31%, against the specification's 4%. Over the same samples the TDC step lies between 40.92 and 41.61 ps and the replica step between 40.96 and 41.63 ps.
+The mismatch run of the lines bench (24 fixed-seed samples at tt, run by signoff) gives a difference of mean stage delay between the replica and the TDC line of at most 1.02% (sample 7), with a standard deviation of 0.31%, against the specification's 4%. Over the same samples the TDC step lies between 40.92 and 41.61 ps and the replica step between 40.96 and 41.63 ps. The same figures came again from the mismatch run at commit a735437 (`signoff sim signoff/hunker_tick.toml lines --corner tt -j 2`), after the bench's operating point and transient were shortened. Its samples 1, 2, 3, 4 and 7 were also run on the bench of commit c3083a5, and the five figures of each agree to all ten printed digits.
 
 The lines bench was also run once outside the corners of the configuration, at ss with 1.71 V and -40 C (TDC step 51.23 ps, difference 0.09%) and at ff with 1.71 V and 125 C (41.22 ps, 0.08%). The transfer sweep, the dither run and the threshold search were not run at these two points.
 
-A lines run takes about 40 s on one core, a third of it in setting up some 2000 devices and their operating point, so the 24 samples take about 17 minutes on one core. A 24-skew transfer sweep takes about 5 minutes and a dither run under a minute.
+The 24 samples of the run at commit a735437 took 1270 s of CPU, two at a time on a machine carrying eight to ten other runs, or 53 s a sample with the netlist set-up, and 12 minutes of wall time. ngspice's analysis took 34 to 75 s a sample (45 s on average): 89 to 173 Newton iterations for the operating point and 1305 to 1361 for the transient over 314 to 321 time points. A separate run of sample 1 with `rusage all` spent about 19 s on the operating point, 24 s on the transient and 15 s on subcircuit expansion and parsing. Under the same conditions samples 1 to 3 of the bench at commit c3083a5 took 160 to 185 s of analysis each and 141 s of CPU a sample with the set-up, so a sample now costs 0.38 times as much. Its time alone on one core was not measured on an idle machine. At ff_cold the nominal sample reaches its operating point by source stepping and takes about 90 s of analysis. A 24-skew transfer sweep takes about 5 minutes and a dither run under a minute.
 
 ## Benches
 
 The lines bench (`benches/lines.sp`) drives the TDC with ref and div rising together through kit clock buffers, and the replica through a kit mux as the characterizer does. It times the TDC line from its input node to tap 32, and reads the replica at tap 0 and at tap 32 from one rising edge: a kit flop clocked by the AND gate behind the replica moves the tap once the tap 0 edge has passed. The bench checks that the tap moved between the two readings. It prints tdc_step_ps, replica_step_ps and stage_delay_mismatch_pct (the row line_match), and replica_tap0_ps and replica_tap32_ps.
+
+The bench solves with KLU and ends its transient at the first time point after tap 32 has been read (about 3.0 ns at tt, later at the slow corners), through ngspice's autostop and a `.meas` line that repeats that reading. The time points up to there are those of a run to 4.5 ns, so the readings are the same. The sense flop's own nodeset starts q low, and the bench also holds q of every flop at 0 V by an initial condition through the whole operating point. At ff_cold the direct method does not converge, and the source stepping that follows would otherwise leave latches at their metastable point. The direct method gets 300 iterations (it took 89 to 173 in the 24 samples at tt) before source stepping starts. The bench checks that q and qb of every sense flop stood more than half the supply apart at time 0.
 
 `hunker_tick.tdc.measure_transfer` sweeps the skew of div against ref at the corner, one skew a cycle, through the drivers that the loop uses (two kit inverters for each clock), and fits the step and the zero-code skew. The cycle is 6 ns rather than 16 ns to keep the transient short. The word is read at the falling edge of ref at the TDC pin. `measure_dither` gives the delay of the sampling clock at dither codes 0 to 3.
 

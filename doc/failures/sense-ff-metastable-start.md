@@ -10,4 +10,4 @@ The SR latch of each sense flop is symmetric, and while the flop precharges both
 
 ## Fix
 
-The sense flop carries a `.nodeset` that starts q low and qb high, and the TDC and the replica carry nodesets for the idle levels of their lines and clock paths. The operating point of the lines bench now converges in about 50 iterations. A nodeset only seeds the first Newton iteration, so a deck that starts with other input levels still finds its own solution.
+The sense flop carries a `.nodeset` that starts q low. It first set qb high as well, and the TDC and the replica carried nodesets for the idle levels of their lines and clock paths, but those made the operating point slow (see the note on the nodesets of the lines bench). A nodeset is released once the circuit has converged with it held, so a deck that starts with other input levels still finds its own solution.
