@@ -71,9 +71,9 @@ Note that `div_in` must be loaded by the divider (its input is about 6 fF), and 
 
 `signoff sim signoff/hunker_tick.toml dco --corner CORNER` runs `benches/dco.sp`. The bench drives the fixture from voltage sources behind 1 kΩ and loads `div_in` with the front of the divider at ratio 16, on the auxiliary supply. The front is the divider's input buffer (the `divider_input` subcircuit of the divider netlist, which the divider itself instantiates), then cell 0, loaded by cell 1 as in the divider. Cell 1 ends the chain with mod_in high, as the divider's last cell does. The ring sees nothing past the input buffer's gates, and `tests/test_dco_bench.py` checks that the bench connects the buffer and the two cells as the divider does.
 
-For every band the bench measures the frequency at fine codes 0 and 1023, as the mean of four periods at clk_out after the ring has settled, with 50 time steps a period. It then measures codes 256, 512 and 768 of the band whose range is centred nearest 1.0 GHz and of its two neighbours, interpolates the code for 1.0 GHz, and runs that code for 16 periods (duty and power), and again at -40 °C and 125 °C (drift). The band table goes to `dco_bands.txt` and the tuning points to `dco_curves.txt` in the run folder. `benches/dco_post.py` reads the table and prints the band figures.
+For every band the bench measures the frequency at fine codes 0 and 1023, as the mean of four periods at clk_out after the ring has settled, with 50 time steps a period. It then measures codes 256, 512 and 768 of the band whose range is centred nearest 1.0 GHz, interpolates the code for 1.0 GHz, and runs that code for 16 periods (duty and power), and again at -40 °C and 125 °C (drift). The band table goes to `dco_bands.txt` and the tuning points to `dco_curves.txt` in the run folder. `benches/dco_post.py` reads the table and prints the band figures.
 
-Each point is a transient of its own from the DC operating point. Timing starts at the second rising edge after 3 ns, which gives the starving gates time to reach their running level, so the last timed edge lies at most six periods after 3 ns (18 at the 1.0 GHz point). The bench sizes each transient from a frequency estimate to hold those six periods with 5% to spare, and takes the time step from a second estimate on the high side.
+Each point is a transient of its own from the DC operating point. Timing starts at the second rising edge after 3 ns, which gives the starving gates time to reach their running level, so the last timed edge lies at most six periods after 3 ns (18 at the 1.0 GHz point). The bench sizes each transient from a frequency estimate to hold those six periods with 5% to spare, and takes the time step from a second estimate on the high side. A four-period transient ends at the first time point after its last timed edge. The deck's one `.meas` line repeats the control section's measure of that edge (`t_last`, the sixth rising edge after 3 ns), and with `autostop` set ngspice ends the transient as soon as it is met, so the time points up to the edge are those of the whole window and the readings do not change. The 16-period run at the 1.0 GHz point turns `autostop` off and runs its whole window. The bench saves only the two vectors its measures read (`clk_out` and the supply current). Note that every transient must be started from the control section, because with a `.meas` line in the deck batch-mode ngspice runs the netlist's own analysis again after the control section (failure note, a measurement in the deck ran the transient twice).
 
 | Point | Window estimate | Time step from |
 |---|---|---|
@@ -149,7 +149,7 @@ The gain per code at the preset band, from a cubic fit through the five measured
 | at 85% of the range | 0.354 MHz | 0.280 MHz | 0.428 MHz |
 | deviation at 15% and 85% | +17%, -12% | +26%, -16% | +11%, -10% |
 
-The tuning curves and band edges at tt are in `doc/img/dco_tuning_tt.png`, made by `scripts/plot_dco.py` from the tt run folder.
+The preset band's tuning curve and every band's range at tt, from the present bench's run on the schematic (table in Ending each transient at its last timed edge), are in `doc/img/dco_tuning_tt.png`, made by `scripts/plot_dco.py` from the tt run folder.
 
 ![DCO tuning at tt](../img/dco_tuning_tt.png)
 
@@ -157,7 +157,7 @@ The tuning curves and band edges at tt are in `doc/img/dco_tuning_tt.png`, made 
 
 The bench took 636 s of CPU at tt and 937 s at ff_cold with three runs on the machine (table above), and its ff_cold run came close to 60 minutes in a whole CI run. ngspice's statistics (`rusage all`) of the bench at commit 93e7915 put 70% of the time at tt and 76% at ff_cold in device evaluation and about 20% in the sparse solver. The operating points took 19% at tt and 40% at ff_cold, since their Newton attempt failed at most points and gmin stepping took over. They averaged 240 iterations an operating point at tt and 1040 at ff_cold. The whole divider on `div_in` held 194 transistors, where its front holds 86.
 
-The present bench measures the same points in the same way. The divider's front replaced the whole divider, the solver is KLU, each operating point is found by source stepping, the probe run at band 0 is gone, and each window holds the six periods after 3 ns with 5% to spare instead of 7.6 periods. The table compares the two benches at tt and ff_cold on the schematic (`signoff sim signoff/hunker_tick.toml dco --corner CORNER`, at commit 93e7915 and at commit ee6e1de, which differs from the present bench only in running a DC operating point of its own to read the supply). Every run shared the machine's eight cores with five to eight other ngspice jobs, which raises a run's CPU time up to three times over its time alone, and the runs before met more load than the runs after.
+The shortened bench measures the same points in the same way. The divider's front replaced the whole divider, the solver is KLU, each operating point is found by source stepping, the probe run at band 0 is gone, and each window holds the six periods after 3 ns with 5% to spare instead of 7.6 periods. The table compares the two benches at tt and ff_cold on the schematic (`signoff sim signoff/hunker_tick.toml dco --corner CORNER`, at commit 93e7915 and at commit ee6e1de, which differs from the shortened bench only in running a DC operating point of its own to read the supply). Every run shared the machine's eight cores with five to eight other ngspice jobs, which raises a run's CPU time up to three times over its time alone, and the runs before met more load than the runs after.
 
 | | tt, before | tt, after | ff_cold, before | ff_cold, after |
 |---|---|---|---|---|
@@ -183,9 +183,47 @@ The present bench measures the same points in the same way. The divider's front 
 
 No run here had the machine to itself, and a run's CPU time per Newton iteration rose with the load, so the time alone is estimated. The earlier runs in the first table are scaled by the ratio of the two benches, taken two ways. The first is the ratio of the CPU times in this table (0.52 at tt, 0.37 at ff_cold), which the heavier load on the runs before makes too favourable. The second is the ratio of Newton iterations (0.91 and 0.74) times the ratio of CPU per iteration of the two benches' netlists and options on the same four points, run one after the other (0.64 at tt, 0.70 and 0.77 in two pairs at ff_cold). The bench therefore takes about 6 minutes of one core alone at tt and 6 to 9 at ff_cold, against 11 and 16 before.
 
-Band by band, the edges of the two benches agree within 0.1%, with a mean difference under 0.02% at both corners. That is the scatter between two runs of the present bench whose operating points differed by a few microvolts (gmin stepping against source stepping, at tt), in which single edges moved by up to 0.16%. The tuning points moved by up to 0.16%, since they now run at about 51 time steps a period instead of the 45 to 63 that the earlier frequency estimates gave. With them the gain per code moved by up to 0.5%, the preset code by one, and the cubic fit's deviations by about one point. Drift is a difference of two such readings, and it moved by 0.1 points at tt. The ff_cold run before needed two runs again after a window that was too short, and the runs after needed none.
+Band by band, the edges of the two benches agree within 0.1%, with a mean difference under 0.02% at both corners. That is the scatter between two runs of the shortened bench whose operating points differed by a few microvolts (gmin stepping against source stepping, at tt), in which single edges moved by up to 0.16%. The tuning points moved by up to 0.16%, since they now run at about 51 time steps a period instead of the 45 to 63 that the earlier frequency estimates gave. With them the gain per code moved by up to 0.5%, the preset code by one, and the cubic fit's deviations by about one point. Drift is a difference of two such readings, and it moved by 0.1 points at tt. The ff_cold run before needed two runs again after a window that was too short, and the runs after needed none.
 
-At ss_hot the present bench gave f_low_mhz 422.85, f_high_mhz 1618.31 and overlap_min_pct 86.38, against 423.1, 1618.4 and 86.4 in the CI run of 20 December 2026, with every band edge within 0.09% of that run's, in 872 s of CPU on the shared machine. The cubic fit's deviations at its preset band 8 came out at +25.6% and -16.5%.
+At ss_hot the shortened bench gave f_low_mhz 422.85, f_high_mhz 1618.31 and overlap_min_pct 86.38, against 423.1, 1618.4 and 86.4 in the CI run of 20 December 2026, with every band edge within 0.09% of that run's, in 872 s of CPU on the shared machine. The cubic fit's deviations at its preset band 8 came out at +25.6% and -16.5%.
+
+#### Ending each transient at its last timed edge
+
+In the whole CI run on commit 86a1e6f, with every bench at once, the bench took 1426 s of CPU at tt, 1251 s at ss_hot and 1690 s at ff_cold (the total time that ngspice logs). At tt its 76 transients held 43157 time points and 204383 Newton iterations, and no point was run again at any of the three corners. The operating points took 10% of the iterations (about 275 an operating point by source stepping), and the transients about 4.2 iterations a time point at 50 to 62 steps a period. Of the accepted time points, the first 3 ns of each transient held about 30%, the wait for the second rising edge after 3 ns 15%, the timed periods 40%, the window after the last timed edge 8%, and the tuning curves of the preset band's two neighbours 7.5%.
+
+The bench now ends every four-period transient at its last timed edge (autostop, see The dco bench) and measures the tuning curve of the preset band alone, since neither a figure nor the post script reads the neighbours' curves. It also saves only `clk_out` and the supply current, which took about 3% off the transient time in a run of three points. Every band, code, window start and time step is as before. The table compares the CI run above with the present bench on the schematic (`signoff sim signoff/hunker_tick.toml dco --corner CORNER`), each run sharing the machine's eight cores with seven to nine other ngspice jobs (load average 7 to 11).
+
+| | tt, CI run | tt, present | ff_cold, CI run | ff_cold, present |
+|---|---|---|---|---|
+| CPU time, machine shared | 1426 s | 935 s | 1690 s | 1055 s |
+| transients | 76 | 70 | 76 | 70 |
+| time points | 43157 | 36335 | 45782 | 38529 |
+| Newton iterations | 204383 | 173406 | 242033 | 205824 |
+| of them in operating points | 20830 | 19218 | 32791 | 30215 |
+| f_low_mhz | 529.241 | 529.241 | 665.967 | 665.967 |
+| f_high_mhz | 2031.36 | 2031.36 | 2529.15 | 2529.15 |
+| overlap_min_pct | 91.3359 | 91.3359 | 94.5959 | 94.5959 |
+| nominal_band, nominal_code | 15, 476 | 15, 476 | 25, 481 | 25, 481 |
+| nominal_mhz | 998.115 | 998.115 | 998.915 | 998.915 |
+| gain_khz_per_code | 425.554 | 425.554 | 493.313 | 493.313 |
+| duty_pct | 50.102 | 50.102 | 50.7432 | 50.7432 |
+| power_mw | 5.63243 | 5.63243 | 6.95021 | 6.95021 |
+| drift_pct | 2.07956 | 2.07956 | 5.16254 | 5.16254 |
+
+The figures and every band edge and tuning point of the preset band came out the same to the printed digits. The Newton iterations, which do not depend on the load, fell by 15% at both corners. The CPU time fell by more than that, since the present runs met a lighter load than the CI run did (the CPU time an iteration was 5.4 ms against 7.0 ms at tt).
+
+These were tried on the same points and left out:
+
+| Change | Effect |
+|---|---|
+| reltol=2e-3 | 10% fewer iterations, frequencies moved by up to 0.06% |
+| abstol=1e-10 or vntol=1e-5 | about 2% fewer iterations |
+| every node's `.nodeset` from the operating point at code 0, with the Newton attempt before source stepping | 44 iterations instead of 278 at code 0, but 50 to 70 more at the other codes, where the Newton attempt failed and source stepping followed. About 3% of the iterations in all, from 2268 node voltages of one corner and one code that a deck can only hold fixed and that every circuit change would make stale |
+| fixed source stepping (`srcsteps` 8 or 12) | failed at tt, and ngspice fell back to a transient operating point |
+| 50 steps a period at code 1023 instead of 1.6 times code 0 | f_high_mhz 0.05% lower, a coarser reading, so the step estimate stays |
+| pausing the transient to end it at the last edge | moved frequencies by up to 0.08% (failure note, a paused transient read a different frequency) |
+
+The remaining time is in the part of each transient that nothing measures but that sets the state the timed periods start from (3 ns and the wait for the second rising edge, over half of the time points), and in the operating points (11%). Neither can be cut without changing what the bench reads.
 
 ### Step bench
 
