@@ -46,7 +46,10 @@ FIT_RESIDUAL_LIMIT = 0.5e-12
 
 # Noise decks
 BIAS_POINTS = 12
-NOISE_SWEEP = "dec 5 1e3 1e9"
+
+# The estimate reads the noise from 10 kHz to 31.25 MHz and the ring's white level at the carrier,
+# so the sweep starts at the band's lower edge. Its points are those of a sweep from 1 kHz.
+NOISE_SWEEP = "dec 5 1e4 1e9"
 DEVICE_TOTAL_TOLERANCE = 0.02
 STAGE_OF_NODE = {"n1": 1, "n2": 2, "out": 3}
 STAGE_DEVICES = (
@@ -595,25 +598,18 @@ def gate_terms(isf, noise_dir, frequency):
     return bias, starving
 
 
-def estimate(settings, workdir, loop=None):
-    """Integrated random jitter at the corner, 10 kHz to 31.25 MHz, with one term a source.
+def oscillator_runs(settings, workdir, band, code):
+    """Kick record, code steps and bias-point noise of the oscillator at a band and lock code.
 
-    loop may be an open loop L(f) of frequency in Hz, or a dict with band, code, tdc_step_s and
-    open_loop that the caller has measured already. Every figure is an estimate.
+    Needs nothing but the band and code, so a caller can start it before its loop is known.
+    Returns what the estimate reads from the runs, with their CPU time.
     """
-    started = time.process_time()
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    transfer = loop.get("open_loop") if isinstance(loop, dict) else loop
-    cpu_before = ngspice_cpu()
-
-    band, code = band_and_code(settings, workdir, loop)
-    step = tdc_step(settings, workdir, loop)
 
     # Step across the nearest carry of 32 codes, where the step bench saw its largest excursions
     carry = int(np.clip(32 * round(code / 32), 32, 992))
     base = carry - 1
-    log(f"jitter estimate at {settings['name']}: band {band}, code {base} (lock code {code}), TDC step {step * 1e12:.2f} ps")
+    log(f"jitter estimate at {settings['name']}: band {band}, code {base} (lock code {code})")
 
     # Run the kick record
     oscillator = Oscillator(settings)
@@ -622,18 +618,49 @@ def estimate(settings, workdir, loop=None):
     step_times = (gate_end + PERIOD_FIT, gate_end + PERIOD_FIT + STEP_HOLD)
     stop = step_times[1] + STEP_WINDOW + 1e-9
     deck = isf_deck(settings, oscillator, band, base, kicks, step_times, (carry, base), stop, "kicks.txt")
-    ngspice.run(deck, workdir / "isf", "isf")
+    _, text = ngspice.run(deck, workdir / "isf", "isf")
+    cpu = {"isf": ngspice.run_cpu(text)}
     table = read_columns(workdir / "isf/kicks.txt", ["time", "v(xdco.ring)", "v(xdco.xcore.n1)", "v(xdco.xcore.n2)"])
     isf = analyse_isf(table, kicks, settings["vdd"], step_times[0])
     steps, dco_gain = analyse_step(isf["edges"], isf["period"], step_times)
     log(f"oscillator at {1e-6 / isf['period']:.2f} MHz, {dco_gain / 1e3:.0f} kHz a code; excursion mean "
-        f"{steps['up']['mean'] * 1e12:.2f} ps up, {steps['down']['mean'] * 1e12:.2f} ps down")
+        f"{steps['up']['mean'] * 1e12:.2f} ps up, {steps['down']['mean'] * 1e12:.2f} ps down, "
+        f"{cpu['isf']:.0f} s of CPU")
 
     # Run the noise at the bias points
-    ngspice.run(noise_deck(settings, oscillator, band, base, isf["bias_points"]), workdir / "noise", "noise")
+    _, text = ngspice.run(noise_deck(settings, oscillator, band, base, isf["bias_points"]), workdir / "noise", "noise")
+    cpu["noise"] = ngspice.run_cpu(text)
+    log(f"noise at {len(isf['bias_points'])} bias points, {cpu['noise']:.0f} s of CPU")
+    return {"band": band, "code": base, "isf": isf, "steps": steps, "dco_gain": dco_gain,
+            "noise_dir": workdir / "noise", "cpu_s": cpu}
+
+
+def estimate(settings, workdir, loop=None, runs=None):
+    """Integrated random jitter at the corner, 10 kHz to 31.25 MHz, with one term a source.
+
+    loop may be an open loop L(f) of frequency in Hz, or a dict with band, code, tdc_step_s and
+    open_loop that the caller has measured already. runs may hold the result of oscillator_runs
+    that the caller has started itself. Every figure is an estimate.
+    """
+    started = time.process_time()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    transfer = loop.get("open_loop") if isinstance(loop, dict) else loop
+    cpu_before = ngspice_cpu()
+
+    # Count the caller's runs apart, since they ended before this call
+    earlier = sum(runs["cpu_s"].values()) if runs is not None else 0.0
+    if runs is None:
+        band, code = band_and_code(settings, workdir, loop)
+        runs = oscillator_runs(settings, workdir, band, code)
+    step = tdc_step(settings, workdir, loop)
+    isf, steps, dco_gain = runs["isf"], runs["steps"], runs["dco_gain"]
+    log(f"jitter estimate at {settings['name']}: TDC step {step * 1e12:.2f} ps")
+
+    # Read the device noise
     frequency = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 400)
-    ring_white, ring_flicker = ring_terms(isf, workdir / "noise", frequency)
-    bias, starving = gate_terms(isf, workdir / "noise", frequency)
+    ring_white, ring_flicker = ring_terms(isf, runs["noise_dir"], frequency)
+    bias, starving = gate_terms(isf, runs["noise_dir"], frequency)
 
     # Shape every source by the loop
     reference_side, dco_side = transfers(frequency, transfer)
@@ -662,8 +689,8 @@ def estimate(settings, workdir, loop=None):
         "tdc_step_ps": step * 1e12,
         "step_mean_up_ps": steps["up"]["mean"] * 1e12, "step_mean_down_ps": steps["down"]["mean"] * 1e12,
         "step_peak_up_ps": steps["up"]["peak"] * 1e12, "step_peak_down_ps": steps["down"]["peak"] * 1e12,
-        "step_move_share": share, "band": band, "code": base,
-        "cpu_s": ngspice_cpu() - cpu_before + time.process_time() - started,
+        "step_move_share": share, "band": runs["band"], "code": runs["code"],
+        "cpu_s": earlier + ngspice_cpu() - cpu_before + time.process_time() - started,
     })
     np.savez(workdir / "phase_noise.npz", frequency=frequency,
              free_dco=dco_free, free_bias=bias, carrier=1 / isf["period"],

@@ -1,6 +1,7 @@
 """Block measurements of the model's parameters at one corner."""
 import importlib.util
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,8 +19,8 @@ TARGETS = (875e6, 1000e6, 1125e6)
 CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
 TRANSFER_POINTS = 8
 
-# ngspice runs at once: the band scans and the TDC readings of both temperature ends
-PARALLEL_RUNS = 4
+# ngspice runs at once: the oscillator chains of both temperature ends and one TDC or pump reading
+PARALLEL_RUNS = 3
 
 # The starving gates take about 14 ns to settle after a jump across the fine range and about
 # 10 ns after a step of a sixth of it, while a band change at a fixed code settles within one
@@ -37,7 +38,7 @@ PERIOD_MARGIN = 1.1
 
 GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 
-# Prescan at the first end: the slowest and fastest band at the two ends of the fine range
+# Prescan at each end: the slowest and fastest band at the two ends of the fine range
 PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))
 
 TEMPERATURE_PROBE = """* temperature actually used
@@ -268,12 +269,17 @@ def lines_and_tdc(settings, folder):
             lines["replica_step_ps"] / lines["tdc_step_ps"] - 1)
 
 
-def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
-    """Every block measurement of the model at the corner; returns the parameter set.
+def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curves=None):
+    """Every block measurement of the model at the corner; returns the parameter set and a future.
 
-    The runs of the two temperature ends need nothing from each other, so up to `parallel` of them
-    run at once, and each part's CPU is summed from its own runs.
+    Up to `parallel` ngspice runs go at once, and each part's CPU is summed from its own runs. The
+    two ends' oscillator chains (band table, then the curves of the bands that serve either end)
+    start first and meet between their two steps. after_curves(params), if given, is then called in
+    the first end's worker and can run the oscillator's own decks there while the TDC and pump
+    readings go on. The future holds what it returned and may still be running.
     """
+    if parallel < len(TEMPERATURES):
+        raise ValueError(f"the two temperature ends scan side by side, so they need {len(TEMPERATURES)} runs at once")
     workdir = Path(workdir)
     params = {
         "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
@@ -288,22 +294,35 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
     benches = {end: fixture.Bench(ends[end], folders[end]) for end in TEMPERATURES}
     if ".subckt" not in benches[TEMPERATURES[0]].netlist.lower():
         raise MeasurementError(f"{settings['netlist']} holds no cells")
+    meeting = threading.Barrier(len(TEMPERATURES))
 
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
-        # Scan every band at the band codes, and read the TDC and both lines, at both ends
-        tables = {end: pool.submit(band_table, ends[end], benches[end], folders[end]) for end in TEMPERATURES}
+    def oscillator(end):
+        """Band table, then the curves of the bands that serve either end, then the caller's runs."""
+        try:
+            params["bands"][str(end)] = band_table(ends[end], benches[end], folders[end])
+            params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], ["prescan", "bands"])
+            meeting.wait()
+            serving = sorted({nearest_band(params["bands"][str(other)], target)
+                              for other in TEMPERATURES for target in TARGETS})
+            if end == TEMPERATURES[0]:
+                log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
+            params["curves"][str(end)] = band_curves(ends[end], benches[end], folders[end],
+                                                     params["bands"][str(end)], serving)
+            params["cpu_s"][f"curves_{end}"] = run_cpu(folders[end], ["curves"])
+            meeting.wait()
+        except BaseException:
+            meeting.abort()
+            raise
+        if after_curves is not None and end == TEMPERATURES[0]:
+            return after_curves(params)
+        return None
+
+    # Start the oscillator's chain of each end first, since it is the longest
+    pool = ThreadPoolExecutor(max_workers=parallel)
+    try:
+        chains = {end: pool.submit(oscillator, end) for end in TEMPERATURES}
         timing = {end: pool.submit(lines_and_tdc, ends[end], folders[end]) for end in TEMPERATURES}
         pumps = {end: pool.submit(pump_offset, ends[end], folders[end] / "pump") for end in TEMPERATURES}
-        for end in TEMPERATURES:
-            params["bands"][str(end)] = tables[end].result()
-            params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], ["prescan", "bands"])
-
-        # Take full curves of the bands that serve the three targets at either end
-        serving = sorted({nearest_band(params["bands"][str(end)], target)
-                          for end in TEMPERATURES for target in TARGETS})
-        log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
-        curves = {end: pool.submit(band_curves, ends[end], benches[end], folders[end],
-                                   params["bands"][str(end)], serving) for end in TEMPERATURES}
         mismatch = []
         for end in TEMPERATURES:
             params["tdc"][str(end)], params["replica"][str(end)], line_mismatch = timing[end].result()
@@ -312,12 +331,18 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS):
             params["cpu_s"][f"tdc_{end}"] = run_cpu(folders[end] / "tdc", logs) + \
                 run_cpu(folders[end] / "lines", ["lines"])
         for end in TEMPERATURES:
-            params["curves"][str(end)] = curves[end].result()
-            params["cpu_s"][f"curves_{end}"] = run_cpu(folders[end], ["curves"])
             params["characterizer"]["offset_counts"][str(end)] = pumps[end].result()
             params["cpu_s"][f"pump_{end}"] = run_cpu(folders[end] / "pump", ["pump"])
+
+        # The last end's chain returns once the curves of both ends are in
+        try:
+            chains[TEMPERATURES[-1]].result()
+        except threading.BrokenBarrierError:
+            raise chains[TEMPERATURES[0]].exception() from None
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
 
     # Keep the larger mismatch of the two ends
     params["line_mismatch"] = max(mismatch, key=abs)
     params["cpu_s"]["total"] = sum(params["cpu_s"].values())
-    return params
+    return params, chains[TEMPERATURES[0]]

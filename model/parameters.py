@@ -46,6 +46,15 @@ def validate(params):
     if params.get("corner") not in CORNERS:
         raise ParameterError(f"unknown corner {params.get('corner')!r}")
     _number(params.get("vdd"), "vdd", positive=True)
+    validate_oscillator(params)
+    _validate_timing(params)
+    return params
+
+
+def validate_oscillator(params):
+    """Check the band table and the curves alone, which the DCO needs; return the set unchanged."""
+    if not isinstance(params, dict):
+        raise ParameterError("the parameters are not a JSON object")
     if list(_section(params, "temperatures", list)) != list(TEMPERATURES):
         raise ParameterError(f"temperatures must be {list(TEMPERATURES)}")
     if list(_section(params, "band_codes", list)) != list(BAND_CODES):
@@ -81,7 +90,11 @@ def validate(params):
                 raise ParameterError(f"curve of band {band} at {temperature} C must run from 0 to 1023 in order")
             if any(b <= a for a, b in zip(freq, freq[1:])):
                 raise ParameterError(f"curve of band {band} at {temperature} C does not rise")
+    return params
 
+
+def _validate_timing(params):
+    """Check the TDC, replica, characterizer and noise entries."""
     # TDC and replica
     for temperature, tdc in _ends(_section(params, "tdc"), "tdc").items():
         _number(tdc.get("step_s"), f"TDC step at {temperature} C", positive=True)

@@ -2,7 +2,7 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from model.parameters import BAND_CODES, BANDS, TEMPERATURES, ParameterError, validate
+from model.parameters import BAND_CODES, BANDS, TEMPERATURES, ParameterError, validate, validate_oscillator
 
 REFERENCE = 62.5e6
 PERIOD = 1 / REFERENCE
@@ -44,7 +44,7 @@ class Dco:
     """
 
     def __init__(self, params, temperature):
-        validate(params)
+        validate_oscillator(params)
         self.full_curves = sorted(int(band) for band in params["curves"][str(TEMPERATURES[0])])
         codes = np.arange(FINE_MAX + 1)
         self.tables = {}

@@ -33,6 +33,10 @@ COMB_WINDOW = 7e-9
 COMB_SHORT = 1.6e-9
 LARGEST_STEP = 4e-9
 
+# The run stops 2 ns after the CK edge of the last frame, which lags its reference edge by less
+# than 1 ns at every corner
+STOP_AFTER_CK = 2e-9
+
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
 TABLE = "pump.txt"
 VECTORS = ("v(xchr.cap)", "v(xchr.q1_b)", "v(chr_bit)", "v(xchr.omit)", "v(int_reset)")
@@ -103,16 +107,21 @@ def release_edge():
     return RESET_FRAMES * FRAME_CYCLES
 
 
+def stop_time(frames=FRAMES):
+    """End of the run, just after the CK edge that closes the last frame read."""
+    return edge(release_edge() + FRAME_CYCLES * frames) + STOP_AFTER_CK
+
+
 def comb_points(frames=FRAMES):
-    """PWL corners of the timestep comb over every frame of the reading."""
+    """PWL corners of the timestep comb over every frame up to the last CK edge read."""
     start = release_edge()
     points = [(0.0, 0.0)]
-    for frame in range(frames + 1):
+    for frame in range(frames):
         for offset, window in ((1, COMB_WINDOW), (2, COMB_WINDOW), (3, COMB_SHORT), (4, COMB_SHORT)):
             begin = edge(start + FRAME_CYCLES * frame + offset)
             for tooth in range(int(window / COMB_SPACING + 1e-9)):
                 points.append((begin + tooth * COMB_SPACING, 1e-3 * (tooth % 2)))
-    points.append((edge(start + FRAME_CYCLES * (frames + 2)), 0.0))
+    points.append((stop_time(frames), 0.0))
     return points
 
 
@@ -144,7 +153,7 @@ def deck(settings, frames=FRAMES):
         vdd=vdd, comb=pwl(comb_points(frames)), first=FIRST_EDGE, half=PERIOD / 2 - 100e-12, period=PERIOD,
         release=f"{release:.6e}", released=f"{release + 0.1e-9:.6e}", omit=pwl(omission_points(vdd)),
         vectors=" ".join(VECTORS), saved=" ".join(VECTORS + probe), largest=LARGEST_STEP,
-        stop=f"{edge(release_edge() + FRAME_CYCLES * (frames + 1)) + 1e-9:.6e}", table=TABLE)
+        stop=f"{stop_time(frames):.6e}", table=TABLE)
 
 
 def read_table(path):

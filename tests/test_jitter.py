@@ -319,3 +319,12 @@ def test_ring_terms_refuse_a_missing_bias_point(tmp_path):
     (tmp_path / "noise_2_n2.txt").unlink()
     with pytest.raises(jitter.JitterError):
         jitter.ring_terms(flat_isf(300.0), tmp_path, np.array([1e6]))
+
+
+def test_noise_sweep_covers_the_band_and_the_carrier():
+    kind, per_decade, start, stop = jitter.NOISE_SWEEP.split()
+    assert kind == "dec" and int(per_decade) == 5
+    assert float(start) <= jitter.BAND_LOW and float(stop) >= jitter.TARGET
+
+    # Each point is one of the sweep from 1 kHz, so the estimate reads the same grid
+    assert np.log10(float(start) / 1e3) * int(per_decade) == pytest.approx(round(np.log10(float(start) / 1e3) * 5))

@@ -89,7 +89,7 @@ def reading_table(path, delay, offset, count_v=0.0498, vdd=1.8, sign=1, step=20e
     """A wrdata table of the short reading: C_int ramps through each frame's pulses, registers move at falling edges."""
     steps, kinds = frame_charges(delay, offset)
     release = pump.release_edge()
-    times = np.arange(0, pump.edge(release + pump.FRAME_CYCLES * (pump.FRAMES + 1)), step)
+    times = np.arange(0, pump.stop_time(), step)
     cycles = (times - pump.FIRST_EDGE) / pump.PERIOD - release
     cap = np.full_like(times, vdd / 2)
     for frame, charge in enumerate(steps):
@@ -154,8 +154,71 @@ def test_pump_offset_refuses_a_table_without_omissions(tmp_path):
         pump.reduce(path, 1.8)
 
 
+def test_pump_comb_covers_every_frame_read():
+    points = pump.comb_points()
+    last_ck = pump.edge(pump.release_edge() + pump.FRAME_CYCLES * pump.FRAMES)
+    teeth = [time for time, value in points if value > 0]
+    assert last_ck < teeth[-1] < last_ck + pump.COMB_SHORT
+    assert points[-1][0] == pytest.approx(pump.stop_time())
+
+
 def test_pump_deck_requests_the_two_omissions():
     points = pump.omission_points(1.8)
     rises = [time for (time, value), (_, before) in zip(points[1:], points) if value > before]
     cycles = [round((time - 0.6e-9 - pump.FIRST_EDGE) / pump.PERIOD) - pump.release_edge() for time in rises]
     assert cycles == [pump.FRAME_CYCLES * frame - 2 for frame in pump.OMITTED_FRAMES]
+
+
+# Order of the measurements at both temperature ends
+class FixtureStandIn:
+    netlist = ".subckt cells\n.ends"
+
+    def __init__(self, settings, folder):
+        pass
+
+
+def stand_in_measurements(monkeypatch, tmp_path, failing=None):
+    """Replace every ngspice run of measure() by a stand-in that returns numbers."""
+    def table(settings, bench, folder):
+        if failing == "bands" and settings["temp"] == -40:
+            raise measure.MeasurementError("band scan failed")
+        return [[1e9 - 2e7 * band + 1e5 * code for code in (0, 512, 1023)] for band in range(32)]
+
+    def curves(settings, bench, folder, table, serving):
+        return {str(band): {"codes": list(measure.CURVE_CODES), "freq": [1e9 + code for code in measure.CURVE_CODES]}
+                for band in serving}
+
+    def timing(settings, folder):
+        return {"step_s": 40e-12}, {"stage_s": 40e-12}, 0.001 * settings["temp"] / 125
+
+    monkeypatch.setattr(measure, "loop_bench", lambda: type("Module", (), {"Bench": FixtureStandIn}))
+    monkeypatch.setattr(measure, "band_table", table)
+    monkeypatch.setattr(measure, "band_curves", curves)
+    monkeypatch.setattr(measure, "lines_and_tdc", timing)
+    monkeypatch.setattr(measure, "pump_offset", lambda settings, folder: -0.01)
+    monkeypatch.setattr(measure, "run_cpu", lambda folder, names: float(len(names)))
+    return {"name": "tt", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8,
+            "temp": 25.0}
+
+
+def test_measure_calls_back_with_both_ends_curves(monkeypatch, tmp_path):
+    settings = stand_in_measurements(monkeypatch, tmp_path)
+    seen = {}
+
+    def after_curves(params):
+        seen.update({key: sorted(params[key]) for key in ("bands", "curves")})
+        return "oscillator runs"
+
+    params, oscillator = measure.measure(settings, tmp_path, "test", after_curves=after_curves)
+    assert oscillator.result() == "oscillator runs"
+    assert seen == {"bands": ["-40", "125"], "curves": ["-40", "125"]}
+    assert sorted(params["tdc"]) == sorted(params["replica"]) == ["-40", "125"]
+    assert params["characterizer"]["offset_counts"] == {"-40": -0.01, "125": -0.01}
+    assert params["line_mismatch"] == pytest.approx(0.001)
+    assert params["cpu_s"]["total"] == sum(value for key, value in params["cpu_s"].items() if key != "total")
+
+
+def test_measure_reports_the_failing_scan(monkeypatch, tmp_path):
+    settings = stand_in_measurements(monkeypatch, tmp_path, failing="bands")
+    with pytest.raises(measure.MeasurementError, match="band scan failed"):
+        measure.measure(settings, tmp_path, "test")

@@ -14,7 +14,7 @@ One transient of the oscillator fixture (bias reference, fine DAC, core, both re
 
 The same transient kicks 1 fC into the footers' gate line (`fine_i`) and then into the headers' gate line (`vp`), each followed by six periods, which gives the oscillator's sensitivity to charge on those lines.
 
-The node voltages of one unkicked period give 12 bias points. At each one, the noise deck holds the three ring nodes at their voltages through noiseless 1 Ω senses and runs `.noise` (dense solver, since KLU breaks `.noise`), so a sense voltage reads the noise current into its node. The white part is the node's total noise at the carrier frequency, weighted by the square of the sensitivity at that phase and averaged over the period. The flicker part comes from each stage device alone (header, inverter pair and footer): its 1/f noise at each phase is weighted by the sensitivity and by the sign of its current into the node, summed over the period and squared, since one device's slow noise is the same source at every phase.
+The node voltages of one unkicked period give 12 bias points. At each one, the noise deck holds the three ring nodes at their voltages through noiseless 1 Ω senses and runs `.noise` from 10 kHz to 1 GHz at five points a decade (dense solver, since KLU breaks `.noise`), so a sense voltage reads the noise current into its node. The sweep covers the integration band and the carrier, which is all that the estimate reads. The white part is the node's total noise at the carrier frequency, weighted by the square of the sensitivity at that phase and averaged over the period. The flicker part comes from each stage device alone (header, inverter pair and footer): its 1/f noise at each phase is weighted by the sensitivity and by the sign of its current into the node, summed over the period and squared, since one device's slow noise is the same source at every phase.
 
 The starving current carries the noise of the starving mirror (`xmp_fixed`, the footer diode `xmn_ref`), the fine DAC's units and mirrors, and the bias reference. `.noise` with a test current into `fine_i` refers each device's noise to a current into that line, and the kick on `fine_i` turns it into edge delay. The header line's own devices (`xmn_pref`, `xmp_pref`) are referred to `vp` and its kick in the same way. A run whose device contributions do not add up to the output noise, or that holds a negative or non-finite density, is refused.
 
@@ -40,7 +40,7 @@ Each source's output spectrum (one-sided, in s²/Hz of time error) is integrated
 
 ## Running it
 
-The model bench calls `estimate(settings, workdir, loop)` at tt and prints `model.jitter_rms_ps`. When `loop` is a dict holding `band`, `code` and `tdc_step_s` from the model bench's own block runs, the estimate costs the kick transient and the noise deck alone. Run alone, it first searches the band and code as the loop bench does and measures the TDC transfer:
+The model bench prints `model.jitter_rms_ps` at tt. The kick transient and the noise deck need only the band and the lock code, so the bench starts them (`oscillator_runs`) as soon as it has the band tables and curves of both temperature ends, beside its TDC and pump readings, and calls `estimate(settings, workdir, loop, runs)` with their result once the loop is known. With `loop` a dict holding `band`, `code` and `tdc_step_s` from the bench's own block runs, the estimate costs the kick transient and the noise deck alone. Run alone, it first searches the band and code as the loop bench does and measures the TDC transfer:
 
     signoff sim benches/jitter/jitter_runs.toml jitter --corner tt
 

@@ -94,7 +94,7 @@ With the mean steps ΔV0, ΔV1 and ΔVω of the S0, S1 and omitted frames, one c
 
 c = ΔVω / u − 1
 
-Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between, and each end costs one transient of about 5.5 minutes of CPU on the loaded machine (327 to 339 s).
+Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
 
 The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
 
@@ -164,6 +164,22 @@ The measured parameters, from the same runs:
 | bands with full curves | 11, 15, 19, 21 | 5, 8, 11, 12 | 20, 22, 25, 28, 31 |
 | band 0 code 1023, band 31 code 0 at −40 °C (MHz) | 2058, 516 | 1672, 391 | 2481, 664 |
 | measurement CPU time (s) | 2544 | 2153 | 2508 |
+
+The bench now starts the oscillator chain of each temperature end first (prescan, band scan, then the curves of the bands that serve either end), three ngspice runs at a time, and runs the TDC, lines and pump readings of both ends on the third. The two chains wait for each other only to pick the serving bands. Once the curves of both ends are in, the first end's worker runs the jitter estimate's kick transient and noise deck at tt, beside the remaining pump readings and the loop model, and the estimate is shaped by the loop at the end. The pump-offset run stops after the last frame that it reads (see Pump offset), and the noise deck sweeps from 10 kHz instead of 1 kHz. Two runs at tt (`signoff sim benches/model_runs.toml model --corner tt`) one after the other on the netlists of commit c3083a5, on a machine with a load of 6 to 11, gave the figures below. The later run also solved its lines decks with KLU, which the lines bench now does itself (and ends its transient once tap 32 is read). No measured parameter moved by more than 1e-6 of its value, and every figure that the bench prints was the same to all six digits. Both runs printed tracking bandwidths of 2.378 to 2.948 MHz, a fallback margin of 51.51°, a fine-code headroom of 39.20%, a lock time of at least 79.66 µs (2 of 12 starts missed) and 90.48 ps of random jitter (estimate, 10 kHz to 31.25 MHz), all from the schematic. They differ a little from the Results above, which come from the committed parameter file, because the committed band table at 125 °C was scanned with windows sized in an older way: the band table there differs by −0.4% to +0.7% (within the scatter of a reading), band 16 joins the bands with full curves, and the jitter estimate runs at code 511 of band 15.
+
+| Part, CPU at tt | Before (s) | After (s) |
+|---|---|---|
+| prescans and band scans, both ends | 1004 | 968 |
+| curves, both ends | 289 | 303 |
+| TDC transfer and dither, both ends | 572 | 547 |
+| lines deck, both ends | 266 | 134 |
+| pump offset, both ends | 799 | 712 |
+| jitter estimate, kick transient and noise deck | 484 | 461 |
+| loop model (Python) | 64 | 50 |
+| bench in all (cpu_s) | 3482 | 3178 |
+| wall time | 2205 | 1633 |
+
+The decks that did not change scatter by about 5% between the two runs with the machine's load. The bench still takes about 53 minutes of CPU at tt against the plan's 15. What is left is the cost of the readings themselves: the oscillator fixture at about 0.8 s of one core a nanosecond (1270 s for the scans and curves), the TDC decks, whose 10 ps time step is their own limit over the whole transient (94% of the transfer's steps, 4 s of CPU a nanosecond), the pump-offset transient, and the jitter estimate's 130 ns kick transient at 5 ps steps.
 
 ## Tests
 
