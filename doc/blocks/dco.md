@@ -210,7 +210,7 @@ The bench now ends every four-period transient at its last timed edge (autostop,
 | power_mw | 5.63243 | 5.63243 | 6.95021 | 6.95021 |
 | drift_pct | 2.07956 | 2.07956 | 5.16254 | 5.16254 |
 
-The figures and every band edge and tuning point of the preset band came out the same to the printed digits. The Newton iterations, which do not depend on the load, fell by 15% at both corners. The CPU time fell by more than that, since the present runs met a lighter load than the CI run did (the CPU time an iteration was 5.4 ms against 7.0 ms at tt).
+The figures and every band edge and tuning point of the preset band came out the same to the printed digits. At ss_hot the present bench took 810 s with 152704 iterations and 34253 time points, against 1251 s, 182254 and 41183 in the CI run, with every figure and point the same as well. The Newton iterations, which do not depend on the load, fell by 15% to 16% at the three corners. The CPU time fell by more than that, since the present runs met a lighter load than the CI run did (the CPU time an iteration was 5.4 ms against 7.0 ms at tt).
 
 These were tried on the same points and left out:
 
