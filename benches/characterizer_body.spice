@@ -17,12 +17,13 @@
 
 * Release edges of the readings, in reference periods: tap 0, tap 32, and tap 0 with
 * omissions at two settings. A reading is a lead-in frame and `frames` counted frames.
+* The run ends two periods after the last CK edge, once its bit has been read.
 .param span={4*frames + 4 + 4*rest}
 .param r0={4*lead}
 .param r1={r0 + span}
 .param r2={r1 + span}
 .param r3={r2 + span}
-.param tstop={tfirst + (r3 + span)*tref}
+.param tstop={tfirst + (r3 + 4*frames + 6)*tref}
 
 * supplies, the characterizer on its own source
 vsupply vdd 0 {vdd}
@@ -34,13 +35,14 @@ vground vss 0 0
 vsettings settings 0 pwl(0 {tref} 1 {tfirst} 2 {frames} 3 {comb_spacing} 4 {comb_window} 5 {r0} 6 {span})
 rsettings settings 0 1meg
 
-* Timestep comb, filled in by the control section. The replica line reads up to 14% slow
-* when ngspice steps across its edges in 50 ps or more, so breakpoints every comb_spacing
-* are placed over the rising edges of S1 and S0, through the line to the pump switches,
-* over their falling edge, where both pump pulses end, and over the comparator's decision,
-* which coarse steps can turn. At 80 ps the 32 stages read 0.8% slower than with 5 ps
-* steps throughout.
-vcomb comb 0 pwl(0 0 {tfirst + r0*tref} 0 {tfirst + (r0 + span)*tref} 0) r={tfirst + r0*tref}
+* Timestep comb, filled in frame by frame by the control section. The replica line reads up
+* to 14% slow when ngspice steps across its edges in 50 ps or more, so breakpoints every
+* comb_spacing are placed over the rising edge that the frame sends down the line, through
+* the line to the pump switches, over the rising edge of S0, where the charge pulse starts,
+* over the falling edge of S1 and S0, where both pump pulses end, and over the comparator's
+* decision, which coarse steps can turn. At 80 ps the 32 stages read 0.8% slower than with
+* 5 ps steps throughout.
+vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1meg
 
 * reference clock, 100 ps edges through 50 Ohm into a kit clock buffer
@@ -99,7 +101,7 @@ xcapture ref chr_bit vss vss vdd vdd chr_captured sky130_fd_sc_hd__dfxtp_1
 * Keep only the nets that the control section reads. A 128-frame run with every node saved
 * does not fit in memory.
 .save v(vdd) v(vref) v(int_reset) v(cal_omit) v(chr_bit) i(vcharacterizer)
-.save v(xchr.cap) v(xchr.q1_b) v(xchr.line_in) v(xchr.line_out)
+.save v(xchr.cap) v(xchr.q1_b) v(xchr.line_in) v(xchr.line_out) v(xchr.bit_next)
 
 .tran 4n {tstop}
 
@@ -107,40 +109,95 @@ xcapture ref chr_bit vss vss vdd vdd chr_captured sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 option klu
 
-* Build the comb over the frames of one reading, comb_window after the rising edges of S1
-* and S0, 1.6 ns after their falling edge and 1.6 ns after CK, where the comparator decides.
-* The PWL repeats it for every reading and leaves the reset frames coarse.
-let settings = @vsettings[pwl]
-let tref = settings[1]
-let tfirst = settings[3]
-let frames = settings[5]
-let spacing = settings[7]
-let long = floor(settings[9]/spacing)
+* Comb the frames as they come. Which edge a frame sends down the line is known only once
+* the bit before it is decided, so the run stops on the falling edge of ref after each
+* decision, reads the bit that chr_bit takes on that edge and combs the next frame: its S1
+* edge only if the frame selects S1, its S0 edge, where the charge pulse starts, the falling
+* edge of S1 and S0, and the comparator's decision. Every stop and every last corner of a
+* comb falls on an edge of the reference source, which is a breakpoint already.
+* The loop keeps to names that the records below do not use, because a vector taken from
+* a simulated one keeps its time scale and wrdata then refuses a record of the same name.
+let timing = @vsettings[pwl]
+let tref = timing[1]
+let tfirst = timing[3]
+let counted = timing[5]
+let spacing = timing[7]
+let long = floor(timing[9]/spacing)
 let short = floor(1.6n/spacing)
-let start = tfirst + settings[11]*tref
-let teeth = (frames + 1)*(2*long + 2*short)
-let points = vector(2*teeth + 6)
-let points[2] = start
-let points[2*teeth + 4] = start + settings[13]*tref
-let k = 4
-let j = 0
-while j le frames
-  let e = 1
-  while e le 4
-    let count = long*(e lt 3) + short*(e gt 2)
-    let tooth = 0
-    while tooth lt count
-      let points[k] = start + (4*j + e)*tref + tooth*spacing
-      let points[k + 1] = 1m*(tooth - 2*floor(tooth/2))
-      let k = k + 2
-      let tooth = tooth + 1
+let opening = tfirst + timing[11]*tref
+let period = timing[13]
+let readings = 4
+let room = 2*(4*long + 4*short) + 6
+let corners = vector(room)
+let corners[0] = 0
+let corners[1] = 0
+let entry = 2
+let after_one = 0
+let stops = 0
+let number = 0
+while number lt readings
+  let released = opening + number*period*tref
+  let frame_number = 0
+  while frame_number le counted
+    * comb the frame
+    let window = 1
+    while window le 4
+      let teeth = long*(window lt 3) + short*(window gt 2)
+      let teeth = teeth*(1 - (window eq 1)*(after_one eq 0))
+      let tooth = 0
+      while tooth lt teeth
+        let corners[entry] = released + (4*frame_number + window)*tref + tooth*spacing
+        let corners[entry + 1] = 1m*(tooth - 2*floor(tooth/2))
+        let entry = entry + 2
+        let tooth = tooth + 1
+      end
+      let window = window + 1
     end
-    let e = e + 1
+    let after_one = 0
+
+    * run to the falling edge after the decision and read the bit
+    if frame_number lt counted
+      let corners[entry] = released + (4*frame_number + 5)*tref
+      let corners[entry + 1] = 0
+      let corners[entry + 2] = 1
+      let corners[entry + 3] = 0
+      let comb_corners = vector(entry + 4)
+      let copied = 0
+      while copied lt entry + 4
+        let comb_corners[copied] = corners[copied]
+        let copied = copied + 1
+      end
+      alter @vcomb[pwl] = comb_corners
+      let halt = released + (4*frame_number + 4.5)*tref
+      stop when time > $&halt
+      if stops eq 0
+        run
+      else
+        resume
+      end
+      delete all
+      let stops = stops + 1
+      let latest = length(time) - 1
+      let after_one = v(xchr.bit_next)[latest] gt v(vdd)[latest]/2
+      let corners = vector(room)
+      let entry = 0
+    end
+    let frame_number = frame_number + 1
   end
-  let j = j + 1
+  let number = number + 1
 end
-alter @vcomb[pwl] = points
-run
+
+* run the last frame and the reset after it
+let corners[entry] = 1
+let corners[entry + 1] = 0
+let comb_corners = vector(entry + 2)
+let copied = 0
+while copied lt entry + 2
+  let comb_corners[copied] = corners[copied]
+  let copied = copied + 1
+end
+alter @vcomb[pwl] = comb_corners
+resume
 rusage everything
 
 * Sample each frame at its CK edge. C_int and vref are taken 2 ns before the edge, while the
