@@ -37,6 +37,10 @@ CYCLES = loop_deck.PRESET_CYCLES + SETTLE_ALLOWANCE + LOCK_ROW
 # The settling run is cheaper, so it keeps 3 more cycles in hand
 SETTLING_CYCLES = CYCLES + 3
 SETTLING_STEP = 100e-12
+# Below 0 C the TDC's stages switch so fast that Newton fails at many of the steps that the default
+# truncation tolerance allows, and ngspice spends 100 iterations on each failure before it cuts the
+# step. A tolerance of 1 takes shorter steps there and about a quarter fewer iterations in all
+SETTLING_TRTOL_COLD = 1
 # Blocks on transistors in the settling run. The characterizer is left out, because its first reading
 # ends thousands of reference cycles after the start, and it doubled the CPU of the run at ff_cold
 SETTLING_BLOCKS = ("tdc",)
@@ -61,7 +65,8 @@ CURVE_POINTS = 9
 PROPORTIONAL = 0.135
 INTEGRAL = 0.008
 
-# Oscillator runs long enough for 17 rising edges at the band ends and near the target
+# Oscillator runs long enough for 17 rising edges at the slowest band and near the target. Band 0, the
+# fastest, needs no more than a reading near the target
 BAND_END_STOP = 36e-9
 NEAR_TARGET_STOP = 24e-9
 
@@ -143,7 +148,7 @@ class Bench:
 
     def band_in_use(self):
         """The band whose mid code is nearest the target, searched from the linear period against band."""
-        middle = {band: self.frequency(band, 512, stop=BAND_END_STOP) for band in (0, 31)}
+        middle = {0: self.frequency(0, 512), 31: self.frequency(31, 512, stop=BAND_END_STOP)}
         slope = (1 / middle[31] - 1 / middle[0]) / 31
         best = int(np.clip(round((1 / TARGET - 1 / middle[0]) / slope), 0, 31))
         if best not in middle:
@@ -409,6 +414,7 @@ def settling_run(bench, setup, workdir, step, skew, cycles):
     settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": SETTLING_BLOCKS,
                                       "dco_curve": bench.curve(setup.band), "max_step": SETTLING_STEP,
                                       "ic": {"phase": loop_deck.RATIO / 4}, "uic": True,
+                                      "trtol": SETTLING_TRTOL_COLD if bench.settings["temp"] < 0 else setup.trtol,
                                       "title": "hunker_tick settling run, behavioural DCO and divider"})
     log("settling run: DCO through " + ", ".join(f"{c} {f / 1e6:.2f} MHz" for c, f in settling.dco_curve))
     _, cpu["settling placement"] = place(settling, workdir, "settling_placement", skew, PHASE_ERROR)

@@ -33,6 +33,6 @@ The dither switches and the sense flops are not the cause. The TDC's delay lines
 
 ## Fix
 
-The characterizer is left out of the settling run, with its comparator bit held low by a kit tie cell. Its five kit flops stay on the reference as its clock load, held as in the characterizer's reset (at first a 9 fF capacitor stood for their clock pins). The bias reference, which then feeds no block of the deck, goes with it. Its first reading ends thousands of reference cycles after the start, so it cannot act on the loop within the run. The short run keeps every block on transistors, so the power and duty of the two-run corners still include it. The TDC's iteration count at ff_cold stays open.
+The characterizer is left out of the settling run, with its comparator bit held low by a kit tie cell. Its five kit flops stay on the reference as its clock load, held as in the characterizer's reset (at first a 9 fF capacitor stood for their clock pins). The bias reference, which then feeds no block of the deck, goes with it. Its first reading ends thousands of reference cycles after the start, so it cannot act on the loop within the run. The short run keeps every block on transistors, so the power and duty of the two-run corners still include it. The TDC's iteration count at ff_cold was traced later to Newton failures at the outputs of its load inverters (see the failure note on Newton failures in the TDC at −40 °C).
 
 In the bench's run at ff_cold through `signoff sim`, the 48-cycle settling run without the characterizer took 1149 s of CPU (140 953 iterations for 12 039 points, 11.7 a point, 1105 rejected) on a machine carrying six to nine other simulations. The short run of the whole deck then took 2528 s, 884 s of it in the operating point, at 10 iterations a time point, so the TDC's cost at ff_cold now sits in the short run as well.

@@ -1,0 +1,28 @@
+# Short run's operating point at ff_cold
+
+## Symptom
+
+In the whole CI run on 86a1e6f the short run at ff_cold spent about 1030 s of its 2881 s of CPU before its first time point. Its operating point took 3722 Newton iterations: dynamic gmin stepping failed and true gmin stepping completed. The same deck took 257 iterations (246 s) at ss_hot and the whole run 256 iterations (230 s) at tt, both by dynamic gmin stepping.
+
+## Cause
+
+Two things add up. Direct Newton does not converge on the whole deck at any corner, and at ff_cold dynamic gmin stepping fails as well. In the solution that true gmin stepping finds, the 32 sense flops of the TDC and the 32 of the replica line stand at their metastable point (q and qb at 0.81 V) and so does the comparator's latch (xo and yo at 0.86 V).
+
+Each iteration of the operating point also costs more than ten transient iterations, about 0.28 s against 0.02 s. ngspice holds every `.ic` node at each iteration of a transient's operating point, and every nodeset at its first iterations, and for each held node it walks all 17 679 equations of the deck to clear that node's row (`ZeroNoncurRow` in `CKTload`). The deck holds about 40 initial conditions (the logic's buffered outputs, the fine code, the ring start and the divider's TSPC cells) and the blocks' own nodesets.
+
+## What was tried
+
+These runs used the short deck of that CI run at ff_cold, cut to 10 ps of transient, on this machine while it carried eight to eleven other simulations:
+
+| Start | Result |
+|---|---|
+| a nodeset on each of the 1287 nodes of the CI run's own solution | direct Newton converged in 55 iterations, no gmin stepping, 318 s of load time (5.8 s an iteration) |
+| initial conditions on the outputs of the 64 sense flops (the state that sampled the idle lines) and on the comparator's latch | direct Newton failed, dynamic gmin stepping still running after 17 minutes, stopped |
+| nodesets on the 297 nodes of the short placement run's own operating point (oscillator, divider, bias, buffers) | direct Newton failed, stopped in dynamic gmin stepping |
+| both, with nodesets on the TDC's 404 nodes from the operating point of the transfer deck at the same corner | direct Newton failed, stopped in dynamic gmin stepping |
+
+Only a start close to the whole solution let direct Newton converge, and the nodesets that it takes cost almost as much as the gmin stepping that they save. The bench has no cheaper run of the whole deck from which such a start could come.
+
+## Fix
+
+None yet. The short run at ff_cold still reaches its operating point by true gmin stepping. The initial conditions of the latches are not kept, because they did not help and each one adds a pass over all equations to every iteration.
