@@ -69,7 +69,7 @@ hunker_tick/dsm.py holds this arithmetic (calibrate, line_fraction, calibration_
 
 benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's in readings of 7 frames or more that start within half a count of vref, as the reset leaves them (see the failure note on coinciding calibration settings). In 6 frames or fewer the ideal loop can take a single omission at both settings, and the calibration then fails. The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
 
-The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edges of S1 and S0, over their falling edge and over the comparator's decision, and lets the step grow to 4 ns elsewhere.
+The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edge that a frame sends down the line, over the rising edge of S0, where the charge pulse starts, over the falling edge of S1 and S0 and over the comparator's decision, and lets the step grow to 4 ns elsewhere. A frame sends S1 down the line only after a 1, so the control section lays the comb one frame at a time. It stops the transient on the falling edge of ref after each decision, reads the bit that chr_bit takes on that edge, lays the next frame's teeth and resumes (see the failure note on a comb altered after its last corner). The run ends two reference periods after the last CK edge, once the last bit has been read.
 
 CI runs 8 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 13 s to 16 s of one core alone here, so four readings of 128 frames take more than 2 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. Reading length below gives the error that the residue leaves and the reason for 8 frames.
 
@@ -109,12 +109,49 @@ ff_cold has the largest bound, because its 32 stages are the fewest counts and i
 
 A whole 8-frame run does not repeat the first 8 frames of a 16-frame run exactly. After the shorter tap-0 reading the reset leaves C_int a few millivolts from vref (2.6 mV higher at tt), so the tap-32 reading runs along another stretch of the sawtooth. At tt that moved the figure from 0.54% in the first 8 frames of the CI run to 1.08% in the 8-frame run, a difference within the 2 e_8 that the bound allows.
 
-The cost of the bench follows its counted frames, about 3,550 Newton iterations each at tt and 4,200 at ff_cold, on top of 18,000 and 44,000 for the reset frames. The CPU times alone of the 8-frame bench are estimated from its iteration counts at the rates of the 16-frame runs alone in the first table of Results (3.75 ms, 3.66 ms and 3.57 ms an iteration at tt, ss_hot and ff_cold). Those runs had the earlier synchroniser, which took the same CPU time a frame (see Results).
+With the comb laid over both rising edges of every frame, the cost of the bench followed its counted frames, about 3,550 Newton iterations each at tt and 4,200 at ff_cold, on top of 18,000 and 44,000 for the reset frames. Run time gives the cost of the present bench. The CPU times alone of the 8-frame bench are estimated from its iteration counts at the rates of the 16-frame runs alone in the first table of Results (3.75 ms, 3.66 ms and 3.57 ms an iteration at tt, ss_hot and ff_cold). Those runs had the earlier synchroniser, which took the same CPU time a frame (see Results).
 
 | Frames a reading | Iterations tt / ss_hot / ff_cold | CPU of one core alone, s | CPU on the shared machine, s |
 |---|---|---|---|
 | 16 | 259,364 / 258,837 / 329,228 | 973 / 948 / 1174, measured | 3078 / 3087 / 3781, last CI run |
 | 8 | 145,883 / 144,941 / 195,207 | 547 / 531 / 697, estimated | 1436 / 1413 / 2152, beside about eight other jobs |
+
+### Run time
+
+The bench on commit c3083a5, with the comb over both rising edges of every frame, took 145,883 Newton iterations and 45,079 time points at tt (`signoff sim signoff/hunker_tick.toml characterizer --corner tt`, schematic). The operating point took 74 of the iterations, and loading the matrix took 76% of the analysis time. A copy of the deck that stopped after the first reading gave the time points by part of the run:
+
+| Part of the run | Time points |
+|---|---|
+| 10 reset frames after power-up | 1,490 |
+| One frame of a reading (9 a reading, the lead-in frame included) | 1,130 |
+| of which the 7 ns after the rising edge of S1 | 400 |
+| of which the 7 ns after the rising edge of S0 | 420 |
+| of which the 1.6 ns after the falling edge of S1 and S0 | 135 |
+| of which the 1.6 ns after CK | 95 |
+| One reset frame between readings | 180 |
+
+The comb, not the truncation error, sets the step in the frames. After every breakpoint ngspice starts again with a tenth of the distance to the next one, so each 80 ps tooth takes 4 to 5 time points (about 8, 16, 32 and 24 ps), with about 3.2 Newton iterations each. The frames of the readings hold 90% of the time points.
+
+A frame that follows a 0 selects S0, and the rising edge of S1 then moves neither the line nor the pump. At tt 28 of the 36 frames select S0, so the bench now lays the comb over the rising edge of S1 only in a frame that selects S1 (see Bench). The run also ends two reference periods after the last CK edge instead of twelve, which leaves every time point before it unchanged.
+
+| Run | Newton iterations | Time points | cpu_s | Load average |
+|---|---|---|---|---|
+| Comb over both edges, commit c3083a5 | 145,883 | 45,079 | 1891 | 9 to 10 |
+| Comb laid frame by frame | 121,298 | 33,819 | 1524 | 9 to 10 |
+| ff_cold, comb over both edges (whole CI run on commit 86a1e6f) | 195,207 | 45,845 | 2929 | about 8 jobs |
+| ff_cold, comb laid frame by frame | 173,976 | 34,762 | 1736 | 6 to 7 |
+
+The two runs at tt shared the machine with about eight other simulations, so their CPU times are about 3.5 times those of one core alone. A second run of the frame-by-frame deck at a load average of 5 to 7 gave the same iterations and figures in 1289 s. At tt the iterations fell by 17% and the time points by 25%. At ff_cold the time points fell by 24% but the iterations only by 11%, because the frames left coarse had converged in few iterations there. One core alone is therefore expected to take about 7.5 minutes at tt and about 10 minutes at ff_cold (from the estimates of Reading length). ss_hot was not run with the frame-by-frame comb.
+
+The 8-frame figure depends on the exact sequence of time points, not only on the comb. A copy of the old deck with the comb laid frame by frame over both edges of every frame, which places the same breakpoints and differs only in the voltages that the comb source drives into its own resistor, changed node voltages at the level of rounding from the first reading on. Its steps then drifted apart, C_int differed by about 15 µV a frame, and it read 0.39% at tt against 1.08%. That copy ran in ngspice directly, and its figures come from its frame record rebuilt from the values that its measurements printed (see the failure note on records that share a vector name). The figures of the frame-by-frame comb lie between the two:
+
+| Run at tt | reading_error_pct | reading_ps | direct_ps | cal_offset (%) | step_mv | tap0_fraction |
+|---|---|---|---|---|---|---|
+| Comb over both edges, commit c3083a5 | 1.08 | 1318.3 | 1332.7 | −1.22 | 49.83 | 0.08897 |
+| The same comb laid frame by frame | 0.39 | 1328.3 | 1333.5 | −1.19 | 49.83 | 0.08865 |
+| Comb laid frame by frame, S1 edge only when selected | 0.75 | 1323.8 | 1333.8 | −1.21 | 49.84 | 0.08872 |
+
+Every reading kept its count of ones and of omissions in all three runs. The spread of 0.7 points at tt is therefore the scatter of this figure with the step sequence, on top of the bound of Reading length.
 
 ### Long and mismatch runs
 
@@ -136,6 +173,8 @@ Every figure below comes from a transient of the schematic (kit devices, kit cel
 | ff_cold | 1031.9 | 1056.6 | 2.34 | −1.62 | 1.0001 | 59.9 | 64.1 | 0.0605 | 182.3 | 2152 |
 
 All three lie within their bounds at 8 frames (1.74%, 2.00% and 3.84%, see Reading length). No reading clipped. The calibration readings took 0 and 3 omissions at every corner.
+
+With the comb laid frame by frame (see Run time) the same command read 0.75% at tt (reading_ps 1323.8, direct_ps 1333.8, cal_offset −1.21%, cal_gain 0.9996, cpu_s 1289) and 2.20% at ff_cold (reading_ps 1033.4, direct_ps 1056.6, cal_offset −1.62%, cal_gain 1.0001, tap0_fraction 0.0606, cpu_s 1736), on the schematic beside four to eight other jobs. Every reading kept its count of ones and of omissions, and no reading clipped. ss_hot was not run.
 
 The first 8 frames of the 16-frame CI run read 0.54%, 1.51% and 1.80%. At ff_cold the 8-frame run's tap-32 reading started 2.7 mV lower than the CI run's, and its seventh decision came 2.4 mV below vref where the CI run's came 0.1 mV above. Its eighth frame was therefore an S0 frame instead of an S1 frame. The residue makes up the count, but an S1 frame carries about 0.004 counts more charge than an S0 frame at the same C_int, which is 0.8% of the 32 stages over 8 frames.
 
