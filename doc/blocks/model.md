@@ -181,6 +181,8 @@ The bench now starts the oscillator chain of each temperature end first (prescan
 
 The decks that did not change scatter by about 5% between the two runs with the machine's load. The bench still takes about 53 minutes of CPU at tt against the plan's 15. What is left is the cost of the readings themselves: the oscillator fixture at about 0.8 s of one core a nanosecond (1270 s for the scans and curves), the TDC decks, whose 10 ps time step is their own limit over the whole transient (94% of the transfer's steps, 4 s of CPU a nanosecond), the pump-offset transient, and the jitter estimate's 130 ns kick transient at 5 ps steps.
 
+A third run at tt on commit a3ef89d, whose lines bench is solved with KLU from the sense flops' latch states and ends after tap 32, printed the same figures to all six digits (no parameter moved by more than 1e-5 of its value) in 3004 s of CPU and 1070 s of wall time, on a machine with a load of 5 to 8. Its lines deck at −40 °C took 129 s of CPU against 52 s at 125 °C, because the direct method did not converge there and the operating point went on to source stepping (2232 iterations in all, against 1883 for the deck solved with KLU alone).
+
 ## Tests
 
 `tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
