@@ -37,10 +37,6 @@ CYCLES = loop_deck.PRESET_CYCLES + SETTLE_ALLOWANCE + LOCK_ROW
 # The settling run is cheaper, so it keeps 3 more cycles in hand
 SETTLING_CYCLES = CYCLES + 3
 SETTLING_STEP = 100e-12
-# Below 0 C the TDC's stages switch so fast that Newton fails at many of the steps that the default
-# truncation tolerance allows, and ngspice spends 100 iterations on each failure before it cuts the
-# step. A tolerance of 1 takes shorter steps there and about a quarter fewer iterations in all
-SETTLING_TRTOL_COLD = 1
 # Blocks on transistors in the settling run. The characterizer is left out, because its first reading
 # ends thousands of reference cycles after the start, and it doubled the CPU of the run at ff_cold
 SETTLING_BLOCKS = ("tdc",)
@@ -414,7 +410,6 @@ def settling_run(bench, setup, workdir, step, skew, cycles):
     settling = loop_deck.LoopSetup(**{**setup.__dict__, "transistors": SETTLING_BLOCKS,
                                       "dco_curve": bench.curve(setup.band), "max_step": SETTLING_STEP,
                                       "ic": {"phase": loop_deck.RATIO / 4}, "uic": True,
-                                      "trtol": SETTLING_TRTOL_COLD if bench.settings["temp"] < 0 else setup.trtol,
                                       "title": "hunker_tick settling run, behavioural DCO and divider"})
     log("settling run: DCO through " + ", ".join(f"{c} {f / 1e6:.2f} MHz" for c, f in settling.dco_curve))
     _, cpu["settling placement"] = place(settling, workdir, "settling_placement", skew, PHASE_ERROR)

@@ -64,8 +64,6 @@ class LoopSetup:
     dco_curve: tuple = ()
     # start from the initial conditions without an operating point
     uic: bool = False
-    # truncation tolerance of the transient
-    trtol: float = 7
 
 
 def bus(name, width):
@@ -337,8 +335,8 @@ def build(setup):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* set the truncation tolerance, which XSPICE devices would lower to 1 for the whole circuit",
-        f"set xtrtol={setup.trtol:g}",
+        "* keep the default truncation tolerance, which XSPICE devices would lower to 1 for the whole circuit",
+        "set xtrtol=7",
         "save " + " ".join(vectors),
         f"tran {setup.max_step} {setup.stop} 0 {setup.max_step}" + (" uic" if setup.uic else ""),
         "rusage all",

@@ -216,9 +216,8 @@ def test_behavioural_placement_deck_starts_its_phase():
 class CurveBench(loop_bench.Bench):
     """A bench whose oscillator is a known curve, counting the runs it is asked for."""
 
-    def __init__(self, oscillator, temperature=27.0):
+    def __init__(self, oscillator):
         self.oscillator = oscillator
-        self.settings = {"temp": temperature}
         self.runs = []
         self.stops = {}
         self.readings = {}
@@ -457,10 +456,9 @@ def test_model_response_starts_at_the_start_error_and_corrects_it():
     assert late[0] == pytest.approx(-300e-12, abs=1e-15) and late[8] > -100e-12
 
 
-def two_runs_with_records(monkeypatch, tmp_path, short_codes, temperature=27.0, runs=None):
+def two_runs_with_records(monkeypatch, tmp_path, short_codes):
     """The two-run form with its ngspice runs replaced by records; returns its result and the runs' starts."""
     compiled, placed = [], []
-    runs = {} if runs is None else runs
     monkeypatch.setattr(loop_bench.cosim, "compile_logic",
                         lambda image, parameters, rtl: compiled.append((image.name, parameters["PRESET_CODE"])))
 
@@ -478,13 +476,9 @@ def two_runs_with_records(monkeypatch, tmp_path, short_codes, temperature=27.0, 
             (None, errors, np.ones(11, int), np.array(short_codes))
 
     monkeypatch.setattr(loop_bench, "place", fake_place)
-    def fake_run(run, workdir, name):
-        runs[name] = run
-        return name, 1.0
-
-    monkeypatch.setattr(loop_bench, "run_loop", fake_run)
+    monkeypatch.setattr(loop_bench, "run_loop", lambda run, workdir, name: (name, 1.0))
     monkeypatch.setattr(loop_bench, "judge", fake_judge)
-    bench = CurveBench(bowed, temperature)
+    bench = CurveBench(bowed)
     bench.readings = {(9, 205): 0.87e9, (9, 566): 1.0e9, (9, 819): 1.07e9}
     result = loop_bench.two_runs(bench, setup(band=9, preset_code=566), tmp_path, 40e-12, 30e-12, 45, 11, tmp_path)
     return result, compiled, placed
@@ -499,16 +493,6 @@ def test_short_run_starts_in_lock_at_the_preset_beside_the_settling_run(monkeypa
     assert figures["locked_cycles"] == 40 and figures["short_preset_code"] == 566
     assert figures["power_mw"] == 6.0 and figures["short_correction"] < 0
     assert set(cpu) == {"settling placement", "settling run", "short placement", "short run"}
-
-
-def test_settling_run_takes_the_tight_truncation_tolerance_only_when_cold(monkeypatch, tmp_path):
-    print("the settling deck's truncation tolerance at -40 C and at 27 C")
-    codes = [566, 566, 566, 563, 564, 565, 565, 566, 566, 566, 566]
-    for temperature, wanted in ((-40.0, loop_bench.SETTLING_TRTOL_COLD), (27.0, 7)):
-        runs = {}
-        two_runs_with_records(monkeypatch, tmp_path, codes, temperature, runs)
-        assert f"set xtrtol={wanted:g}" in loop_deck.build(runs["settling"])
-        assert "set xtrtol=7" in loop_deck.build(runs["short"])
 
 
 def test_short_run_that_follows_its_error_fails_the_two_runs(monkeypatch, tmp_path):

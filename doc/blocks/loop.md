@@ -146,6 +146,10 @@ The readings before and after the loop runs take about 800 s of the total at eac
 
 The TDC's dither and transfer readings need nothing from the oscillator's readings, so the bench runs them one after the other in a second ngspice run beside the oscillator's, and waits for both before the loop runs. The bench then runs two ngspice runs at a time for its first 10 to 20 minutes, and its wall time loses the DCO readings and the dither reading, about 5 to 10 minutes a corner on a loaded machine. The CPU of the part "DCO and TDC readings" holds all three readings. Since then the transfer runs as two sweeps of six skews at once, beside the dither reading, so the TDC's readings end before the oscillator's. At tt the two sweeps gave the same twelve codes and skews as one sweep (step 41.20 ps, zero-code skew 22.24 ps in both) in 2.6 minutes of wall time against 4.2, for 294 s of CPU against 253 s, with the CI run beside them. The TDC's decks are also solved with KLU now, which halves their CPU: 20 ns of the transfer deck at ff_cold took 107 s against 209 s, at the same 2068 time points and 8240 Newton iterations, with every word bit the same and no waveform more than 29 mV apart during an edge.
 
+At ff_cold most of the settling run's iterations go into time points at which Newton's method fails in the TDC, each of which costs 100 iterations in ngspice 45 before the step is cut (see the failure note on Newton failures in the TDC at −40 °C). A truncation tolerance of 1 cut the settling run's CPU by a third there but moved its response by about a cycle, so the bench keeps the default. The short run's operating point at ff_cold still needs true gmin stepping, because no start that the bench can afford lets direct Newton converge (see the failure note on the short run's operating point at ff_cold). Band 0, the fastest band, is now read over 24 ns like the readings near the target, and only band 31 runs for 36 ns. The frequency is the same to the last digit, because the transient up to the 16th rising edge does not depend on the stop time.
+
+A run at ff_cold through `signoff sim` with that change and the trial tolerance (schematic, eight to ten other simulations on the machine) took 847 s of CPU for the readings against 990 s in the CI run on 86a1e6f, with band 0 at 60 s against 97 s, and 130 s and 2560 s for the short placement and the short run against 160 s and 2881 s. Its short run gave the same start error, correlation, power and duty to the last printed digit (51.04 ps, −0.83, 8.000 mW, 50.53%). The lower CPU of the runs that did not change comes from the lighter load on the machine.
+
 ## Results
 
 These figures come from the whole CI run on a clean clone at commit 2190bfc (`.ci/run`, every bench at once, eight jobs), with the product's logic and the schematic of every block, and the bench as committed with this guide apart from the TDC transfer's two sweeps, which came after it (settling allowance of 12 cycles, settling run without the characterizer but with its five flops on the reference, short run at the preset code beside the settling run, model oscillator a parabola through the readings).

@@ -31,6 +31,6 @@ On the settling deck of that CI run at ff_cold, cut to 92 ns, the default tolera
 
 ## Fix
 
-The settling run now sets a truncation tolerance of 1 when the corner lies below 0 °C, which cuts its iterations by about a quarter at ff_cold. At ss_hot, where the TDC's Newton solves converge, the same tolerance doubled the cost of the settling deck cut to 92 ns (9555 iterations for 2309 points and 162 s, against 4733 for 1070 points and 83 s), so the other corners keep the default. The deck has no transistor oscillator, so the tolerance does not move the DCO's frequency away from the oscillator fixture's. The short run and the whole run keep the default tolerance, because their ring would run at a different frequency from the fixture's and at tt the tolerance of 1 tripled the time points (see the failure note on the XSPICE time step).
+A truncation tolerance of 1 in the settling run below 0 °C was tried on the whole bench at ff_cold through `signoff sim` (schematic, the machine carrying eight to ten other simulations). The settling run took 995 s of CPU for 92 837 iterations, against 1567 s for 138 678 in the CI run on 86a1e6f. Its response settled about one cycle earlier, though: 39 cycles in lock against 38, a start error of 297.8 ps against 301.3 ps, and model_error_pct 9.53 against 6.74 (5.8 in the CI run on 2190bfc). That moves the model row towards its limit by more than its scatter, so the bench keeps the default tolerance. At ss_hot, where the TDC's Newton solves converge, the same tolerance doubled the cost of the settling deck cut to 92 ns (9555 iterations for 2309 points and 162 s, against 4733 for 1070 points and 83 s).
 
-The load inverters' outputs are the real cause and stay as they are. Giving them the load that the flop's input inverters drive would remove most failures at −40 °C, but it changes the TDC's netlist and its step, and so it belongs to the TDC's own design and characterisation.
+The load inverters' outputs are the real cause and stay as they are. Giving them the load that the flop's input inverters drive would remove most failures at −40 °C, but it changes the TDC's netlist and its step, and so it belongs to the TDC's own design and characterisation. That the settling run's response moves by a cycle with the truncation tolerance also means that its figures carry a numerical error of about that size at ff_cold.
