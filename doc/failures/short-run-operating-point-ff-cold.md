@@ -21,6 +21,8 @@ These runs used the short deck of that CI run at ff_cold, cut to 10 ps of transi
 | nodesets on the 297 nodes of the short placement run's own operating point (oscillator, divider, bias, buffers) | direct Newton failed, stopped in dynamic gmin stepping |
 | both, with nodesets on the TDC's 404 nodes from the operating point of the transfer deck at the same corner | direct Newton failed, stopped in dynamic gmin stepping |
 
+The whole short deck of the bench's own run at ff_cold was also run with `.option noopiter gminsteps=0`, which goes straight to source stepping. Its operating point took 732 iterations and 141 s of analysis against 3722 iterations and 1202 s in the bench's run beside it, and the transient was the same (73 601 iterations, 1675 s). Source stepping reaches a different solution, though: every sense flop and the comparator's latch start resolved instead of metastable, and nodes that only leakage sets (the TSPC cells' inner stack nodes, the flops' tails) differ by up to 0.8 V. The run then gave a start error of 46.4 ps against 51.0 ps, a correlation of −0.77 against −0.83, 8.008 mW against 8.000 mW and a duty of 50.533% against 50.531%. The start error moved because the placement run, which still starts from gmin stepping, no longer describes the short run's first divided edges exactly, so this start was not taken either. Giving the placement run the same source stepping would keep the two consistent, and it is the next thing to try.
+
 Only a start close to the whole solution let direct Newton converge, and the nodesets that it takes cost almost as much as the gmin stepping that they save. The bench has no cheaper run of the whole deck from which such a start could come.
 
 ## Fix
