@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (pytest, then `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 2190bfc with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF FAIL for one item alone: the pending list still held model_agreement, which that run met at every corner, so signoff asked for the row's removal, and the row was then removed. Every other failure was on the pending list, and the planted logic fault was caught. A second whole CI run on commit 86a1e6f ended SIGNOFF OPEN with the same figures from every bench but the loop bench, whose figures moved by a few hundredths (duty 49.96%, 48.31% and 50.53%, power 6.54 mW at tt and 8.00 mW at ff_cold, the same lock counts) except model_agreement, 13.2% at tt, 14.9% at ss_hot and 6.7% at ff_cold, and the short run at ff_cold (correlation −0.83 from a start of 51.0 ps); the block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 1c68d90 with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF OPEN: every failure stood on the pending list, and the planted logic fault was caught. It is the first CI run with the model bench, so the model rows are judged in CI from block measurements that the bench makes at each corner. The block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -27,29 +27,31 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | band_high_edge, highest frequency of the band set (≥ 1125 MHz) | 2031.4 | 1618.3 | 2529.2 | dco bench, schematic, CI run |
 | band_overlap, least overlap of neighbouring bands (≥ 10%) | 91.3 | 86.4 | 94.6 | dco bench, schematic, CI run |
 | line_match, replica against TDC line, worst of 24 mismatch samples (≤ 4%) | 1.02 | | | lines bench, schematic, CI run |
-| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.08 | 1.46 | 2.34 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
+| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.02 | 1.41 | 2.20 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
 | divider_margin, highest input frequency at every ratio 14 to 18 (≥ 1.3 GHz) | 2.73 | 2.08 | 3.48 | divider bench, schematic, CI run |
-| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.6 ps at the first filtered sample) | 40 of 48 (settling run, 291.8 ps) | 38 of 48 (settling run, 301.3 ps) | loop bench, schematic, CI run |
-| short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.88 (start 89.7 ps) | −0.78 (start 48.4 ps) | loop bench, schematic, CI run |
-| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.65 (short run) | 8.01 (short run) | loop bench, schematic, CI run |
-| clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.31 (short run) | 50.56 (short run) | loop bench, schematic, CI run |
-| model_agreement, model against transistors on the phase step (≤ 20%) | 12.1 | 14.9 | 5.8 | loop bench, model against the whole run (tt) or the settling run, CI run |
-| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.39 to 2.96 | 2.19 to 3.48 | 2.17 to 3.09 | model on the parameters the model bench measured on the schematic (`make model-parameters`, then `python -m model.figures`), not in CI; the bandwidth fit runs without the DCO's phase noise |
-| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model, as above |
-| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.0 | 37.3 | 33.0 | model, as above, with the DCO's seeded phase noise |
-| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 38.8 | at least 79.7 (12 of 12 miss) | model, as above, with the DCO's seeded phase noise sized from the jitter estimate; without it 16.7, 16.9 and 16.6 (note on the lock detector under the DCO's noise) |
-| jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 83.6 (estimate) | | | jitter estimate from the schematic (`make jitter`); three design attempts on the starving path reached 14.8 ps (jitter guide) |
+| lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.8 ps at the first filtered sample) | 39 of 48 (settling run, 292.3 ps) | 38 of 48 (settling run, 302.4 ps) | loop bench, schematic, CI run |
+| short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.88 (start 89.7 ps) | −0.72 (start 41.0 ps) | loop bench, schematic, CI run |
+| power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.01 (short run) | loop bench, schematic, CI run |
+| clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.32 (short run) | 50.51 (short run) | loop bench, schematic, CI run |
+| model_agreement, model against transistors on the phase step (≤ 20%) | 13.6 | 17.5 | 6.4 | loop bench, model against the whole run (tt) or the settling run, CI run |
+| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.38 to 2.95 | 2.19 to 3.41 | 2.21 to 3.10 | model bench, model on the block measurements it made on the schematic at the corner, CI run; the bandwidth fit runs without the DCO's phase noise |
+| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model bench, as above, CI run |
+| fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.2 | 37.3 | 32.9 | model bench, as above, with the DCO's seeded phase noise, CI run |
+| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 35.2 | at least 79.7 (12 of 12 miss) | model bench, as above, with the DCO's seeded phase noise sized from the jitter estimate, CI run; without the noise 16.7, 16.9 and 16.6 on the committed parameter files (note on the lock detector under the DCO's noise) |
+| jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 90.5 (estimate) | | | model bench at tt, estimate from the schematic, CI run; three design attempts on the starving path reached 14.8 ps (jitter guide) |
 | logic_bench, failed cases of the logic bench (0) | 0 of 26 | | | logic bench against the model's parameters of all three corners, CI run |
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
+Against the CI run on commit 86a1e6f, the block benches gave the same figures except the characterizer's (1.02%, 1.41% and 2.20% against 1.08%, 1.46% and 2.34%), whose comb now follows each frame and which moves within its own scatter of about 0.7 points (characterizer guide, Run time). The TDC and the replica line lost the nodesets of their inverter chains and the sense flops keep one on q alone, which the lines bench needed for a fast operating point. The loop bench read the same band, gain, preset and TDC at every corner, and its whole run at tt gave the same lock count, power and duty, but the settling run at ss_hot now keeps 39 cycles in lock instead of 40 and its model_agreement figure moved from 14.9% to 17.5%, and the short run at ff_cold started 41.0 ps from zero error instead of 51.0 ps with a correlation of −0.72 instead of −0.83. The cause was not traced further: the nodesets are the only change to what these runs simulate, and the settling responses carry numerical error of about a cycle (loop guide).
+
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
-![Lock transient at tt, loop bench, schematic, whole transistor run of 45 cycles in the CI run](doc/img/lock_tt.png)
+![Lock transient at tt, loop bench, schematic, whole transistor run of 45 cycles in the CI run on commit 2190bfc](doc/img/lock_tt.png)
 
 ![Phase noise by source at tt, estimate from the schematic](doc/img/phase_noise_tt.png)
 
-The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The model bench and the jitter estimate run outside CI for now, because the model's block measurements take about 31 minutes of one core a corner and the jitter estimate 20 minutes at tt (see CI time below), so the model rows are judged from their own runs and stand pending in CI.
+The rows not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
@@ -58,28 +60,28 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (about 40 minutes of one core) |
-| `make test` | Creates the Python environment, runs the pytest suite and then `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | Creates the Python environment and runs the pytest suite beside `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, and `make crossings` runs the block benches at the crossings of the specification's ranges.
 
 ## CI time
 
-CI runs the pytest suite and then every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file, so the loop bench starts only after the dco and characterizer jobs and the 24 lines samples have taken their slots. Each bench logs its CPU time (the loop, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it. That run shared the machine with one more simulation throughout and with up to four more in its first 30 minutes, so its CPU times run higher than those of a CI run alone.
+CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file (dco, characterizer, lines, model, loop, divider, logic), so the loop bench at tt starts only once the jobs ahead of it have taken their slots. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it.
 
 | Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) | Alone (minutes of one core) |
 |---|---|---|---|
-| pytest suite | 93 s of wall time in all | before signoff | about 2 |
-| dco | 1458 / 1329 / 1686 | 0 to 25, 23, 29 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
-| divider | 583 / 607 / 606 | 31 to 41, 31 to 41, 35 to 46 | about 4 a corner |
-| lines, 24 mismatch samples at tt | 3906 in all | 0 to 31 | about 17 (1.5 minutes a sample alone) |
-| characterizer, 8 frames a reading | 2104 / 2091 / 2651 | 0 to 36, 35, 45 | 9 to 12 a corner (estimate, characterizer guide) |
-| loop, whole run at tt | 3844 in all, of which the 45-cycle run 3218 (71.5 s a reference cycle) | 28 to 94 | about 36 (estimate, loop guide) |
-| loop, two-run form | ss_hot 1929 in all (settling run 420 and short run 905, side by side); ff_cold 4525 in all (settling run 1289 and short run 2385, side by side) | 29 to 54 and 30 to 84 | about 18 at ss_hot and 43 at ff_cold (estimate) |
-| logic | 134 | 36 to 39 | about 3 |
-| planted logic fault | 183 s of wall time | after the benches | about 3 |
-| model bench (outside CI) | 1890 s for the block measurements at tt (model guide) | | about 31 a corner, with the jitter estimate about 20 more at tt |
+| pytest suite | 126 s of wall time in all | beside signoff, 0 to 2 | about 2 |
+| dco | 1032 / 848 / 1353 | 0 to 17, 14, 23 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
+| characterizer, 8 frames a reading | 1804 / 1911 / 2696 | 0 to 30, 32, 45 | about 10 at ff_cold (estimate, characterizer guide) |
+| lines, 24 mismatch samples at tt | 896 in all (37 s a sample) | 0 to 10 | about 17 (estimate, TDC guide) |
+| model, with the jitter estimate at tt | 3344 / 2810 / 3170 | 10 to 46, 10 to 44, 14 to 51 | not measured alone; 47 to 56 minutes of CPU in this run |
+| loop, whole run at tt | 3992 in all, of which the 45-cycle run 3312 (73.6 s a reference cycle) | 17 to 90 | about 36 (estimate, loop guide) |
+| loop, two-run form | ss_hot 2022 in all (settling run 443 and short run 908, side by side); ff_cold 4521 in all (settling run 1318 and short run 2252, side by side) | 23 to 52 and 30 to 83 | about 18 at ss_hot and 43 at ff_cold (estimate) |
+| divider | 403 / 296 / 206 | 32 to 39, 39 to 44, 44 to 47 | about 2 a corner (estimate, divider guide) |
+| logic | 155 | 44 to 47 | about 3 |
+| planted logic fault | 120 s of wall time | after the benches | about 2 |
 
-The whole CI run took 5960 s (99 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120. A second whole CI run on commit 86a1e6f (the TDC transfer in two sweeps, the model's noise and pump offset, the pending list without model_agreement) ended SIGNOFF OPEN in 6456 s (108 minutes), with the loop bench at tt again from minute 28 and its whole run at 4534 s of CPU for the bench, beside a long characterizer run outside CI. The loop bench at tt is now the longest job: it starts at minute 28, when the last lines sample and the first dco and characterizer jobs have freed their slots, and its whole run of 45 cycles on transistors takes about an hour under this load. The short run at ss_hot and ff_cold now runs beside the settling run, so the loop bench at ff_cold ended at minute 84 instead of about minute 112 in the CI run on commit 552f36d. Since that run the bench also takes the TDC transfer in two sweeps side by side, which shortens its readings before the loop runs at every corner. The ways left to shorten CI stand in the pending list (row ci_time).
+The whole CI run took 5567 s (93 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120, and it is the first that runs the model bench (about 155 minutes of CPU for its three corners). The two CI runs before it, without the model bench, took 99 minutes (commit 2190bfc) and 108 minutes (commit 86a1e6f). Since then the divider bench searches from a guess and ends each run after its last counted period, the lines bench solves its operating point with KLU from the sense flops' latch states and ends after tap 32, the dco bench ends its timed runs at their last edge, and the characterizer bench lays its timestep comb frame by frame; each of these gives the same figures (block guides, Run time), except the characterizer's, which moves within its own scatter. The loop bench at tt is the longest job: it starts at minute 17, behind the dco, characterizer, lines and model jobs, and its whole run of 45 cycles on transistors takes about an hour under this load. The ways left to shorten CI stand in the pending list (row ci_time).
 
 ## Sign-off
 

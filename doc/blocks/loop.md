@@ -181,6 +181,8 @@ The model now agrees with the transistors within 12.1%, 14.9% and 5.8%. Its osci
 
 ### The whole CI runs
 
+The whole CI run at commit 1c68d90, the first with the model bench beside it, took 3992 s of CPU for the bench at tt (readings 602 s, placement 77 s, the whole run 3312 s, 73.6 s a reference cycle), 2022 s at ss_hot (settling run 443 s and short run 908 s, side by side) and 4521 s at ff_cold (settling run 1318 s and short run 2252 s, side by side), from minute 17 to 90, 23 to 52 and 30 to 83 of signoff. The readings gave the same band, gain, preset, TDC step and zero-code skew as the CI run at commit 86a1e6f at every corner. The whole run at tt gave 36 cycles in lock from 296.8 ps, 6.54 mW, 49.95% and a model_error_pct of 13.6. At ss_hot the settling run kept 39 cycles in lock from 292.3 ps (40 before) and its model_error_pct moved from 14.9 to 17.5, with the short run unchanged (correlation −0.88 from 89.7 ps, 5.64 mW, 48.32%). At ff_cold the settling run kept 38 cycles from 302.4 ps with a model_error_pct of 6.4, and the short run started 41.0 ps from zero error instead of 51.0 ps, with a correlation of −0.72 (8.01 mW, 50.51%). Between the two runs the TDC and the replica line lost the nodesets of their inverter chains and the sense flops kept one on q alone (TDC guide), which is the only change to what these decks simulate. The cause of the moves at ss_hot and ff_cold was not traced further.
+
 The whole CI run at commit 2190bfc took 3844 s of CPU for the bench at tt (the whole run 3218 s, 71.5 s a reference cycle), 1929 s at ss_hot (settling run 420 s and short run 905 s, side by side) and 4525 s at ff_cold (settling run 1289 s and short run 2385 s, side by side). The jobs ran from minute 28 to 94, 29 to 54 and 30 to 84 of signoff, so the bench at tt is now the longest job. A run at ss_hot through `signoff sim` with the transfer's two sweeps (the bench as committed with this guide) gave the same figures to the last printed digit but the short run's start error (89.73 ps against 89.71 ps), in 21 minutes of wall time.
 
 A whole `.ci/run` on a clean clone at commit 552f36d (every bench at once, eight jobs, the machine also carrying other runs from its 47th minute) ran the bench before the TDC's readings moved beside the oscillator's, with the short run started from the settling run's state and the model's PCHIP oscillator. It gave the same figures as the single runs at every corner: 36, 40 and 38 cycles in lock, power 6.54, 5.64 and 8.00 mW, duty 49.95%, 48.27% and 50.53%, short-run correlations −0.82 and −0.40, and model_error_pct 23.1, 22.8 and 23.9. The bench took 4413 s of CPU at tt (the whole run 3421 s, 76.0 s a reference cycle), 2416 s at ss_hot and 5053 s at ff_cold (settling run 1289 s, short run 2452 s), and the ff_cold job ran for about 90 minutes of wall time from minute 22 of signoff. The plot `doc/img/lock_tt.png` comes from its whole run at tt.

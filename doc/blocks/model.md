@@ -2,9 +2,9 @@
 
 The loop model in `model/` is a sampled model of the PLL with one step a reference cycle. It runs on parameters that the `model` bench measures on the schematic blocks at each corner and at both ends of the temperature range, so the band search, the ratios 14 to 18, the cold start and the temperature ramp all run on measured curves. The rows of the specification that the model judges are the tracking bandwidth, the phase margin in fallback, the fine-code headroom and the lock time from a cold start, and at tt it hands the loop to the jitter estimate.
 
-You run it at one corner with:
+The bench is part of `signoff/hunker_tick.toml`, so CI runs it at every corner and judges the model rows there. You run it at one corner with:
 
-    signoff sim benches/model_runs.toml model --corner tt
+    signoff sim signoff/hunker_tick.toml model --corner tt
 
 ## Equations
 
@@ -182,6 +182,18 @@ The bench now starts the oscillator chain of each temperature end first (prescan
 The decks that did not change scatter by about 5% between the two runs with the machine's load. The bench still takes about 53 minutes of CPU at tt against the plan's 15. What is left is the cost of the readings themselves: the oscillator fixture at about 0.8 s of one core a nanosecond (1270 s for the scans and curves), the TDC decks, whose 10 ps time step is their own limit over the whole transient (94% of the transfer's steps, 4 s of CPU a nanosecond), the pump-offset transient, and the jitter estimate's 130 ns kick transient at 5 ps steps.
 
 A third run at tt on commit a3ef89d, whose lines bench is solved with KLU from the sense flops' latch states and ends after tap 32, printed the same figures to all six digits (no parameter moved by more than 1e-5 of its value) in 3004 s of CPU and 1070 s of wall time, on a machine with a load of 5 to 8. Its lines deck at −40 °C took 129 s of CPU against 52 s at 125 °C, because the direct method did not converge there and the operating point went on to source stepping (2232 iterations in all, against 1883 for the deck solved with KLU alone).
+
+Runs at ss_hot and ff_cold on the netlists and model code of commit 1c68d90 (`signoff sim benches/model_runs.toml model --corner CORNER`, schematic), the two side by side on a machine with a load of about 5, gave the figures below. They agree with the figures of the committed parameter files above to within 0.07 MHz of bandwidth, 0.04° of margin and 0.1 point of headroom, and the lock time at ss_hot, which depends on where each start's band search ends, came out 35.15 µs against 38.75 µs.
+
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| tracking_bw_low_mhz and tracking_bw_high_mhz | 2.189, 3.411 | 2.208, 3.101 |
+| provisional_bw_low_mhz and provisional_bw_high_mhz, NORM_TYP | 1.709, 2.380 | 2.745, 3.490 |
+| fallback_pm_deg | 49.20 | 51.66 |
+| fine_headroom_pct | 37.34 | 32.94 |
+| lock_time_us, lock_misses of 12 | 35.15, 0 | at least 79.66, 12 |
+| measurement CPU, bench CPU (s) | 2392, 2444 | 2644, 2700 |
+| wall time (s) | 976 | 1215 |
 
 ## Tests
 
