@@ -160,7 +160,7 @@ benches/characterizer_runs.toml adds three benches that CI does not run. They sh
     signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128
     signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
 
-characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. On a machine shared with other jobs it can take longer, so give it a patience of 3 in a configuration of your own that includes benches/characterizer_runs.toml. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% stronger or 2% weaker than the sink. The product netlist has no mismatch parameter. Each of the two decks instead alters the multiplier of the charge source, 5.1 or 4.9 units instead of 5, in a control section of its own that runs before the body's transient (see the failure note on altering a transistor's width). Note that `--at` cannot set `frames`, because the deck's own definition comes later and wins (see the failure note on parameter order).
+characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. On a machine shared with other jobs it can take longer, so give it a patience of 3 in a configuration of your own that includes benches/characterizer_runs.toml. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% stronger or 2% weaker than the sink. The product netlist has no mismatch parameter. Each of the two decks instead alters the multiplier of the charge source, 5.1 or 4.9 units instead of 5, in a control section of its own that runs before the body's transient (see the failure note on altering a transistor's width). Note that `--at` cannot set `frames`, because the deck's own definition comes later and wins (see the failure note on parameter order). The three decks share the body's comb laid frame by frame and its earlier end, and none of them has been run on that body yet, so their figures below come from the body as it was before.
 
 ## Results
 
