@@ -74,6 +74,12 @@ The bench solves with KLU and ends its transient at the first time point after t
 
 `hunker_tick.tdc.measure_transfer` sweeps the skew of div against ref at the corner, one skew a cycle, through the drivers that the loop uses (two kit inverters for each clock), and fits the step and the zero-code skew. The cycle is 6 ns rather than 16 ns to keep the transient short. The word is read at the falling edge of ref at the TDC pin. `measure_dither` gives the delay of the sampling clock at dither codes 0 to 3.
 
+## Planted fault
+
+`tests/faults/replica_wire_loads.patch` is a deliberate test bug that signoff applies to a copy of the project. It netlists the replica line without the 1.5 fF wire estimate on each node of its delay line (n0 to n33), so the replica's stages run faster than the TDC line's, and the characterizer reads a TDC step that is too short. The filter's normalisation then lowers the loop gain by about as much, and the fault is aimed at the model row tracking_bw_low.
+
+The model bench on a patched copy at ss_hot (`signoff sim signoff/hunker_tick.toml model --corner ss_hot`, schematic block measurements) read the replica stage at 44.84 ps against 50.42 ps for the TDC line at −40 °C and 47.67 ps against 54.05 ps at 125 °C (11.1% and 11.8% short). The least loop gain over the twelve tracking cases fell to 0.737 and the least tracking bandwidth to 1.91 MHz, below the specification's 2.0 MHz, where the CI run on commit 1c68d90 gave 2.19 MHz. The other model rows were still met there. signoff's fault run repeats the model bench at all three corners in CI.
+
 ## Crossings
 
 The lines bench was run once at each crossing of the specification's ranges (1.8 V ±5%, -40 °C to 125 °C) that the three sign-off corners leave out. The crossing corners are defined in `benches/crossings/crossings.toml`, which includes the sign-off configuration and adds them:
