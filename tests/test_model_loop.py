@@ -1,5 +1,5 @@
 """Cycle loop, start-up and characterizer reading of the model."""
-import hashlib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -97,9 +97,10 @@ def test_phase_response_from_the_loop_bench_readings(params):
     assert np.max(np.abs(full - read)) < 0.5 * reference.step
 
 
-# Responses of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat
-QUIET_RESPONSE_SHA256 = "2ec46261363e06d13ed4dd820c2bf941b79c177cb05317e57ba2787170fbce33"
-QUIET_RESPONSE = {0: "0x1.49da7e361ce4cp-32", 10: "-0x1.be90c55ac088cp-38", 255: "0x1.a14d920f49168p-39"}
+# Response of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat.
+# Hosts of one kind differ in the last bits (about 1e-23 s here), and a changed loop moves it by picoseconds.
+QUIET_RESPONSE = Path(__file__).parent / "cases" / "quiet_response.txt"
+QUIET_TOLERANCE_S = 1e-18
 QUIET_LOCK_CYCLES = [1038, 973, 1046, 984, 1042, 991]
 QUIET_HEADROOM = 37.24340175953079
 
@@ -109,11 +110,14 @@ def quiet_response(params, phase_noise=None):
     return phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 256, phase_noise=phase_noise)
 
 
-def test_noise_off_repeats_the_old_response_bit_for_bit(params):
+def test_noise_off_repeats_the_old_response(params):
     errors = quiet_response(params)
-    print("digest", hashlib.sha256(errors.tobytes()).hexdigest())
-    assert hashlib.sha256(errors.tobytes()).hexdigest() == QUIET_RESPONSE_SHA256
-    assert {k: float(errors[k]).hex() for k in QUIET_RESPONSE} == QUIET_RESPONSE
+    old = np.loadtxt(QUIET_RESPONSE)
+    print(f"largest difference from the old response {np.max(np.abs(errors - old)):.3g} s")
+    assert errors.shape == old.shape
+    np.testing.assert_allclose(errors, old, rtol=0, atol=QUIET_TOLERANCE_S)
+
+    # Within one process a noise of zero leaves every bit as it was
     assert np.array_equal(quiet_response(params, PhaseNoise(0.0, seed=9)), errors)
 
 
@@ -121,7 +125,7 @@ def test_noise_off_repeats_the_old_cold_starts_and_ramp(params):
     cycles = [cold_start(params, 25.0, ratio, Windows(), seed=seed)[0] for ratio in (14, 16, 18) for seed in (1, 2)]
     print("cold starts", cycles)
     assert cycles == QUIET_LOCK_CYCLES
-    assert figures.fine_headroom(figures.Corner(params), noise=False) == QUIET_HEADROOM
+    assert figures.fine_headroom(figures.Corner(params), noise=False) == pytest.approx(QUIET_HEADROOM, abs=1e-9)
 
 
 def test_noise_on_moves_the_response_and_repeats_with_its_seed(params):
