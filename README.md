@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 1c68d90 with an empty HOME on 21 December 2026, whose figures signoff judged. Its last line was SIGNOFF OPEN: every failure stood on the pending list, and the planted logic fault was caught. It is the first CI run with the model bench, so the model rows are judged in CI from block measurements that the bench makes at each corner. The block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 3205fe9 with an empty HOME on 21 December 2026, on a machine with nothing else running, whose figures signoff judged. Its signoff line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The pytest suite failed one test in that run, a bit-for-bit comparison of the model's response whose last bits differ between hosts of one kind, and the next commit compares it within a tolerance (note on the bit-for-bit test across hosts). The block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-Against the CI run on commit 86a1e6f, the block benches gave the same figures except the characterizer's (1.02%, 1.41% and 2.20% against 1.08%, 1.46% and 2.34%), whose comb now follows each frame and which moves within its own scatter of about 0.7 points (characterizer guide, Run time). The TDC and the replica line lost the nodesets of their inverter chains and the sense flops keep one on q alone, which the lines bench needed for a fast operating point. The loop bench read the same band, gain, preset and TDC at every corner, and its whole run at tt gave the same lock count, power and duty, but the settling run at ss_hot now keeps 39 cycles in lock instead of 40 and its model_agreement figure moved from 14.9% to 17.5%, and the short run at ff_cold started 41.0 ps from zero error instead of 51.0 ps with a correlation of −0.72 instead of −0.83. The cause was not traced further: the nodesets are the only change to what these runs simulate, and the settling responses carry numerical error of about a cycle (loop guide).
+Every figure in the table is the same, to the digits shown, as in the CI run on commit 1c68d90. No netlist or bench changed between the two runs. The limits file's new row order only changed the order in which signoff starts the jobs.
 
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
@@ -59,29 +59,29 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (about 40 minutes of one core) |
+| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (1767 s of CPU in the CI run named above) |
 | `make test` | Creates the Python environment and runs the pytest suite beside `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, and `make crossings` runs the block benches at the crossings of the specification's ranges.
 
 ## CI time
 
-CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the planted logic fault. signoff starts the jobs in the order of the rows in the limits file (dco, characterizer, lines, model, loop, divider, logic), so the loop bench at tt starts only once the jobs ahead of it have taken their slots. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, with every other job beside it, and the time alone where a quieter run measured or estimated it.
+CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the two planted faults. signoff starts the jobs in the order of the rows in the limits file, which puts the loop and model benches first. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, on a machine with nothing else running. Up to about 16 ngspice runs shared the 8 cores in its first 18 minutes, because the loop and model benches run several decks side by side.
 
-| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) | Alone (minutes of one core) |
-|---|---|---|---|
-| pytest suite | 126 s of wall time in all | beside signoff, 0 to 2 | about 2 |
-| dco | 1032 / 848 / 1353 | 0 to 17, 14, 23 | about 6 at tt, 6 to 9 at ff_cold (estimate, DCO guide) |
-| characterizer, 8 frames a reading | 1804 / 1911 / 2696 | 0 to 30, 32, 45 | about 10 at ff_cold (estimate, characterizer guide) |
-| lines, 24 mismatch samples at tt | 896 in all (37 s a sample) | 0 to 10 | about 17 (estimate, TDC guide) |
-| model, with the jitter estimate at tt | 3344 / 2810 / 3170 | 10 to 46, 10 to 44, 14 to 51 | not measured alone; 47 to 56 minutes of CPU in this run |
-| loop, whole run at tt | 3992 in all, of which the 45-cycle run 3312 (73.6 s a reference cycle) | 17 to 90 | about 36 (estimate, loop guide) |
-| loop, two-run form | ss_hot 2022 in all (settling run 443 and short run 908, side by side); ff_cold 4521 in all (settling run 1318 and short run 2252, side by side) | 23 to 52 and 30 to 83 | about 18 at ss_hot and 43 at ff_cold (estimate) |
-| divider | 403 / 296 / 206 | 32 to 39, 39 to 44, 44 to 47 | about 2 a corner (estimate, divider guide) |
-| logic | 155 | 44 to 47 | about 3 |
-| planted logic fault | 120 s of wall time | after the benches | about 2 |
+| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) |
+|---|---|---|
+| pytest suite | 125 s of wall time in all | beside signoff, 0 to 2 |
+| loop, whole run at tt | 1767 in all, of which the 45-cycle run 1525 (33.9 s a reference cycle) and the readings 219 | 0 to 33 |
+| loop, two-run form | ss_hot 865 in all (settling run 191 and short run 432, side by side); ff_cold 1921 in all (settling run 564 and short run 1028, side by side) | 0 to 15 and 0 to 27 |
+| model, with the jitter estimate at tt | 1220 / 1030 / 1189 | 0 to 14, 0 to 12, 2 to 16 |
+| divider | 162 / 154 / 171 (analysis) | 0 to 2 |
+| characterizer, 8 frames a reading | 833 / 841 / 641 (analysis) | 2 to 16, 2 to 17, 12 to 23 |
+| lines, 24 mismatch samples at tt | 506 in all (analysis, 21 s a sample) | 14 to 18 |
+| dco | 236 / 206 / 283 (analysis) | 18 to 22, 18 to 21, 18 to 23 |
+| logic | 59 | 18 to 19 |
+| planted faults: the logic fault and the model bench at three corners on the replica without its wire loads | logic 67; model 1004 / 861 / 968 | 34 to 41 |
 
-The whole CI run took 5567 s (93 minutes) of wall time on 8 cores, over the plan's 75 minutes and under CI's ceiling of 120, and it is the first that runs the model bench (about 155 minutes of CPU for its three corners). The two CI runs before it, without the model bench, took 99 minutes (commit 2190bfc) and 108 minutes (commit 86a1e6f). Since then the divider bench searches from a guess and ends each run after its last counted period, the lines bench solves its operating point with KLU from the sense flops' latch states and ends after tap 32, the dco bench ends its timed runs at their last edge, and the characterizer bench lays its timestep comb frame by frame; each of these gives the same figures (block guides, Run time), except the characterizer's, which moves within its own scatter. The loop bench at tt is the longest job: it starts at minute 17, behind the dco, characterizer, lines and model jobs, and its whole run of 45 cycles on transistors takes about an hour under this load. The ways left to shorten CI stand in the pending list (row ci_time).
+The whole CI run took 2511 s (42 minutes) of wall time on 8 cores, of which signoff's spec group took 2034 s and its faults 460 s. The loop bench at tt sets the length: its whole run of 45 cycles on transistors ends alone at minute 33, 10 minutes after every other bench. The plan budgets the whole CI at 12 minutes on a quiet machine with the layout and the flow in, so it is over by 30 minutes before either is added. The ways left to shorten it stand in the pending list (row ci_time).
 
 ## Sign-off
 
