@@ -98,7 +98,7 @@ def test_phase_response_from_the_loop_bench_readings(params):
 
 
 # Response of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat.
-# Hosts of one kind differ in the last bits (about 1e-23 s here), and a changed loop moves it by picoseconds.
+# Hosts of one kind differ in its last bits (3e-23 s at sample 10 between two), and a changed loop moves it by picoseconds.
 QUIET_RESPONSE = Path(__file__).parent / "cases" / "quiet_response.txt"
 QUIET_TOLERANCE_S = 1e-18
 QUIET_LOCK_CYCLES = [1038, 973, 1046, 984, 1042, 991]

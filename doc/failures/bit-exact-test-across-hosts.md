@@ -6,8 +6,8 @@ The whole `.ci/run` on a clean clone of commit 3205fe9 ended with signoff's SIGN
 
 ## Cause
 
-The test compared the floating-point response of the model bit for bit with a digest taken on another host. Hosts of one kind differ in the last bits of such results (different numerical library kernels for the same call). The model at commit 5349833, from before the phase noise was added, gave the same digest as the present model on this host, so the model itself had not changed.
+The test compared the floating-point response of the model bit for bit with a digest taken on another host. Hosts of one kind differ in the last bits of such results. The model at commit 5349833, from before the phase noise was added, gave the same digest as the present model on this host, so the model itself had not changed.
 
 ## Fix
 
-The response of the model at commit 5349833 is stored in `tests/cases/quiet_response.txt`, written by `scripts/quiet_response.py` from a checkout of that commit. The test compares the present model's response with it within 1e-18 s. The hosts differ by about 1e-23 s, and a change to the loop moves the response by picoseconds. The check that a phase noise of zero leaves the response unchanged stays exact, because both responses are computed in the same process. The fine-code headroom of the ramp is compared within 1e-9 points in place of exactly.
+The response of the model at commit 5349833 is stored in `tests/cases/quiet_response.txt`, written by `scripts/quiet_response.py` from a checkout of that commit. The test compares the present model's response with it within 1e-18 s. Sample 10 differed by 2.8e-23 s between the two hosts, and a change to the loop moves the response by picoseconds. The check that a phase noise of zero leaves the response unchanged stays exact, because both responses are computed in the same process. The fine-code headroom of the ramp is compared within 1e-9 points in place of exactly.
