@@ -25,11 +25,6 @@
 .param r3={r2 + span}
 .param tstop={tfirst + (r3 + 4*frames + 6)*tref}
 
-* supplies, the characterizer on its own source
-vsupply vdd 0 {vdd}
-vcharacterizer vdd_chr 0 {vdd}
-vground vss 0 0
-
 * Timing for the control section, which cannot read parameters, carried as the corners of a
 * PWL that drives nothing
 vsettings settings 0 pwl(0 {tref} 1 {tfirst} 2 {frames} 3 {comb_spacing} 4 {comb_window} 5 {r0} 6 {span})
@@ -45,14 +40,6 @@ rsettings settings 0 1meg
 vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1meg
 
-* reference clock, 100 ps edges through 50 Ohm into a kit clock buffer
-vclock clock_source 0 pulse(0 {vdd} {tfirst} 100p 100p {tref/2 - 100p} {tref})
-rclock clock_source clock_pad 50
-xref_buffer clock_pad vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
-
-* bias
-xbias vdd vss ibias_n ibias_p bias_ref
-
 * Control inputs, moved 0.5 ns after a rising edge as the logic's flops would.
 * int_reset rises with the CK edge that ends a reading and falls `rest` frames later.
 vreset_source reset_source 0 pwl(
@@ -65,14 +52,12 @@ vreset_source reset_source 0 pwl(
 + {tfirst + (r3 - 4*rest)*tref + 0.5n} 0 {tfirst + (r3 - 4*rest)*tref + 0.6n} {vdd}
 + {tfirst + r3*tref + 0.5n} {vdd} {tfirst + r3*tref + 0.6n} 0
 + {tfirst + (r3 + span - 4*rest)*tref + 0.5n} 0 {tfirst + (r3 + span - 4*rest)*tref + 0.6n} {vdd})
-xreset_buffer reset_source vss vss vdd vdd int_reset sky130_fd_sc_hd__buf_1
 
 * tap 32 for the second reading, changed while int_reset holds
 vtap_source tap_source 0 pwl(
 + 0 0
 + {tfirst + (r1 - 2*rest)*tref + 0.5n} 0 {tfirst + (r1 - 2*rest)*tref + 0.6n} {vdd}
 + {tfirst + (r2 - 2*rest)*tref + 0.5n} {vdd} {tfirst + (r2 - 2*rest)*tref + 0.6n} 0)
-xtap_buffer tap_source vss vss vdd vdd tap sky130_fd_sc_hd__buf_1
 
 * Omission requests for frames 1, 9, 17 and so on (third reading) and 1, 3, 5 and so on
 * (fourth reading). A request for frame j is held from edge 4j-2 to 4j+2 after release,
@@ -87,16 +72,12 @@ vone_in_two one_in_two 0 pulse(0 {vdd} {tfirst + (r3 + 2)*tref + 0.5n} 100p 100p
 vwindow_eight window_eight 0 pulse(0 {vdd} {tfirst + (r2 + 1)*tref + 0.5n} 100p 100p {(4*frames + 2)*tref} {4*tstop})
 vwindow_two window_two 0 pulse(0 {vdd} {tfirst + (r3 + 1)*tref + 0.5n} 100p 100p {(4*frames + 2)*tref} {4*tstop})
 xomit_gate one_in_eight window_eight one_in_two window_two vss vss vdd vdd omit_request sky130_fd_sc_hd__a22o_1
-xomit_buffer omit_request vss vss vdd vdd cal_omit sky130_fd_sc_hd__buf_1
 
-* device under test
-xchr vdd_chr vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer
+* supplies, reference, bias, control buffers, device and capture flop
+.include characterizer_fixture.spice
 
 * C_int starts empty, as after power-up, so the first int_reset must charge it to vref
 .ic v(xchr.cap)=0
-
-* the logic's capture flop on chr_bit
-xcapture ref chr_bit vss vss vdd vdd chr_captured sky130_fd_sc_hd__dfxtp_1
 
 * Keep only the nets that the control section reads. A 128-frame run with every node saved
 * does not fit in memory.

@@ -41,6 +41,7 @@ KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
 TABLE = "pump.txt"
 VECTORS = ("v(xchr.cap)", "v(xchr.q1_b)", "v(chr_bit)", "v(xchr.omit)", "v(int_reset)")
 BLOCKS = ("replica_line", "characterizer")
+FIXTURE = ROOT / "benches" / "characterizer_fixture.spice"
 
 # A frame type with fewer samples than this leaves the count step or the offset unread
 LEAST_FRAMES = 2
@@ -51,34 +52,20 @@ DECK = """* characterizer pump offset at a temperature end
 {kit}
 {blocks}
 
-* supplies, the characterizer on its own source
-vsupply vdd 0 {vdd}
-vcharacterizer vdd_chr 0 {vdd}
-vground vss 0 0
+.param tref={period}
+.param tfirst={first}
 
 * timestep comb
 vcomb comb 0 pwl({comb})
 rcomb comb 0 1meg
 
-* reference clock, 100 ps edges through 50 Ohm into a kit clock buffer
-vclock clock_source 0 pulse(0 {vdd} {first} 100p 100p {half} {period})
-rclock clock_source clock_pad 50
-xref_buffer clock_pad vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
-
-* bias
-xbias vdd vss ibias_n ibias_p bias_ref
-
 * control inputs, moved 0.5 ns after a rising edge as the logic's flops would
 vreset_source reset_source 0 pwl(0 {vdd} {release} {vdd} {released} 0)
-xreset_buffer reset_source vss vss vdd vdd int_reset sky130_fd_sc_hd__buf_1
 vtap_source tap_source 0 0
-xtap_buffer tap_source vss vss vdd vdd tap sky130_fd_sc_hd__buf_1
-vomit_source omit_source 0 pwl({omit})
-xomit_buffer omit_source vss vss vdd vdd cal_omit sky130_fd_sc_hd__buf_1
+vomit_source omit_request 0 pwl({omit})
 
-* device under test and the logic's capture flop
-xchr vdd_chr vss ibias_n ibias_p ref tap cal_omit int_reset vref chr_bit characterizer
-xcapture ref chr_bit vss vss vdd vdd chr_captured sky130_fd_sc_hd__dfxtp_1
+* supplies, reference, bias, control buffers, device and capture flop, as in the characterizer bench
+.include {fixture}
 
 .save {saved}
 
@@ -144,13 +131,13 @@ def deck(settings, frames=FRAMES):
     """Deck of one short reading at tap 0 with two omissions, at the temperature of the settings' header."""
     vdd = settings["vdd"]
     release = edge(release_edge()) + 0.5e-9
-    texts = [DECK] + [(ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS]
+    texts = [DECK, FIXTURE.read_text()] + [(ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS]
     probe = ("v(temperature_probe)",) if "temperature_probe" in Path(settings["header"]).read_text() else ()
     kit = sorted({cell.lower() for text in texts for cell in KIT_CELL.findall(text)})
     return DECK.format(
         prologue=ngspice.prologue(settings).rstrip(), kit=ngspice.kit_cells(kit).rstrip(),
         blocks="\n".join(f".include {ROOT}/spice/{block}.spice" for block in BLOCKS),
-        vdd=vdd, comb=pwl(comb_points(frames)), first=FIRST_EDGE, half=PERIOD / 2 - 100e-12, period=PERIOD,
+        vdd=vdd, comb=pwl(comb_points(frames)), first=FIRST_EDGE, period=PERIOD, fixture=FIXTURE,
         release=f"{release:.6e}", released=f"{release + 0.1e-9:.6e}", omit=pwl(omission_points(vdd)),
         vectors=" ".join(VECTORS), saved=" ".join(VECTORS + probe), largest=LARGEST_STEP,
         stop=f"{stop_time(frames):.6e}", table=TABLE)

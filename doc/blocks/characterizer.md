@@ -69,7 +69,7 @@ hunker_tick/dsm.py holds this arithmetic (calibrate, line_fraction, calibration_
 
 benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's in readings of 7 frames or more that start within half a count of vref, as the reset leaves them (see the failure note on coinciding calibration settings). In 6 frames or fewer the ideal loop can take a single omission at both settings, and the calibration then fails. The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
 
-The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edge that a frame sends down the line, over the rising edge of S0, where the charge pulse starts, over the falling edge of S1 and S0 and over the comparator's decision, and lets the step grow to 4 ns elsewhere. A frame sends S1 down the line only after a 1, so the control section lays the comb one frame at a time. It stops the transient on the falling edge of ref after each decision, reads the bit that chr_bit takes on that edge, lays the next frame's teeth and resumes (see the failure note on a comb altered after its last corner). The run ends two reference periods after the last CK edge, once the last bit has been read.
+The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The body includes the fixture around the characterizer (benches/characterizer_fixture.spice): the supplies, the reference through 50 Ω into a kit clock buffer, bias_ref, the kit buffers on int_reset, tap and cal_omit, and the logic's capture flop. The model bench's pump-offset deck includes the same fixture. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edge that a frame sends down the line, over the rising edge of S0, where the charge pulse starts, over the falling edge of S1 and S0 and over the comparator's decision, and lets the step grow to 4 ns elsewhere. A frame sends S1 down the line only after a 1, so the control section lays the comb one frame at a time. It stops the transient on the falling edge of ref after each decision, reads the bit that chr_bit takes on that edge, lays the next frame's teeth and resumes (see the failure note on a comb altered after its last corner). The run ends two reference periods after the last CK edge, once the last bit has been read.
 
 CI runs 8 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 13 s to 16 s of one core alone here, so four readings of 128 frames take more than 2 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. Reading length below gives the error that the residue leaves and the reason for 8 frames.
 
@@ -175,6 +175,8 @@ Every figure below comes from a transient of the schematic (kit devices, kit cel
 All three lie within their bounds at 8 frames (1.74%, 2.00% and 3.84%, see Reading length). No reading clipped. The calibration readings took 0 and 3 omissions at every corner.
 
 With the comb laid frame by frame (see Run time) the same command read 0.75% at tt (reading_ps 1323.8, direct_ps 1333.8, cal_offset −1.21%, cal_gain 0.9996, cpu_s 1289) and 2.20% at ff_cold (reading_ps 1033.4, direct_ps 1056.6, cal_offset −1.62%, cal_gain 1.0001, tap0_fraction 0.0606, cpu_s 1736), on the schematic beside four to eight other jobs. Every reading kept its count of ones and of omissions, and no reading clipped. ss_hot was not run.
+
+With the fixture in its own file, which puts the same elements in another order, the same command at tt read 1.07% (reading_ps 1319.5, direct_ps 1333.8, cal_offset −1.21%, cal_gain 0.9998, tap0_fraction 0.0889, cpu_s 530 with two other runs on the machine) against 1.02% (1320.6 ps and 1334.2 ps) in the CI run on commit 3205fe9. The move lies within the bench's numerical scatter (see Run time).
 
 The first 8 frames of the 16-frame CI run read 0.54%, 1.51% and 1.80%. At ff_cold the 8-frame run's tap-32 reading started 2.7 mV lower than the CI run's, and its seventh decision came 2.4 mV below vref where the CI run's came 0.1 mV above. Its eighth frame was therefore an S0 frame instead of an S1 frame. The residue makes up the count, but an S1 frame carries about 0.004 counts more charge than an S0 frame at the same C_int, which is 0.8% of the 32 stages over 8 frames.
 

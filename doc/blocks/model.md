@@ -88,7 +88,7 @@ A transient of the oscillator fixture costs about 0.8 s of one core for each nan
 
 ### Pump offset
 
-The pump offset is read from eight frames of the characterizer itself, at tap 0, with bias_ref, the reference through a kit clock buffer behind 50 Ω, its inputs through kit buffers moved 0.5 ns after a rising edge, and the 80 ps time-step comb of the characterizer bench. C_int starts at vref, int_reset is released after three frames, and omissions are requested for frames 2 and 5. A tap-0 frame adds less than a quarter of a count at every corner, so frames 1 to 7 always run S1, omitted, S1, S0, omitted, S1 and S0. C_int is read 2 ns before each CK edge, so each frame's step holds one decision's kickback, both pump pulses and the falling CK edge. Frame 0 has no decision ahead of it and is left out.
+The pump offset is read from eight frames of the characterizer itself, at tap 0, with bias_ref, the reference through a kit clock buffer behind 50 Ω, its inputs through kit buffers moved 0.5 ns after a rising edge, and the 80 ps time-step comb of the characterizer bench. The deck includes the characterizer bench's fixture (benches/characterizer_fixture.spice), so both read the same circuit around the characterizer. Its comb is laid before the run over every window of every frame, because the frames that it reads are known ahead, where the characterizer bench lays its comb frame by frame and leaves out the S1 edge of a frame that selects S0. C_int starts at vref, int_reset is released after three frames, and omissions are requested for frames 2 and 5. A tap-0 frame adds less than a quarter of a count at every corner, so frames 1 to 7 always run S1, omitted, S1, S0, omitted, S1 and S0. C_int is read 2 ns before each CK edge, so each frame's step holds one decision's kickback, both pump pulses and the falling CK edge. Frame 0 has no decision ahead of it and is left out.
 
 With the mean steps ΔV0, ΔV1 and ΔVω of the S0, S1 and omitted frames, one count is u = ΔV0 − ΔV1, and
 
@@ -96,7 +96,7 @@ c = ΔVω / u − 1
 
 Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
 
-The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
+With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corner tt` read −0.751% and −1.6545% of a count at −40 and 125 °C, against −0.751% and −1.6551% in the model bench of the CI run on commit 3205fe9, whose deck held the same elements in another order. The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
 
 ## Figures
 
