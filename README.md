@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 3205fe9 with an empty HOME on 21 December 2026, on a machine with nothing else running, whose figures signoff judged. Its signoff line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The pytest suite failed one test in that run, a bit-for-bit comparison of the model's response whose last bits differ between hosts of one kind, and the next commit compares it within a tolerance (note on the bit-for-bit test across hosts). The block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 431aa1b with an empty HOME on 22 December 2026, on a machine with nothing else running, whose figures signoff judged. The pytest suite passed (354 tests), and signoff's last line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | band_high_edge, highest frequency of the band set (≥ 1125 MHz) | 2031.4 | 1618.3 | 2529.2 | dco bench, schematic, CI run |
 | band_overlap, least overlap of neighbouring bands (≥ 10%) | 91.3 | 86.4 | 94.6 | dco bench, schematic, CI run |
 | line_match, replica against TDC line, worst of 24 mismatch samples (≤ 4%) | 1.02 | | | lines bench, schematic, CI run |
-| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.02 | 1.41 | 2.20 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
+| dsm_reading, delta-sigma reading of 32 stages against the direct delay (≤ 5%) | 1.07 | 1.41 | 2.20 | characterizer bench, schematic, 8 frames a reading with the end residue, CI run |
 | divider_margin, highest input frequency at every ratio 14 to 18 (≥ 1.3 GHz) | 2.73 | 2.08 | 3.48 | divider bench, schematic, CI run |
 | lock_typical and lock_corners, reference cycles in lock at the end (≥ 32) | 36 of 45 (whole transistor run, 296.8 ps at the first filtered sample) | 39 of 48 (settling run, 292.3 ps) | 38 of 48 (settling run, 302.4 ps) | loop bench, schematic, CI run |
 | short transistor run of the two-run form, correlation of the code's move with the filter's response (negative) | | −0.88 (start 89.7 ps) | −0.72 (start 41.0 ps) | loop bench, schematic, CI run |
@@ -43,7 +43,7 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-Every figure in the table is the same, to the digits shown, as in the CI run on commit 1c68d90. No netlist or bench changed between the two runs. The limits file's new row order only changed the order in which signoff starts the jobs.
+Every other figure in the table is the same, to the digits shown, as in the CI run on commit 1c68d90. Between the two runs no netlist changed, the limits file's new row order changed the order in which signoff starts the jobs, and the characterizer bench and the model bench's pump-offset deck came to share one fixture file. That put the characterizer bench's elements in another order, and its reading at tt moved from 1.02% to 1.07%, within the bench's numerical scatter (characterizer guide, Results).
 
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
@@ -59,29 +59,29 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (1767 s of CPU in the CI run named above) |
+| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (2290 s of CPU in the CI run named above) |
 | `make test` | Creates the Python environment and runs the pytest suite beside `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, and `make crossings` runs the block benches at the crossings of the specification's ranges.
 
 ## CI time
 
-CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the two planted faults. signoff starts the jobs in the order of the rows in the limits file, which puts the loop and model benches first. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, on a machine with nothing else running. Up to about 16 ngspice runs shared the 8 cores in its first 18 minutes, because the loop and model benches run several decks side by side.
+CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the two planted faults. signoff starts the jobs in the order of the rows in the limits file, which puts the loop and model benches first. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, on a machine with nothing else running (a 128-frame characterizer run was held stopped through it). In the first 20 minutes or so more ngspice runs than cores are under way (14 at one look in minute 12 of the run on commit 3205fe9), because the loop and model benches run several decks side by side.
 
 | Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) |
 |---|---|---|
-| pytest suite | 125 s of wall time in all | beside signoff, 0 to 2 |
-| loop, whole run at tt | 1767 in all, of which the 45-cycle run 1525 (33.9 s a reference cycle) and the readings 219 | 0 to 33 |
-| loop, two-run form | ss_hot 865 in all (settling run 191 and short run 432, side by side); ff_cold 1921 in all (settling run 564 and short run 1028, side by side) | 0 to 15 and 0 to 27 |
-| model, with the jitter estimate at tt | 1220 / 1030 / 1189 | 0 to 14, 0 to 12, 2 to 16 |
-| divider | 162 / 154 / 171 (analysis) | 0 to 2 |
-| characterizer, 8 frames a reading | 833 / 841 / 641 (analysis) | 2 to 16, 2 to 17, 12 to 23 |
-| lines, 24 mismatch samples at tt | 506 in all (analysis, 21 s a sample) | 14 to 18 |
-| dco | 236 / 206 / 283 (analysis) | 18 to 22, 18 to 21, 18 to 23 |
-| logic | 59 | 18 to 19 |
-| planted faults: the logic fault and the model bench at three corners on the replica without its wire loads | logic 67; model 1004 / 861 / 968 | 34 to 41 |
+| pytest suite | 155 s of wall time in all | beside signoff, 0 to 3 |
+| loop, whole run at tt | 2290 in all, of which the 45-cycle run 1907 (42.4 s a reference cycle) and the readings 341 | 0 to 44 |
+| loop, two-run form | ss_hot 1166 in all (settling run 238 and short run 559, side by side); ff_cold 2728 in all (settling run 821 and short run 1402, side by side) | 0 to 21 and 0 to 37 |
+| model, with the jitter estimate at tt | 1802 / 1501 / 1747 | 0 to 21, 0 to 18, 3 to 23 |
+| divider | 234 / 221 / 252 (analysis) | 0 to 4 |
+| characterizer, 8 frames a reading | 1188 / 1192 / 1118 (analysis) | 4 to 24, 4 to 24, 18 to 37 |
+| lines, 24 mismatch samples at tt | 657 in all (analysis, 27 s a sample) | 21 to 26 |
+| dco | 434 / 338 / 490 (analysis) | 25 to 32, 25 to 31, 25 to 33 |
+| logic | 84 | 25 to 27 |
+| planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 71; model 1132 / 1001 / 1110 | 45 to 54 |
 
-The whole CI run took 2511 s (42 minutes) of wall time on 8 cores, of which signoff's spec group took 2034 s and its faults 460 s. The loop bench at tt sets the length: its whole run of 45 cycles on transistors ends alone at minute 33, 10 minutes after every other bench. The plan budgets the whole CI at 12 minutes on a quiet machine with the layout and the flow in, so it is over by 30 minutes before either is added. The ways left to shorten it stand in the pending list (row ci_time).
+The whole CI run took 3235 s (54 minutes) of wall time on 8 cores, of which signoff's spec group took 2686 s and its faults 529 s. The loop bench at tt sets the length: its whole run of 45 cycles on transistors ends alone at minute 44, 7 minutes after every other bench. The same command on commit 3205fe9, which ran the same benches with the fixture's elements in the old order, took 2511 s on the same machine with nothing else running, and every job took 23% to 46% less CPU there (the whole run at tt 1525 s), so the machine's speed varied by that much between the two runs. The plan budgets the whole CI at 12 minutes on a quiet machine with the layout and the flow in, which both runs miss by far before either is added. The ways left to shorten it stand in the pending list (row ci_time).
 
 ## Sign-off
 
