@@ -78,7 +78,7 @@ The bench solves with KLU and ends its transient at the first time point after t
 
 `tests/faults/replica_wire_loads.patch` is a deliberate test bug that signoff applies to a copy of the project. It netlists the replica line without the 1.5 fF wire estimate on each node of its delay line (n0 to n33), so the replica's stages run faster than the TDC line's, and the characterizer reads a TDC step that is too short. The filter's normalisation then lowers the loop gain by about as much, and the fault is aimed at the model row tracking_bw_low.
 
-The model bench on a patched copy at ss_hot (`signoff sim signoff/hunker_tick.toml model --corner ss_hot`, schematic block measurements) read the replica stage at 44.84 ps against 50.42 ps for the TDC line at −40 °C and 47.67 ps against 54.05 ps at 125 °C (11.1% and 11.8% short). The least loop gain over the twelve tracking cases fell to 0.737 and the least tracking bandwidth to 1.91 MHz, below the specification's 2.0 MHz, where the CI run on commit 1c68d90 gave 2.19 MHz. The other model rows were still met there. signoff's fault run repeats the model bench at all three corners in CI.
+The model bench on a patched copy at ss_hot (`signoff sim signoff/hunker_tick.toml model --corner ss_hot`, schematic block measurements) read the replica stage at 44.84 ps against 50.42 ps for the TDC line at −40 °C and 47.67 ps against 54.05 ps at 125 °C (11.1% and 11.8% short). The least loop gain over the twelve tracking cases fell to 0.737 and the least tracking bandwidth to 1.91 MHz, below the specification's 2.0 MHz, where the CI run on commit 1c68d90 gave 2.19 MHz. The other model rows were still met there. signoff's fault run repeats the model bench at all three corners in CI. In the CI run on commit 431aa1b it read 2.08, 1.91 and 1.94 MHz at tt, ss_hot and ff_cold, against 2.38, 2.19 and 2.21 MHz on the clean project, so the fault was caught at ss_hot and ff_cold.
 
 ## Crossings
 
