@@ -160,7 +160,7 @@ benches/characterizer_runs.toml adds three benches that CI does not run. They sh
     signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128
     signoff sim benches/characterizer_runs.toml characterizer_pump_plus characterizer_pump_minus --corner tt -j 2 --out build/characterizer-mismatch
 
-characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. On a machine shared with other jobs it can take longer, so give it a patience of 3 in a configuration of your own that includes benches/characterizer_runs.toml. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% stronger or 2% weaker than the sink. The product netlist has no mismatch parameter. Each of the two decks instead alters the multiplier of the charge source, 5.1 or 4.9 units instead of 5, in a control section of its own that runs before the body's transient (see the failure note on altering a transistor's width). Note that `--at` cannot set `frames`, because the deck's own definition comes later and wins (see the failure note on parameter order). The three decks share the body's comb laid frame by frame and its earlier end, and none of them has been run on that body yet, so their figures below come from the body as it was before.
+characterizer_128 reads 128 frames a reading and may take 7 hours before it times out. On a machine shared with other jobs it can take longer, so give it a patience of 3 in a configuration of your own that includes benches/characterizer_runs.toml. characterizer_pump_plus and characterizer_pump_minus read 16 frames with the charge source of the pump 2% stronger or 2% weaker than the sink. The product netlist has no mismatch parameter. Each of the two decks instead alters the multiplier of the charge source, 5.1 or 4.9 units instead of 5, in a control section of its own that runs before the body's transient (see the failure note on altering a transistor's width). Note that `--at` cannot set `frames`, because the deck's own definition comes later and wins (see the failure note on parameter order). The three decks share the body's comb laid frame by frame and its earlier end. characterizer_128 has been run on that body (see 128 frames). The two mismatch decks have not, so their figures below come from the body as it was before.
 
 ## Results
 
@@ -223,7 +223,7 @@ characterizer_128 repeats the ff_cold run with 128 frames a reading, to check th
 
 From the 8-frame and 16-frame runs at ff_cold, the run takes about 2.2 million Newton iterations, 129 frames a reading at 4,200 iterations each on top of the reset frames. That is about 2.2 hours of one core alone at 3.57 ms an iteration, and 6 to 7 hours beside eight other jobs, where an iteration took 9.8 ms to 11.0 ms in the 8-frame runs. It needs about 1.1 GB, almost all of it the kit's models, because the bench saves only the ten nets that it reads (the 8-frame and 16-frame runs peaked at 1058 MB and 1062 MB).
 
-No run of it has completed yet. The first ran out of memory before the bench saved only the nets it reads, and three later runs were stopped after 56, 46 and 25 minutes of CPU. A fifth, `signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold` on the present netlist on the shared machine, was stopped unfinished after about 2 hours 20 minutes of CPU, about a third of its 2.2 million Newton iterations, when the machine was needed for a whole CI run. A sixth, the same command on the same netlist, ran beside two whole CI runs and other benches and was stopped unfinished after 4 hours 2 minutes of CPU (4 hours 28 minutes of wall time) when the machine was needed again. The bounds of Reading length therefore stand without this check. The run needs about 2.2 hours of one core on a machine of its own.
+A seventh run, `signoff sim benches/characterizer_runs.toml characterizer_128 --corner ff_cold --out build/characterizer-128` on commit 0977a25 (the present netlist, with the fixture still inside the body), completed. It read 0.95% (reading_ps 1045.5, direct_ps 1055.5, cal_offset −1.83%, cal_gain 1.000, tap0_fraction 0.0597, no reading clipped, 15 and 61 omissions in the calibration readings) in 1,985,910 Newton iterations over 451,371 time points. It took about 8,300 s of CPU on one core, with at most three other runs beside it and none for most of its length. It was held stopped for 59 minutes while a whole CI run had the machine, and ngspice's analysis time of 11,805 s counts that pause. The first K frames of each of its readings, read with `hunker_tick.dsm` as the post script reads a whole run, give 2.19% at K = 8, 0.78% at K = 16, 0.89% at K = 32 and 0.88% at K = 64. The 8-frame figure is that of the CI bench at ff_cold (2.20%). Its reading (1033.0 ps) lies 1.2% of the 32 stages from the 128-frame reading, within e_8 = 2.30% of Reading length, so the 8-frame bench stands on this check.
 
 ## Crossings
 
