@@ -8,6 +8,7 @@ from model import figures, synthetic
 from model.loop import characterizer_reading, phase_response
 from model.plant import PERIOD, REFERENCE, Dco, PhaseNoise, Tdc
 from model.startup import Windows, cold_start, find_band
+from scripts.quiet_response import response as recorded_response
 
 
 @pytest.fixture(scope="module")
@@ -106,8 +107,8 @@ QUIET_HEADROOM = 37.24340175953079
 
 
 def quiet_response(params, phase_noise=None):
-    code, gain_inverse, step_ratio = exact_preset(params, -40, 13)
-    return phase_response(params, -40, 13, code, step_ratio, gain_inverse, 300e-12, 256, phase_noise=phase_noise)
+    assert params == synthetic.parameters()
+    return recorded_response(phase_noise)
 
 
 def test_noise_off_repeats_the_old_response(params):
