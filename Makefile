@@ -5,6 +5,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
+# Hold numpy's OpenBLAS and OpenMP to one thread a process, since the pytest suite runs beside signoff's jobs on every core
+export OMP_NUM_THREADS ?= 1
+export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/hunker_tick.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)

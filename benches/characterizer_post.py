@@ -4,7 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
+# Set one thread before numpy loads: OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hunker_tick import dsm  # noqa: E402

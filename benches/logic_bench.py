@@ -10,6 +10,11 @@ import threading
 import time
 from pathlib import Path
 
+# Set one thread for the simulator's Python, which inherits this environment and loads numpy with the model:
+# OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 CASE_DIR = ROOT / "tests/logic"
@@ -40,7 +45,12 @@ CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14,
     "pull_in_band_step_up",
     "pull_in_band_step_down",
     "refused_writes",
-]
+] + [f"restart_timing_{corner}" for corner in CORNERS] + [
+    "ratio_write_bias_wait",
+    "target_out_of_reach_fast",
+    "target_out_of_reach_slow",
+    "gain_read_reversed",
+] + [f"noise_hold_{corner}" for corner in CORNERS]
 
 
 class ResultError(ValueError):

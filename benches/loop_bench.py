@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors."""
 import argparse
+import os
 import re
 import resource
 import shutil
@@ -9,7 +10,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
-import numpy as np
+# Set one thread before numpy loads: OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Loop model at one corner."""
+import os
 import resource
 import shutil
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# Set one thread before numpy loads: OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))

@@ -144,3 +144,93 @@ The landed transistor loop was read as a design review reads a block: the netlis
      - CI time-out
      - One table of every CI job, faults aimed at short benches or one-corner rows, and the specification's two-run form for the lock rows at ss_hot and ff_cold.
      - .ci/run logs its wall time; the CI time table in the README
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The landed self-calibrating loop was run as a new user would run it, on a clean clone with an empty HOME, and the logic and the model were driven through cases beyond those of the benches. Cases R20 to R28 came from that run, R29 to R33 from a reading of the plan revised for the quiet starving path and the re-timed filter, and R34 from a run of the third noise attempt on a copy. Where a case is not repaired yet, the part that repairs it is named and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The ring's frequency follows its starving current, which carries the flicker noise of one reference finger copied 26 times, the bias reference and the DAC's bias. The free-running DCO reads −69.8 dBc/Hz at 1 MHz, and the jitter estimate 90.5 ps against 14 ps, from a term the jitter budget did not have.
+     - Breaks jitter
+     - Starving mirrors of 1:1, the bias lines filtered near 12 kHz in a block of their own with a bypass switch for start-up, and the DAC's unit gate line filtered apart from its diode. The jitter budget gains a starving-current term.
+     - Model bench jitter at tt on the landed design, and a start-up transient with the bypass at every corner. Comes with the quiet starving path; the jitter row stays pending until then (best figure 14.8 ps, third attempt on a copy)
+   * - R21
+     - The model's step response differs from the transistors' by up to a quarter, in either direction with corner and ratio, and model_agreement is judged at N = 16 only (13.6%, 17.5% and 6.4%).
+     - Little margin on model_agreement, on which the model rows rest
+     - Take the local DCO gain, the DCO's response to a code step and the TDC's gain with dither from the runs that the comparison uses.
+     - loop bench model_agreement at three corners. Comes with the quiet starving path
+   * - R22
+     - A RATIO write accepted in the cycle in which a band-search window ends, or just before the search's done pulse, let the new search use a count from before the restart. At tt, writes of 18 during the search for 16 locked in band 15 at code 853 instead of band 11 near mid-range.
+     - Wrong band after a ratio change, breaks fine_headroom in operation
+     - Every restart cancels the count windows, the serial products and divisions and the done pulses of the band search and the gain reader in the cycle in which the sequencer decides it.
+     - logic bench restart_timing at the parameters of each corner, 68 write timings over the last six cycles of every window and around both done pulses. On the RTL before the fix the same case failed in 4, 1 and 5 timings at tt, ss_hot and ff_cold (band 15 at code 853 at tt)
+   * - R23
+     - At ff_cold with N = 14, STATUS.band_search_failed was set on a good lock, because band 31 at mid-code (898.8 MHz) lies above the 875 MHz target although its fine range reaches it.
+     - A false failure flag
+     - An end band that misses at mid-code is counted once more at its end code, and the flag is set only when that count still misses. The sequencer then holds in SEARCH_FAILED with the end band at the end code. A gain reading without a rising count sets a flag of its own, STATUS.gain_read_failed.
+     - logic bench cold starts at every corner check both flags clear; target_out_of_reach_fast and _slow check the flag, the held state and the recovery after a RATIO write; gain_read_reversed checks the gain flag
+   * - R24
+     - Loss of lock was declared after 4 of 16 samples outside ±2 TDC steps, and each loss restarted the band search. With the DCO's phase noise the rule drops lock several times a millisecond within 3 dB of the noise at which jitter meets 14 ps.
+     - Spurious relocks in operation
+     - Loss of lock only on a slip, 4 saturated TDC words in 16 cycles or a fine code at either end. A loss inside the fine range pulls in from the present band and code, and a pull-in that moves the code by more than a fifth of the range searches again.
+     - logic bench noise_hold at the parameters of each corner, 1 ms at −79 dBc/Hz; lock_loss_phase_jump (relock without a search) and lock_loss_frequency_step (relock in another band); the lock detector's testbench
+   * - R25
+     - A pytest compared a digest of the model's floating-point response with a stored one, and the last bits differ on another machine of the same kind, so CI failed on a clean clone there.
+     - CI fails on some hosts
+     - Compare floating-point results computed at run time with a tolerance chosen for the test; keep the identity checks within one process. The suite's other exact comparisons were listed and each is an identity within one process, exact by construction or on integers.
+     - .ci/run on a clean clone
+   * - R26
+     - The CI time in the project was measured beside other jobs, where each job's CPU time grew about twelve times, and the budgets were set from it.
+     - A budget that says nothing about the design
+     - CPU budgets in CPU seconds on a quiet machine, the limits file's rows ordered so that the loop and the model start first.
+     - .ci/run logs its wall time and every bench its CPU time; the CI time table in the README, from a run with nothing else on the machine
+   * - R27
+     - The one-period filter misses 62.5 MHz at ss_100C_1v60 by 6.5 to 8.8 ns in a synthesis estimate with the flow's recipe, and the normalisation's shared multiplier by 8.6 ns.
+     - Breaks flow_setup_slack
+     - Decode in the half period before the capture, a proportional product only as wide as the code and fraction need, the integral path a cycle later and the normalisation products formed one after another.
+     - Synthesis estimate at ss_100C_1v60 and ff_n40C_1v95, then the flow's slack rows. Comes with the filter's slow corner
+   * - R28
+     - The cold start cannot reach 15 µs with the present windows. The band search and the gain reading alone take 14.1 µs in the model.
+     - Misses the stretch row by structure
+     - None yet. Shorter windows trade against the gain count's 2%.
+     - Model lock_time_stretch, printed and unmet
+   * - R29
+     - With the bypass closed, the filter capacitor of the bias line first charges to a diode voltage and then settles, so a bias wait sized from the time constant ends with a starved ring. A RATIO write during the bias wait, the usual boot order, cut the wait short.
+     - Wrong band and gain at every cold start, and a false flag
+     - The bias wait is sized from a start-up transient from a supply ramp at the slowest corner. A RATIO write during RESET or BIAS_WAIT only updates the register. The APB block holds pready low while its reset is being released, so that a write in those two cycles waits instead of being lost.
+     - logic bench ratio_write_bias_wait, a write begun in each of the 33 cycles from the release of reset to the end of the wait, each with the same wait and a lock at the new N. On the RTL before the fix the wait stayed whole, and the write begun in the cycle of the release was lost. The start-up transient and the sized wait come with the quiet starving path
+   * - R30
+     - The decode moved into the half period, a 32-bit ones count less mid-code and dither, takes 7.86 ns through 12 cells at ss_100C_1v60, a slack of −2.56 ns with the sense flops' 2 ns and the derate.
+     - Breaks flow_setup_slack, or fallback_pm if the decode moves past the falling edge
+     - Decode the position of the thermometer's edge behind a three-input majority filter for bubbles.
+     - Synthesis estimate at ss_100C_1v60, then the flow's slack rows. Comes with the filter's slow corner
+   * - R31
+     - The integral path one cycle later moves the bandwidth to 1.93 MHz at the low end of the loop-gain budget.
+     - Breaks tracking_bw_low
+     - Raise the proportional coefficient by the integral one (0.143), which makes the loop's transfer exactly that of the first design.
+     - Model bandwidth and margin rows on the re-timed filter, bit for bit with the RTL. Comes with the filter's slow corner
+   * - R32
+     - At N = 14 the two 192-cycle gain windows lie 34 to 40 counts apart, so their difference can be off by up to 5.8%, not the 2% in the loop-gain budget.
+     - tracking_bw_low with no margin
+     - The model's bandwidth rows take the worst divider start phase, and the gain windows grow to 384 cycles if the worst bandwidth comes within 5% of 2.0 MHz.
+     - Model bench bandwidth rows over at least eight start phases. Comes with the filter's slow corner
+   * - R33
+     - A CI of 15 minutes on a quiet machine would pass the 120-minute ceiling at the slow-down seen on a loaded host, and numpy's OpenBLAS starts a thread a core in every Python bench.
+     - CI time-out on a loaded host
+     - The whole CI under 12 minutes on a quiet machine with the layout and the flow in. Every bench runs with OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1, and every ngspice run with num_threads=1.
+     - The Makefile and every Python bench set both variables, and every deck and the project's ngspice runner set num_threads=1. The whole CI takes far longer than 12 minutes on this machine, and the row ci_time stays pending with the quiet run's figures
+   * - R34
+     - The third noise attempt feeds the fine current through a 1:26 mirror on the DAC's sum diode, whose gates slow the code path. The DCO's phase trails an ideal frequency step by about 7 ns against 3 ns, and the transistor loop lags the model by a cycle.
+     - Breaks model_agreement, costs phase margin
+     - Scale the DAC's currents so that its output mirror is 1:1, or give the fine current footer fingers of its own. The model takes the code path's lag from the step bench.
+     - DAC step bench and loop bench model_agreement at three corners. Comes with the quiet starving path

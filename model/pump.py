@@ -1,13 +1,19 @@
 """Pump offset of the characterizer from a few frames of its own loop."""
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
+# Set one thread before numpy loads, for the model_pump bench that runs this module alone:
+# OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from hunker_tick import ngspice
-from hunker_tick.lock import crossings
+import numpy as np  # noqa: E402
+
+from hunker_tick import ngspice  # noqa: E402
+from hunker_tick.lock import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -68,7 +68,7 @@ def band_search(counter, ratio, windows):
     """Binary search over the band at mid-code, then a comparison with the neighbour across the target.
 
     A higher band is slower, so a bit stays set while the band still counts at least the target.
-    Returns the band and its count in the comparison window.
+    Returns the band and its count in the comparison window; a target beyond the end band raises.
     """
     target = ratio * windows.band // SEARCH_RATIO
     result = 0
@@ -80,12 +80,20 @@ def band_search(counter, ratio, windows):
     # Compare with the neighbour on the target's far side
     target = ratio * windows.comparison // SEARCH_RATIO
     chosen = counter.count(result, MID_CODE, windows.comparison, windows.dead)
+    band, count = result, chosen
     neighbour = result + 1 if chosen >= target else result - 1
     if 0 <= neighbour < BANDS:
         other = counter.count(neighbour, MID_CODE, windows.comparison, windows.dead)
         if abs(other - target) < abs(chosen - target):
-            return neighbour, other
-    return result, chosen
+            band, count = neighbour, other
+
+    # Count an end band that misses at mid-code once more at the end code nearest the target
+    too_fast, too_slow = band == BANDS - 1 and count > target, band == 0 and count < target
+    if too_fast or too_slow:
+        reach = counter.count(band, 0 if too_fast else FINE_MAX, windows.comparison, windows.dead)
+        if (reach > target) if too_fast else (reach < target):
+            raise RuntimeError(f"N = {ratio} lies beyond band {band} over its whole fine range")
+    return band, count
 
 
 def gain_reading(counter, band, band_count, ratio, windows, nominal_gain=NOMINAL_GAIN):

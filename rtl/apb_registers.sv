@@ -45,6 +45,7 @@ module apb_registers #(
     input  logic        set_out_of_range,
     input  logic        set_calibration_failed,
     input  logic        band_search_failed,
+    input  logic        gain_read_failed,
     input  logic [2:0]  state,
     input  logic [4:0]  band,
     input  logic [9:0]  fine_code,
@@ -73,8 +74,9 @@ module apb_registers #(
 
     logic access, writing, known, legal, write_refused;
 
-    assign pready  = 1'b1;
-    assign access  = psel && penable;
+    // Hold a transfer in wait states while the block's reset is still being released, so that no early write is lost
+    assign pready  = rst_n;
+    assign access  = psel && penable && pready;
     assign writing = access && pwrite;
 
     // Split the write data into the fields of the registers
@@ -171,7 +173,7 @@ module apb_registers #(
             WINDOWS:      prdata = {2'b0, lock_units, gain_units, compare_units, band_units, bias_units};
             MANUAL:       prdata = {6'b0, manual_preset, 11'b0, manual_band};
             MANUAL_NORM:  prdata = {manual_gain, manual_step};
-            STATUS:       prdata = {21'b0, state, 1'b0, band_search_failed, write_refused, calibration_failed,
+            STATUS:       prdata = {21'b0, state, gain_read_failed, band_search_failed, write_refused, calibration_failed,
                                     out_of_range, fallback, provisional, locked};
             READOUT:      prdata = {6'b0, fine_code, 11'b0, band};
             READOUT_NORM: prdata = {gain_in_use, step_in_use};

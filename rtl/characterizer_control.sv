@@ -63,6 +63,7 @@ module characterizer_control #(
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .start   (multiply_start),
+        .cancel  (1'b0),
         .a       (factor_a),
         .b       (factor_b),
         .product (product),

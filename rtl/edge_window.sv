@@ -8,6 +8,7 @@ module edge_window #(
     input  logic                    ref_clk,
     input  logic                    rst_n,
     input  logic                    start,
+    input  logic                    cancel,
     input  logic [8:0]              cycles,
     input  logic [WIDTH-1:0]        count,
     output logic [WIDTH-1:0]        edges,
@@ -44,7 +45,10 @@ module edge_window #(
             done     <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (cancel) begin
+                settling <= '0;
+                running  <= 1'b0;
+            end else if (start) begin
                 settling <= 3'(SETTLE);
                 running  <= 1'b0;
             end else if (settling != '0) begin

@@ -7,6 +7,7 @@ module gain_reader #(
     input  logic             ref_clk,
     input  logic             rst_n,
     input  logic             start,
+    input  logic             cancel,
     input  logic [4:0]       ratio,
     input  logic [5:0]       compare_units,
     input  logic [5:0]       gain_units,
@@ -80,6 +81,7 @@ module gain_reader #(
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .start   (multiply_start),
+        .cancel  (cancel),
         .a       (16'(band_magnitude)),
         .b       (nominal_gain),
         .product (product),
@@ -90,6 +92,7 @@ module gain_reader #(
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .start    (window_start),
+        .cancel   (cancel),
         .cycles   ({gain_units, 3'b000}),
         .count    (count),
         .edges    (edges),
@@ -101,6 +104,7 @@ module gain_reader #(
         .ref_clk  (ref_clk),
         .rst_n    (rst_n),
         .start    (divide_start),
+        .cancel   (cancel),
         .dividend (dividend),
         .divisor  (divisor),
         .quotient (quotient),
@@ -138,7 +142,9 @@ module gain_reader #(
             divide_start   <= 1'b0;
             multiply_start <= 1'b0;
             done           <= 1'b0;
-            if (start) begin
+            if (cancel) begin
+                phase <= IDLE;
+            end else if (start) begin
                 // Predict the lock code from the band count with the nominal gain (1/64 code a unit of f_ref)
                 phase          <= PRODUCT;
                 failed         <= 1'b0;

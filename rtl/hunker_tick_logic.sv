@@ -63,15 +63,16 @@ module hunker_tick_logic #(
     logic        preset, filter_enable, normalised;
     logic [9:0]  preset_code;
     logic [15:0] found_gain, gain_inverse, step_ratio, last_good;
-    logic        search_start, gain_start, characterize;
+    logic        search_start, gain_start, characterize, cancel;
 
     logic [WIDTH-1:0] count, moved;
     logic [4:0]       search_band;
+    logic [9:0]       search_code;
     logic [WIDTH-1:0] band_count;
     logic             search_done, search_failed;
     logic [9:0]       gain_code, gain_preset;
     logic [15:0]      gain_found;
-    logic             gain_done, gain_failed, band_search_failed;
+    logic             gain_done, gain_failed, band_search_failed, gain_read_failed;
 
     logic [31:0] word;
     logic [1:0]  dither_used;
@@ -132,6 +133,7 @@ module hunker_tick_logic #(
         .set_out_of_range       (reading_out_of_range),
         .set_calibration_failed (reading_calibration_failed),
         .band_search_failed     (band_search_failed),
+        .gain_read_failed       (gain_read_failed),
         .state                  (state),
         .band                   (band),
         .fine_code              (fine_code),
@@ -169,7 +171,9 @@ module hunker_tick_logic #(
         .manual_band    (manual_band),
         .manual_preset  (manual_preset),
         .search_band    (search_band),
+        .search_code    (search_code),
         .search_done    (search_done),
+        .search_failed  (search_failed),
         .gain_code      (gain_code),
         .gain_done      (gain_done),
         .gain_preset    (gain_preset),
@@ -178,6 +182,7 @@ module hunker_tick_logic #(
         .lock_acquired  (lock_acquired),
         .lock_lost      (lock_lost),
         .code_saturated (code_saturated),
+        .fine_code      (fine_code),
         .state          (state),
         .band           (band),
         .divide_ratio   (divide_ratio),
@@ -185,6 +190,7 @@ module hunker_tick_logic #(
         .preset_code    (preset_code),
         .filter_enable  (filter_enable),
         .gain_inverse   (found_gain),
+        .cancel         (cancel),
         .search_start   (search_start),
         .gain_start     (gain_start),
         .characterize   (characterize),
@@ -195,11 +201,13 @@ module hunker_tick_logic #(
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync),
         .start         (search_start),
+        .cancel        (cancel),
         .ratio         (ratio),
         .band_units    (band_units),
         .compare_units (compare_units),
         .count         (count),
         .band          (search_band),
+        .code          (search_code),
         .band_count    (band_count),
         .done          (search_done),
         .failed        (search_failed)
@@ -209,6 +217,7 @@ module hunker_tick_logic #(
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync),
         .start         (gain_start),
+        .cancel        (cancel),
         .ratio         (ratio),
         .compare_units (compare_units),
         .gain_units    (gain_units),
@@ -222,14 +231,20 @@ module hunker_tick_logic #(
         .failed        (gain_failed)
     );
 
-    // Flag a search that ended outside the band set or a gain reading without a positive slope
+    // Flag a target beyond the end band's whole fine range, and a gain reading without a positive slope
     always_ff @(posedge ref_clk or negedge rst_sync)
-        if (!rst_sync)
+        if (!rst_sync) begin
             band_search_failed <= 1'b0;
-        else if (search_start)
+            gain_read_failed   <= 1'b0;
+        end else if (search_start) begin
             band_search_failed <= 1'b0;
-        else if ((search_done && search_failed) || (gain_done && gain_failed))
-            band_search_failed <= 1'b1;
+            gain_read_failed   <= 1'b0;
+        end else begin
+            if (search_done && search_failed)
+                band_search_failed <= 1'b1;
+            if (gain_done && gain_failed)
+                gain_read_failed <= 1'b1;
+        end
 
     // Capture the word with the dither that shifted its sampling edge
     always_ff @(negedge ref_clk or negedge rst_sync)
@@ -304,6 +319,7 @@ module hunker_tick_logic #(
         .lock_units    (lock_units),
         .error_quarter (error_quarter),
         .one_edge      (one_edge),
+        .word_saturated (saturated),
         .fine_code     (fine_code),
         .locked        (lock_acquired),
         .lost          (lock_lost),

@@ -19,7 +19,9 @@ module sequencer #(
     input  logic [4:0]  manual_band,
     input  logic [9:0]  manual_preset,
     input  logic [4:0]  search_band,
+    input  logic [9:0]  search_code,
     input  logic        search_done,
+    input  logic        search_failed,
     input  logic [9:0]  gain_code,
     input  logic        gain_done,
     input  logic [9:0]  gain_preset,
@@ -28,6 +30,7 @@ module sequencer #(
     input  logic        lock_acquired,
     input  logic        lock_lost,
     input  logic        code_saturated,
+    input  logic [9:0]  fine_code,
     output logic [2:0]  state,
     output logic [4:0]  band,
     output logic [4:0]  divide_ratio,
@@ -35,6 +38,7 @@ module sequencer #(
     output logic [9:0]  preset_code,
     output logic        filter_enable,
     output logic [15:0] gain_inverse,
+    output logic        cancel,
     output logic        search_start,
     output logic        gain_start,
     output logic        characterize,
@@ -48,24 +52,30 @@ module sequencer #(
     localparam logic [2:0] PRESET      = 3'd4;
     localparam logic [2:0] TRACK       = 3'd5;
     localparam logic [2:0] LOCKED      = 3'd6;
+    localparam logic [2:0] SEARCH_FAILED = 3'd7;
 
     localparam logic [4:0] SEARCH_RATIO = 5'd8;
+    localparam logic [9:0] PULL_IN_SPAN = 10'd205;
 
     logic [8:0] wait_count;
-    logic       back, wait_over, restart_now, to_search, to_manual;
+    logic       wait_over, restart_now, to_search, to_manual, strayed;
+    logic [9:0] track_code;
 
     // Leave the filter free only while tracking
     assign preset        = (state != TRACK) && (state != LOCKED);
     assign filter_enable = (state == TRACK) || (state == LOCKED);
-    assign back          = restart || lock_lost || code_saturated;
 
-    // Decide restarts ahead of the state update
+    // Decide restarts ahead of the state update, and cancel every window, count and done pulse in flight with them
     assign wait_over = (wait_count == 9'd1) || (wait_count == 9'd0);
-    assign restart_now = ((state == BAND_SEARCH || state == GAIN_READ || state == PRESET) && restart)
-                         || (state == TRACK && (restart || code_saturated))
-                         || (state == LOCKED && back);
+
+    // Give up a pull-in whose code has moved a fifth of the range, at least one band step, and search again
+    assign strayed = (state == TRACK) && ((fine_code > track_code) ? fine_code - track_code : track_code - fine_code) > PULL_IN_SPAN;
+    assign restart_now = ((state == BAND_SEARCH || state == GAIN_READ || state == PRESET || state == SEARCH_FAILED) && restart)
+                         || ((state == TRACK || state == LOCKED) && (restart || code_saturated))
+                         || strayed;
     assign to_search = enable && ((state == BIAS_WAIT && wait_over) || (restart_now && !manual));
     assign to_manual = enable && ((state == RESET && manual) || (restart_now && manual));
+    assign cancel    = !enable || restart_now;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -74,6 +84,7 @@ module sequencer #(
             divide_ratio <= 5'(RESET_RATIO);
             preset_code  <= 10'(RESET_CODE);
             gain_inverse <= 16'(RESET_GAIN);
+            track_code   <= 10'(RESET_CODE);
             wait_count   <= '0;
             search_start <= 1'b0;
             gain_start   <= 1'b0;
@@ -114,8 +125,12 @@ module sequencer #(
                     end
 
                     BAND_SEARCH: begin
-                        band <= search_band;
-                        if (search_done) begin
+                        band        <= search_band;
+                        preset_code <= search_code;
+                        if (search_done && search_failed) begin
+                            state        <= SEARCH_FAILED;
+                            divide_ratio <= ratio;
+                        end else if (search_done) begin
                             state      <= GAIN_READ;
                             gain_start <= 1'b1;
                         end
@@ -133,19 +148,28 @@ module sequencer #(
                     end
 
                     // Close the loop once the ratio has settled and the filter holds the new normalisation
-                    PRESET: if (wait_over && normalised)
-                        state <= TRACK;
+                    PRESET: if (wait_over && normalised) begin
+                        state      <= TRACK;
+                        track_code <= preset_code;
+                    end
 
                     TRACK: if (lock_acquired) begin
                         state  <= LOCKED;
                         locked <= 1'b1;
                     end
 
-                    LOCKED: ;
+                    // Pull in from the present band and code after a loss of lock inside the fine range
+                    LOCKED: if (lock_lost) begin
+                        state      <= TRACK;
+                        track_code <= fine_code;
+                        locked     <= 1'b0;
+                    end
+
+                    // Hold the end band at its end code until a ratio write or a disable
+                    SEARCH_FAILED: ;
 
                     BIAS_WAIT: ;
 
-                    default: state <= RESET;
                 endcase
             end
         end

@@ -9,6 +9,7 @@ module serial_divider #(
     input  logic                ref_clk,
     input  logic                rst_n,
     input  logic                start,
+    input  logic                cancel,
     input  logic [DIVIDEND-1:0] dividend,
     input  logic [DIVISOR-1:0]  divisor,
     output logic [QUOTIENT-1:0] quotient,
@@ -38,7 +39,9 @@ module serial_divider #(
             done         <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (cancel) begin
+                steps <= '0;
+            end else if (start) begin
                 held_divisor <= divisor;
                 if (fits) begin
                     remainder <= (DIVISOR+1)'(dividend >> QUOTIENT);

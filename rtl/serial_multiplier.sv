@@ -7,6 +7,7 @@ module serial_multiplier #(
     input  logic               ref_clk,
     input  logic               rst_n,
     input  logic               start,
+    input  logic               cancel,
     input  logic [WIDTH-1:0]   a,
     input  logic [WIDTH-1:0]   b,
     output logic [2*WIDTH-1:0] product,
@@ -30,7 +31,9 @@ module serial_multiplier #(
             done         <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (cancel) begin
+                steps <= '0;
+            end else if (start) begin
                 multiplicand <= a;
                 partial      <= {{(WIDTH+1){1'b0}}, b};
                 steps        <= WIDTH[$clog2(WIDTH+1)-1:0];

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Random-jitter estimate at one corner."""
+import os
 import shutil
 import sys
 from pathlib import Path
+
+# Set one thread before numpy loads: OpenBLAS starts a thread a core in every bench, and the benches run side by side
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))

@@ -58,12 +58,12 @@ class Case:
 class Bench:
     """The logic inside the bench top, with the model plant closing its loops."""
 
-    def __init__(self, dut, corner="tt", temperature=None, divider_phase=0.0, params=None):
+    def __init__(self, dut, corner="tt", temperature=None, divider_phase=0.0, params=None, noise_seed=None):
         self.dut = dut
         self.corner = corner
         self.params = params if params is not None else load_corner(corner)
         self.temperature = TEMPERATURE[corner] if temperature is None else temperature
-        self.plant = Plant(self.params, self.temperature, divider_phase=divider_phase)
+        self.plant = Plant(self.params, self.temperature, divider_phase=divider_phase, noise_seed=noise_seed)
         self.history = []
         self.keep = 4096
         self.cycles = 0
@@ -126,10 +126,16 @@ class Bench:
         dut.penable.value = 0
         await self.step()
         dut.penable.value = 1
-        await Timer(6, "ns")
-        error = int(dut.pslverr.value)
-        read = dut.prdata.value.to_unsigned()
-        await self.step()
+
+        # Hold the access phase through wait states
+        while True:
+            await Timer(6, "ns")
+            ready = str(dut.pready.value) == "1"
+            error = int(dut.pslverr.value)
+            read = dut.prdata.value.to_unsigned()
+            await self.step()
+            if ready:
+                break
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0

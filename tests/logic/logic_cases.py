@@ -7,10 +7,12 @@ import numpy as np
 
 from harness import NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, Bench, load_corner, raise_deferred, run_case
 from model.parameters import BANDS, TEMPERATURES
-from model.plant import PERIOD, REFERENCE
+from model.plant import FINE_MAX, PERIOD, REFERENCE
 
 # STATUS bits
-LOCK, PROVISIONAL, FALLBACK, OUT_OF_RANGE, CALIBRATION_FAILED, WRITE_REFUSED, BAND_SEARCH_FAILED = (1 << k for k in range(7))
+LOCK, PROVISIONAL, FALLBACK, OUT_OF_RANGE, CALIBRATION_FAILED, WRITE_REFUSED, BAND_SEARCH_FAILED, GAIN_READ_FAILED = (1 << k for k in range(8))
+STATE_SHIFT = 8
+BIAS_WAIT_STATE, BAND_SEARCH_STATE, SEARCH_FAILED_STATE = 1, 2, 7
 STEP_SCALE = 2**20
 GAIN_SCALE = 64
 PROP_GAIN = 8847 / 2**16
@@ -183,6 +185,8 @@ async def cold_start(dut, corner, ratio):
         status = await bench.read(STATUS)
         case.check(status & PROVISIONAL, "STATUS.provisional set before the first reading")
         case.check(not status & FALLBACK, "no fallback")
+        case.check(not status & BAND_SEARCH_FAILED, f"STATUS.band_search_failed clear (STATUS {status:#x})")
+        case.check(not status & GAIN_READ_FAILED, f"STATUS.gain_read_failed clear (STATUS {status:#x})")
     await run_case(f"cold_start_{corner}_n{ratio}", dut._log, body)
 
 
@@ -471,13 +475,26 @@ async def lock_loss(dut, cause):
             bench.plant.scale = 0.75
             bench.plant.frequencies.clear()
         moved = bench.cycles
+        searches = []
+        bench.watchers.append(lambda r: searches.append(r.index) if r.outputs.divide_ratio == SEARCH_RATIO else None)
         dropped = await bench.run(DROP_CYCLES, until=lambda r: not r.outputs.locked)
         if case.check(dropped is not None, f"LOCKED cleared within {DROP_CYCLES} cycles"):
             case.note(f"lost after {dropped.index - moved} cycles")
         record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
-        await judge_start(bench, case, 16, record, moved)
-        if cause == "frequency_step" and record is not None:
-            case.check(record.outputs.band != band, f"band moved from {band} to {record.outputs.band}")
+        if cause == "phase_jump":
+            # A loss inside the fine range pulls in from the present band and code
+            if case.check(record is not None, f"LOCKED again within {LOCK_CYCLES} cycles"):
+                case.note(f"locked again {(record.index - moved) * PERIOD * 1e6:.2f} us after the jump, without a band search")
+                case.check(record.outputs.band == band, f"band {record.outputs.band} kept (was {band})")
+            case.check(not searches, "pulled in without a new band search")
+            await hold_lock(bench, case, 16)
+        else:
+            await judge_start(bench, case, 16, record, moved)
+            if record is not None:
+                case.check(record.outputs.band != band, f"band moved from {band} to {record.outputs.band}")
+                case.check(bool(searches), "the pull-in gave up and searched again")
+                if searches:
+                    case.note(f"band search began {(searches[0] - moved) * PERIOD * 1e6:.2f} us after the step")
     await run_case(f"lock_loss_{cause}", dut._log, body)
 
 
@@ -535,3 +552,221 @@ async def refused_writes(dut):
         case.check(not await bench.read(STATUS) & WRITE_REFUSED, "no refusal flagged by legal writes")
         case.note(f"{len(refused)} refused writes, a refused read and 3 legal writes at and inside the limits")
     await run_case("refused_writes", dut._log, body)
+
+
+
+class Schedule:
+    """Cycles in which the logic's count windows and done pulses fall, read inside the logic."""
+
+    def __init__(self, bench):
+        logic = bench.dut.dut
+        self.signals = {"band window": logic.band_search.window_done, "search done": logic.band_search.done,
+                        "gain window": logic.gain_reader.window_done, "gain done": logic.gain_reader.done}
+        self.state_signal, self.sync_signal = logic.sequencer.state, logic.rst_sync
+        self.pulses = {name: [] for name in self.signals}
+        self.states, self.synced = [], []
+        bench.watchers.append(self.record)
+
+    def record(self, cycle):
+        for name, signal in self.signals.items():
+            if str(signal.value) == "1":
+                self.pulses[name].append(cycle.index)
+        self.states.append(self.state_signal.value.to_unsigned() if self.state_signal.value.is_resolvable else None)
+        self.synced.append(str(self.sync_signal.value) == "1")
+
+
+async def locked_code(bench, ratio, cycles=16):
+    """Mean fine code over a few locked cycles at the ratio."""
+    records = [await bench.step() for _ in range(cycles)]
+    if not all(r.outputs.locked and r.outputs.divide_ratio == ratio for r in records):
+        return None
+    return float(np.mean([r.outputs.fine_code for r in records]))
+
+
+async def write_in_cycle(dut, corner, accepted, ratio):
+    """Reset, have a RATIO write accepted in a given cycle and run to LOCKED; return the bench and the lock record."""
+    bench = Bench(dut, corner)
+    await bench.reset()
+    await bench.run(accepted - 1 - bench.cycles)
+    error = await bench.write(RATIO, ratio)
+    if error:
+        raise RuntimeError(f"the logic refused ratio {ratio} in cycle {accepted}")
+    record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked and r.outputs.divide_ratio == ratio)
+    return bench, record
+
+
+# RATIO writes over the last cycles of every count window and of the search's end (R22)
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"])
+async def restart_timing(dut, corner):
+    async def body(case):
+        bench = Bench(dut, corner)
+        schedule = Schedule(bench)
+        await bench.reset()
+        reference = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+        if not case.check(reference is not None, "reference start LOCKED at N = 16"):
+            return
+        ends = schedule.pulses["band window"] + schedule.pulses["gain window"]
+        timings = {accepted for end in ends for accepted in range(end - 5, end + 2)}
+        for done in schedule.pulses["search done"] + schedule.pulses["gain done"]:
+            timings |= set(range(done - 2, done + 2))
+        case.note(f"{len(schedule.pulses['band window'])} search windows and {len(schedule.pulses['gain window'])} gain windows, "
+                  f"search done in cycle {schedule.pulses['search done']}, gain done in {schedule.pulses['gain done']}")
+
+        # Write N = 18 in each cycle and judge the band and the lock code
+        bands, offsets, missed = set(), [], []
+        for accepted in sorted(timings):
+            bench, record = await write_in_cycle(dut, corner, accepted, 18)
+            if record is None:
+                missed.append(f"cycle {accepted}: not LOCKED at N = 18")
+                continue
+            band = record.outputs.band
+            good, best = acceptable_band(bench.plant, target(18), band)
+            code = await locked_code(bench, 18)
+            offset = None if code is None else code / FINE_MAX - 0.5
+            bands.add(band)
+            if code is not None:
+                offsets.append(offset)
+            if not good or offset is None or abs(offset) > CENTRE_RANGE:
+                shown = "no steady lock" if offset is None else f"code {code:.0f} ({offset * 100:+.1f}% of the range)"
+                missed.append(f"cycle {accepted}: band {band} (model {best}), {shown}")
+        case.check(not missed, f"{len(missed)} of {len(timings)} write timings off the model's band or 10% of mid-range: "
+                               + "; ".join(missed[:6]))
+        worst = max(offsets, key=abs) if offsets else float("nan")
+        case.note(f"{len(timings)} write timings, bands {sorted(bands)}, lock code at worst {worst * 100:+.1f}% of the range from mid")
+    await run_case(f"restart_timing_{corner}", dut._log, body)
+
+
+# RATIO writes during RESET and BIAS_WAIT leave the bias wait whole (R29)
+@cocotb.test()
+async def ratio_write_bias_wait(dut):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        schedule = Schedule(bench)
+        await bench.reset()
+        released = bench.cycles
+        closed = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == SEARCH_RATIO)
+        if not case.check(closed is not None, "band search began"):
+            return
+        searched = closed.index
+        waiting = [k for k in range(released, searched) if schedule.states[k] in (0, BIAS_WAIT_STATE)]
+        synced = schedule.synced.index(True)
+        case.note(f"reset released in cycle {released}, its synchroniser in cycle {synced}, RESET and BIAS_WAIT in cycles "
+                  f"{waiting[0]} to {waiting[-1]}, band search from cycle {searched}")
+
+        # Start a write of N = 18 in every cycle from the release of reset to the last cycle of the wait
+        starts = range(released, searched - 1)
+        moved, missed = [], []
+        for begun in starts:
+            bench = Bench(dut, "tt")
+            await bench.reset()
+            await bench.run(begun - bench.cycles)
+            if await bench.write(RATIO, 18):
+                missed.append(f"cycle {begun}: write refused")
+                continue
+            began = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == SEARCH_RATIO)
+            if began is None or began.index != searched:
+                moved.append(f"write from cycle {begun}: search from {None if began is None else began.index}")
+                continue
+            record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+            good = record is not None and record.outputs.divide_ratio == 18 and acceptable_band(bench.plant, target(18), record.outputs.band)[0]
+            if not good:
+                missed.append(f"write from cycle {begun}: no lock at N = 18 in the model's band")
+        case.check(not moved, f"bias wait changed by {len(moved)} of {len(starts)} writes: " + "; ".join(moved[:6]))
+        case.check(not missed, f"{len(missed)} of {len(starts)} writes did not lock at N = 18: " + "; ".join(missed[:6]))
+        case.note(f"{len(starts)} write timings, band search {searched - released} cycles after the release in each")
+    await run_case("ratio_write_bias_wait", dut._log, body)
+
+
+# Targets beyond every band's fine range: the flag and a defined stop (R23)
+@cocotb.test()
+@cocotb.parametrize(direction=["fast", "slow"])
+async def target_out_of_reach(dut, direction):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        plant = bench.plant
+        end_band, end_code = (BANDS - 1, 0) if direction == "fast" else (0, FINE_MAX)
+        plant.scale = (1.05 if direction == "fast" else 0.95) * target(16) / plant.frequency(end_band, end_code)
+        case.note(f"every band scaled by {plant.scale:.3f}, band {end_band} at code {end_code} "
+                  f"{(plant.frequency(end_band, end_code) / target(16) - 1) * 100:+.1f}% from the target")
+        await bench.reset()
+        stopped = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == 16 and r.index > bench.released + 40)
+        if not case.check(stopped is not None, "search ended"):
+            return
+        records = [await bench.step() for _ in range(1000)]
+        status = await bench.read(STATUS)
+        case.check(status & BAND_SEARCH_FAILED, f"STATUS.band_search_failed set (STATUS {status:#x})")
+        case.check(status >> STATE_SHIFT & 7 == SEARCH_FAILED_STATE, f"sequencer state {status >> STATE_SHIFT & 7}")
+        case.check(not any(r.outputs.locked for r in records), "LOCKED stays low")
+        held = {(r.outputs.band, r.outputs.fine_code, r.outputs.divide_ratio) for r in records}
+        case.check(held == {(end_band, end_code, 16)}, f"held at band, code and ratio {sorted(held)[:3]}")
+
+        # Recover with the bands back in reach and a RATIO write
+        plant.scale = 1.0
+        written = bench.cycles
+        case.check(not await bench.write(RATIO, 16), "RATIO 16 accepted")
+        record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+        await judge_start(bench, case, 16, record, written)
+        status = await bench.read(STATUS)
+        case.check(not status & BAND_SEARCH_FAILED, f"flag cleared by the new search (STATUS {status:#x})")
+    await run_case(f"target_out_of_reach_{direction}", dut._log, body)
+
+
+# A fine code that tunes the wrong way fails the gain reading, not the band search
+@cocotb.test()
+async def gain_read_reversed(dut):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        forward = bench.plant.frequency
+        bench.plant.frequency = lambda band, code: forward(band, FINE_MAX - code)
+        await bench.reset()
+        closed = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == 16 and r.index > bench.released + 40)
+        if not case.check(closed is not None, "search and gain reading ended"):
+            return
+        status = await bench.read(STATUS)
+        case.note(f"fine code wired backwards, STATUS {status:#x} after the gain reading")
+        case.check(status & GAIN_READ_FAILED, f"STATUS.gain_read_failed set (STATUS {status:#x})")
+        case.check(not status & BAND_SEARCH_FAILED, f"STATUS.band_search_failed clear (STATUS {status:#x})")
+    await run_case("gain_read_reversed", dut._log, body)
+
+
+# LOCKED held for 1 ms with the DCO's seeded phase noise 6 dB above the level at which jitter meets 14 ps (R24)
+NOISE_DBC = -79.0
+NOISE_HOLD_CYCLES = 62500
+OLD_RULE_MISSES = 4
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"])
+async def noise_hold(dut, corner):
+    async def body(case):
+        params = copy.deepcopy(load_corner(corner))
+        params["dco_noise"] = {"phase_noise_dbc": NOISE_DBC, "offset_hz": 1e6, "carrier_hz": 1e9}
+        bench = Bench(dut, corner, params=params, noise_seed=1)
+        record = await start(bench, 16)
+        if not case.check(record is not None, f"LOCKED at N = 16 with the DCO at {NOISE_DBC:.0f} dBc/Hz"):
+            return
+        low, searches, errors = [], [], []
+        outside, old_drops, history = 0, 0, []
+        for _ in range(NOISE_HOLD_CYCLES):
+            r = await bench.step()
+            if not r.outputs.locked:
+                low.append(r.index)
+            if r.outputs.divide_ratio == SEARCH_RATIO:
+                searches.append(r.index)
+            errors.append(r.lead - bench.plant.tdc.zero_skew)
+            miss = not bench.plant.in_lock(r)
+            outside += miss
+            # Count where the old rule of 4 misses in 16 would have dropped lock
+            history = (history + [miss])[-16:]
+            if sum(history) >= OLD_RULE_MISSES:
+                old_drops += 1
+                history = []
+        errors = np.array(errors)
+        rms, peak = np.sqrt(np.mean(errors**2)), np.max(np.abs(errors))
+        case.note(f"{NOISE_HOLD_CYCLES} cycles ({NOISE_HOLD_CYCLES * PERIOD * 1e3:.1f} ms): phase error {rms * 1e12:.1f} ps rms, "
+                  f"{peak * 1e12:.0f} ps peak ({peak / bench.plant.tdc.step:.1f} steps), {outside} cycles outside two steps, "
+                  f"where 4 misses in 16 would have dropped lock {old_drops} times")
+        case.check(not low, f"LOCKED low in {len(low)} of {NOISE_HOLD_CYCLES} cycles" + (f", first at cycle {low[0]}" if low else ""))
+        case.check(not searches, f"no band search ({len(searches)} cycles at the search ratio)")
+    await run_case(f"noise_hold_{corner}", dut._log, body)

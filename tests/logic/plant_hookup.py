@@ -2,7 +2,7 @@
 import math
 from dataclasses import dataclass
 
-from model.plant import PERIOD, Characterizer, Dco, Divider, Tdc
+from model.plant import PERIOD, Characterizer, Dco, Divider, PhaseNoise, Tdc
 
 MAX_EDGES = 15
 WAKE_DELAY = 1e-12
@@ -66,8 +66,9 @@ class Plant:
     edge's lead.
     """
 
-    def __init__(self, params, temperature, divider_phase=0.0, seed=1):
+    def __init__(self, params, temperature, divider_phase=0.0, seed=1, noise_seed=None):
         self.params = params
+        self.phase_noise = None if noise_seed is None else PhaseNoise.sized(params, noise_seed)
         self.dco = Dco(params, temperature)
         self.tdc = Tdc(params, temperature, seed=seed)
         if self.tdc.noise:
@@ -116,6 +117,10 @@ class Plant:
                 self.divider.set_ratio(ratio)
             start = self.divider.phase
             cycles = (end - fall) * frequency
+            if self.phase_noise is not None:
+                # Run the cycle at the mean rate of its noisy periods, so the divided edges carry the DCO's jitter
+                cycles = self.phase_noise.cycles(frequency, cycles)
+                frequency = cycles / (end - fall)
             passed = self.divider.advance(cycles)
             edges = self.edges(start, cycles, ratio, fall, frequency)
             rising = [time for time, up in edges if up]

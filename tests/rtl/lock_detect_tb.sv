@@ -9,6 +9,7 @@ module lock_detect_tb;
     logic [5:0]        lock_units = 6'd4;
     logic signed [7:0] error_quarter = '0;
     logic              one_edge = 1'b1;
+    logic              word_saturated = 1'b0;
     logic [9:0]        fine_code = 10'd500;
     logic              locked, lost, saturated;
 
@@ -38,11 +39,12 @@ module lock_detect_tb;
     endtask
 
     // Present one sample after a rising edge, so that the next falling edge judges it
-    task automatic sample(input int error, input bit edge_count_one, input int code);
+    task automatic sample(input int error, input bit edge_count_one, input int code, input bit full_scale = 1'b0);
         @(posedge ref_clk) #1;
         error_quarter = 8'(error);
         one_edge = edge_count_one;
         fine_code = 10'(code);
+        word_saturated = full_scale;
     endtask
 
     // Hold the detector inactive over exactly one falling edge
@@ -84,28 +86,40 @@ module lock_detect_tb;
         @(negedge ref_clk) #1;
         check("lock after 32 more samples", locked, $sformatf("locked %b", locked));
 
-        // Keep lock through 3 misses in 16 cycles and lose it on the fourth
+        // Keep lock through errors beyond the window of two steps in every cycle
         settle_lock();
         lost_pulses = 0;
+        repeat (32) begin
+            sample(40, 1, 500);
+            sample(-40, 1, 500);
+        end
+        @(negedge ref_clk) #1;
+        check("lock holds with every sample outside two steps", locked && lost_pulses == 0, $sformatf("locked %b lost %0d", locked, lost_pulses));
+
+        // Keep lock through 3 saturated words in 16 cycles and lose it on the fourth
+        settle_lock();
+        lost_pulses = 0;
+        saturated_pulses = 0;
         repeat (3) begin
-            sample(12, 1, 500);
+            sample(61, 1, 500, 1'b1);
             repeat (3) sample(0, 1, 500);
         end
         @(negedge ref_clk) #1;
-        check("lock holds with 3 misses in 16", locked && lost_pulses == 0, $sformatf("locked %b lost %0d", locked, lost_pulses));
-        sample(-12, 1, 500);
+        check("lock holds with 3 saturated words in 16", locked && lost_pulses == 0, $sformatf("locked %b lost %0d", locked, lost_pulses));
+        sample(-64, 1, 500, 1'b1);
         @(negedge ref_clk) #1;
-        check("lock lost on the fourth miss", !locked && lost_pulses == 1, $sformatf("locked %b lost %0d", locked, lost_pulses));
+        check("lock lost on the fourth saturated word", !locked && lost_pulses == 1, $sformatf("locked %b lost %0d", locked, lost_pulses));
+        check("a loss inside the fine range asks for no new search", saturated_pulses == 0, $sformatf("%0d pulses", saturated_pulses));
 
-        // Keep lock with misses spread wider than 16 cycles
+        // Keep lock with saturated words spread wider than 16 cycles
         settle_lock();
         lost_pulses = 0;
         repeat (8) begin
-            sample(12, 1, 500);
+            sample(64, 1, 500, 1'b1);
             repeat (5) sample(0, 1, 500);
         end
         @(negedge ref_clk) #1;
-        check("lock holds with one miss in 6", locked && lost_pulses == 0, $sformatf("locked %b lost %0d", locked, lost_pulses));
+        check("lock holds with one saturated word in 6", locked && lost_pulses == 0, $sformatf("locked %b lost %0d", locked, lost_pulses));
 
         // Lose lock on one slip
         settle_lock();
@@ -114,12 +128,14 @@ module lock_detect_tb;
         @(negedge ref_clk) #1;
         check("lock lost on a slip", !locked && lost_pulses == 1, $sformatf("locked %b lost %0d", locked, lost_pulses));
 
-        // Lose lock on a fine code at either end
+        // Lose lock on a fine code at either end, and ask for a new search
         settle_lock();
         lost_pulses = 0;
+        saturated_pulses = 0;
         sample(0, 1, 1023);
         @(negedge ref_clk) #1;
         check("lock lost at code 1023", !locked && lost_pulses == 1, $sformatf("locked %b lost %0d", locked, lost_pulses));
+        check("a code at the end asks for a new search", saturated_pulses == 1, $sformatf("%0d pulses", saturated_pulses));
         settle_lock();
         lost_pulses = 0;
         sample(0, 1, 0);

@@ -101,11 +101,12 @@ module logic_top_tb;
         end
     endtask
 
-    // APB3 transfers: setup phase, then one access phase since pready is always high
+    // APB3 transfers: setup phase, then access phases until pready
     task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output logic error);
         @(posedge ref_clk) #1;
         psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data; penable = 1'b0;
         @(posedge ref_clk) #1 penable = 1'b1;
+        while (pready !== 1'b1) @(posedge ref_clk) #1;
         #1 error = pslverr;
         @(posedge ref_clk) #1;
         psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
@@ -115,6 +116,7 @@ module logic_top_tb;
         @(posedge ref_clk) #1;
         psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
         @(posedge ref_clk) #1 penable = 1'b1;
+        while (pready !== 1'b1) @(posedge ref_clk) #1;
         #1 begin data = prdata; error = pslverr; end
         @(posedge ref_clk) #1;
         psel = 1'b0; penable = 1'b0;

@@ -6,13 +6,13 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 |---|---|
 | `hunker_tick_logic` | Top, reset synchroniser, word capture and slip rule |
 | `apb_registers` | APB3 slave with range checks, pslverr and sticky status bits |
-| `sequencer` | States RESET to LOCKED, divider ratio, band and preset of the filter |
+| `sequencer` | States RESET to LOCKED and SEARCH_FAILED, divider ratio, band and preset of the filter, cancellation of the counts in flight |
 | `divided_counter` | 10-bit Gray counter of div_clk, read through two flops on the falling edge |
 | `edge_window` | Divided edges over a window, after four dead cycles, as a plain and a weighted count |
-| `band_search` | Binary search of the band at ratio 8, then a comparison with the nearer neighbour |
+| `band_search` | Binary search of the band at ratio 8, a comparison with the nearer neighbour, and a count at the end code of an end band that misses at mid-code |
 | `gain_reader` | Counts at two codes around the predicted lock code, inverse gain and preset code |
 | `serial_divider`, `serial_multiplier` | One bit a cycle, for the gain reader and the characterizer controller |
-| `lock_detect` | Lock and loss of lock, saturated fine code |
+| `lock_detect` | Lock, loss of lock on a slip, saturated words or a fine code at either end |
 | `characterizer_control` | Readings of the characterizer, calibration checks and the step ratio |
 | `fallback` | Step ratio of the filter, last good reading, STATUS.fallback and STATUS.provisional |
 | `tdc_decode`, `dither_source`, `loop_filter` | Error decode, TDC dither and the PI filter |
@@ -30,7 +30,7 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 | paddr | in | 8 | Byte address, word aligned |
 | pwdata | in | 32 | Write data |
 | prdata | out | 32 | Read data |
-| pready | out | 1 | Always 1, every transfer takes its access phase only |
+| pready | out | 1 | Low while the internal reset is still being released (two cycles after rst_n), high after it, so every transfer then takes its access phase only |
 | pslverr | out | 1 | Refused write or unknown address, during the access phase |
 | band | out | 5 | DCO band, changes on the rising edge |
 | fine_code | out | 10 | DCO fine code, changes on the falling edge |
@@ -90,8 +90,9 @@ Every register is 32 bits wide at a word-aligned byte address. Bits outside the 
 | | | 3 | reading_out_of_range, sticky | 0 | write 1 to clear |
 | | | 4 | calibration_failed, sticky | 0 | write 1 to clear |
 | | | 5 | write_refused, sticky | 0 | write 1 to clear |
-| | | 6 | band_search_failed, of the last search | 0 | read only |
-| | | 10:8 | state (0 RESET, 1 BIAS_WAIT, 2 BAND_SEARCH, 3 GAIN_READ, 4 PRESET, 5 TRACK, 6 LOCKED) | 0 | read only |
+| | | 6 | band_search_failed, the target lies beyond the end band's whole fine range (last search) | 0 | read only |
+| | | 7 | gain_read_failed, the count did not rise between the two gain codes (last search) | 0 | read only |
+| | | 10:8 | state (0 RESET, 1 BIAS_WAIT, 2 BAND_SEARCH, 3 GAIN_READ, 4 PRESET, 5 TRACK, 6 LOCKED, 7 SEARCH_FAILED) | 0 | read only |
 | 0x20 | READOUT | 4:0 | band | | read only |
 | | | 25:16 | fine code | | read only |
 | 0x24 | READOUT_NORM | 15:0 | step ratio in use | | read only |
@@ -103,23 +104,28 @@ The windows are limited to 192 cycles because the divided counter holds 10 bits.
 
 After reset the sequencer is in RESET and moves to BIAS_WAIT on the next edge while CTRL.enable is set. BIAS_WAIT lasts the bias window (32 cycles, 0.5 µs) with the divider at N and the code at mid-scale. When it ends, the characterizer controller starts, and it runs from then on, whatever the sequencer does.
 
-BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer the target of N edges every 8 cycles is kept, the chosen band on a tie. The search sets STATUS.band_search_failed if even band 31 is too fast or band 0 too slow.
+BAND_SEARCH sets the divider to 8 and the fine code to 512 and searches the band from the top bit down. Each trial band is counted over the band window (32 cycles), and it is kept if it gave at least N divided edges every 8 cycles, because a higher band is slower. The chosen band and its neighbour on the other side of the target are then counted over the comparison window (128 cycles), and the band whose count lies nearer the target of N edges every 8 cycles is kept, the chosen band on a tie.
+
+An end band can miss the target at mid-code and still reach it within its fine range (band 31 runs at 898.8 MHz at mid-code at ff_cold, where N = 14 asks for 875 MHz). When the search ends on band 31 counting above the target, or on band 0 counting below it, it therefore counts that band once more over the comparison window at the end code nearest the target (0 for band 31, 1023 for band 0). STATUS.band_search_failed is set only when this count still misses the target on the same side. The sequencer then enters SEARCH_FAILED and holds there with the end band, the end code and the divider at N, the filter held and LOCKED low, until a RATIO write or a clear of CTRL.enable. The extra window costs 133 cycles (2.1 µs) in the starts that need it.
 
 GAIN_READ keeps the divider at 8. It predicts the lock code from the comparison count with the inverse gain of MANUAL_NORM (a serial product and a serial division), clamps it to 205 to 818 and counts over the gain window (192 cycles) at 205 codes below and above it (±20% of the range). The inverse gain is 410 codes over the difference of the two rates, and the preset code is interpolated between the two rates to the rate of N f_ref.
 
-A plain count over 192 cycles differs by only 30 to 50 edges between the two codes, so a quantisation of one count would be 2% to 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.band_search_failed, and the sequencer then goes on with the nominal gain and the predicted code.
+A plain count over 192 cycles differs by only 30 to 50 edges between the two codes, so a quantisation of one count would be 2% to 3% of the difference. The gain reader therefore takes a weighted count instead. It samples the divided count on each of the W cycles of the window and sums the samples of the second half less those of the first, which gives the rate times (W/2)^2. The phase at each sample is quantised, but these errors average over the window. In a logic bench run with stand-in model parameters (invented curves, not yet those of the block benches), the inverse gain came within 0.3% of the model's chord in every cold start and ratio change. A difference that is not positive sets STATUS.gain_read_failed, and the sequencer then goes on with the nominal gain and the predicted code.
 
 PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
+
+The window of two steps serves acquisition alone. In lock the DCO's phase noise crosses it several times a millisecond at the noise level where the jitter row is met, so LOCKED is dropped only on a real loss: a cycle with 0 or 2 or more divided edges (a slip), 4 saturated TDC words in 16 cycles, or a fine code at 0 or 1023. After a slip or saturated words with the fine code inside its range, the sequencer returns to TRACK and the loop pulls in from its present band and code, with no new search. A pull-in that moves the fine code more than 205 codes (a fifth of the range, at least one band step) from where TRACK began gives up and searches again, because the band search then reaches the new frequency sooner than the integrator's slew.
 
 The sequencer goes back to BAND_SEARCH on any of the following:
 
 | Event | States |
 |---|---|
-| An accepted write to RATIO, even of the same value | BAND_SEARCH, GAIN_READ, PRESET, TRACK, LOCKED |
+| An accepted write to RATIO, even of the same value | BAND_SEARCH, GAIN_READ, PRESET, TRACK, LOCKED, SEARCH_FAILED |
 | A fine code at 0 or 1023 for 4 cycles | TRACK |
-| Loss of lock: 4 samples out of the window in 16 cycles, a cycle with 0 or 2 or more divided edges, or a fine code at 0 or 1023 | LOCKED |
+| A fine code more than 205 codes from where TRACK began | TRACK |
+| A fine code at 0 or 1023 | LOCKED |
 
-A RATIO write in RESET or BIAS_WAIT is stored and used by the search that follows. The step ratio of the last good reading and the characterizer's progress survive every restart. Clearing CTRL.enable holds the sequencer in RESET with the divider at N and the code at mid-scale, and setting it again starts from BIAS_WAIT.
+Every restart cancels the count windows, the serial products and divisions and the done pulses of the band search and the gain reader in the cycle in which it is decided. A count window that ends, or a done pulse that arrives, in the cycle of the restart or the one after it is therefore never used by the new search. A RATIO write in RESET or BIAS_WAIT is stored and used by the search that follows, and it leaves the bias wait whole. The step ratio of the last good reading and the characterizer's progress survive every restart. Clearing CTRL.enable holds the sequencer in RESET with the divider at N and the code at mid-scale, and setting it again starts from BIAS_WAIT.
 
 ### Manual mode
 
@@ -205,7 +211,7 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 | Test | What it checks |
 |---|---|
 | `tests/test_loop_logic.py` | `tdc_decode`, `dither_source` and `loop_filter` alone and `hunker_tick_logic` in manual mode, in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, a doubled normalisation that leaves the integrator still for 6.5 cycles and doubles the next step, the mean of the shaped code, saturation and the clamp of the integrator at both ends, the dither source's period and the count of each value in it. Through the top, the 1.5-cycle delay from the sample to the code, the slip rule in both directions, saturated words with one divided edge a cycle and the timing of the dither |
-| `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The lock detector alone: lock after exactly 32 samples at the edge of the window, a restart of the count on one sample outside it, loss on the fourth miss in 16 cycles but not on three, on a slip and on a code at either end, and the saturated code after 4 cycles but not 3. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
+| `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The lock detector alone: lock after exactly 32 samples at the edge of the window, a restart of the count on one sample outside it, lock held with every sample outside two steps, loss on the fourth saturated word in 16 cycles but not on three and without a request for a new search, loss on a slip and on a code at either end with that request, and the saturated code after 4 cycles but not 3. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
 | `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
 | `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |
 

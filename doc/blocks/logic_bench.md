@@ -44,7 +44,7 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 
 | Case | What it does | What it checks | Review |
 |---|---|---|---|
-| cold_start_CORNER_nN | Reset at tt, ss_hot and ff_cold, then RATIO = 14, 16 or 18 | LOCKED within 2500 cycles, the band whose mid code the model puts nearest N f_ref (or its neighbour when one count of the 128-cycle comparison cannot tell them apart), the preset within 0.7% of f of the target on the model's curve, the inverse gain within 2% of the model's chord between the two codes that the logic counted, 64 cycles in lock by the plant, STATUS.provisional set and no fallback. Prints the lock time | R4, R18 |
+| cold_start_CORNER_nN | Reset at tt, ss_hot and ff_cold, then RATIO = 14, 16 or 18 | LOCKED within 2500 cycles, the band whose mid code the model puts nearest N f_ref (or its neighbour when one count of the 128-cycle comparison cannot tell them apart), the preset within 0.7% of f of the target on the model's curve, the inverse gain within 2% of the model's chord between the two codes that the logic counted, 64 cycles in lock by the plant, STATUS.provisional set, no fallback, and STATUS.band_search_failed and gain_read_failed clear. Prints the lock time | R4, R18, R23 |
 | band_search_window_phase | Eight starts at tt and N = 16 with the divider's phase at reset stepped by 1/8 of a period | The same band at every phase, the predicted band, and a lock code within 10% of mid-range | R1 |
 | gain_bowed_curve | A known DCO whose gain a code falls from 1.45 to 0.55 of its mean across the range, with neighbouring bands 20% of the fine range apart and the target at 45% of the range, three divider phases | The inverse gain within 2% of the known chord (the derivative at the middle of the two counted codes), and within 8% of the local gain at the lock code. The case prints what a chord of 20% and 80% would read | R2, R9 |
 | normalisation_swap | ss_hot, N = 16, C_int starting at vdd. Runs in lock until the first reading lands and replaces NORM_TYP | Every code step in lock stays within the filter's response to the errors of the four cycles before it, with the larger of the two normalisations, and LOCKED stays high | R15 |
@@ -53,55 +53,72 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 | replica_too_fast, replica_too_slow | tt, a replica stage of 10 ps or 100 ps, outside 15 ps to 90 ps | STATUS.fallback and reading_out_of_range, the filter on NORM_TYP, the fallback output high and LOCKED high throughout | Specification |
 | calibration_stuck_0, calibration_stuck_1 | tt, chr_bit held at 0 or at 1 | STATUS.fallback and calibration_failed, NORM_TYP in use, lock held | Specification |
 | integrator_start_0v | ff_cold, C_int starting at 0 V | The first reading within 1% of the replica's stage, no false fallback | R6 |
-| lock_loss_phase_jump | tt, the reference jumps by half a period in lock | LOCKED cleared within 64 cycles, then a relock with the checks of a cold start | |
-| lock_loss_frequency_step | tt, every DCO frequency steps down by 25%, beyond the fine range | LOCKED cleared, relock in another band with the checks of a cold start | |
+| lock_loss_phase_jump | tt, the reference jumps by half a period in lock | LOCKED cleared within 64 cycles, then LOCKED again within 2500 cycles in the same band with no band search, and 64 cycles in lock. Prints both times | R24 |
+| lock_loss_frequency_step | tt, every DCO frequency steps down by 25%, beyond the fine range | LOCKED cleared, the pull-in given up for a new search, and a relock in another band with the checks of a cold start. Prints when the search began and the relock time | R24 |
 | pull_in_band_step_up, pull_in_band_step_down | tt, N = 16, every DCO frequency moves by one band step up or down as the sequencer restores N after the gain reading | LOCKED within 2500 cycles with no new band search, then 64 cycles in lock by the plant | R4 |
 | refused_writes | RATIO 13, 19 and 0, NORM_TYP 982 and 5899, writes to READOUT, READOUT_NORM and 0x40, a read of 0x40 | pslverr, STATUS.write_refused set and kept through an accepted write, cleared by writing 1, RATIO and NORM_TYP unchanged, and the legal limits 983 and 5898 accepted | |
+| restart_timing_CORNER | A start at N = 16 at the corner's parameters, whose window ends and done pulses are read inside the logic. Then a start for each of 68 timings, with a write of RATIO = 18 accepted in one of the last six cycles of a count window or the cycle after it (seven search windows, two gain windows), or within two cycles of the search's or the gain reading's done pulse | Every timing LOCKED at N = 18 in the model's band (or its runner-up within one count) with the mean lock code within 10% of mid-range | R22 |
+| ratio_write_bias_wait | tt, a write of RATIO = 18 begun in each cycle from the release of reset to the end of the bias wait (33 timings) | The band search starts in the same cycle as in a start without the write, and the loop locks at N = 18 in the model's band | R29 |
+| target_out_of_reach_fast, target_out_of_reach_slow | tt, every band scaled so that band 31 at code 0 runs 5% above the target of N = 16, or band 0 at code 1023 5% below it | STATUS.band_search_failed set, the sequencer in SEARCH_FAILED for 1000 cycles with the end band, the end code and the divider at N, LOCKED low. With the bands back in reach, a RATIO write relocks with the checks of a cold start and clears the flag | R23 |
+| gain_read_reversed | tt, a DCO whose fine code is wired backwards | STATUS.gain_read_failed set and band_search_failed clear after the gain reading | R23 |
+| noise_hold_CORNER | The corner's parameters with the DCO's seeded phase noise at −79 dBc/Hz at 1 MHz (6 dB above the level at which the jitter meets 14 ps), lock at N = 16, then 62 500 cycles (1 ms) | LOCKED high and no band search in every cycle. Prints the phase error and how often the former rule of 4 misses in 16 would have dropped lock | R24 |
 
 The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 10, 1024 frames a reading, and say so in their result. Their flags and the fallback do not depend on the reading's length, and a reading of the product's length costs about 50 s of CPU here. The cases whose figures come from a good reading, normalisation_swap, integrator_start_vdd and integrator_start_0v, refuse to run on any build but the product's 8192 frames. C_int is started at 0 V or vdd as a charge of vdd/2 over the step of one count in the characterizer bench's results (49.8 mV at tt, 40.3 mV at ss_hot, 64.1 mV at ff_cold).
 
 ## Planted fault
 
-`tests/faults/logic_band_compare.patch` swaps the last comparison of the band search, so that it keeps the neighbouring band when that lies farther from the target. The loop still locks, on a fine code that sits up to a band step off centre, and the cold starts and the window-phase case report the wrong band.
+`tests/faults/logic_band_compare.patch` swaps the last comparison of the band search, so that it keeps the neighbouring band when that lies farther from the target. The loop still locks, on a fine code that sits up to a band step off centre, and the cold starts, the window-phase case and the restart timings report the wrong band.
 
 ## Results
 
-The model bench wrote the parameter files of all three corners (`tests/cases/model_tt.json`, `model_ss_hot.json` and `model_ff_cold.json`, from `signoff sim benches/model_runs.toml model --corner X`, schematic block measurements, collected by `python -m model.generate`). The whole bench was then run once with `signoff sim signoff/hunker_tick.toml logic` on the RTL and parameter files of the commit that added the last two files. All 26 cases passed (`logic.failures` 0), the reset test gave 0 unknown output bits, and the run took 165 s of CPU. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
+The model bench wrote the parameter files of all three corners (`tests/cases/model_tt.json`, `model_ss_hot.json` and `model_ff_cold.json`, from `signoff sim benches/model_runs.toml model --corner X`, schematic block measurements, collected by `python -m model.generate`). The whole bench was run with `signoff sim signoff/hunker_tick.toml logic` on the RTL of the commit that added the restart, bias-wait, out-of-reach and noise-hold cases. All 36 cases passed (`logic.failures` 0), the reset test gave 0 unknown output bits, and the run took 162 s of CPU. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
 
 | Case | Result | Figures | CPU (s) |
 |---|---|---|---|
-| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.4 |
-| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.6 |
-| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.7 |
-| cold_start_ss_hot_n14 | pass | locked in 18.11 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain -0.01% from the model | 0.6 |
-| cold_start_ss_hot_n16 | pass | locked in 16.80 µs, band 9 (model 9), preset 581 (+0.51% of f), inverse gain +0.04% from the model | 0.6 |
-| cold_start_ss_hot_n18 | pass | locked in 16.88 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain +0.07% from the model | 0.5 |
-| cold_start_ff_cold_n14 | pass | locked in 15.79 µs, band 31 (model 31), preset 463 (+0.35% of f), inverse gain +0.04% from the model | 0.6 |
-| cold_start_ff_cold_n16 | pass | locked in 16.75 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain +0.04% from the model | 0.6 |
-| cold_start_ff_cold_n18 | pass | locked in 17.41 µs, band 20 (model 20), preset 515 (+0.32% of f), inverse gain -0.02% from the model | 0.7 |
-| band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 3.6 |
-| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 1.7 |
-| normalisation_swap | pass | readings of 8192 frames, as the product; step ratio 2621 before the reading, 3532 after it; largest code step in lock 0.73 of its bound, 0.73 around the swap | 54.1 |
+| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.3 |
+| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.3 |
+| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.4 |
+| cold_start_ss_hot_n14 | pass | locked in 18.11 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain -0.01% from the model | 0.3 |
+| cold_start_ss_hot_n16 | pass | locked in 16.80 µs, band 9 (model 9), preset 581 (+0.51% of f), inverse gain +0.04% from the model | 0.3 |
+| cold_start_ss_hot_n18 | pass | locked in 16.88 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain +0.07% from the model | 0.3 |
+| cold_start_ff_cold_n14 | pass | locked in 18.02 µs, band 31 (model 31), preset 463 (+0.35% of f), inverse gain +0.10% from the model | 0.2 |
+| cold_start_ff_cold_n16 | pass | locked in 16.75 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain +0.04% from the model | 0.2 |
+| cold_start_ff_cold_n18 | pass | locked in 17.41 µs, band 20 (model 20), preset 515 (+0.32% of f), inverse gain -0.02% from the model | 0.2 |
+| band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 1.2 |
+| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 0.6 |
+| normalisation_swap | pass | readings of 8192 frames, as the product; step ratio 2621 before the reading, 3532 after it; largest code step in lock 0.73 of its bound, 0.73 around the swap | 20.4 |
 | integrator_start_vdd | pass | step ratio 3532 against the replica's 3530.9 (+0.03%) | 0.0 |
-| ratio_16_to_18 | pass | locked in 16.43 µs, band 5 (model 5), preset 468 (+0.46% of f), inverse gain +0.04% from the model | 0.3 |
-| ratio_16_to_14 | pass | locked in 16.21 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain +0.09% from the model | 0.5 |
-| ratio_14_to_18 | pass | locked in 16.30 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain -0.21% from the model | 0.3 |
-| integrator_start_0v | pass | readings of 8192 frames, as the product; step ratio 2148 against the replica's 2146.4 (+0.07%) | 54.3 |
-| lock_loss_phase_jump | pass | lost after 4 cycles; locked in 17.76 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain +0.05% from the model | 0.7 |
-| lock_loss_frequency_step | pass | lost after 6 cycles; locked in 17.63 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain +0.21% from the model | 0.7 |
-| pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.7 |
-| pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.4 |
-| refused_writes | pass | 8 refµsed writes, a refµsed read and 3 legal writes at and inside the limits | 0.1 |
-| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 6.2 |
-| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 5.6 |
-| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 8.9 |
-| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 7.7 |
+| ratio_16_to_18 | pass | locked in 16.43 µs, band 5 (model 5), preset 468 (+0.46% of f), inverse gain +0.04% from the model | 0.2 |
+| ratio_16_to_14 | pass | locked in 16.21 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain +0.09% from the model | 0.3 |
+| ratio_14_to_18 | pass | locked in 16.30 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain -0.21% from the model | 0.2 |
+| integrator_start_0v | pass | readings of 8192 frames, as the product; step ratio 2148 against the replica's 2146.4 (+0.07%) | 20.6 |
+| lock_loss_phase_jump | pass | lost after 4 cycles; locked again 2.78 µs after the jump, without a band search | 0.3 |
+| lock_loss_frequency_step | pass | lost after 6 cycles; locked in 25.36 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain -0.35% from the model; band search began 8.26 µs after the step | 0.5 |
+| pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.3 |
+| pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.2 |
+| refused_writes | pass | 8 refused writes, a refused read and 3 legal writes at and inside the limits | 0.0 |
+| restart_timing_tt | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [11], lock code at worst -1.8% of the range from mid | 19.5 |
+| restart_timing_ss_hot | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [5, 6], lock code at worst +6.5% of the range from mid | 17.5 |
+| restart_timing_ff_cold | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [20], lock code at worst -0.4% of the range from mid | 17.2 |
+| ratio_write_bias_wait | pass | reset released in cycle 4, its synchroniser in cycle 5, RESET and BIAS_WAIT in cycles 4 to 37, band search from cycle 38; 33 write timings, band search 34 cycles after the release in each | 8.0 |
+| target_out_of_reach_fast | pass | every band scaled by 2.005, band 31 at code 0 +5.0% from the target; locked in 17.60 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.01% from the model | 0.4 |
+| target_out_of_reach_slow | pass | every band scaled by 0.478, band 0 at code 1023 -5.0% from the target; locked in 17.62 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.09% from the model | 0.5 |
+| gain_read_reversed | pass |  | 0.2 |
+| noise_hold_tt | pass | 62500 cycles (1.0 ms): phase error 32.4 ps rms, 144 ps peak (3.5 steps), 87 cycles outside two steps, where 4 misses in 16 would have dropped lock 6 times | 12.3 |
+| noise_hold_ss_hot | pass | 62500 cycles (1.0 ms): phase error 35.9 ps rms, 150 ps peak (2.8 steps), 7 cycles outside two steps, where 4 misses in 16 would have dropped lock 1 times | 11.1 |
+| noise_hold_ff_cold | pass | 62500 cycles (1.0 ms): phase error 30.0 ps rms, 133 ps peak (4.0 steps), 359 cycles outside two steps, where 4 misses in 16 would have dropped lock 26 times | 9.7 |
+| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.8 |
+| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.7 |
+| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.9 |
+| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.3 |
 
 Two cold starts at ss_hot (N = 18 and the ratio write 14 to 18) settle in band 6 where the model's own band search picks band 5. The two bands' mid codes lie within one count of the comparison window of the target's distance from each other, so the search cannot tell them apart, and the case accepts the runner-up in that event alone.
 
-During development the whole bench also ran on invented parameters, which stand for no corner and are not kept, to show that the harness works. There, too, all 26 cases passed on the clean RTL.
+The cold start at ff_cold with N = 14 ends on band 31, whose mid-code count lies above the target, so the search counts it once more at code 0 and the start takes 2.2 µs longer (18.02 µs against 15.79 µs before that window). The relock after the frequency step now takes 25.4 µs, because the loop first pulls in for 8.3 µs, until the code has moved a fifth of the range, before it searches again.
 
-With the planted fault (`tests/faults/logic_band_compare.patch`, the swapped comparison in the band search's last step, applied to a copy), the whole bench on the three parameter files failed 8 of its 26 cases (`logic.failures` 8): the cold starts at tt, at ss_hot with N = 14 and at ff_cold with N = 18, the window-phase case, the ratio write 16 to 14 and the relock after the phase jump settled one band above the model's prediction (band 21, 16 and 12 at tt where the model predicts 20, 15 and 11). signoff's fault run repeats this in CI.
+The new cases were also run on the RTL before the repairs, with the same bench. restart_timing failed in 4, 1 and 5 of its 68 timings at tt, ss_hot and ff_cold (at tt band 15 at code 853, 33% of the range above mid-code, where the model's band is 11), noise_hold dropped LOCKED in 9 790 to 37 921 of the 62 500 cycles, the out-of-reach cases ended in BAND_SEARCH with the band still moving, and the write begun in the cycle of the reset's release was lost.
+
+With the planted fault (`tests/faults/logic_band_compare.patch`, the swapped comparison in the band search's last step, applied to a copy), the whole bench failed 12 of its 36 cases (`logic.failures` 12): the cold starts at tt, at ss_hot with N = 14 and at ff_cold with N = 18, the window-phase case, the ratio write 16 to 14, the restart timings at tt and ff_cold, the bias-wait writes and the two out-of-reach recoveries settled one band above the model's prediction (band 21, 16 and 12 at tt where the model predicts 20, 15 and 11). signoff's fault run repeats this in CI.
 
 ## Tests
 

@@ -40,7 +40,7 @@ where α is the loop gain over its nominal value, the product of the normalisati
 
 ### Start-up
 
-The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target. The gain reader predicts the lock code from the band count with the nominal inverse gain (13653), counts 192 cycles at 205 codes either side and forms the inverse gain and the preset code in the logic's integer arithmetic. Each window waits five cycles after its change, and PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
+The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653), counts 192 cycles at 205 codes either side and forms the inverse gain and the preset code in the logic's integer arithmetic. Each window waits five cycles after its change, and PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
 
 ### Characterizer
 
