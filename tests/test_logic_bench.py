@@ -70,10 +70,10 @@ def test_summary_refuses_missing_or_garbled_results(text):
 
 
 def test_case_list_is_complete():
-    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 36
+    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 42
     source = (ROOT / "tests/logic/logic_cases.py").read_text()
     for name in ("normalisation_swap", "integrator_start_vdd", "ratio_16_to_18", "ratio_16_to_14", "ratio_14_to_18", "refused_writes",
-                 "ratio_write_bias_wait", "gain_read_reversed"):
+                 "gain_read_reversed"):
         assert f'"{name}"' in source
 
 

@@ -639,9 +639,10 @@ async def restart_timing(dut, corner):
 
 # RATIO writes during RESET and BIAS_WAIT leave the bias wait whole (R29)
 @cocotb.test()
-async def ratio_write_bias_wait(dut):
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"])
+async def ratio_write_bias_wait(dut, corner):
     async def body(case):
-        bench = Bench(dut, "tt")
+        bench = Bench(dut, corner)
         schedule = Schedule(bench)
         await bench.reset()
         released = bench.cycles
@@ -658,7 +659,7 @@ async def ratio_write_bias_wait(dut):
         starts = range(released, searched - 1)
         moved, missed = [], []
         for begun in starts:
-            bench = Bench(dut, "tt")
+            bench = Bench(dut, corner)
             await bench.reset()
             await bench.run(begun - bench.cycles)
             if await bench.write(RATIO, 18):
@@ -675,15 +676,15 @@ async def ratio_write_bias_wait(dut):
         case.check(not moved, f"bias wait changed by {len(moved)} of {len(starts)} writes: " + "; ".join(moved[:6]))
         case.check(not missed, f"{len(missed)} of {len(starts)} writes did not lock at N = 18: " + "; ".join(missed[:6]))
         case.note(f"{len(starts)} write timings, band search {searched - released} cycles after the release in each")
-    await run_case("ratio_write_bias_wait", dut._log, body)
+    await run_case(f"ratio_write_bias_wait_{corner}", dut._log, body)
 
 
 # Targets beyond every band's fine range: the flag and a defined stop (R23)
 @cocotb.test()
-@cocotb.parametrize(direction=["fast", "slow"])
-async def target_out_of_reach(dut, direction):
+@cocotb.parametrize(corner=["tt", "ss_hot", "ff_cold"], direction=["fast", "slow"])
+async def target_out_of_reach(dut, corner, direction):
     async def body(case):
-        bench = Bench(dut, "tt")
+        bench = Bench(dut, corner)
         plant = bench.plant
         end_band, end_code = (BANDS - 1, 0) if direction == "fast" else (0, FINE_MAX)
         plant.scale = (1.05 if direction == "fast" else 0.95) * target(16) / plant.frequency(end_band, end_code)
@@ -709,7 +710,7 @@ async def target_out_of_reach(dut, direction):
         await judge_start(bench, case, 16, record, written)
         status = await bench.read(STATUS)
         case.check(not status & BAND_SEARCH_FAILED, f"flag cleared by the new search (STATUS {status:#x})")
-    await run_case(f"target_out_of_reach_{direction}", dut._log, body)
+    await run_case(f"target_out_of_reach_{corner}_{direction}", dut._log, body)
 
 
 # A fine code that tunes the wrong way fails the gain reading, not the band search

@@ -58,8 +58,8 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 | pull_in_band_step_up, pull_in_band_step_down | tt, N = 16, every DCO frequency moves by one band step up or down as the sequencer restores N after the gain reading | LOCKED within 2500 cycles with no new band search, then 64 cycles in lock by the plant | R4 |
 | refused_writes | RATIO 13, 19 and 0, NORM_TYP 982 and 5899, writes to READOUT, READOUT_NORM and 0x40, a read of 0x40 | pslverr, STATUS.write_refused set and kept through an accepted write, cleared by writing 1, RATIO and NORM_TYP unchanged, and the legal limits 983 and 5898 accepted | |
 | restart_timing_CORNER | A start at N = 16 at the corner's parameters, whose window ends and done pulses are read inside the logic. Then a start for each of 68 timings, with a write of RATIO = 18 accepted in one of the last six cycles of a count window or the cycle after it (seven search windows, two gain windows), or within two cycles of the search's or the gain reading's done pulse | Every timing LOCKED at N = 18 in the model's band (or its runner-up within one count) with the mean lock code within 10% of mid-range | R22 |
-| ratio_write_bias_wait | tt, a write of RATIO = 18 begun in each cycle from the release of reset to the end of the bias wait (33 timings) | The band search starts in the same cycle as in a start without the write, and the loop locks at N = 18 in the model's band | R29 |
-| target_out_of_reach_fast, target_out_of_reach_slow | tt, every band scaled so that band 31 at code 0 runs 5% above the target of N = 16, or band 0 at code 1023 5% below it | STATUS.band_search_failed set, the sequencer in SEARCH_FAILED for 1000 cycles with the end band, the end code and the divider at N, LOCKED low. With the bands back in reach, a RATIO write relocks with the checks of a cold start and clears the flag | R23 |
+| ratio_write_bias_wait_CORNER | A write of RATIO = 18 begun in each cycle from the release of reset to the end of the bias wait (33 timings), at each corner's parameters | The band search starts in the same cycle as in a start without the write, and the loop locks at N = 18 in the model's band | R29 |
+| target_out_of_reach_CORNER_fast, _slow | At each corner's parameters, every band scaled so that band 31 at code 0 runs 5% above the target of N = 16, or band 0 at code 1023 5% below it | STATUS.band_search_failed set, the sequencer in SEARCH_FAILED for 1000 cycles with the end band, the end code and the divider at N, LOCKED low. With the bands back in reach, a RATIO write relocks with the checks of a cold start and clears the flag | R23 |
 | gain_read_reversed | tt, a DCO whose fine code is wired backwards | STATUS.gain_read_failed set and band_search_failed clear after the gain reading | R23 |
 | noise_hold_CORNER | The corner's parameters with the DCO's seeded phase noise at −79 dBc/Hz at 1 MHz (6 dB above the level at which the jitter meets 14 ps), lock at N = 16, then 62 500 cycles (1 ms) | LOCKED high and no band search in every cycle. Prints the phase error and how often the former rule of 4 misses in 16 would have dropped lock | R24 |
 
@@ -71,46 +71,52 @@ The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 
 
 ## Results
 
-The model bench wrote the parameter files of all three corners (`tests/cases/model_tt.json`, `model_ss_hot.json` and `model_ff_cold.json`, from `signoff sim benches/model_runs.toml model --corner X`, schematic block measurements, collected by `python -m model.generate`). The whole bench was run with `signoff sim signoff/hunker_tick.toml logic` on the RTL of the commit that added the restart, bias-wait, out-of-reach and noise-hold cases. All 36 cases passed (`logic.failures` 0), the reset test gave 0 unknown output bits, and the run took 162 s of CPU. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
+The model bench wrote the parameter files of all three corners (`tests/cases/model_tt.json`, `model_ss_hot.json` and `model_ff_cold.json`, from `signoff sim benches/model_runs.toml model --corner X`, schematic block measurements, collected by `python -m model.generate`). The whole bench was run with `signoff sim signoff/hunker_tick.toml logic` on the RTL of the commit that added the restart, bias-wait, out-of-reach and noise-hold cases. All 42 cases passed (`logic.failures` 0), the reset test gave 0 unknown output bits, and the run took 170 s of CPU. The figures below come from the model (the RTL in Icarus against the model's plant), not from transistors.
 
 | Case | Result | Figures | CPU (s) |
 |---|---|---|---|
-| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.3 |
-| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.3 |
-| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.4 |
-| cold_start_ss_hot_n14 | pass | locked in 18.11 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain -0.01% from the model | 0.3 |
-| cold_start_ss_hot_n16 | pass | locked in 16.80 µs, band 9 (model 9), preset 581 (+0.51% of f), inverse gain +0.04% from the model | 0.3 |
+| cold_start_tt_n14 | pass | locked in 16.48 µs, band 20 (model 20), preset 522 (+0.34% of f), inverse gain -0.00% from the model | 0.2 |
+| cold_start_tt_n16 | pass | locked in 17.87 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.08% from the model | 0.2 |
+| cold_start_tt_n18 | pass | locked in 18.10 µs, band 11 (model 11), preset 503 (+0.36% of f), inverse gain -0.07% from the model | 0.2 |
+| cold_start_ss_hot_n14 | pass | locked in 18.11 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain -0.01% from the model | 0.2 |
+| cold_start_ss_hot_n16 | pass | locked in 16.80 µs, band 9 (model 9), preset 581 (+0.51% of f), inverse gain +0.04% from the model | 0.2 |
 | cold_start_ss_hot_n18 | pass | locked in 16.88 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain +0.07% from the model | 0.3 |
-| cold_start_ff_cold_n14 | pass | locked in 18.02 µs, band 31 (model 31), preset 463 (+0.35% of f), inverse gain +0.10% from the model | 0.2 |
+| cold_start_ff_cold_n14 | pass | locked in 18.02 µs, band 31 (model 31), preset 463 (+0.35% of f), inverse gain +0.10% from the model | 0.3 |
 | cold_start_ff_cold_n16 | pass | locked in 16.75 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain +0.04% from the model | 0.2 |
 | cold_start_ff_cold_n18 | pass | locked in 17.41 µs, band 20 (model 20), preset 515 (+0.32% of f), inverse gain -0.02% from the model | 0.2 |
 | band_search_window_phase | pass | bands [15, 15, 15, 15, 15, 15, 15, 15] over 8 divider phases | 1.2 |
-| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 0.6 |
-| normalisation_swap | pass | readings of 8192 frames, as the product; step ratio 2621 before the reading, 3532 after it; largest code step in lock 0.73 of its bound, 0.73 around the swap | 20.4 |
+| gain_bowed_curve | pass | phase 0.00: band 16, codes 228 and 638, inverse gain 9614, -0.05% from the known chord, -2.30% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.33: band 16, codes 241 and 651, inverse gain 9757, +0.35% from the known chord, -0.85% from the local gain at code 460, where a 20%/80% chord reads +4.50%; phase 0.67: band 16, codes 241 and 651, inverse gain 9713, -0.10% from the known chord, -1.29% from the local gain at code 460, where a 20%/80% chord reads +4.50% | 0.5 |
+| normalisation_swap | pass | readings of 8192 frames, as the product; step ratio 2621 before the reading, 3532 after it; largest code step in lock 0.73 of its bound, 0.73 around the swap | 20.2 |
 | integrator_start_vdd | pass | step ratio 3532 against the replica's 3530.9 (+0.03%) | 0.0 |
-| ratio_16_to_18 | pass | locked in 16.43 µs, band 5 (model 5), preset 468 (+0.46% of f), inverse gain +0.04% from the model | 0.2 |
-| ratio_16_to_14 | pass | locked in 16.21 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain +0.09% from the model | 0.3 |
-| ratio_14_to_18 | pass | locked in 16.30 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain -0.21% from the model | 0.2 |
-| integrator_start_0v | pass | readings of 8192 frames, as the product; step ratio 2148 against the replica's 2146.4 (+0.07%) | 20.6 |
+| ratio_16_to_18 | pass | locked in 16.43 µs, band 5 (model 5), preset 468 (+0.46% of f), inverse gain +0.04% from the model | 0.3 |
+| ratio_16_to_14 | pass | locked in 16.21 µs, band 12 (model 12), preset 494 (+0.43% of f), inverse gain +0.09% from the model | 0.5 |
+| ratio_14_to_18 | pass | locked in 16.30 µs, band 6 (model 5), preset 594 (+0.48% of f), inverse gain -0.21% from the model | 0.3 |
+| integrator_start_0v | pass | readings of 8192 frames, as the product; step ratio 2148 against the replica's 2146.4 (+0.07%) | 21.8 |
 | lock_loss_phase_jump | pass | lost after 4 cycles; locked again 2.78 µs after the jump, without a band search | 0.3 |
 | lock_loss_frequency_step | pass | lost after 6 cycles; locked in 25.36 µs, band 6 (model 6), preset 477 (+0.44% of f), inverse gain -0.35% from the model; band search began 8.26 µs after the step | 0.5 |
 | pull_in_band_step_up | pass | DCO moved by +3.14% of f, one band step, as the loop closes; locked 14.46 µs after the step | 0.3 |
 | pull_in_band_step_down | pass | DCO moved by -3.14% of f, one band step, as the loop closes; locked 6.46 µs after the step | 0.2 |
 | refused_writes | pass | 8 refused writes, a refused read and 3 legal writes at and inside the limits | 0.0 |
-| restart_timing_tt | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [11], lock code at worst -1.8% of the range from mid | 19.5 |
-| restart_timing_ss_hot | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [5, 6], lock code at worst +6.5% of the range from mid | 17.5 |
-| restart_timing_ff_cold | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [20], lock code at worst -0.4% of the range from mid | 17.2 |
-| ratio_write_bias_wait | pass | reset released in cycle 4, its synchroniser in cycle 5, RESET and BIAS_WAIT in cycles 4 to 37, band search from cycle 38; 33 write timings, band search 34 cycles after the release in each | 8.0 |
-| target_out_of_reach_fast | pass | every band scaled by 2.005, band 31 at code 0 +5.0% from the target; locked in 17.60 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.01% from the model | 0.4 |
-| target_out_of_reach_slow | pass | every band scaled by 0.478, band 0 at code 1023 -5.0% from the target; locked in 17.62 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.09% from the model | 0.5 |
-| gain_read_reversed | pass |  | 0.2 |
-| noise_hold_tt | pass | 62500 cycles (1.0 ms): phase error 32.4 ps rms, 144 ps peak (3.5 steps), 87 cycles outside two steps, where 4 misses in 16 would have dropped lock 6 times | 12.3 |
-| noise_hold_ss_hot | pass | 62500 cycles (1.0 ms): phase error 35.9 ps rms, 150 ps peak (2.8 steps), 7 cycles outside two steps, where 4 misses in 16 would have dropped lock 1 times | 11.1 |
-| noise_hold_ff_cold | pass | 62500 cycles (1.0 ms): phase error 30.0 ps rms, 133 ps peak (4.0 steps), 359 cycles outside two steps, where 4 misses in 16 would have dropped lock 26 times | 9.7 |
-| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.8 |
-| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.7 |
-| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.9 |
-| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.3 |
+| restart_timing_tt | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [11], lock code at worst -1.8% of the range from mid | 18.1 |
+| restart_timing_ss_hot | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [5, 6], lock code at worst +6.5% of the range from mid | 17.7 |
+| restart_timing_ff_cold | pass | 7 search windows and 2 gain windows, search done in cycle [497], gain done in [968]; 68 write timings, bands [20], lock code at worst -0.4% of the range from mid | 17.9 |
+| ratio_write_bias_wait_tt | pass | reset released in cycle 4, its synchroniser in cycle 5, RESET and BIAS_WAIT in cycles 4 to 37, band search from cycle 38; 33 write timings, band search 34 cycles after the release in each | 6.0 |
+| ratio_write_bias_wait_ss_hot | pass | reset released in cycle 4, its synchroniser in cycle 5, RESET and BIAS_WAIT in cycles 4 to 37, band search from cycle 38; 33 write timings, band search 34 cycles after the release in each | 6.3 |
+| ratio_write_bias_wait_ff_cold | pass | reset released in cycle 4, its synchroniser in cycle 5, RESET and BIAS_WAIT in cycles 4 to 37, band search from cycle 38; 33 write timings, band search 34 cycles after the release in each | 7.0 |
+| target_out_of_reach_tt_fast | pass | every band scaled by 2.005, band 31 at code 0 +5.0% from the target; locked in 17.60 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.01% from the model | 0.4 |
+| target_out_of_reach_tt_slow | pass | every band scaled by 0.478, band 0 at code 1023 -5.0% from the target; locked in 17.62 µs, band 15 (model 15), preset 517 (+0.35% of f), inverse gain -0.09% from the model | 0.4 |
+| target_out_of_reach_ss_hot_fast | pass | every band scaled by 2.488, band 31 at code 0 +5.0% from the target; locked in 17.42 µs, band 8 (model 9), preset 474 (+0.45% of f), inverse gain -0.10% from the model | 0.4 |
+| target_out_of_reach_ss_hot_slow | pass | every band scaled by 0.597, band 0 at code 1023 -5.0% from the target; locked in 16.38 µs, band 8 (model 9), preset 474 (+0.45% of f), inverse gain -0.05% from the model | 0.4 |
+| target_out_of_reach_ff_cold_fast | pass | every band scaled by 1.581, band 31 at code 0 +5.0% from the target; locked in 17.65 µs, band 26 (model 25), preset 541 (+0.32% of f), inverse gain +0.06% from the model | 0.4 |
+| target_out_of_reach_ff_cold_slow | pass | every band scaled by 0.383, band 0 at code 1023 -5.0% from the target; locked in 17.36 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain -0.02% from the model | 0.4 |
+| gain_read_reversed | pass | fine code wired backwards, STATUS 0x482 after the gain reading | 0.1 |
+| noise_hold_tt | pass | 62500 cycles (1.0 ms): phase error 32.4 ps rms, 144 ps peak (3.5 steps), 87 cycles outside two steps, where 4 misses in 16 would have dropped lock 6 times | 9.5 |
+| noise_hold_ss_hot | pass | 62500 cycles (1.0 ms): phase error 35.9 ps rms, 150 ps peak (2.8 steps), 7 cycles outside two steps, where 4 misses in 16 would have dropped lock 1 times | 10.2 |
+| noise_hold_ff_cold | pass | 62500 cycles (1.0 ms): phase error 30.0 ps rms, 133 ps peak (4.0 steps), 359 cycles outside two steps, where 4 misses in 16 would have dropped lock 26 times | 9.2 |
+| replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.3 |
+| replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.3 |
+| calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.4 |
+| calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.8 |
 
 Two cold starts at ss_hot (N = 18 and the ratio write 14 to 18) settle in band 6 where the model's own band search picks band 5. The two bands' mid codes lie within one count of the comparison window of the target's distance from each other, so the search cannot tell them apart, and the case accepts the runner-up in that event alone.
 
@@ -118,7 +124,7 @@ The cold start at ff_cold with N = 14 ends on band 31, whose mid-code count lies
 
 The new cases were also run on the RTL before the repairs, with the same bench. restart_timing failed in 4, 1 and 5 of its 68 timings at tt, ss_hot and ff_cold (at tt band 15 at code 853, 33% of the range above mid-code, where the model's band is 11), noise_hold dropped LOCKED in 9 790 to 37 921 of the 62 500 cycles, the out-of-reach cases ended in BAND_SEARCH with the band still moving, and the write begun in the cycle of the reset's release was lost.
 
-With the planted fault (`tests/faults/logic_band_compare.patch`, the swapped comparison in the band search's last step, applied to a copy), the whole bench failed 12 of its 36 cases (`logic.failures` 12): the cold starts at tt, at ss_hot with N = 14 and at ff_cold with N = 18, the window-phase case, the ratio write 16 to 14, the restart timings at tt and ff_cold, the bias-wait writes and the two out-of-reach recoveries settled one band above the model's prediction (band 21, 16 and 12 at tt where the model predicts 20, 15 and 11). signoff's fault run repeats this in CI.
+With the planted fault (`tests/faults/logic_band_compare.patch`, the swapped comparison in the band search's last step, applied to a copy), the whole bench failed 13 of its 42 cases (`logic.failures` 13): the cold starts at tt, at ss_hot with N = 14 and at ff_cold with N = 18, the window-phase case, the ratio write 16 to 14, the restart timings and the bias-wait writes at tt and ff_cold, and the two out-of-reach recoveries at tt settled one band above the model's prediction (band 21, 16 and 12 at tt where the model predicts 20, 15 and 11). signoff's fault run repeats this in CI.
 
 ## Tests
 
