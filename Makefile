@@ -10,7 +10,8 @@ export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/hunker_tick.toml
 CORNER ?= tt
-JOBS ?= $(shell nproc)
+# Count cores without the one-thread setting above, which nproc would otherwise report
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: help setup loop bench lock-plot dco-plot dac-step dac-dnl \
 	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot crossings test pytest signoff clean
