@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 431aa1b with an empty HOME on 22 December 2026, on a machine with nothing else running, whose figures signoff judged. The pytest suite passed (354 tests), and signoff's last line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 6427a49 with an empty HOME on 22 December 2026, on a machine with nothing else running, whose figures signoff judged. The pytest suite passed (354 tests), and signoff's last line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -34,16 +34,16 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.01 (short run) | loop bench, schematic, CI run |
 | clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.32 (short run) | 50.51 (short run) | loop bench, schematic, CI run |
 | model_agreement, model against transistors on the phase step (≤ 20%) | 13.6 | 17.5 | 6.4 | loop bench, model against the whole run (tt) or the settling run, CI run |
-| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.38 to 2.95 | 2.19 to 3.41 | 2.21 to 3.10 | model bench, model on the block measurements it made on the schematic at the corner, CI run; the bandwidth fit runs without the DCO's phase noise |
+| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.38 to 2.95 | 2.19 to 3.41 | 2.15 to 3.10 | model bench, model on the block measurements it made on the schematic at the corner, CI run; the bandwidth fit runs without the DCO's phase noise |
 | fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model bench, as above, CI run |
 | fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.2 | 37.3 | 32.9 | model bench, as above, with the DCO's seeded phase noise, CI run |
-| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 35.2 | at least 79.7 (12 of 12 miss) | model bench, as above, with the DCO's seeded phase noise sized from the jitter estimate, CI run; without the noise 16.7, 16.9 and 16.6 on the committed parameter files (note on the lock detector under the DCO's noise) |
+| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 35.2 | at least 79.7 (10 of 12 miss) | model bench, as above, with the DCO's seeded phase noise sized from the jitter estimate, CI run; without the noise 16.7, 16.9 and 16.6 on the committed parameter files (note on the lock detector under the DCO's noise) |
 | jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 90.5 (estimate) | | | model bench at tt, estimate from the schematic, CI run; three design attempts on the starving path reached 14.8 ps (jitter guide) |
-| logic_bench, failed cases of the logic bench (0) | 0 of 26 | | | logic bench against the model's parameters of all three corners, CI run |
+| logic_bench, failed cases of the logic bench (0) | 0 of 42 | | | logic bench against the model's parameters of all three corners, CI run |
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-Every other figure in the table is the same, to the digits shown, as in the CI run on commit 1c68d90. Between the two runs no netlist changed, the limits file's new row order changed the order in which signoff starts the jobs, and the characterizer bench and the model bench's pump-offset deck came to share one fixture file. That put the characterizer bench's elements in another order, and its reading at tt moved from 1.02% to 1.07%, within the bench's numerical scatter (characterizer guide, Results).
+Every other figure in the table is the same, to the digits shown, as in the CI run on commit 431aa1b. Between the two runs the logic's band search began to count an end band once more at its end code when it misses the target at mid-code, and the model's start-up does the same. At ff_cold with N = 14 the search ends on band 31, so the extra window moves the divider's phase at the two gain windows: the inverse gain read at 125 °C came out 121.5 codes against 124.5, and the least tracking bandwidth 2.15 MHz against 2.21 MHz (model guide, Results). The same window changed which of the noisy cold starts at ff_cold reach LOCKED within the limit (10 of 12 missed, against 12 of 12).
 
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
@@ -59,29 +59,29 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (2290 s of CPU in the CI run named above) |
+| `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (2180 s of CPU in the CI run named above) |
 | `make test` | Creates the Python environment and runs the pytest suite beside `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, and `make crossings` runs the block benches at the crossings of the specification's ranges.
 
 ## CI time
 
-CI runs the pytest suite beside `signoff run` on every bench of `signoff/hunker_tick.toml` at every corner, eight jobs at once, and then the two planted faults. signoff starts the jobs in the order of the rows in the limits file, which puts the loop and model benches first. Each bench logs its CPU time (the loop, model, logic and characterizer benches print `cpu_s`, the decks log ngspice's analysis time). The table gives the CPU time of each job in the CI run named above, on a machine with nothing else running (a 128-frame characterizer run was held stopped through it). In the first 20 minutes or so more ngspice runs than cores are under way (14 at one look in minute 12 of the run on commit 3205fe9), because the loop and model benches run several decks side by side.
+CI runs the pytest suite beside `signoff run` at eight jobs at once, then the two planted faults. signoff starts the jobs in the order of the limits file's rows, which puts the loop and model benches first, and every bench and ngspice run takes one thread. The table gives each job's CPU time in the CI run named above, on a clean clone with nothing else running on the machine (the loop, model and logic benches print `cpu_s`, the decks log ngspice's analysis time).
 
-| Job | CPU in the CI run (s), tt / ss_hot / ff_cold | Wall time in the CI run (minutes from the start of signoff) |
+| Job | CPU (s), tt / ss_hot / ff_cold | Minutes from the start of signoff |
 |---|---|---|
-| pytest suite | 155 s of wall time in all | beside signoff, 0 to 3 |
-| loop, whole run at tt | 2290 in all, of which the 45-cycle run 1907 (42.4 s a reference cycle) and the readings 341 | 0 to 44 |
-| loop, two-run form | ss_hot 1166 in all (settling run 238 and short run 559, side by side); ff_cold 2728 in all (settling run 821 and short run 1402, side by side) | 0 to 21 and 0 to 37 |
-| model, with the jitter estimate at tt | 1802 / 1501 / 1747 | 0 to 21, 0 to 18, 3 to 23 |
-| divider | 234 / 221 / 252 (analysis) | 0 to 4 |
-| characterizer, 8 frames a reading | 1188 / 1192 / 1118 (analysis) | 4 to 24, 4 to 24, 18 to 37 |
-| lines, 24 mismatch samples at tt | 657 in all (analysis, 27 s a sample) | 21 to 26 |
-| dco | 434 / 338 / 490 (analysis) | 25 to 32, 25 to 31, 25 to 33 |
-| logic | 84 | 25 to 27 |
-| planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 71; model 1132 / 1001 / 1110 | 45 to 54 |
+| pytest suite | 167 s of wall time in all | 0 to 3, beside signoff |
+| loop, whole run at tt | 2180 in all, of which the 45-cycle run 1802 (40.0 s a reference cycle) and the readings 330 | 0 to 42 |
+| loop, two-run form | ss_hot 1200 in all (settling run 270, short run 558); ff_cold 2521 in all (settling run 708, short run 1291) | 0 to 21, 0 to 36 |
+| model, with the jitter estimate at tt | 1780 / 1544 / 1673 | 0 to 21, 0 to 19, 4 to 23 |
+| divider | 243 / 233 / 267 | 0 to 5 |
+| characterizer, 8 frames a reading | 1175 / 1198 / 899 | 4 to 24, 5 to 25, 19 to 34 |
+| lines, 24 mismatch samples at tt | 560 in all (23 s a sample) | 21 to 25 |
+| dco | 344 / 273 / 373 | 25 to 32 |
+| logic, 42 cases and the reset test | 184 | 25 to 28 |
+| planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 177; model 1312 / 1175 / 1255 | 42 to 53 |
 
-The whole CI run took 3235 s (54 minutes) of wall time on 8 cores, of which signoff's spec group took 2686 s and its faults 529 s. The loop bench at tt sets the length: its whole run of 45 cycles on transistors ends alone at minute 44, 7 minutes after every other bench. The same command on commit 3205fe9, which ran the same benches with the fixture's elements in the old order, took 2511 s on the same machine with nothing else running, and every job took 23% to 46% less CPU there (the whole run at tt 1525 s), so the machine's speed varied by that much between the two runs. The plan budgets the whole CI at 12 minutes on a quiet machine with the layout and the flow in, which both runs miss by far before either is added. The ways left to shorten it stand in the pending list (row ci_time).
+The whole run took 3185 s (53 minutes) of wall time on 8 cores, signoff's spec group 2548 s and its faults 616 s, with the loop bench at tt ending alone at minute 42. The plan budgets the whole CI at 12 minutes of wall time on a quiet machine with the layout and the flow in (plan, CPU time), which this machine misses by far before either is added, so the row ci_time stays in the pending list with these figures.
 
 ## Sign-off
 

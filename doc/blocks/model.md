@@ -195,6 +195,8 @@ Runs at ss_hot and ff_cold on the netlists and model code of commit 1c68d90 (`si
 | measurement CPU, bench CPU (s) | 2392, 2444 | 2644, 2700 |
 | wall time (s) | 976 | 1215 |
 
+The CI run on commit 6427a49, whose start-up counts an end band once more at its end code when the band misses the target at mid-code, gave the same figures at ss_hot and at ff_cold apart from two. At ff_cold with N = 14 the search ends on band 31 above the target, and the extra 133 cycles move the divider's phase at the two gain windows. The inverse gain read at 125 °C came out 121.5 codes against 124.5, within the two-count quantisation of the gain windows at N = 14, and the least tracking bandwidth 2.146 MHz against 2.208 MHz (loop gain 0.826 against 0.847, that start running at −40 °C). Ten of the twelve noisy cold starts missed LOCKED within the limit, against twelve.
+
 ## Tests
 
 `tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
