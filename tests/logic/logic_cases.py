@@ -758,7 +758,7 @@ async def noise_hold(dut, corner):
             errors.append(r.lead - bench.plant.tdc.zero_skew)
             miss = not bench.plant.in_lock(r)
             outside += miss
-            # Count where the old rule of 4 misses in 16 would have dropped lock
+            # Count where a rule of 4 misses in 16, judged by the plant, would have dropped lock
             history = (history + [miss])[-16:]
             if sum(history) >= OLD_RULE_MISSES:
                 old_drops += 1
@@ -767,7 +767,7 @@ async def noise_hold(dut, corner):
         rms, peak = np.sqrt(np.mean(errors**2)), np.max(np.abs(errors))
         case.note(f"{NOISE_HOLD_CYCLES} cycles ({NOISE_HOLD_CYCLES * PERIOD * 1e3:.1f} ms): phase error {rms * 1e12:.1f} ps rms, "
                   f"{peak * 1e12:.0f} ps peak ({peak / bench.plant.tdc.step:.1f} steps), {outside} cycles outside two steps, "
-                  f"where 4 misses in 16 would have dropped lock {old_drops} times")
+                  f"where a rule of 4 such cycles in 16 would have dropped lock {old_drops} times")
         case.check(not low, f"LOCKED low in {len(low)} of {NOISE_HOLD_CYCLES} cycles" + (f", first at cycle {low[0]}" if low else ""))
         case.check(not searches, f"no band search ({len(searches)} cycles at the search ratio)")
     await run_case(f"noise_hold_{corner}", dut._log, body)

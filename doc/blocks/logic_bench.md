@@ -61,7 +61,7 @@ A case that fails stays counted. A case that cannot run, because a parameter fil
 | ratio_write_bias_wait_CORNER | A write of RATIO = 18 begun in each cycle from the release of reset to the end of the bias wait (33 timings), at each corner's parameters | The band search starts in the same cycle as in a start without the write, and the loop locks at N = 18 in the model's band | R29 |
 | target_out_of_reach_CORNER_fast, _slow | At each corner's parameters, every band scaled so that band 31 at code 0 runs 5% above the target of N = 16, or band 0 at code 1023 5% below it | STATUS.band_search_failed set, the sequencer in SEARCH_FAILED for 1000 cycles with the end band, the end code and the divider at N, LOCKED low. With the bands back in reach, a RATIO write relocks with the checks of a cold start and clears the flag | R23 |
 | gain_read_reversed | tt, a DCO whose fine code is wired backwards | STATUS.gain_read_failed set and band_search_failed clear after the gain reading | R23 |
-| noise_hold_CORNER | The corner's parameters with the DCO's seeded phase noise at −79 dBc/Hz at 1 MHz (6 dB above the level at which the jitter meets 14 ps), lock at N = 16, then 62 500 cycles (1 ms) | LOCKED high and no band search in every cycle. Prints the phase error and how often the former rule of 4 misses in 16 would have dropped lock | R24 |
+| noise_hold_CORNER | The corner's parameters with the DCO's seeded phase noise at −79 dBc/Hz at 1 MHz (6 dB above the level at which the jitter meets 14 ps), lock at N = 16, then 62 500 cycles (1 ms) | LOCKED high and no band search in every cycle. Prints the phase error, the cycles that the plant judges outside two steps, and how often a rule of 4 such cycles in 16 (the former rule, applied to the plant's judgement rather than the logic's decoded error) would have dropped lock | R24 |
 
 The fallback cases (replica and calibration) use the test setting FRAMES_LOG2 = 10, 1024 frames a reading, and say so in their result. Their flags and the fallback do not depend on the reading's length, and a reading of the product's length costs about 50 s of CPU here. The cases whose figures come from a good reading, normalisation_swap, integrator_start_vdd and integrator_start_0v, refuse to run on any build but the product's 8192 frames. C_int is started at 0 V or vdd as a charge of vdd/2 over the step of one count in the characterizer bench's results (49.8 mV at tt, 40.3 mV at ss_hot, 64.1 mV at ff_cold).
 
@@ -110,13 +110,15 @@ The model bench wrote the parameter files of all three corners (`tests/cases/mod
 | target_out_of_reach_ff_cold_fast | pass | every band scaled by 1.581, band 31 at code 0 +5.0% from the target; locked in 17.65 µs, band 26 (model 25), preset 541 (+0.32% of f), inverse gain +0.06% from the model | 0.4 |
 | target_out_of_reach_ff_cold_slow | pass | every band scaled by 0.383, band 0 at code 1023 -5.0% from the target; locked in 17.36 µs, band 25 (model 25), preset 498 (+0.29% of f), inverse gain -0.02% from the model | 0.4 |
 | gain_read_reversed | pass | fine code wired backwards, STATUS 0x482 after the gain reading | 0.1 |
-| noise_hold_tt | pass | 62500 cycles (1.0 ms): phase error 32.4 ps rms, 144 ps peak (3.5 steps), 87 cycles outside two steps, where 4 misses in 16 would have dropped lock 6 times | 9.5 |
-| noise_hold_ss_hot | pass | 62500 cycles (1.0 ms): phase error 35.9 ps rms, 150 ps peak (2.8 steps), 7 cycles outside two steps, where 4 misses in 16 would have dropped lock 1 times | 10.2 |
-| noise_hold_ff_cold | pass | 62500 cycles (1.0 ms): phase error 30.0 ps rms, 133 ps peak (4.0 steps), 359 cycles outside two steps, where 4 misses in 16 would have dropped lock 26 times | 9.2 |
+| noise_hold_tt | pass | 62500 cycles (1.0 ms): phase error 32.4 ps rms, 144 ps peak (3.5 steps), 87 cycles outside two steps, where a rule of 4 such cycles in 16 would have dropped lock 6 times | 9.5 |
+| noise_hold_ss_hot | pass | 62500 cycles (1.0 ms): phase error 35.9 ps rms, 150 ps peak (2.8 steps), 7 cycles outside two steps, where a rule of 4 such cycles in 16 would have dropped lock 1 times | 10.2 |
+| noise_hold_ff_cold | pass | 62500 cycles (1.0 ms): phase error 30.0 ps rms, 133 ps peak (4.0 steps), 359 cycles outside two steps, where a rule of 4 such cycles in 16 would have dropped lock 26 times | 9.2 |
 | replica_too_fast | pass | replica stage 10 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.3 |
 | replica_too_slow | pass | replica stage 100 ps; test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x60f, step ratio 2621, NORM_TYP 2621 | 2.3 |
 | calibration_stuck_0 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.4 |
 | calibration_stuck_1 | pass | test setting: readings of 1024 frames (FRAMES_LOG2 = 10), the product reads 8192; STATUS 0x61f, step ratio 2621, NORM_TYP 2621 | 2.8 |
+
+The noise cases depend on where each starts in simulation time, because the divided edges are planned in absolute time to the femtosecond. Run alone (`--only noise_hold`), they gave the same phase error to 0.1 ps rms and held LOCKED throughout, with 83, 7 and 346 cycles outside two steps and 4, 1 and 29 drops by the former rule.
 
 Two cold starts at ss_hot (N = 18 and the ratio write 14 to 18) settle in band 6 where the model's own band search picks band 5. The two bands' mid codes lie within one count of the comparison window of the target's distance from each other, so the search cannot tell them apart, and the case accepts the runner-up in that event alone.
 
