@@ -2,10 +2,13 @@
 from dataclasses import dataclass
 
 FRACTION = 20
+CODE_FRACTION = 12
+DROP = FRACTION - CODE_FRACTION
 CODE_MAX = (1024 << FRACTION) - 1
-HALF = 1 << (FRACTION - 1)
-RESIDUE_MASK = (1 << FRACTION) - 1
+HALF = 1 << (CODE_FRACTION - 1)
+RESIDUE_MASK = (1 << CODE_FRACTION) - 1
 SCALE_MAX = (1 << 24) - 1
+DIRECT_MAX = (1 << 16) - 1
 FULL_SCALE_ERROR = 64
 MID_CODE = 16
 WORD_BITS = 32
@@ -34,10 +37,23 @@ def scales(step_ratio, ratio, gain_inverse, prop_gain=PROP_GAIN, int_gain=INT_GA
     return quarter_scale(upper * prop_gain), quarter_scale(upper * int_gain)
 
 
+def direct_scale(prop_scale, int_scale):
+    """Proportional scale raised by the integral one, rounded to 2^-12 code a quarter step and saturating."""
+    return min((prop_scale + int_scale + (1 << (DROP - 1))) >> DROP, DIRECT_MAX)
+
+
+def edge_position(word):
+    """Ones below the thermometer's edge: the highest one after a majority of three, ones below bit 0."""
+    bits = [(word >> k) & 1 for k in range(WORD_BITS)]
+    padded = [1] + bits + [0]
+    filtered = [int(padded[k] + padded[k + 1] + padded[k + 2] >= 2) for k in range(WORD_BITS)]
+    return max((k + 1 for k in range(WORD_BITS) if filtered[k]), default=0)
+
+
 def decode(word, dither):
     """Error in quarter steps from a thermometer word and the dither code that shifted it."""
-    ones = bin(word & ((1 << WORD_BITS) - 1)).count("1")
-    return 4 * (ones - MID_CODE) - dither, ones in (0, WORD_BITS)
+    position = edge_position(word & ((1 << WORD_BITS) - 1))
+    return 4 * (position - MID_CODE) - dither, position in (0, WORD_BITS)
 
 
 def slip_error(error, saturated, moved):
@@ -51,13 +67,20 @@ def slip_error(error, saturated, moved):
 
 @dataclass
 class Filter:
-    """PI filter whose integrator includes the current error, with first-order shaping of the fraction."""
+    """PI filter whose code takes the integrator before the current error, with first-order shaping of the fraction.
+
+    The proportional coefficient is raised by the integral one, so that the code follows
+    u[k] = I[k-1] - (K_p + K_i) g e[k] = I[k] - K_p g e[k] as before, away from the clamps.
+    """
     prop_scale: int
     int_scale: int
     shaping: bool = True
     integrator: int = 512 << FRACTION
     code: int = 512
     residue: int = 0
+
+    def __post_init__(self):
+        self.direct_scale = direct_scale(self.prop_scale, self.int_scale)
 
     def preset(self, code):
         self.integrator = code << FRACTION
@@ -66,19 +89,16 @@ class Filter:
 
     def update(self, error):
         """Take one error in quarter steps; return the new fine code."""
-        integrator = self.integrator - error * self.int_scale
-        integrator = min(max(integrator, 0), CODE_MAX)
-        output = integrator - error * self.prop_scale
-        shaped = output + (self.residue if self.shaping else HALF)
-        self.integrator = integrator
+        shaped = (self.integrator >> DROP) - error * self.direct_scale + (self.residue if self.shaping else HALF)
+        self.integrator = min(max(self.integrator - error * self.int_scale, 0), CODE_MAX)
 
         # Saturate the code and drop the residue at either end
         if shaped < 0:
             self.code, self.residue = 0, 0
-        elif shaped > CODE_MAX:
+        elif shaped > (1024 << CODE_FRACTION) - 1:
             self.code, self.residue = 1023, 0
         else:
-            self.code = shaped >> FRACTION
+            self.code = shaped >> CODE_FRACTION
             self.residue = shaped & RESIDUE_MASK if self.shaping else 0
         return self.code
 

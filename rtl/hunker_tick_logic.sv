@@ -74,10 +74,8 @@ module hunker_tick_logic #(
     logic [15:0]      gain_found;
     logic             gain_done, gain_failed, band_search_failed, gain_read_failed;
 
-    logic [31:0] word;
-    logic [1:0]  dither_used;
-    logic signed [7:0] measured, error_quarter;
-    logic        saturated, slip_fast, slip_slow, one_edge;
+    logic signed [7:0] decoded, measured, error_quarter;
+    logic        decoded_saturated, saturated, slip_fast, slip_slow, one_edge;
     logic        lock_acquired, lock_lost, code_saturated;
 
     logic [15:0] reading_step;
@@ -246,16 +244,6 @@ module hunker_tick_logic #(
                 gain_read_failed <= 1'b1;
         end
 
-    // Capture the word with the dither that shifted its sampling edge
-    always_ff @(negedge ref_clk or negedge rst_sync)
-        if (!rst_sync) begin
-            word        <= 32'h0000_FFFF;
-            dither_used <= 2'b00;
-        end else begin
-            word        <= tdc_word;
-            dither_used <= dither;
-        end
-
     dither_source dither_source (
         .ref_clk (ref_clk),
         .rst_n   (rst_sync),
@@ -263,22 +251,33 @@ module hunker_tick_logic #(
         .dither  (dither)
     );
 
+    // Decode the word in the half period after the sampling edge, with the dither that shifted it
     tdc_decode tdc_decode (
-        .tdc_word      (word),
-        .dither        (dither_used),
-        .error_quarter (measured),
-        .saturated     (saturated)
+        .tdc_word      (tdc_word),
+        .dither        (dither),
+        .error_quarter (decoded),
+        .saturated     (decoded_saturated)
     );
 
+    // Capture the signed error on the falling edge instead of the word
+    always_ff @(negedge ref_clk or negedge rst_sync)
+        if (!rst_sync) begin
+            measured  <= 8'sd0;
+            saturated <= 1'b0;
+        end else begin
+            measured  <= decoded;
+            saturated <= decoded_saturated;
+        end
+
     // Replace a saturated word by full scale with the sign of the slip
-    assign slip_slow = (moved == '0);
-    assign slip_fast = (moved >= WIDTH'(2)) && !moved[WIDTH-1];
+    assign slip_slow = saturated && (moved == '0);
+    assign slip_fast = saturated && (moved >= WIDTH'(2)) && !moved[WIDTH-1];
     assign one_edge  = (moved == WIDTH'(1));
 
     always_comb
-        if (saturated && slip_fast)
+        if (slip_fast)
             error_quarter = 8'sd64;
-        else if (saturated && slip_slow)
+        else if (slip_slow)
             error_quarter = -8'sd64;
         else
             error_quarter = measured;
@@ -305,7 +304,9 @@ module hunker_tick_logic #(
         .gain_inverse  (gain_inverse),
         .prop_gain     (prop_gain),
         .int_gain      (int_gain),
-        .error_quarter (error_quarter),
+        .error_quarter (measured),
+        .slip_fast     (slip_fast),
+        .slip_slow     (slip_slow),
         .fine_code     (fine_code),
         .prop_scale    (),
         .int_scale     (),

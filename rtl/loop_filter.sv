@@ -22,6 +22,9 @@ module loop_filter #(
     input  logic [15:0]        prop_gain,
     input  logic [15:0]        int_gain,
     input  logic signed [7:0]  error_quarter,
+    // A slip replaces the error by full scale after the products, off the error's path
+    input  logic               slip_fast = 1'b0,
+    input  logic               slip_slow = 1'b0,
     output logic [9:0]         fine_code,
     output logic [23:0]        prop_scale,
     output logic [23:0]        int_scale,
@@ -29,50 +32,49 @@ module loop_filter #(
 );
 
     localparam int FRACTION = 20;
-    localparam logic signed [35:0] CODE_MAX = (36'sd1024 <<< FRACTION) - 36'sd1;
-    localparam logic signed [35:0] HALF = 36'sd1 <<< (FRACTION - 1);
+    localparam int CODE_FRACTION = 12;
+    localparam int DROP = FRACTION - CODE_FRACTION;
+    localparam logic [29:0] CODE_MAX = 30'h3FFF_FFFF;
+    localparam logic [CODE_FRACTION-1:0] HALF = 12'h800;
 
     // Reset state of the normalisation pipeline, consistent with the reset inputs
     localparam logic [68:0]  HELD_RESET = {16'(RESET_STEP), 5'(RESET_RATIO), 16'(RESET_GAIN), 16'(RESET_PROP), 16'(RESET_INT)};
-    localparam logic [20:0]  STEP_UI_RESET = 21'(RESET_STEP) * 21'(RESET_RATIO);
-    localparam logic [36:0]  CODES_RESET = 37'(STEP_UI_RESET) * 37'(RESET_GAIN);
+    localparam logic [36:0]  CODES_RESET = 37'(21'(RESET_STEP) * 21'(RESET_RATIO)) * 37'(RESET_GAIN);
     localparam logic [42:0]  PROP_PRODUCT_RESET = 43'(CODES_RESET[36:10]) * 43'(RESET_PROP);
     localparam logic [42:0]  INT_PRODUCT_RESET = 43'(CODES_RESET[36:10]) * 43'(RESET_INT);
     localparam logic [23:0]  PROP_SCALE_RESET = (PROP_PRODUCT_RESET[42:38] != '0) ? 24'hFF_FFFF : PROP_PRODUCT_RESET[37:14];
     localparam logic [23:0]  INT_SCALE_RESET = (INT_PRODUCT_RESET[42:38] != '0) ? 24'hFF_FFFF : INT_PRODUCT_RESET[37:14];
-    localparam logic signed [35:0] CODE_RESET = 36'(RESET_CODE) <<< FRACTION;
+    localparam logic [25:0]  DIRECT_SUM_RESET = 26'(PROP_SCALE_RESET) + 26'(INT_SCALE_RESET) + 26'(1 << (DROP - 1));
+    localparam logic [15:0]  DIRECT_SCALE_RESET = (DIRECT_SUM_RESET[25:24] != '0) ? 16'hFFFF : DIRECT_SUM_RESET[23:DROP];
 
     logic [68:0] inputs, taken, held;
     logic [20:0] step_ui;
     logic [36:0] codes_per_step;
-    logic [42:0] prop_product, int_product, product;
-    logic [26:0] multiplicand;
-    logic [15:0] multiplier;
+    logic [42:0] prop_product, int_product;
     logic [2:0]  stage;
     logic [15:0] held_step, held_gain, held_prop, held_int;
     logic [4:0]  held_ratio;
     logic [26:0] codes_high;
-    logic signed [35:0] integrator, integrator_next, shaped;
-    logic signed [35:0] error_wide, integral_step, proportional_step, carry_in;
-    logic signed [35:0] integrator_raw, direct, from_low, from_high;
-    logic               clamp_low, clamp_high, shaping;
-    logic [FRACTION-1:0] residue;
+    logic [23:0] prop_next, int_next;
+    logic [25:0] direct_sum;
+    logic [15:0] direct_scale;
 
-    // Every register of the filter runs on the falling edge, so that the word captured on one falling edge has a whole period to reach the code on the next
+    logic [29:0] integrator;
+    logic [CODE_FRACTION-1:0] residue, carry_in;
+    logic        shaping;
+    logic signed [23:0] proportional_product, proportional_step;
+    logic signed [31:0] integral_product, integral_step;
+    logic signed [33:0] integrator_raw;
+    logic signed [24:0] shaped;
+
+    // Every register of the filter runs on the falling edge, so that the error captured on one falling edge has a whole period to reach the code on the next
     assign inputs = {step_ratio, ratio, gain_inverse, prop_gain, int_gain};
 
     assign {held_step, held_ratio, held_gain, held_prop, held_int} = held;
     assign codes_high = codes_per_step[36:10];
 
-    // Share one multiplier between the three products of the normalisation, one a cycle
-    always_comb
-        case (stage)
-            3'd1:    begin multiplicand = 27'(step_ui); multiplier = held_gain; end
-            3'd2:    begin multiplicand = codes_high;   multiplier = held_prop; end
-            default: begin multiplicand = codes_high;   multiplier = held_int;  end
-        endcase
-
-    assign product = 43'(multiplicand) * 43'(multiplier);
+    // Form each product over two periods; the stage counter loads a product only two falling edges after its operands last moved, which the constraints declare as multicycle paths
+    assign step_ui = held_step * held_ratio;
 
     // Take the inputs on the falling edge before comparing them, so that no half-period path runs from the registers into the comparison
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -81,12 +83,11 @@ module loop_filter #(
         else
             taken <= inputs;
 
-    // Hold the inputs and form the normalisation in four registered steps, restarting whenever the inputs move
+    // Hold the inputs and form the normalisation in four steps, restarting whenever the inputs move
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             held           <= HELD_RESET;
             stage          <= 3'd4;
-            step_ui        <= STEP_UI_RESET;
             codes_per_step <= CODES_RESET;
             prop_product   <= PROP_PRODUCT_RESET;
             int_product    <= INT_PRODUCT_RESET;
@@ -94,62 +95,65 @@ module loop_filter #(
             held  <= taken;
             stage <= 3'd0;
         end else begin
-            case (stage)
-                3'd0: step_ui        <= held_step * held_ratio;
-                3'd1: codes_per_step <= product[36:0];
-                3'd2: prop_product   <= product;
-                3'd3: int_product    <= product;
-                default: ;
-            endcase
+            if (stage == 3'd1)
+                codes_per_step <= 37'(step_ui) * 37'(held_gain);
+            if (stage == 3'd3) begin
+                prop_product <= 43'(codes_high) * 43'(held_prop);
+                int_product  <= 43'(codes_high) * 43'(held_int);
+            end
             if (stage != 3'd4)
                 stage <= stage + 3'd1;
         end
 
-    // Swap both scales at once when the products are consistent, five cycles after the held inputs last moved, so that a new normalisation scales only later error terms
-    // The flag clears on the first falling edge after the inputs move, which keeps the comparison with the registers to a half period of XOR and OR gates only
-    always_ff @(negedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            normalised <= 1'b1;
-            prop_scale <= PROP_SCALE_RESET;
-            int_scale  <= INT_SCALE_RESET;
-        end else if (inputs != taken || taken != held || stage != 3'd4) begin
-            normalised <= 1'b0;
-        end else begin
-            normalised <= 1'b1;
-            prop_scale <= quarter_scale(prop_product);
-            int_scale  <= quarter_scale(int_product);
-        end
-
-    // Convert 2^-32 codes per step to 2^-20 codes per quarter step, saturating
+    // Convert 2^-32 codes a step to 2^-20 codes a quarter step, saturating
     function automatic logic [23:0] quarter_scale(input logic [42:0] product);
         return (product[42:38] != '0) ? 24'hFF_FFFF : product[37:14];
     endfunction
 
-    // Subtract the error because a positive error means the DCO is fast
-    assign error_wide       = 36'(error_quarter);
-    assign integral_step    = error_wide * signed'({12'b0, int_scale});
-    assign proportional_step = error_wide * signed'({12'b0, prop_scale});
-    assign carry_in         = shaping ? signed'({16'b0, residue}) : HALF;
+    // Round the sum of both scales to the code's fraction for the proportional path, saturating
+    assign prop_next  = quarter_scale(prop_product);
+    assign int_next   = quarter_scale(int_product);
+    assign direct_sum = 26'(prop_next) + 26'(int_next) + 26'(1 << (DROP - 1));
 
-    // Form the output for each state of the integrator's clamp in parallel, so that one carry chain follows the products instead of three in a row
-    assign integrator_raw = integrator - integral_step;
-    assign direct         = integrator - integral_step - proportional_step + carry_in;
-    assign from_low       = carry_in - proportional_step;
-    assign from_high      = CODE_MAX + carry_in - proportional_step;
-    assign clamp_low      = integrator_raw[35];
-    assign clamp_high     = !integrator_raw[35] && integrator_raw[34:30] != '0;
+    // Swap the scales at once when the products are consistent, five cycles after the held inputs last moved, so that a new normalisation scales only later error terms
+    // The flag clears on the first falling edge after the inputs move, which keeps the comparison with the registers to a half period of XOR and OR gates only
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            normalised   <= 1'b1;
+            prop_scale   <= PROP_SCALE_RESET;
+            int_scale    <= INT_SCALE_RESET;
+            direct_scale <= DIRECT_SCALE_RESET;
+        end else if (inputs != taken || taken != held || stage != 3'd4) begin
+            normalised <= 1'b0;
+        end else begin
+            normalised   <= 1'b1;
+            prop_scale   <= prop_next;
+            int_scale    <= int_next;
+            direct_scale <= (direct_sum[25:24] != '0) ? 16'hFFFF : direct_sum[23:DROP];
+        end
+
+    // Products of the error, with full scale of the slip's sign taken in their place
+    assign proportional_product = error_quarter * signed'({1'b0, direct_scale});
+    assign integral_product     = error_quarter * signed'({1'b0, int_scale});
 
     always_comb
-        if (clamp_low) begin
-            integrator_next = '0;
-            shaped          = from_low;
-        end else if (clamp_high) begin
-            integrator_next = CODE_MAX;
-            shaped          = from_high;
+        if (slip_fast) begin
+            proportional_step = 24'(signed'({2'b0, direct_scale, 6'b0}));
+            integral_step     = 32'(signed'({2'b0, int_scale, 6'b0}));
+        end else if (slip_slow) begin
+            proportional_step = -24'(signed'({2'b0, direct_scale, 6'b0}));
+            integral_step     = -32'(signed'({2'b0, int_scale, 6'b0}));
         end else begin
-            integrator_next = integrator_raw;
-            shaped          = direct;
+            proportional_step = proportional_product;
+            integral_step     = integral_product;
         end
+
+    // Take the output from the integrator before this error, with the proportional coefficient raised by the integral one, so the code does not wait for the integrator's carry chain
+    // Subtract the error because a positive error means the DCO is fast
+    assign carry_in = shaping ? residue : HALF;
+    assign shaped   = 25'(signed'({1'b0, integrator[29:DROP]})) - 25'(proportional_step) + 25'(signed'({1'b0, carry_in}));
+
+    assign integrator_raw = 34'(signed'({1'b0, integrator})) - 34'(integral_step);
 
     // Take the shaping control on the falling edge, so that it does not start a half-period path into the adders
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -158,27 +162,33 @@ module loop_filter #(
         else
             shaping <= sigma_delta;
 
-    // Update the code, carrying the fraction to the next cycle when shaping
+    // Update the integrator and the code, carrying the fraction to the next cycle when shaping
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            integrator <= CODE_RESET;
+            integrator <= 30'(RESET_CODE) << FRACTION;
             fine_code  <= 10'(RESET_CODE);
             residue    <= '0;
         end else if (preset) begin
-            integrator <= signed'({26'b0, preset_code}) <<< FRACTION;
+            integrator <= 30'(preset_code) << FRACTION;
             fine_code  <= preset_code;
             residue    <= '0;
         end else if (enable) begin
-            integrator <= integrator_next;
-            if (shaped[35]) begin
+            if (integrator_raw[33])
+                integrator <= '0;
+            else if (integrator_raw[32:30] != '0)
+                integrator <= CODE_MAX;
+            else
+                integrator <= integrator_raw[29:0];
+
+            if (shaped[24]) begin
                 fine_code <= 10'd0;
                 residue   <= '0;
-            end else if (shaped[34:30] != '0) begin
+            end else if (shaped[23:22] != '0) begin
                 fine_code <= 10'd1023;
                 residue   <= '0;
             end else begin
-                fine_code <= shaped[FRACTION+9:FRACTION];
-                residue   <= shaping ? shaped[FRACTION-1:0] : '0;
+                fine_code <= shaped[21:12];
+                residue   <= shaping ? shaped[11:0] : '0;
             end
         end
 

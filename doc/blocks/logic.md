@@ -152,11 +152,11 @@ A reading that passes every check is a good reading. It replaces the step ratio 
 
 ## Timing
 
-The TDC samples on the rising edge of ref_clk. The logic captures the word on the falling edge, 8 ns later, together with the dither code that shifted that sample. The filter registers the new fine code on the next falling edge, so the path from the capture through the decode, the slip rule, the two multipliers and the adders has a whole period, and the loop delay is 1.5 reference cycles. Every register of the filter, its normalisation pipeline included, runs on the falling edge. The lock detector also runs on the falling edge, one period behind the capture.
+The TDC samples on the rising edge of ref_clk. The logic decodes the word in the half period that follows and captures the signed error on the falling edge, 8 ns later, together with the dither code that shifted that sample. The sense flops settle within about 1.9 ns of the rising edge at ss_hot (the TDC guide), and the constraints allow them 2.6 ns. The filter registers the new fine code on the next falling edge, so the path from the captured error through the proportional product and one adder has a whole period, and the loop delay is 1.5 reference cycles. The slip rule selects full scale after the products, so the divided count's conversion and step do not lie on that path. Every register of the filter, its normalisation pipeline included, runs on the falling edge. The lock detector also runs on the falling edge, one period behind the capture.
 
 The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 10-bit Gray counter in its own domain and sampled on the falling edge of ref_clk through two flops, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is one reference cycle behind the TDC word. The sequencer, the register block, the band search, the gain reader and the characterizer controller run on the rising edge. The band, the divider ratio and the characterizer's inputs therefore change on the rising edge, and the fine code on the falling edge.
 
-The path from the captured word to the fine code is the longest in the logic. A timing estimate with Yosys and the kit's libraries and OpenROAD's repair without placement, at 62.5 MHz with a 5% derate, meets it at tt_025C_1v80 but misses it by 6.5 ns to 8.8 ns at ss_100C_1v60 even with the stock flow's fast adders (see the failure note on the filter path at the slow corners). The logic has not been through the OpenROAD flow yet.
+The three products of the normalisation are multicycle paths of two periods. The stage counter loads r N G two falling edges after the held inputs last moved and the two gain products two falling edges after r N G, and it restarts whenever the inputs move, so no product is loaded from operands that changed within two periods. The constraints declare these paths with that reason.
 
 Reset is asserted asynchronously and released synchronously on the rising edge. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
 
@@ -166,16 +166,18 @@ The error is formed in quarter TDC steps:
 
 e = 4 (n − 16) − d
 
-where n is the number of ones in the word (bubbles are counted, not rejected) and d is the dither code 0 to 3 that delayed the sampling edge by d/4 of a step. A positive error means that the divided edge is early, so the DCO is fast.
+where d is the dither code 0 to 3 that delayed the sampling edge by d/4 of a step and n is the position of the thermometer's edge. Each bit is first replaced by the majority of itself and its two neighbours, with ones below bit 0 and zeros above bit 31, which removes single bubbles. n is then one more than the index of the highest one, or 0 for an empty word. A clean thermometer word gives its count of ones. A positive error means that the divided edge is early, so the DCO is fast.
 
 When the word is saturated (n = 0 or 32) and the synchronised count moved by 0 in the last reference cycle, the filter takes e = −64. When it moved by 2 or more, the filter takes e = +64. In every other case the decoded word stands.
 
 ## Filter
 
-The filter is a PI controller whose integrator includes the current error:
+The filter is a PI controller whose code takes the integrator before the current error:
 
 I[k] = I[k−1] − K_i g e[k]
-u[k] = I[k] − K_p g e[k]
+u[k] = I[k−1] − (K_p + K_i) g e[k]
+
+Since I[k−1] = I[k] + K_i g e[k], the code is u[k] = I[k] − K_p g e[k], the controller whose integrator includes the current error, so the loop's transfer is that of K_p and K_i. The integral term reaches the code one cycle after the proportional one, which keeps the integrator's adder and clamp off the path to the code.
 
 The normalisation g converts a quarter step into fine codes:
 
@@ -183,9 +185,9 @@ g = r N G / 4
 
 where r is the TDC step as a fraction of the reference period (the characterizer's reading), N is the divide ratio and G is the inverse DCO gain, in fine codes per unit of frequency offset over f_ref. The product gains are K_p = 0.135 and K_i = 0.008 for the loop delay of 1.5 cycles. The loop budget puts the closed-loop bandwidth at 2.7 MHz at nominal loop gain and between 2.02 and 3.93 MHz for loop-gain factors of 0.775 to 1.34, with 47° to 52° of phase margin over 0.55 to 1.8. These are design figures, and the model's bandwidth and margin rows check them.
 
-The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. With CTRL.shaping set, the fraction below the code LSB is carried to the next cycle (a first-order modulator). With it clear, u is rounded.
+The integrator saturates at codes 0 and 1023.99, so it does not wind up. The output u is saturated to the 10-bit fine code. The proportional path and the output carry 12 fraction bits below the code LSB, which sets the proportional scale to 0.03% at the typical registers. With CTRL.shaping set, this fraction is carried to the next cycle (a first-order modulator). With it clear, u is rounded.
 
-The inputs of the normalisation are taken and then held on two falling edges. The products r N, r N G, r N G K_p and r N G K_i are then formed one a cycle, the last three on one shared multiplier, and the sequence starts again whenever the inputs move. Both scales are loaded at once, on the fifth falling edge after the held inputs last moved, when the products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 6.5 cycles later. The products leave reset with the values of the reset inputs, so they need no settling after reset.
+The inputs of the normalisation are taken and then held on two falling edges. The product r N G is then formed over two periods, and r N G K_p and r N G K_i over the next two, each on its own multiplier. The sequence starts again whenever the inputs move. All three scales, the proportional, the integral and their rounded sum, are loaded at once on the fifth falling edge after the held inputs last moved, when the products are consistent, and they multiply only the errors that follow. The integrator and the fine code therefore do not step when a new normalisation arrives, and a new step ratio from the characterizer is taken between two code updates. A change of the inputs on a rising edge reaches the scales 6.5 cycles later. The products leave reset with the values of the reset inputs, so they need no settling after reset.
 
 While the sequencer presets the filter, the integrator and the fine code are loaded with the preset code and the filter holds.
 
@@ -199,8 +201,10 @@ While the sequencer presets the filter, the integrator and the fine code are loa
 | Proportional gain | prop_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 8847 (0.13499) |
 | Integral gain | int_gain | unsigned 16 bits, 16 fraction bits | 2^−16 | 524 (0.007996) |
 | Proportional and integral scale | prop_scale, int_scale | unsigned 24 bits, 20 fraction bits, saturating | 2^−20 fine code a quarter step | 301919, 17882 |
+| Scale of the code's error term | direct_scale | unsigned 16 bits, 12 fraction bits, the sum of both scales rounded, saturating | 2^−12 fine code a quarter step | 1249 |
 | Error | error_quarter | signed 8 bits | 1/4 TDC step | −67 to +64 |
-| Integrator and filter output | integrator | signed 36 bits, 20 fraction bits | 2^−20 fine code | 0 to 1023.99 |
+| Integrator | integrator | unsigned 30 bits, 20 fraction bits | 2^−20 fine code | 0 to 1023.99 |
+| Filter output | shaped | signed 25 bits, 12 fraction bits | 2^−12 fine code | |
 | Fine code | fine_code | unsigned 10 bits | 1 code | 0 to 1023 |
 | Divided count | count | unsigned 10 bits, Gray in the div_clk domain | 1 edge | |
 
@@ -211,6 +215,7 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 | Test | What it checks |
 |---|---|
 | `tests/test_loop_logic.py` | `tdc_decode`, `dither_source` and `loop_filter` alone and `hunker_tick_logic` in manual mode, in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, a doubled normalisation that leaves the integrator still for 6.5 cycles and doubles the next step, the mean of the shaped code, saturation and the clamp of the integrator at both ends, the dither source's period and the count of each value in it. Through the top, the 1.5-cycle delay from the sample to the code, the slip rule in both directions, saturated words with one divided edge a cycle and the timing of the dither |
+| `tests/test_filter_kat.py` | `loop_filter` and `tdc_decode` in Icarus against `model/filter.py` on one generated sequence: 5017 cycles of errors with slips, presets, shaping on and off, four normalisations (the largest registers among them) and both ends of the code, where every fine code and integrator value must agree and every settled scale must equal the model's, and 4000 words with up to three flipped bits, where every decoded error and saturation flag must agree |
 | `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The lock detector alone: lock after exactly 32 samples at the edge of the window, a restart of the count on one sample outside it, lock held with every sample outside two steps, loss on the fourth saturated word in 16 cycles but not on three and without a request for a new search, loss on a slip and on a code at either end with that request, and the saturated code after 4 cycles but not 3. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
 | `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
 | `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |

@@ -26,11 +26,11 @@ where Δ is the TDC step, t_0 the zero-code skew and s_d the measured shift of d
 
 ### Logic
 
-The logic's arithmetic is mirrored in Python integers with the formats of the logic's guide (`model/filter.py`). The error is e = 4 (n − 16) − d in quarter steps, with the slip rule: a saturated word takes −64 when the synchronised count moved by 0 and +64 when it moved by 2 to 4. The count step that the rule sees is that between the falling edges k − 1.5 and k − 0.5. The filter is
+The logic's arithmetic is mirrored in Python integers with the formats of the logic's guide (`model/filter.py`). The decode takes n as the position of the thermometer's edge after a majority of three neighbours, which is the count of ones for every word the model's TDC gives. The error is e = 4 (n − 16) − d in quarter steps, with the slip rule: a saturated word takes −64 when the synchronised count moved by 0 and +64 when it moved by 2 to 4. The count step that the rule sees is that between the falling edges k − 1.5 and k − 0.5. The filter is
 
-I[k] = clip(I[k−1] − S_i e[k], 0, 1024 − 2^−20), u[k] = I[k] − S_p e[k]
+I[k] = clip(I[k−1] − S_i e[k], 0, 1024 − 2^−20), u[k] = I[k−1] − S_d e[k]
 
-with the scales S_p and S_i formed from the step ratio r, the ratio N, the inverse gain G and the gains K_p = 8847 and K_i = 524 (2^−16) exactly as the logic's three registered steps form them, truncations and saturation included. With shaping the fraction below the code LSB is carried to the next cycle, otherwise u is rounded. The dither is the logic's 15-bit LFSR.
+with the scales S_p and S_i formed from the step ratio r, the ratio N, the inverse gain G and the gains K_p = 8847 and K_i = 524 (2^−16) exactly as the logic's registered steps form them, truncations and saturation included, and S_d = S_p + S_i rounded to 2^−12 code. Away from the clamps u[k] = I[k] − S_p e[k], the form of the first design, to within the rounding of S_d. With shaping the 12-bit fraction below the code LSB is carried to the next cycle, otherwise u is rounded. The dither is the logic's 15-bit LFSR. `tests/test_filter_kat.py` runs the RTL filter and decode against these functions on one sequence of 5017 cycles and 4000 words and requires every code, integrator, scale and decoded error to agree.
 
 The word of reference edge k is captured on the falling edge k + 0.5 and its code is registered on the falling edge k + 1.5. The DCO therefore runs the first half of cycle k + 1 at u[k − 1] and the second half at u[k], and the phase advances over each half period at that half's frequency. For small errors this is the loop
 
@@ -205,7 +205,7 @@ The CI run on commit 6427a49, whose start-up counts an end band once more at its
 |---|---|
 | bandwidth fit | a first-order loop with its -3 dB point at 2.228 MHz and the PLL at loop gains 0.775, 1 and 1.34 recovered within 2%; a doubled response, a swapped sign and a missing, short, unordered, non-finite or text response are refused |
 | phase margin | L = a / (z − 1), whose margin is 90° less half the crossing angle, within 0.05°; the PLL at 0.55, 1 and 1.8 |
-| filter | two filter steps with shaping and one without, worked by hand from the typical registers, saturation at both ends, decode, the slip rule and the LFSR sequence |
+| filter | the direct scale, two filter steps with shaping and one without, worked by hand from the typical registers, the code against the integrator with the current error over 500 steps, saturation at both ends, decode with single and double bubbles, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
 | parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
