@@ -209,7 +209,7 @@ The CI run on commit 6427a49, whose start-up counts an end band once more at its
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
 | parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
-| noise off | the phase response from a 300 ps start (256 cycles, digest and three values), six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise bit for bit, also with a noise source of zero size |
+| noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move |
 | noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
 | characterizer offset | one offset a temperature end is interpolated between the ends, and the reading's calibration recovers it at each end within 0.002 counts |
 | pump offset | synthetic tables of the short reading (linear C_int steps with the frame rules) give back c within 2e-5 counts for four pairs of delay and offset, twice the offset reads twice and a swapped sign reads minus; a table with C_int's sign swapped, a missing or cut table and a table without omissions are refused; the deck requests omissions for frames 2 and 5 |
