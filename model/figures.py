@@ -6,9 +6,11 @@ from model import filter as loop_filter
 from model.loop import Loop, Normalisation, characterizer_reading, loop_gain
 from model.parameters import TEMPERATURES
 from model.plant import FINE_MAX, PERIOD, REFERENCE, Dco, PhaseNoise, Tdc
-from model.startup import Windows, cold_start, find_band
+from model.startup import SEARCH_RATIO, Windows, cold_start, find_band
 
 RATIOS = (14, 16, 18)
+# Divider phases at the start of the band search, evenly over the search ratio's DCO cycles
+START_PHASES = 64
 SETTLE_CYCLES = 256
 RECORD_CYCLES = 1024
 
@@ -31,12 +33,15 @@ def log_nothing(message):
 class Corner:
     """The model at one corner: its DCO at both ends, the readings and the starts."""
 
-    def __init__(self, params, log=log_nothing):
+    def __init__(self, params, log=log_nothing, phase_count=START_PHASES):
         self.params = params
         self.log = log
         self.dco = {end: Dco(params, end) for end in TEMPERATURES}
+        self.phases = tuple(k * SEARCH_RATIO / phase_count for k in range(phase_count))
         self.readings = {}
         self.starts = {}
+        self.linear = {}
+        self.fits = {}
 
     def reading(self, temperature):
         if temperature not in self.readings:
@@ -49,14 +54,32 @@ class Corner:
             self.readings[temperature] = step_ratio
         return self.readings[temperature]
 
-    def start(self, ratio, temperature):
-        key = (ratio, temperature)
+    def start(self, ratio, temperature, phase=0.0):
+        key = (ratio, temperature, phase)
         if key not in self.starts:
-            start, _ = find_band(self.dco[temperature], ratio, Windows())
-            self.log(f"  N = {ratio} at {temperature} C: band {start.band}, preset {start.preset_code}, "
-                     f"inverse gain {start.gain_inverse / 64:.1f} codes")
+            start, _ = find_band(self.dco[temperature], ratio, Windows(), phase=phase)
+            self.log(f"  N = {ratio} at {temperature} C, phase {phase:.3f}: band {start.band}, "
+                     f"preset {start.preset_code}, inverse gain {start.gain_inverse / 64:.1f} codes")
             self.starts[key] = start
         return self.starts[key]
+
+    def linear_case(self, end, band, normalisation):
+        """Lock code, loop gain and linear bandwidth of one locked case, once for every start with the same registers."""
+        key = (end, band, normalisation.step_ratio, normalisation.gain_inverse, normalisation.ratio)
+        if key not in self.linear:
+            code = self.locked_code(band, normalisation.ratio, end)
+            alpha = loop_gain(self.params, end, band, code, normalisation, dco=self.dco[end])
+            self.linear[key] = code, alpha, bandwidth.fit_bandwidth(*linear_response(alpha, normalisation))
+        return self.linear[key]
+
+    def fitted_bandwidth(self, end, band, code, normalisation, noise=False):
+        """Modulation fit of one locked case, once for every start with the same registers."""
+        key = (end, band, int(round(code)), normalisation.step_ratio, normalisation.gain_inverse,
+               normalisation.ratio, noise)
+        if key not in self.fits:
+            self.fits[key] = bandwidth.fit_bandwidth(*modulation_response(
+                self.params, end, band, code, normalisation, self.dco[end], noise=noise))
+        return self.fits[key]
 
     def locked_code(self, band, ratio, temperature):
         code = self.dco[temperature].code_for(band, ratio * REFERENCE)
@@ -93,24 +116,55 @@ def modulation_response(params, temperature, band, code, normalisation, dco, noi
     return np.array(frequencies), np.array(response)
 
 
+def phase_sweep(corner, ratio, read_end, end, step_ratio):
+    """Loop gain and linear bandwidth of the start at every divider phase, read at read_end and running at end."""
+    cases = []
+    for phase in corner.phases:
+        start = corner.start(ratio, read_end, phase)
+        normalisation = Normalisation(step_ratio, start.gain_inverse, ratio)
+        code, alpha, linear = corner.linear_case(end, start.band, normalisation)
+        cases.append({"ratio": ratio, "read_end": read_end, "end": end, "phase": phase, "band": start.band,
+                      "code": code, "gain_inverse": start.gain_inverse, "normalisation": normalisation,
+                      "alpha": alpha, "linear_hz": linear})
+    return cases
+
+
+def describe(case):
+    return (f"N = {case['ratio']}, gain read at {case['read_end']} C, phase {case['phase']:.3f}, "
+            f"running at {case['end']} C")
+
+
 def tracking_bandwidth(corner, provisional=False, noise=False):
-    """Closed-loop -3 dB bandwidth for every ratio and every pair of reading and operating ends."""
+    """Closed-loop -3 dB bandwidth for every ratio and pair of ends, at the slowest and the fastest start phase.
+
+    The modulation fit runs only at the two phases of least and greatest linear bandwidth, since the
+    bandwidth rises with the loop gain over the whole range and the fit departs from the linear loop
+    by under 1%, nearly alike for neighbouring gains.
+    """
+    low, high = TEMPERATURES
     results = []
     for ratio in RATIOS:
         for read_end in TEMPERATURES:
-            start = corner.start(ratio, read_end)
-            for end in TEMPERATURES:
-                step_ratio = loop_filter.NORM_TYP if provisional else corner.reading(end)
-                normalisation = Normalisation(step_ratio, start.gain_inverse, ratio)
-                code = corner.locked_code(start.band, ratio, end)
-                alpha = loop_gain(corner.params, end, start.band, code, normalisation, dco=corner.dco[end])
-                fitted = bandwidth.fit_bandwidth(*modulation_response(
-                    corner.params, end, start.band, code, normalisation, corner.dco[end], noise=noise))
-                linear = bandwidth.fit_bandwidth(*linear_response(alpha, normalisation))
-                corner.log(f"  N = {ratio}, gain read at {read_end} C, running at {end} C: code {code:.0f}, "
-                           f"loop gain {alpha:.3f}, bandwidth {fitted / 1e6:.2f} MHz (linear {linear / 1e6:.2f})")
-                results.append({"ratio": ratio, "read_end": read_end, "end": end, "alpha": alpha,
-                                "bandwidth_hz": fitted, "linear_hz": linear})
+            sweeps = {end: phase_sweep(corner, ratio, read_end, end,
+                                       loop_filter.NORM_TYP if provisional else corner.reading(end))
+                      for end in TEMPERATURES}
+            for first, second in zip(sweeps[low], sweeps[high]):
+                corner.log(f"  N = {ratio}, gain read at {read_end} C, phase {first['phase']:.3f}: inverse gain "
+                           f"{first['gain_inverse'] / 64:.1f} codes, loop gain {first['alpha']:.3f} and "
+                           f"{second['alpha']:.3f}, linear {first['linear_hz'] / 1e6:.2f} and "
+                           f"{second['linear_hz'] / 1e6:.2f} MHz running at {low} and {high} C")
+
+            # Fit the response at the extreme phases
+            for end, cases in sweeps.items():
+                least = min(cases, key=lambda case: case["linear_hz"])
+                greatest = max(cases, key=lambda case: case["linear_hz"])
+                for extreme, case in (("least", least), ("greatest", greatest)):
+                    fitted = corner.fitted_bandwidth(end, case["band"], case["code"], case["normalisation"], noise)
+                    corner.log(f"  {describe(case)}, {extreme}: code {case['code']:.0f}, loop gain {case['alpha']:.3f}, "
+                               f"bandwidth {fitted / 1e6:.2f} MHz (linear {case['linear_hz'] / 1e6:.2f})")
+                    results.append({key: case[key] for key in ("ratio", "read_end", "end", "phase", "band",
+                                                               "gain_inverse", "alpha", "linear_hz")}
+                                   | {"extreme": extreme, "bandwidth_hz": fitted})
     return results
 
 
@@ -122,19 +176,23 @@ def linear_response(alpha, normalisation, points=4096):
 
 
 def fallback_margin(corner):
-    """Least open-loop phase margin with NORM_TYP, over ratios and pairs of ends."""
+    """Least open-loop phase margin with NORM_TYP, over ratios, pairs of ends and divider phases."""
     margins = []
     for ratio in RATIOS:
         for read_end in TEMPERATURES:
-            start = corner.start(ratio, read_end)
             for end in TEMPERATURES:
-                normalisation = Normalisation(loop_filter.NORM_TYP, start.gain_inverse, ratio)
-                code = corner.locked_code(start.band, ratio, end)
-                alpha = loop_gain(corner.params, end, start.band, code, normalisation, dco=corner.dco[end])
-                margin, crossing = bandwidth.phase_margin(bandwidth.open_loop(
-                    alpha, normalisation.prop_gain / 2**16, normalisation.int_gain / 2**16))
-                corner.log(f"  fallback, N = {ratio}, gain read at {read_end} C, running at {end} C: "
-                           f"loop gain {alpha:.3f}, margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+                cases = phase_sweep(corner, ratio, read_end, end, loop_filter.NORM_TYP)
+                by_gain = {}
+                for case in cases:
+                    normalisation = case["normalisation"]
+                    if case["alpha"] not in by_gain:
+                        by_gain[case["alpha"]] = bandwidth.phase_margin(bandwidth.open_loop(
+                            case["alpha"], normalisation.prop_gain / 2**16, normalisation.int_gain / 2**16))
+                case = min(cases, key=lambda case: by_gain[case["alpha"]][0])
+                margin, crossing = by_gain[case["alpha"]]
+                gains = list(by_gain)
+                corner.log(f"  fallback, {describe(case)}: loop gain {min(gains):.3f} to {max(gains):.3f} "
+                           f"over {len(cases)} phases, least margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
                 margins.append(margin)
     return min(margins)
 
@@ -204,6 +262,11 @@ def evaluate(params, temperature, log=log_nothing, corner=None, noise=True, band
     provisional = tracking_bandwidth(corner, provisional=True, noise=bandwidth_noise)
     log("phase margin in fallback")
     margin = fallback_margin(corner)
+    for name, cases in (("tracking", tracking), ("provisional", provisional)):
+        least = min(cases, key=lambda case: case["bandwidth_hz"])
+        greatest = max(cases, key=lambda case: case["bandwidth_hz"])
+        log(f"least {name} bandwidth {least['bandwidth_hz'] / 1e6:.3f} MHz at {describe(least)}, "
+            f"greatest {greatest['bandwidth_hz'] / 1e6:.3f} MHz at {describe(greatest)}")
     log("fine headroom through the temperature ramp")
     headroom = fine_headroom(corner, noise)
     log("cold start")

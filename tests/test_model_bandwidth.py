@@ -4,8 +4,11 @@ import pytest
 from scipy.optimize import brentq
 
 from model import bandwidth, figures, synthetic
+from model.filter import NORM_TYP
 from model.loop import Normalisation, loop_gain
+from model.parameters import TEMPERATURES
 from model.plant import Dco, REFERENCE
+from model.startup import SEARCH_RATIO
 
 GRID = np.linspace(10e3, 10e6, 161)
 
@@ -108,3 +111,77 @@ def test_model_response_matches_the_linear_loop():
     expected = exact_pll_bandwidth(alpha)
     print(f"model loop: loop gain {alpha:.3f}, fitted {fitted / 1e6:.3f} MHz, linear {expected / 1e6:.3f} MHz")
     assert fitted == pytest.approx(expected, rel=0.03)
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    """Provisional sweep and fallback margin at N = 14 over the start phases, on round numbers."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(figures, "RATIOS", (14,))
+        corner = figures.Corner(synthetic.parameters())
+        rows = figures.tracking_bandwidth(corner, provisional=True)
+        margin = figures.fallback_margin(corner)
+    return corner, rows, margin
+
+
+def test_start_phases_cover_the_search_divider(sweep):
+    corner, _, _ = sweep
+    assert len(corner.phases) >= 8
+    assert corner.phases[0] == 0.0
+    assert np.diff(corner.phases) == pytest.approx([SEARCH_RATIO / len(corner.phases)] * (len(corner.phases) - 1))
+    assert figures.Corner(synthetic.parameters()).phases == corner.phases
+
+
+@pytest.mark.parametrize("read_end", TEMPERATURES)
+def test_start_phase_moves_the_inverse_gain_at_14(sweep, read_end):
+    # About 44 counts lie between the two codes here, so the phase moves the reading by one or two counts
+    corner, _, _ = sweep
+    gains = [corner.start(14, read_end, phase).gain_inverse for phase in corner.phases]
+    print(f"read at {read_end} C: inverse gain {min(gains) / 64:.2f} to {max(gains) / 64:.2f} codes")
+    assert len(set(gains)) >= 2
+    assert 1.01 < max(gains) / min(gains) < 1.065
+
+
+def test_every_pair_of_ends_has_its_extreme_phases(sweep):
+    _, rows, _ = sweep
+    pairs = [(row["read_end"], row["end"], row["extreme"]) for row in rows]
+    assert sorted(pairs) == sorted((read, end, extreme) for read in TEMPERATURES for end in TEMPERATURES
+                                   for extreme in ("least", "greatest"))
+
+
+def test_rows_take_the_extreme_loop_gains_over_phases(sweep):
+    corner, rows, _ = sweep
+    for row in rows:
+        cases = figures.phase_sweep(corner, 14, row["read_end"], row["end"], NORM_TYP)
+        gains = [case["alpha"] for case in cases]
+        wanted = min(gains) if row["extreme"] == "least" else max(gains)
+        assert row["alpha"] == pytest.approx(wanted, rel=1e-9)
+
+
+def test_fitted_row_is_the_least_over_phases(sweep):
+    # Fit every distinct start of one pair of ends, to check that ranking by the linear loop picks the fitted extremes
+    corner, rows, _ = sweep
+    read_end, end = 125, 125
+    cases = figures.phase_sweep(corner, 14, read_end, end, NORM_TYP)
+    fitted = [corner.fitted_bandwidth(end, case["band"], case["code"], case["normalisation"]) for case in cases]
+    pair = [row for row in rows if (row["read_end"], row["end"]) == (read_end, end)]
+    least = next(row for row in pair if row["extreme"] == "least")["bandwidth_hz"]
+    greatest = next(row for row in pair if row["extreme"] == "greatest")["bandwidth_hz"]
+    print(f"fitted over phases {min(fitted) / 1e6:.4f} to {max(fitted) / 1e6:.4f} MHz, "
+          f"rows {least / 1e6:.4f} and {greatest / 1e6:.4f} MHz")
+    assert len(set(fitted)) >= 2
+    assert least == pytest.approx(min(fitted), rel=1e-9)
+    assert greatest == pytest.approx(max(fitted), rel=1e-9)
+    assert least <= fitted[corner.phases.index(0.0)] * (1 + 1e-9)
+
+
+def test_fallback_margin_is_the_least_over_phases(sweep):
+    corner, _, margin = sweep
+    margins = []
+    for read_end in TEMPERATURES:
+        for end in TEMPERATURES:
+            for case in figures.phase_sweep(corner, 14, read_end, end, NORM_TYP):
+                margins.append(bandwidth.phase_margin(bandwidth.open_loop(case["alpha"], 0.135, 0.008))[0])
+    print(f"fallback margins {min(margins):.2f} to {max(margins):.2f} deg")
+    assert margin == pytest.approx(min(margins), abs=0.05)
+    assert max(margins) > margin + 0.01

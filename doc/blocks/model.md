@@ -102,13 +102,13 @@ With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corne
 
 | Figure | How the model gets it |
 |---|---|
-| tracking_bw_low_mhz, tracking_bw_high_mhz | For N = 14, 16 and 18, the band search and gain reading at one end and the loop running at either end (four pairs), with the characterizer's reading at the running end. The loop runs with a sinusoidal reference phase of 4 TDC steps at 17 tones from 0.06 to 6 MHz, 1024 cycles each after 256 to settle, and the -3 dB point of the measured response is found by `model.bandwidth.fit_bandwidth`. The least and the greatest over the twelve cases |
+| tracking_bw_low_mhz, tracking_bw_high_mhz | For N = 14, 16 and 18, the band search and gain reading at one end and the loop running at either end (four pairs), with the characterizer's reading at the running end. Each search starts from 64 divider phases, 0 to 7.875 DCO cycles in steps of 1/8, and the phases whose linear loop gives the least and the greatest bandwidth are fitted. The loop runs with a sinusoidal reference phase of 4 TDC steps at 17 tones from 0.06 to 6 MHz, 1024 cycles each after 256 to settle, and the -3 dB point of the measured response is found by `model.bandwidth.fit_bandwidth`. The least and the greatest over the twelve cases at their extreme phases |
 | provisional_bw_low_mhz, provisional_bw_high_mhz | The same with NORM_TYP (2621) in place of the reading, which is the window after a cold start until the first reading lands |
-| fallback_pm_deg | Phase margin of L(z) with NORM_TYP and α from the measured step and local gain, least over the twelve cases |
+| fallback_pm_deg | Phase margin of L(z) with NORM_TYP and α from the measured step and local gain, least over the twelve cases and all 64 start phases |
 | fine_headroom_pct | Band search and gain reading at −40 °C, lock, then a ramp to 125 °C and back over 16384 cycles each way with the band frozen and the DCO's phase noise on, least distance of the fine code from 0 or 1023 over the ramp in % of 1023, least over N = 14, 16 and 18 |
 | lock_time_us | Cold start at the corner's temperature from reset to LOCKED, with NORM_TYP and the DCO's phase noise, longest over N = 14, 16 and 18 and four seeds. A start that is not LOCKED within 4096 cycles of tracking counts with its windows and the 4096 cycles, so the figure is then a lower bound |
 | lock_misses | Starts of lock_time_us that were not LOCKED within 4096 cycles of tracking |
-| loop_gain_low, loop_gain_high | α over the twelve tracking cases |
+| loop_gain_low, loop_gain_high | α over the twelve tracking cases at their extreme phases, which are also the extremes of α over all phases |
 | jitter_rms_ps (tt) | The jitter estimate (see the jitter guide), given the band, lock code, TDC step and L(z) at the corner's temperature |
 
 You can rerun the figures from a parameter file without the block measurements, for example `python -m model.figures tests/cases/model_tt.json --temperature 25`.
@@ -197,6 +197,25 @@ Runs at ss_hot and ff_cold on the netlists and model code of commit 1c68d90 (`si
 
 The CI run on commit 6427a49, whose start-up counts an end band once more at its end code when the band misses the target at mid-code, gave the same figures at ss_hot and at ff_cold apart from two. At ff_cold with N = 14 the search ends on band 31 above the target, and the extra 133 cycles move the divider's phase at the two gain windows. The inverse gain read at 125 °C came out 121.5 codes against 124.5, within the two-count quantisation of the gain windows at N = 14, and the least tracking bandwidth 2.146 MHz against 2.208 MHz (loop gain 0.826 against 0.847, that start running at −40 °C). Ten of the twelve noisy cold starts missed LOCKED within the limit, against twelve.
 
+### Start phase of the gain windows
+
+The model's gain reader takes plain counts. At these corners a 192-cycle window puts 43 to 82 counts between the two codes, so one count moves the inverse gain by 1.2% to 2.3%, and the reading moves by one or two counts with the divider's phase when the search starts (by up to 4.7% at ss_hot with N = 14). Where the phase also changes the band that the search ends on, as at tt with N = 16 read at 125 °C (band 15 or 16), the inverse gain moves by up to 12%. The bandwidth rows and the fallback margin therefore take the worst over 64 start phases. The modulation fit runs only at the slowest and the fastest phase of each case, because the bandwidth rises with the loop gain over the whole range and the fit departs from the linear loop by under 1%, nearly alike for neighbouring gains. A run that fitted every distinct start of every case (64 to 76 fits a corner) found the same extremes at all three corners. The logic's gain reader takes a weighted count with far less quantisation (logic guide, Sequence), so the spread over the phases is that of the model's plain count.
+
+The figures below come from the model with the parameters of the CI run on commit 6427a49 (schematic), copied from `build/signoff/hunker_tick/spec/model/CORNER/model_parameters.json` of that run, with `python -m model.figures model_parameters.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "One phase" is the model before the sweep, which starts every search at phase 0 and repeats the CI run's figures to all six digits. "64 phases" is the sweep.
+
+| Figure | tt, one phase | tt, 64 phases | ss_hot, one phase | ss_hot, 64 phases | ff_cold, one phase | ff_cold, 64 phases |
+|---|---|---|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.378 | 2.334 | 2.189 | 2.146 | 2.146 | 2.146 |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.948 | 3.016 | 3.411 | 3.411 | 3.101 | 3.160 |
+| provisional_bw_low_mhz, NORM_TYP | 2.353 | 2.320 | 1.709 | 1.686 | 2.682 | 2.682 |
+| provisional_bw_high_mhz, NORM_TYP | 2.700 | 2.728 | 2.380 | 2.380 | 3.490 | 3.572 |
+| loop_gain_low, tracking | 0.912 | 0.896 | 0.843 | 0.826 | 0.826 | 0.826 |
+| loop_gain_high, tracking | 1.091 | 1.111 | 1.230 | 1.230 | 1.139 | 1.156 |
+| fallback_pm_deg (row: at least 40) | 51.51 | 51.46 | 49.20 | 48.99 | 51.66 | 51.59 |
+| CPU of `model.figures` (s) | 24.7 | 38.9 | 25.9 | 40.8 | 23.9 | 38.7 |
+
+The CPU times come from the two versions run side by side at each corner on a shared machine. Each least tracking bandwidth comes from N = 14 with the gain read at 125 °C and the loop running at −40 °C, at phase 0.750 at tt, 3.125 at ss_hot and 0 at ff_cold, with inverse gains of 172.6, 196.8 and 121.5 codes. Each greatest comes from N = 14 read at −40 °C and running at 125 °C. The least bandwidth stays above 2.10 MHz at every corner, the level 5% above the row's limit below which the gain windows would have to grow to 384 cycles, so they keep their 192 cycles. A sweep of 16 phases missed the fastest start at ff_cold (3.101 against 3.160 MHz), and sweeps of 256 and 1024 phases gave the same rows as 64 at all three corners.
+
 ## Tests
 
 `tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
@@ -205,6 +224,7 @@ The CI run on commit 6427a49, whose start-up counts an end band once more at its
 |---|---|
 | bandwidth fit | a first-order loop with its -3 dB point at 2.228 MHz and the PLL at loop gains 0.775, 1 and 1.34 recovered within 2%; a doubled response, a swapped sign and a missing, short, unordered, non-finite or text response are refused |
 | phase margin | L = a / (z − 1), whose margin is 90° less half the crossing angle, within 0.05°; the PLL at 0.55, 1 and 1.8 |
+| start phases | at N = 14 the phases spread the inverse gain over one or two counts at both ends; each pair of ends has a least and a greatest row, at the least and the greatest loop gain over the phases; fitting every start of one pair of ends gives the same extremes, and the least is no greater than the start at phase 0; the fallback margin is the least over all phases |
 | filter | two filter steps with shaping and one without, worked by hand from the typical registers, saturation at both ends, decode, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
 | parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
