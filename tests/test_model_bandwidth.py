@@ -134,12 +134,18 @@ def test_start_phases_cover_the_search_divider(sweep):
 
 @pytest.mark.parametrize("read_end", TEMPERATURES)
 def test_start_phase_moves_the_inverse_gain_at_14(sweep, read_end):
-    # About 44 counts lie between the two codes here, so the phase moves the reading by one or two counts
+    # The weighted count spreads the reading by 0.2% to 0.35% at one comparison count here. A comparison count one
+    # higher moves the predicted code by 13 codes along the bowed curve, so the whole spread reaches about 1%. The
+    # plain counts that the model took before spread it by 1% to 6.5%, which these limits replaced.
     corner, _, _ = sweep
-    gains = [corner.start(14, read_end, phase).gain_inverse for phase in corner.phases]
+    starts = [corner.start(14, read_end, phase) for phase in corner.phases]
+    gains = [start.gain_inverse for start in starts]
     print(f"read at {read_end} C: inverse gain {min(gains) / 64:.2f} to {max(gains) / 64:.2f} codes")
     assert len(set(gains)) >= 2
-    assert 1.01 < max(gains) / min(gains) < 1.065
+    assert 1.002 < max(gains) / min(gains) < 1.02
+    for low_code in {start.counts["low"][0] for start in starts}:
+        same = [start.gain_inverse for start in starts if start.counts["low"][0] == low_code]
+        assert max(same) / min(same) < 1.005
 
 
 def test_every_pair_of_ends_has_its_extreme_phases(sweep):
@@ -159,7 +165,9 @@ def test_rows_take_the_extreme_loop_gains_over_phases(sweep):
 
 
 def test_fitted_row_is_the_least_over_phases(sweep):
-    # Fit every distinct start of one pair of ends, to check that ranking by the linear loop picks the fitted extremes
+    # Fit every distinct start of one pair of ends, to check that ranking by the linear loop picks the fitted extremes.
+    # With the weighted count neighbouring starts differ by about 0.05% in loop gain, less than the fit's own scatter
+    # of up to 0.3% about the linear loop, so the rows match the fitted extremes to within 0.5% and not exactly.
     corner, rows, _ = sweep
     read_end, end = 125, 125
     cases = figures.phase_sweep(corner, 14, read_end, end, NORM_TYP)
@@ -170,9 +178,9 @@ def test_fitted_row_is_the_least_over_phases(sweep):
     print(f"fitted over phases {min(fitted) / 1e6:.4f} to {max(fitted) / 1e6:.4f} MHz, "
           f"rows {least / 1e6:.4f} and {greatest / 1e6:.4f} MHz")
     assert len(set(fitted)) >= 2
-    assert least == pytest.approx(min(fitted), rel=1e-9)
-    assert greatest == pytest.approx(max(fitted), rel=1e-9)
-    assert least <= fitted[corner.phases.index(0.0)] * (1 + 1e-9)
+    assert least == pytest.approx(min(fitted), rel=0.005)
+    assert greatest == pytest.approx(max(fitted), rel=0.005)
+    assert least <= fitted[corner.phases.index(0.0)] * 1.005
 
 
 def test_fallback_margin_is_the_least_over_phases(sweep):

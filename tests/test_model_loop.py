@@ -55,7 +55,9 @@ def test_band_search_and_gain_reading(params):
     assert abs(start.preset_code - code) < 0.02 * 1024
     local = REFERENCE / dco.gain(start.band, code) * 64
     assert start.gain_inverse == pytest.approx(local, rel=0.05)
-    assert start.cycles == 5 * 37 + 2 * 133 + 2 * 197
+    # The gain reading runs from the band search's done to PRESET as the logic does: 2 W + 88 cycles with its
+    # serial product and divisions, where the plain counts took 2 (W + 5)
+    assert start.cycles == 5 * 37 + 2 * 133 + 2 * 192 + 88
 
 
 def test_cold_start_locks(params):
@@ -100,9 +102,11 @@ def test_phase_response_from_the_loop_bench_readings(params):
 
 # Response of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat.
 # Hosts of one kind differ in its last bits (3e-23 s at sample 10 between two), and a changed loop moves it by picoseconds.
+# The cold starts were recorded again when the gain reading came to mirror the logic's weighted count and its cycles
+# (they were 1038, 973, 1046, 984, 1042 and 991 with the plain counts). The ramp's headroom did not move.
 QUIET_RESPONSE = Path(__file__).parent / "cases" / "quiet_response.txt"
 QUIET_TOLERANCE_S = 1e-18
-QUIET_LOCK_CYCLES = [1038, 973, 1046, 984, 1042, 991]
+QUIET_LOCK_CYCLES = [1120, 1062, 1120, 1051, 1120, 1051]
 QUIET_HEADROOM = 37.24340175953079
 
 
