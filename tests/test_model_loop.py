@@ -102,8 +102,9 @@ def test_phase_response_from_the_loop_bench_readings(params):
 
 # Response of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat.
 # Hosts of one kind differ in its last bits (3e-23 s at sample 10 between two), and a changed loop moves it by picoseconds.
-# The cold starts were recorded again when the gain reading came to mirror the logic's weighted count and its cycles
-# (they were 1038, 973, 1046, 984, 1042 and 991 with the plain counts). The ramp's headroom did not move.
+# The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted
+# count and its cycles (they were 1038, 973, 1046, 984, 1042 and 991 with the plain counts). The ramp's headroom did
+# not move.
 QUIET_RESPONSE = Path(__file__).parent / "cases" / "quiet_response.txt"
 QUIET_TOLERANCE_S = 1e-18
 QUIET_LOCK_CYCLES = [1120, 1062, 1120, 1051, 1120, 1051]

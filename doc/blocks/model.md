@@ -40,7 +40,7 @@ where α is the loop gain over its nominal value, the product of the normalisati
 
 ### Start-up
 
-The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653), counts 192 cycles at 205 codes either side and forms the inverse gain and the preset code in the logic's integer arithmetic. Each window waits five cycles after its change, and PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
+The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653) and takes the logic's weighted count over 192 cycles at 205 codes either side. Each gain window samples the divided count once a cycle and sums the samples of its second half less those of its first, which gives the rate times (W/2)^2. The inverse gain is 64 × 410 × 2 U^2 over the difference of the two weighted counts, with U = W/8, and the preset code is interpolated to the target 2 N U^2 from the lower count. Both use the gain reader's integers, with the serial divider's saturation and a zero quotient read as 1. The logic takes the sample of rising edge k from the count of falling edge k − 1.5, and its code reaches the DCO 1.5 cycles after the gain reader's code register, so the model takes the samples 1, 2 ... W cycles after the code acts. One code follows the next after W + 6 cycles. The reading runs 2 W + 88 cycles (472) from the band search's done to PRESET, including the serial product and divisions, where the plain counts of the model before took 2 (W + 5). The band search keeps its plain counts, as the logic does, and each of its windows waits five cycles after its change, one cycle less than the logic's. PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
 
 ### Characterizer
 
@@ -199,7 +199,7 @@ The CI run on commit 6427a49, whose start-up counts an end band once more at its
 
 ### Start phase of the gain windows
 
-The model's gain reader takes plain counts. At these corners a 192-cycle window puts 43 to 82 counts between the two codes, so one count moves the inverse gain by 1.2% to 2.3%, and the reading moves by one or two counts with the divider's phase when the search starts (by up to 4.7% at ss_hot with N = 14). Where the phase also changes the band that the search ends on, as at tt with N = 16 read at 125 °C (band 15 or 16), the inverse gain moves by up to 12%. The bandwidth rows and the fallback margin therefore take the worst over 64 start phases. The modulation fit runs only at the slowest and the fastest phase of each case, because the bandwidth rises with the loop gain over the whole range and the fit departs from the linear loop by under 1%, nearly alike for neighbouring gains. A run that fitted every distinct start of every case (64 to 76 fits a corner) found the same extremes at all three corners. The logic's gain reader takes a weighted count with far less quantisation (logic guide, Sequence), so the spread over the phases is that of the model's plain count.
+Until commit e1468be the model's gain reader took plain counts. At these corners a 192-cycle window puts 43 to 82 counts between the two codes, so one count moves the inverse gain by 1.2% to 2.3%, and the reading moves by one or two counts with the divider's phase when the search starts (by up to 4.7% at ss_hot with N = 14). Where the phase also changes the band that the search ends on, as at tt with N = 16 read at 125 °C (band 15 or 16), the inverse gain moves by up to 12%. The bandwidth rows and the fallback margin therefore take the worst over 64 start phases. The modulation fit runs only at the slowest and the fastest phase of each case, because the bandwidth rises with the loop gain over the whole range and the fit departs from the linear loop by under 1%, nearly alike for neighbouring gains. A run that fitted every distinct start of every case (64 to 76 fits a corner) found the same extremes at all three corners. The logic's gain reader takes a weighted count with far less quantisation (logic guide, Sequence), so that spread was the model's own. The next section gives the figures with the weighted count.
 
 The figures below come from the model with the parameters of the CI run on commit 6427a49 (schematic), copied from `build/signoff/hunker_tick/spec/model/CORNER/model_parameters.json` of that run, with `python -m model.figures model_parameters.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "One phase" is the model before the sweep, which starts every search at phase 0 and repeats the CI run's figures to all six digits. "64 phases" is the sweep.
 
@@ -216,20 +216,46 @@ The figures below come from the model with the parameters of the CI run on commi
 
 The CPU times come from the two versions run side by side at each corner on a shared machine. Each least tracking bandwidth comes from N = 14 with the gain read at 125 °C and the loop running at −40 °C, at phase 0.750 at tt, 3.125 at ss_hot and 0 at ff_cold, with inverse gains of 172.6, 196.8 and 121.5 codes. Each greatest comes from N = 14 read at −40 °C and running at 125 °C. The least bandwidth stays above 2.10 MHz at every corner, the level 5% above the row's limit below which the gain windows would have to grow to 384 cycles, so they keep their 192 cycles. A sweep of 16 phases missed the fastest start at ff_cold (3.101 against 3.160 MHz), and sweeps of 256 and 1024 phases gave the same rows as 64 at all three corners.
 
+### Weighted count of the gain reader
+
+Since commit e1468be the model reads the gain from the weighted counts of the logic (see Start-up). The figures below come from the model with the parameters of the CI run on commit 6427a49 (schematic), with `python -m model.figures model_parameters.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "Plain" is the model of commit 9b99312, which already has the re-timed filter, and "weighted" is the model of commit e1468be. Each run took one core, three side by side.
+
+| Figure | tt, plain | tt, weighted | ss_hot, plain | ss_hot, weighted | ff_cold, plain | ff_cold, weighted |
+|---|---|---|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.327 | 2.367 | 2.142 | 2.164 | 2.139 | 2.152 |
+| start phase of the least | 0.750 | 0.375 | 3.125 | 0.625 | 0 | 5.500 |
+| tracking_bw_high_mhz (row: at most 4.0) | 3.015 | 2.972 | 3.410 | 3.361 | 3.162 | 3.103 |
+| start phase of the greatest | 1.500 | 4.250 | 0 | 2.875 | 6.625 | 3.250 |
+| provisional_bw_low_mhz, NORM_TYP | 2.330 | 2.345 | 1.685 | 1.692 | 2.679 | 2.691 |
+| provisional_bw_high_mhz, NORM_TYP | 2.726 | 2.684 | 2.378 | 2.352 | 3.569 | 3.490 |
+| loop_gain_low, tracking | 0.896 | 0.907 | 0.826 | 0.832 | 0.826 | 0.829 |
+| loop_gain_high, tracking | 1.111 | 1.100 | 1.230 | 1.217 | 1.156 | 1.139 |
+| fallback_pm_deg (row: at least 40) | 51.46 | 51.51 | 48.99 | 49.07 | 51.59 | 51.66 |
+| fine_headroom_pct | 39.20 | 39.20 | 37.34 | 37.34 | 32.94 | 32.94 |
+| lock_time_us, lock_misses of 12 | at least 79.66, 3 | at least 80.91, 3 | 35.15, 0 | 45.36, 0 | at least 79.66, 10 | at least 80.91, 9 |
+| inverse gain at N = 14 over the phases, read at −40 °C (codes) | 172.62 to 178.91 | 176.03 to 177.16 | 218.66 to 228.83 | 224.80 to 226.42 | 142.59 to 146.86 | 143.73 to 144.66 |
+| the same, read at 125 °C (codes) | 172.62 to 178.91 | 174.80 to 176.69 | 196.80 to 205.00 | 198.20 to 200.05 | 121.47 to 124.55 | 121.94 to 122.89 |
+| CPU of `model.figures` (s) | 45.6 | 47.9 | 46.1 | 47.0 | 51.2 | 48.6 |
+
+Each least tracking bandwidth still comes from N = 14 with the gain read at 125 °C and the loop running at −40 °C, and each greatest from N = 14 read at −40 °C and running at 125 °C. At N = 14 the spread of the inverse gain over the 64 phases falls from 2.5% to 4.7% to 0.6% to 1.1%, and the extremes of both bandwidth rows move inwards by 0.4% to 2.2%. Within one comparison count the weighted reading spreads by only 0.08% to 0.63% at these corners. The rest comes from the comparison count, which moves by one with the phase, and each count moves the predicted code by 13 codes along the bowed curve. The lock times move because the reading takes 78 cycles more and its noise draws fall differently. The windows now take 961 cycles (15.4 µs) from reset before the loop closes, which alone exceeds the 15 µs stretch row. The fine-code headroom did not move.
+
+Neighbouring starts now differ by about 0.05% in loop gain, which is less than the modulation fit's own scatter of up to 0.3% about the linear loop. The fit at the phase of the least or greatest linear bandwidth is therefore no longer always the least or greatest fit. A run that fitted every distinct start of every tracking case (178 to 204 fits a corner, model of commit e1468be on the same parameters) gave extremes of 2.365 and 2.980 MHz at tt, 2.164 and 3.361 MHz at ss_hot and 2.150 and 3.103 MHz at ff_cold, within 0.27% of the rows. The least tracking bandwidth stays above 2.10 MHz at every corner, the level 5% above the row's limit below which the gain windows would have to grow to 384 cycles, so they keep their 192 cycles.
+
 ## Tests
 
-`tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files.
+`tests/test_model_plant.py`, `tests/test_model_filter.py`, `tests/test_model_bandwidth.py`, `tests/test_model_loop.py`, `tests/test_model_startup.py` and `tests/test_model_measure.py` hold the known-answer tests. They use the round-number parameters of `model/synthetic.py`, so they run without the generated files. `tests/test_model_startup.py` also runs the RTL gain reader in Icarus.
 
 | Test | Known answer |
 |---|---|
 | bandwidth fit | a first-order loop with its -3 dB point at 2.228 MHz and the PLL at loop gains 0.775, 1 and 1.34 recovered within 2%; a doubled response, a swapped sign and a missing, short, unordered, non-finite or text response are refused |
 | phase margin | L = a / (z − 1), whose margin is 90° less half the crossing angle, within 0.05°; the PLL at 0.55, 1 and 1.8 |
-| start phases | at N = 14 the phases spread the inverse gain over one or two counts at both ends; each pair of ends has a least and a greatest row, at the least and the greatest loop gain over the phases; fitting every start of one pair of ends gives the same extremes, and the least is no greater than the start at phase 0; the fallback margin is the least over all phases |
+| start phases | at N = 14 the phases spread the inverse gain by 0.2% to 2% at both ends, and by under 0.5% at one comparison count; each pair of ends has a least and a greatest row, at the least and the greatest loop gain over the phases; fitting every start of one pair of ends gives the same extremes within 0.5%, the fit's scatter about the linear loop, and the least is no greater than the start at phase 0 within that; the fallback margin is the least over all phases. The limits were one or two plain counts and exact extremes before commit e1468be |
+| gain reading | weighted counts of ramps and a wrapping count, the prediction and its clamps, the inverse gain and preset code with the target above and below, no slope, a saturated quotient, a divisor beyond 16 bits and a zero quotient, all worked by hand; the samples sit one cycle after the code acts and one a cycle; a straight band reads its gain within 0.5% in 2 W + 88 cycles; the RTL gain reader (`tests/rtl/gain_reader_kat_tb.sv`) on six recorded count sequences gives the model's inverse gain, preset code, failure flag, code cycles and done cycle on the same samples, and a window shifted by one cycle fails three of them |
 | filter | the direct scale, two filter steps with shaping and one without, worked by hand from the typical registers, the code against the integrator with the current error over 500 steps, saturation at both ends, decode with single and double bubbles, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
 | parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
-| noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move |
+| noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move. The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted count and its cycles (1051 to 1120 cycles against 973 to 1046); the ramp did not move |
 | noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
 | characterizer offset | one offset a temperature end is interpolated between the ends, and the reading's calibration recovers it at each end within 0.002 counts |
 | pump offset | synthetic tables of the short reading (linear C_int steps with the frame rules) give back c within 2e-5 counts for four pairs of delay and offset, twice the offset reads twice and a swapped sign reads minus; a table with C_int's sign swapped, a missing or cut table and a table without omissions are refused; the deck requests omissions for frames 2 and 5 |
