@@ -100,7 +100,8 @@ def test_phase_response_from_the_loop_bench_readings(params):
     assert np.max(np.abs(full - read)) < 0.5 * reference.step
 
 
-# Response of the model before the phase noise was added (commit 5349833), which the noiseless model must repeat.
+# Response of the noiseless model, first recorded before the phase noise was added (commit 5349833) and again on
+# commit b06a496 for the re-timed filter, which the noiseless model must repeat.
 # Hosts of one kind differ in its last bits (3e-23 s at sample 10 between two), and a changed loop moves it by picoseconds.
 # The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted
 # count and its cycles (they were 1038, 973, 1046, 984, 1042 and 991 with the plain counts). The ramp's headroom did

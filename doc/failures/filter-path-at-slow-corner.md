@@ -22,3 +22,17 @@ The first version of the falling-edge filter computed the clamped integrator, su
 ## Fix
 
 The output is now formed for each state of the integrator's clamp in parallel, as one sum of the integrator, the products and the shaping fraction, and the clamp only selects among them. The clamps compare sign and upper bits instead of subtracting. The shaping control is taken on the falling edge. This is bit for bit the same arithmetic, and the loop logic testbench and the logic bench pass unchanged. It closes tt_025C_1v80 in the estimate but not the slow corners, so the slow corners stay open. Closing them needs a decision on the loop, for example a second period for the arithmetic (a loop delay of 2.5 cycles with gains designed for it) or a shorter error path of lower precision, and the model's bandwidth and margin rows would then have to be judged again.
+
+## Re-timed filter
+
+The decode now takes the position of the thermometer's edge behind a majority filter in the half period before the falling edge, which captures the error instead of the word. The slip rule selects full scale after the products. The code takes the integrator before the current error with the sum of both scales rounded to 2^−12 code, and the integrator's adder and clamp no longer lie on the path to the code. Each product of the normalisation has its own multiplier and two periods, declared as multicycle paths.
+
+An estimate of `loop_filter` alone at ss_100C_1v60 (the stock synthesis recipe with the Kogge-Stone carry map and abc_speed, OpenROAD repair without placement, 5% late derate, 1 ns input delay after the falling edge, multicycle paths declared) gave these results, on the RTL of commit b06a496:
+
+| SYNTH_ARGS | Worst setup slack | Worst path |
+|---|---|---|
+| empty | −4.10 ns | integral scale to integrator, through ripple chains of half and full adders |
+| -booth | −0.56 ns | integral scale to integrator |
+| -noabc | +0.02 ns after repair | integrator |
+
+A variant that also moved the integrator's adder into the code's period missed by 5.1 to 7.6 ns and was dropped, because the adder and clamp then lie in series with the code's own adder. The estimate of the whole logic with the re-timed filter has not been run yet, and the flow must use SYNTH_ARGS = -noabc.
