@@ -31,8 +31,10 @@ An estimate of `loop_filter` alone at ss_100C_1v60 (the stock synthesis recipe w
 
 | SYNTH_ARGS | Worst setup slack | Worst path |
 |---|---|---|
-| empty | −4.10 ns | integral scale to integrator, through ripple chains of half and full adders |
-| -booth | −0.56 ns | integral scale to integrator |
+| -booth | −4.10 ns | integral scale to integrator, through ripple chains of half and full adders |
+| -noabc -booth | −0.56 ns | integral scale to integrator |
 | -noabc | +0.02 ns after repair | integrator |
 
-A variant that also moved the integrator's adder into the code's period missed by 5.1 to 7.6 ns and was dropped, because the adder and clamp then lie in series with the code's own adder. The estimate of the whole logic with the re-timed filter has not been run yet, and the flow must use SYNTH_ARGS = -noabc.
+With SYNTH_ARGS empty only the dropped variant below was run.
+
+A variant that also moved the integrator's adder into the code's period missed by 5.1 ns with SYNTH_ARGS empty and by 7.6 ns with -booth, and was dropped, because the adder and clamp then lie in series with the code's own adder. The estimate of the whole logic with the re-timed filter has not been run yet, and the flow must use SYNTH_ARGS = -noabc.
