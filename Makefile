@@ -14,7 +14,7 @@ CORNER ?= tt
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: help setup loop bench lock-plot dco-plot dac-step dac-dnl \
-	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot crossings test pytest signoff clean
+	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot crossings synth-estimate test pytest signoff clean
 
 # List the targets
 help:
@@ -31,6 +31,7 @@ help:
 	@echo 'make phase-noise-plot       phase-noise estimate by source from the last tt jitter run'
 	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
 	@echo 'make crossings              block benches at the crossing corners, outside CI (hours of two cores)'
+	@echo 'make synth-estimate         logic timing estimate at ss_100C_1v60 and ff_n40C_1v95, outside CI (about 10 minutes of one core)'
 
 # Python environment
 setup: $(VENV)/.installed
@@ -79,6 +80,10 @@ jitter: setup
 
 phase-noise-plot: setup
 	$(PYTHON) scripts/plot_phase_noise.py
+
+# Synthesis timing estimate of the logic, outside CI
+synth-estimate:
+	flow/estimate.sh
 
 model-parameters: setup
 	$(PYTHON) -m model.generate
