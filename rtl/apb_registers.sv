@@ -34,6 +34,8 @@ module apb_registers #(
     output logic [5:0]  compare_units,
     output logic [5:0]  gain_units,
     output logic [5:0]  lock_units,
+    output logic [10:0] band_target,
+    output logic [10:0] compare_target,
     output logic [4:0]  manual_band,
     output logic [9:0]  manual_preset,
     output logic [15:0] manual_step,
@@ -71,6 +73,11 @@ module apb_registers #(
     localparam logic [15:0] STEP_MAX = 16'd5898;
     localparam logic [5:0]  WINDOW_MIN = 6'd2;
     localparam logic [5:0]  WINDOW_MAX = 6'd24;
+
+    // Take the band search's targets of N edges a unit of 8 cycles from the reset values
+    localparam logic [4:0]  RESET_RATIO = 5'(RATIO_RESET);
+    localparam logic [10:0] RESET_BAND_TARGET = 11'(RESET_RATIO) * 11'(WINDOWS_RESET[11:6]);
+    localparam logic [10:0] RESET_COMPARE_TARGET = 11'(RESET_RATIO) * 11'(WINDOWS_RESET[17:12]);
 
     logic access, writing, known, legal, write_refused;
 
@@ -114,7 +121,9 @@ module apb_registers #(
     always_ff @(posedge pclk or negedge rst_n)
         if (!rst_n) begin
             ctrl               <= CTRL_RESET[5:0];
-            ratio              <= 5'(RATIO_RESET);
+            ratio              <= RESET_RATIO;
+            band_target        <= RESET_BAND_TARGET;
+            compare_target     <= RESET_COMPARE_TARGET;
             ratio_written      <= 1'b0;
             norm_typ           <= 16'(NORM_TYP_RESET);
             {int_gain, prop_gain} <= GAINS_RESET;
@@ -140,12 +149,18 @@ module apb_registers #(
                 case (paddr)
                     CTRL:        ctrl <= pwdata[5:0];
                     RATIO: begin
-                        ratio         <= pwdata[4:0];
-                        ratio_written <= 1'b1;
+                        ratio          <= field_ratio;
+                        ratio_written  <= 1'b1;
+                        band_target    <= 11'(field_ratio) * 11'(band_units);
+                        compare_target <= 11'(field_ratio) * 11'(compare_units);
                     end
                     NORM_TYP:    norm_typ <= pwdata[15:0];
                     GAINS:       {int_gain, prop_gain} <= pwdata;
-                    WINDOWS:     {lock_units, gain_units, compare_units, band_units, bias_units} <= pwdata[29:0];
+                    WINDOWS: begin
+                        {lock_units, gain_units, compare_units, band_units, bias_units} <= pwdata[29:0];
+                        band_target    <= 11'(ratio) * 11'(field_band);
+                        compare_target <= 11'(ratio) * 11'(field_compare);
+                    end
                     MANUAL: begin
                         manual_band   <= pwdata[4:0];
                         manual_preset <= pwdata[25:16];

@@ -8,9 +8,10 @@ module band_search #(
     input  logic             rst_n,
     input  logic             start,
     input  logic             cancel,
-    input  logic [4:0]       ratio,
     input  logic [5:0]       band_units,
     input  logic [5:0]       compare_units,
+    input  logic [10:0]      band_target,
+    input  logic [10:0]      compare_target,
     input  logic [WIDTH-1:0] count,
     output logic [4:0]       band,
     output logic [9:0]       code,
@@ -26,7 +27,6 @@ module band_search #(
     logic [4:0]       result, chosen;
     logic [WIDTH-1:0] chosen_count, edges;
     logic             window_start, window_done;
-    logic [10:0]      band_target, compare_target;
     logic [8:0]       window_cycles;
     logic             keep;
     logic [10:0]      chosen_distance, neighbour_distance;
@@ -34,9 +34,7 @@ module band_search #(
     logic [WIDTH-1:0] final_count;
     logic             too_fast, too_slow, reach_fast, out_of_reach;
 
-    // Expect N/8 divided edges a reference cycle at ratio 8, that is N per unit of 8 cycles
-    assign band_target    = 11'(ratio) * 11'(band_units);
-    assign compare_target = 11'(ratio) * 11'(compare_units);
+    // Expect N/8 divided edges a reference cycle at ratio 8, that is N per unit of 8 cycles, as the register block's targets hold
     assign window_cycles  = (phase == SEARCH) ? {band_units, 3'b000} : {compare_units, 3'b000};
     assign keep = 11'(edges) >= band_target;
 

@@ -19,6 +19,8 @@ module characterizer_control #(
 
     localparam int FRAMES = 1 << FRAMES_LOG2;
     localparam int COUNT = FRAMES_LOG2 + 2;
+    localparam int WIDE = 2 * COUNT + 2;
+    localparam int HALF = WIDE / 2;
 
     // Hold int_reset 40 cycles after power-up and 16 between readings
     localparam logic [5:0] FIRST_HOLD = 6'd40;
@@ -38,6 +40,7 @@ module characterizer_control #(
     logic [FRAMES_LOG2:0] frame;
     logic [1:0] step;
     logic [COUNT-1:0] ones, omitted, owed;
+    logic [COUNT-1:0] ones_plus, omitted_plus, owed_taken, ones_taken;
     logic [COUNT-1:0] ones_low, omitted_low, ones_high, omitted_high, ones_tap0, ones_tap32;
     logic [2:0] period;
     logic       add_owed;
@@ -53,11 +56,26 @@ module characterizer_control #(
     logic signed [COUNT:0]     omission_spread, ones_spread, line;
     logic signed [COUNT+16:0]  step_wide;
     logic signed [2*COUNT+1:0] offset_floor, gain_floor;
+    logic [HALF:0] offset_lower, denominator_lower, gain_lower;
+    logic [2*COUNT+1:0] gain_scaled;
     logic calibration_bad, range_bad, spread_low, slope_low;
 
     // Omit one S0 pulse in 8 frames in setting 0 and one in 4 in setting 1, taps 0, 0, 0 and 32
     assign period = (setting == 2'd0) ? 3'd7 : 3'd3;
     assign add_owed = (setting[1] == 1'b0) && ((frame & period) == '0) && (frame + 1'b1 < FRAMES);
+
+    // Count chr_bit through a select of precomputed sums, so that the input, which arrives late in the cycle, drives no carry chain
+    assign ones_taken = chr_bit ? ones_plus : ones;
+
+    // Form the sums one edge ahead, three edges before the counts use them
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            ones_plus    <= '0;
+            omitted_plus <= '0;
+        end else begin
+            ones_plus    <= ones + 1'b1;
+            omitted_plus <= omitted + 1'b1;
+        end
 
     serial_multiplier #(.WIDTH(COUNT)) multiplier (
         .ref_clk (ref_clk),
@@ -75,7 +93,17 @@ module characterizer_control #(
     assign ones_spread     = signed'({1'b0, ones_high}) - signed'({1'b0, ones_low});
     assign line            = signed'({1'b0, ones_tap32}) - signed'({1'b0, ones_tap0});
 
+    // Split a wide sum over two stages, the lower half with its carry first, and the upper half from the same operands after
+    function automatic logic [HALF:0] lower_sum(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b, input logic carry);
+        return {1'b0, a[HALF-1:0]} + {1'b0, b[HALF-1:0]} + (HALF+1)'(carry);
+    endfunction
+
+    function automatic logic [WIDE-1:0] upper_sum(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b, input logic [HALF:0] lower);
+        return {a[WIDE-1:HALF] + b[WIDE-1:HALF] + (WIDE-HALF)'(lower[HALF]), lower[HALF-1:0]};
+    endfunction
+
     // Register one adder a stage, so that every stage fits a period at the slow corner; the verdict waits for the last stage
+    // The offset, the denominator and the gain error take two stages each, which the verdict's wait of 6 cycles covers
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             spread_low      <= 1'b1;
@@ -83,6 +111,10 @@ module characterizer_control #(
             offset_scaled   <= '0;
             denominator     <= '0;
             gain_error      <= '0;
+            offset_lower    <= '0;
+            denominator_lower <= '0;
+            gain_lower      <= '0;
+            gain_scaled     <= '0;
             offset_limit    <= '0;
             offset_floor    <= '0;
             gain_limit      <= '0;
@@ -93,12 +125,16 @@ module characterizer_control #(
         end else begin
             spread_low      <= omission_spread < (FRAMES >> 4);
             slope_low       <= ones_spread <= 0;
-            offset_scaled   <= signed'({2'b0, slope_term}) - signed'({2'b0, offset_low});
+            offset_lower    <= lower_sum({2'b0, slope_term}, ~{2'b0, offset_low}, 1'b1);
+            offset_scaled   <= upper_sum({2'b0, slope_term}, ~{2'b0, offset_low}, offset_lower);
             offset_limit    <= (signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4;
             offset_floor    <= -((signed'((2*COUNT+2)'(omission_spread)) <<< FRAMES_LOG2) >>> 4);
             step_wide       <= signed'((COUNT+17)'(line)) <<< (15 - FRAMES_LOG2);
-            denominator     <= signed'({2'b0, tap0_term}) + offset_scaled;
-            gain_error      <= (signed'((2*COUNT+2)'(ones_spread)) <<< FRAMES_LOG2) - denominator;
+            denominator_lower <= lower_sum({2'b0, tap0_term}, offset_scaled, 1'b0);
+            denominator     <= upper_sum({2'b0, tap0_term}, offset_scaled, denominator_lower);
+            gain_scaled     <= signed'(WIDE'(ones_spread)) <<< FRAMES_LOG2;
+            gain_lower      <= lower_sum(gain_scaled, ~denominator, 1'b1);
+            gain_error      <= upper_sum(gain_scaled, ~denominator, gain_lower);
             gain_limit      <= denominator >>> 4;
             gain_floor      <= -(denominator >>> 4);
             calibration_bad <= spread_low || slope_low || denominator <= 0
@@ -124,6 +160,7 @@ module characterizer_control #(
             ones               <= '0;
             omitted            <= '0;
             owed               <= '0;
+            owed_taken         <= '0;
             ones_low           <= '0;
             omitted_low        <= '0;
             ones_high          <= '0;
@@ -179,19 +216,20 @@ module characterizer_control #(
                         cal_omit <= (frame + 1'b1 < FRAMES) && (add_owed || owed != '0);
                         if (add_owed)
                             owed <= owed + 1'b1;
+                        owed_taken <= add_owed ? owed : owed - 1'b1;
                     end
                     if (step == 2'd0 && frame != '0) begin
-                        ones <= ones + COUNT'(chr_bit);
+                        ones <= ones_taken;
                         if (cal_omit && !chr_bit && frame < FRAMES) begin
-                            omitted <= omitted + 1'b1;
-                            owed    <= owed - 1'b1;
+                            omitted <= omitted_plus;
+                            owed    <= owed_taken;
                         end
                         if (frame == FRAMES) begin
                             case (setting)
-                                2'd0: begin ones_low  <= ones + COUNT'(chr_bit); omitted_low  <= omitted; end
-                                2'd1: begin ones_high <= ones + COUNT'(chr_bit); omitted_high <= omitted; end
-                                2'd2: ones_tap0  <= ones + COUNT'(chr_bit);
-                                default: ones_tap32 <= ones + COUNT'(chr_bit);
+                                2'd0: begin ones_low  <= ones_taken; omitted_low  <= omitted; end
+                                2'd1: begin ones_high <= ones_taken; omitted_high <= omitted; end
+                                2'd2: ones_tap0  <= ones_taken;
+                                default: ones_tap32 <= ones_taken;
                             endcase
                             int_reset <= 1'b1;
                             cal_omit  <= 1'b0;

@@ -43,6 +43,8 @@ module gain_reader #(
     logic [31:0]      gain_numerator;
     logic [11:0]      band_magnitude;
     logic [20:0]      preset_magnitude;
+    logic [31:0]      preset_high, preset_low, preset_dividend;
+    logic [16:0]      preset_lower;
     logic             band_above, preset_above;
     logic signed [WIDTH+10:0] delta;
     logic             multiply_start, multiply_done;
@@ -61,6 +63,10 @@ module gain_reader #(
             gain_numerator   <= '0;
             preset_magnitude <= '0;
             preset_above     <= 1'b0;
+            preset_high      <= '0;
+            preset_low       <= '0;
+            preset_dividend  <= '0;
+            preset_lower     <= '0;
             delta            <= '0;
         end else begin
             delta            <= (WIDTH+11)'(weighted) - (WIDTH+11)'(low_weighted);
@@ -75,6 +81,12 @@ module gain_reader #(
             preset_magnitude <= (signed'((WIDTH+11)'(gain_target)) >= (WIDTH+11)'(low_weighted))
                                 ? 21'(signed'((WIDTH+11)'(gain_target)) - (WIDTH+11)'(low_weighted))
                                 : 21'((WIDTH+11)'(low_weighted) - signed'((WIDTH+11)'(gain_target)));
+
+            // Form the interpolation's dividend 410 m + delta / 2 in three stages, 410 = 256 + 128 + 16 + 8 + 2, the last sum in halves
+            preset_high      <= (32'(preset_magnitude) << 8) + (32'(preset_magnitude) << 7) + (32'(preset_magnitude) << 4);
+            preset_low       <= (32'(preset_magnitude) << 3) + (32'(preset_magnitude) << 1) + 32'(delta >>> 1);
+            preset_lower     <= {1'b0, preset_high[15:0]} + {1'b0, preset_low[15:0]};
+            preset_dividend  <= {preset_high[31:16] + preset_low[31:16] + 16'(preset_lower[16]), preset_lower[15:0]};
         end
 
     serial_multiplier #(.WIDTH(16)) multiplier (
@@ -198,7 +210,7 @@ module gain_reader #(
                     GAIN: if (divide_done) begin
                         gain_inverse <= (quotient == '0) ? 16'd1 : quotient;
                         above        <= preset_above;
-                        dividend     <= 32'(preset_magnitude) * 32'd410 + 32'(delta >>> 1);
+                        dividend     <= preset_dividend;
                         divisor      <= (delta > 65535) ? 16'hFFFF : 16'(delta);
                         divide_start <= 1'b1;
                         phase        <= PRESET;

@@ -55,6 +55,7 @@ module hunker_tick_logic #(
     logic        ratio_written;
     logic [15:0] norm_typ, prop_gain, int_gain, manual_step, manual_gain;
     logic [5:0]  bias_units, band_units, compare_units, gain_units, lock_units;
+    logic [10:0] band_target, compare_target;
     logic [4:0]  manual_band;
     logic [9:0]  manual_preset;
     logic        enable, tracking, dither_enable, shaping, manual, force_fallback;
@@ -123,6 +124,8 @@ module hunker_tick_logic #(
         .compare_units          (compare_units),
         .gain_units             (gain_units),
         .lock_units             (lock_units),
+        .band_target            (band_target),
+        .compare_target         (compare_target),
         .manual_band            (manual_band),
         .manual_preset          (manual_preset),
         .manual_step            (manual_step),
@@ -198,19 +201,20 @@ module hunker_tick_logic #(
     );
 
     band_search #(.WIDTH(WIDTH)) band_search (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_sync),
-        .start         (search_start),
-        .cancel        (cancel),
-        .ratio         (ratio),
-        .band_units    (band_units),
-        .compare_units (compare_units),
-        .count         (count),
-        .band          (search_band),
-        .code          (search_code),
-        .band_count    (band_count),
-        .done          (search_done),
-        .failed        (search_failed)
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_sync),
+        .start          (search_start),
+        .cancel         (cancel),
+        .band_units     (band_units),
+        .compare_units  (compare_units),
+        .band_target    (band_target),
+        .compare_target (compare_target),
+        .count          (count),
+        .band           (search_band),
+        .code           (search_code),
+        .band_count     (band_count),
+        .done           (search_done),
+        .failed         (search_failed)
     );
 
     gain_reader #(.WIDTH(WIDTH)) gain_reader (

@@ -59,7 +59,12 @@ module sequencer #(
 
     logic [8:0] wait_count;
     logic       wait_over, restart_now, to_search, to_manual, strayed;
-    logic [9:0] track_code;
+
+    // Bounds of a pull-in as masks over the upper five and the lower five bits of the fine code
+    localparam logic [191:0] RESET_BOUNDS = pull_in_bounds(10'(RESET_CODE));
+
+    logic [31:0] high_above, high_equal, high_low_above, low_below, low_equal, low_low_below;
+    logic [4:0]  code_upper, code_lower;
 
     // Leave the filter free only while tracking
     assign preset        = (state != TRACK) && (state != LOCKED);
@@ -69,7 +74,31 @@ module sequencer #(
     assign wait_over = (wait_count == 9'd1) || (wait_count == 9'd0);
 
     // Give up a pull-in whose code has moved a fifth of the range, at least one band step, and search again
-    assign strayed = (state == TRACK) && ((fine_code > track_code) ? fine_code - track_code : track_code - fine_code) > PULL_IN_SPAN;
+    // Look the fine code up in masks of the bounds, formed when TRACK begins, because the code arrives half a period
+    // before the edge and a comparison of it against the bounds became a carry chain too long for that half period.
+    assign {code_upper, code_lower} = fine_code;
+    assign strayed = (state == TRACK)
+                     && (high_above[code_upper] || (high_equal[code_upper] && high_low_above[code_lower])
+                         || low_below[code_upper] || (low_equal[code_upper] && low_low_below[code_lower]));
+
+    // Form the masks of the codes above start + 205 and below start - 205
+    function automatic logic [191:0] pull_in_bounds(input logic [9:0] start);
+        logic [10:0]        high;
+        logic signed [11:0] low;
+        logic [31:0]        high_above, high_equal, high_low_above, low_below, low_equal, low_low_below;
+        high = 11'(start) + 11'(PULL_IN_SPAN);
+        low  = signed'(12'(start)) - signed'(12'(PULL_IN_SPAN));
+        for (int v = 0; v < 32; v++) begin
+            high_above[v]     = 6'(v) > high[10:5];
+            high_equal[v]     = 6'(v) == high[10:5];
+            high_low_above[v] = 5'(v) > high[4:0];
+            low_below[v]      = !low[11] && 6'(v) < 6'(low[10:5]);
+            low_equal[v]      = !low[11] && 6'(v) == 6'(low[10:5]);
+            low_low_below[v]  = 5'(v) < low[4:0];
+        end
+        return {high_above, high_equal, high_low_above, low_below, low_equal, low_low_below};
+    endfunction
+
     assign restart_now = ((state == BAND_SEARCH || state == GAIN_READ || state == PRESET || state == SEARCH_FAILED) && restart)
                          || ((state == TRACK || state == LOCKED) && (restart || code_saturated))
                          || strayed;
@@ -84,7 +113,7 @@ module sequencer #(
             divide_ratio <= 5'(RESET_RATIO);
             preset_code  <= 10'(RESET_CODE);
             gain_inverse <= 16'(RESET_GAIN);
-            track_code   <= 10'(RESET_CODE);
+            {high_above, high_equal, high_low_above, low_below, low_equal, low_low_below} <= RESET_BOUNDS;
             wait_count   <= '0;
             search_start <= 1'b0;
             gain_start   <= 1'b0;
@@ -150,7 +179,7 @@ module sequencer #(
                     // Close the loop once the ratio has settled and the filter holds the new normalisation
                     PRESET: if (wait_over && normalised) begin
                         state      <= TRACK;
-                        track_code <= preset_code;
+                        {high_above, high_equal, high_low_above, low_below, low_equal, low_low_below} <= pull_in_bounds(preset_code);
                     end
 
                     TRACK: if (lock_acquired) begin
@@ -161,7 +190,7 @@ module sequencer #(
                     // Pull in from the present band and code after a loss of lock inside the fine range
                     LOCKED: if (lock_lost) begin
                         state      <= TRACK;
-                        track_code <= fine_code;
+                        {high_above, high_equal, high_low_above, low_below, low_equal, low_low_below} <= pull_in_bounds(fine_code);
                         locked     <= 1'b0;
                     end
 
