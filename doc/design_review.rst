@@ -198,7 +198,7 @@ The landed self-calibrating loop was run as a new user would run it, on a clean 
      - The one-period filter misses 62.5 MHz at ss_100C_1v60 by 6.5 to 8.8 ns in a synthesis estimate with the flow's recipe, and the normalisation's shared multiplier by 8.6 ns.
      - Breaks flow_setup_slack
      - Decode in the half period before the capture, a proportional product only as wide as the code and fraction need, the integral path a cycle later and the normalisation products formed one after another.
-     - Synthesis estimate at ss_100C_1v60 and ff_n40C_1v95, then the flow's slack rows. Comes with the filter's slow corner
+     - Synthesis estimate (make synth-estimate, SYNTH_ARGS = -noabc, multicycle paths declared): worst setup slack +0.017 ns at ss_100C_1v60 and +3.78 ns at ff_n40C_1v95, no failing endpoint, in the logic guide (Timing estimate). The flow's slack rows come with the flow
    * - R28
      - The cold start cannot reach 15 µs with the present windows. The band search and the gain reading alone take 14.1 µs in the model.
      - Misses the stretch row by structure
@@ -213,17 +213,17 @@ The landed self-calibrating loop was run as a new user would run it, on a clean 
      - The decode moved into the half period, a 32-bit ones count less mid-code and dither, takes 7.86 ns through 12 cells at ss_100C_1v60, a slack of −2.56 ns with the sense flops' 2 ns and the derate.
      - Breaks flow_setup_slack, or fallback_pm if the decode moves past the falling edge
      - Decode the position of the thermometer's edge behind a three-input majority filter for bubbles.
-     - Synthesis estimate at ss_100C_1v60, then the flow's slack rows. Comes with the filter's slow corner
+     - The decode's half period has +1.47 ns in the same estimate at ss_100C_1v60, with the TDC word 2.0 ns after the edge; the decode's known-answer test against the model on 4000 words with flipped bits. The flow's slack rows come with the flow
    * - R31
      - The integral path one cycle later moves the bandwidth to 1.93 MHz at the low end of the loop-gain budget.
      - Breaks tracking_bw_low
      - Raise the proportional coefficient by the integral one (0.143), which makes the loop's transfer exactly that of the first design.
-     - Model bandwidth and margin rows on the re-timed filter, bit for bit with the RTL. Comes with the filter's slow corner
+     - The filter's known-answer test against the model, 5017 cycles bit for bit; the model bench's bandwidth and margin rows in CI on the re-timed filter
    * - R32
      - At N = 14 the two 192-cycle gain windows lie 34 to 40 counts apart, so their difference can be off by up to 5.8%, not the 2% in the loop-gain budget.
      - tracking_bw_low with no margin
      - The model's bandwidth rows take the worst divider start phase, and the gain windows grow to 384 cycles if the worst bandwidth comes within 5% of 2.0 MHz.
-     - Model bench bandwidth rows over at least eight start phases. Comes with the filter's slow corner
+     - Model bench bandwidth rows and fallback_pm as the worst over 64 divider start phases and the temperature ends, in CI. The worst tracking bandwidth stays above 2.1 MHz, so the windows stay at 192 cycles
    * - R33
      - A CI of 15 minutes on a quiet machine would pass the 120-minute ceiling at the slow-down seen on a loaded host, and numpy's OpenBLAS starts a thread a core in every Python bench.
      - CI time-out on a loaded host

@@ -62,10 +62,10 @@ module loop_filter #(
     logic [29:0] integrator;
     logic [CODE_FRACTION-1:0] residue, carry_in;
     logic        shaping;
-    logic signed [23:0] proportional_product, proportional_step;
-    logic signed [31:0] integral_product, integral_step;
-    logic signed [33:0] integrator_raw;
-    logic signed [24:0] shaped;
+    logic signed [23:0] proportional_product, proportional_full;
+    logic signed [31:0] integral_product, integral_full;
+    logic signed [33:0] integrator_error, integrator_fast, integrator_slow;
+    logic signed [24:0] shaped_error, shaped_fast, shaped_slow;
 
     // Every register of the filter runs on the falling edge, so that the error captured on one falling edge has a whole period to reach the code on the next
     assign inputs = {step_ratio, ratio, gain_inverse, prop_gain, int_gain};
@@ -132,28 +132,46 @@ module loop_filter #(
             direct_scale <= (direct_sum[25:24] != '0) ? 16'hFFFF : direct_sum[23:DROP];
         end
 
-    // Products of the error, with full scale of the slip's sign taken in their place
+    // Products of the error
     assign proportional_product = error_quarter * signed'({1'b0, direct_scale});
     assign integral_product     = error_quarter * signed'({1'b0, int_scale});
 
-    always_comb
-        if (slip_fast) begin
-            proportional_step = 24'(signed'({2'b0, direct_scale, 6'b0}));
-            integral_step     = 32'(signed'({2'b0, int_scale, 6'b0}));
-        end else if (slip_slow) begin
-            proportional_step = -24'(signed'({2'b0, direct_scale, 6'b0}));
-            integral_step     = -32'(signed'({2'b0, int_scale, 6'b0}));
-        end else begin
-            proportional_step = proportional_product;
-            integral_step     = integral_product;
-        end
+    // Full scale with the sign of the slip, for either path
+    assign proportional_full = 24'(signed'({2'b0, direct_scale, 6'b0}));
+    assign integral_full     = 32'(signed'({2'b0, int_scale, 6'b0}));
 
     // Take the output from the integrator before this error, with the proportional coefficient raised by the integral one, so the code does not wait for the integrator's carry chain
     // Subtract the error because a positive error means the DCO is fast
-    assign carry_in = shaping ? residue : HALF;
-    assign shaped   = 25'(signed'({1'b0, integrator[29:DROP]})) - 25'(proportional_step) + 25'(signed'({1'b0, carry_in}));
+    // Form the sums for the error's products and for full scale of either sign in parallel, so that the slip, which
+    // comes from the divided count late in the period, only selects among clamped results
+    assign carry_in     = shaping ? residue : HALF;
+    assign shaped_error = 25'(signed'({1'b0, integrator[29:DROP]})) - 25'(proportional_product) + 25'(signed'({1'b0, carry_in}));
+    assign shaped_fast  = 25'(signed'({1'b0, integrator[29:DROP]})) - 25'(proportional_full) + 25'(signed'({1'b0, carry_in}));
+    assign shaped_slow  = 25'(signed'({1'b0, integrator[29:DROP]})) + 25'(proportional_full) + 25'(signed'({1'b0, carry_in}));
 
-    assign integrator_raw = 34'(signed'({1'b0, integrator})) - 34'(integral_step);
+    assign integrator_error = 34'(signed'({1'b0, integrator})) - 34'(integral_product);
+    assign integrator_fast  = 34'(signed'({1'b0, integrator})) - 34'(integral_full);
+    assign integrator_slow  = 34'(signed'({1'b0, integrator})) + 34'(integral_full);
+
+    // Clamp the integrator to its range
+    function automatic logic [29:0] clamp_integrator(input logic signed [33:0] raw);
+        if (raw[33])
+            return '0;
+        else if (raw[32:30] != '0)
+            return CODE_MAX;
+        else
+            return raw[29:0];
+    endfunction
+
+    // Clamp the code to the fine range, and keep the fraction while shaping and inside the range
+    function automatic logic [9+CODE_FRACTION:0] clamp_code(input logic signed [24:0] sum, input logic keep);
+        if (sum[24])
+            return '0;
+        else if (sum[23:22] != '0)
+            return {10'd1023, CODE_FRACTION'(0)};
+        else
+            return {sum[21:12], keep ? sum[11:0] : CODE_FRACTION'(0)};
+    endfunction
 
     // Take the shaping control on the falling edge, so that it does not start a half-period path into the adders
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -173,22 +191,15 @@ module loop_filter #(
             fine_code  <= preset_code;
             residue    <= '0;
         end else if (enable) begin
-            if (integrator_raw[33])
-                integrator <= '0;
-            else if (integrator_raw[32:30] != '0)
-                integrator <= CODE_MAX;
-            else
-                integrator <= integrator_raw[29:0];
-
-            if (shaped[24]) begin
-                fine_code <= 10'd0;
-                residue   <= '0;
-            end else if (shaped[23:22] != '0) begin
-                fine_code <= 10'd1023;
-                residue   <= '0;
+            if (slip_fast) begin
+                integrator            <= clamp_integrator(integrator_fast);
+                {fine_code, residue}  <= clamp_code(shaped_fast, shaping);
+            end else if (slip_slow) begin
+                integrator            <= clamp_integrator(integrator_slow);
+                {fine_code, residue}  <= clamp_code(shaped_slow, shaping);
             end else begin
-                fine_code <= shaped[21:12];
-                residue   <= shaping ? shaped[11:0] : '0;
+                integrator            <= clamp_integrator(integrator_error);
+                {fine_code, residue}  <= clamp_code(shaped_error, shaping);
             end
         end
 

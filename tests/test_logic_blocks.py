@@ -1,4 +1,4 @@
-"""Directed Icarus tests of the top-level logic and the characterizer controller."""
+"""Directed Icarus tests of the top-level logic, the divided counter and the characterizer controller."""
 import re
 import subprocess
 from pathlib import Path
@@ -93,6 +93,14 @@ def test_lock_detect(tmp_path):
     checks, failures = summary(text)
     assert failures == 0
     assert checks >= 12
+
+
+def test_divided_counter(tmp_path):
+    """The look-ahead counter counts like a plain one through five wraps, and its synchronised count and step follow."""
+    text = simulate("divided_counter_tb.sv", ["divided_counter.sv"], tmp_path)
+    checks, failures = summary(text)
+    assert failures == 0
+    assert checks >= 7000
 
 
 CASES = {

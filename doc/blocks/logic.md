@@ -114,7 +114,7 @@ A plain count over 192 cycles differs by only 30 to 50 edges between the two cod
 
 PRESET restores N, loads the preset code into the integrator and the fine code and waits until two dead cycles have passed and the filter holds the normalisation of the new inputs. TRACK then closes the loop with the last good step ratio, or NORM_TYP with STATUS.provisional set while no reading has landed since reset. LOCKED follows after the lock count (32 cycles) of filtered samples with |error| ≤ 2 steps and exactly one divided edge in the cycle.
 
-The window of two steps serves acquisition alone. In lock the DCO's phase noise crosses it several times a millisecond at the noise level where the jitter row is met, so LOCKED is dropped only on a real loss: a cycle with 0 or 2 or more divided edges (a slip), 4 saturated TDC words in 16 cycles, or a fine code at 0 or 1023. After a slip or saturated words with the fine code inside its range, the sequencer returns to TRACK and the loop pulls in from its present band and code, with no new search. A pull-in that moves the fine code more than 205 codes (a fifth of the range, at least one band step) from where TRACK began gives up and searches again, because the band search then reaches the new frequency sooner than the integrator's slew.
+The window of two steps serves acquisition alone. In lock the DCO's phase noise crosses it several times a millisecond at the noise level where the jitter row is met, so LOCKED is dropped only on a real loss: a cycle with 0 or 2 or more divided edges (a slip), 4 saturated TDC words in 16 cycles, or a fine code at 0 or 1023. After a slip or saturated words with the fine code inside its range, the sequencer returns to TRACK and the loop pulls in from its present band and code, with no new search. A pull-in that moves the fine code more than 205 codes (a fifth of the range, at least one band step) from where TRACK began gives up and searches again, because the band search then reaches the new frequency sooner than the integrator's slew. The sequencer judges this, and takes the start of a pull-in after a loss of lock, from a copy of the fine code taken on each rising edge, so it gives up one reference period after the code strays and bounds a pull-in around the code of one period before the loss.
 
 The sequencer goes back to BAND_SEARCH on any of the following:
 
@@ -152,7 +152,7 @@ A reading that passes every check is a good reading. It replaces the step ratio 
 
 ## Timing
 
-The TDC samples on the rising edge of ref_clk. The logic decodes the word in the half period that follows and captures the signed error on the falling edge, 8 ns later, together with the dither code that shifted that sample. The sense flops settle within about 1.9 ns of the rising edge at ss_hot (the TDC guide), and the constraints allow them 2.6 ns. The filter registers the new fine code on the next falling edge, so the path from the captured error through the proportional product and one adder has a whole period, and the loop delay is 1.5 reference cycles. The slip rule selects full scale after the products, so the divided count's conversion and step do not lie on that path. Every register of the filter, its normalisation pipeline included, runs on the falling edge. The lock detector also runs on the falling edge, one period behind the capture.
+The TDC samples on the rising edge of ref_clk. The logic decodes the word in the half period that follows and captures the signed error on the falling edge, 8 ns later, together with the dither code that shifted that sample. The sense flops settle within about 1.9 ns of the rising edge at ss_hot (the TDC guide), and the constraints allow them 2.0 ns. The filter registers the new fine code on the next falling edge, so the path from the captured error through the proportional product and one adder has a whole period, and the loop delay is 1.5 reference cycles. The slip rule selects among the code and integrator formed in parallel for the error and for full scale of either sign, after their adders and clamps, so the divided count's conversion and step do not lie on the error's path. Every register of the filter, its normalisation pipeline included, runs on the falling edge. The lock detector also runs on the falling edge, one period behind the capture.
 
 The dither changes on the falling edge, away from the sampling edge. The divided clock is counted by a 10-bit Gray counter in its own domain and sampled on the falling edge of ref_clk through two flops, half a period from the locked edge, so jitter in lock never moves the count by 0 or 2. The step of the synchronised count is one reference cycle behind the TDC word. The sequencer, the register block, the band search, the gain reader and the characterizer controller run on the rising edge. The band, the divider ratio and the characterizer's inputs therefore change on the rising edge, and the fine code on the falling edge.
 
@@ -160,13 +160,26 @@ The three products of the normalisation are multicycle paths of two periods. The
 
 Reset is asserted asynchronously and released synchronously on the rising edge. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
 
+## Timing estimate
+
+`make synth-estimate` (`flow/estimate.sh`) synthesises `rtl/*.sv` with read_slang and the stock OpenROAD-flow-scripts recipe for sky130hd (Kogge-Stone carry map, abc_speed), with SYNTH_ARGS = -noabc, mapped to the corner's own Liberty file, and lets OpenROAD repair the netlist without placement, with negligible wire RC, ideal clocks and a 5% derate early and late, under `flow/hunker_tick_logic.sdc`: ref_clk at 16 ns, div_clk at 3 ns, the TDC word 2.0 ns after the rising edge, chr_bit a fifth of the period after the falling edge, and the filter's three normalisation products as multicycle paths of two periods. It is an estimate and not the flow; placement and routing will add wire delay.
+
+Run on the RTL of this guide (the commit that records it):
+
+| Corner | ref_clk setup | ref_clk hold | div_clk setup | div_clk hold | Failing endpoints | CPU |
+|---|---|---|---|---|---|---|
+| ss_100C_1v60 | +0.017 ns | +0.311 ns | +0.791 ns | +0.648 ns | 0 | 43 s synthesis, 6 s STA |
+| ff_n40C_1v95 | +3.775 ns | +0.095 ns | +2.307 ns | +0.195 ns | 0 | 40 s synthesis, 6 s STA, beside two other jobs |
+
+The worst path at ss_100C_1v60 runs from the captured error through the integral product into the integrator, a whole period; the decode in its half period has 1.47 ns to spare. The note on the loop filter's path at the slow corners gives the fixes that led here.
+
 ## Error decode
 
 The error is formed in quarter TDC steps:
 
 e = 4 (n − 16) − d
 
-where d is the dither code 0 to 3 that delayed the sampling edge by d/4 of a step and n is the position of the thermometer's edge. Each bit is first replaced by the majority of itself and its two neighbours, with ones below bit 0 and zeros above bit 31, which removes single bubbles. n is then one more than the index of the highest one, or 0 for an empty word. A clean thermometer word gives its count of ones. A positive error means that the divided edge is early, so the DCO is fast.
+where d is the dither code 0 to 3 that delayed the sampling edge by d/4 of a step and n is the position of the thermometer's edge. Each bit is first replaced by the majority of itself and its two neighbours, with ones below bit 0 and zeros above bit 31, which removes single bubbles. n is then one more than the index of the highest one, or 0 for an empty word. A clean thermometer word gives its count of ones. The logic finds the highest one of the filtered word and of the word moved up a bit over a one (n below 32) in parallel, each as the OR of the indices of the ones with no one above them, and forms e without an adder: its two low bits are −d mod 4 and its upper six n − 16 for d = 0 and n − 17 otherwise. A positive error means that the divided edge is early, so the DCO is fast.
 
 When the word is saturated (n = 0 or 32) and the synchronised count moved by 0 in the last reference cycle, the filter takes e = −64. When it moved by 2 or more, the filter takes e = +64. In every other case the decoded word stands.
 
@@ -217,9 +230,11 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 | `tests/test_loop_logic.py` | `tdc_decode`, `dither_source` and `loop_filter` alone and `hunker_tick_logic` in manual mode, in Icarus: the decode of every code and dither value, both scales against their real-valued targets, the integrator and code after an early and a late error, a doubled normalisation that leaves the integrator still for 6.5 cycles and doubles the next step, the mean of the shaped code, saturation and the clamp of the integrator at both ends, the dither source's period and the count of each value in it. Through the top, the 1.5-cycle delay from the sample to the code, the slip rule in both directions, saturated words with one divided edge a cycle and the timing of the dither |
 | `tests/test_filter_kat.py` | `loop_filter` and `tdc_decode` in Icarus against `model/filter.py` on one generated sequence: 5017 cycles of errors with slips, presets, shaping on and off, four normalisations (the largest registers among them) and both ends of the code, where every fine code and integrator value must agree and every settled scale must equal the model's, and 4000 words with up to three flipped bits, where every decoded error and saturation flag must agree |
 | `tests/test_logic_blocks.py` | `hunker_tick_logic` in Icarus with a DCO and divider model: the manual start edge by edge, refusal and acceptance of writes at the ends of every range, the sticky bit, the band search and gain reading against the model, restarts on RATIO writes, the forced fallback and the enable bit. The lock detector alone: lock after exactly 32 samples at the edge of the window, a restart of the count on one sample outside it, lock held with every sample outside two steps, loss on the fourth saturated word in 16 cycles but not on three and without a request for a new search, loss on a slip and on a code at either end with that request, and the saturated code after 4 cycles but not 3. The characterizer controller against a behavioural delta-sigma loop, with 1024-frame readings: every counted bit and omission, the omissions owed, and the verdict and step ratio against the calibration arithmetic of `hunker_tick/dsm.py` for a nominal line, a 10% pump offset, 10 ps and 100 ps stages and a late tap 0 |
+| `tests/test_logic_blocks.py::test_divided_counter` | `divided_counter` in Icarus against a plain count of divided edges, a divided clock of 2.6 GHz / 8 beside the 62.5 MHz reference for five wraps of the 10-bit count: the Gray register on every divided edge, and the synchronised count and its step on every falling reference edge |
+| `tests/test_model_startup.py` | `gain_reader` in Icarus against `model/startup.py`: the codes and cycles of both windows, the inverse gain and the preset code, in six cases: typical, a wrapping count, a low count above the target, no slope, a saturated quotient and a saturated divisor |
 | `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
 | `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |
 
 The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
-Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 15 614 cells, of which the filter takes about 6 350 (its two error multipliers and the shared multiplier of the normalisation).
+Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 22 164 cells on the RTL of this guide. The filter's three dedicated multipliers of the normalisation and the parallel sums for the slip account for much of the growth from the 15 614 cells of the first filter; the share of each block was not counted.

@@ -37,4 +37,17 @@ An estimate of `loop_filter` alone at ss_100C_1v60 (the stock synthesis recipe w
 
 With SYNTH_ARGS empty only the dropped variant below was run.
 
-A variant that also moved the integrator's adder into the code's period missed by 5.1 ns with SYNTH_ARGS empty and by 7.6 ns with -booth, and was dropped, because the adder and clamp then lie in series with the code's own adder. The estimate of the whole logic with the re-timed filter has not been run yet, and the flow must use SYNTH_ARGS = -noabc.
+A variant that also moved the integrator's adder into the code's period missed by 5.1 ns with SYNTH_ARGS empty and by 7.6 ns with -booth, and was dropped, because the adder and clamp then lie in series with the code's own adder. The flow must use SYNTH_ARGS = -noabc.
+
+## Whole logic
+
+The first estimate of the whole logic with the re-timed filter (`make synth-estimate`, SYNTH_ARGS = -noabc, the multicycle paths not yet declared, the TDC word 2.6 ns after the rising edge) missed at ss_100C_1v60 by 4.6 ns. Apart from the undeclared products, three paths into or out of the filter missed:
+
+| Path | Slack | Fix |
+|---|---|---|
+| fine code through the sequencer's pull-in check into the restart and its cancel fan-out, half a period | −1.29 ns | the sequencer judges a copy of the code taken on the rising edge (the note on the pull-in check) |
+| TDC word through the decode to the captured error, half a period | −1.23 ns | the input delay taken from the sense flops' settling at ss_hot, 1.89 ns, as 2.0 ns; the highest one found for every bit in parallel instead of by halves, and the edge position found by a second search on the word moved up a bit, so that the error is the index with bit 4 inverted and the dither's two low bits, without an adder |
+| Gray count through its conversion, the count's step and the slip rule into the code's adder | −0.87 ns | the code and the integrator are formed for the error's products and for full scale of either sign in parallel, and the slip only selects among the clamped results |
+
+Each fix keeps the arithmetic bit for bit: the filter's and the decode's known-answer tests against the model, the loop logic testbench and the logic bench pass unchanged. After them, with the multicycle paths declared, the worst setup slack at ss_100C_1v60 is +0.017 ns (the error through the integral product into the integrator) and at ff_n40C_1v95 +3.8 ns; the logic guide gives the run. The margin at the slow corner is small, and the placed and routed flow will add wire delay that this estimate leaves out.
+
