@@ -62,7 +62,7 @@ On a fresh machine with the tools listed below, two commands do all the set-up:
 | `make loop` | Creates the Python environment and runs the main job, the closed loop on transistors at the typical corner with the product's logic (2180 s of CPU in the CI run named above) |
 | `make test` | Creates the Python environment and runs the pytest suite beside `signoff run signoff/hunker_tick.toml` whole; it fails unless signoff's last line is SIGNOFF PASS or SIGNOFF OPEN |
 
-`.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, and `make crossings` runs the block benches at the crossings of the specification's ranges.
+`.ci/run` installs what it uses (apt and pip packages), checks the tools that come with the machine and calls `make test`, logging its wall time. Other targets run single benches or longer sweeps whose results are recorded in the block guides (see `make help`): `make model-parameters` runs the model bench at the three corners and writes the model's parameter files, `make jitter` runs the jitter estimate at tt, `make synth-estimate` runs the logic's synthesis timing estimate at the slow and fast corners, and `make crossings` runs the block benches at the crossings of the specification's ranges.
 
 ## CI time
 
@@ -94,6 +94,7 @@ The project is judged by `signoff` (read `signoff help`), a tool the project nee
 | ngspice 45 with XSPICE d_cosim | every bench, one thread a run |
 | Icarus Verilog 13 | the logic inside the transistor loop, the logic testbenches, the reset test and the cocotb logic bench |
 | Yosys with read_slang | synthesis check of the top-level logic in the pytest suite |
+| Yosys, OpenROAD and the sky130hd platform of OpenROAD-flow-scripts (`$FLOW_HOME`) | `make synth-estimate`, the logic's timing estimate at ss_100C_1v60 and ff_n40C_1v95 outside CI (logic guide, Timing estimate) |
 | sky130A PDK under `$PDK_ROOT` | device models and standard cells |
 | signoff | the sign-off |
 | Python 3.11 with the packages in `requirements.txt` (numpy, scipy, control, matplotlib, pytest, cocotb) | bench scripts, the loop model, post-processing and tests |

@@ -164,12 +164,12 @@ Reset is asserted asynchronously and released synchronously on the rising edge. 
 
 `make synth-estimate` (`flow/estimate.sh`) synthesises `rtl/*.sv` with read_slang and the stock OpenROAD-flow-scripts recipe for sky130hd (Kogge-Stone carry map, abc_speed), with SYNTH_ARGS = -noabc, mapped to the corner's own Liberty file, and lets OpenROAD repair the netlist without placement, with negligible wire RC, ideal clocks and a 5% derate early and late, under `flow/hunker_tick_logic.sdc`: ref_clk at 16 ns, div_clk at 3 ns, the TDC word 2.0 ns after the rising edge, chr_bit a fifth of the period after the falling edge, and the filter's three normalisation products as multicycle paths of two periods. It is an estimate and not the flow; placement and routing will add wire delay.
 
-Run on the RTL of this guide (the commit that records it):
+`make synth-estimate` on the RTL of this guide (the commit that records it), run beside the pytest suite:
 
 | Corner | ref_clk setup | ref_clk hold | div_clk setup | div_clk hold | Failing endpoints | CPU |
 |---|---|---|---|---|---|---|
-| ss_100C_1v60 | +0.017 ns | +0.311 ns | +0.791 ns | +0.648 ns | 0 | 43 s synthesis, 6 s STA |
-| ff_n40C_1v95 | +3.775 ns | +0.095 ns | +2.307 ns | +0.195 ns | 0 | 40 s synthesis, 6 s STA, beside two other jobs |
+| ss_100C_1v60 | +0.017 ns | +0.311 ns | +0.791 ns | +0.648 ns | 0 | 42 s synthesis, 6 s STA |
+| ff_n40C_1v95 | +3.775 ns | +0.095 ns | +2.307 ns | +0.195 ns | 0 | 42 s synthesis, 6 s STA |
 
 The worst path at ss_100C_1v60 runs from the captured error through the integral product into the integrator, a whole period; the decode in its half period has 1.47 ns to spare. The note on the loop filter's path at the slow corners gives the fixes that led here.
 

@@ -33,7 +33,7 @@ The deck runs `rtl/` with `benches/loop_cosim.sv`, a wrapper that sets the regis
 | MANUAL_NORM inverse gain (MANUAL_GAIN_RESET) | f_ref over the gain reading, 1/64 code units |
 | GAINS, WINDOWS, NORM_TYP | the product's reset values (proportional 0.135, integral 0.008) |
 
-The logic drives the manual band, the preset code and N = 16 from its reset, so the oscillator and divider run at the preset from the first time point. Reset is released on reference edge 1, and the word sampled on that edge is the first that the filter takes (the first filtered sample). The filter captures each word on the falling edge after its sample and registers the new code on the next falling edge, a loop delay of 1.5 cycles. The bench reads each cycle's code a quarter period after its reference edge, so the code read at edge k answers the error of edge k − 2. `tests/test_loop_cosim.py` checks both timings on the wrapper in Icarus with a single error pulse. The characterizer controller starts its first reading at reset, with int_reset high for the power-up reset, and its result does not land within the run (a reading takes 8192 frames).
+The logic drives the manual band, the preset code and N = 16 from its reset, so the oscillator and divider run at the preset from the first time point. Reset is released on reference edge 1, and the word sampled on that edge is the first that the filter takes (the first filtered sample). The logic decodes each word in the half period after its sample, captures the error on the falling edge, and the filter registers the new code on the next falling edge, a loop delay of 1.5 cycles (the logic guide, Timing). The bench reads each cycle's code a quarter period after its reference edge, so the code read at edge k answers the error of edge k − 2. `tests/test_loop_cosim.py` checks both timings on the wrapper in Icarus with a single error pulse. The characterizer controller starts its first reading at reset, with int_reset high for the power-up reset, and its result does not land within the run (a reading takes 8192 frames).
 
 At the operating point the logic has not yet driven its outputs, so the bridges give 0 V. An initial condition holds each buffered band, fine-code and ratio bit at its level there, and one ring node at 0 V so that the ring starts.
 
