@@ -19,7 +19,7 @@ After reset the logic waits for the bias, finds the band with the divider at 8, 
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 6427a49 with an empty HOME on 22 December 2026, on a machine with nothing else running, whose figures signoff judged. The pytest suite passed (354 tests), and signoff's last line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The block guides in `doc/` hold the full tables. Limits are the specification's.
+Each figure names its run and says whether it comes from the schematic (hand-written transistor netlists, no layout yet) or the model. "CI run" is the whole `.ci/run` (the pytest suite beside `signoff run signoff/hunker_tick.toml`) on a clean clone of this project at commit 7e4e234 with an empty HOME on 22 December 2026, on a machine with nothing else running, whose figures signoff judged. The pytest suite passed (387 tests), and signoff's last line was SIGNOFF OPEN: every failure stood on the pending list, and both planted faults were caught. The block guides in `doc/` hold the full tables. Limits are the specification's.
 
 | Row of the specification (limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -34,16 +34,15 @@ Each figure names its run and says whether it comes from the schematic (hand-wri
 | power, supply power in lock at 1.0 GHz (≤ 20 mW, at tt) | 6.54 | 5.64 (short run) | 8.01 (short run) | loop bench, schematic, CI run |
 | clock_duty, duty at the serializer clock root (45% to 55%) | 49.95 | 48.32 (short run) | 50.51 (short run) | loop bench, schematic, CI run |
 | model_agreement, model against transistors on the phase step (≤ 20%) | 13.6 | 17.5 | 6.4 | loop bench, model against the whole run (tt) or the settling run, CI run |
-| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.38 to 2.95 | 2.19 to 3.41 | 2.15 to 3.10 | model bench, model on the block measurements it made on the schematic at the corner, CI run; the bandwidth fit runs without the DCO's phase noise |
-| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.2 | 51.7 | model bench, as above, CI run |
+| tracking_bw_low and tracking_bw_high, bandwidth with tracking on (2.0 to 4.0 MHz) | 2.37 to 2.97 | 2.16 to 3.36 | 2.15 to 3.10 | model bench, model on the block measurements it made on the schematic at the corner, the worst over 64 divider start phases and both temperature ends, CI run; the bandwidth fit runs without the DCO's phase noise |
+| fallback_pm, phase margin in fallback (≥ 40°) | 51.5 | 49.1 | 51.7 | model bench, as above, CI run |
 | fine_headroom, ramp -40 to 125 °C and back with bands frozen (≥ 15%) | 39.2 | 37.3 | 32.9 | model bench, as above, with the DCO's seeded phase noise, CI run |
-| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 79.7 (2 of 12 starts miss LOCKED) | 35.2 | at least 79.7 (10 of 12 miss) | model bench, as above, with the DCO's seeded phase noise sized from the jitter estimate, CI run; without the noise 16.7, 16.9 and 16.6 on the committed parameter files (note on the lock detector under the DCO's noise) |
-| jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 90.5 (estimate) | | | model bench at tt, estimate from the schematic, CI run; three design attempts on the starving path reached 14.8 ps (jitter guide) |
+| lock_time_stretch, cold start to lock (stretch, ≤ 15 µs) | at least 80.9 (3 of 12 starts miss LOCKED) | 45.4 | at least 80.9 (9 of 12 miss) | model bench, as above, with the DCO's seeded phase noise sized from the jitter estimate, CI run; without the noise 16.7, 16.9 and 16.6 on the committed parameter files (note on the lock detector under the DCO's noise) |
+| jitter, 10 kHz to 31.25 MHz (≤ 14 ps rms, stretch ≤ 11 ps) | 90.2 (estimate) | | | model bench at tt, estimate from the schematic, CI run; three design attempts on the starving path reached 14.8 ps (jitter guide) |
 | logic_bench, failed cases of the logic bench (0) | 0 of 42 | | | logic bench against the model's parameters of all three corners, CI run |
 | logic_reset, unknown output bits after reset (0) | 0 | | | reset test in Icarus, inside the logic bench, CI run |
 | flow rows and logic_power | not built | | | |
 
-Every other figure in the table is the same, to the digits shown, as in the CI run on commit 431aa1b. Between the two runs the logic's band search began to count an end band once more at its end code when it misses the target at mid-code, and the model's start-up does the same. At ff_cold with N = 14 the search ends on band 31, so the extra window moves the divider's phase at the two gain windows: the inverse gain read at 125 °C came out 121.5 codes against 124.5, and the least tracking bandwidth 2.15 MHz against 2.21 MHz (model guide, Results). The same window changed which of the noisy cold starts at ff_cold reach LOCKED within the limit (10 of 12 missed, against 12 of 12).
 
 The loop bench runs the product's top-level logic (`hunker_tick_logic`) in d_cosim, in manual mode through the reset values of its registers, with every analog block on transistors at tt for 45 reference cycles from preset codes and a 300 ps start error. At ss_hot and ff_cold it takes the specification's two-run form: a settling run of 48 cycles with a behavioural DCO and divider fitted to the corner's readings around the transistor TDC and the logic, and beside it a short run of 11 cycles with every block on transistors, started in lock at the preset code and 1.75 TDC steps from zero error. The loop guide (`doc/blocks/loop.md`) holds the definitions and the per-run tables. The closed loop peaks by 2.3 to 3.2 dB near 1 MHz in the model with the product's gains, which no row judges (model guide, Results).
 
@@ -70,18 +69,18 @@ CI runs the pytest suite beside `signoff run` at eight jobs at once, then the tw
 
 | Job | CPU (s), tt / ss_hot / ff_cold | Minutes from the start of signoff |
 |---|---|---|
-| pytest suite | 167 s of wall time in all | 0 to 3, beside signoff |
-| loop, whole run at tt | 2180 in all, of which the 45-cycle run 1802 (40.0 s a reference cycle) and the readings 330 | 0 to 42 |
-| loop, two-run form | ss_hot 1200 in all (settling run 270, short run 558); ff_cold 2521 in all (settling run 708, short run 1291) | 0 to 21, 0 to 36 |
-| model, with the jitter estimate at tt | 1780 / 1544 / 1673 | 0 to 21, 0 to 19, 4 to 23 |
-| divider | 243 / 233 / 267 | 0 to 5 |
-| characterizer, 8 frames a reading | 1175 / 1198 / 899 | 4 to 24, 5 to 25, 19 to 34 |
-| lines, 24 mismatch samples at tt | 560 in all (23 s a sample) | 21 to 25 |
-| dco | 344 / 273 / 373 | 25 to 32 |
-| logic, 42 cases and the reset test | 184 | 25 to 28 |
-| planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 177; model 1312 / 1175 / 1255 | 42 to 53 |
+| pytest suite | 206 s of wall time in all | 0 to 4, beside signoff |
+| loop, whole run at tt | 1828 in all, of which the 45-cycle run 1546 (34.4 s a reference cycle) | 0 to 35 |
+| loop, two-run form | ss_hot 925 in all (settling run 199, short run 447); ff_cold 2101 in all (settling run 605, short run 1129) | 0 to 16, 0 to 30 |
+| model, with the jitter estimate at tt | 1380 / 1174 / 1322 | 0 to 17, 0 to 15, 3 to 19 |
+| divider | 181 / 164 / 187 | 0 to 3 |
+| characterizer, 8 frames a reading | 955 / 936 / 735 | 3 to 19, 3 to 19, 15 to 27 |
+| lines, 24 mismatch samples at tt | 476 in all (20 s a sample) | 16 to 20 |
+| dco | 265 / 233 / 324 | 20 to 26 |
+| logic, 42 cases and the reset test | 346 | 20 to 26 |
+| planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 359; model 1130 / 973 / 1052 | 35 to 44 |
 
-The whole run took 3185 s (53 minutes) of wall time on 8 cores, signoff's spec group 2548 s and its faults 616 s, with the loop bench at tt ending alone at minute 42. The plan budgets the whole CI at 12 minutes of wall time on a quiet machine with the layout and the flow in (plan, CPU time), which this machine misses by far before either is added, so the row ci_time stays in the pending list with these figures.
+The whole run took 2666 s (44 minutes) of wall time on 8 cores, signoff's spec group 2113 s and its faults 534 s, with the loop bench at tt ending alone at minute 35. The plan budgets the whole CI at 12 minutes of wall time on a quiet machine with the layout and the flow in (plan, CPU time), which this machine misses by far before either is added, so the row ci_time stays in the pending list with these figures.
 
 ## Sign-off
 

@@ -233,6 +233,8 @@ Since commit e1468be the model reads the gain from the weighted counts of the lo
 | fallback_pm_deg (row: at least 40) | 51.46 | 51.51 | 48.99 | 49.07 | 51.59 | 51.66 |
 | fine_headroom_pct | 39.20 | 39.20 | 37.34 | 37.34 | 32.94 | 32.94 |
 | lock_time_us, lock_misses of 12 | at least 79.66, 3 | at least 80.91, 3 | 35.15, 0 | 45.36, 0 | at least 79.66, 10 | at least 80.91, 9 |
+
+The CI run on commit 7e4e234, with the logic's timing repairs, gave the weighted columns' figures to the digits shown at all three corners.
 | inverse gain at N = 14 over the phases, read at −40 °C (codes) | 172.62 to 178.91 | 176.03 to 177.16 | 218.66 to 228.83 | 224.80 to 226.42 | 142.59 to 146.86 | 143.73 to 144.66 |
 | the same, read at 125 °C (codes) | 172.62 to 178.91 | 174.80 to 176.69 | 196.80 to 205.00 | 198.20 to 200.05 | 121.47 to 124.55 | 121.94 to 122.89 |
 | CPU of `model.figures` (s) | 45.6 | 47.9 | 46.1 | 47.0 | 51.2 | 48.6 |
