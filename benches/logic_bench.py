@@ -45,6 +45,8 @@ CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14,
     "pull_in_band_step_up",
     "pull_in_band_step_down",
     "refused_writes",
+    "bus_reset_reads",
+    "bus_reset_ratio_write",
 ] + [f"restart_timing_{corner}" for corner in CORNERS] + [f"ratio_write_bias_wait_{corner}" for corner in CORNERS] + [
     f"target_out_of_reach_{corner}_{direction}" for corner in CORNERS for direction in ("fast", "slow")] + [
     "gain_read_reversed"] + [f"noise_hold_{corner}" for corner in CORNERS]

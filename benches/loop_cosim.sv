@@ -26,13 +26,14 @@ module loop_cosim #(
     localparam logic [31:0] CTRL = 32'h0000_001F;
 
     logic rst_n = 1'b1;
+    logic presetn = 1'b1;
     logic [31:0] prdata;
     logic pready, pslverr, fallback;
 
-    // Pulse the power-on reset before the first reference edge
+    // Pulse both power-on resets before the first reference edge
     initial begin
-        #0.001 rst_n = 1'b0;
-        #0.5 rst_n = 1'b1;
+        #0.001 {rst_n, presetn} = 2'b00;
+        #0.5 {rst_n, presetn} = 2'b11;
     end
 
     hunker_tick_logic #(
@@ -45,6 +46,7 @@ module loop_cosim #(
     ) core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
+        .presetn      (presetn),
         .div_clk      (div_clk),
         .tdc_word     (tdc_word),
         .chr_bit      (chr_bit),

@@ -13,7 +13,7 @@ module apb_registers #(
     parameter int          MANUAL_GAIN_RESET   = 13653
 ) (
     input  logic        pclk,
-    input  logic        rst_n,
+    input  logic        presetn,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -48,6 +48,7 @@ module apb_registers #(
     input  logic        set_calibration_failed,
     input  logic        band_search_failed,
     input  logic        gain_read_failed,
+    input  logic        pll_reset,
     input  logic [2:0]  state,
     input  logic [4:0]  band,
     input  logic [9:0]  fine_code,
@@ -67,6 +68,7 @@ module apb_registers #(
     localparam logic [7:0] STATUS      = 8'h1C;
     localparam logic [7:0] READOUT     = 8'h20;
     localparam logic [7:0] READOUT_NORM = 8'h24;
+    localparam logic [2:0] RESET_STATE  = 3'd0;
 
     // Accept the typical step ratio of 15 ps to 90 ps a stage and windows of 16 to 192 cycles
     localparam logic [15:0] STEP_MIN = 16'd983;
@@ -80,10 +82,12 @@ module apb_registers #(
     localparam logic [10:0] RESET_COMPARE_TARGET = 11'(RESET_RATIO) * 11'(WINDOWS_RESET[17:12]);
 
     logic access, writing, known, legal, write_refused;
+    logic [2:0] state_shown;
 
-    // Hold a transfer in wait states while the block's reset is still being released, so that no early write is lost
-    assign pready  = rst_n;
-    assign access  = psel && penable && pready;
+    // Answer every transfer in its first access phase
+    // pready and pslverr depend on the bus inputs alone, so that no reset reaches them.
+    assign pready  = 1'b1;
+    assign access  = psel && penable;
     assign writing = access && pwrite;
 
     // Split the write data into the fields of the registers
@@ -118,8 +122,8 @@ module apb_registers #(
     assign pslverr = access && (!known || (pwrite && !legal));
 
     // Write accepted fields; clear sticky status bits on a 1
-    always_ff @(posedge pclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge pclk or negedge presetn)
+        if (!presetn) begin
             ctrl               <= CTRL_RESET[5:0];
             ratio              <= RESET_RATIO;
             band_target        <= RESET_BAND_TARGET;
@@ -178,6 +182,9 @@ module apb_registers #(
                 endcase
         end
 
+    // Show RESET while the PLL's reset is held, whatever the sequencer's own reset state
+    assign state_shown = pll_reset ? RESET_STATE : state;
+
     // Read back every register
     always_comb
         case (paddr)
@@ -188,7 +195,7 @@ module apb_registers #(
             WINDOWS:      prdata = {2'b0, lock_units, gain_units, compare_units, band_units, bias_units};
             MANUAL:       prdata = {6'b0, manual_preset, 11'b0, manual_band};
             MANUAL_NORM:  prdata = {manual_gain, manual_step};
-            STATUS:       prdata = {21'b0, state, gain_read_failed, band_search_failed, write_refused, calibration_failed,
+            STATUS:       prdata = {21'b0, state_shown, gain_read_failed, band_search_failed, write_refused, calibration_failed,
                                     out_of_range, fallback, provisional, locked};
             READOUT:      prdata = {6'b0, fine_code, 11'b0, band};
             READOUT_NORM: prdata = {gain_in_use, step_in_use};

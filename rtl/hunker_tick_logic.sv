@@ -15,6 +15,7 @@ module hunker_tick_logic #(
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        presetn,
     input  logic        div_clk,
     input  logic [31:0] tdc_word,
     input  logic        chr_bit,
@@ -49,6 +50,7 @@ module hunker_tick_logic #(
     localparam logic [2:0] RESET_STATE = RESET_MANUAL ? 3'd4 : 3'd0;
 
     logic rst_meta, rst_sync;
+    logic bus_meta, bus_sync;
 
     logic [5:0]  ctrl;
     logic [4:0]  ratio;
@@ -90,6 +92,13 @@ module hunker_tick_logic #(
         else
             {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
+    // Release the register block's own reset on the same clock, which is also pclk
+    always_ff @(posedge ref_clk or negedge presetn)
+        if (!presetn)
+            {bus_sync, bus_meta} <= 2'b00;
+        else
+            {bus_sync, bus_meta} <= {bus_meta, 1'b1};
+
     apb_registers #(
         .CTRL_RESET          (CTRL_RESET),
         .RATIO_RESET         (RATIO_RESET),
@@ -102,7 +111,7 @@ module hunker_tick_logic #(
         .MANUAL_GAIN_RESET   (MANUAL_GAIN_RESET)
     ) registers (
         .pclk                   (ref_clk),
-        .rst_n                  (rst_sync),
+        .presetn                (bus_sync),
         .psel                   (psel),
         .penable                (penable),
         .pwrite                 (pwrite),
@@ -135,6 +144,7 @@ module hunker_tick_logic #(
         .set_calibration_failed (reading_calibration_failed),
         .band_search_failed     (band_search_failed),
         .gain_read_failed       (gain_read_failed),
+        .pll_reset              (!rst_sync),
         .state                  (state),
         .band                   (band),
         .fine_code              (fine_code),

@@ -156,9 +156,11 @@ module sequencer #(
                 wait_count   <= 9'd2;
             end else begin
                 case (state)
+                    // Wait for the bias at the ratio in RATIO, which a write during reset may have changed
                     RESET: begin
-                        state      <= BIAS_WAIT;
-                        wait_count <= {bias_units, 3'b000};
+                        state        <= BIAS_WAIT;
+                        divide_ratio <= ratio;
+                        wait_count   <= {bias_units, 3'b000};
                     end
 
                     BAND_SEARCH: begin

@@ -4,6 +4,7 @@
 module hunker_tick_logic_undriven (
     input  logic        ref_clk,
     input  logic        rst_n,
+    input  logic        presetn,
     input  logic        div_clk,
     input  logic [31:0] tdc_word,
     input  logic        chr_bit,
@@ -30,6 +31,7 @@ module hunker_tick_logic_undriven (
     hunker_tick_logic core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
+        .presetn      (presetn),
         .div_clk      (div_clk),
         .tdc_word     (tdc_word),
         .chr_bit      (chr_bit),

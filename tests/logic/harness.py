@@ -15,6 +15,7 @@ TEMPERATURE = {"tt": 25.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 # Register addresses
 CTRL, RATIO, NORM_TYP, GAINS, WINDOWS, MANUAL, MANUAL_NORM, STATUS, READOUT, READOUT_NORM = range(0, 0x28, 4)
+WAIT_LIMIT = 256
 
 
 class CheckFailed(AssertionError):
@@ -65,6 +66,7 @@ class Bench:
         self.temperature = TEMPERATURE[corner] if temperature is None else temperature
         self.plant = Plant(self.params, self.temperature, divider_phase=divider_phase, noise_seed=noise_seed)
         self.history = []
+        self.waits = 0
         self.keep = 4096
         self.cycles = 0
         self.watchers = []
@@ -75,13 +77,31 @@ class Bench:
         self.log = dut._log
 
     # Reset and run
-    async def reset(self, cycles=4):
+    async def reset(self, cycles=4, bus_cycles=1):
+        """Power-on reset: both resets asserted, the bus's released after bus_cycles and the PLL's after cycles."""
         self.dut.rst_n.value = 0
+        self.dut.presetn.value = 0
         for signal in (self.dut.psel, self.dut.penable, self.dut.pwrite):
             signal.value = 0
-        await self.run(cycles)
+        await self.run(bus_cycles)
+        self.dut.presetn.value = 1
+        await self.run(cycles - bus_cycles)
         self.dut.rst_n.value = 1
         self.released = self.cycles
+
+    def pulse_pll_reset(self, cycles):
+        """Assert rst_n alone now and release it after cycles whole cycles, even inside a transfer's wait states."""
+        self.dut.rst_n.value = 0
+        asserted = self.cycles
+
+        def release(record):
+            if self.cycles == asserted + cycles:
+                self.dut.rst_n.value = 1
+                self.released = self.cycles
+                self.watchers.remove(release)
+
+        self.watchers.append(release)
+        return asserted
 
     async def step(self):
         dut = self.dut
@@ -118,6 +138,7 @@ class Bench:
 
     # APB3 on ref_clk, driven just after falling edges
     async def transfer(self, address, data=None):
+        """One transfer; its wait states are left in self.waits."""
         dut = self.dut
         dut.paddr.value = address
         dut.pwrite.value = data is not None
@@ -127,7 +148,8 @@ class Bench:
         await self.step()
         dut.penable.value = 1
 
-        # Hold the access phase through wait states
+        # Hold the access phase through wait states, up to a bound so that a hung bus fails the case
+        self.waits = 0
         while True:
             await Timer(6, "ns")
             ready = str(dut.pready.value) == "1"
@@ -136,6 +158,11 @@ class Bench:
             await self.step()
             if ready:
                 break
+            self.waits += 1
+            if self.waits > WAIT_LIMIT:
+                dut.psel.value = 0
+                dut.penable.value = 0
+                raise RuntimeError(f"no pready in {WAIT_LIMIT} wait states of a transfer to {address:#04x}")
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0

@@ -7,6 +7,7 @@ module logic_bench_top #(
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        presetn = 1'b0;
     logic        div_clk = 1'b0;
     logic [31:0] tdc_word = 32'h0000_FFFF;
     logic        chr_bit = 1'b0;
@@ -31,6 +32,7 @@ module logic_bench_top #(
     hunker_tick_logic #(.FRAMES_LOG2(FRAMES_LOG2)) dut (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
+        .presetn      (presetn),
         .div_clk      (div_clk),
         .tdc_word     (tdc_word),
         .chr_bit      (chr_bit),

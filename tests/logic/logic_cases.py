@@ -5,14 +5,15 @@ import os
 import cocotb
 import numpy as np
 
-from harness import NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, Bench, load_corner, raise_deferred, run_case
+from harness import (CTRL, GAINS, MANUAL, MANUAL_NORM, NORM_TYP, RATIO, READOUT, READOUT_NORM, STATUS, WINDOWS, Bench, load_corner,
+                     raise_deferred, run_case)
 from model.parameters import BANDS, TEMPERATURES
 from model.plant import FINE_MAX, PERIOD, REFERENCE
 
 # STATUS bits
 LOCK, PROVISIONAL, FALLBACK, OUT_OF_RANGE, CALIBRATION_FAILED, WRITE_REFUSED, BAND_SEARCH_FAILED, GAIN_READ_FAILED = (1 << k for k in range(8))
 STATE_SHIFT = 8
-BIAS_WAIT_STATE, BAND_SEARCH_STATE, SEARCH_FAILED_STATE = 1, 2, 7
+RESET_STATE, BIAS_WAIT_STATE, BAND_SEARCH_STATE, SEARCH_FAILED_STATE = 0, 1, 2, 7
 STEP_SCALE = 2**20
 GAIN_SCALE = 64
 PROP_GAIN = 8847 / 2**16
@@ -677,6 +678,128 @@ async def ratio_write_bias_wait(dut, corner):
         case.check(not missed, f"{len(missed)} of {len(starts)} writes did not lock at N = 18: " + "; ".join(missed[:6]))
         case.note(f"{len(starts)} write timings, band search {searched - released} cycles after the release in each")
     await run_case(f"ratio_write_bias_wait_{corner}", dut._log, body)
+
+
+# Transfers while the PLL's reset is held and in the cycles after its release (R35)
+PLL_RESET_CYCLES = 8
+AFTER_RELEASE = 4
+SYNC_CYCLES = 2
+MANUAL_KEPT = 566 << 16 | 9
+REFUSED_RATIO = 19
+WRITTEN_RATIO = 14
+REGISTER_NAMES = {CTRL: "CTRL", RATIO: "RATIO", NORM_TYP: "NORM_TYP", GAINS: "GAINS", WINDOWS: "WINDOWS", MANUAL: "MANUAL",
+                  MANUAL_NORM: "MANUAL_NORM", STATUS: "STATUS", READOUT: "READOUT", READOUT_NORM: "READOUT_NORM"}
+
+
+def reset_readback():
+    """Every register while rst_n is held: the register block as written, the PLL's fields at their reset."""
+    return {CTRL: 0xF, RATIO: 16, NORM_TYP: 2621, GAINS: 524 << 16 | 8847, WINDOWS: 0x0461_0104, MANUAL: MANUAL_KEPT,
+            MANUAL_NORM: 13653 << 16 | 2621, STATUS: PROVISIONAL | WRITE_REFUSED, READOUT: 512 << 16 | 16,
+            READOUT_NORM: 13653 << 16 | 2621}
+
+
+def shown_state(issued, asserted):
+    """STATUS state of a read issued in a cycle: RESET until the sequencer leaves it after the synchroniser's release."""
+    return BIAS_WAIT_STATE if issued - asserted >= PLL_RESET_CYCLES + SYNC_CYCLES else RESET_STATE
+
+
+def timings():
+    return range(PLL_RESET_CYCLES + AFTER_RELEASE + 1)
+
+
+@cocotb.test()
+async def bus_reset_reads(dut):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        record = await start(bench, 16)
+        if not case.check(record is not None, "LOCKED at N = 16 before the first pulse"):
+            return
+        case.check(not await bench.write(MANUAL, MANUAL_KEPT), "MANUAL written")
+        case.check(await bench.write(RATIO, REFUSED_RATIO), f"RATIO {REFUSED_RATIO} refused before the first pulse")
+        expected = reset_readback()
+        waited, wrong, relock_missed, transfers = [], [], [], 0
+
+        # Pulse rst_n for each register and timing; relock before each STATUS read so that it sees LOCKED drop
+        for offset in timings():
+            for address in list(expected) + [None]:
+                if address == STATUS:
+                    locked = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+                    if locked is None:
+                        relock_missed.append(offset)
+                asserted = bench.pulse_pll_reset(PLL_RESET_CYCLES)
+                await bench.run(offset)
+                issued = bench.cycles
+                if address is None:
+                    _, error = await bench.transfer(RATIO, REFUSED_RATIO)
+                    name, value, want, want_error = f"RATIO write of {REFUSED_RATIO}", None, None, 1
+                else:
+                    value, error = await bench.transfer(address)
+                    name, want, want_error = REGISTER_NAMES[address], expected[address], 0
+                    if address == STATUS:
+                        want |= shown_state(issued, asserted) << STATE_SHIFT
+                transfers += 1
+                if bench.waits:
+                    waited.append(f"{name} issued {offset} cycles after the assertion: {bench.waits} wait states")
+                if error != want_error or (want is not None and value != want):
+                    shown = "" if want is None else f" read {value:#x}, expected {want:#x},"
+                    wrong.append(f"{name} issued {offset} cycles after the assertion:{shown} pslverr {error}")
+                await bench.run(max(0, asserted + PLL_RESET_CYCLES + AFTER_RELEASE + SYNC_CYCLES - bench.cycles))
+        case.check(not relock_missed, f"relocked before the STATUS reads at offsets {relock_missed}")
+        case.check(not waited, f"{len(waited)} of {transfers} transfers with wait states: " + "; ".join(waited[:6]))
+        case.check(not wrong, f"{len(wrong)} of {transfers} transfers with the wrong data or pslverr: " + "; ".join(wrong[:6]))
+        ratio = await bench.read(RATIO)
+        case.check(ratio == 16, f"RATIO {ratio} after the refused writes")
+        case.note(f"rst_n held {PLL_RESET_CYCLES} cycles; {transfers} transfers issued 0 to {timings()[-1]} cycles after its "
+                  f"assertion, reads of all {len(expected)} registers and a refused write, "
+                  f"{len(waited)} with wait states")
+    await run_case("bus_reset_reads", dut._log, body)
+
+
+@cocotb.test()
+async def bus_reset_ratio_write(dut):
+    async def body(case):
+        bench = Bench(dut, "tt")
+        first_search = []
+        bench.watchers.append(lambda r: first_search.append(r.index) if r.outputs.divide_ratio == SEARCH_RATIO else None)
+        record = await start(bench, 16)
+        if not case.check(record is not None and first_search, "LOCKED at N = 16 after power-on"):
+            return
+        search_delay = first_search[0] - bench.released
+        bench.watchers.clear()
+
+        # Pulse rst_n from lock in each timing and write the other ratio, 14 and 16 in turn, so that only a write taken locks
+        waited, refused, moved, missed, delays, ratio = [], [], [], [], set(), 16
+        for offset in timings():
+            written = WRITTEN_RATIO if ratio == 16 else 16
+            asserted = bench.pulse_pll_reset(PLL_RESET_CYCLES)
+            await bench.run(offset)
+            if await bench.write(RATIO, written):
+                refused.append(f"offset {offset}")
+            if bench.waits:
+                waited.append(f"offset {offset}: {bench.waits} wait states")
+            began = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.divide_ratio == SEARCH_RATIO)
+            delay = None if began is None else began.index - (asserted + PLL_RESET_CYCLES)
+            delays.add(delay)
+            if delay != search_delay:
+                moved.append(f"offset {offset}: search {delay} cycles after the release, {search_delay} at power-on")
+            record = await bench.run(LOCK_CYCLES, until=lambda r: r.outputs.locked)
+            if record is None or record.outputs.divide_ratio != written:
+                missed.append(f"offset {offset}: not LOCKED at N = {written}")
+                break
+            good, best = acceptable_band(bench.plant, target(written), record.outputs.band)
+            code = await locked_code(bench, written)
+            ratio = await bench.read(RATIO)
+            if not good or code is None or ratio != written:
+                missed.append(f"offset {offset}: band {record.outputs.band} (model {best}), lock code {code}, RATIO {ratio}")
+                break
+        count = len(timings())
+        case.check(not waited, f"{len(waited)} of {count} writes with wait states: " + "; ".join(waited[:6]))
+        case.check(not refused, f"{len(refused)} of {count} writes with pslverr: " + "; ".join(refused[:6]))
+        case.check(not moved, f"bias wait changed by {len(moved)} of {count} writes: " + "; ".join(moved[:6]))
+        case.check(not missed, "lock at every written ratio: " + "; ".join(missed))
+        case.note(f"rst_n held {PLL_RESET_CYCLES} cycles from lock; RATIO = {WRITTEN_RATIO} and 16 written in turn 0 to "
+                  f"{count - 1} cycles after the assertion, band search {sorted(delays, key=str)} cycles after the release")
+    await run_case("bus_reset_ratio_write", dut._log, body)
 
 
 # Targets beyond every band's fine range: the flag and a defined stop (R23)

@@ -11,6 +11,7 @@ module logic_reset_tb;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
+    logic        presetn = 1'b1;
     logic        div_clk = 1'b0;
     logic [31:0] tdc_word = '0;
     logic        chr_bit = 1'b0;
@@ -80,18 +81,32 @@ module logic_reset_tb;
         div_half = 16.0 / (8.0 + ($urandom % 110) / 10.0) / 2.0;
         $display("divided clock half period %0.3f ns", div_half);
 
-        // Assert reset, then sample from the first rising edge on
-        #3 rst_n = 1'b0;
+        // Assert both resets, then sample from the first rising edge on
+        #3 {rst_n, presetn} = 2'b00;
         @(posedge ref_clk);
         #1 sample();
         repeat (3) begin
             @(negedge ref_clk) #1 sample();
             @(posedge ref_clk) #1 sample();
         end
-        rst_n = 1'b1;
-        $display("reset released");
+        {rst_n, presetn} = 2'b11;
+        $display("both resets released");
+
+        // Pulse the bus reset alone a third of the way in, and the PLL's reset alone two thirds in
         for (cycle = 0; cycle < cycles; cycle++) begin
             @(negedge ref_clk) #1 sample();
+            if (cycle == cycles / 3) begin
+                presetn = 1'b0;
+                $display("bus reset asserted alone at cycle %0d", cycle);
+            end
+            if (cycle == cycles / 3 + 4)
+                presetn = 1'b1;
+            if (cycle == 2 * cycles / 3) begin
+                rst_n = 1'b0;
+                $display("PLL reset asserted alone at cycle %0d", cycle);
+            end
+            if (cycle == 2 * cycles / 3 + 4)
+                rst_n = 1'b1;
             @(posedge ref_clk) #1 sample();
             #6 sample();
         end

@@ -10,6 +10,7 @@ module logic_top_tb;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
+    logic        presetn = 1'b1;
     logic        div_clk = 1'b0;
     logic [31:0] tdc_word = 32'h0000_FFFF;
     logic        chr_bit = 1'b0;
@@ -51,6 +52,7 @@ module logic_top_tb;
     ) manual (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
+        .presetn      (presetn),
         .div_clk      (div_clk),
         .tdc_word     (tdc_manual),
         .chr_bit      (1'b0),
@@ -157,9 +159,9 @@ module logic_top_tb;
         logic error;
         int state;
 
-        // Pulse reset before the first rising edge as the transistor deck does
-        #0.001 rst_n = 1'b0;
-        #0.5 rst_n = 1'b1;
+        // Pulse both resets before the first rising edge as the transistor deck does
+        #0.001 {rst_n, presetn} = 2'b00;
+        #0.5 {rst_n, presetn} = 2'b11;
 
         // Manual start: preset code and band from the first edge, first filtered sample from the TDC sample of rising edge 2
         check("manual code in reset", code_manual === 10'd600, $sformatf("%0d", code_manual));

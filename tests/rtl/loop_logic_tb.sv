@@ -86,6 +86,7 @@ module loop_logic_tb;
     hunker_tick_logic #(.CTRL_RESET(32'h0000_0011)) top (
         .ref_clk      (ref_clk),
         .rst_n        (top_rst_n),
+        .presetn      (top_rst_n),
         .div_clk      (div_clk),
         .tdc_word     (tdc_word),
         .chr_bit      (1'b0),
