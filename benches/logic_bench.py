@@ -4,9 +4,10 @@ import argparse
 import importlib
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -24,9 +25,16 @@ STATUSES = ("pass", "fail", "error")
 
 # The fallback cases read 1024 frames, a test setting of FRAMES_LOG2; every other case runs the product's 8192
 SHORT_CASES = "replica_out_of_range|calibration_stuck"
-IMAGES = (("product", 13, rf"^(?!.*(?:{SHORT_CASES}))"), ("short_readings", 10, rf"^(?=.*(?:{SHORT_CASES}))"))
-
+IMAGES = {"product": 13, "short_readings": 10}
 CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Run the cocotb tests as two simulations side by side, of about equal CPU; the second takes every test that the
+# first does not name, so that a new test always runs somewhere
+GROUPS = {
+    "restart": [f"{test}/corner={corner}" for test in ("restart_timing", "ratio_write_bias_wait") for corner in CORNERS],
+}
+REST = "others"
+
 CASES = [f"cold_start_{corner}_n{ratio}" for corner in CORNERS for ratio in (14, 16, 18)] + [
     "band_search_window_phase",
     "gain_bowed_curve",
@@ -120,54 +128,102 @@ def reset_unknowns(folder):
     return result.unknown_bits
 
 
-def run_cases(folder, cases, only):
-    """Build the bench top with the RTL, run the cases in Icarus and echo each result as it lands."""
+def group_runs(group):
+    """The (image, test filter) pairs that one group simulates, in order."""
+    named = "|".join(re.escape(f"{MODULE}.{test}") for tests in GROUPS.values() for test in tests)
+    if group in GROUPS:
+        return [("product", "^(?:" + "|".join(re.escape(f"{MODULE}.{test}") for test in GROUPS[group]) + ")$")]
+    if group == REST:
+        return [("product", rf"^(?!.*(?:{SHORT_CASES}))(?!(?:{named})$)"), ("short_readings", rf"^(?=.*(?:{SHORT_CASES}))")]
+    raise ValueError(f"no group {group}")
+
+
+def run_group(folder, group, cases, only):
+    """Simulate one group's tests in Icarus from the images already built; return the exit status."""
     from cocotb_tools.runner import get_runner
 
-    results = folder / "cases.jsonl"
-    results.write_text("")
     sys.path.insert(0, str(CASE_DIR))
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [CASE_DIR / f"{TOP}.sv"]
-    shown = 0
-    for name, frames_log2, selection in IMAGES:
+    status = 0
+    for image, selection in group_runs(group):
         runner = get_runner("icarus")
-        build = folder / f"sim_{name}"
-        log(f"compiling {len(sources)} sources with FRAMES_LOG2 = {frames_log2}")
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
-                     parameters={"FRAMES_LOG2": frames_log2}, always=True, log_file=folder / f"build_{name}.log")
-        environment = {"LOGIC_BENCH_RESULTS": str(results), "LOGIC_BENCH_ROOT": str(cases),
-                       "LOGIC_BENCH_FRAMES_LOG2": str(frames_log2)}
+        environment = {"LOGIC_BENCH_RESULTS": str(folder / f"cases_{group}.jsonl"), "LOGIC_BENCH_ROOT": str(cases),
+                       "LOGIC_BENCH_FRAMES_LOG2": str(IMAGES[image])}
         selected = f"^(?=.*(?:{only}))" + selection[1:] if only else selection
-        outcome = {}
+        log(f"group {group}: running the cases of the {image} image in Icarus")
+        try:
+            runner.test(test_module=MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder / f"sim_{image}", test_dir=CASE_DIR,
+                        extra_env=environment, results_xml=str(folder / f"results_{group}_{image}.xml"),
+                        log_file=folder / f"sim_{group}_{image}.log", test_filter=selected, seed=1)
+        except SystemExit as error:
+            log(f"group {group}: the simulation of the {image} image ended with {error.code}")
+            status = 1
+    return status
 
-        def simulate():
-            try:
-                runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=CASE_DIR,
-                            extra_env=environment, results_xml=str(folder / f"results_{name}.xml"),
-                            log_file=folder / f"sim_{name}.log", test_filter=selected, seed=1)
-            except SystemExit as error:
-                outcome["exit"] = error.code
-            except Exception as error:
-                outcome["exit"] = f"{type(error).__name__}: {error}"
 
-        log(f"running the cases of the {name} image in Icarus")
-        thread = threading.Thread(target=simulate)
-        thread.start()
-        while True:
-            alive = thread.is_alive()
-            text = results.read_text()
+def merged(folder):
+    """Every group's results, in the order of the groups; a group that wrote nothing adds nothing."""
+    texts = []
+    for group in list(GROUPS) + [REST]:
+        path = folder / f"cases_{group}.jsonl"
+        texts.append(path.read_text() if path.exists() else "")
+    return "".join(text if text.endswith("\n") or not text else text + "\n" for text in texts)
+
+
+def run_cases(folder, cases, only):
+    """Build both images, run the groups side by side and echo each result as it lands; return the merged results."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [CASE_DIR / f"{TOP}.sv"]
+    for image, frames_log2 in IMAGES.items():
+        log(f"compiling {len(sources)} sources with FRAMES_LOG2 = {frames_log2}")
+        get_runner("icarus").build(sources=sources, hdl_toplevel=TOP, build_dir=folder / f"sim_{image}",
+                                   timescale=("1ns", "1ps"), parameters={"FRAMES_LOG2": frames_log2}, always=True,
+                                   log_file=folder / f"build_{image}.log")
+
+    # Start one process a group; each appends its records to its own file
+    groups = list(GROUPS) + [REST]
+    for group in groups:
+        (folder / f"cases_{group}.jsonl").write_text("")
+    command = [sys.executable, str(Path(__file__).resolve()), "--cases", str(cases), "--out", str(folder)]
+    command += ["--only", only] if only else []
+    started = time.time()
+    running = {}
+    for group in groups:
+        process = subprocess.Popen(command + ["--group", group])
+        running[process.pid] = (group, process)
+        log(f"group {group} started as process {process.pid}")
+
+    # Echo the records as they land and reap each group with its own CPU time
+    shown = {group: 0 for group in groups}
+    usage = {}
+    while True:
+        for pid, (group, process) in list(running.items()):
+            done, code, rusage = os.wait4(pid, os.WNOHANG)
+            if done:
+                usage[group] = (rusage.ru_utime + rusage.ru_stime, time.time() - started, os.waitstatus_to_exitcode(code))
+                process.returncode = usage[group][2]
+                del running[pid]
+        for group in groups:
+            text = (folder / f"cases_{group}.jsonl").read_text()
             lines = text[:text.rfind("\n") + 1].splitlines()
-            for line in lines[shown:]:
+            for line in lines[shown[group]:]:
                 record = parse_line(line)
                 print(f"case {record['case']}: {record['status']} ({record['cpu_s']} s): {record['detail']}", flush=True)
-            shown = len(lines)
-            if not alive:
-                break
-            time.sleep(1)
-        thread.join()
-        if outcome.get("exit"):
-            log(f"the simulation of the {name} image ended with {outcome['exit']}")
-    return results.read_text()
+            shown[group] = len(lines)
+        if not running:
+            break
+        time.sleep(1)
+
+    # Say where the CPU went
+    for group in groups:
+        cpu, wall, code = usage[group]
+        records = [parse_line(line) for line in (folder / f"cases_{group}.jsonl").read_text().splitlines() if line.strip()]
+        in_cases = sum(float(record.get("cpu_s", 0)) for record in records)
+        print(f"group {group}: {len(records)} cases, {in_cases:.1f} s of CPU in its cases, {cpu:.1f} s of CPU, "
+              f"{wall:.0f} s of wall time", flush=True)
+        if code:
+            log(f"group {group} ended with exit status {code}")
+    return merged(folder)
 
 
 def main():
@@ -175,11 +231,14 @@ def main():
     parser.add_argument("--cases", default=str(ROOT), help="folder that holds tests/cases with the model's parameters")
     parser.add_argument("--only", help="regular expression of the cocotb tests to run, for development; the figures then cover only these")
     parser.add_argument("--out", help="run folder when signoff gives none (default build/logic)")
+    parser.add_argument("--group", choices=list(GROUPS) + [REST], help=argparse.SUPPRESS)
     args = parser.parse_args()
 
     start = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build/logic")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.group:
+        return run_group(folder, args.group, Path(args.cases), args.only)
     log(f"netlist of {read_netlist()} characters read")
 
     unknowns = reset_unknowns(folder)

@@ -15,10 +15,10 @@ create_clock -name div_clk -period $div_period [get_ports div_clk]
 # Cut the Gray count's crossing, which two flops on the falling edge of ref_clk synchronise
 set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks div_clk]
 
-# Reset
-# Cut the asynchronous assertion of rst_n. Its release is synchronised by two flops, and the
-# recovery of every flop from the synchronised reset is still checked.
-set_false_path -from [get_ports rst_n]
+# Resets
+# Cut the asynchronous assertion of rst_n and presetn. The release of each is synchronised by two
+# flops, and the recovery of every flop from the synchronised resets is still checked.
+set_false_path -from [get_ports {rst_n presetn}]
 
 # TDC word
 # Take the word 2.0 ns after the rising edge of ref_clk. The sampling clock follows the reference

@@ -1,6 +1,7 @@
 """Known-answer tests of the logic bench's own measurement code."""
 import importlib.util
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -70,11 +71,68 @@ def test_summary_refuses_missing_or_garbled_results(text):
 
 
 def test_case_list_is_complete():
-    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 42
+    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 44
     source = (ROOT / "tests/logic/logic_cases.py").read_text()
     for name in ("normalisation_swap", "integrator_start_vdd", "ratio_16_to_18", "ratio_16_to_14", "ratio_14_to_18", "refused_writes",
-                 "gain_read_reversed"):
+                 "gain_read_reversed", "bus_reset_reads", "bus_reset_ratio_write"):
         assert f'"{name}"' in source
+
+
+# Groups of simulations
+CORNERS = ("tt", "ss_hot", "ff_cold")
+TESTS = ([f"cold_start/corner={corner}/ratio={ratio}" for corner in CORNERS for ratio in (14, 16, 18)]
+         + ["band_search_window_phase", "gain_bowed_curve", "reading_and_ratio_writes", "replica_out_of_range/speed=fast",
+            "replica_out_of_range/speed=slow", "calibration_stuck/level=0", "calibration_stuck/level=1", "integrator_start_0v",
+            "lock_loss/cause=0", "lock_loss/cause=1", "pull_in_band_step/sign=1", "pull_in_band_step/sign=-1", "refused_writes",
+            "bus_reset_reads", "bus_reset_ratio_write", "gain_read_reversed", "not_yet_written"]
+         + [f"{test}/corner={corner}" for test in ("restart_timing", "ratio_write_bias_wait", "noise_hold") for corner in CORNERS]
+         + [f"target_out_of_reach/corner={corner}/direction={way}" for corner in CORNERS for way in ("fast", "slow")])
+
+
+def runs_of(test, only=None):
+    """The (group, image) pairs whose filter takes a test, as cocotb searches its full name."""
+    found = []
+    for group in list(logic_bench.GROUPS) + [logic_bench.REST]:
+        for image, selection in logic_bench.group_runs(group):
+            selected = f"^(?=.*(?:{only}))" + selection[1:] if only else selection
+            if re.search(selected, f"{logic_bench.MODULE}.{test}"):
+                found.append((group, image))
+    return found
+
+
+@pytest.mark.parametrize("test", TESTS)
+def test_every_test_runs_in_exactly_one_group(test):
+    runs = runs_of(test)
+    assert len(runs) == 1
+    short = test.startswith(("replica_out_of_range", "calibration_stuck"))
+    assert runs[0][1] == ("short_readings" if short else "product")
+    named = any(test in tests for tests in logic_bench.GROUPS.values())
+    assert (runs[0][0] == logic_bench.REST) != named
+
+
+def test_only_narrows_every_group():
+    assert runs_of("restart_timing/corner=tt", only="restart_timing") == [("restart", "product")]
+    assert runs_of("noise_hold/corner=tt", only="restart_timing") == []
+    assert runs_of("calibration_stuck/level=1", only="stuck") == [("others", "short_readings")]
+
+
+def test_unknown_group_is_refused():
+    with pytest.raises(ValueError):
+        logic_bench.group_runs("all")
+
+
+def test_merged_results_keep_every_group(tmp_path):
+    (tmp_path / "cases_restart.jsonl").write_text(records([("a", "pass"), ("b", "fail")]))
+    (tmp_path / "cases_others.jsonl").write_text(records([("c", "pass")]).rstrip("\n"))
+    assert logic_bench.summary(logic_bench.merged(tmp_path), ["a", "b", "c"]) == 1
+
+    # A group that wrote nothing leaves its cases missing, and a case in two groups is repeated
+    (tmp_path / "cases_others.jsonl").unlink()
+    with pytest.raises(logic_bench.ResultError):
+        logic_bench.summary(logic_bench.merged(tmp_path), ["a", "b", "c"])
+    (tmp_path / "cases_others.jsonl").write_text(records([("c", "pass"), ("a", "pass")]))
+    with pytest.raises(logic_bench.ResultError):
+        logic_bench.summary(logic_bench.merged(tmp_path), ["a", "b", "c"])
 
 
 # Bench top's buses
@@ -222,3 +280,12 @@ def test_plain_tdc_count_is_the_model_s():
     for lead in np.linspace(-1e-9, 1e-9, 401):
         for dither in range(4):
             assert plant.word_code(lead, dither) == plant.tdc.code(lead, dither)
+
+
+# Bus during reset
+def test_status_state_around_the_release():
+    hold, sync = logic_cases.PLL_RESET_CYCLES, logic_cases.SYNC_CYCLES
+    assert logic_cases.shown_state(100, 100) == logic_cases.RESET_STATE
+    assert logic_cases.shown_state(100 + hold + sync - 1, 100) == logic_cases.RESET_STATE
+    assert logic_cases.shown_state(100 + hold + sync, 100) == logic_cases.BIAS_WAIT_STATE
+    assert list(logic_cases.timings()) == list(range(hold + logic_cases.AFTER_RELEASE + 1))
