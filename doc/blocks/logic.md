@@ -4,8 +4,8 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 
 | Module | Function |
 |---|---|
-| `hunker_tick_logic` | Top, reset synchroniser, word capture and slip rule |
-| `apb_registers` | APB3 slave with range checks, pslverr and sticky status bits |
+| `hunker_tick_logic` | Top, both reset synchronisers, word capture and slip rule |
+| `apb_registers` | APB3 slave on its own reset, with range checks, pslverr and sticky status bits |
 | `sequencer` | States RESET to LOCKED and SEARCH_FAILED, divider ratio, band and preset of the filter, cancellation of the counts in flight |
 | `divided_counter` | 10-bit Gray counter of div_clk, read through two flops on the falling edge |
 | `edge_window` | Divided edges over a window, after four dead cycles, as a plain and a weighted count |
@@ -21,8 +21,9 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| ref_clk | in | 1 | 62.5 MHz reference, also the APB clock |
-| rst_n | in | 1 | Asynchronous reset, released on the rising edge of ref_clk through two flops |
+| ref_clk | in | 1 | 62.5 MHz reference, also the APB clock (pclk), so the bus needs it running |
+| rst_n | in | 1 | Reset of the PLL, asynchronous, released on the rising edge of ref_clk through two flops. It leaves the register block and the bus alone |
+| presetn | in | 1 | Reset of the register block (the APB reset), asynchronous, released on the rising edge of ref_clk through two flops |
 | div_clk | in | 1 | Divided DCO clock, clocks the divided counter only |
 | tdc_word | in | 32 | Thermometer word of the TDC, valid at the falling edge of ref_clk |
 | chr_bit | in | 1 | Characterizer bit (see the characterizer guide, Timing) |
@@ -30,8 +31,8 @@ The logic of hunker_tick runs on the 62.5 MHz reference, ref_clk, apart from one
 | paddr | in | 8 | Byte address, word aligned |
 | pwdata | in | 32 | Write data |
 | prdata | out | 32 | Read data |
-| pready | out | 1 | Low while the internal reset is still being released (two cycles after rst_n), high after it, so every transfer then takes its access phase only |
-| pslverr | out | 1 | Refused write or unknown address, during the access phase |
+| pready | out | 1 | Always high, so every transfer takes its access phase only, also while either reset is held |
+| pslverr | out | 1 | Refused write or unknown address, during the access phase, decoded from the bus inputs alone |
 | band | out | 5 | DCO band, changes on the rising edge |
 | fine_code | out | 10 | DCO fine code, changes on the falling edge |
 | divide_ratio | out | 5 | Divider ratio, 8 during the band search and the gain reading and N otherwise |
@@ -62,6 +63,20 @@ The reset value of every register is a parameter of the top, and the defaults ar
 ## Registers
 
 Every register is 32 bits wide at a word-aligned byte address. Bits outside the fields read as 0 and are ignored on a write. A write with a field outside its legal range is refused: pslverr is asserted in its access phase, STATUS.write_refused is set and every register keeps its value. Writes to READOUT, READOUT_NORM and to an unknown address are refused the same way, and a read of an unknown address returns 0 with pslverr.
+
+The register block runs on presetn, and the Reset column gives the values it sets. The bus answers every transfer without wait states, also while rst_n is held, as long as ref_clk runs. Transfers made while presetn is held or in the two cycles of its release are answered but not stored. rst_n resets the PLL and not the registers, so the following holds while it is held:
+
+| Field | What a read returns while rst_n is held |
+|---|---|
+| CTRL, RATIO, NORM_TYP, GAINS, WINDOWS, MANUAL, MANUAL_NORM | The last value written, or the reset value |
+| STATUS.reading_out_of_range, calibration_failed, write_refused | As before the assertion (the sticky bits belong to the register block) |
+| STATUS.lock, band_search_failed, gain_read_failed | 0 |
+| STATUS.fallback | Bit 5 of the parameter CTRL_RESET, 0 by default |
+| STATUS.provisional | 1 |
+| STATUS.state | 0 (RESET). In automatic mode it stays RESET after the release until the sequencer enters BIAS_WAIT on the third rising edge of ref_clk |
+| READOUT, READOUT_NORM | The band, fine code, step ratio and inverse gain that the PLL holds in reset |
+
+Writes are checked and stored as at any other time, and a refused write sets pslverr and STATUS.write_refused. A RATIO write made while rst_n is held is taken when the sequencer leaves BIAS_WAIT, as is one made during BIAS_WAIT (see Sequence). Write RATIO before you release rst_n, and the PLL locks at the new N with the bias wait whole.
 
 | Address | Register | Bits | Field | Reset | Legal range |
 |---|---|---|---|---|---|
@@ -125,7 +140,7 @@ The sequencer goes back to BAND_SEARCH on any of the following:
 | A fine code more than 205 codes from where TRACK began | TRACK |
 | A fine code at 0 or 1023 | LOCKED |
 
-Every restart cancels the count windows, the serial products and divisions and the done pulses of the band search and the gain reader in the cycle in which it is decided. A count window that ends, or a done pulse that arrives, in the cycle of the restart or the one after it is therefore never used by the new search. A RATIO write in RESET or BIAS_WAIT is stored and used by the search that follows, and it leaves the bias wait whole. The step ratio of the last good reading and the characterizer's progress survive every restart. Clearing CTRL.enable holds the sequencer in RESET with the divider at N and the code at mid-scale, and setting it again starts from BIAS_WAIT.
+Every restart cancels the count windows, the serial products and divisions and the done pulses of the band search and the gain reader in the cycle in which it is decided. A count window that ends, or a done pulse that arrives, in the cycle of the restart or the one after it is therefore never used by the new search. A RATIO write made while rst_n is held, in RESET or in BIAS_WAIT is stored and used by the search that follows, and it leaves the bias wait whole. The sequencer sets the divider to RATIO when it enters BIAS_WAIT. The step ratio of the last good reading and the characterizer's progress survive every restart. Clearing CTRL.enable holds the sequencer in RESET with the divider at N and the code at mid-scale, and setting it again starts from BIAS_WAIT.
 
 ### Manual mode
 
@@ -158,7 +173,7 @@ The dither changes on the falling edge, away from the sampling edge. The divided
 
 The three products of the normalisation are multicycle paths of two periods. The stage counter loads r N G two falling edges after the held inputs last moved and the two gain products two falling edges after r N G, and it restarts whenever the inputs move, so no product is loaded from operands that changed within two periods. The constraints declare these paths with that reason.
 
-Reset is asserted asynchronously and released synchronously on the rising edge. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. Every output is defined from the first clock edge after the assertion of rst_n, and the reset test checks this on every edge.
+Both resets are asserted asynchronously and released synchronously on the rising edge, each through its own two flops. The divided counter releases its own reset through two more flops on div_clk, so it starts counting two divided edges after the rest of the logic. pready is a constant and pslverr a decode of psel, penable, pwrite, paddr and pwdata, so no reset reaches either. The STATUS read data does follow the assertion of rst_n at once, so a STATUS read whose access phase ends at the assertion may return the value from either side of it. Every output is defined from the first clock edge after the assertion of either reset, and the reset test checks this on every edge.
 
 ## Timing estimate
 
@@ -235,6 +250,6 @@ The intermediate products keep r N as 21 bits with 20 fraction bits, r N G as 37
 | `tests/test_logic_reset.py` | The reset test below, at three seeds, and its wrapper with one undriven output that must be counted |
 | `tests/test_logic_synth.py` | Yosys with read_slang reads `rtl/*.sv`, runs `synth -top hunker_tick_logic` and `check -assert`, and reports the cell count |
 
-The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through 300 cycles with random inputs, random APB transfers and a divided clock at a random rate. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
+The reset test (`tests/rtl/logic_reset_tb.sv`, run by `hunker_tick/reset_test.py`) asserts rst_n and presetn together and samples every output bit after each edge of ref_clk, from the first rising edge after the assertion through the cycles that follow (400 in the logic bench, 300 in the pytest) with random inputs, random APB transfers and a divided clock at a random rate. A third of the way in it pulses presetn alone for four cycles, and two thirds of the way in rst_n alone. It counts the bits that are x or z, and any count above zero fails. `python -m hunker_tick.reset_test` prints the count as `reset_unknowns`.
 
 Generic synthesis (`pytest tests/test_logic_synth.py`, Yosys internal cells, no kit library) gives 22 164 cells on the RTL of this guide. The filter's three dedicated multipliers of the normalisation and the parallel sums for the slip account for much of the growth from the 15 614 cells of the first filter; the share of each block was not counted.
