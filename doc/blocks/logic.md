@@ -64,7 +64,7 @@ The reset value of every register is a parameter of the top, and the defaults ar
 
 Every register is 32 bits wide at a word-aligned byte address. Bits outside the fields read as 0 and are ignored on a write. A write with a field outside its legal range is refused: pslverr is asserted in its access phase, STATUS.write_refused is set and every register keeps its value. Writes to READOUT, READOUT_NORM and to an unknown address are refused the same way, and a read of an unknown address returns 0 with pslverr.
 
-The register block runs on presetn, and the Reset column gives the values it sets. The bus answers every transfer without wait states, also while rst_n is held, as long as ref_clk runs. Transfers made while presetn is held or in the two cycles of its release are answered but not stored. rst_n resets the PLL and not the registers, so the following holds while it is held:
+The register block runs on presetn, which sets the writable fields and the sticky bits to the values in the Reset column. The read-only fields of STATUS, READOUT and READOUT_NORM follow the PLL and its own reset, rst_n. The bus answers every transfer without wait states, also while rst_n is held, as long as ref_clk runs. Transfers made while presetn is held or in the two cycles of its release are answered but not stored. rst_n resets the PLL and not the registers, so the following holds while it is held:
 
 | Field | What a read returns while rst_n is held |
 |---|---|
@@ -86,7 +86,7 @@ Writes are checked and stored as at any other time, and a refused write sets psl
 | | | 3 | shaping, first-order shaping of the code fraction | 1 | any |
 | | | 4 | manual, band, preset and normalisation from MANUAL and MANUAL_NORM | 0 | any |
 | | | 5 | force_fallback | 0 | any |
-| 0x04 | RATIO | 4:0 | N | 16 | 14 to 18 |
+| 0x04 | RATIO | 4:0 | N. A write while rst_n is held or in BIAS_WAIT is taken when BIAS_WAIT ends | 16 | 14 to 18 |
 | 0x08 | NORM_TYP | 15:0 | typical step ratio, 2^-20 of T_ref | 2621 | 983 to 5898 (15 ps to 90 ps a stage) |
 | 0x0C | GAINS | 15:0 | K_p, 2^-16 | 8847 | 1 to 32767 |
 | | | 31:16 | K_i, 2^-16 | 524 | 0 to 8191 |
@@ -107,7 +107,7 @@ Writes are checked and stored as at any other time, and a refused write sets psl
 | | | 5 | write_refused, sticky | 0 | write 1 to clear |
 | | | 6 | band_search_failed, the target lies beyond the end band's whole fine range (last search) | 0 | read only |
 | | | 7 | gain_read_failed, the count did not rise between the two gain codes (last search) | 0 | read only |
-| | | 10:8 | state (0 RESET, 1 BIAS_WAIT, 2 BAND_SEARCH, 3 GAIN_READ, 4 PRESET, 5 TRACK, 6 LOCKED, 7 SEARCH_FAILED) | 0 | read only |
+| | | 10:8 | state (0 RESET, also while rst_n is held, 1 BIAS_WAIT, 2 BAND_SEARCH, 3 GAIN_READ, 4 PRESET, 5 TRACK, 6 LOCKED, 7 SEARCH_FAILED) | 0 | read only |
 | 0x20 | READOUT | 4:0 | band | | read only |
 | | | 25:16 | fine code | | read only |
 | 0x24 | READOUT_NORM | 15:0 | step ratio in use | | read only |
