@@ -179,14 +179,14 @@ Both resets are asserted asynchronously and released synchronously on the rising
 
 `make synth-estimate` (`flow/estimate.sh`) synthesises `rtl/*.sv` with read_slang and the stock OpenROAD-flow-scripts recipe for sky130hd (Kogge-Stone carry map, abc_speed), with SYNTH_ARGS = -noabc, mapped to the corner's own Liberty file, and lets OpenROAD repair the netlist without placement, with negligible wire RC, ideal clocks and a 5% derate early and late, under `flow/hunker_tick_logic.sdc`: ref_clk at 16 ns, div_clk at 3 ns, the TDC word 2.0 ns after the rising edge, chr_bit a fifth of the period after the falling edge, and the filter's three normalisation products as multicycle paths of two periods. It is an estimate and not the flow; placement and routing will add wire delay.
 
-`make synth-estimate` on the RTL of this guide (the commit that records it), run beside the pytest suite:
+`make synth-estimate` on the RTL of this guide (commits 48184e1 at ss_100C_1v60 and d2337d5 at ff_n40C_1v95, the same RTL and constraints, one corner a run with `CORNERS` set), run beside other jobs on a host of 8 cores:
 
 | Corner | ref_clk setup | ref_clk hold | div_clk setup | div_clk hold | Failing endpoints | CPU |
 |---|---|---|---|---|---|---|
-| ss_100C_1v60 | +0.017 ns | +0.311 ns | +0.791 ns | +0.648 ns | 0 | 42 s synthesis, 6 s STA |
-| ff_n40C_1v95 | +3.775 ns | +0.095 ns | +2.307 ns | +0.195 ns | 0 | 42 s synthesis, 6 s STA |
+| ss_100C_1v60 | +0.000 ns | +0.326 ns | +0.788 ns | +0.648 ns | 0 | 60 s synthesis, 8 s STA |
+| ff_n40C_1v95 | +3.776 ns | +0.101 ns | +2.307 ns | +0.195 ns | 0 | 56 s synthesis, 9 s STA |
 
-The worst path at ss_100C_1v60 runs from the captured error through the integral product into the integrator, a whole period; the decode in its half period has 1.47 ns to spare. The note on the loop filter's path at the slow corners gives the fixes that led here.
+The worst path at ss_100C_1v60 runs from the captured error into the filter's shaping residue, a whole period, and the decode in its half period, from tdc_word to the falling-edge capture, has 0.040 ns to spare. The register block's reset touches neither path, but the netlist differs and the repair stops once no endpoint fails, so these slacks move from build to build. An estimate of the RTL of 9ea58eb, run on the same host a few minutes apart, gave +0.017 ns with the worst path ending in the integrator and no decode path among the ten worst. The note on the loop filter's path at the slow corners gives the fixes that led here.
 
 ## Error decode
 
