@@ -719,7 +719,7 @@ async def bus_reset_reads(dut):
         expected = reset_readback()
         waited, wrong, relock_missed, transfers = [], [], [], 0
 
-        # Pulse rst_n for each register and timing; relock before each STATUS read so that it sees LOCKED drop
+        # Pulse rst_n for each register and timing, relocking before each STATUS read so that it sees LOCKED drop
         for offset in timings():
             for address in list(expected) + [None]:
                 if address == STATUS:

@@ -141,14 +141,14 @@ The two bus cases were run on the register block of 9ea58eb as well, in a copy w
 
 ### CPU and wall time
 
-The bench was run on commit 9349e24 and on 9ea58eb at the same time, each with `signoff sim signoff/hunker_tick.toml logic`, on a host of 8 cores whose load average stood at about 8 from other jobs throughout.
+The bench was run twice on commit 9349e24 and on 9ea58eb at the same time, each with `signoff sim signoff/hunker_tick.toml logic`, on a host of 8 cores whose load average stood at 8 to 11 from other jobs throughout. The second pair ran on 48184e1 and later, whose RTL and bench are those of 9349e24.
 
-| Commit | Cases | cpu_s | Wall time |
-|---|---|---|---|
-| 9ea58eb, one simulation after the other | 42 | 415.6 s | 420 s |
-| 9349e24, two groups side by side | 44 | 422.4 s | 218 s |
+| Pair | 9ea58eb cpu_s | 9ea58eb wall time | This bench's cpu_s | This bench's wall time | CPU ratio |
+|---|---|---|---|---|---|
+| First | 415.6 s | 420 s | 422.4 s | 218 s | 1.02 |
+| Second | 390.9 s | 417 s | 417.7 s | 235 s | 1.07 |
 
-| Group (9349e24) | Cases | CPU in its cases | CPU of its process | Wall time |
+| Group (first pair) | Cases | CPU in its cases | CPU of its process | Wall time |
 |---|---|---|---|---|
 | restart | 6 | 201.9 s | 206.4 s | 209 s |
 | others | 38 | 206.5 s | 214.7 s | 217 s |
