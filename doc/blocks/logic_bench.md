@@ -141,7 +141,7 @@ The two bus cases were run on the register block of 9ea58eb as well, in a copy w
 
 ### CPU and wall time
 
-The bench was run twice on commit 9349e24 and on 9ea58eb at the same time, each with `signoff sim signoff/hunker_tick.toml logic`, on a host of 8 cores whose load average stood at 8 to 11 from other jobs throughout. The second pair ran on 48184e1 and later, whose RTL and bench are those of 9349e24.
+The bench was run twice on commit 9349e24 and on 9ea58eb at the same time, each with `signoff sim signoff/hunker_tick.toml logic`, on a host of 8 cores whose load average stood at 8 to 11 from other jobs throughout. The second pair ran on d2337d5, whose RTL and bench are those of 9349e24.
 
 | Pair | 9ea58eb cpu_s | 9ea58eb wall time | This bench's cpu_s | This bench's wall time | CPU ratio |
 |---|---|---|---|---|---|
