@@ -14,7 +14,7 @@ CORNER ?= tt
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: help setup loop bench lock-plot dco-plot dac-step dac-dnl \
-	characterizer-128 characterizer-mismatch model-parameters jitter phase-noise-plot crossings synth-estimate test pytest signoff clean
+	characterizer-128 characterizer-mismatch model-parameters band-scan jitter phase-noise-plot crossings synth-estimate test pytest signoff clean
 
 # List the targets
 help:
@@ -30,6 +30,7 @@ help:
 	@echo 'make jitter                 random-jitter estimate alone at tt (estimate, about 20 minutes of one core)'
 	@echo 'make phase-noise-plot       phase-noise estimate by source from the last tt jitter run'
 	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
+	@echo 'make band-scan CORNER=tt    every band at mid-code against the band law of the model bench at one corner'
 	@echo 'make crossings              block benches at the crossing corners, outside CI (hours of two cores)'
 	@echo 'make synth-estimate         logic timing estimate at ss_100C_1v60 and ff_n40C_1v95, outside CI (about 2 minutes of one core)'
 
@@ -87,6 +88,9 @@ synth-estimate:
 
 model-parameters: setup
 	$(PYTHON) -m model.generate
+
+band-scan: setup
+	signoff sim benches/model_runs.toml band_scan --corner $(CORNER) --out build/band-scan-$(CORNER)
 
 
 

@@ -34,6 +34,16 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def measurement_parts(cpu):
+    """CPU seconds of the block measurements by part, both temperature ends together."""
+    parts = {}
+    for key, value in cpu.items():
+        if key != "total":
+            part = key.rsplit("_", 1)[0] if key.endswith(("_-40", "_125")) else key
+            parts[part] = parts.get(part, 0.0) + value
+    return parts
+
+
 def jitter_code(params, temperature):
     """Band and lock code at 1.0 GHz at the corner's temperature, from the band tables and curves alone."""
     dco = Dco(params, temperature)
@@ -85,7 +95,9 @@ def main():
     log(f"loop model at {settings['name']}, cold start at {temperature:g} C")
     model_before = time.process_time()
     results = figures.evaluate(params, temperature, log=log)
-    log(f"loop model took {time.process_time() - model_before:.0f} s of CPU")
+    parts = measurement_parts(params["cpu_s"])
+    parts["model"] = time.process_time() - model_before
+    log(f"loop model took {parts['model']:.0f} s of CPU")
 
     results["measurement_cpu_s"] = params["cpu_s"]["total"]
     for name, value in results.items():
@@ -98,7 +110,13 @@ def main():
         for name, value in estimate.items():
             if name.startswith(("jitter_", "phase_noise_")):
                 print(f"{name} = {value:.6g}", flush=True)
+        parts.update({f"jitter_{name}": value for name, value in runs["cpu_s"].items()})
+        parts["jitter_estimate"] = estimate["cpu_s"] - sum(runs["cpu_s"].values())
         log(f"jitter estimate took {estimate['cpu_s']:.0f} s of CPU")
+
+    # Print where the CPU went
+    for name, value in parts.items():
+        print(f"cpu_{name}_s = {value:.6g}", flush=True)
     print(f"cpu_s = {cpu_seconds():.6g}")
     log(f"model bench took {time.time() - started:.0f} s of wall time")
     return 0

@@ -11,11 +11,13 @@ from hunker_tick import loop_deck, ngspice, tdc
 from hunker_tick.lock import crossings
 from hunker_tick.ngspice import log
 from model import pump
+from model import bands as band_law
 from model.parameters import BAND_CODES, BANDS, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TARGETS = (875e6, 1000e6, 1125e6)
+TARGETS = band_law.TARGETS
+MID_CODE = band_law.LAW_CODE
 CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
 TRANSFER_POINTS = 8
 
@@ -24,8 +26,7 @@ PARALLEL_RUNS = 3
 
 # The starving gates take about 14 ns to settle after a jump across the fine range and about
 # 10 ns after a step of a sixth of it, while a band change at a fixed code settles within one
-# or two periods. The bands are visited in Gray order, so each change switches one group of
-# capacitors. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
+# or two periods. Single periods alternate by up to 8 ps in these runs, so a frequency is taken
 # over an even number of periods. Each window is sized from the expected period of its point,
 # with a margin for the drift between the two temperature ends.
 CODE_EDGE = 100e-12
@@ -36,10 +37,27 @@ BAND_PERIODS = 2
 CURVE_PERIODS = 4
 PERIOD_MARGIN = 1.1
 
+# Two periods after 1.5 scatter by 0.1% to 0.5% from window to window at tt, against a band law
+# that must hold within 0.1%. The mid-code readings that the law is fitted to wait three periods
+# and take eight (0.05% rms), and its check points take twelve (0.035% rms).
+LAW_SETTLE_PERIODS = 3
+LAW_PERIODS = 8
+CHECK_PERIODS = 12
+
 GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 
-# Prescan at each end: the slowest and fastest band at the two ends of the fine range
-PRESCAN = ((0, 0), (31, 0), (31, 1023), (0, 1023))
+# Prescan at each end: the end bands at the ends of the fine range, and a few bands at mid-code
+# that place the targets
+PRESCAN_MID = (31, 24, 16, 8, 0)
+PRESCAN = ((0, 0), (31, 0)) + tuple((band, MID_CODE) for band in PRESCAN_MID) + ((0, 1023), (31, 1023))
+
+
+def prescan_period(band, code):
+    """A period at least as long as any corner's at a band and code, for the prescan's windows."""
+    return 2.9e-9 * (0.3 + 0.7 * band / (BANDS - 1)) * (1 - 0.2 * code / 1023)
+
+
+EXTRA_READS = 2
 
 TEMPERATURE_PROBE = """* temperature actually used
 btemperature_probe temperature_probe 0 v=temper
@@ -122,36 +140,46 @@ def pwl_bits(name, width, values, starts, vdd):
     return "\n".join(lines)
 
 
-def windows(points, period, periods, code_settle):
+def per_point(value, points):
+    """A setting given once or for each point, as one value a point."""
+    values = list(value) if isinstance(value, (list, tuple)) else [value] * len(points)
+    if len(values) != len(points):
+        raise ValueError(f"{len(values)} settings for {len(points)} points")
+    return values
+
+
+def windows(points, period, periods, code_settle, settle_periods=BAND_SETTLE_PERIODS):
     """Start of every window and the settling time in it, from the expected period of each point."""
+    periods, settle_periods = per_point(periods, points), per_point(settle_periods, points)
     starts, settles = [0.0], []
     for k, (band, code) in enumerate(points):
         expected = PERIOD_MARGIN * period(band, code)
         code_moved = k == 0 or points[k - 1][1] != code
-        settle = code_settle if code_moved else BAND_SETTLE_PERIODS * expected
+        settle = code_settle if code_moved else settle_periods[k] * expected
         settles.append(settle)
-        starts.append(starts[-1] + settle + (periods + 1) * expected)
+        starts.append(starts[-1] + settle + (periods[k] + 1) * expected)
     return starts, settles
 
 
 def window_frequencies(times, wave, half, starts, settles, periods):
     """Frequency over the first whole periods after each window's settling time."""
     edges = crossings(times, wave, half, rising=True)
+    counts = per_point(periods, starts[:-1])
     result = []
     for k in range(len(starts) - 1):
         inside = edges[(edges >= starts[k] + settles[k]) & (edges <= starts[k + 1])]
-        if inside.size < periods + 1:
-            raise MeasurementError(f"window {k} holds {inside.size} rising edges, fewer than {periods + 1}")
-        result.append(periods / (inside[periods] - inside[0]))
+        if inside.size < counts[k] + 1:
+            raise MeasurementError(f"window {k} holds {inside.size} rising edges, fewer than {counts[k] + 1}")
+        result.append(counts[k] / (inside[counts[k]] - inside[0]))
     return result
 
 
-def scan(settings, bench, points, workdir, name, period, periods, code_settle):
+def scan(settings, bench, points, workdir, name, period, periods, code_settle, settle_periods=BAND_SETTLE_PERIODS):
     """Frequencies of (band, code) points in one transient, one window each."""
     vdd = settings["vdd"]
     bands = [band for band, _ in points]
     codes = [code for _, code in points]
-    starts, settles = windows(points, period, periods, code_settle)
+    starts, settles = windows(points, period, periods, code_settle, settle_periods)
     sources = pwl_bits("band", loop_deck.BAND_BITS, bands, starts, vdd) + "\n" + \
         pwl_bits("fine", loop_deck.FINE_BITS, codes, starts, vdd)
     data = f"{name}.txt"
@@ -184,11 +212,6 @@ def by_code(bands, codes):
     for k, code in enumerate(codes):
         order += [(band, code) for band in (bands if k % 2 == 0 else bands[::-1])]
     return order
-
-
-def nearest_band(table, target):
-    """The band whose mid-code frequency lies nearest a target, as the band search picks it."""
-    return int(np.argmin([abs(row[1] - target) for row in table]))
 
 
 def replica(settings, workdir, name):
@@ -230,14 +253,103 @@ def run_cpu(folder, names):
     return sum(ngspice.run_cpu(Path(folder, f"{name}.log").read_text(errors="replace")) for name in names)
 
 
-def band_table(settings, bench, folder):
-    """Every band at the band codes at one temperature end, windows sized from a prescan there."""
-    prescan = scan(settings, bench, list(PRESCAN), folder, "prescan",
-                   lambda band, code: 2.5e-9, BAND_PERIODS, BAND_CODE_SETTLE)
-    log(f"model measurement at {settings['temp']:g} C: every band at codes {BAND_CODES}")
-    values = scan(settings, bench, by_code(GRAY_ORDER, [512, 1023, 0]), folder, "bands",
-                  period_model(prescan), BAND_PERIODS, BAND_CODE_SETTLE)
-    return [[values[(band, code)] for code in BAND_CODES] for band in range(BANDS)]
+def gray_sorted(bands):
+    return sorted(bands, key=GRAY_ORDER.index)
+
+
+class BandSet:
+    """Bands of both temperature ends, read side by side, and the band law of each end.
+
+    Each end's worker calls run(end). The prescan places the targets, the two ends agree on the
+    bands near them, and each end reads those at every code together with the guide bands and the
+    law's check points at mid-code. The ends then agree again on the nearest bands, and read any
+    neighbour that is still missing. meeting is a barrier of the two workers.
+    """
+
+    def __init__(self, ends, benches, folders, meeting):
+        self.ends, self.benches, self.folders, self.meeting = ends, benches, folders, meeting
+        self.guesses, self.rows, self.laws = {}, {}, {}
+        self.mid = {end: {} for end in ends}
+        self.full = {end: {} for end in ends}
+        self.prescans = {}
+        self.runs = {end: [] for end in ends}
+
+    def run(self, end):
+        """Band table and law record of one end."""
+        settings, bench, folder = self.ends[end], self.benches[end], self.folders[end]
+        prescan = scan(settings, bench, list(PRESCAN), folder, "prescan", prescan_period, BAND_PERIODS,
+                       BAND_CODE_SETTLE)
+        self.runs[end].append("prescan")
+        self.prescans[end] = prescan
+        self.guesses[end] = [band_law.guess_nearest({band: prescan[(band, MID_CODE)] for band in PRESCAN_MID}, target)
+                             for target in TARGETS]
+        self.meeting.wait()
+
+        # Read the bands near the targets at both ends, with the guides and the check points
+        chosen = set(band_law.END_BANDS)
+        for guesses in self.guesses.values():
+            for band in guesses:
+                chosen |= band_law.neighbourhood(band)
+        checks = band_law.check_bands(chosen)
+        guides = [band for band in band_law.GUIDE_BANDS if band not in chosen and band not in checks]
+        if end == TEMPERATURES[0]:
+            log(f"bands read at every code: {sorted(chosen)}, guides {guides}, law checks {checks}")
+        self.read(end, chosen, guides, checks, "bands")
+        self.meeting.wait()
+
+        # Read any neighbour of a nearest band that is still missing
+        for attempt in range(EXTRA_READS + 1):
+            self.assemble(end, checks)
+            self.meeting.wait()
+            missing = band_law.needed(self.rows) - set(self.full[end])
+            if not missing:
+                break
+            if attempt == EXTRA_READS:
+                raise MeasurementError(f"bands {sorted(missing)} near the targets are still unread")
+            if end == TEMPERATURES[0]:
+                log(f"bands {sorted(missing)} lie next to a nearest band, reading them at every code")
+            self.read(end, missing, [], [], f"bands_{attempt + 2}")
+            self.meeting.wait()
+
+        # Check the law against the points left out of its fit
+        law = self.laws[end]
+        try:
+            law["checks"] = band_law.check_law(law["coefficients"], {band: self.mid[end][band] for band in checks})
+        except band_law.BandLawError as error:
+            raise MeasurementError(f"at {end:g} C: {error}") from None
+        law["largest_error"] = max(abs(check["error"]) for check in law["checks"])
+        log(f"  {end:g} C: band law within {law['largest_error'] * 100:.3f}% at bands {checks}, "
+            f"{len(self.full[end])} bands read at every code, {len(self.mid[end])} at mid-code")
+        return self.rows[end], law
+
+    def read(self, end, chosen, guides, checks, name):
+        """Mid-code readings for the law, then codes 1023 and 0 of the chosen bands, in one transient."""
+        settings, bench, folder = self.ends[end], self.benches[end], self.folders[end]
+        prescan = self.prescans[end]
+        middle = gray_sorted(set(chosen) | set(guides) | set(checks))
+        outer = gray_sorted(set(chosen) - set(band_law.END_BANDS))
+        points = [(band, MID_CODE) for band in middle] + by_code(outer[::-1], [1023, 0])
+        periods = [CHECK_PERIODS if band in checks else LAW_PERIODS for band in middle] + \
+            [BAND_PERIODS] * (len(points) - len(middle))
+        settle = [LAW_SETTLE_PERIODS] * len(middle) + [BAND_SETTLE_PERIODS] * (len(points) - len(middle))
+        values = scan(settings, bench, points, folder, name, period_model(prescan), periods, BAND_CODE_SETTLE, settle)
+        self.runs[end].append(name)
+        for band in middle:
+            self.mid[end][band] = values[(band, MID_CODE)]
+        readings = {**prescan, **values}
+        for band in chosen:
+            self.full[end][band] = [readings[(band, code)] for code in BAND_CODES]
+
+    def assemble(self, end, checks):
+        """Fit the law to the mid-code readings other than the checks, and fill the band table."""
+        fitted = {band: value for band, value in self.mid[end].items() if band not in checks}
+        try:
+            coefficients = band_law.fit_law(fitted)
+        except band_law.BandLawError as error:
+            raise MeasurementError(f"at {end:g} C: {error}") from None
+        self.rows[end] = band_law.table(coefficients, self.mid[end], self.full[end])
+        self.laws[end] = {"coefficients": coefficients, "fitted": sorted(fitted), "measured": sorted(self.full[end]),
+                          "mid_code": sorted(self.mid[end])}
 
 
 def band_curves(settings, bench, folder, table, serving):
@@ -273,8 +385,9 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     """Every block measurement of the model at the corner; returns the parameter set and a future.
 
     Up to `parallel` ngspice runs go at once, and each part's CPU is summed from its own runs. The
-    two ends' oscillator chains (band table, then the curves of the bands that serve either end)
-    start first and meet between their two steps. after_curves(params), if given, is then called in
+    two ends' oscillator chains (band table and law, then the curves of the bands that serve either
+    end) start first and meet between their steps. The pump offset is read once, at the corner's own
+    temperature. after_curves(params), if given, is then called in
     the first end's worker and can run the oscillator's own decks there while the TDC and pump
     readings go on. The future holds what it returned and may still be running.
     """
@@ -284,8 +397,8 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     params = {
         "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
         "process": settings.get("process", ""), "temperatures": list(TEMPERATURES),
-        "band_codes": list(BAND_CODES), "bands": {}, "curves": {}, "tdc": {}, "replica": {},
-        "characterizer": {"offset_counts": {}},
+        "band_codes": list(BAND_CODES), "bands": {}, "band_law": {"form": band_law.LAW_FORM},
+        "curves": {}, "tdc": {}, "replica": {}, "characterizer": {},
         "cpu_s": {},
     }
     ends = {end: at_temperature(settings, end, workdir / f"t{end}") for end in TEMPERATURES}
@@ -295,15 +408,15 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     if ".subckt" not in benches[TEMPERATURES[0]].netlist.lower():
         raise MeasurementError(f"{settings['netlist']} holds no cells")
     meeting = threading.Barrier(len(TEMPERATURES))
+    band_set = BandSet(ends, benches, folders, meeting)
 
     def oscillator(end):
-        """Band table, then the curves of the bands that serve either end, then the caller's runs."""
+        """Band table and law, then the curves of the bands that serve either end, then the caller's runs."""
         try:
-            params["bands"][str(end)] = band_table(ends[end], benches[end], folders[end])
-            params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], ["prescan", "bands"])
+            params["bands"][str(end)], params["band_law"][str(end)] = band_set.run(end)
+            params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], band_set.runs[end])
             meeting.wait()
-            serving = sorted({nearest_band(params["bands"][str(other)], target)
-                              for other in TEMPERATURES for target in TARGETS})
+            serving = band_law.serving({other: params["bands"][str(other)] for other in TEMPERATURES})
             if end == TEMPERATURES[0]:
                 log(f"bands that serve {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz: {serving}")
             params["curves"][str(end)] = band_curves(ends[end], benches[end], folders[end],
@@ -322,17 +435,19 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     try:
         chains = {end: pool.submit(oscillator, end) for end in TEMPERATURES}
         timing = {end: pool.submit(lines_and_tdc, ends[end], folders[end]) for end in TEMPERATURES}
-        pumps = {end: pool.submit(pump_offset, ends[end], folders[end] / "pump") for end in TEMPERATURES}
+        own = at_temperature(settings, settings["temp"], workdir / "pump")
+        pumped = pool.submit(pump_offset, own, workdir / "pump")
         mismatch = []
         for end in TEMPERATURES:
             params["tdc"][str(end)], params["replica"][str(end)], line_mismatch = timing[end].result()
             mismatch.append(line_mismatch)
             logs = sorted(path.stem for path in (folders[end] / "tdc").glob("*.log"))
-            params["cpu_s"][f"tdc_{end}"] = run_cpu(folders[end] / "tdc", logs) + \
-                run_cpu(folders[end] / "lines", ["lines"])
-        for end in TEMPERATURES:
-            params["characterizer"]["offset_counts"][str(end)] = pumps[end].result()
-            params["cpu_s"][f"pump_{end}"] = run_cpu(folders[end] / "pump", ["pump"])
+            params["cpu_s"][f"tdc_{end}"] = run_cpu(folders[end] / "tdc", logs)
+            params["cpu_s"][f"lines_{end}"] = run_cpu(folders[end] / "lines", ["lines"])
+
+        # One pump offset at the corner's own temperature serves both ends
+        params["characterizer"] = {"offset_counts": pumped.result(), "offset_temperature": settings["temp"]}
+        params["cpu_s"]["pump"] = run_cpu(workdir / "pump", ["pump"])
 
         # The last end's chain returns once the curves of both ends are in
         try:

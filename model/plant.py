@@ -1,8 +1,11 @@
 """Plant blocks of the loop model, from measured parameters."""
+import math
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from model.parameters import BAND_CODES, BANDS, TEMPERATURES, ParameterError, validate, validate_oscillator
+from model.parameters import (BAND_CODES, BANDS, TEMPERATURES, ParameterError, measured_bands, validate,
+                              validate_oscillator)
 
 REFERENCE = 62.5e6
 PERIOD = 1 / REFERENCE
@@ -45,6 +48,7 @@ class Dco:
 
     def __init__(self, params, temperature):
         validate_oscillator(params)
+        self.measured = measured_bands(params)
         self.full_curves = sorted(int(band) for band in params["curves"][str(TEMPERATURES[0])])
         codes = np.arange(FINE_MAX + 1)
         self.tables = {}
@@ -73,6 +77,7 @@ class Dco:
         table = np.full((BANDS, FINE_MAX + 1), np.nan)
         table[band] = shape
         dco.full_curves = [band]
+        dco.measured = None
         dco.tables = {end: table for end in TEMPERATURES}
         dco.set_temperature(temperature)
         return dco
@@ -86,7 +91,17 @@ class Dco:
         """Frequency at an integer fine code (clipped to the range), or an array of codes."""
         if not 0 <= band < BANDS:
             raise ValueError(f"band {band} out of range")
+        if isinstance(code, (int, np.integer)):
+            return self.table[band][min(max(code, 0), FINE_MAX)]
         return self.table[band][np.clip(code, 0, FINE_MAX)]
+
+    def check_measured(self, band):
+        """Refuse a band that the search picked where the band law stands in for it or for a neighbour."""
+        if self.measured is None:
+            return
+        unread = sorted({band - 1, band, band + 1} - self.measured - {-1, BANDS})
+        if unread:
+            raise RuntimeError(f"the band search picked band {band}, but bands {unread} come from the band law")
 
     def gain(self, band, code, span=8):
         """Local gain in Hz a code, from a symmetric difference."""
@@ -184,7 +199,7 @@ class Tdc:
         if self.noise:
             lead_s += self.noise * self.random.standard_normal()
         position = (lead_s - self.zero_skew) / self.step + self.shifts[dither]
-        return int(np.clip(np.floor(position + 0.5) + MID_CODE, 0, WORD_BITS))
+        return int(min(max(math.floor(position + 0.5) + MID_CODE, 0), WORD_BITS))
 
     def word(self, lead_s, dither=0):
         """Thermometer word with bit k = tdc_word[k]."""

@@ -225,6 +225,7 @@ def find_band(dco, ratio, windows, phase=0.0, phase_noise=None):
     """Band search and gain reading at the DCO's temperature."""
     counter = Counter(dco, phase, phase_noise)
     band, band_count = band_search(counter, ratio, windows)
+    dco.check_measured(band)
     gain_inverse, preset, counts = gain_reading(counter, band, band_count, ratio, windows)
     return Start(band, preset, gain_inverse, int(round(counter.cycles)), counts), counter
 

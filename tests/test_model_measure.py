@@ -47,10 +47,18 @@ def test_pwl_bits_step_at_the_window_starts():
     assert "vband1 band1_source 0 pwl(0 0.0 1.000000e-08 0.0 1.010000e-08 1.8)" in text
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_band_in_both_orders(order):
-    table = [[0, f, 0] for f in (1.30e9, 1.10e9, 1.03e9, 0.98e9, 0.80e9)][::order]
-    assert measure.nearest_band(table, 1.0e9) == (3 if order == 1 else 1)
+def test_windows_take_their_own_periods_and_settling():
+    points = [(0, 512), (1, 512), (2, 512), (2, 0)]
+    expected = [1.6e9, 1.25e9, 1.1e9, 0.8e9]
+    period = lambda band, code: 1 / expected[points.index((band, code))]  # noqa: E731
+    starts, settles = measure.windows(points, period, [8, 12, 8, 2], 5e-9, [3, 3, 3, 1.5])
+    assert settles[1] == pytest.approx(3 * measure.PERIOD_MARGIN / 1.25e9)
+    assert starts[2] - starts[1] == pytest.approx((3 + 13) * measure.PERIOD_MARGIN / 1.25e9)
+    times, wave = square_wave(expected, starts, step=2e-12)
+    found = measure.window_frequencies(times, wave, 0.9, starts, settles, [8, 12, 8, 2])
+    assert found == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.windows(points, period, [8, 12], 5e-9)
 
 
 def test_gray_order_visits_every_band_once():
@@ -179,10 +187,11 @@ class FixtureStandIn:
 
 def stand_in_measurements(monkeypatch, tmp_path, failing=None):
     """Replace every ngspice run of measure() by a stand-in that returns numbers."""
-    def table(settings, bench, folder):
-        if failing == "bands" and settings["temp"] == -40:
+    def table(self, end):
+        if failing == "bands" and end == -40:
             raise measure.MeasurementError("band scan failed")
-        return [[1e9 - 2e7 * band + 1e5 * code for code in (0, 512, 1023)] for band in range(32)]
+        self.runs[end] = ["prescan", "bands"]
+        return [[1e9 - 2e7 * band + 1e5 * code for code in (0, 512, 1023)] for band in range(32)], {"checks": []}
 
     def curves(settings, bench, folder, table, serving):
         return {str(band): {"codes": list(measure.CURVE_CODES), "freq": [1e9 + code for code in measure.CURVE_CODES]}
@@ -192,7 +201,7 @@ def stand_in_measurements(monkeypatch, tmp_path, failing=None):
         return {"step_s": 40e-12}, {"stage_s": 40e-12}, 0.001 * settings["temp"] / 125
 
     monkeypatch.setattr(measure, "loop_bench", lambda: type("Module", (), {"Bench": FixtureStandIn}))
-    monkeypatch.setattr(measure, "band_table", table)
+    monkeypatch.setattr(measure.BandSet, "run", table)
     monkeypatch.setattr(measure, "band_curves", curves)
     monkeypatch.setattr(measure, "lines_and_tdc", timing)
     monkeypatch.setattr(measure, "pump_offset", lambda settings, folder: -0.01)
@@ -213,7 +222,7 @@ def test_measure_calls_back_with_both_ends_curves(monkeypatch, tmp_path):
     assert oscillator.result() == "oscillator runs"
     assert seen == {"bands": ["-40", "125"], "curves": ["-40", "125"]}
     assert sorted(params["tdc"]) == sorted(params["replica"]) == ["-40", "125"]
-    assert params["characterizer"]["offset_counts"] == {"-40": -0.01, "125": -0.01}
+    assert params["characterizer"] == {"offset_counts": -0.01, "offset_temperature": 25.0}
     assert params["line_mismatch"] == pytest.approx(0.001)
     assert params["cpu_s"]["total"] == sum(value for key, value in params["cpu_s"].items() if key != "total")
 

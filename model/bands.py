@@ -1,0 +1,123 @@
+"""Band law and the measured bands of the model's band table."""
+import numpy as np
+
+from model.parameters import BANDS, LAW_LIMIT
+
+TARGETS = (875e6, 1000e6, 1125e6)
+LAW_CODE = 512
+LAW_FORM = "1/f = c0 + c1 b0 + c2 b1 + c3 b2 + c4 b3 + c5 b4 + c6 B^2 + c7 B^3 at code 512 (b0..b4 the band bits, B the band)"
+
+# Bands read at mid-code alone where they lie away from the targets, so that the law has
+# points over the whole range; they are every far probe of the search's first three bits
+GUIDE_BANDS = (4, 8, 12, 16, 20, 24, 28)
+END_BANDS = (0, BANDS - 1)
+CHECK_POINTS = 2
+
+
+class BandLawError(RuntimeError):
+    pass
+
+
+def law_columns(bands):
+    """Design matrix of the law: a constant, the five band bits and the band's square and cube."""
+    bands = np.atleast_1d(np.asarray(bands))
+    whole = bands.astype(int)
+    columns = [np.ones(bands.size)] + [((whole >> bit) & 1).astype(float) for bit in range(5)]
+    scaled = whole / (BANDS - 1)
+    return np.column_stack(columns + [scaled**2, scaled**3])
+
+
+def fit_law(points):
+    """Coefficients of the law from measured mid-code frequencies {band: Hz}."""
+    bands = sorted(points)
+    matrix = law_columns(bands)
+    if len(bands) < matrix.shape[1] + 2:
+        raise BandLawError(f"{len(bands)} measured bands are too few to fit the band law")
+    periods = np.array([1 / points[band] for band in bands])
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, periods, rcond=None)
+    if rank < matrix.shape[1]:
+        raise BandLawError(f"bands {bands} do not determine every coefficient of the band law")
+    return [float(value) for value in coefficients]
+
+
+def law_frequency(coefficients, bands):
+    """Mid-code frequency of the law at a band or an array of bands."""
+    return 1 / (law_columns(bands) @ np.asarray(coefficients, dtype=float))
+
+
+def check_law(coefficients, checks, limit=LAW_LIMIT):
+    """Compare the law with measured points left out of its fit; raise beyond the limit."""
+    if len(checks) < CHECK_POINTS:
+        raise BandLawError(f"the band law needs {CHECK_POINTS} measured points to check it, got {len(checks)}")
+    results = []
+    for band in sorted(checks):
+        law = float(law_frequency(coefficients, band)[0])
+        results.append({"band": band, "measured_hz": checks[band], "law_hz": law, "error": law / checks[band] - 1})
+    worst = max(results, key=lambda result: abs(result["error"]))
+    if abs(worst["error"]) > limit:
+        raise BandLawError(f"the band law is off by {worst['error'] * 100:+.3f}% at band {worst['band']}, "
+                           f"code {LAW_CODE} (limit {limit * 100:.1f}%)")
+    return results
+
+
+def guess_nearest(points, target):
+    """Band whose mid-code frequency lies nearest a target, from a few readings and a cubic in the band."""
+    bands = sorted(points)
+    coefficients = np.polyfit(bands, [1 / points[band] for band in bands], min(3, len(bands) - 1))
+    frequency = 1 / np.polyval(coefficients, np.arange(BANDS))
+    return int(np.argmin(np.abs(frequency - target)))
+
+
+def nearest(mid, target):
+    """The band whose mid-code frequency in a row of every band lies nearest a target."""
+    return int(np.argmin(np.abs(np.asarray(mid) - target)))
+
+
+def neighbourhood(band):
+    return {other for other in (band - 1, band, band + 1) if 0 <= other < BANDS}
+
+
+def check_bands(measured, guides=GUIDE_BANDS, count=CHECK_POINTS):
+    """Guide bands outside the measured set and nearest to the bands near the targets, which check the law."""
+    spare = [band for band in guides if band not in measured]
+    if len(spare) < count:
+        raise BandLawError(f"only {len(spare)} guide bands lie outside bands {sorted(measured)}")
+    near = set(measured) - set(END_BANDS) or set(measured)
+    distance = lambda band: min(abs(band - other) for other in near)  # noqa: E731
+    return sorted(sorted(spare, key=lambda band: (distance(band), band))[:count])
+
+
+def table(coefficients, mid, full):
+    """Rows of every band at codes 0, 512 and 1023.
+
+    full holds the bands read at every code, mid the bands read at mid-code. A band read at mid-code
+    alone takes that reading, and any other band the law's. Codes 0 and 1023 of both take the ratio
+    to mid-code of the bands read at every code, interpolated in the band; the model never runs on them.
+    """
+    read = sorted(full)
+    ratios = {k: np.interp(np.arange(BANDS), read, [full[band][k] / full[band][1] for band in read])
+              for k in (0, 2)}
+    rows = []
+    for band in range(BANDS):
+        if band in full:
+            rows.append([float(value) for value in full[band]])
+            continue
+        centre = mid[band] if band in mid else float(law_frequency(coefficients, band)[0])
+        rows.append([float(centre * ratios[0][band]), float(centre), float(centre * ratios[2][band])])
+    return rows
+
+
+def needed(rows_by_end, targets=TARGETS):
+    """Bands to read at every code: the nearest to each target at each end and its neighbours."""
+    result = set(END_BANDS)
+    for rows in rows_by_end.values():
+        mid = [row[1] for row in rows]
+        for target in targets:
+            result |= neighbourhood(nearest(mid, target))
+    return result
+
+
+def serving(rows_by_end, targets=TARGETS):
+    """Bands nearest each target at either end, which get full curves."""
+    return sorted({nearest([row[1] for row in rows], target) for rows in rows_by_end.values() for target in targets})
+

@@ -1,0 +1,125 @@
+"""Known answers of the band law and the choice of measured bands."""
+import numpy as np
+import pytest
+
+from model import bands, synthetic
+from model.parameters import BANDS, ParameterError, validate
+from model.plant import Dco
+from model.startup import Windows, find_band
+
+
+def law_points(coefficients, chosen):
+    return {band: float(bands.law_frequency(coefficients, band)[0]) for band in chosen}
+
+
+# A ring whose period rises with the bank's capacitance, with bit weights a few percent off binary
+TRUE_LAW = [0.5e-9, 0.0305e-9, 0.0618e-9, 0.1215e-9, 0.2460e-9, 0.4890e-9, 0.02e-9, -0.01e-9]
+
+
+def test_law_recovers_its_coefficients():
+    chosen = [0, 4, 8, 10, 11, 12, 14, 15, 16, 18, 19, 20, 21, 22, 24, 28, 31]
+    coefficients = bands.fit_law(law_points(TRUE_LAW, chosen))
+    print("coefficients:", np.round(np.array(coefficients) * 1e12, 3))
+    assert coefficients == pytest.approx(TRUE_LAW, rel=1e-6, abs=1e-16)
+    every = bands.law_frequency(coefficients, np.arange(BANDS))
+    assert every == pytest.approx(bands.law_frequency(TRUE_LAW, np.arange(BANDS)), rel=1e-9)
+
+
+def test_law_check_passes_within_and_fails_beyond_the_limit():
+    chosen = [0, 4, 10, 11, 12, 14, 15, 16, 18, 19, 20, 21, 22, 28, 31]
+    coefficients = bands.fit_law(law_points(TRUE_LAW, chosen))
+    exact = law_points(TRUE_LAW, [8, 24])
+    results = bands.check_law(coefficients, {8: exact[8] * 1.0009, 24: exact[24]})
+    assert [result["band"] for result in results] == [8, 24]
+    assert results[0]["error"] == pytest.approx(1 / 1.0009 - 1, rel=1e-6)
+    for factor in (1.0011, 0.9989, 1.002):
+        with pytest.raises(bands.BandLawError, match="band 8"):
+            bands.check_law(coefficients, {8: exact[8] * factor, 24: exact[24]})
+    with pytest.raises(bands.BandLawError):
+        bands.check_law(coefficients, {8: exact[8]})
+
+
+def test_law_refuses_too_few_or_degenerate_points():
+    with pytest.raises(bands.BandLawError):
+        bands.fit_law(law_points(TRUE_LAW, [0, 8, 16, 24, 31]))
+    with pytest.raises(bands.BandLawError):
+        bands.fit_law(law_points(TRUE_LAW, [0, 4, 8, 12, 16, 20, 24, 28]))
+
+
+def test_guess_and_neighbours_of_the_synthetic_ring():
+    rows = synthetic.parameters()["bands"]["-40"]
+    mid = [row[1] for row in rows]
+    prescan = {band: mid[band] for band in (0, 8, 16, 24, 31)}
+    for target in bands.TARGETS:
+        assert bands.guess_nearest(prescan, target) == bands.nearest(mid, target)
+    assert bands.neighbourhood(0) == {0, 1} and bands.neighbourhood(31) == {30, 31}
+    assert bands.neighbourhood(15) == {14, 15, 16}
+
+
+def test_checks_are_guides_next_to_the_measured_bands():
+    assert bands.check_bands({0, 10, 11, 12, 14, 15, 16, 18, 19, 20, 21, 22, 31}) == [8, 24]
+    assert bands.check_bands({0, 19, 20, 21, 24, 25, 26, 27, 28, 29, 30, 31}) == [12, 16]
+    with pytest.raises(bands.BandLawError):
+        bands.check_bands(set(range(32)))
+
+
+def test_table_takes_readings_first_then_the_law():
+    full = {band: [0.8e9 - 1e7 * band, 1e9 - 1e7 * band, 1.1e9 - 1e7 * band] for band in (0, 14, 15, 16, 31)}
+    mid = {band: row[1] for band, row in full.items()}
+    mid[8] = 0.93e9
+    rows = bands.table(TRUE_LAW, mid, full)
+    assert rows[15] == full[15]
+    assert rows[8][1] == 0.93e9
+    assert rows[20][1] == pytest.approx(bands.law_frequency(TRUE_LAW, 20)[0])
+    ratio = np.interp(20, [0, 14, 15, 16, 31], [full[b][0] / full[b][1] for b in (0, 14, 15, 16, 31)])
+    assert rows[20][0] == pytest.approx(rows[20][1] * ratio)
+
+
+def test_needed_bands_follow_the_nearest_at_each_end():
+    rows = {end: synthetic.parameters()["bands"][str(end)] for end in (-40, 125)}
+    chosen = bands.needed(rows)
+    for end, table in rows.items():
+        for target in bands.TARGETS:
+            assert bands.neighbourhood(bands.nearest([row[1] for row in table], target)) <= chosen
+    assert {0, 31} <= chosen
+    assert set(bands.serving(rows)) <= chosen
+
+
+def law_parameters(measured):
+    params = synthetic.parameters()
+    record = {"coefficients": [0.0] * 8, "measured": sorted(measured), "mid_code": sorted(set(measured) | {8, 24}),
+              "fitted": sorted(set(measured) - {8, 24}),
+              "checks": [{"band": 8, "measured_hz": 1e9, "law_hz": 1e9, "error": 2e-4},
+                         {"band": 24, "measured_hz": 1e9, "law_hz": 1e9, "error": -3e-4}]}
+    params["band_law"] = {"form": bands.LAW_FORM, "-40": record, "125": dict(record)}
+    return params
+
+
+def test_search_refuses_a_band_next_to_a_law_band():
+    every = set(range(32))
+    dco = Dco(law_parameters(every), -40)
+    start, _ = find_band(dco, 16, Windows())
+    near = {start.band - 1, start.band, start.band + 1}
+    assert find_band(Dco(law_parameters({0, 31} | near), -40), 16, Windows())[0].band == start.band
+    with pytest.raises(RuntimeError, match="band law"):
+        find_band(Dco(law_parameters({0, 31} | near - {start.band + 1}), -40), 16, Windows())
+
+
+def test_parameters_refuse_a_failed_or_garbled_law():
+    params = law_parameters({0, 14, 15, 16, 31})
+    validate(params)
+    params["band_law"]["-40"]["checks"][0]["error"] = 1.5e-3
+    with pytest.raises(ParameterError, match="off by"):
+        validate(params)
+    params = law_parameters({0, 14, 15, 16, 31})
+    params["band_law"]["125"]["checks"] = params["band_law"]["125"]["checks"][:1]
+    with pytest.raises(ParameterError):
+        validate(params)
+    params = law_parameters({0, 14, 15, 16, 31})
+    params["band_law"]["125"]["measured"] = [0, 15, 16, 31]
+    with pytest.raises(ParameterError):
+        validate(params)
+    params = law_parameters({0, 14, 15, 16, 31})
+    params["band_law"]["-40"]["fitted"] = [0, 8, 14, 15, 16, 31]
+    with pytest.raises(ParameterError, match="left out"):
+        validate(params)
