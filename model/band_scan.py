@@ -1,4 +1,4 @@
-"""Every band at mid-code against the band law, at one corner."""
+"""Every band at mid-code with long windows, against a band law and the model bench's readings."""
 import os
 import resource
 import sys
@@ -17,18 +17,27 @@ from model import bands, measure  # noqa: E402
 from model.parameters import BANDS, TEMPERATURES  # noqa: E402
 
 
-def full_scan(settings, bench, folder, prescan):
-    """Every band at mid-code with the windows of the law's check points."""
-    points = [(band, measure.MID_CODE) for band in measure.GRAY_ORDER]
-    values = measure.scan(settings, bench, points, folder, "full_scan", measure.period_model(prescan),
-                          measure.CHECK_PERIODS, measure.BAND_CODE_SETTLE, measure.LAW_SETTLE_PERIODS)
-    return {band: values[(band, measure.MID_CODE)] for band in range(BANDS)}
+# Long windows of the full scan: eight periods after three scatter by 0.05% rms at tt, twelve by 0.035%
+SETTLE_PERIODS = 3
+PERIODS = 12
 
 
-def law_errors(law, full):
-    """Error of the law against the full scan at every band, as a fraction of f."""
-    found = bands.law_frequency(law["coefficients"], np.arange(BANDS))
-    return {band: float(found[band] / full[band] - 1) for band in range(BANDS)}
+def full_scan(settings, bench, folder, mid):
+    """Every band at mid-code with long windows, sized from the bench's own reading."""
+    points = [(band, bands.LAW_CODE) for band in measure.GRAY_ORDER]
+    values = measure.scan(settings, bench, points, folder, "full_scan", lambda band, code: 1 / mid[band], PERIODS,
+                          measure.BAND_CODE_SETTLE, SETTLE_PERIODS)
+    return {band: values[(band, bands.LAW_CODE)] for band in range(BANDS)}
+
+
+def law_check(full, measured):
+    """The band law as a bench would fit it, from the long readings, and its error at every band."""
+    checks = bands.check_bands(measured)
+    fitted = (set(measured) | set(bands.GUIDE_BANDS)) - set(checks)
+    coefficients = bands.fit_law({band: full[band] for band in fitted})
+    found = bands.law_frequency(coefficients, np.arange(BANDS))
+    errors = {band: float(found[band] / full[band] - 1) for band in range(BANDS)}
+    return errors, sorted(fitted), checks
 
 
 def main():
@@ -40,49 +49,39 @@ def main():
     benches = {end: fixture.Bench(ends[end], folders[end]) for end in TEMPERATURES}
     meeting = threading.Barrier(len(TEMPERATURES))
     band_set = measure.BandSet(ends, benches, folders, meeting)
-    failed = {}
 
     def end_run(end):
-        # Run the model bench's band reading, then scan every band
+        # Read the bands as the model bench does, then every band with long windows
         try:
-            band_set.run(end)
-        except measure.MeasurementError as error:
-            if end not in band_set.laws:
-                meeting.abort()
-                raise
-            failed[end] = str(error)
-            log(f"  {end:g} C: {error}")
+            _, measured = band_set.run(end)
         except BaseException:
             meeting.abort()
             raise
-        return full_scan(ends[end], benches[end], folders[end], band_set.prescans[end])
+        return measured, full_scan(ends[end], benches[end], folders[end], band_set.mid[end])
 
     log(f"band scan at {settings['name']}: the model bench's band reading, then every band at mid-code")
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
         scans = {end: pool.submit(end_run, end) for end in TEMPERATURES}
-        full = {end: scans[end].result() for end in TEMPERATURES}
+        results = {end: scans[end].result() for end in TEMPERATURES}
 
-    # Compare the law with every band
-    filled, every, repeat = [], [], []
+    # Compare the law and the bench's short readings with the long ones
+    filled, checked, repeat = [], [], []
     for end in TEMPERATURES:
-        law = band_set.laws[end]
-        errors = law_errors(law, full[end])
+        measured, full = results[end]
+        errors, fitted, checks = law_check(full, measured)
         for band in range(BANDS):
-            source = "fitted" if band in law["fitted"] else "check" if band in band_set.mid[end] else "law"
-            reread = band_set.mid[end].get(band)
-            log(f"  {end:g} C, band {band:2d}: {full[end][band] / 1e6:8.2f} MHz, law {errors[band] * 100:+.3f}% "
-                f"({source})" + (f", model bench's reading {(reread / full[end][band] - 1) * 100:+.3f}%" if reread else ""))
-            every.append(abs(errors[band]))
+            source = "fitted" if band in fitted else "check" if band in checks else "law"
+            short = band_set.mid[end][band] / full[band] - 1
+            log(f"  {end:g} C, band {band:2d}: {full[band] / 1e6:8.2f} MHz, short reading {short * 100:+.3f}%, "
+                f"law {errors[band] * 100:+.3f}% ({source})")
+            repeat.append(abs(short))
             if source == "law":
                 filled.append(abs(errors[band]))
-            if reread:
-                repeat.append(abs(reread / full[end][band] - 1))
-        print(f"band_law_error_max_{'cold' if end < 0 else 'hot'}_pct = "
-              f"{max(abs(errors[b]) for b in range(BANDS) if b not in band_set.mid[end]) * 100:.6g}")
+            if source == "check":
+                checked.append(abs(errors[band]))
     print(f"band_law_error_max_pct = {max(filled) * 100:.6g}")
-    print(f"band_law_error_max_all_pct = {max(every) * 100:.6g}")
-    print(f"band_reading_repeat_max_pct = {max(repeat) * 100:.6g}")
-    print(f"band_law_check_failed = {len(failed)}")
+    print(f"band_law_check_max_pct = {max(checked) * 100:.6g}")
+    print(f"band_short_reading_max_pct = {max(repeat) * 100:.6g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
     return 0

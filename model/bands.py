@@ -1,4 +1,4 @@
-"""Band law and the measured bands of the model's band table."""
+"""Bands that the model reads at every code, and a band law for the band scan."""
 import numpy as np
 
 from model.parameters import BANDS, LAW_LIMIT
@@ -7,8 +7,7 @@ TARGETS = (875e6, 1000e6, 1125e6)
 LAW_CODE = 512
 LAW_FORM = "1/f = c0 + c1 b0 + c2 b1 + c3 b2 + c4 b3 + c5 b4 + c6 B^2 + c7 B^3 at code 512 (b0..b4 the band bits, B the band)"
 
-# Bands read at mid-code alone where they lie away from the targets, so that the law has
-# points over the whole range; they are every far probe of the search's first three bits
+# Bands that a band law would be fitted to away from the targets: every far probe of the search's first three bits
 GUIDE_BANDS = (4, 8, 12, 16, 20, 24, 28)
 END_BANDS = (0, BANDS - 1)
 CHECK_POINTS = 2
@@ -60,14 +59,6 @@ def check_law(coefficients, checks, limit=LAW_LIMIT):
     return results
 
 
-def guess_nearest(points, target):
-    """Band whose mid-code frequency lies nearest a target, from a few readings and a cubic in the band."""
-    bands = sorted(points)
-    coefficients = np.polyfit(bands, [1 / points[band] for band in bands], min(3, len(bands) - 1))
-    frequency = 1 / np.polyval(coefficients, np.arange(BANDS))
-    return int(np.argmin(np.abs(frequency - target)))
-
-
 def nearest(mid, target):
     """The band whose mid-code frequency in a row of every band lies nearest a target."""
     return int(np.argmin(np.abs(np.asarray(mid) - target)))
@@ -87,12 +78,13 @@ def check_bands(measured, guides=GUIDE_BANDS, count=CHECK_POINTS):
     return sorted(sorted(spare, key=lambda band: (distance(band), band))[:count])
 
 
-def table(coefficients, mid, full):
+def table(mid, full):
     """Rows of every band at codes 0, 512 and 1023.
 
-    full holds the bands read at every code, mid the bands read at mid-code. A band read at mid-code
-    alone takes that reading, and any other band the law's. Codes 0 and 1023 of both take the ratio
-    to mid-code of the bands read at every code, interpolated in the band; the model never runs on them.
+    mid holds every band at mid-code and full the bands read at every code. Codes 0 and 1023 of the
+    other bands take the ratio to mid-code of the bands read at every code, interpolated in the band.
+    The model never runs on them: the band search probes at mid-code alone, and it refuses to end on
+    a band that was not read at every code or whose neighbours were not.
     """
     read = sorted(full)
     ratios = {k: np.interp(np.arange(BANDS), read, [full[band][k] / full[band][1] for band in read])
@@ -101,9 +93,8 @@ def table(coefficients, mid, full):
     for band in range(BANDS):
         if band in full:
             rows.append([float(value) for value in full[band]])
-            continue
-        centre = mid[band] if band in mid else float(law_frequency(coefficients, band)[0])
-        rows.append([float(centre * ratios[0][band]), float(centre), float(centre * ratios[2][band])])
+        else:
+            rows.append([float(mid[band] * ratios[0][band]), float(mid[band]), float(mid[band] * ratios[2][band])])
     return rows
 
 

@@ -21,6 +21,14 @@ def command(corner, bench="model", root="build"):
     return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder(corner, bench, root))]
 
 
+def commit():
+    """Short hash of the checkout, which made the runs that are collected."""
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if found.returncode != 0:
+        raise parameters.ParameterError("the checkout's commit is unknown")
+    return found.stdout.strip()
+
+
 def collect(corner, root="build"):
     """Copy the parameters that the bench wrote at a corner into tests/cases, saying how they were made."""
     found = sorted((ROOT / folder(corner, "model", root)).rglob(PARAMETER_FILE))
@@ -30,7 +38,7 @@ def collect(corner, root="build"):
     if params["corner"] != corner:
         raise parameters.ParameterError(f"{found[0]} holds corner {params['corner']}, not {corner}")
     params["generated_by"] = (f"python -m model.generate, from '{' '.join(command(corner)[:6])}' "
-                              f"(model bench, schematic block measurements)")
+                              f"(model bench at commit {commit()}, schematic block measurements)")
     return parameters.save(params, parameters.corner_file(corner, ROOT))
 
 

@@ -37,27 +37,16 @@ BAND_PERIODS = 2
 CURVE_PERIODS = 4
 PERIOD_MARGIN = 1.1
 
-# Two periods after 1.5 scatter by 0.1% to 0.5% from window to window at tt, against a band law
-# that must hold within 0.1%. The mid-code readings that the law is fitted to wait three periods
-# and take eight (0.05% rms), and its check points take twelve (0.035% rms).
-LAW_SETTLE_PERIODS = 3
-LAW_PERIODS = 8
-CHECK_PERIODS = 12
-
 GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 
-# Prescan at each end: the end bands at the ends of the fine range, and a few bands at mid-code
-# that place the targets
-PRESCAN_MID = (31, 24, 16, 8, 0)
-PRESCAN = ((0, 0), (31, 0)) + tuple((band, MID_CODE) for band in PRESCAN_MID) + ((0, 1023), (31, 1023))
+# Expected period at codes 0 and 1023 against mid-code, at least as long as at any corner
+CODE_PERIOD_RATIO = {0: 1.45, 1023: 0.95}
 
 
-def prescan_period(band, code):
-    """A period at least as long as any corner's at a band and code, for the prescan's windows."""
+def slowest_period(band, code):
+    """A period at least as long as any corner's at a band and code, for the first scan's windows."""
     return 2.9e-9 * (0.3 + 0.7 * band / (BANDS - 1)) * (1 - 0.2 * code / 1023)
 
-
-EXTRA_READS = 2
 
 TEMPERATURE_PROBE = """* temperature actually used
 btemperature_probe temperature_probe 0 v=temper
@@ -258,98 +247,39 @@ def gray_sorted(bands):
 
 
 class BandSet:
-    """Bands of both temperature ends, read side by side, and the band law of each end.
+    """Band table of both temperature ends, read side by side.
 
-    Each end's worker calls run(end). The prescan places the targets, the two ends agree on the
-    bands near them, and each end reads those at every code together with the guide bands and the
-    law's check points at mid-code. The ends then agree again on the nearest bands, and read any
-    neighbour that is still missing. meeting is a barrier of the two workers.
+    Each end's worker calls run(end). Every band is read at mid-code, which is all that the band
+    search's probes use. The ends then agree on the bands nearest the targets at either end and
+    their neighbours, and each end reads those at codes 1023 and 0. meeting is a barrier of the
+    two workers.
     """
 
     def __init__(self, ends, benches, folders, meeting):
         self.ends, self.benches, self.folders, self.meeting = ends, benches, folders, meeting
-        self.guesses, self.rows, self.laws = {}, {}, {}
-        self.mid = {end: {} for end in ends}
-        self.full = {end: {} for end in ends}
-        self.prescans = {}
+        self.mid, self.chosen = {}, None
         self.runs = {end: [] for end in ends}
 
     def run(self, end):
-        """Band table and law record of one end."""
+        """Band table of one end, and the bands read at every code."""
         settings, bench, folder = self.ends[end], self.benches[end], self.folders[end]
-        prescan = scan(settings, bench, list(PRESCAN), folder, "prescan", prescan_period, BAND_PERIODS,
-                       BAND_CODE_SETTLE)
-        self.runs[end].append("prescan")
-        self.prescans[end] = prescan
-        self.guesses[end] = [band_law.guess_nearest({band: prescan[(band, MID_CODE)] for band in PRESCAN_MID}, target)
-                             for target in TARGETS]
+        points = [(band, MID_CODE) for band in GRAY_ORDER]
+        values = scan(settings, bench, points, folder, "bands", slowest_period, BAND_PERIODS, BAND_CODE_SETTLE)
+        self.runs[end].append("bands")
+        self.mid[end] = [values[(band, MID_CODE)] for band in range(BANDS)]
         self.meeting.wait()
 
-        # Read the bands near the targets at both ends, with the guides and the check points
-        chosen = set(band_law.END_BANDS)
-        for guesses in self.guesses.values():
-            for band in guesses:
-                chosen |= band_law.neighbourhood(band)
-        checks = band_law.check_bands(chosen)
-        guides = [band for band in band_law.GUIDE_BANDS if band not in chosen and band not in checks]
+        # Read the bands near the targets at both ends at the fine range's ends
+        chosen = band_law.needed({other: [[0, value, 0] for value in mid] for other, mid in self.mid.items()})
         if end == TEMPERATURES[0]:
-            log(f"bands read at every code: {sorted(chosen)}, guides {guides}, law checks {checks}")
-        self.read(end, chosen, guides, checks, "bands")
-        self.meeting.wait()
-
-        # Read any neighbour of a nearest band that is still missing
-        for attempt in range(EXTRA_READS + 1):
-            self.assemble(end, checks)
-            self.meeting.wait()
-            missing = band_law.needed(self.rows) - set(self.full[end])
-            if not missing:
-                break
-            if attempt == EXTRA_READS:
-                raise MeasurementError(f"bands {sorted(missing)} near the targets are still unread")
-            if end == TEMPERATURES[0]:
-                log(f"bands {sorted(missing)} lie next to a nearest band, reading them at every code")
-            self.read(end, missing, [], [], f"bands_{attempt + 2}")
-            self.meeting.wait()
-
-        # Check the law against the points left out of its fit
-        law = self.laws[end]
-        try:
-            law["checks"] = band_law.check_law(law["coefficients"], {band: self.mid[end][band] for band in checks})
-        except band_law.BandLawError as error:
-            raise MeasurementError(f"at {end:g} C: {error}") from None
-        law["largest_error"] = max(abs(check["error"]) for check in law["checks"])
-        log(f"  {end:g} C: band law within {law['largest_error'] * 100:.3f}% at bands {checks}, "
-            f"{len(self.full[end])} bands read at every code, {len(self.mid[end])} at mid-code")
-        return self.rows[end], law
-
-    def read(self, end, chosen, guides, checks, name):
-        """Mid-code readings for the law, then codes 1023 and 0 of the chosen bands, in one transient."""
-        settings, bench, folder = self.ends[end], self.benches[end], self.folders[end]
-        prescan = self.prescans[end]
-        middle = gray_sorted(set(chosen) | set(guides) | set(checks))
-        outer = gray_sorted(set(chosen) - set(band_law.END_BANDS))
-        points = [(band, MID_CODE) for band in middle] + by_code(outer[::-1], [1023, 0])
-        periods = [CHECK_PERIODS if band in checks else LAW_PERIODS for band in middle] + \
-            [BAND_PERIODS] * (len(points) - len(middle))
-        settle = [LAW_SETTLE_PERIODS] * len(middle) + [BAND_SETTLE_PERIODS] * (len(points) - len(middle))
-        values = scan(settings, bench, points, folder, name, period_model(prescan), periods, BAND_CODE_SETTLE, settle)
-        self.runs[end].append(name)
-        for band in middle:
-            self.mid[end][band] = values[(band, MID_CODE)]
-        readings = {**prescan, **values}
-        for band in chosen:
-            self.full[end][band] = [readings[(band, code)] for code in BAND_CODES]
-
-    def assemble(self, end, checks):
-        """Fit the law to the mid-code readings other than the checks, and fill the band table."""
-        fitted = {band: value for band, value in self.mid[end].items() if band not in checks}
-        try:
-            coefficients = band_law.fit_law(fitted)
-        except band_law.BandLawError as error:
-            raise MeasurementError(f"at {end:g} C: {error}") from None
-        self.rows[end] = band_law.table(coefficients, self.mid[end], self.full[end])
-        self.laws[end] = {"coefficients": coefficients, "fitted": sorted(fitted), "measured": sorted(self.full[end]),
-                          "mid_code": sorted(self.mid[end])}
+            log(f"bands read at every code: {sorted(chosen)}")
+        outer = gray_sorted(chosen)
+        period = lambda band, code: CODE_PERIOD_RATIO[code] / self.mid[end][band]  # noqa: E731
+        values = scan(settings, bench, by_code(outer[::-1], [1023, 0]), folder, "codes", period, BAND_PERIODS,
+                      BAND_CODE_SETTLE)
+        self.runs[end].append("codes")
+        full = {band: [values[(band, 0)], self.mid[end][band], values[(band, 1023)]] for band in chosen}
+        return band_law.table(self.mid[end], full), sorted(chosen)
 
 
 def band_curves(settings, bench, folder, table, serving):
@@ -385,7 +315,7 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     """Every block measurement of the model at the corner; returns the parameter set and a future.
 
     Up to `parallel` ngspice runs go at once, and each part's CPU is summed from its own runs. The
-    two ends' oscillator chains (band table and law, then the curves of the bands that serve either
+    two ends' oscillator chains (band table, then the curves of the bands that serve either
     end) start first and meet between their steps. The pump offset is read once, at the corner's own
     temperature. after_curves(params), if given, is then called in
     the first end's worker and can run the oscillator's own decks there while the TDC and pump
@@ -397,7 +327,7 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     params = {
         "generated_by": generated_by, "corner": settings["name"], "vdd": settings["vdd"],
         "process": settings.get("process", ""), "temperatures": list(TEMPERATURES),
-        "band_codes": list(BAND_CODES), "bands": {}, "band_law": {"form": band_law.LAW_FORM},
+        "band_codes": list(BAND_CODES), "bands": {}, "measured_bands": [],
         "curves": {}, "tdc": {}, "replica": {}, "characterizer": {},
         "cpu_s": {},
     }
@@ -411,9 +341,9 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     band_set = BandSet(ends, benches, folders, meeting)
 
     def oscillator(end):
-        """Band table and law, then the curves of the bands that serve either end, then the caller's runs."""
+        """Band table, then the curves of the bands that serve either end, then the caller's runs."""
         try:
-            params["bands"][str(end)], params["band_law"][str(end)] = band_set.run(end)
+            params["bands"][str(end)], params["measured_bands"] = band_set.run(end)
             params["cpu_s"][f"bands_{end}"] = run_cpu(folders[end], band_set.runs[end])
             meeting.wait()
             serving = band_law.serving({other: params["bands"][str(other)] for other in TEMPERATURES})

@@ -9,7 +9,6 @@ BANDS = 32
 CORNERS = ("tt", "ss_hot", "ff_cold")
 DITHER_CODES = 4
 LAW_LIMIT = 1e-3
-LAW_COEFFICIENTS = 8
 
 
 class ParameterError(ValueError):
@@ -73,8 +72,7 @@ def validate_oscillator(params):
             if not values[0] < values[1] < values[2]:
                 raise ParameterError(f"band {band} at {temperature} C does not rise with the fine code")
 
-    if "band_law" in params:
-        _validate_law(_section(params, "band_law"))
+    measured_bands(params)
 
     # Full tuning curves
     curves = _ends(_section(params, "curves"), "curves")
@@ -98,51 +96,17 @@ def validate_oscillator(params):
     return params
 
 
-def _band_list(values, where):
-    if not isinstance(values, list) or not values or any(
-            isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS for band in values):
-        raise ParameterError(f"{where} must list bands 0 to {BANDS - 1}")
-    return set(values)
-
-
-def _validate_law(law):
-    """Check the band law: its coefficients, the bands it was fitted to and its checks within the limit."""
-    if not isinstance(law.get("form"), str) or not law["form"]:
-        raise ParameterError("the band law does not state its form")
-    measured = []
-    for temperature, record in _ends(law, "band_law").items():
-        if not isinstance(record, dict):
-            raise ParameterError(f"band law at {temperature} C has the wrong type")
-        coefficients = record.get("coefficients")
-        if not isinstance(coefficients, list) or len(coefficients) != LAW_COEFFICIENTS:
-            raise ParameterError(f"band law at {temperature} C needs {LAW_COEFFICIENTS} coefficients")
-        for value in coefficients:
-            _number(value, f"band law coefficient at {temperature} C")
-        full = _band_list(record.get("measured"), f"measured bands of the law at {temperature} C")
-        mid = _band_list(record.get("mid_code"), f"mid-code bands of the law at {temperature} C")
-        fitted = _band_list(record.get("fitted"), f"fitted bands of the law at {temperature} C")
-        if not {0, BANDS - 1} <= full or not full <= mid or not fitted <= mid:
-            raise ParameterError(f"band law at {temperature} C: the end bands, measured, mid-code and fitted bands disagree")
-        checks = record.get("checks")
-        if not isinstance(checks, list) or len(checks) < 2:
-            raise ParameterError(f"band law at {temperature} C needs two checks")
-        for check in checks:
-            if not isinstance(check, dict) or check.get("band") not in mid - fitted:
-                raise ParameterError(f"a check of the band law at {temperature} C is not a measured band left out of its fit")
-            error = _number(check.get("error"), f"band law check at {temperature} C")
-            if abs(error) > LAW_LIMIT:
-                raise ParameterError(f"the band law at {temperature} C is off by {error * 100:.3f}% at band {check['band']}")
-        measured.append(full)
-    if measured[0] != measured[1]:
-        raise ParameterError("the band law's measured bands differ between the temperature ends")
-
-
 def measured_bands(params):
-    """Bands measured at every code at both ends, or None where every band was measured."""
-    law = params.get("band_law")
-    if law is None:
+    """Bands read at every code at both ends, or None where the table holds every band as read."""
+    if "measured_bands" not in params:
         return None
-    return set(law[str(TEMPERATURES[0])]["measured"]) & set(law[str(TEMPERATURES[1])]["measured"])
+    bands = params["measured_bands"]
+    if not isinstance(bands, list) or any(isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS
+                                          for band in bands):
+        raise ParameterError(f"measured_bands must list bands 0 to {BANDS - 1}")
+    if not {0, BANDS - 1} <= set(bands):
+        raise ParameterError("measured_bands must hold the end bands 0 and 31")
+    return set(bands)
 
 
 def _validate_timing(params):

@@ -96,12 +96,12 @@ class Dco:
         return self.table[band][np.clip(code, 0, FINE_MAX)]
 
     def check_measured(self, band):
-        """Refuse a band that the search picked where the band law stands in for it or for a neighbour."""
+        """Refuse a band that the search picked where it or a neighbour was not read at every code."""
         if self.measured is None:
             return
         unread = sorted({band - 1, band, band + 1} - self.measured - {-1, BANDS})
         if unread:
-            raise RuntimeError(f"the band search picked band {band}, but bands {unread} come from the band law")
+            raise RuntimeError(f"the band search picked band {band}, but bands {unread} were not read at every code")
 
     def gain(self, band, code, span=8):
         """Local gain in Hz a code, from a symmetric difference."""

@@ -46,12 +46,7 @@ def test_law_refuses_too_few_or_degenerate_points():
         bands.fit_law(law_points(TRUE_LAW, [0, 4, 8, 12, 16, 20, 24, 28]))
 
 
-def test_guess_and_neighbours_of_the_synthetic_ring():
-    rows = synthetic.parameters()["bands"]["-40"]
-    mid = [row[1] for row in rows]
-    prescan = {band: mid[band] for band in (0, 8, 16, 24, 31)}
-    for target in bands.TARGETS:
-        assert bands.guess_nearest(prescan, target) == bands.nearest(mid, target)
+def test_neighbourhood_stops_at_the_end_bands():
     assert bands.neighbourhood(0) == {0, 1} and bands.neighbourhood(31) == {30, 31}
     assert bands.neighbourhood(15) == {14, 15, 16}
 
@@ -63,16 +58,15 @@ def test_checks_are_guides_next_to_the_measured_bands():
         bands.check_bands(set(range(32)))
 
 
-def test_table_takes_readings_first_then_the_law():
+def test_table_keeps_every_reading_and_scales_the_rest():
     full = {band: [0.8e9 - 1e7 * band, 1e9 - 1e7 * band, 1.1e9 - 1e7 * band] for band in (0, 14, 15, 16, 31)}
-    mid = {band: row[1] for band, row in full.items()}
-    mid[8] = 0.93e9
-    rows = bands.table(TRUE_LAW, mid, full)
+    mid = [1.2e9 - 2e7 * band for band in range(32)]
+    rows = bands.table(mid, full)
     assert rows[15] == full[15]
-    assert rows[8][1] == 0.93e9
-    assert rows[20][1] == pytest.approx(bands.law_frequency(TRUE_LAW, 20)[0])
+    assert [row[1] for band, row in enumerate(rows) if band not in full] == [
+        value for band, value in enumerate(mid) if band not in full]
     ratio = np.interp(20, [0, 14, 15, 16, 31], [full[b][0] / full[b][1] for b in (0, 14, 15, 16, 31)])
-    assert rows[20][0] == pytest.approx(rows[20][1] * ratio)
+    assert rows[20][0] == pytest.approx(mid[20] * ratio)
 
 
 def test_needed_bands_follow_the_nearest_at_each_end():
@@ -85,41 +79,25 @@ def test_needed_bands_follow_the_nearest_at_each_end():
     assert set(bands.serving(rows)) <= chosen
 
 
-def law_parameters(measured):
+def measured_parameters(measured):
     params = synthetic.parameters()
-    record = {"coefficients": [0.0] * 8, "measured": sorted(measured), "mid_code": sorted(set(measured) | {8, 24}),
-              "fitted": sorted(set(measured) - {8, 24}),
-              "checks": [{"band": 8, "measured_hz": 1e9, "law_hz": 1e9, "error": 2e-4},
-                         {"band": 24, "measured_hz": 1e9, "law_hz": 1e9, "error": -3e-4}]}
-    params["band_law"] = {"form": bands.LAW_FORM, "-40": record, "125": dict(record)}
+    params["measured_bands"] = sorted(measured)
     return params
 
 
-def test_search_refuses_a_band_next_to_a_law_band():
-    every = set(range(32))
-    dco = Dco(law_parameters(every), -40)
+def test_search_refuses_a_band_next_to_an_unread_band():
+    dco = Dco(measured_parameters(set(range(32))), -40)
     start, _ = find_band(dco, 16, Windows())
     near = {start.band - 1, start.band, start.band + 1}
-    assert find_band(Dco(law_parameters({0, 31} | near), -40), 16, Windows())[0].band == start.band
-    with pytest.raises(RuntimeError, match="band law"):
-        find_band(Dco(law_parameters({0, 31} | near - {start.band + 1}), -40), 16, Windows())
+    assert find_band(Dco(measured_parameters({0, 31} | near), -40), 16, Windows())[0].band == start.band
+    with pytest.raises(RuntimeError, match="not read at every code"):
+        find_band(Dco(measured_parameters({0, 31} | near - {start.band + 1}), -40), 16, Windows())
 
 
-def test_parameters_refuse_a_failed_or_garbled_law():
-    params = law_parameters({0, 14, 15, 16, 31})
-    validate(params)
-    params["band_law"]["-40"]["checks"][0]["error"] = 1.5e-3
-    with pytest.raises(ParameterError, match="off by"):
-        validate(params)
-    params = law_parameters({0, 14, 15, 16, 31})
-    params["band_law"]["125"]["checks"] = params["band_law"]["125"]["checks"][:1]
-    with pytest.raises(ParameterError):
-        validate(params)
-    params = law_parameters({0, 14, 15, 16, 31})
-    params["band_law"]["125"]["measured"] = [0, 15, 16, 31]
-    with pytest.raises(ParameterError):
-        validate(params)
-    params = law_parameters({0, 14, 15, 16, 31})
-    params["band_law"]["-40"]["fitted"] = [0, 8, 14, 15, 16, 31]
-    with pytest.raises(ParameterError, match="left out"):
-        validate(params)
+def test_parameters_refuse_garbled_measured_bands():
+    validate(measured_parameters({0, 14, 15, 16, 31}))
+    for garbled in ([0, 14, 15, 16], [0, 15, 32, 31], "0 15 31", [0, 15.0, 31], [True, 31]):
+        params = synthetic.parameters()
+        params["measured_bands"] = garbled
+        with pytest.raises(ParameterError):
+            validate(params)

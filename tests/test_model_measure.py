@@ -190,8 +190,8 @@ def stand_in_measurements(monkeypatch, tmp_path, failing=None):
     def table(self, end):
         if failing == "bands" and end == -40:
             raise measure.MeasurementError("band scan failed")
-        self.runs[end] = ["prescan", "bands"]
-        return [[1e9 - 2e7 * band + 1e5 * code for code in (0, 512, 1023)] for band in range(32)], {"checks": []}
+        self.runs[end] = ["bands", "codes"]
+        return [[1e9 - 2e7 * band + 1e5 * code for code in (0, 512, 1023)] for band in range(32)], [0, 15, 16, 31]
 
     def curves(settings, bench, folder, table, serving):
         return {str(band): {"codes": list(measure.CURVE_CODES), "freq": [1e9 + code for code in measure.CURVE_CODES]}
@@ -231,3 +231,38 @@ def test_measure_reports_the_failing_scan(monkeypatch, tmp_path):
     settings = stand_in_measurements(monkeypatch, tmp_path, failing="bands")
     with pytest.raises(measure.MeasurementError, match="band scan failed"):
         measure.measure(settings, tmp_path, "test")
+
+
+# Band reading of both temperature ends on a synthetic ring
+def test_band_set_reads_the_neighbourhood_of_every_target():
+    from concurrent.futures import ThreadPoolExecutor
+    import threading
+
+    from model import bands, synthetic
+    seen = {-40: [], 125: []}
+
+    def fake_scan(settings, bench, points, workdir, name, period, periods, code_settle, settle_periods=1.5):
+        seen[settings["temp"]].append((name, sorted({code for _, code in points})))
+        return {(band, code): synthetic.frequency(band, code, settings["temp"]) for band, code in points}
+
+    original = measure.scan
+    measure.scan = fake_scan
+    try:
+        ends = {end: {"temp": end} for end in (-40, 125)}
+        band_set = measure.BandSet(ends, dict.fromkeys(ends), dict.fromkeys(ends), threading.Barrier(2))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {end: pool.submit(band_set.run, end) for end in ends}
+            results = {end: job.result() for end, job in jobs.items()}
+    finally:
+        measure.scan = original
+    assert seen == {end: [("bands", [512]), ("codes", [0, 1023])] for end in ends}
+    rows = {end: results[end][0] for end in results}
+    expected = bands.needed(rows)
+    print("bands read at every code:", sorted(expected))
+    for end, (table, measured) in results.items():
+        assert set(measured) == expected
+        for band in range(32):
+            assert table[band][1] == pytest.approx(synthetic.frequency(band, 512, end), rel=1e-12)
+        for band in measured:
+            assert table[band] == pytest.approx([synthetic.frequency(band, code, end) for code in (0, 512, 1023)])
+    assert 6 <= len(expected) < 20
