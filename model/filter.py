@@ -44,6 +44,9 @@ def direct_scale(prop_scale, int_scale):
 
 def edge_position(word):
     """Ones below the thermometer's edge: the highest one after a majority of three, ones below bit 0."""
+    # Take a clean thermometer's count of ones, which the majority leaves as it is
+    if word & (word + 1) == 0:
+        return word.bit_length()
     bits = [(word >> k) & 1 for k in range(WORD_BITS)]
     padded = [1] + bits + [0]
     filtered = [int(padded[k] + padded[k + 1] + padded[k + 2] >= 2) for k in range(WORD_BITS)]
