@@ -43,8 +43,12 @@ GRAY_ORDER = [band ^ (band >> 1) for band in range(BANDS)]
 CODE_PERIOD_RATIO = {0: 1.45, 1023: 0.95}
 
 
+# Prescan at each end: the end bands at mid-code, which size the windows of the others
+PRESCAN = ((0, MID_CODE), (BANDS - 1, MID_CODE))
+
+
 def slowest_period(band, code):
-    """A period at least as long as any corner's at a band and code, for the first scan's windows."""
+    """A period at least as long as any corner's at a band and code, for the prescan's windows."""
     return 2.9e-9 * (0.3 + 0.7 * band / (BANDS - 1)) * (1 - 0.2 * code / 1023)
 
 
@@ -250,7 +254,7 @@ class BandSet:
     """Band table of both temperature ends, read side by side.
 
     Each end's worker calls run(end). Every band is read at mid-code, which is all that the band
-    search's probes use. The ends then agree on the bands nearest the targets at either end and
+    search's probes use, in windows sized from a prescan of the end bands. The ends then agree on the bands nearest the targets at either end and
     their neighbours, and each end reads those at codes 1023 and 0. meeting is a barrier of the
     two workers.
     """
@@ -263,9 +267,12 @@ class BandSet:
     def run(self, end):
         """Band table of one end, and the bands read at every code."""
         settings, bench, folder = self.ends[end], self.benches[end], self.folders[end]
-        points = [(band, MID_CODE) for band in GRAY_ORDER]
-        values = scan(settings, bench, points, folder, "bands", slowest_period, BAND_PERIODS, BAND_CODE_SETTLE)
-        self.runs[end].append("bands")
+        values = scan(settings, bench, list(PRESCAN), folder, "prescan", slowest_period, BAND_PERIODS, BAND_CODE_SETTLE)
+        ends = [1 / values[point] for point in PRESCAN]
+        period = lambda band, code: ends[0] + (ends[1] - ends[0]) * band / (BANDS - 1)  # noqa: E731
+        points = [(band, MID_CODE) for band in GRAY_ORDER if band not in band_law.END_BANDS]
+        values.update(scan(settings, bench, points, folder, "bands", period, BAND_PERIODS, BAND_CODE_SETTLE))
+        self.runs[end] += ["prescan", "bands"]
         self.mid[end] = [values[(band, MID_CODE)] for band in range(BANDS)]
         self.meeting.wait()
 

@@ -255,7 +255,7 @@ def test_band_set_reads_the_neighbourhood_of_every_target():
             results = {end: job.result() for end, job in jobs.items()}
     finally:
         measure.scan = original
-    assert seen == {end: [("bands", [512]), ("codes", [0, 1023])] for end in ends}
+    assert seen == {end: [("prescan", [512]), ("bands", [512]), ("codes", [0, 1023])] for end in ends}
     rows = {end: results[end][0] for end in results}
     expected = bands.needed(rows)
     print("bands read at every code:", sorted(expected))
