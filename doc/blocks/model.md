@@ -10,7 +10,7 @@ The bench is part of `signoff/hunker_tick.toml`, so CI runs it at every corner a
 
 ### Plant
 
-The DCO runs at f(b, c, T) for band b and fine code c. Bands with full curves follow a least-squares cubic through their seven measured codes, and every other band follows the parabola through its codes 0, 512 and 1023, which keeps the ring's bow. The fit matters for the local gain, because a single reading scatters by a few tenths of a percent (see Parameters), and an interpolation through the points would carry that into the slope as an error of up to 10%. Between the measured ends the frequency moves linearly with temperature:
+The DCO runs at f(b, c, T) for band b and fine code c. Bands with full curves follow a least-squares cubic through their seven measured codes, and every other band follows the parabola through its codes 0, 512 and 1023, which keeps the ring's bow. Codes 0 and 1023 are read only for the bands near the targets (see Bands), and the model never runs the loop on another band. The fit matters for the local gain, because a single reading scatters by a few tenths of a percent (see Parameters), and an interpolation through the points would carry that into the slope as an error of up to 10%. Between the measured ends the frequency moves linearly with temperature:
 
 f(b, c, T) = (1 − w) f(b, c, −40 °C) + w f(b, c, 125 °C), with w = (T + 40) / 165
 
@@ -40,7 +40,7 @@ where α is the loop gain over its nominal value, the product of the normalisati
 
 ### Start-up
 
-The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653) and takes the logic's weighted count over 192 cycles at 205 codes either side. Each gain window samples the divided count once a cycle and sums the samples of its second half less those of its first, which gives the rate times (W/2)^2. The inverse gain is 64 × 410 × 2 U^2 over the difference of the two weighted counts, with U = W/8, and the preset code is interpolated to the target 2 N U^2 from the lower count. Both use the gain reader's integers, with the serial divider's saturation and a zero quotient read as 1. The logic takes the sample of rising edge k from the count of falling edge k − 1.5, and its code reaches the DCO 1.5 cycles after the gain reader's code register, so the model takes the samples 1, 2 ... W cycles after the code acts. One code follows the next after W + 6 cycles. The reading runs 2 W + 88 cycles (472) from the band search's done to PRESET, including the serial product and divisions, where the plain counts of the model before took 2 (W + 5). The band search keeps its plain counts, as the logic does, and each of its windows waits five cycles after its change, one cycle less than the logic's. PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
+The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653) and takes the logic's weighted count over 192 cycles at 205 codes either side. Each gain window samples the divided count once a cycle and sums the samples of its second half less those of its first, which gives the rate times (W/2)^2. The inverse gain is 64 × 410 × 2 U^2 over the difference of the two weighted counts, with U = W/8, and the preset code is interpolated to the target 2 N U^2 from the lower count. Both use the gain reader's integers, with the serial divider's saturation and a zero quotient read as 1. The logic takes the sample of rising edge k from the count of falling edge k − 1.5, and its code reaches the DCO 1.5 cycles after the gain reader's code register, so the model takes the samples 1, 2 ... W cycles after the code acts. One code follows the next after W + 6 cycles. The reading runs 2 W + 88 cycles (472) from the band search's done to PRESET, including the serial product and divisions, where the plain counts of the model before took 2 (W + 5). The band search keeps its plain counts, as the logic does, and each of its windows waits five cycles after its change, one cycle less than the logic's. PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed. A search that ends on a band which, or whose neighbour, was not read at every code stops the model with an error (`Dco.check_measured`), so the scaled end codes of a far band never enter a figure.
 
 ### Characterizer
 
@@ -73,18 +73,27 @@ The `model` bench measures the blocks through the corner's header and netlist wi
 
 | Key | Content | Measured by |
 |---|---|---|
-| bands | every band at codes 0, 512 and 1023 at −40 and 125 °C | one transient a temperature end that steps band and code through the oscillator fixture |
+| bands | every band at codes 0, 512 and 1023 at −40 and 125 °C, read at code 512 and, for the bands of measured_bands, at codes 0 and 1023 too | three transients a temperature end that step band and code through the oscillator fixture (see Bands) |
+| measured_bands | bands read at every code at both ends: the bands nearest 875, 1000 and 1125 MHz at either end, their neighbours, and bands 0 and 31 | the bench, from the mid-code readings of both ends |
 | curves | codes 0, 171, 341, 512, 683, 853 and 1023 of the bands whose code 512 lies nearest 875, 1000 and 1125 MHz at either end | codes 171, 341, 683 and 853 in one transient a temperature end, the others from the band scan |
 | tdc | step, zero-code skew and the shifts of dither codes 1 to 3 in steps | `hunker_tick.tdc.measure_transfer` (8 skews) and `measure_dither` at each end |
 | replica | stage delay, fixed delay at tap 0, and the TDC line's stage | the lines bench at each end |
 | line_mismatch | replica stage over TDC line stage less 1, the larger of the two ends | lines bench |
-| characterizer.offset_counts | pump offset c in counts at −40 and 125 °C (an older file holds one figure for both) | a short reading of the characterizer at each end (`model/pump.py`) |
+| characterizer.offset_counts | pump offset c in counts, one figure for both ends, read at the corner's own temperature (characterizer.offset_temperature); a file from `python -m model.generate --pump-only` holds one a temperature end | a short reading of the characterizer (`model/pump.py`) |
 | dco_noise | optional: free-running phase noise of the DCO at one offset | not measured by the bench; without it the jitter estimate's tt figure is used (see Noise) |
 | cpu_s | CPU time of each measurement | the bench |
 
-The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scan and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. The bands are visited in Gray order at one code after another, so each band change switches one group of capacitors and the scan has only two code changes. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
+The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scans and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
 
-A transient of the oscillator fixture costs about 0.8 s of one core for each nanosecond here, so the two band scans take most of the bench's time.
+### Bands
+
+The band search probes every band at code 512 and nothing else, and the loop runs on the band where the search ends, which is the band nearest the target or its neighbour across it. Each temperature end therefore takes three transients. A prescan reads bands 0 and 31 at code 512 in windows long enough for the slowest corner. The other bands follow at code 512 in Gray order, in windows sized from a period linear in the band between the two. The two ends then agree on the bands nearest 875, 1000 and 1125 MHz at either end, add their neighbours and bands 0 and 31 (measured_bands), and each end reads those at codes 1023 and 0. Codes 0 and 1023 of the other bands are filled in from the ratio to code 512 of the bands read at every code, interpolated in the band, so that the table keeps its shape for the logic bench. The model does not use them (see Start-up).
+
+A band law in place of the far bands' mid-code readings was built and dropped, because it cannot be checked to 0.1% of f against readings made with these options. The law (1/f = c0 + the five band bits with their own weights + the band's square and cube, at code 512) was fitted to the end bands, the bands near the targets and guide bands 4 and 28, with the mid-code readings taken over eight periods after three and the checks at bands 8 and 24 over twelve. In the model bench at tt on commit 4845657 it was within 0.036% at 125 °C but off by +0.129% at band 8 at −40 °C, so that run failed. The readings themselves scatter too much for such a check: at −40 °C at tt (schematic, exploratory runs outside CI) single periods at a fixed band and code scatter by ±0.5%, and readings of 8 to 14 periods of the same point differ by 0.05% rms and up to 0.2% from window to window. With reltol 1e-4 single periods agree within 0.01% and two periods after 1.5 are within 0.03%, but each nanosecond costs 3.2 times the CPU, and the frequencies of bands 10 to 15 come out 0.3% to 0.6% higher than with 2e-3, so the model's DCO would no longer be the loop's. Readings precise enough for the law would cost more than a two-period reading of every band, which also leaves no law error in any probe.
+
+`make band-scan CORNER=tt` runs `signoff sim benches/model_runs.toml band_scan`, which reads the bands as the model bench does and then every band at code 512 over twelve periods after three. It fits the law as above to the long readings, less checks at the two guide bands nearest the bands near the targets, and prints the law's largest error over the bands that it would fill, its largest error at the checks, and the largest difference between the bench's two-period readings and the long ones.
+
+BAND_SCAN_RESULTS
 
 ### Pump offset
 
@@ -94,7 +103,7 @@ With the mean steps ΔV0, ΔV1 and ΔVω of the S0, S1 and omitted frames, one c
 
 c = ΔVω / u − 1
 
-Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
+Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The bench reads c once, at the corner's own temperature, and the model takes that figure at both ends. c enters the step ratio only through the 8192-frame quantisation of the tap-32 and tap-0 readings, whose difference cancels it. The model on the committed parameter files gave the same figures to all six digits with one figure in place of the two ends' (−1.15% at 25 °C for tt, the 125 °C figure at ss_hot and the −40 °C figure at ff_cold), except tracking_bw_high_mhz at tt (3.0157 against 3.0118 MHz), tracking_bw_low_mhz at ss_hot (2.1417 against 2.1419 MHz) and the loop gains with them, all within the 0.3% scatter of the bandwidth fit. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
 
 With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corner tt` read −0.751% and −1.6545% of a count at −40 and 125 °C, against −0.751% and −1.6551% in the model bench of the CI run on commit 3205fe9, whose deck held the same elements in another order. The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
 
