@@ -101,3 +101,16 @@ def test_parameters_refuse_garbled_measured_bands():
         params["measured_bands"] = garbled
         with pytest.raises(ParameterError):
             validate(params)
+
+
+def test_band_scan_fits_the_law_away_from_its_checks():
+    from model import band_scan
+    full = law_points(TRUE_LAW, range(BANDS))
+    measured = [0, 10, 11, 12, 14, 15, 16, 18, 19, 20, 21, 22, 31]
+    errors, fitted, checks = band_scan.law_check(full, measured)
+    assert checks == [8, 24] and not set(checks) & set(fitted)
+    assert set(fitted) == set(measured) | {4, 12, 16, 20, 28}
+    assert max(abs(value) for value in errors.values()) < 1e-9
+    full[8] *= 1.002
+    errors, _, _ = band_scan.law_check(full, measured)
+    assert errors[8] == pytest.approx(1 / 1.002 - 1, rel=1e-6)
