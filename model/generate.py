@@ -29,7 +29,7 @@ def commit():
     return found.stdout.strip()
 
 
-def collect(corner, root="build"):
+def collect(corner, root="build", made_at=None):
     """Copy the parameters that the bench wrote at a corner into tests/cases, saying how they were made."""
     found = sorted((ROOT / folder(corner, "model", root)).rglob(PARAMETER_FILE))
     if len(found) != 1:
@@ -38,7 +38,7 @@ def collect(corner, root="build"):
     if params["corner"] != corner:
         raise parameters.ParameterError(f"{found[0]} holds corner {params['corner']}, not {corner}")
     params["generated_by"] = (f"python -m model.generate, from '{' '.join(command(corner)[:6])}' "
-                              f"(model bench at commit {commit()}, schematic block measurements)")
+                              f"(model bench at commit {made_at or commit()}, schematic block measurements)")
     return parameters.save(params, parameters.corner_file(corner, ROOT))
 
 
@@ -65,8 +65,11 @@ def main():
     parser.add_argument("--pump-only", action="store_true",
                         help="measure the pump offset alone and replace only that entry of the files")
     parser.add_argument("--root", default="build", help="folder that holds the runs' folders")
+    parser.add_argument("--commit", help="commit that made the runs, where --collect-only takes older runs")
     args = parser.parse_args()
     bench, gather = ("model_pump", collect_pump) if args.pump_only else ("model", collect)
+    if args.commit and not args.pump_only:
+        gather = lambda corner, root: collect(corner, root, args.commit)  # noqa: E731
 
     # Run the corners side by side, one core each
     if not args.collect_only:
