@@ -212,10 +212,13 @@ def test_garbled_parameters_fail(params, path, value):
 
 
 @pytest.mark.parametrize("corner", parameters.CORNERS)
-def test_committed_parameter_files_hold_a_measured_offset_at_each_end(corner):
+def test_committed_parameter_files_hold_one_measured_offset_and_the_bands_near_the_targets(corner):
+    from model import bands
     params = parameters.load(parameters.corner_file(corner))
-    offsets = params["characterizer"]["offset_counts"]
-    print(corner, offsets)
-    assert set(offsets) == {"-40", "125"}
-    assert all(-0.05 < value < 0.05 for value in offsets.values())
-    assert "model_pump" in params["generated_by"]
+    characterizer = params["characterizer"]
+    print(corner, characterizer, params["measured_bands"])
+    assert -0.05 < characterizer["offset_counts"] < 0.05
+    assert characterizer["offset_temperature"] == {"tt": 25.0, "ss_hot": 125.0, "ff_cold": -40.0}[corner]
+    rows = {end: params["bands"][str(end)] for end in parameters.TEMPERATURES}
+    assert bands.needed(rows) <= set(params["measured_bands"])
+    assert "model bench at commit" in params["generated_by"]

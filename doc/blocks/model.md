@@ -119,6 +119,9 @@ With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corne
 | lock_misses | Starts of lock_time_us that were not LOCKED within 4096 cycles of tracking |
 | loop_gain_low, loop_gain_high | α over the twelve tracking cases at their extreme phases, which are also the extremes of α over all phases |
 | jitter_rms_ps (tt) | The jitter estimate (see the jitter guide), given the band, lock code, TDC step and L(z) at the corner's temperature |
+| cpu_s, measurement_cpu_s | CPU seconds of the whole bench with its ngspice runs, and of the block measurements alone |
+| cpu_bands_s, cpu_curves_s, cpu_tdc_s, cpu_lines_s, cpu_pump_s | ngspice's own CPU seconds of each part's runs, both temperature ends together |
+| cpu_model_s, cpu_jitter_isf_s, cpu_jitter_noise_s, cpu_jitter_estimate_s | CPU seconds of the loop model in Python, and at tt of the kick transient, the noise deck and the estimate's own Python |
 
 You can rerun the figures from a parameter file without the block measurements, for example `python -m model.figures tests/cases/model_tt.json --temperature 25`.
 
