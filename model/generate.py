@@ -52,7 +52,7 @@ def collect_pump(corner, root="build"):
         raise parameters.ParameterError(f"{found[0]} holds corner {offsets.get('corner')!r}, not {corner}")
     path = parameters.corner_file(corner, ROOT)
     params = parameters.load(path)
-    params.setdefault("characterizer", {})["offset_counts"] = offsets["offset_counts"]
+    params["characterizer"] = {"offset_counts": offsets["offset_counts"]}
     source = f"characterizer.offset_counts from '{' '.join(command(corner, 'model_pump')[:6])}' (model/pump.py, schematic)"
     params["generated_by"] = params["generated_by"].split("; characterizer.offset_counts")[0] + f"; {source}"
     return parameters.save(params, path)

@@ -129,7 +129,47 @@ You can rerun the figures from a parameter file without the block measurements, 
 
 ## Results
 
-Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/`). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
+The committed parameter files come from the model bench of commit b7183b7 at each corner (`signoff sim signoff/hunker_tick.toml model --corner CORNER`, schematic), run side by side with the bench of commit 9ea58eb, the one before the bands near the targets and the single pump offset, one corner at a time on a host of 8 cores that carried other benches beside them (load 8 to 13). The figures below are what both benches printed, and `python -m model.figures tests/cases/model_<corner>.json` repeats the new ones to all six digits.
+
+| Figure | tt, 9ea58eb | tt, b7183b7 | ss_hot, 9ea58eb | ss_hot, b7183b7 | ff_cold, 9ea58eb | ff_cold, b7183b7 |
+|---|---|---|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.367 | 2.356 | 2.164 | 2.143 | 2.152 | 2.171 |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.972 | 3.022 | 3.361 | 3.483 | 3.103 | 3.112 |
+| provisional_bw_low_mhz, NORM_TYP | 2.345 | 2.357 | 1.692 | 1.686 | 2.691 | 2.702 |
+| provisional_bw_high_mhz, NORM_TYP | 2.684 | 2.731 | 2.352 | 2.421 | 3.490 | 3.511 |
+| loop_gain_low | 0.907 | 0.906 | 0.832 | 0.825 | 0.829 | 0.835 |
+| loop_gain_high | 1.100 | 1.112 | 1.217 | 1.247 | 1.139 | 1.142 |
+| fallback_pm_deg (row: at least 40) | 51.51 | 51.52 | 49.07 | 49.00 | 51.66 | 51.65 |
+| fine_headroom_pct (row: at least 15) | 39.20 | 39.10 | 37.34 | 37.34 | 32.94 | 33.04 |
+| lock_time_us (stretch row: at most 15), lock_misses of 12 | at least 80.91, 3 | at least 80.91, 2 | 45.36, 0 | 52.22, 0 | at least 80.91, 9 | at least 80.91, 7 |
+| jitter_rms_ps (estimate, row: at most 14) | 90.19 | 89.99 | | | | |
+| bands with full curves | 11, 15, 16, 19, 21 | the same | 5, 8, 11, 12 | the same | 20, 22, 25, 28, 31 | the same |
+| cpu_s | 1149 | 891 | 1081 | 727 | 1216 | 927 |
+
+Both benches choose the same bands at every corner, and the figures move with the readings themselves. The bands are now read in other transients than before, so each point is read in another window, and two-period readings of one point differ by up to 1% from window to window (at ss_hot at −40 °C, code 1023 of band 8 by +0.96% and code 512 of band 5 by −0.77%). That bends the cubic of a band with a full curve and moves its local gain at the lock code. At ss_hot the greatest tracking bandwidth, N = 14 read at −40 °C and running at 125 °C, went from a loop gain of 1.217 to 1.247 and from 3.361 to 3.483 MHz, and the provisional window moved alike. The single pump offset moved only the step ratio's last bits, at tt at 125 °C from 2848 to 2844 and at ss_hot at −40 °C from 3356 to 3352 (see Pump offset). The lock time at ss_hot depends on where each noisy start's search ends and on the noise draws of its windows. The jitter estimate ran its kick transient at the same band and code (15 and 511), and its loop locked at code 507 against 508, which moved the jitter by −0.2%. Every row keeps the margin it had.
+
+### CPU
+
+The CPU of the runs above by part, from the ngspice logs of each run (ngspice's own CPU of each part's runs, both temperature ends together) and the bench's cpu_s. "Python and the rest" is cpu_s less the ngspice runs, mostly the loop model.
+
+| Part, CPU s | tt, 9ea58eb | tt, b7183b7 | ss_hot, 9ea58eb | ss_hot, b7183b7 | ff_cold, 9ea58eb | ff_cold, b7183b7 |
+|---|---|---|---|---|---|---|
+| bands (prescan, band scans) | 263 | 175 | 332 | 197 | 409 | 287 |
+| curves | 97 | 87 | 88 | 81 | 118 | 122 |
+| TDC transfer and dither | 213 | 208 | 224 | 223 | 230 | 227 |
+| lines deck | 95 | 95 | 58 | 57 | 84 | 83 |
+| pump offset | 275 | 156 | 323 | 156 | 322 | 194 |
+| kick transient (ISF) | 132 | 130 | | | | |
+| noise deck | 20 | 23 | | | | |
+| Python and the rest | 54 | 15 | 56 | 14 | 53 | 13 |
+| cpu_s | 1149 | 891 | 1081 | 727 | 1216 | 927 |
+| ratio | | 0.78 | | 0.67 | | 0.76 |
+
+Summed over the three corners the bench took 2545 s against 3446 s, 0.74 of commit 9ea58eb. The band readings fell to 0.67 of theirs (fewer points at codes 0 and 1023), the pump offset to about a half (one reading a corner), and the loop model to a quarter (`Dco.frequency` and `Tdc.code` clip a scalar code without numpy, and the decode takes a clean thermometer's count of ones at once, with the same figures to all six digits). The TDC, lines, curves and jitter decks did not change, and they now take 0.6 to 0.7 of the bench.
+
+### Earlier results
+
+Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/` before commit b7183b7). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
 
 Since then the model carries the DCO's seeded phase noise in the cold start and the temperature ramp, and the parameter files carry the pump offset that the model bench measures at each temperature end in place of the typed one (see Noise and Pump offset). The table gives both sets, all of them model figures on schematic parameters from `tests/cases/model_<corner>.json`, run with `python -m model.figures tests/cases/model_<corner>.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "Before" is the model and the parameter files of commit 5349833, whose figures the runs above gave. "After" is the model with the noise on and the files with the measured offsets.
 
@@ -267,7 +307,8 @@ Neighbouring starts now differ by about 0.05% in loop gain, which is less than t
 | gain reading | weighted counts of ramps and a wrapping count, the prediction and its clamps, the inverse gain and preset code with the target above and below, no slope, a saturated quotient, a divisor beyond 16 bits and a zero quotient, all worked by hand; the samples sit one cycle after the code acts and one a cycle; a straight band reads its gain within 0.5% in 2 W + 88 cycles; the RTL gain reader (`tests/rtl/gain_reader_kat_tb.sv`) on six recorded count sequences gives the model's inverse gain, preset code, failure flag, code cycles and done cycle on the same samples, and a window shifted by one cycle fails three of them |
 | filter | the direct scale, two filter steps with shaping and one without, worked by hand from the typical registers, the code against the integrator with the current error over 500 steps, saturation at both ends, decode with single and double bubbles, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
-| parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
+| parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset; measured_bands without an end band, with a band out of range or not a list of integers is refused; the committed files hold one pump offset at the corner's temperature and every band near the targets at every code |
+| bands | the bands read at every code hold the nearest band to each target at each end and its neighbours; the table keeps every reading and scales codes 0 and 1023 of the others; both ends read the prescan, every band at mid-code and the chosen bands at codes 1023 and 0, on a synthetic ring; a search that ends next to a band not read at every code is refused; the band scan's law (bits, square and cube) recovers its own coefficients, a check 0.11% or 0.2% off fails and 0.09% passes, and too few or degenerate bands are refused |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
 | noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move. The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted count and its cycles (1051 to 1120 cycles against 973 to 1046); the ramp did not move |
 | noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
