@@ -93,7 +93,15 @@ A band law in place of the far bands' mid-code readings was built and dropped, b
 
 `make band-scan CORNER=tt` runs `signoff sim benches/model_runs.toml band_scan`, which reads the bands as the model bench does and then every band at code 512 over twelve periods after three. It fits the law as above to the long readings, less checks at the two guide bands nearest the bands near the targets, and prints the law's largest error over the bands that it would fill, its largest error at the checks, and the largest difference between the bench's two-period readings and the long ones.
 
-BAND_SCAN_RESULTS
+The band scan at the three corners (commit 88a054c, whose bench code is that of b7183b7, schematic, one corner at a time beside other benches) gave:
+
+| Corner | Checks | Law's largest error where it would stand in for a band | Law's largest error at its checks | Bench's two-period readings against the long ones, largest | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 8, 24 | −0.26% (band 3, −40 °C) | −0.07% (band 24, −40 °C) | +0.90% (band 0, −40 °C) | 436 |
+| ss_hot | 16, 20 | +0.36% (band 17, 125 °C) | +0.39% (band 16, 125 °C) | −0.67% (band 5, −40 °C) | 437 |
+| ff_cold | 12, 16 | −0.33% (band 10, −40 °C) | −0.13% (band 12, −40 °C) | +0.52% (band 0, −40 °C) | 544 |
+
+Even against the long readings the law misses 0.1% at every corner. At ss_hot, where the bands near the targets are 4 to 13, it runs 0.17% to 0.39% high over bands 16 to 23, between them and guide band 24, at both ends. The bench's own two-period readings differ from the long ones by up to 0.9%, the most in the first window of a transient (band 0 at −40 °C, read first in the prescan at tt and ff_cold), where the ring is still settling from its start. A longer settling time for the first window of each transient would remove that part, at about 16 ns of transient a window.
 
 ### Pump offset
 
