@@ -24,10 +24,10 @@ PERIODS = 12
 
 def full_scan(settings, bench, folder, mid):
     """Every band at mid-code with long windows, sized from the bench's own reading."""
-    points = [(band, bands.LAW_CODE) for band in measure.GRAY_ORDER]
+    points = [(band, bands.MID_CODE) for band in measure.GRAY_ORDER]
     values = measure.scan(settings, bench, points, folder, "full_scan", lambda band, code: 1 / mid[band], PERIODS,
                           measure.BAND_CODE_SETTLE, SETTLE_PERIODS)
-    return {band: values[(band, bands.LAW_CODE)] for band in range(BANDS)}
+    return {band: values[(band, bands.MID_CODE)] for band in range(BANDS)}
 
 
 def law_check(full, measured):

@@ -1,11 +1,10 @@
 """Bands that the model reads at every code, and a band law for the band scan."""
 import numpy as np
 
-from model.parameters import BANDS, LAW_LIMIT
+from model.parameters import BANDS
 
 TARGETS = (875e6, 1000e6, 1125e6)
-LAW_CODE = 512
-LAW_FORM = "1/f = c0 + c1 b0 + c2 b1 + c3 b2 + c4 b3 + c5 b4 + c6 B^2 + c7 B^3 at code 512 (b0..b4 the band bits, B the band)"
+MID_CODE = 512
 
 # Bands that a band law would be fitted to away from the targets: every far probe of the search's first three bits
 GUIDE_BANDS = (4, 8, 12, 16, 20, 24, 28)
@@ -42,21 +41,6 @@ def fit_law(points):
 def law_frequency(coefficients, bands):
     """Mid-code frequency of the law at a band or an array of bands."""
     return 1 / (law_columns(bands) @ np.asarray(coefficients, dtype=float))
-
-
-def check_law(coefficients, checks, limit=LAW_LIMIT):
-    """Compare the law with measured points left out of its fit; raise beyond the limit."""
-    if len(checks) < CHECK_POINTS:
-        raise BandLawError(f"the band law needs {CHECK_POINTS} measured points to check it, got {len(checks)}")
-    results = []
-    for band in sorted(checks):
-        law = float(law_frequency(coefficients, band)[0])
-        results.append({"band": band, "measured_hz": checks[band], "law_hz": law, "error": law / checks[band] - 1})
-    worst = max(results, key=lambda result: abs(result["error"]))
-    if abs(worst["error"]) > limit:
-        raise BandLawError(f"the band law is off by {worst['error'] * 100:+.3f}% at band {worst['band']}, "
-                           f"code {LAW_CODE} (limit {limit * 100:.1f}%)")
-    return results
 
 
 def nearest(mid, target):

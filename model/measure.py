@@ -17,7 +17,7 @@ from model.parameters import BAND_CODES, BANDS, TEMPERATURES
 ROOT = Path(__file__).resolve().parents[1]
 
 TARGETS = band_law.TARGETS
-MID_CODE = band_law.LAW_CODE
+MID_CODE = band_law.MID_CODE
 CURVE_CODES = (0, 171, 341, 512, 683, 853, 1023)
 TRANSFER_POINTS = 8
 
@@ -189,16 +189,6 @@ def scan(settings, bench, points, workdir, name, period, periods, code_settle, s
     return dict(zip(points, frequencies))
 
 
-def period_model(known):
-    """Expected period at any band and code, linear in band and code through measured points."""
-    bands = np.array([band for band, _ in known], dtype=float)
-    codes = np.array([code for _, code in known], dtype=float)
-    periods = np.array([1 / known[point] for point in known])
-    design = np.column_stack([np.ones_like(bands), bands, codes, bands * codes])
-    coefficients, *_ = np.linalg.lstsq(design, periods, rcond=None)
-    return lambda band, code: float(coefficients @ [1, band, code, band * code])
-
-
 def by_code(bands, codes):
     """Visit order that holds each code over all bands, reversing the bands at every other code."""
     order = []
@@ -254,14 +244,14 @@ class BandSet:
     """Band table of both temperature ends, read side by side.
 
     Each end's worker calls run(end). Every band is read at mid-code, which is all that the band
-    search's probes use, in windows sized from a prescan of the end bands. The ends then agree on the bands nearest the targets at either end and
-    their neighbours, and each end reads those at codes 1023 and 0. meeting is a barrier of the
-    two workers.
+    search's probes use, in windows sized from a prescan of the end bands. The ends then agree on
+    the bands nearest the targets at either end and their neighbours, and each end reads those at
+    codes 1023 and 0. meeting is a barrier of the two workers.
     """
 
     def __init__(self, ends, benches, folders, meeting):
         self.ends, self.benches, self.folders, self.meeting = ends, benches, folders, meeting
-        self.mid, self.chosen = {}, None
+        self.mid = {}
         self.runs = {end: [] for end in ends}
 
     def run(self, end):
@@ -322,11 +312,10 @@ def measure(settings, workdir, generated_by, parallel=PARALLEL_RUNS, after_curve
     """Every block measurement of the model at the corner; returns the parameter set and a future.
 
     Up to `parallel` ngspice runs go at once, and each part's CPU is summed from its own runs. The
-    two ends' oscillator chains (band table, then the curves of the bands that serve either
-    end) start first and meet between their steps. The pump offset is read once, at the corner's own
-    temperature. after_curves(params), if given, is then called in
-    the first end's worker and can run the oscillator's own decks there while the TDC and pump
-    readings go on. The future holds what it returned and may still be running.
+    two ends' oscillator chains (band table, then the curves of the bands that serve either end)
+    start first and meet between their steps. The pump offset is read once, at the corner's own
+    temperature. after_curves(params), if given, is then called in the first end's worker and can
+    run the oscillator's own decks there while the TDC and pump readings go on. The future holds what it returned and may still be running.
     """
     if parallel < len(TEMPERATURES):
         raise ValueError(f"the two temperature ends scan side by side, so they need {len(TEMPERATURES)} runs at once")

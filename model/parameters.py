@@ -8,7 +8,6 @@ BAND_CODES = (0, 512, 1023)
 BANDS = 32
 CORNERS = ("tt", "ss_hot", "ff_cold")
 DITHER_CODES = 4
-LAW_LIMIT = 1e-3
 
 
 class ParameterError(ValueError):

@@ -25,20 +25,6 @@ def test_law_recovers_its_coefficients():
     assert every == pytest.approx(bands.law_frequency(TRUE_LAW, np.arange(BANDS)), rel=1e-9)
 
 
-def test_law_check_passes_within_and_fails_beyond_the_limit():
-    chosen = [0, 4, 10, 11, 12, 14, 15, 16, 18, 19, 20, 21, 22, 28, 31]
-    coefficients = bands.fit_law(law_points(TRUE_LAW, chosen))
-    exact = law_points(TRUE_LAW, [8, 24])
-    results = bands.check_law(coefficients, {8: exact[8] * 1.0009, 24: exact[24]})
-    assert [result["band"] for result in results] == [8, 24]
-    assert results[0]["error"] == pytest.approx(1 / 1.0009 - 1, rel=1e-6)
-    for factor in (1.0011, 0.9989, 1.002):
-        with pytest.raises(bands.BandLawError, match="band 8"):
-            bands.check_law(coefficients, {8: exact[8] * factor, 24: exact[24]})
-    with pytest.raises(bands.BandLawError):
-        bands.check_law(coefficients, {8: exact[8]})
-
-
 def test_law_refuses_too_few_or_degenerate_points():
     with pytest.raises(bands.BandLawError):
         bands.fit_law(law_points(TRUE_LAW, [0, 8, 16, 24, 31]))

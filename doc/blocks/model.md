@@ -316,7 +316,7 @@ Neighbouring starts now differ by about 0.05% in loop gain, which is less than t
 | filter | the direct scale, two filter steps with shaping and one without, worked by hand from the typical registers, the code against the integrator with the current error over 500 steps, saturation at both ends, decode with single and double bubbles, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
 | parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset; measured_bands without an end band, with a band out of range or not a list of integers is refused; the committed files hold one pump offset at the corner's temperature and every band near the targets at every code |
-| bands | the bands read at every code hold the nearest band to each target at each end and its neighbours; the table keeps every reading and scales codes 0 and 1023 of the others; both ends read the prescan, every band at mid-code and the chosen bands at codes 1023 and 0, on a synthetic ring; a search that ends next to a band not read at every code is refused; the band scan's law (bits, square and cube) recovers its own coefficients, a check 0.11% or 0.2% off fails and 0.09% passes, and too few or degenerate bands are refused |
+| bands | the bands read at every code hold the nearest band to each target at each end and its neighbours; the table keeps every reading and scales codes 0 and 1023 of the others; both ends read the prescan, every band at mid-code and the chosen bands at codes 1023 and 0, on a synthetic ring; a search that ends next to a band not read at every code is refused; the band scan's law (bits, square and cube) recovers its own coefficients, takes its checks at the guide bands next to the bands near the targets and reads a band 0.2% off as 0.2%, and too few or degenerate bands are refused |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
 | noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move. The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted count and its cycles (1051 to 1120 cycles against 973 to 1046); the ramp did not move |
 | noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
