@@ -91,9 +91,9 @@ The band search probes every band at code 512 and nothing else, and the loop run
 
 A band law in place of the far bands' mid-code readings was built and dropped, because it cannot be checked to 0.1% of f against readings made with these options. The law (1/f = c0 + the five band bits with their own weights + the band's square and cube, at code 512) was fitted to the end bands, the bands near the targets and guide bands 4 and 28, with the mid-code readings taken over eight periods after three and the checks at bands 8 and 24 over twelve. In the model bench at tt on commit 4845657 it was within 0.036% at 125 °C but off by +0.129% at band 8 at −40 °C, so that run failed. The readings themselves scatter too much for such a check: at −40 °C at tt (schematic, exploratory runs outside CI) single periods at a fixed band and code scatter by ±0.5%, and readings of 8 to 14 periods of the same point differ by 0.05% rms and up to 0.2% from window to window. With reltol 1e-4 single periods agree within 0.01% and two periods after 1.5 are within 0.03%, but each nanosecond costs 3.2 times the CPU, and the frequencies of bands 10 to 15 come out 0.3% to 0.6% higher than with 2e-3, so the model's DCO would no longer be the loop's. Readings precise enough for the law would cost more than a two-period reading of every band, which also leaves no law error in any probe.
 
-`make band-scan CORNER=tt` runs `signoff sim benches/model_runs.toml band_scan`, which reads the bands as the model bench does and then every band at code 512 over twelve periods after three. It fits the law as above to the long readings, less checks at the two guide bands nearest the bands near the targets, and prints the law's largest error over the bands that it would fill, its largest error at the checks, and the largest difference between the bench's two-period readings and the long ones.
+`make band-scan CORNER=tt` runs `signoff sim benches/model_runs.toml band_scan`, which reads the bands as the model bench does and then every band at code 512 over twelve periods after three. It fits the law to the long readings of the end bands, measured_bands and every guide band (4, 8 ... 28) less the two guide bands nearest the bands near the targets, which check it, and prints the law's largest error over the bands that it would fill, its largest error at the checks, and the largest difference between the bench's two-period readings and the long ones.
 
-The band scan at the three corners (commit 88a054c, whose bench code is that of b7183b7, schematic, one corner at a time beside other benches) gave:
+The band scan at the three corners (commits 88a054c and 5f80d09, whose measurement code is that of b7183b7, schematic, one corner at a time beside other benches) gave:
 
 | Corner | Checks | Law's largest error where it would stand in for a band | Law's largest error at its checks | Bench's two-period readings against the long ones, largest | CPU (s) |
 |---|---|---|---|---|---|
