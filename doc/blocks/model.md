@@ -154,7 +154,7 @@ The committed parameter files come from the model bench of commit b7183b7 at eac
 | bands with full curves | 11, 15, 16, 19, 21 | the same | 5, 8, 11, 12 | the same | 20, 22, 25, 28, 31 | the same |
 | cpu_s | 1149 | 891 | 1081 | 727 | 1216 | 927 |
 
-Both benches choose the same bands at every corner, and the figures move with the readings themselves. The bands are now read in other transients than before, so each point is read in another window, and two-period readings of one point differ by up to 1% from window to window (at ss_hot at −40 °C, code 1023 of band 8 by +0.96% and code 512 of band 5 by −0.77%). That bends the cubic of a band with a full curve and moves its local gain at the lock code. At ss_hot the greatest tracking bandwidth, N = 14 read at −40 °C and running at 125 °C, went from a loop gain of 1.217 to 1.247 and from 3.361 to 3.483 MHz, and the provisional window moved alike. The single pump offset moved only the step ratio's last bits, at tt at 125 °C from 2848 to 2844 and at ss_hot at −40 °C from 3356 to 3352 (see Pump offset). The lock time at ss_hot depends on where each noisy start's search ends and on the noise draws of its windows. The jitter estimate ran its kick transient at the same band and code (15 and 511), and its loop locked at code 507 against 508, which moved the jitter by −0.2%. Every row keeps the margin it had.
+Both benches choose the same bands at every corner, and the figures move with the readings themselves. The bands are now read in other transients than before, so each point is read in another window, and two-period readings of one point differ by up to 1% from window to window (at ss_hot at −40 °C, code 1023 of band 8 by +0.96% and code 512 of band 5 by −0.77%). That bends the cubic of a band with a full curve and moves its local gain at the lock code. At ss_hot the greatest tracking bandwidth, N = 14 read at −40 °C and running at 125 °C, went from a loop gain of 1.217 to 1.247 and from 3.361 to 3.483 MHz, and the provisional window moved alike. The single pump offset moved only the step ratio's last bits, at tt at 125 °C from 2848 to 2844 and at ss_hot at −40 °C from 3356 to 3352 (see Pump offset). The lock time at ss_hot depends on where each noisy start's search ends and on the noise draws of its windows. The jitter estimate ran its kick transient at the same band and code (15 and 511), and its loop locked at code 507 against 508, which moved the jitter by −0.2%. Every row keeps the margin it had. The logic bench, which drives the RTL against these files, passed its 42 cases on them (`signoff sim signoff/hunker_tick.toml logic`, commit 99b5df7).
 
 ### CPU
 
