@@ -71,6 +71,8 @@ def validate_oscillator(params):
             if not values[0] < values[1] < values[2]:
                 raise ParameterError(f"band {band} at {temperature} C does not rise with the fine code")
 
+    measured_bands(params)
+
     # Full tuning curves
     curves = _ends(_section(params, "curves"), "curves")
     if set(curves[TEMPERATURES[0]]) != set(curves[TEMPERATURES[1]]):
@@ -91,6 +93,19 @@ def validate_oscillator(params):
             if any(b <= a for a, b in zip(freq, freq[1:])):
                 raise ParameterError(f"curve of band {band} at {temperature} C does not rise")
     return params
+
+
+def measured_bands(params):
+    """Bands read at every code at both ends, or None where the table holds every band as read."""
+    if "measured_bands" not in params:
+        return None
+    bands = params["measured_bands"]
+    if not isinstance(bands, list) or any(isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS
+                                          for band in bands):
+        raise ParameterError(f"measured_bands must list bands 0 to {BANDS - 1}")
+    if not {0, BANDS - 1} <= set(bands):
+        raise ParameterError("measured_bands must hold the end bands 0 and 31")
+    return set(bands)
 
 
 def _validate_timing(params):

@@ -10,7 +10,7 @@ The bench is part of `signoff/hunker_tick.toml`, so CI runs it at every corner a
 
 ### Plant
 
-The DCO runs at f(b, c, T) for band b and fine code c. Bands with full curves follow a least-squares cubic through their seven measured codes, and every other band follows the parabola through its codes 0, 512 and 1023, which keeps the ring's bow. The fit matters for the local gain, because a single reading scatters by a few tenths of a percent (see Parameters), and an interpolation through the points would carry that into the slope as an error of up to 10%. Between the measured ends the frequency moves linearly with temperature:
+The DCO runs at f(b, c, T) for band b and fine code c. Bands with full curves follow a least-squares cubic through their seven measured codes, and every other band follows the parabola through its codes 0, 512 and 1023, which keeps the ring's bow. Codes 0 and 1023 are read only for the bands near the targets (see Bands), and the model never runs the loop on another band. The fit matters for the local gain, because a single reading scatters by a few tenths of a percent (see Parameters), and an interpolation through the points would carry that into the slope as an error of up to 10%. Between the measured ends the frequency moves linearly with temperature:
 
 f(b, c, T) = (1 − w) f(b, c, −40 °C) + w f(b, c, 125 °C), with w = (T + 40) / 165
 
@@ -40,7 +40,7 @@ where α is the loop gain over its nominal value, the product of the normalisati
 
 ### Start-up
 
-The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653) and takes the logic's weighted count over 192 cycles at 205 codes either side. Each gain window samples the divided count once a cycle and sums the samples of its second half less those of its first, which gives the rate times (W/2)^2. The inverse gain is 64 × 410 × 2 U^2 over the difference of the two weighted counts, with U = W/8, and the preset code is interpolated to the target 2 N U^2 from the lower count. Both use the gain reader's integers, with the serial divider's saturation and a zero quotient read as 1. The logic takes the sample of rising edge k from the count of falling edge k − 1.5, and its code reaches the DCO 1.5 cycles after the gain reader's code register, so the model takes the samples 1, 2 ... W cycles after the code acts. One code follows the next after W + 6 cycles. The reading runs 2 W + 88 cycles (472) from the band search's done to PRESET, including the serial product and divisions, where the plain counts of the model before took 2 (W + 5). The band search keeps its plain counts, as the logic does, and each of its windows waits five cycles after its change, one cycle less than the logic's. PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed.
+The band search, the gain reader and the lock detector are modelled from the logic's sequence: band search at ratio 8 and code 512 with 32-cycle windows from the top bit down, keeping a bit while the count is at least the target, then a 128-cycle comparison with the neighbour across the target, and one more 128-cycle count at the end code when the search ends on band 31 above the target or on band 0 below it (a target that this count still misses stops the start with an error). The gain reader predicts the lock code from the band count with the nominal inverse gain (13653) and takes the logic's weighted count over 192 cycles at 205 codes either side. Each gain window samples the divided count once a cycle and sums the samples of its second half less those of its first, which gives the rate times (W/2)^2. The inverse gain is 64 × 410 × 2 U^2 over the difference of the two weighted counts, with U = W/8, and the preset code is interpolated to the target 2 N U^2 from the lower count. Both use the gain reader's integers, with the serial divider's saturation and a zero quotient read as 1. The logic takes the sample of rising edge k from the count of falling edge k − 1.5, and its code reaches the DCO 1.5 cycles after the gain reader's code register, so the model takes the samples 1, 2 ... W cycles after the code acts. One code follows the next after W + 6 cycles. The reading runs 2 W + 88 cycles (472) from the band search's done to PRESET, including the serial product and divisions, where the plain counts of the model before took 2 (W + 5). The band search keeps its plain counts, as the logic does, and each of its windows waits five cycles after its change, one cycle less than the logic's. PRESET takes six. LOCKED follows 32 cycles with |e| ≤ 8 and one divided edge a cycle. The divider's phase runs on between windows, and the phase at the change back to N is drawn from a seed. A search that ends on a band which, or whose neighbour, was not read at every code stops the model with an error (`Dco.check_measured`), so the scaled end codes of a far band never enter a figure.
 
 ### Characterizer
 
@@ -73,18 +73,35 @@ The `model` bench measures the blocks through the corner's header and netlist wi
 
 | Key | Content | Measured by |
 |---|---|---|
-| bands | every band at codes 0, 512 and 1023 at −40 and 125 °C | one transient a temperature end that steps band and code through the oscillator fixture |
+| bands | every band at codes 0, 512 and 1023 at −40 and 125 °C, read at code 512 and, for the bands of measured_bands, at codes 0 and 1023 too | three transients a temperature end that step band and code through the oscillator fixture (see Bands) |
+| measured_bands | bands read at every code at both ends: the bands nearest 875, 1000 and 1125 MHz at either end, their neighbours, and bands 0 and 31 | the bench, from the mid-code readings of both ends |
 | curves | codes 0, 171, 341, 512, 683, 853 and 1023 of the bands whose code 512 lies nearest 875, 1000 and 1125 MHz at either end | codes 171, 341, 683 and 853 in one transient a temperature end, the others from the band scan |
 | tdc | step, zero-code skew and the shifts of dither codes 1 to 3 in steps | `hunker_tick.tdc.measure_transfer` (8 skews) and `measure_dither` at each end |
 | replica | stage delay, fixed delay at tap 0, and the TDC line's stage | the lines bench at each end |
 | line_mismatch | replica stage over TDC line stage less 1, the larger of the two ends | lines bench |
-| characterizer.offset_counts | pump offset c in counts at −40 and 125 °C (an older file holds one figure for both) | a short reading of the characterizer at each end (`model/pump.py`) |
+| characterizer.offset_counts | pump offset c in counts, one figure for both ends, read at the corner's own temperature (characterizer.offset_temperature); a file from `python -m model.generate --pump-only` holds one a temperature end | a short reading of the characterizer (`model/pump.py`) |
 | dco_noise | optional: free-running phase noise of the DCO at one offset | not measured by the bench; without it the jitter estimate's tt figure is used (see Noise) |
 | cpu_s | CPU time of each measurement | the bench |
 
-The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scan and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. The bands are visited in Gray order at one code after another, so each band change switches one group of capacitors and the scan has only two code changes. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
+The scans use the loop bench's options (trap, KLU, reltol 2e-3, largest step 30 ps), so the model's DCO is the one that the transistor loop runs. A frequency is taken over two whole periods in the band scans and four in the curves, after 14 ns (10 ns in the curves) for a code change to settle and 1.5 expected periods for a band change. Single periods of these runs alternate by up to 8 ps, and an even count of periods cancels that. Two readings of the same point in different windows of a development run at tt differed by up to 0.64%, which is why the curves are fitted.
 
-A transient of the oscillator fixture costs about 0.8 s of one core for each nanosecond here, so the two band scans take most of the bench's time.
+### Bands
+
+The band search probes every band at code 512 and nothing else, and the loop runs on the band where the search ends, which is the band nearest the target or its neighbour across it. Each temperature end therefore takes three transients. A prescan reads bands 0 and 31 at code 512 in windows long enough for the slowest corner. The other bands follow at code 512 in Gray order, in windows sized from a period linear in the band between the two. The two ends then agree on the bands nearest 875, 1000 and 1125 MHz at either end, add their neighbours and bands 0 and 31 (measured_bands), and each end reads those at codes 1023 and 0. Codes 0 and 1023 of the other bands are filled in from the ratio to code 512 of the bands read at every code, interpolated in the band, so that the table keeps its shape for the logic bench. The model does not use them (see Start-up).
+
+A band law in place of the far bands' mid-code readings was built and dropped, because it cannot be checked to 0.1% of f against readings made with these options. The law (1/f = c0 + the five band bits with their own weights + the band's square and cube, at code 512) was fitted to the end bands, the bands near the targets and guide bands 4 and 28, with the mid-code readings taken over eight periods after three and the checks at bands 8 and 24 over twelve. In the model bench at tt on commit 4845657 it was within 0.036% at 125 °C but off by +0.129% at band 8 at −40 °C, so that run failed. The readings themselves scatter too much for such a check: at −40 °C at tt (schematic, exploratory runs outside CI) single periods at a fixed band and code scatter by ±0.5%, and readings of 8 to 14 periods of the same point differ by 0.05% rms and up to 0.2% from window to window. With reltol 1e-4 single periods agree within 0.01% and two periods after 1.5 are within 0.03%, but each nanosecond costs 3.2 times the CPU, and the frequencies of bands 10 to 15 come out 0.3% to 0.6% higher than with 2e-3, so the model's DCO would no longer be the loop's. Readings precise enough for the law would cost more than a two-period reading of every band, which also leaves no law error in any probe.
+
+`make band-scan CORNER=tt` runs `signoff sim benches/model_runs.toml band_scan`, which reads the bands as the model bench does and then every band at code 512 over twelve periods after three. It fits the law to the long readings of the end bands, measured_bands and every guide band (4, 8 ... 28) less the two guide bands nearest the bands near the targets, which check it, and prints the law's largest error over the bands that it would fill, its largest error at the checks, and the largest difference between the bench's two-period readings and the long ones.
+
+The band scan at the three corners (commits 88a054c and 5f80d09, whose measurement code is that of b7183b7, schematic, one corner at a time beside other benches) gave:
+
+| Corner | Checks | Law's largest error where it would stand in for a band | Law's largest error at its checks | Bench's two-period readings against the long ones, largest | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 8, 24 | −0.26% (band 3, −40 °C) | −0.07% (band 24, −40 °C) | +0.90% (band 0, −40 °C) | 436 |
+| ss_hot | 16, 20 | +0.36% (band 17, 125 °C) | +0.39% (band 16, 125 °C) | −0.67% (band 5, −40 °C) | 437 |
+| ff_cold | 12, 16 | −0.33% (band 10, −40 °C) | −0.13% (band 12, −40 °C) | +0.52% (band 0, −40 °C) | 544 |
+
+Even against the long readings the law misses 0.1% at every corner. At ss_hot, where the bands near the targets are 4 to 13, it runs 0.17% to 0.39% high over bands 16 to 23, between them and guide band 24, at both ends. The bench's own two-period readings differ from the long ones by up to 0.9%, the most in the first window of a transient (band 0 at −40 °C, read first in the prescan at tt and ff_cold), where the ring is still settling from its start. A longer settling time for the first window of each transient would remove that part, at about 16 ns of transient a window.
 
 ### Pump offset
 
@@ -94,7 +111,7 @@ With the mean steps ΔV0, ΔV1 and ΔVω of the S0, S1 and omitted frames, one c
 
 c = ΔVω / u − 1
 
-Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The model reads c at −40 and 125 °C, the ends that its characterizer interpolates between. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
+Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so this c is the calibration's a + b − 1 of the characterizer guide (Calibration), without the delay Δ0. The reduction refuses a table that lacks a kind of frame, a count of the wrong sign, or an offset beyond ±0.2 counts. The bench reads c once, at the corner's own temperature, and the model takes that figure at both ends. c enters the step ratio only through the 8192-frame quantisation of the tap-32 and tap-0 readings, whose difference cancels it. The model on the committed parameter files gave the same figures to all six digits with one figure in place of the two ends' (−1.15% at 25 °C for tt, the 125 °C figure at ss_hot and the −40 °C figure at ff_cold), except tracking_bw_high_mhz at tt (3.0157 against 3.0118 MHz), tracking_bw_low_mhz at ss_hot (2.1417 against 2.1419 MHz) and the loop gains with them, all within the 0.3% scatter of the bandwidth fit. The run stops 2 ns after the eighth CK edge after the release, whose decision closes frame 7, the last one read, and the time-step comb ends with it. In the model bench at tt this took 9655 and 9572 time points at −40 and 125 °C, against 10786 and 10672 for a run that went on for one more frame, and gave the same offsets to every digit. Each end costs one transient of about 6 minutes of CPU on the loaded machine (371 and 341 s at tt, against 420 and 379 s for the longer run).
 
 With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corner tt` read −0.751% and −1.6545% of a count at −40 and 125 °C, against −0.751% and −1.6551% in the model bench of the CI run on commit 3205fe9, whose deck held the same elements in another order. The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
 
@@ -110,6 +127,9 @@ With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corne
 | lock_misses | Starts of lock_time_us that were not LOCKED within 4096 cycles of tracking |
 | loop_gain_low, loop_gain_high | α over the twelve tracking cases at their extreme phases, which are also the extremes of α over all phases |
 | jitter_rms_ps (tt) | The jitter estimate (see the jitter guide), given the band, lock code, TDC step and L(z) at the corner's temperature |
+| cpu_s, measurement_cpu_s | CPU seconds of the whole bench with its ngspice runs, and of the block measurements alone |
+| cpu_bands_s, cpu_curves_s, cpu_tdc_s, cpu_lines_s, cpu_pump_s | ngspice's own CPU seconds of each part's runs, both temperature ends together |
+| cpu_model_s, cpu_jitter_isf_s, cpu_jitter_noise_s, cpu_jitter_estimate_s | CPU seconds of the loop model in Python, and at tt of the kick transient, the noise deck and the estimate's own Python |
 
 You can rerun the figures from a parameter file without the block measurements, for example `python -m model.figures tests/cases/model_tt.json --temperature 25`.
 
@@ -117,7 +137,47 @@ You can rerun the figures from a parameter file without the block measurements, 
 
 ## Results
 
-Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/`). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
+The committed parameter files come from the model bench of commit b7183b7 at each corner (`signoff sim signoff/hunker_tick.toml model --corner CORNER`, schematic), run side by side with the bench of commit 9ea58eb, the one before the bands near the targets and the single pump offset, one corner at a time on a host of 8 cores that carried other benches beside them (load 8 to 13). The figures below are what both benches printed, and `python -m model.figures tests/cases/model_<corner>.json` repeats the new ones to all six digits.
+
+| Figure | tt, 9ea58eb | tt, b7183b7 | ss_hot, 9ea58eb | ss_hot, b7183b7 | ff_cold, 9ea58eb | ff_cold, b7183b7 |
+|---|---|---|---|---|---|---|
+| tracking_bw_low_mhz (row: at least 2.0) | 2.367 | 2.356 | 2.164 | 2.143 | 2.152 | 2.171 |
+| tracking_bw_high_mhz (row: at most 4.0) | 2.972 | 3.022 | 3.361 | 3.483 | 3.103 | 3.112 |
+| provisional_bw_low_mhz, NORM_TYP | 2.345 | 2.357 | 1.692 | 1.686 | 2.691 | 2.702 |
+| provisional_bw_high_mhz, NORM_TYP | 2.684 | 2.731 | 2.352 | 2.421 | 3.490 | 3.511 |
+| loop_gain_low | 0.907 | 0.906 | 0.832 | 0.825 | 0.829 | 0.835 |
+| loop_gain_high | 1.100 | 1.112 | 1.217 | 1.247 | 1.139 | 1.142 |
+| fallback_pm_deg (row: at least 40) | 51.51 | 51.52 | 49.07 | 49.00 | 51.66 | 51.65 |
+| fine_headroom_pct (row: at least 15) | 39.20 | 39.10 | 37.34 | 37.34 | 32.94 | 33.04 |
+| lock_time_us (stretch row: at most 15), lock_misses of 12 | at least 80.91, 3 | at least 80.91, 2 | 45.36, 0 | 52.22, 0 | at least 80.91, 9 | at least 80.91, 7 |
+| jitter_rms_ps (estimate, row: at most 14) | 90.19 | 89.99 | | | | |
+| bands with full curves | 11, 15, 16, 19, 21 | the same | 5, 8, 11, 12 | the same | 20, 22, 25, 28, 31 | the same |
+| cpu_s | 1149 | 891 | 1081 | 727 | 1216 | 927 |
+
+Both benches choose the same bands at every corner, and the figures move with the readings themselves. The bands are now read in other transients than before, so each point is read in another window, and two-period readings of one point differ by up to 1% from window to window (at ss_hot at −40 °C, code 1023 of band 8 by +0.96% and code 512 of band 5 by −0.77%). That bends the cubic of a band with a full curve and moves its local gain at the lock code. At ss_hot the greatest tracking bandwidth, N = 14 read at −40 °C and running at 125 °C, went from a loop gain of 1.217 to 1.247 and from 3.361 to 3.483 MHz, and the provisional window moved alike. The single pump offset moved only the step ratio's last bits, at tt at 125 °C from 2848 to 2844 and at ss_hot at −40 °C from 3356 to 3352 (see Pump offset). The lock time at ss_hot depends on where each noisy start's search ends and on the noise draws of its windows. The jitter estimate ran its kick transient at the same band and code (15 and 511), and its loop locked at code 507 against 508, which moved the jitter by −0.2%. Every row keeps the margin it had. The logic bench, which drives the RTL against these files, passed its 42 cases on them (`signoff sim signoff/hunker_tick.toml logic`, commit 99b5df7).
+
+### CPU
+
+The CPU of the runs above by part, from the ngspice logs of each run (ngspice's own CPU of each part's runs, both temperature ends together) and the bench's cpu_s. "Python and the rest" is cpu_s less the ngspice runs, mostly the loop model.
+
+| Part, CPU s | tt, 9ea58eb | tt, b7183b7 | ss_hot, 9ea58eb | ss_hot, b7183b7 | ff_cold, 9ea58eb | ff_cold, b7183b7 |
+|---|---|---|---|---|---|---|
+| bands (prescan, band scans) | 263 | 175 | 332 | 197 | 409 | 287 |
+| curves | 97 | 87 | 88 | 81 | 118 | 122 |
+| TDC transfer and dither | 213 | 208 | 224 | 223 | 230 | 227 |
+| lines deck | 95 | 95 | 58 | 57 | 84 | 83 |
+| pump offset | 275 | 156 | 323 | 156 | 322 | 194 |
+| kick transient (ISF) | 132 | 130 | | | | |
+| noise deck | 20 | 23 | | | | |
+| Python and the rest | 54 | 15 | 56 | 14 | 53 | 13 |
+| cpu_s | 1149 | 891 | 1081 | 727 | 1216 | 927 |
+| ratio | | 0.78 | | 0.67 | | 0.76 |
+
+Summed over the three corners the bench took 2545 s against 3446 s, 0.74 of commit 9ea58eb. The band readings fell to 0.67 of theirs (fewer points at codes 0 and 1023), the pump offset to about a half (one reading a corner), and the loop model to a quarter (`Dco.frequency` and `Tdc.code` clip a scalar code without numpy, and the decode takes a clean thermometer's count of ones at once, with the same figures to all six digits). The TDC, lines, curves and jitter decks did not change, and they now take 0.6 to 0.7 of the bench.
+
+### Earlier results
+
+Model figures on parameters that the `model` bench measured on the schematic blocks (`python -m model.generate`, parameter files in `tests/cases/` before commit b7183b7). At tt they come from `python -m model.figures tests/cases/model_tt.json --temperature 25`; that bench run wrote its parameters and then ran past its 75-minute limit inside the jitter estimate, so no jitter figure comes from it. At ff_cold they come from the bench run itself (2602 s of wall time, beside three other benches). At ss_hot the bench wrote its parameters and then stopped in the provisional-window bandwidth: the response at its lowest tone, 244 kHz, read 1.11 where the bandwidth fit expects a start within 10% of +1, because the closed loop already peaks there at a loop gain of 0.66. The tones now start at 61 kHz, and the ss_hot figures come from `python -m model.figures` on that run's parameter file at 125 °C.
 
 Since then the model carries the DCO's seeded phase noise in the cold start and the temperature ramp, and the parameter files carry the pump offset that the model bench measures at each temperature end in place of the typed one (see Noise and Pump offset). The table gives both sets, all of them model figures on schematic parameters from `tests/cases/model_<corner>.json`, run with `python -m model.figures tests/cases/model_<corner>.json --temperature T` at 25 °C (tt), 125 °C (ss_hot) and −40 °C (ff_cold). "Before" is the model and the parameter files of commit 5349833, whose figures the runs above gave. "After" is the model with the noise on and the files with the measured offsets.
 
@@ -255,7 +315,8 @@ Neighbouring starts now differ by about 0.05% in loop gain, which is less than t
 | gain reading | weighted counts of ramps and a wrapping count, the prediction and its clamps, the inverse gain and preset code with the target above and below, no slope, a saturated quotient, a divisor beyond 16 bits and a zero quotient, all worked by hand; the samples sit one cycle after the code acts and one a cycle; a straight band reads its gain within 0.5% in 2 W + 88 cycles; the RTL gain reader (`tests/rtl/gain_reader_kat_tb.sv`) on six recorded count sequences gives the model's inverse gain, preset code, failure flag, code cycles and done cycle on the same samples, and a window shifted by one cycle fails three of them |
 | filter | the direct scale, two filter steps with shaping and one without, worked by hand from the typical registers, the code against the integrator with the current error over 500 steps, saturation at both ends, decode with single and double bubbles, the slip rule and the LFSR sequence |
 | plant | TDC codes around its zero skew, with dither and at saturation; DCO points, monotonicity and temperature interpolation; characterizer frame timing and omissions |
-| parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset |
+| parameters | a missing file, broken JSON and twelve garbled entries are refused, among them a pump offset at one end only and a phase noise entry without its offset; measured_bands without an end band, with a band out of range or not a list of integers is refused; the committed files hold one pump offset at the corner's temperature and every band near the targets at every code |
+| bands | the bands read at every code hold the nearest band to each target at each end and its neighbours; the table keeps every reading and scales codes 0 and 1023 of the others; both ends read the prescan, every band at mid-code and the chosen bands at codes 1023 and 0, on a synthetic ring; a search that ends next to a band not read at every code is refused; the band scan's law (bits, square and cube) recovers its own coefficients, takes its checks at the guide bands next to the bands near the targets and reads a band 0.2% off as 0.2%, and too few or degenerate bands are refused |
 | phase noise | s = 10.233 ps from −69.8 dBc/Hz at 1 MHz; a seed repeats its sequence exactly and another seed does not; the variance of 40000 draws over 1, 8 and 9.125 periods lies within 3% of n s², and the drawn sequence gives L(1 MHz) within 0.3 dB of −69.8 dBc/Hz, so twice or half the size fails; a later edge takes cycles off the divider |
 | noise off | the phase response from a 300 ps start (256 cycles) repeats the recorded response within 1e-18 s, and six cold starts and the temperature ramp on the round-number parameters repeat the model before the noise, also with a noise source of zero size. The response was recorded again on commit b06a496 for the re-timed filter, whose rounding moved it by up to 2.65 ps; the cold starts and the ramp did not move. The cold starts were recorded again on commit e1468be, because the gain reading now mirrors the logic's weighted count and its cycles (1051 to 1120 cycles against 973 to 1046); the ramp did not move |
 | noise on | a seed repeats the noisy response; the locked error over 8192 cycles lies between 75 and 125 ps rms (94 ps expected); the cold start and the ramp take the noise by default and leave it with noise=False |
