@@ -14,6 +14,7 @@
 * timestep comb
 .param comb_spacing=80p
 .param comb_window=7n
+.param comb_margin=1.2n
 
 * Release edges of the readings, in reference periods: tap 0, tap 32, and tap 0 with
 * omissions at two settings. A reading is a lead-in frame and `frames` counted frames.
@@ -27,7 +28,7 @@
 
 * Timing for the control section, which cannot read parameters, carried as the corners of a
 * PWL that drives nothing
-vsettings settings 0 pwl(0 {tref} 1 {tfirst} 2 {frames} 3 {comb_spacing} 4 {comb_window} 5 {r0} 6 {span})
+vsettings settings 0 pwl(0 {tref} 1 {tfirst} 2 {frames} 3 {comb_spacing} 4 {comb_window} 5 {r0} 6 {span} 7 {comb_margin})
 rsettings settings 0 1meg
 
 * Timestep comb, filled in frame by frame by the control section. The replica line reads up
@@ -36,7 +37,9 @@ rsettings settings 0 1meg
 * the line to the pump switches, over the rising edge of S0, where the charge pulse starts,
 * over the falling edge of S1 and S0, where both pump pulses end, and over the comparator's
 * decision, which coarse steps can turn. At 80 ps the 32 stages read 0.8% slower than with
-* 5 ps steps throughout.
+* 5 ps steps throughout. The comb over the edge sent down the line ends comb_margin after that
+* edge leaves the line, at the delay measured on the reading's lead-in frame, which is combed
+* over the whole comb_window. Past the line's output the pump only integrates until its pulses end.
 vcomb comb 0 pwl(0 0 1 0)
 rcomb comb 0 1meg
 
@@ -105,6 +108,8 @@ let counted = timing[5]
 let spacing = timing[7]
 let long = floor(timing[9]/spacing)
 let short = floor(1.6n/spacing)
+let margin = timing[15]
+let vhalf_supply = 0.9
 let opening = tfirst + timing[11]*tref
 let period = timing[13]
 let readings = 4
@@ -118,13 +123,16 @@ let stops = 0
 let number = 0
 while number lt readings
   let released = opening + number*period*tref
+  let line_teeth = long
   let frame_number = 0
   while frame_number le counted
     * comb the frame
+    * The edge that the frame sends down the line gets line_teeth, the S0 edge of a frame that
+    * selects S1 only the short comb of the pump's own edges.
     let window = 1
     while window le 4
-      let teeth = long*(window lt 3) + short*(window gt 2)
-      let teeth = teeth*(1 - (window eq 1)*(after_one eq 0))
+      let sends = (window eq 1)*(after_one gt 0) + (window eq 2)*(after_one eq 0)
+      let teeth = line_teeth*sends + short*(window gt 1)*(sends eq 0)
       let tooth = 0
       while tooth lt teeth
         let corners[entry] = released + (4*frame_number + window)*tref + tooth*spacing
@@ -160,6 +168,23 @@ while number lt readings
       let stops = stops + 1
       let latest = length(time) - 1
       let after_one = v(xchr.bit_next)[latest] gt v(vdd)[latest]/2
+
+      * time the lead-in frame's edge through the line and size the comb of the frames after it
+      if frame_number eq 0
+        let vhalf_supply = v(vdd)[latest]/2
+        let sent_at = released + 2*tref
+        let line_arrival = -1
+        meas tran line_arrival when v(xchr.line_out)=$&vhalf_supply rise=1 td=$&sent_at
+        if line_arrival gt sent_at
+          let line_teeth = ceil((line_arrival - sent_at + margin)/spacing)
+          if line_teeth gt long
+            let line_teeth = long
+          end
+        end
+        let line_ns = (line_arrival - sent_at)*1e9
+        echo "characterizer: reading $&number, lead-in edge through the line in $&line_ns ns, $&line_teeth teeth a line edge"
+        rusage time
+      end
       let corners = vector(room)
       let entry = 0
     end
