@@ -67,9 +67,6 @@ cw_div_fo1 div_fo1 0 1f
 .control
 set num_threads=1
 option klu
-* Newton's relative tolerance as in the loop bench's oscillator runs, which takes a tenth of the
-* iterations off for frequencies within 0.06% of the default's
-option reltol=2e-3
 * Find each operating point by source stepping alone. At ff_cold the first Newton attempt failed and
 * gmin stepping took about 1000 iterations a point; source stepping reaches the same point in about
 * half as many.
@@ -267,8 +264,8 @@ while j < njobs
   * Band edges
   if job_kind[j] = 0
     if code = 0
-      * Estimate code 1023 from the fine range of the band before, and take the step from 5% above
-      * that estimate, about 52 steps a period
+      * Estimate code 1023 from the fine range of the band before, and keep the step that 1.6 times
+      * the frequency at code 0 gives
       let flo[band] = fmhz
       let ratio_now = 1.35
       if band > 0
@@ -277,7 +274,7 @@ while j < njobs
         end
       end
       let fest = ratio_now*fmeas
-      let ftop = 1.05*fest
+      let ftop = 1.6*fmeas
     else
       let fhi[band] = fmhz
       let low_now = flo[band]

@@ -79,12 +79,12 @@ Each point is a transient of its own from the DC operating point. Timing starts 
 |---|---|---|
 | band 0, code 0 | 1.1 GHz | 1.8 GHz |
 | band b, code 0 | 0.95 times code 0 of band b - 1 | the same |
-| band b, code 1023 | code 0 times the fine range of band b - 1 (1.35 for band 0) | 1.05 times the window estimate |
+| band b, code 1023 | code 0 times the fine range of band b - 1 (1.35 for band 0) | 1.6 times code 0 |
 | tuning point | the chord between the band's two edges | 1.02 times the chord |
 | 1.0 GHz point | 1.0 GHz | 1.0 GHz |
 | drift points | the point before | the same |
 
-A point whose transient holds too few edges is run again with a window twice as long, and a point that runs more than 10% faster than its step estimate is run again on a step from its measured frequency, up to four runs in all. The bench solves with KLU at a relative tolerance of 2e-3, as the loop bench's oscillator runs do, and finds each operating point by source stepping alone (`noopiter`, `gminsteps=0`). At ff_cold the default path, a failed Newton attempt and then gmin stepping, took about 1000 iterations an operating point, source stepping about 470, and the two reached the same bias within 2 µV at tt, ss_hot and ff_cold. Source stepping also converged on four points each at the ss_cold and ff_hot crossings. It needs the ring's initial condition, so the bench reads the supply from its source instead of running a DC operating point of its own, which failed to converge by source stepping at ss_hot.
+A point whose transient holds too few edges is run again with a window twice as long, and a point that runs more than 10% faster than its step estimate is run again on a step from its measured frequency, up to four runs in all. The bench solves with KLU and finds each operating point by source stepping alone (`noopiter`, `gminsteps=0`). At ff_cold the default path, a failed Newton attempt and then gmin stepping, took about 1000 iterations an operating point, source stepping about 470, and the two reached the same bias within 2 µV at tt, ss_hot and ff_cold. Source stepping also converged on four points each at the ss_cold and ff_hot crossings. It needs the ring's initial condition, so the bench reads the supply from its source instead of running a DC operating point of its own, which failed to converge by source stepping at ss_hot.
 
 | Figure | Meaning |
 |---|---|
