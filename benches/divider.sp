@@ -38,8 +38,15 @@ cw_div div_clk vss 20f $ 200 um of met2 to the TDC and the logic
 
 .include ../spice/divider.spice
 
+* End each transient at the last counted output edge
+* With autostop set, ngspice ends a transient once every .meas line is met. The fifth rising edge of
+* div_clk closes the third counted period (one skipped, three counted), so the time points up to it
+* are those of the whole window. A run with fewer edges runs to its end and fails the count.
+.meas tran last_counted when v(div_clk)={vdd/2} rise=5
+
 .control
 set num_threads=1
+set autostop
 save vdd div_clk vdiv#branch
 option noinit
 * KLU gives the same time points as the default solver in less time
@@ -310,6 +317,7 @@ while done eq 0
   else
     echo "divider: ratio $&ratio at $&fin_ghz GHz: wrong ($&n_rise rising edges)"
   end
+  rusage time
 
   * Record the duty cycles and the power
   if phase eq 1
@@ -396,8 +404,12 @@ end
 if power gt 0
   echo "power_mw = $&power_mw"
 end
-* log the simulation time of the whole bench
+* log the simulation time and the solver's work of the whole bench
 rusage time
+rusage totiter traniter tranpoints
+
+* end here, since with a .meas line in the deck ngspice would run the netlist's analysis again
+quit
 .endc
 
 .end

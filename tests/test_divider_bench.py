@@ -11,11 +11,19 @@ BENCH = ROOT / "benches/divider.sp"
 STAND_IN = ROOT / "tests/cases/divider_stand_in.spice"
 RUN_LINE = re.compile(r"^divider: ratio (\d+) at ([0-9.e+-]+) GHz: (correct|wrong)", re.MULTILINE)
 GRID_GHZ = 3.0 / 64
+# A run with fewer than five rising edges misses the autostop measure, which the bench's count then fails
+MISSED_EDGE = re.compile(r"last_counted")
 
 
 def bench_control():
     text = BENCH.read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def bench_measures():
+    """The bench's .meas lines, which end each transient at its last counted edge."""
+    netlist = BENCH.read_text().split(".control", 1)[0]
+    return [line for line in netlist.splitlines() if line.lower().startswith(".meas")]
 
 
 def run_stand_in(tmp_path, name, fail_ratio=15, fail_ghz=2.3, fail8_ghz=3.1, high14=5, high18=11, mode=0):
@@ -24,9 +32,11 @@ def run_stand_in(tmp_path, name, fail_ratio=15, fail_ghz=2.3, fail8_ghz=3.1, hig
         f".param vdd=1.8 fail_ratio={fail_ratio} fail_period={1 / (fail_ghz * 1e9):.6e} "
         f"fail8_period={1 / (fail8_ghz * 1e9):.6e} high14={high14} high18={high18} mode={mode}\n"
     )
-    deck = "divider bench on a stand-in\n" + params + STAND_IN.read_text() + bench_control() + "\n.end\n"
-    figures, text = ngspice.run(deck, tmp_path, name)
+    deck = ("divider bench on a stand-in\n" + params + STAND_IN.read_text() + "\n".join(bench_measures()) + "\n"
+            + bench_control() + "\n.end\n")
+    figures, text = ngspice.run(deck, tmp_path, name, tolerate=MISSED_EDGE)
     figures["runs"] = RUN_LINE.findall(text)
+    figures["autostops"] = text.count("Autostop after")
     return figures
 
 
@@ -98,3 +108,22 @@ def test_wrong_count_fails(tmp_path):
     figures = run_stand_in(tmp_path, "miscount", mode=2)
     assert figures["fmax_ghz"] == 0
     assert figures["fmax8_ghz"] == 0
+
+
+def test_autostop_measure_is_the_last_counted_edge():
+    print("comparing the bench's .meas line with the edges that its control section counts")
+    assert bench_measures() == [".meas tran last_counted when v(div_clk)={vdd/2} rise=5"]
+    control = bench_control()
+    assert "let settle = 1\n" in control
+    assert "let window = 3\n" in control
+    assert "set autostop" in control
+    # the last edge read is rises[settle + window], the fifth rise
+    assert "rises[j+1]" in control and "while j lt settle + window" in control
+    assert "rise_index[settle + window]" in control
+
+
+def test_runs_end_at_the_last_counted_edge(nominal):
+    print("every correct stand-in run must have ended at its fifth rising edge")
+    correct = sum(result == "correct" for _, _, result in nominal["runs"])
+    assert correct > 0
+    assert nominal["autostops"] >= correct
