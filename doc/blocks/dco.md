@@ -225,6 +225,18 @@ These were tried on the same points and left out:
 
 The remaining time is in the part of each transient that nothing measures but that sets the state the timed periods start from (3 ns and the wait for the second rising edge, over half of the time points), and in the operating points (11%). Neither can be cut without changing what the bench reads.
 
+#### Points stepped within one transient
+
+A bench that stepped the fine code from 0 to 1023 within one transient of each band, or stepped the band at a fixed code, would save the operating points and the first 3 ns of most runs. It would not read the same frequencies, for three reasons found on the schematic at tt (decks made from the bench's netlist at 9ea58eb, run in ngspice directly):
+
+- A transient from the operating point reads its four periods while the starving gates still settle. At band 0 and code 1023 the four periods gave 2031.3 MHz, and the period settled to 2027 MHz to 2028.5 MHz after 7 ns, so the bench reads 0.19% high there. At band 0 and code 0 it reads about 0.7% high (1445 MHz against 1434 MHz settled). A reading taken once the ring has settled is therefore 0.2% to 0.7% lower, and by different amounts at the two ends of a band.
+- A step of the fine code from 0 to 1023 at 10 ns in band 0 moved the frequency from 11.7 ns on and left it 0.6% short 9 ns after the step and within 0.1% of its final value only about 12 ns after it, against the 3 ns and one or two periods that a run from the operating point spends before its timed periods.
+- A band change leaves the bottom plates of the capacitors it switches off floating, and the stepped bands read 0.66% to 1.0% low (failure note, DCO bands stepped in one transient read low).
+
+Two smaller changes were run side by side with the bench at 9ea58eb and taken back (`signoff sim signoff/hunker_tick.toml dco --corner CORNER`, schematic, both benches at once on one host with other helpers' runs beside them). A relative tolerance of 2e-3 together with a time step at code 1023 from 1.05 times the window estimate (about 52 steps a period) changed the Newton iterations by -6%, -8% and +2% at tt, ss_hot and ff_cold and the CPU time by +1%, -11% and +3%, and moved single band edges by up to 0.15%. The bench is therefore as described above. It logs the analysis time once every band edge is measured, so the run log gives the share of the 64 band-edge runs against the tuning points, the 1.0 GHz point and the drift runs.
+
+In the run at 9ea58eb at tt (`signoff sim signoff/hunker_tick.toml dco --corner tt`, schematic, on the same host with other helpers' runs beside it), ngspice's analysis took 279 s, of which 44 s in the 70 operating points (19,218 Newton iterations, 11% of 173,406) and 236 s in the transients (36,335 time points, 4.2 iterations a point). Loading the matrix took 73% of the analysis time.
+
 ### Step bench
 
 Excess phase in ps. The end figure is taken at the last edge within 20 ns of the step, and the peak is the largest excursion within those 20 ns.

@@ -74,11 +74,11 @@ Ratio 15 sets fmax at every corner, because its first cell swallows one period a
 
 The testbench `benches/divider.sp` drives `in` from a pulse source with 40 ps edges through a kit inv_1 and inv_2, which stand in for the restore stage of the oscillator. The ratio inputs come through kit buf_1 cells. div_clk drives a kit dfxtp_1 clock pin (the logic's Gray counter), a kit inv_1 that stands in for the TDC's div input (an inverter of 0.42/1.0 µm) and a 20 fF wire estimate. The whole TDC is not loaded onto the divider, because it would multiply the run time by six and its line sits behind that one inverter. The divider has its own supply, so the power excludes the driver and the loads.
 
-Every run starts from the DC operating point, skips the first output period, and then checks three output periods. A period is correct when it is within a quarter of an input period of N input periods. From the power-up state the first output edge follows the 5th input edge for N below 16 and the 9th from 16 on, on the cell equations and in every run at tt, so a run ends one input period and 2 ns after the input edge that ends its last counted period. The duty runs at 1.0 GHz for N = 8 and 14 to 18 come first, and the power is taken at N = 16 over the counted periods.
+Every run starts from the DC operating point, skips the first output period, and then checks three output periods. A period is correct when it is within a quarter of an input period of N input periods. From the power-up state the first output edge follows the 5th input edge for N below 16 and the 9th from 16 on, on the cell equations and in every run at tt, so a run's window ends one input period and 2 ns after the input edge that ends its last counted period. The run itself ends at the first time point after the fifth rising edge of div_clk, which closes the last counted period: a `.meas` line on that edge and ngspice's autostop end the transient there, so the time points up to it are those of the whole window. A run with fewer edges runs on to the end of its window and fails the count. The duty runs at 1.0 GHz for N = 8 and 14 to 18 come first, and the power is taken at N = 16 over the counted periods.
 
 fmax_ghz is the highest frequency at which every N from 14 to 18 divides correctly, on a grid of 64 steps from 1.0 to 4.0 GHz (46.875 MHz apart), and fmax8_ghz is the same for N = 8. A figure of 4.0 GHz means that the divider was still correct at the top of the grid. The search assumes that a divider that is correct at some frequency is also correct at every lower one in the range. It therefore narrows only the ratio that failed lowest, and then runs every other ratio once, one step below that failure. N = 15 leads until another ratio fails lower, because it sets fmax at every corner. The search starts from a guess made from the delay between the input source and div_clk in the duty run at N = 15, which scales with fmax (fmax times that delay came to 2.30 at tt and 2.35 at ff_cold). From the guess the step widens to 1, 2 and 4 steps while the runs agree, and bisection takes over once one run has passed and another failed. A poor guess costs runs but does not change the figure, which is the grid step that a bisection over the whole grid finds. If a run at 1.0 GHz fails, the bench prints 0 for the frequency it bears on and leaves out the duty cycle.
 
-The measurement in the bench's control section has known-answer tests in `tests/test_divider_bench.py`. They run the same section around a behavioural stand-in with known failing frequencies, duty cycles and supply load, whose first output edge comes at the same input edge as the divider's.
+The measurement in the bench's control section has known-answer tests in `tests/test_divider_bench.py`. They run the same section and the bench's `.meas` line around a behavioural stand-in with known failing frequencies, duty cycles and supply load, whose first output edge comes at the same input edge as the divider's, and check that every correct run ended at its fifth rising edge. A run with fewer edges misses the measure, which ngspice reports as a failed measurement, and the test runner lets that one line through. signoff reports the measure as `last_counted=none` and judges the run, because no other line reads it (the N = 8 run at 3.625 GHz at ss_hot, with four rising edges, in the runs below).
 
 ## Run time
 
@@ -99,6 +99,20 @@ The table compares the two benches on the schematic (`signoff sim signoff/hunker
 | power_mw | 0.21166 | 0.21166 | 0.230053 | 0.230053 |
 
 The ff_cold run after used a guess factor of 2.32 and took four runs for N = 15 where the present factor of 2.36 takes two, so the present bench runs 13 transients there. The bench was not run at ss_hot after the change. There the old bench's 37 transients included eight at N = 8, since fmax8 lies below 4.0 GHz, and the guess for N = 8 is taken from the ss_hot figures of the old bench.
+
+The bench now ends each run at its fifth rising edge of div_clk instead of at the end of its window (see Testbench). The window ran on for one input period and 2 ns less the delay from the input to div_clk past that edge, so this takes 3% to 6% of the time points off. The duty runs at 1.0 GHz take about 60% of the analysis time (4.6 s at N = 8 to 10.7 s at N = 18 at tt) and the search's runs about 2 s to 6 s each, which the log shows because each run prints the analysis time so far. The table compares the bench at 9ea58eb and the present bench, both run at once on one host (8 cores shared with other helpers' ngspice runs), one corner at a time, through `signoff sim signoff/hunker_tick.toml divider --corner CORNER` on the schematic. The bench at 9ea58eb logs no iteration count, so its counts come from the same run decks run again with `rusage all`, which repeat the analysis exactly.
+
+| | tt, 9ea58eb | tt, present | ss_hot, 9ea58eb | ss_hot, present | ff_cold, 9ea58eb | ff_cold, present |
+|---|---|---|---|---|---|---|
+| CPU time (analysis), s | 68.2 | 71.1 | 59.9 | 58.0 | 67.9 | 64.6 |
+| Newton iterations | 137,222 | 131,076 | 126,623 | 122,316 | 149,923 | 142,221 |
+| time points | 29,946 | 28,561 | 29,671 | 28,650 | 30,261 | 28,619 |
+| fmax_ghz | 2.7344 | 2.7344 | 2.0781 | 2.0781 | 3.4844 | 3.4844 |
+| fmax8_ghz | 4 | 4 | 3.5781 | 3.5781 | 4 | 4 |
+| duty_min_pct, duty_max_pct | 43.055, 55.742 | 43.055, 55.742 | 43.332, 55.963 | 43.332, 55.963 | 42.789, 55.577 | 42.789, 55.577 |
+| power_mw | 0.21166 | 0.21166 | 0.19713 | 0.19713 | 0.23005 | 0.23005 |
+
+Every figure and every run's verdict came out the same to the printed digits, and the iterations fell by 3.4% to 5.1%. The CPU time an iteration varied by up to 9% between the two runs of a pair with the other runs beside them, which is more than the saving, so the tt pair shows the present bench slower.
 
 ## Crossings
 

@@ -66,6 +66,8 @@ The lines bench was also run once outside the corners of the configuration, at s
 
 The 24 samples of the run at commit a735437 took 1270 s of CPU, two at a time on a machine carrying eight to ten other runs, or 53 s a sample with the netlist set-up, and 12 minutes of wall time. ngspice's analysis took 34 to 75 s a sample (45 s on average): 89 to 173 Newton iterations for the operating point and 1305 to 1361 for the transient over 314 to 321 time points. A separate run of sample 1 with `rusage all` spent about 19 s on the operating point, 24 s on the transient and 15 s on subcircuit expansion and parsing. Under the same conditions samples 1 to 3 of the bench at commit c3083a5 took 160 to 185 s of analysis each and 141 s of CPU a sample with the set-up, so a sample now costs 0.38 times as much. Its time alone on one core was not measured on an idle machine. At ff_cold the nominal sample reaches its operating point by source stepping and takes about 90 s of analysis. A 24-skew transfer sweep takes about 5 minutes and a dither run under a minute.
 
+Sample 1 at tt on commit 9ea58eb, run again in ngspice with `rusage all` on a host shared with other runs (load average about 8), took 19.4 s of analysis and 7.8 s of subcircuit expansion and parsing before it. The operating point took 7.8 s for 121 Newton iterations, about 65 ms an iteration against 9 ms in the transient, because each iteration looks up every equation for each of the 64 initial conditions and the 64 nodesets on q. A plain `op` of the same netlist, which ignores the initial conditions, took 4.2 s for the same 121 iterations. The transient took 11.6 s for 1318 iterations over 317 time points and ended at 2.975 ns, 8 ps after tap 32 was read, so no time is spent after the last measured edge. The only stretch that no measurement uses is the 0.2 ns before the clocks start, about 20 of the 317 points. Removing the nodeset from the sense flop, which the initial condition duplicates in this bench, is expected to save about 3 s a sample (the look-ups of 64 nodes in 121 iterations), but the loop deck and the characterizer use the same cell.
+
 ## Benches
 
 The lines bench (`benches/lines.sp`) drives the TDC with ref and div rising together through kit clock buffers, and the replica through a kit mux as the characterizer does. It times the TDC line from its input node to tap 32, and reads the replica at tap 0 and at tap 32 from one rising edge: a kit flop clocked by the AND gate behind the replica moves the tap once the tap 0 edge has passed. The bench checks that the tap moved between the two readings. It prints tdc_step_ps, replica_step_ps and stage_delay_mismatch_pct (the row line_match), and replica_tap0_ps and replica_tap32_ps.
