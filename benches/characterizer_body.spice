@@ -14,7 +14,7 @@
 * timestep comb
 .param comb_spacing=80p
 .param comb_window=7n
-.param comb_margin=1.2n
+.param comb_margin=0.8n
 
 * Release edges of the readings, in reference periods: tap 0, tap 32, and tap 0 with
 * omissions at two settings. A reading is a lead-in frame and `frames` counted frames.
@@ -108,6 +108,7 @@ let counted = timing[5]
 let spacing = timing[7]
 let long = floor(timing[9]/spacing)
 let short = floor(1.6n/spacing)
+let pump_only = floor(1.2n/spacing)
 let margin = timing[15]
 let vhalf_supply = 0.9
 let opening = tfirst + timing[11]*tref
@@ -128,11 +129,11 @@ while number lt readings
   while frame_number le counted
     * comb the frame
     * The edge that the frame sends down the line gets line_teeth, the S0 edge of a frame that
-    * selects S1 only the short comb of the pump's own edges.
+    * selects S1 only the comb of the charge pulse's start.
     let window = 1
     while window le 4
       let sends = (window eq 1)*(after_one gt 0) + (window eq 2)*(after_one eq 0)
-      let teeth = line_teeth*sends + short*(window gt 1)*(sends eq 0)
+      let teeth = line_teeth*sends + pump_only*(window eq 2)*(sends eq 0) + short*(window gt 2)
       let tooth = 0
       while tooth lt teeth
         let corners[entry] = released + (4*frame_number + window)*tref + tooth*spacing

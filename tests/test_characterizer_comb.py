@@ -22,7 +22,7 @@ def test_margin_reaches_the_control_section():
     print("the comb margin must be the settings PWL's value that the control section reads")
     assert settings()[7] == "{comb_margin}"
     assert "let margin = timing[15]" in control()
-    assert re.search(r"^\.param comb_margin=1\.2n$", BODY.read_text(), re.MULTILINE)
+    assert re.search(r"^\.param comb_margin=0\.8n$", BODY.read_text(), re.MULTILINE)
 
 
 def test_every_reading_starts_with_the_whole_window():
@@ -46,15 +46,17 @@ def test_line_delay_is_measured_and_checked():
 
 
 def test_windows_follow_the_selected_edge():
-    print("the line's comb must follow the edge that the frame selects, the pump's edges the short comb")
+    print("the line's comb must follow the edge that the frame selects, the pump's edges their own combs")
     text = control()
+    assert "let short = floor(1.6n/spacing)" in text
+    assert "let pump_only = floor(1.2n/spacing)" in text
     assert "let sends = (window eq 1)*(after_one gt 0) + (window eq 2)*(after_one eq 0)" in text
-    assert "let teeth = line_teeth*sends + short*(window gt 1)*(sends eq 0)" in text
+    assert "let teeth = line_teeth*sends + pump_only*(window eq 2)*(sends eq 0) + short*(window gt 2)" in text
     # evaluate the rule for both kinds of frame
-    line_teeth, short = 40, 20
-    for after_one, expected in ((0, [0, 40, 20, 20]), (1, [40, 20, 20, 20])):
+    line_teeth, pump_only, short = 40, 15, 20
+    for after_one, expected in ((0, [0, 40, 20, 20]), (1, [40, 15, 20, 20])):
         teeth = []
         for window in range(1, 5):
             sends = (window == 1) * (after_one > 0) + (window == 2) * (after_one == 0)
-            teeth.append(line_teeth * sends + short * (window > 1) * (sends == 0))
+            teeth.append(line_teeth * sends + pump_only * (window == 2) * (sends == 0) + short * (window > 2))
         assert teeth == expected
