@@ -69,7 +69,7 @@ hunker_tick/dsm.py holds this arithmetic (calibrate, line_fraction, calibration_
 
 benches/characterizer.sp runs the characterizer with bias_ref, its reference through a kit clock buffer behind 50 Ω, and tap, cal_omit and int_reset from sources through kit buffers, moved 0.5 ns after a rising edge as the logic's flops would move them. chr_bit is loaded by a kit flip-flop. C_int starts at 0 V, as after power-up. The bench makes four readings: tap 0, tap 32, and tap 0 with omissions requested in frames 1, 9, 17 and so on (M + N = 8, N = 1) and in frames 1, 3, 5 and so on (M + N = 2, N = 1). A request is lost in a frame that selects S1, because the bench drives cal_omit from fixed sources. One in two keeps the fourth reading's count of omissions apart from the third's in readings of 7 frames or more that start within half a count of vref, as the reset leaves them (see the failure note on coinciding calibration settings). In 6 frames or fewer the ideal loop can take a single omission at both settings, and the calibration then fails. The logic should use settings that it can always deliver with its count of omissions owed, for example one in 8 and one in 4, because one in two asks for more omissions than there are frames that select S0, and the count owed would grow without end.
 
-The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The body includes the fixture around the characterizer (benches/characterizer_fixture.spice): the supplies, the reference through 50 Ω into a kit clock buffer, bias_ref, the kit buffers on int_reset, tap and cal_omit, and the logic's capture flop. The model bench's pump-offset deck includes the same fixture. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edge that a frame sends down the line, over the rising edge of S0, where the charge pulse starts, over the falling edge of S1 and S0 and over the comparator's decision, and lets the step grow to 4 ns elsewhere. The comb over the edge sent down the line ends 1.2 ns (comb_margin) after that edge leaves the line, at the delay from the reference edge to the line's output measured on the reading's lead-in frame, which is combed over the whole 7 ns (comb_window). Past the line's output the pump only integrates until both pulses end with S1. The S0 edge of a frame that selects S1 sends nothing down the line and gets the 1.6 ns comb of the pump's other edges. A frame sends S1 down the line only after a 1, so the control section lays the comb one frame at a time. It stops the transient on the falling edge of ref after each decision, reads the bit that chr_bit takes on that edge, lays the next frame's teeth and resumes (see the failure note on a comb altered after its last corner). The run ends two reference periods after the last CK edge, once the last bit has been read.
+The deck sets the number of frames a reading and the pump skew, and includes the bench body (benches/characterizer_body.spice), which holds everything else. The body includes the fixture around the characterizer (benches/characterizer_fixture.spice): the supplies, the reference through 50 Ω into a kit clock buffer, bias_ref, the kit buffers on int_reset, tap and cal_omit, and the logic's capture flop. The model bench's pump-offset deck includes the same fixture. The replica line must be simulated with short time steps over its edges (see the failure note on coarse time steps). The body therefore fills a PWL source that drives nothing with breakpoints every 80 ps over the rising edge that a frame sends down the line, over the rising edge of S0, where the charge pulse starts, over the falling edge of S1 and S0 and over the comparator's decision, and lets the step grow to 4 ns elsewhere. The comb over the edge sent down the line ends 0.8 ns (comb_margin) after that edge leaves the line, at the delay from the reference edge to the line's output measured on the reading's lead-in frame, which is combed over the whole 7 ns (comb_window). Past the line's output the pump only integrates until both pulses end with S1. The S0 edge of a frame that selects S1 sends nothing down the line and gets a comb of 1.2 ns over the start of the charge pulse. A frame sends S1 down the line only after a 1, so the control section lays the comb one frame at a time. It stops the transient on the falling edge of ref after each decision, reads the bit that chr_bit takes on that edge, lays the next frame's teeth and resumes (see the failure note on a comb altered after its last corner). The run ends two reference periods after the last CK edge, once the last bit has been read.
 
 CI runs 8 frames a reading. The product reads 8192 frames and sees only the count, but a counted frame costs 13 s to 16 s of one core alone here, so four readings of 128 frames take more than 2 hours a corner. The bench instead adds the end residue to the count, (V_K − V_0) / (I T_ref / C_int), with V sampled 2 ns before each CK edge. The step I T_ref / C_int is taken from the run itself, as the mean step of frames that follow a 0 less that of frames that follow a 1. Reading length below gives the error that the residue leaves and the reason for 8 frames.
 
@@ -155,25 +155,27 @@ Every reading kept its count of ones and of omissions in all three runs. The spr
 
 A waveform run of two frames a reading at tt (the present body with `frames` set to 2, schematic) showed where the time points of a frame go. The comb takes about 36 points in each 0.5 ns (six to an 80 ps tooth), so the lead-in frame's 7 ns after the edge sent down the line took 436 points, each 1.6 ns comb of the pump's edges and the comparator about 100, and each falling edge of ref 10 to 16 points. The edge left the line 1.95 ns after its reference edge at tap 0 and 3.29 ns after it at tap 32, so the whole window ran on for 3.7 to 5 ns over a pump that only integrates. C_int ramped evenly there, and the pump's pulses ended between 0.45 ns and 0.7 ns after the reference edge on which S1 and S0 fall.
 
-The bench therefore ends the comb over the line's edge 1.2 ns after the delay that the reading's lead-in frame measured (40 teeth at tap 0 and 57 at tap 32 at tt, 49 and 70 at ss_hot, 34 and 47 at ff_cold), and gives the S0 edge of an S1 frame the 1.6 ns comb. The run log holds the measured delay and the analysis time so far at the first stop of every reading, so the time of each part is read as a difference: power-up reset and lead-in frame, then each reading's counted frames, its three reset frames and the next lead-in frame. The table compares the bench at 9ea58eb and the present bench, both run at once on one host (8 cores shared with other helpers' ngspice runs, load average 8 to 12), one corner at a time, through `signoff sim signoff/hunker_tick.toml characterizer --corner CORNER` on the schematic.
+The bench therefore ends the comb over the line's edge 0.8 ns (comb_margin) after the delay that the reading's lead-in frame measured, 35 teeth at tap 0 and 52 at tap 32 at tt, 44 and 65 at ss_hot, 29 and 42 at ff_cold. The S0 edge of an S1 frame, where only the charge pulse starts, gets a comb of 1.2 ns, and the falling edge of S1 and S0 and the comparator's decision keep theirs of 1.6 ns. The run log holds the measured delay and the analysis time so far at the first stop of every reading, so the time of each part is read as a difference. At tt the power-up reset and the first lead-in frame took 45 s, and each reading with its three reset frames and the next lead-in frame 82 s to 106 s of the 411 s. Loading the matrix took 74% of the analysis time.
+
+The table compares the bench at 9ea58eb and the present bench, both run at once on one host (8 cores shared with other helpers' ngspice runs, load average 8 to 12), one corner at a time, through `signoff sim signoff/hunker_tick.toml characterizer --corner CORNER` on the schematic.
 
 | | tt, 9ea58eb | tt, present | ss_hot, 9ea58eb | ss_hot, present | ff_cold, 9ea58eb | ff_cold, present |
 |---|---|---|---|---|---|---|
-| cpu_s (analysis time) | 587.3 | 517.9 | 527.6 | 522.1 | 671.8 | 627.5 |
-| Newton iterations | 121,241 | 104,748 | 123,023 | 108,246 | 173,967 | 156,359 |
-| time points | 33,832 | 25,609 | 33,934 | 26,942 | 34,762 | 25,778 |
-| reading_error_pct | 1.0746 | 0.6271 | 1.4050 | 1.4054 | 2.1995 | 2.2069 |
-| reading_ps | 1319.5 | 1325.0 | 1712.6 | 1712.6 | 1033.3 | 1033.4 |
-| direct_ps | 1333.8 | 1333.4 | 1737.0 | 1737.0 | 1056.6 | 1056.7 |
-| cal_gain | 0.99977 | 0.99972 | 1.0002 | 1.0002 | 1.0001 | 1.0001 |
-| cal_offset (%) | −1.2060 | −1.2036 | −0.7853 | −0.7837 | −1.6153 | −1.6152 |
-| vcap_excursion_mv | 46.32 | 46.28 | 37.12 | 37.13 | 59.90 | 59.90 |
-| step_mv | 49.841 | 49.848 | 40.337 | 40.337 | 64.098 | 64.098 |
-| tap0_fraction | 0.088876 | 0.088836 | 0.12793 | 0.12794 | 0.060551 | 0.060554 |
+| cpu_s (analysis time) | 467.3 | 411.4 | 473.3 | 432.5 | 641.3 | 555.3 |
+| Newton iterations | 121,334 | 102,210 | 123,023 | 105,924 | 173,967 | 154,717 |
+| time points | 33,832 | 24,751 | 33,934 | 26,107 | 34,762 | 25,034 |
+| reading_error_pct | 1.0746 | 0.7523 | 1.4050 | 1.4028 | 2.1995 | 2.2029 |
+| reading_ps | 1319.5 | 1324.1 | 1712.6 | 1713.2 | 1033.3 | 1033.4 |
+| direct_ps | 1333.8 | 1334.2 | 1737.0 | 1737.5 | 1056.6 | 1056.7 |
+| cal_gain | 0.99977 | 0.99965 | 1.0002 | 1.0002 | 1.0001 | 1.0001 |
+| cal_offset (%) | −1.2060 | −1.2047 | −0.7853 | −0.7881 | −1.6153 | −1.6152 |
+| vcap_excursion_mv | 46.32 | 46.30 | 37.12 | 37.13 | 59.90 | 59.90 |
+| step_mv | 49.841 | 49.844 | 40.337 | 40.338 | 64.098 | 64.098 |
+| tap0_fraction | 0.088876 | 0.088776 | 0.12793 | 0.12793 | 0.060551 | 0.060551 |
 | clipped_readings | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply_ua | 161.02 | 161.02 | 146.43 | 146.45 | 182.36 | 182.36 |
+| supply_ua | 161.02 | 161.03 | 146.43 | 146.48 | 182.36 | 182.36 |
 
-Every reading kept its count of ones and of omissions at every corner, and every end residue moved by at most 0.002 of a count. The figures are taken as the same when that holds and reading_error_pct moves by less than the 0.7 points of step-sequence scatter above, the other figures by less than 0.1%. At tt the tap-32 residue moved by 0.002 of a count (about 0.1 mV of C_int), which is 0.45 points of reading_error_pct. The Newton iterations, which do not depend on the load, fell by 10% to 14%. The CPU time fell by 1% to 12%, because the CPU time an iteration changed by up to 13% between the two runs of a pair with the other helpers' runs beside them, so the iteration counts are the firmer measure. The time points fell by about a quarter, but the points taken off were the cheap ones over a quiet pump, at two to three Newton iterations each.
+Every reading kept its count of ones and of omissions at every corner, and every end residue moved by at most 0.001 of a count. The figures are taken as the same when that holds and reading_error_pct moves by less than the 0.7 points of step-sequence scatter above, the other figures by less than 0.1%. At tt reading_error_pct moved by 0.32 points, from a tap-0 residue 0.001 of a count lower and a tap-32 residue 0.001 higher. The Newton iterations, which do not depend on the load, fell by 11% to 16%, and the time points by about a quarter. The CPU time fell by 9% to 13%. It is the weaker measure here: the CPU time an iteration changed by up to 13% between the two runs of a pair with the other helpers' runs beside them, and two runs of one unchanged dco bench side by side took 275 s and 299 s. The points taken off were cheap ones over a quiet pump, at two to three Newton iterations each, and the comb's teeth that remain cost about six points each, because ngspice restarts at a tenth of the step after every breakpoint. A first version of the shorter comb, with a margin of 1.2 ns and the 1.6 ns comb on the S0 edge of an S1 frame, took 10% to 14% of the iterations off.
 
 ### Long and mismatch runs
 

@@ -27,7 +27,7 @@ The error is not monotonic in the step, so a coarse run cannot be corrected afte
 
 ## Fix
 
-The bench places breakpoints every 80 ps (comb_spacing) over the rising edge that a frame sends down the line (S0, or S1 in a frame that selects S1), which covers the line, the AND gate and the pump switches at every corner, and over 1.6 ns after CK, where the comparator decides. The line's comb runs over a 7 ns window (comb_window) in the lead-in frame of each reading and, in the frames after it, until 1.2 ns (comb_margin) past the delay to the line's output that the lead-in frame measured. It does so with one PWL source that drives nothing, which the control section fills frame by frame once the bit that selects the edge is known (see the failure note on a comb altered after its last corner). Elsewhere the step may grow to 4 ns. A frame that selects S0 sends nothing down the line at the rising edge of S1, and the pump does not switch there. The falling edges of the line are left coarse because they set no measured time: the pulses end with S1.
+The bench places breakpoints every 80 ps (comb_spacing) over the rising edge that a frame sends down the line (S0, or S1 in a frame that selects S1), which covers the line, the AND gate and the pump switches at every corner, and over 1.6 ns after CK, where the comparator decides. The line's comb runs over a 7 ns window (comb_window) in the lead-in frame of each reading and, in the frames after it, until 0.8 ns (comb_margin) past the delay to the line's output that the lead-in frame measured. It does so with one PWL source that drives nothing, which the control section fills frame by frame once the bit that selects the edge is known (see the failure note on a comb altered after its last corner). Elsewhere the step may grow to 4 ns. A frame that selects S0 sends nothing down the line at the rising edge of S1, and the pump does not switch there. The falling edges of the line are left coarse because they set no measured time: the pulses end with S1.
 
 The odd frames came from the one edge that the first comb left out, the falling edge of S1 and S0, where both pump pulses end. A waveform run of the tap-0 reading at ss_hot showed steps of up to 260 ps there, and in the odd frames one step spanned the end of both pulses: the charge pulse ended 50 ps late and the discharge pulse 67 ps early. The comb now also places breakpoints every 80 ps over 1.6 ns after that edge. The same waveform run then showed no odd frame (the frame charges follow C_int smoothly), for 2% more CPU time in that run (211 s against 207 s).
 
