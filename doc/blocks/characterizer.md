@@ -153,7 +153,7 @@ The 8-frame figure depends on the exact sequence of time points, not only on the
 
 Every reading kept its count of ones and of omissions in all three runs. The spread of 0.7 points at tt is therefore the scatter of this figure with the step sequence, on top of the bound of Reading length.
 
-A waveform run of two frames a reading at tt (the present body with `frames` set to 2, schematic) showed where the time points of a frame go. The comb takes about 36 points in each 0.5 ns (six to an 80 ps tooth), so the lead-in frame's 7 ns after the edge sent down the line took 436 points, each 1.6 ns comb of the pump's edges and the comparator about 100, and each falling edge of ref 10 to 16 points. The edge left the line 1.95 ns after its reference edge at tap 0 and 3.29 ns after it at tap 32, so the whole window ran on for 3.7 to 5 ns over a pump that only integrates. C_int ramped evenly there, and the pump's pulses ended between 0.45 ns and 0.7 ns after the reference edge on which S1 and S0 fall.
+A waveform run of two frames a reading at tt (the body with a comb margin of 1.2 ns and `frames` set to 2, schematic) showed where the time points of a frame go. The comb takes about 36 points in each 0.5 ns (six to an 80 ps tooth), so the lead-in frame's 7 ns after the edge sent down the line took 436 points, each 1.6 ns comb of the pump's edges and the comparator about 100, and each falling edge of ref 10 to 16 points. The edge left the line 1.95 ns after its reference edge at tap 0 and 3.29 ns after it at tap 32, so the whole window ran on for 3.7 to 5 ns over a pump that only integrates. C_int ramped evenly there, and the pump's pulses ended between 0.45 ns and 0.7 ns after the reference edge on which S1 and S0 fall.
 
 The bench therefore ends the comb over the line's edge 0.8 ns (comb_margin) after the delay that the reading's lead-in frame measured, 35 teeth at tap 0 and 52 at tap 32 at tt, 44 and 65 at ss_hot, 29 and 42 at ff_cold. The S0 edge of an S1 frame, where only the charge pulse starts, gets a comb of 1.2 ns, and the falling edge of S1 and S0 and the comparator's decision keep theirs of 1.6 ns. The run log holds the measured delay and the analysis time so far at the first stop of every reading, so the time of each part is read as a difference. At tt the power-up reset and the first lead-in frame took 45 s, and each reading with its three reset frames and the next lead-in frame 82 s to 106 s of the 411 s. Loading the matrix took 74% of the analysis time.
 
