@@ -331,6 +331,8 @@ while j < njobs
 
   * Plan the nominal band's tuning curve once every band edge is known
   if j = 63
+    echo "dco: every band edge measured"
+    rusage time totiter tranpoints
     let best = 1e9
     let b = 0
     while b < 32
