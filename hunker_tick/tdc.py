@@ -19,17 +19,6 @@ EDGE = 100e-12
 STEP = 10e-12
 WORD_LOAD = "5f"
 
-# Time-step comb of the model's transfer: breakpoints every COMB_SPACING from before the earlier
-# rising edge of each cycle until the sense flops have resolved, and steps of up to
-# COMB_LARGEST_STEP between. After a breakpoint ngspice steps a tenth of the spacing and then
-# doubles, so the teeth step about as finely as STEP. A comb that ended 1.6 ns after the edge
-# flipped a code 2 ps from a bin edge at tt, because the flop at the thermometer's edge was
-# still resolving.
-COMB_SPACING = 40e-12
-COMB_LARGEST_STEP = 200e-12
-COMB_LEAD = 0.2e-9
-COMB_TAIL = 2.3e-9
-
 
 class DecodeError(ValueError):
     pass
@@ -93,24 +82,8 @@ def _read_columns(path, names):
     return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
 
 
-def comb_source(windows, stop):
-    """PWL source with a corner, and so a breakpoint, every COMB_SPACING over each window."""
-    corners = ["0 0"]
-    for begin, end in windows:
-        teeth = int((end - begin) / COMB_SPACING) + 1
-        corners += [f"{begin + tooth * COMB_SPACING:.6e} {1e-3 * (tooth % 2):g}" for tooth in range(teeth)]
-    corners.append(f"{stop:.6e} 0")
-    return f"""* time-step comb
-vcomb comb 0 pwl({' '.join(corners)})
-rcomb comb 0 1meg"""
-
-
-def _deck(settings, sources, dither, stop, columns, data_file, windows=None):
+def _deck(settings, sources, dither, stop, columns, data_file):
     vdd = settings["vdd"]
-    analysis = f"tran {STEP} {stop}"
-    if windows is not None:
-        sources = sources + "\n\n" + comb_source(windows, stop)
-        analysis += f" 0 {COMB_LARGEST_STEP}"
     word = " ".join(f"word{k}" for k in range(WORD_BITS - 1, -1, -1))
     loads = "\n".join(f"cw_word{k} word{k} vss {WORD_LOAD}" for k in range(WORD_BITS))
     probes = " ".join(columns)
@@ -135,7 +108,7 @@ xtdc vdd vss ref div {dither} {word} tdc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{analysis}
+tran {STEP} {stop}
 wrdata {data_file} {probes}
 .endc
 .end
@@ -162,14 +135,13 @@ def transfer_skews(points, span, seed=1):
     return np.random.default_rng(seed).permutation(skews)
 
 
-def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0, comb=False):
+def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0):
     """Run one sweep of skews and read the skew and code of each cycle after the first.
 
     One cycle a skew, at a cycle of `period` (shorter than the reference period, to keep the
     transient short, and long enough for the divided clock's falling edge to reset the line).
     The first cycle, at zero skew, only starts the line. The word is read at the reference's
-    falling edge at the TDC pin. With `comb` the run takes the fine step only from the earlier
-    rising edge of each cycle until the sense flops have resolved.
+    falling edge at the TDC pin.
     """
     vdd = settings["vdd"]
     first = 2e-9
@@ -194,12 +166,8 @@ def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0, comb=
     ])
     columns = ["v(ref)", "v(div)"] + [f"v(word{k})" for k in range(WORD_BITS)]
     stop = first + len(skews) * period
-    windows = None
-    if comb:
-        lead = np.max(np.abs(skews)) + COMB_LEAD
-        windows = [(first + k * period - lead, first + k * period + COMB_TAIL) for k in range(len(skews))]
     data = f"{name}.txt"
-    ngspice.run(_deck(settings, sources, dither_nodes, stop, columns, data, windows), workdir, name)
+    ngspice.run(_deck(settings, sources, dither_nodes, stop, columns, data), workdir, name)
     times, waves = _read_columns(Path(workdir) / data, columns)
     half = vdd / 2
     reference_rise = crossings(times, waves["v(ref)"], half, rising=True)
@@ -219,7 +187,7 @@ def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0, comb=
     return measured, codes
 
 
-def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0, parts=1, comb=False):
+def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0, parts=1):
     """Sweep the divided edge against the reference and fit the TDC transfer.
 
     The shuffled skews are split into `parts` sweeps of their own, which run side by side.
@@ -233,7 +201,7 @@ def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, di
     names = [f"tdc_transfer_d{dither}"] if parts == 1 else [f"tdc_transfer_d{dither}_{k}" for k in range(parts)]
     groups = np.array_split(skews, parts)
     with ThreadPoolExecutor(max_workers=parts) as pool:
-        records = list(pool.map(lambda job: transfer_record(settings, workdir, job[0], job[1], period, dither, comb),
+        records = list(pool.map(lambda job: transfer_record(settings, workdir, job[0], job[1], period, dither),
                                 zip(groups, names)))
     measured = [skew for record in records for skew in record[0]]
     codes = [code for record in records for code in record[1]]

@@ -293,7 +293,7 @@ def band_curves(settings, bench, folder, table, serving):
 def lines_and_tdc(settings, folder):
     """TDC transfer and dither shifts, and the stage delays of both lines, at one temperature end."""
     end = settings["temp"]
-    transfer = tdc.measure_transfer(settings, folder / "tdc", points=TRANSFER_POINTS, comb=True)
+    transfer = tdc.measure_transfer(settings, folder / "tdc", points=TRANSFER_POINTS)
     shifts = tdc.measure_dither(settings, folder / "tdc")
     check_logs(folder / "tdc", end)
     lines = replica(settings, folder / "lines", "lines")

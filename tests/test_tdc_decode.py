@@ -130,7 +130,7 @@ def test_transfer_in_two_sweeps_reads_every_skew_once(monkeypatch, tmp_path):
     print("a transfer of 12 skews split into two sweeps, with a TDC of 40 ps steps")
     swept = []
 
-    def fake_record(settings, workdir, skews, name, period, dither, comb):
+    def fake_record(settings, workdir, skews, name, period, dither):
         swept.append((name, list(skews)))
         codes = [int(np.clip(np.floor((skew - 20e-12) / 40e-12 + 0.5) + 16, 0, 32)) for skew in skews]
         return list(skews), codes
@@ -145,19 +145,3 @@ def test_transfer_in_two_sweeps_reads_every_skew_once(monkeypatch, tmp_path):
     assert whole["step_ps"] == pytest.approx(40, rel=0.1)
     with pytest.raises(ValueError):
         tdc.measure_transfer({"name": "tt", "vdd": 1.8}, tmp_path, points=12, parts=0)
-
-
-def test_comb_steps_finely_only_over_its_windows():
-    print("a comb over two windows of 0.22 ns at 40 ps, and the transfer deck with and without it")
-    source = tdc.comb_source([(1e-9, 1.22e-9), (3e-9, 3.22e-9)], 5e-9)
-    corners = [float(value) for value in source.split("pwl(")[1].split(")")[0].split()[0::2]]
-    assert corners[0] == 0 and corners[-1] == pytest.approx(5e-9)
-    teeth = np.array(corners[1:-1])
-    assert teeth.size == 12
-    assert np.diff(teeth[:6]) == pytest.approx([40e-12] * 5) and np.diff(teeth[6:]) == pytest.approx([40e-12] * 5)
-    assert teeth[0] == pytest.approx(1e-9) and teeth[6] == pytest.approx(3e-9)
-    plain = tdc._deck({"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}, "", "d1 d0", 5e-9, ["v(ref)"], "x.txt")
-    combed = tdc._deck({"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}, "", "d1 d0", 5e-9, ["v(ref)"], "x.txt",
-                       [(1e-9, 1.2e-9)])
-    assert "tran 1e-11 5e-09\n" in plain and "vcomb" not in plain
-    assert "tran 1e-11 5e-09 0 2e-10\n" in combed and "vcomb comb 0 pwl(" in combed
