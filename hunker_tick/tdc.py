@@ -19,6 +19,12 @@ EDGE = 100e-12
 STEP = 10e-12
 WORD_LOAD = "5f"
 
+# With `end_early` a run ends this long after the last edge that it reads: the reference's falling
+# edge at the TDC pin, which lags its source by about 0.15 ns, or the sampling clock, which lags
+# the reference pin by at most 1.2 ns at every corner and end
+READ_MARGIN = 0.5e-9
+SAMPLING_MARGIN = 2.0e-9
+
 
 class DecodeError(ValueError):
     pass
@@ -135,13 +141,14 @@ def transfer_skews(points, span, seed=1):
     return np.random.default_rng(seed).permutation(skews)
 
 
-def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0):
+def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0, end_early=False):
     """Run one sweep of skews and read the skew and code of each cycle after the first.
 
     One cycle a skew, at a cycle of `period` (shorter than the reference period, to keep the
     transient short, and long enough for the divided clock's falling edge to reset the line).
     The first cycle, at zero skew, only starts the line. The word is read at the reference's
-    falling edge at the TDC pin.
+    falling edge at the TDC pin. With `end_early` the run ends just after the last word is read,
+    which leaves every time point before it as it was.
     """
     vdd = settings["vdd"]
     first = 2e-9
@@ -166,6 +173,8 @@ def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0):
     ])
     columns = ["v(ref)", "v(div)"] + [f"v(word{k})" for k in range(WORD_BITS)]
     stop = first + len(skews) * period
+    if end_early:
+        stop = first + (len(skews) - 1) * period + period / 2 + READ_MARGIN
     data = f"{name}.txt"
     ngspice.run(_deck(settings, sources, dither_nodes, stop, columns, data), workdir, name)
     times, waves = _read_columns(Path(workdir) / data, columns)
@@ -187,7 +196,7 @@ def transfer_record(settings, workdir, skews, name, period=6e-9, dither=0):
     return measured, codes
 
 
-def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0, parts=1):
+def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, dither=0, parts=1, end_early=False):
     """Sweep the divided edge against the reference and fit the TDC transfer.
 
     The shuffled skews are split into `parts` sweeps of their own, which run side by side.
@@ -201,7 +210,7 @@ def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, di
     names = [f"tdc_transfer_d{dither}"] if parts == 1 else [f"tdc_transfer_d{dither}_{k}" for k in range(parts)]
     groups = np.array_split(skews, parts)
     with ThreadPoolExecutor(max_workers=parts) as pool:
-        records = list(pool.map(lambda job: transfer_record(settings, workdir, job[0], job[1], period, dither),
+        records = list(pool.map(lambda job: transfer_record(settings, workdir, job[0], job[1], period, dither, end_early),
                                 zip(groups, names)))
     measured = [skew for record in records for skew in record[0]]
     codes = [code for record in records for code in record[1]]
@@ -213,11 +222,12 @@ def measure_transfer(settings, workdir, points=24, span=500e-12, period=6e-9, di
             "skews_ps": np.array(measured) * 1e12, "codes": np.array(codes)}
 
 
-def measure_dither(settings, workdir, period=3e-9):
+def measure_dither(settings, workdir, period=3e-9, end_early=False):
     """Delay of the sampling clock behind the reference pin at dither codes 0 to 3, in ps.
 
     The code moves through kit buffers half a cycle away from each rising edge, as
     the logic moves it, and returns to 0 at the end to show that the readings repeat.
+    With `end_early` the run ends just after the last sampling edge.
     Returns the shift of each code against code 0.
     """
     vdd = settings["vdd"]
@@ -240,6 +250,8 @@ def measure_dither(settings, workdir, period=3e-9):
         sources.append(f"xdither{bit}_buf dither{bit}_source vss vss vdd vdd dither{bit} sky130_fd_sc_hd__buf_1")
     columns = ["v(ref)", "v(xtdc.ck)"]
     stop = first + len(codes) * period
+    if end_early:
+        stop = first + (len(codes) - 1) * period + SAMPLING_MARGIN
     deck = _deck(settings, "\n".join(sources), "dither1 dither0", stop, columns, "dither.txt")
 
     log(f"TDC dither at {settings['name']}")

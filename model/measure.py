@@ -293,8 +293,8 @@ def band_curves(settings, bench, folder, table, serving):
 def lines_and_tdc(settings, folder):
     """TDC transfer and dither shifts, and the stage delays of both lines, at one temperature end."""
     end = settings["temp"]
-    transfer = tdc.measure_transfer(settings, folder / "tdc", points=TRANSFER_POINTS)
-    shifts = tdc.measure_dither(settings, folder / "tdc")
+    transfer = tdc.measure_transfer(settings, folder / "tdc", points=TRANSFER_POINTS, end_early=True)
+    shifts = tdc.measure_dither(settings, folder / "tdc", end_early=True)
     check_logs(folder / "tdc", end)
     lines = replica(settings, folder / "lines", "lines")
     step = transfer["step_ps"] * 1e-12

@@ -130,7 +130,7 @@ def test_transfer_in_two_sweeps_reads_every_skew_once(monkeypatch, tmp_path):
     print("a transfer of 12 skews split into two sweeps, with a TDC of 40 ps steps")
     swept = []
 
-    def fake_record(settings, workdir, skews, name, period, dither):
+    def fake_record(settings, workdir, skews, name, period, dither, end_early):
         swept.append((name, list(skews)))
         codes = [int(np.clip(np.floor((skew - 20e-12) / 40e-12 + 0.5) + 16, 0, 32)) for skew in skews]
         return list(skews), codes
