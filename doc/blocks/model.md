@@ -115,6 +115,12 @@ Frames with these charges give readings y = ΔV0/u + ω (ΔVω − ΔV0)/u, so t
 
 With the fixture shared, `signoff sim benches/model_runs.toml model_pump --corner tt` read −0.751% and −1.6545% of a count at −40 and 125 °C, against −0.751% and −1.6551% in the model bench of the CI run on commit 3205fe9, whose deck held the same elements in another order. The bench runs the reading inside its block measurements. `signoff sim benches/model_runs.toml model_pump --corner CORNER` runs it alone, and `python -m model.generate --pump-only` replaces only characterizer.offset_counts in the parameter files with its result and says so in their first key. The note on deck measurements that run twice explains why the transient is started from the control section.
 
+### TDC transfer
+
+The TDC step and zero-code skew come from eight skews, one a 6 ns cycle, and the dither shifts from six reference edges 3 ns apart, both with the time step held at 10 ps over the whole transient. The bench ends the transfer run 0.5 ns after the reference's falling edge that reads the last word, and the dither run 2 ns after the last rising reference edge, whose sampling edge lags it by at most 1.2 ns at every corner and end. The loop bench runs both to the end of the last cycle. Every time point before the end is as it was: a transfer run at tt at −40 °C and a dither run at ss_hot at 125 °C, each run once to the end and once cut, gave the same value at every point. The runs are 2.5 ns and 1 ns shorter at each end.
+
+The step itself cannot be coarsened. With eight skews one code moves the step by about 2% and the zero-code skew by about 5 ps, and every coarser step that was tried flipped, at one corner or another, a code that lay a few picoseconds from the edge of its bin (see the failure note on a coarser time step in the TDC transfer).
+
 ## Figures
 
 | Figure | How the model gets it |
@@ -174,6 +180,23 @@ The CPU of the runs above by part, from the ngspice logs of each run (ngspice's 
 | ratio | | 0.78 | | 0.67 | | 0.76 |
 
 Summed over the three corners the bench took 2545 s against 3446 s, 0.74 of commit 9ea58eb. The band readings fell to 0.67 of theirs (fewer points at codes 0 and 1023), the pump offset to about a half (one reading a corner), and the loop model to a quarter (`Dco.frequency` and `Tdc.code` clip a scalar code without numpy, and the decode takes a clean thermometer's count of ones at once, with the same figures to all six digits). The TDC, lines, curves and jitter decks did not change, and they now take 0.6 to 0.7 of the bench.
+
+Commit 2a09290 ends the TDC transfer and dither runs after the last edge that they read (see TDC transfer). It was run side by side with the bench of commit 9ea58eb, one corner at a time, on the same host of 8 cores with a load of about 2 to 13 from other benches (`signoff sim signoff/hunker_tick.toml model --corner CORNER`, schematic). At every corner its parameter file held exactly the numbers of the committed file from b7183b7, and it printed the figures of the b7183b7 column of Results to all six digits.
+
+| Part, CPU s | tt, 9ea58eb | tt, 2a09290 | ss_hot, 9ea58eb | ss_hot, 2a09290 | ff_cold, 9ea58eb | ff_cold, 2a09290 |
+|---|---|---|---|---|---|---|
+| bands (prescan, band scans) | 259 | 170 | 372 | 191 | 393 | 260 |
+| curves | 87 | 80 | 88 | 98 | 115 | 111 |
+| TDC transfer and dither | 203 | 203 | 246 | 239 | 224 | 211 |
+| lines deck | 85 | 87 | 63 | 58 | 72 | 71 |
+| pump offset | 282 | 151 | 305 | 174 | 279 | 168 |
+| kick transient (ISF) | 127 | 135 | | | | |
+| noise deck | 22 | 25 | | | | |
+| Python and the rest | 57 | 17 | 60 | 12 | 53 | 15 |
+| cpu_s | 1121 | 869 | 1134 | 772 | 1135 | 835 |
+| ratio | | 0.77 | | 0.68 | | 0.74 |
+
+The shorter runs take 4% of the transfer's time points and 5% of the dither run's, about 10 s a corner, which is less than the scatter that the load puts on the TDC part: single TDC runs of the two benches differed by up to 47% in either direction (the dither run at ss_hot, 40 s against 27 s at −40 °C and 28 s against 41 s at 125 °C). Summed over the three corners the bench took 2476 s against 3390 s, 0.73 of commit 9ea58eb. The 10 ps time step that limits the TDC decks cannot be coarsened (see TDC transfer), so the TDC part stays at about 200 to 240 s a corner.
 
 ### Earlier results
 
