@@ -11,7 +11,9 @@ export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/hunker_tick.toml
 CORNER ?= tt
 # Count cores without the one-thread setting above, which nproc would otherwise report
-JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# Run signoff's jobs on three quarters of the cores, since the loop and model benches run two to four ngspice runs each
+JOBS ?= $(shell echo $$(( $(CORES) * 3 / 4 > 1 ? $(CORES) * 3 / 4 : 1 )))
 
 .PHONY: help setup loop bench lock-plot dco-plot dac-step dac-dnl \
 	characterizer-128 characterizer-mismatch model-parameters band-scan jitter phase-noise-plot crossings synth-estimate test pytest signoff clean
