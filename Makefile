@@ -18,7 +18,7 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # List the targets
 help:
-	@echo 'make loop                   closed loop on transistors at tt (the main job)'
+	@echo 'make loop                   whole closed loop on transistors at tt (about 30 minutes of one core)'
 	@echo 'make test                   pytest suite and the whole signoff run (CI)'
 	@echo 'make bench BENCH=dco CORNER=ss_hot   one bench at one corner'
 	@echo 'make lock-plot              lock transient plot from the last tt loop run'
@@ -41,9 +41,9 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Closed loop on transistors at the typical corner
+# Closed loop on transistors at the typical corner, the whole run that CI replaces by the two-run form
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim benches/loop_runs.toml loop_whole --corner tt
 
 # One bench at one corner
 bench: setup

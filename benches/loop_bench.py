@@ -31,8 +31,9 @@ EARLIEST_REFERENCE = 2e-9
 
 LIMITS = ROOT / "signoff/hunker_tick.limits.toml"
 
-# Corners whose whole run on transistors fits the bench's time; every other corner takes the two-run form
-WHOLE_RUN_CORNERS = ("tt",)
+# Every corner of the configuration takes the two-run form; the whole run on transistors, 45 cycles at tt,
+# takes over twice the CPU and runs outside CI (`make loop`)
+WHOLE_RUN_CORNERS = ()
 
 # Preset cycles, up to 12 cycles to settle from the start error, and 32 in lock. The whole run at tt
 # settled in 8 cycles, and the settling run at ss_hot in 8, so 12 leaves a few cycles in hand
@@ -209,19 +210,57 @@ def cpu_seconds():
     return total
 
 
-def run_form(corner, limits=LIMITS):
-    """The run form of a corner of the configuration, chosen by its name: "whole" or "two-run"."""
+def run_form(corner, whole=False, limits=LIMITS):
+    """The run form of a corner of the configuration: "whole" or "two-run".
+
+    The form is chosen by the corner's name, or is the whole run where the caller asks for it.
+    """
     with open(limits, "rb") as limits_file:
         names = [entry.get("name") for entry in tomllib.load(limits_file).get("corner", [])]
     if corner not in names:
         raise lock.MeasurementError(f"corner {corner} is not one of the configuration's corners {names}")
-    return "whole" if corner in WHOLE_RUN_CORNERS else "two-run"
+    return "whole" if whole or corner in WHOLE_RUN_CORNERS else "two-run"
+
+
+RUSAGE = {"iterations": "Total iterations", "transient_iterations": "Transient iterations",
+          "points": "Accepted timepoints", "rejected": "Rejected timepoints",
+          "analysis_s": "Total analysis time (seconds)", "transient_s": "Transient analysis time"}
+
+
+def run_statistics(text):
+    """Newton iterations, time points and analysis time of a run, from the log's rusage lines."""
+    values = {}
+    for key, label in RUSAGE.items():
+        match = re.search(rf"^{re.escape(label)} = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise ngspice.SimulationError(f"the run's log holds no '{label}'")
+        values[key] = float(match.group(1))
+    return values
+
+
+def describe_run(name, text):
+    """Log where a loop run's CPU went: operating point, transient, iterations a time point."""
+    stats = run_statistics(text)
+    operating = stats["iterations"] - stats["transient_iterations"]
+    log(f"{name}: operating point {operating:.0f} iterations in {stats['analysis_s'] - stats['transient_s']:.0f} s, "
+        f"transient {stats['transient_iterations']:.0f} iterations for {stats['points']:.0f} points "
+        f"({stats['transient_iterations'] / max(stats['points'], 1):.2f} a point, {stats['rejected']:.0f} rejected) "
+        f"in {stats['transient_s']:.0f} s")
+
+
+def logged_cpu(folder):
+    """CPU seconds of every ngspice run whose log lies in the folder."""
+    logs = sorted(Path(folder).glob("*.log"))
+    if not logs:
+        raise ngspice.SimulationError(f"{folder} holds no run's log")
+    return sum(ngspice.run_cpu(path.read_text(errors="replace")) for path in logs)
 
 
 def run_loop(setup, workdir, name):
     """One loop run; returns its table and the CPU time of ngspice."""
     _, text = ngspice.run(loop_deck.build(setup), workdir, name, tolerate=loop_deck.TIME_REVERSAL)
     cpu = ngspice.run_cpu(text)
+    describe_run(name, text)
     reversals = loop_deck.time_reversals(text)
     if reversals:
         log(f"{reversals} time reversals in the logic shim, each at a rejected time point")
@@ -480,10 +519,12 @@ def main():
                         help="reference cycles of the whole run or of the settling run")
     parser.add_argument("--short-cycles", type=int, default=SHORT_CYCLES, help="reference cycles of the short run")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic's sources")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop on transistors at any corner instead of the two-run form")
     args = parser.parse_args()
 
     settings = ngspice.corner()
-    form = run_form(settings["name"])
+    form = run_form(settings["name"], whole=args.whole)
     cycles = args.cycles or (CYCLES if form == "whole" else SETTLING_CYCLES)
     if min(cycles, args.short_cycles) <= loop_deck.PRESET_CYCLES + loop_deck.CODE_LAG:
         raise lock.MeasurementError(f"runs of {cycles} and {args.short_cycles} cycles end before the first correction")
@@ -519,7 +560,12 @@ def main():
     # Take the TDC step as the characterizer's previous reading would give it
     transfer = transfer_job.result()
     wait([dither_job])
-    cpu["DCO and TDC readings"] = cpu_seconds() - before
+    readings_cpu = cpu_seconds() - before
+    cpu["DCO readings"] = logged_cpu(workdir / "dco")
+    cpu["TDC transfer"] = logged_cpu(workdir / "tdc")
+    cpu["TDC dither reading"] = logged_cpu(workdir / "tdc_dither")
+    log(f"the readings took {readings_cpu:.0f} s of CPU, of which ngspice "
+        f"{cpu['DCO readings'] + cpu['TDC transfer'] + cpu['TDC dither reading']:.0f} s")
     step = transfer["step_ps"] * 1e-12
     skew = transfer["zero_skew_ps"] * 1e-12
     step_ratio = round(step / loop_deck.PERIOD * 2**20)
@@ -541,7 +587,8 @@ def main():
         run_names = {"locked_cycles": "settling run", "power_mw": "short run", "duty_pct": "short run"}
     cpu.update(run_cpu)
     log(f"first filtered sample: {figures['start_error_ps']:.1f} ps, {figures['locked_cycles']} cycles in lock at the end")
-    if settings["name"] == "tt":
+    # Keep the lock plot's table for the whole run at tt, the run that the plot shows
+    if settings["name"] == "tt" and form == "whole":
         path = ROOT / "build/loop/lock_tt.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
         lock.write_cycles(path, *record, step)
@@ -575,6 +622,7 @@ def main():
             log(f"{name} comes from the {run}")
     for part, seconds in cpu.items():
         log(f"CPU of the {part}: {seconds:.0f} s")
+    figures.update({f"cpu_{re.sub(r'[^a-z]+', '_', part.lower()).strip('_')}_s": seconds for part, seconds in cpu.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -366,18 +366,48 @@ def test_judge_refuses_a_band_the_logic_was_not_given():
 
 
 def test_run_form_follows_the_corner_name(tmp_path):
-    print("tt takes the whole run, the other corners the two-run form, whatever their order")
-    assert loop_bench.run_form("tt") == "whole"
+    print("every corner takes the two-run form unless the whole run is asked for, whatever their order")
+    assert loop_bench.run_form("tt") == "two-run"
     assert loop_bench.run_form("ss_hot") == "two-run"
     assert loop_bench.run_form("ff_cold") == "two-run"
+    assert loop_bench.run_form("tt", whole=True) == "whole"
+    assert loop_bench.run_form("ff_cold", whole=True) == "whole"
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "ff_cold"\n[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_hot"\n')
-    assert [loop_bench.run_form(name, limits) for name in ("tt", "ss_hot", "ff_cold")] == ["whole", "two-run", "two-run"]
+    assert [loop_bench.run_form(name, limits=limits) for name in ("tt", "ss_hot", "ff_cold")] == ["two-run"] * 3
+    assert loop_bench.run_form("tt", True, limits) == "whole"
     with pytest.raises(loop_bench.lock.MeasurementError, match="not one of"):
         loop_bench.run_form("ss_cold")
+    with pytest.raises(loop_bench.lock.MeasurementError, match="not one of"):
+        loop_bench.run_form("ss_cold", whole=True)
     limits.write_text('[[corner]]\nname = "ss_hot"\n')
     with pytest.raises(loop_bench.lock.MeasurementError):
-        loop_bench.run_form("tt", limits)
+        loop_bench.run_form("tt", limits=limits)
+
+
+def test_run_statistics_from_the_rusage_lines():
+    print("iterations, points and times read from a run's rusage, and a log without them refused")
+    text = "\n".join(["Total iterations = 19672", "Transient iterations = 19428", "Accepted timepoints = 3767",
+                      "Rejected timepoints = 156", "Total analysis time (seconds) = 226.553",
+                      "Transient analysis time = 211.138"])
+    stats = loop_bench.run_statistics(text)
+    assert stats["iterations"] - stats["transient_iterations"] == 244
+    assert stats["points"] == 3767 and stats["rejected"] == 156
+    assert stats["analysis_s"] - stats["transient_s"] == pytest.approx(15.415)
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="Accepted"):
+        loop_bench.run_statistics(text.replace("Accepted timepoints = 3767", ""))
+
+
+def test_logged_cpu_sums_the_runs(tmp_path):
+    print("the CPU of a folder's runs is the sum of their logs, and an empty folder fails")
+    (tmp_path / "a.log").write_text("x\nngspice CPU time: 7.50 s\n")
+    (tmp_path / "b.log").write_text("ngspice CPU time: 2.25 s\n")
+    assert loop_bench.logged_cpu(tmp_path) == pytest.approx(9.75)
+    with pytest.raises(loop_bench.ngspice.SimulationError):
+        loop_bench.logged_cpu(tmp_path / "missing")
+    (tmp_path / "c.log").write_text("no time here\n")
+    with pytest.raises(loop_bench.ngspice.SimulationError):
+        loop_bench.logged_cpu(tmp_path)
 
 
 def filter_codes(errors, lag, gain, preset=500, sign=-1):
