@@ -29,6 +29,10 @@ TRANSISTOR_BLOCKS = ("dco", "divider", "tdc", "characterizer")
 # Device bypass is left off, because it makes the DCO's frequency depend on the rest of the deck.
 MAX_STEP = 30e-12
 OPTIONS = "method=trap klu reltol=2e-3"
+# Operating point of the placement runs and the loop decks by source stepping alone. Direct Newton fails on
+# these decks, and at ff_cold gmin stepping took five times the iterations, so the short run spent a fifth
+# of its CPU there; the placement run takes the same path, so that its divider starts in the same state
+OPERATING_POINT = "noopiter gminsteps=0"
 
 # Gate loads that the placement run puts in place of the TDC and the characterizer: the TDC's
 # input inverters and the clock pins of the characterizer's five kit flops, about 1.8 fF each
@@ -332,6 +336,7 @@ def build(setup):
     lines += [
         "",
         f".option {setup.options}",
+    ] + ([] if setup.uic else [f".option {OPERATING_POINT}"]) + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -390,8 +395,7 @@ def placement_deck(setup):
         ic["xcore.h1"] = 0
     if ic:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()))
-    lines += [
-        f".option {setup.options}",
+    lines += [f".option {setup.options}"] + ([] if setup.uic else [f".option {OPERATING_POINT}"]) + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

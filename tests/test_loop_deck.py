@@ -109,6 +109,18 @@ def test_settling_deck_holds_the_comparator_bit_by_a_tie_without_the_characteriz
     assert "xchr_tie" not in whole and "cload_chr_ref" not in whole and "xcharacterizer" in whole
 
 
+def test_operating_point_by_source_stepping_where_a_deck_has_one():
+    print("the loop deck and the placement deck take source stepping, a deck started with uic none")
+    option = ".option " + loop_deck.OPERATING_POINT
+    assert "gminsteps=0" in option and "noopiter" in option
+    assert option in loop_deck.build(setup()).splitlines()
+    assert option in loop_deck.placement_deck(setup()).splitlines()
+    curve = ((205, 880.1e6), (487, 999.9e6), (819, 1125.3e6))
+    run = setup(transistors=loop_bench.SETTLING_BLOCKS, dco_curve=curve, ic={"phase": 4}, uic=True)
+    assert "gminsteps" not in loop_deck.build(run)
+    assert "gminsteps" not in loop_deck.placement_deck(run)
+
+
 def test_kit_cells_are_found_in_the_deck_and_blocks():
     print("listing the kit cells of the deck")
     names = loop_deck.kit_cell_names(setup(), ["xa a b sky130_fd_sc_hd__nand2_1"])
