@@ -239,13 +239,16 @@ def run_statistics(text):
 
 
 def describe_run(name, text):
-    """Log where a loop run's CPU went: operating point, transient, iterations a time point."""
+    """Log where a loop run's time went: operating point, transient, iterations a time point.
+
+    ngspice's analysis timers count elapsed time, so the operating point is given as its share of them.
+    """
     stats = run_statistics(text)
     operating = stats["iterations"] - stats["transient_iterations"]
-    log(f"{name}: operating point {operating:.0f} iterations in {stats['analysis_s'] - stats['transient_s']:.0f} s, "
+    share = 1 - stats["transient_s"] / stats["analysis_s"] if stats["analysis_s"] > 0 else 0.0
+    log(f"{name}: operating point {operating:.0f} iterations ({share * 100:.0f}% of the analysis), "
         f"transient {stats['transient_iterations']:.0f} iterations for {stats['points']:.0f} points "
-        f"({stats['transient_iterations'] / max(stats['points'], 1):.2f} a point, {stats['rejected']:.0f} rejected) "
-        f"in {stats['transient_s']:.0f} s")
+        f"({stats['transient_iterations'] / max(stats['points'], 1):.2f} a point, {stats['rejected']:.0f} rejected)")
 
 
 def logged_cpu(folder):
