@@ -18,20 +18,12 @@ xdd3 vdd vss dd2 dd3 tdc_stage
 xdd4 vdd vss dd3 dd4 tdc_stage
 xddl1_n ddl1 dd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xddl1_p ddl1 dd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddl1_gn vss ddl1 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xddl1_gp vdd ddl1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xddl2_n ddl2 dd2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xddl2_p ddl2 dd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddl2_gn vss ddl2 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xddl2_gp vdd ddl2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xddl3_n ddl3 dd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xddl3_p ddl3 dd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddl3_gn vss ddl3 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xddl3_gp vdd ddl3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xddl4_n ddl4 dd4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xddl4_p ddl4 dd4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddl4_gn vss ddl4 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xddl4_gp vdd ddl4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 cw_dd1 dd1 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
 cw_dd2 dd2 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
 cw_dd3 dd3 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
@@ -40,8 +32,6 @@ xdivdrv vdd vss dd4 n0 tdc_stage
 
 * centre the reference edge
 * each node carries the gate load of a flop's two input inverters (0.84/2.0 um), so the 16 stages track 16 TDC steps
-* Each load inverter drives the gates that a flop's input inverters drive (3.92 um nfet, 7.0 um pfet).
-* Left unloaded, their outputs did not converge at -40 C at the loop decks' time steps.
 xc1 vdd vss c0 c1 tdc_stage
 xc2 vdd vss c1 c2 tdc_stage
 xc3 vdd vss c2 c3 tdc_stage
@@ -60,64 +50,34 @@ xc15 vdd vss c14 c15 tdc_stage
 xc16 vdd vss c15 c16 tdc_stage
 xcl1_n cl1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl1_p cl1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl1_gn vss cl1 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl1_gp vdd cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl2_n cl2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl2_p cl2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl2_gn vss cl2 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl2_gp vdd cl2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl3_n cl3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl3_p cl3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl3_gn vss cl3 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl3_gp vdd cl3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl4_n cl4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl4_p cl4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl4_gn vss cl4 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl4_gp vdd cl4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl5_n cl5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl5_p cl5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl5_gn vss cl5 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl5_gp vdd cl5 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl6_n cl6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl6_p cl6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl6_gn vss cl6 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl6_gp vdd cl6 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl7_n cl7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl7_p cl7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl7_gn vss cl7 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl7_gp vdd cl7 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl8_n cl8 c8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl8_p cl8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl8_gn vss cl8 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl8_gp vdd cl8 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl9_n cl9 c9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl9_p cl9 c9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl9_gn vss cl9 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl9_gp vdd cl9 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl10_n cl10 c10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl10_p cl10 c10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl10_gn vss cl10 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl10_gp vdd cl10 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl11_n cl11 c11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl11_p cl11 c11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl11_gn vss cl11 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl11_gp vdd cl11 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl12_n cl12 c12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl12_p cl12 c12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl12_gn vss cl12 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl12_gp vdd cl12 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl13_n cl13 c13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl13_p cl13 c13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl13_gn vss cl13 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl13_gp vdd cl13 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl14_n cl14 c14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl14_p cl14 c14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl14_gn vss cl14 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl14_gp vdd cl14 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcl15_n cl15 c15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcl15_p cl15 c15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl15_gn vss cl15 vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xcl15_gp vdd cl15 vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 cw_c1 c1 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
 cw_c2 c2 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
 cw_c3 c3 vss 1.5f $ stage pitch plus the flop input, 11 um of met1
@@ -158,8 +118,6 @@ cw_ck ck vss 20f $ spine along 32 flops, 160 um of met2, and their branches
 * the gate load of a flop's input inverters, and a select gate of 0.65 um devices tied on
 xn0load_n n0load n0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn0load_p n0load n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn0load_gn vss n0load vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.15 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
-xn0load_gp vdd n0load vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmuxn0_na muxn0 n0 muxn0_s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmuxn0_nb muxn0_s vdd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmuxn0_pa muxn0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
