@@ -26,4 +26,7 @@ The ff_cold settling run took three times the CPU of the one at ss_hot, because 
 - The characterizer bench reads 8 frames a reading in place of 16, which the end residue's bound allows at every corner (characterizer guide, Reading length).
 - The loop's settling run leaves out the characterizer, whose first reading ends thousands of cycles after the run, and the whole run at tt keeps a settling allowance of 12 cycles in place of 20, 45 cycles in all (loop guide).
 
-The TDC's iteration count at ff_cold is not solved, so the loop bench at ff_cold is now the longest job. The row ci_time of the pending list holds the CI time until a whole run has shown it under the plan's 75 minutes.
+- The loop bench takes the two-run form at tt as well, since three settings of the whole deck cut its cost a cycle by 15% at most, and the whole run at tt runs outside CI as `make loop` (loop guide, Simulation settings and run time). In a side-by-side run at tt the bench took about half the CPU of the whole-run form.
+- The loop decks reach their operating point by source stepping (note on the short run's operating point at ff_cold), which cut the short run's operating point at ff_cold to a fifth of its iterations.
+
+The TDC's Newton failures at −40 °C are not solved (note on Newton failures in the TDC at −40 °C), so the loop bench at ff_cold is now the longest loop job.

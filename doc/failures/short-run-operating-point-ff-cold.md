@@ -27,4 +27,6 @@ Only a start close to the whole solution let direct Newton converge, and the nod
 
 ## Fix
 
-None yet. The short run at ff_cold still reaches its operating point by true gmin stepping. The initial conditions of the latches are not kept, because they did not help and each one adds a pass over all equations to every iteration.
+Every placement run and every loop deck with an operating point now skips direct Newton and gmin stepping and goes straight to source stepping (`.option noopiter gminsteps=0`). The placement run takes the same path as the loop deck, so its divider starts in the same state and it still describes the loop deck's first divided edges. The settling run and its placement start without an operating point and are unchanged.
+
+The short deck at ff_cold (band 26, code 534, cut to 10 ps of transient, with the TDC's load inverters loaded, on this host beside five to seven other simulations) took 3966 operating-point iterations and 226 s by gmin stepping, and 764 iterations and 62 s by source stepping. At tt the whole deck takes 486 iterations and 30 s by source stepping against 244 and 15 s by gmin stepping, so the setting costs tt about 15 s a loop run. The placement deck at ff_cold reaches its operating point in 291 iterations and 3 s. The loop figures that the change moved are given in the loop guide's results.
