@@ -29,9 +29,9 @@ TRANSISTOR_BLOCKS = ("dco", "divider", "tdc", "characterizer")
 # Device bypass is left off, because it makes the DCO's frequency depend on the rest of the deck.
 MAX_STEP = 30e-12
 OPTIONS = "method=trap klu reltol=2e-3"
-# Operating point of the placement runs and the loop decks by source stepping alone. Direct Newton fails on
-# these decks, and at ff_cold gmin stepping took five times the iterations, so the short run spent a fifth
-# of its CPU there; the placement run takes the same path, so that its divider starts in the same state
+# Operating point of the placement runs and loop decks by source stepping alone. Direct Newton fails on
+# these decks, and at ff_cold gmin stepping took five times the iterations. The placement run takes the
+# same path, so that its divider starts in the same state as the loop deck's
 OPERATING_POINT = "noopiter gminsteps=0"
 
 # Gate loads that the placement run puts in place of the TDC and the characterizer: the TDC's
