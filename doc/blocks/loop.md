@@ -132,7 +132,7 @@ These runs are the six-cycle deck above, changed in one setting each, with the o
 | 30 ps, reltol 2e-3, Gear | 25 375 | 4457, 1162 | 5.69 | 360 s | 1006.22 MHz |
 | 40 ps, reltol 2e-3 | 16 466 | 2930, 182 | 5.62 | 230 s | 1007.19 MHz |
 
-A looser reltol saves 6% of the iterations and a largest step of 40 ps 15%, and the larger step moves the oscillator by 0.33% against 0.12% for the looser reltol. Gear integration costs 31% more. The whole run at tt needs its cost a cycle cut by about 40% to bring the bench to 60% of its CPU on 9ea58eb, because the readings and the placement take about 300 s of the 1830 s. None of the three settings, nor the two together, comes near that, so the phase gained after a code step was not measured for them. Device bypass, which saved 23% to 27%, stays off (see the failure note on device bypass).
+A looser reltol saves 6% of the iterations and a largest step of 40 ps 15%, and the larger step moves the oscillator by 0.33% against 0.12% for the looser reltol. Gear integration costs 31% more. The whole run at tt needs its cost a cycle cut by about 40% to bring the bench to 60% of its CPU on 9ea58eb, because the readings and the placement take about 300 s of the 1830 s. None of the three settings comes near that, nor would the two savings added (about 20%, not run together), so the phase gained after a code step was not measured for them. Device bypass, which saved 23% to 27%, stays off (see the failure note on device bypass).
 
 The operating point's initial conditions were looked at as well. Each of the deck's 27 initial conditions costs every operating-point iteration a pass over all equations, and the logic's bridges could give the buffered outputs their reset levels instead if the logic's outputs were unknown at the operating point. They are not: d_cosim gives every output 0 there, so every bridge gives 0 V whatever its level for an unknown state, and the initial conditions stay.
 
