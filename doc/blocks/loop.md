@@ -206,7 +206,7 @@ At ss_hot the pair ran the bench as committed with this guide. The bench of 9ea5
 
 ## Results
 
-These figures come from the side-by-side runs of the section above, through `signoff sim` on this host with the product's logic and the schematic of every block: the bench as committed with this guide (two-run form) and, for the whole run at tt, the bench of commit 9ea58eb, whose whole deck differs from this one only in the operating point's method. The whole run was not run on this guide's commit. The tt, ss_hot and ff_cold columns come from the bench's own runs at tt (pair 2), at ss_hot (its pair) and at ff_cold (after the pair).
+These figures come from the side-by-side runs of the section above, through `signoff sim` on this host with the product's logic and the schematic of every block: the bench as committed with this guide (two-run form) and, for the whole run at tt, the bench of commit 9ea58eb, whose whole deck differs from this one only in the operating point's method. The tt, ss_hot and ff_cold columns come from the bench's own runs at tt (pair 2), at ss_hot (its pair) and at ff_cold (after the pair).
 
 | Quantity | tt | ss_hot | ff_cold | tt, whole run of 9ea58eb |
 |---|---|---|---|---|
@@ -222,6 +222,8 @@ These figures come from the side-by-side runs of the section above, through `sig
 | duty_pct | 50.01, short run | 48.30, short run | 50.54, short run | 49.96 |
 
 At tt the settling run and the whole run agree closely. The settling run settles in 7 cycles from 289.4 ps and ends with 40 cycles in lock at code 487.2, the whole run in 8 cycles from 296.8 ps with 36 cycles at code 486.5, and both lock with a mean error of about −11 ps. The short run's power and duty differ from the whole run's by 0.1% and 0.05 points. The settling run gave the same figures in pair 1, since its deck did not change, and the short run with its operating point by gmin stepping gave 71.4 ps, −0.87, 6.532 mW and 49.97%.
+
+The whole run on this guide's commit (`make loop`, on its own after the pairs, with two to five other simulations on the host) ended with 36 cycles in lock from 290.9 ps, settled in 8 cycles, with 6.537 mW, 49.97% and a model_error_pct of 13.59. Its operating point by source stepping took 486 iterations, and its transient 133 845 iterations for 26 046 points (5.14 a point). The bench took 1918 s of CPU: the readings 208 s, the placement 20 s and the whole run 1688 s (37.5 s a reference cycle).
 
 At ff_cold the settling run is that of 9ea58eb to the iteration: 38 cycles in lock from 302.4 ps, settled in 9 cycles, with a model_error_pct of 6.37. The short run, whose operating point now comes from source stepping, starts at the preset code 534 aimed 57.5 ps early and reads 52.0 ps at the first filtered sample (41.0 ps on 9ea58eb, with gmin stepping), with a correlation of −0.79 (−0.72), 8.002 mW (8.005 mW) and 50.54% (50.51%).
 
