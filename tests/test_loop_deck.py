@@ -109,6 +109,18 @@ def test_settling_deck_holds_the_comparator_bit_by_a_tie_without_the_characteriz
     assert "xchr_tie" not in whole and "cload_chr_ref" not in whole and "xcharacterizer" in whole
 
 
+def test_operating_point_by_source_stepping_where_a_deck_has_one():
+    print("the loop deck and the placement deck take source stepping, a deck started with uic none")
+    option = ".option " + loop_deck.OPERATING_POINT
+    assert "gminsteps=0" in option and "noopiter" in option
+    assert option in loop_deck.build(setup()).splitlines()
+    assert option in loop_deck.placement_deck(setup()).splitlines()
+    curve = ((205, 880.1e6), (487, 999.9e6), (819, 1125.3e6))
+    run = setup(transistors=loop_bench.SETTLING_BLOCKS, dco_curve=curve, ic={"phase": 4}, uic=True)
+    assert "gminsteps" not in loop_deck.build(run)
+    assert "gminsteps" not in loop_deck.placement_deck(run)
+
+
 def test_kit_cells_are_found_in_the_deck_and_blocks():
     print("listing the kit cells of the deck")
     names = loop_deck.kit_cell_names(setup(), ["xa a b sky130_fd_sc_hd__nand2_1"])
@@ -366,18 +378,48 @@ def test_judge_refuses_a_band_the_logic_was_not_given():
 
 
 def test_run_form_follows_the_corner_name(tmp_path):
-    print("tt takes the whole run, the other corners the two-run form, whatever their order")
-    assert loop_bench.run_form("tt") == "whole"
+    print("every corner takes the two-run form unless the whole run is asked for, whatever their order")
+    assert loop_bench.run_form("tt") == "two-run"
     assert loop_bench.run_form("ss_hot") == "two-run"
     assert loop_bench.run_form("ff_cold") == "two-run"
+    assert loop_bench.run_form("tt", whole=True) == "whole"
+    assert loop_bench.run_form("ff_cold", whole=True) == "whole"
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "ff_cold"\n[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_hot"\n')
-    assert [loop_bench.run_form(name, limits) for name in ("tt", "ss_hot", "ff_cold")] == ["whole", "two-run", "two-run"]
+    assert [loop_bench.run_form(name, limits=limits) for name in ("tt", "ss_hot", "ff_cold")] == ["two-run"] * 3
+    assert loop_bench.run_form("tt", True, limits) == "whole"
     with pytest.raises(loop_bench.lock.MeasurementError, match="not one of"):
         loop_bench.run_form("ss_cold")
+    with pytest.raises(loop_bench.lock.MeasurementError, match="not one of"):
+        loop_bench.run_form("ss_cold", whole=True)
     limits.write_text('[[corner]]\nname = "ss_hot"\n')
     with pytest.raises(loop_bench.lock.MeasurementError):
-        loop_bench.run_form("tt", limits)
+        loop_bench.run_form("tt", limits=limits)
+
+
+def test_run_statistics_from_the_rusage_lines():
+    print("iterations, points and times read from a run's rusage, and a log without them refused")
+    text = "\n".join(["Total iterations = 19672", "Transient iterations = 19428", "Accepted timepoints = 3767",
+                      "Rejected timepoints = 156", "Total analysis time (seconds) = 226.553",
+                      "Transient analysis time = 211.138"])
+    stats = loop_bench.run_statistics(text)
+    assert stats["iterations"] - stats["transient_iterations"] == 244
+    assert stats["points"] == 3767 and stats["rejected"] == 156
+    assert stats["analysis_s"] - stats["transient_s"] == pytest.approx(15.415)
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="Accepted"):
+        loop_bench.run_statistics(text.replace("Accepted timepoints = 3767", ""))
+
+
+def test_logged_cpu_sums_the_runs(tmp_path):
+    print("the CPU of a folder's runs is the sum of their logs, and an empty folder fails")
+    (tmp_path / "a.log").write_text("x\nngspice CPU time: 7.50 s\n")
+    (tmp_path / "b.log").write_text("ngspice CPU time: 2.25 s\n")
+    assert loop_bench.logged_cpu(tmp_path) == pytest.approx(9.75)
+    with pytest.raises(loop_bench.ngspice.SimulationError):
+        loop_bench.logged_cpu(tmp_path / "missing")
+    (tmp_path / "c.log").write_text("no time here\n")
+    with pytest.raises(loop_bench.ngspice.SimulationError):
+        loop_bench.logged_cpu(tmp_path)
 
 
 def filter_codes(errors, lag, gain, preset=500, sign=-1):
