@@ -32,7 +32,7 @@ help:
 	@echo 'make jitter                 random-jitter estimate alone at tt (estimate, about 20 minutes of one core)'
 	@echo 'make phase-noise-plot       phase-noise estimate by source from the last tt jitter run'
 	@echo 'make model-parameters       model bench at the three corners, then tests/cases/model_*.json'
-	@echo 'make band-scan CORNER=tt    every band at mid-code against the band law of the model bench at one corner'
+	@echo 'make band-scan CORNER=tt    every band at mid-code and the error of a band law fitted to them, at one corner'
 	@echo 'make crossings              block benches at the crossing corners, outside CI (hours of two cores)'
 	@echo 'make synth-estimate         logic timing estimate at ss_100C_1v60 and ff_n40C_1v95, outside CI (about 2 minutes of one core)'
 
