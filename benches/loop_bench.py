@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import sys
 import tomllib
@@ -20,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hunker_tick import agreement, cosim, lock, loop_deck, ngspice, tdc  # noqa: E402
-from hunker_tick.ngspice import log  # noqa: E402
+from hunker_tick.ngspice import cpu_seconds, log  # noqa: E402
 
 TARGET = 1.0e9
 LOW_CODE, HIGH_CODE = 205, 819
@@ -199,15 +198,6 @@ class Bench:
             code = int(np.clip(round(code + (TARGET - measured[code]) / slope), 0, 1023))
         best = min(measured, key=lambda key: abs(measured[key] - TARGET))
         return best, measured[best]
-
-
-def cpu_seconds():
-    """CPU time of the bench and the ngspice runs it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def run_form(corner, whole=False, limits=LIMITS):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop model at one corner."""
 import os
-import resource
 import shutil
 import sys
 import time
@@ -17,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hunker_tick import ngspice  # noqa: E402
-from hunker_tick.ngspice import log  # noqa: E402
+from hunker_tick.ngspice import cpu_seconds, log  # noqa: E402
 from model import bandwidth, figures, jitter, measure, parameters  # noqa: E402
 from model.loop import Normalisation, characterizer_reading, loop_gain  # noqa: E402
 from model.plant import REFERENCE, Dco, Tdc  # noqa: E402
@@ -26,12 +25,6 @@ from model.startup import Windows, find_band  # noqa: E402
 JITTER_CORNER = "tt"
 JITTER_RATIO = 16
 PARAMETER_FILE = "model_parameters.json"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measurement_parts(cpu):

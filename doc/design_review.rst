@@ -207,7 +207,7 @@ The landed self-calibrating loop was run as a new user would run it, on a clean 
    * - R29
      - With the bypass closed, the filter capacitor of the bias line first charges to a diode voltage and then settles, so a bias wait sized from the time constant ends with a starved ring. A RATIO write during the bias wait, the usual boot order, cut the wait short.
      - Wrong band and gain at every cold start, and a false flag
-     - The bias wait is sized from a start-up transient from a supply ramp at the slowest corner. A RATIO write during RESET or BIAS_WAIT only updates the register. The APB block holds pready low while its reset is being released, so that a write in those two cycles waits instead of being lost.
+     - The bias wait is sized from a start-up transient from a supply ramp at the slowest corner. A RATIO write during RESET or BIAS_WAIT only updates the register. The write is kept and taken when the sequencer leaves BIAS_WAIT, and the register block answers it without wait states on its own reset (R35).
      - logic bench ratio_write_bias_wait, a write begun in each of the 33 cycles from the release of reset to the end of the wait, each with the same wait and a lock at the new N. On the RTL before the fix the wait stayed whole, and the write begun in the cycle of the release was lost. The start-up transient and the sized wait come with the quiet starving path
    * - R30
      - The decode moved into the half period, a 32-bit ones count less mid-code and dither, takes 7.86 ns through 12 cells at ss_100C_1v60, a slack of −2.56 ns with the sense flops' 2 ns and the derate.
@@ -234,3 +234,43 @@ The landed self-calibrating loop was run as a new user would run it, on a clean 
      - Breaks model_agreement, costs phase margin
      - Scale the DAC's currents so that its output mirror is 1:1, or give the fine current footer fingers of its own. The model takes the code path's lag from the step bench.
      - DAC step bench and loop bench model_agreement at three corners. Comes with the quiet starving path
+
+Third review: CI on a slower host and the bus during reset
+-----------------------------------------------------------
+
+The landed logic repairs were run as a new user would run them, on a clean clone with an empty HOME, on a host of this kind about 2.2 times slower than the developers' host, and the logic and the model were driven through the review's own cases again. The plan was then revised and the revision read once more against the specification. R37 to R39 come from that reading and were checked against the measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The register block drove pready from the PLL's synchronised reset. A STATUS read issued while rst_n was held was still in wait states 64 cycles later and ended only after the release, so a bus master without a time-out hangs while firmware checks the PLL before releasing it.
+     - Bus hang at boot
+     - The register block runs on the bus's own reset (presetn, released synchronously to ref_clk) and answers every transfer without wait states. Its registers keep their values through rst_n, STATUS shows the RESET state while rst_n is held, and a RATIO write made during the PLL's reset or its bias wait is taken when the sequencer leaves BIAS_WAIT. pready is tied high and pslverr is decoded from the bus and the registers, so no asynchronous reset reaches either.
+     - Logic bench bus_reset_reads (every register read and a refused RATIO write issued 0 to 12 cycles after the assertion of rst_n, which is held 8 cycles) and bus_reset_ratio_write (a RATIO write in each of those cycles, then lock at the written N): both pass, and both fail on the former register block (99 of 143 transfers with wait states, registers lost through rst_n). The reset test asserts both resets, then presetn alone, then rst_n alone, with no unknown output bit
+   * - R36
+     - CI on a clean clone took 5,189 s on the slower host and failed, because the logic bench ran past its 10-minute time-out (its restart cases took about 95 s each there against 18 s here), so logic_bench and logic_reset gave no value and the logic fault could catch nothing.
+     - CI fails on slower hosts
+     - Every bench's time-out is at least seven times its CPU alone on the developers' host, signoff runs on three quarters of the cores because the loop and model benches run two to four ngspice runs each, and the logic bench runs its cases as two simulations side by side.
+     - .ci/run on a clean clone; the CI time table in the README
+   * - R37
+     - The first levers proposed for R36 reached only 60% to 67% of the CI's CPU, and the transistor loop at tt, which sets CI's length, had none.
+     - The CI budget missed by design
+     - A lever on every large job, each measured side by side with the reviewed commit on one host. The whole run at tt had three recorded attempts at its cost a cycle (reltol 5e-3, Gear integration, a 40 ps largest step), none of which reached 60%, so CI takes the specification's two-run form at tt and make loop keeps the whole run.
+     - Side-by-side CPU of each changed bench in its block guide and in the README. The summed ratio is in the pending row ci_time
+   * - R38
+     - A time-out of three times a bench's quiet CPU trips under CI's own load, where a bench's wall time is 2.2 to 3.2 times its quiet CPU.
+     - CI fails on a loaded or slow host
+     - Time-outs of at least seven times the quiet CPU (the slowest host measured at 2.2 times, its load at up to 3.2 times), and fewer signoff jobs than cores.
+     - .ci/run on a clean clone; the comments beside each bench's minutes
+   * - R39
+     - A band law fitted with an error of a tenth of a band step is coarser than one count of the 128-cycle comparison, so it can swap the model's choice between neighbouring bands.
+     - fine_headroom judged on the wrong band
+     - No law is used. A law that served only the far probes failed its own 0.1% check at tt, because the readings themselves scatter by up to 0.2% between windows at the loop's simulator settings. The model bench reads every band at code 512, which is all the band search's probes use, and codes 0 and 1023 of the bands nearest 875, 1000 and 1125 MHz, their neighbours and bands 0 and 31. The model refuses a search that ends next to a band not read at every code.
+     - Model bench at every corner; make band-scan, whose law errors (0.26%, 0.36% and 0.33% at tt, ss_hot and ff_cold) are in the model guide

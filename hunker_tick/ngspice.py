@@ -1,6 +1,7 @@
 """Run ngspice decks under signoff's corner header and read their figures."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,12 @@ class SimulationError(RuntimeError):
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the child runs it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def corner():

@@ -1,6 +1,5 @@
 """Every band at mid-code with long windows, against a band law and the model bench's readings."""
 import os
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from hunker_tick import ngspice  # noqa: E402
-from hunker_tick.ngspice import log  # noqa: E402
+from hunker_tick.ngspice import cpu_seconds, log  # noqa: E402
 from model import bands, measure  # noqa: E402
 from model.parameters import BANDS, TEMPERATURES  # noqa: E402
 
@@ -82,8 +81,7 @@ def main():
     print(f"band_law_error_max_pct = {max(filled) * 100:.6g}")
     print(f"band_law_check_max_pct = {max(checked) * 100:.6g}")
     print(f"band_short_reading_max_pct = {max(repeat) * 100:.6g}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
+    print(f"cpu_s = {cpu_seconds():.6g}")
     return 0
 
 
