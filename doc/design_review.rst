@@ -258,12 +258,12 @@ The landed logic repairs were run as a new user would run them, on a clean clone
      - CI on a clean clone took 5,189 s on the slower host and failed, because the logic bench ran past its 10-minute time-out (its restart cases took about 95 s each there against 18 s here), so logic_bench and logic_reset gave no value and the logic fault could catch nothing.
      - CI fails on slower hosts
      - Every bench's time-out is at least seven times its CPU alone on the developers' host, signoff runs on three quarters of the cores because the loop and model benches run two to four ngspice runs each, and the logic bench runs its cases as two simulations side by side.
-     - .ci/run on a clean clone; the CI time table in the README
+     - .ci/run on a clean clone of commit 56116d4 with an empty HOME on the developers' host, nothing else running: green in 1932 s, the logic bench 0 of 44 in 395 s of CPU, both planted faults caught. The slower host has not run it again. The CI time table in the README
    * - R37
      - The first levers proposed for R36 reached only 60% to 67% of the CI's CPU, and the transistor loop at tt, which sets CI's length, had none.
      - The CI budget missed by design
      - A lever on every large job, each measured side by side with the reviewed commit on one host. The whole run at tt had three recorded attempts at its cost a cycle (reltol 5e-3, Gear integration, a 40 ps largest step), none of which reached 60%, so CI takes the specification's two-run form at tt and make loop keeps the whole run.
-     - Side-by-side CPU of each changed bench in its block guide and in the README. The summed ratio is in the pending row ci_time
+     - Side-by-side CPU of each changed bench in its block guide and in the README: the loop at tt 0.50 of its own, the whole CI 0.81 of the reviewed commit's, so the pending row ci_time stays with its three attempts
    * - R38
      - A time-out of three times a bench's quiet CPU trips under CI's own load, where a bench's wall time is 2.2 to 3.2 times its quiet CPU.
      - CI fails on a loaded or slow host

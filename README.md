@@ -86,7 +86,7 @@ The table gives each job's CPU in the CI run named above (the loop, model and lo
 
 | Job | CI run, tt / ss_hot / ff_cold (s) | Side by side, 9ea58eb → this design (s) | Ratio |
 |---|---|---|---|
-| loop, two-run form at every corner | 892 / 889 / 1730 | tt 2048 → 1030 (whole run → two-run form), ss_hot 798 → 825, ff_cold FFBASE → FFNEW | 0.50 / 1.03 / FFRATIO |
+| loop, two-run form at every corner | 892 / 889 / 1730 | tt 2048 → 1030 (whole run → two-run form), ss_hot 798 → 825, ff_cold 1716 → 1604 | 0.50 / 1.03 / 0.93 |
 | model, with the jitter estimate at tt | 857 / 680 / 817 | 1121 → 869, 1134 → 772, 1135 → 835 | 0.77 / 0.68 / 0.74 |
 | characterizer, 8 frames a reading | 386 / 440 / 612 | 467 → 411, 473 → 433, 641 → 555 | 0.88 / 0.91 / 0.87 |
 | dco | 281 / 246 / 357 | bench unchanged | 1 |
@@ -96,7 +96,7 @@ The table gives each job's CPU in the CI run named above (the loop, model and lo
 | planted faults: the logic fault, and the model bench at three corners on the replica without its wire loads | logic 406; model 929 / 699 / 864 | as the logic and model benches | |
 | pytest suite | 131 s of wall time, beside signoff | | |
 
-The whole run took 1932 s (32 minutes) of wall time on 8 cores, signoff's spec group 1420 s and its faults 493 s. Weighted by this run's CPU, the side-by-side ratios put the whole CI at SUMRATIO of the CPU of commit 9ea58eb and the transistor loop at tt at 0.50 of its own, against the plan's 0.55 and 0.60, so the row ci_time stays on the pending list.
+The whole run took 1932 s (32 minutes) of wall time on 8 cores, signoff's spec group 1420 s and its faults 493 s. Weighted by this run's CPU, the side-by-side ratios put the whole CI at 0.81 of the CPU of commit 9ea58eb and the transistor loop at tt at 0.50 of its own, against the plan's 0.55 and 0.60, so the row ci_time stays on the pending list.
 
 ## Sign-off
 

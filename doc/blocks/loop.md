@@ -202,6 +202,8 @@ The whole run at tt took 133 860 Newton iterations for 26 047 time points (5.14 
 
 The bench as committed with this guide ran at ff_cold after the pair, on its own, while the host carried fewer other simulations. It took 1744 s of CPU: the readings 335 s, the settling placement 1 s, the settling run 494 s, the short placement 40 s, the short run 873 s and the model under 1 s. Its settling run is the same deck as 9ea58eb's, with the same 138 321 iterations for 11 981 points (11.55 a point), and took 494 s against 612 s in the pair, so the lighter load alone accounts for about a fifth. The short run's operating point took 764 iterations against 3966 by gmin stepping, which saves about 180 s of CPU at the pair's load, and its transient took 73 958 iterations for 7696 points (9.61 a point) against 73 724 for 7690. Against 9ea58eb's bench at the same load the bench at ff_cold should therefore take about 91% of the CPU, an estimate, far from the plan's 46%, which needs the TDC's Newton failures gone as well.
 
+At ff_cold the bench as committed ran once more side by side with the bench of 9ea58eb, at commit 386b8a8 with no other simulation on the host. It took 1604 s of CPU against 1716 s, 93% (readings 283 s, settling run 454 s, short placement 37 s, short run 829 s), with 38 cycles in lock, 8.00 mW, 50.54% and a correlation of −0.79 from a start 52.0 ps from zero error, where the bench of 9ea58eb gave −0.72 from 41.0 ps. The start moved because the short run's operating point now comes from source stepping.
+
 At ss_hot the pair ran the bench as committed with this guide. The bench of 9ea58eb took 798 s of CPU (readings 243 s, settling placement 1 s, settling run 159 s, short placement 24 s, short run 369 s) and this bench 825 s (readings 239 s, settling placement 1 s, settling run 163 s, short placement 24 s, short run 396 s), 103%. The settling runs are the same deck. The short run's operating point took 737 iterations by source stepping against 244 by gmin stepping, which costs about 27 s, and its transient the same 31 941 iterations for 6644 points against 31 975 for 6652. The plan's 82% at ss_hot is not reached. The short run, 11 cycles of the whole deck, is half of the bench there, and the readings are another 30%.
 
 ## Results
